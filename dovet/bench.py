@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# bench.py
+# Characterise a bench configuration and write its libraries
+# ----------------------------------------------------------------------------
+
+import json
+import logging
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dovet.characterise import CellFlow
+from dovet.config import Bench
+from dovet.errors import DovetError
+from dovet.kits import get_kit
+from dovet.liberty import write_library
+
+log = logging.getLogger("dovet")
+
+
+@dataclass
+class Outcome:
+    bench:      Bench
+    libraries:  dict = field(default_factory=dict)     # point name: path
+    flows:      list = field(default_factory=list)
+    models:     dict = field(default_factory=dict)     # point name: [CellModel]
+    simulations: int = 0
+    parses:     int = 0
+    seconds:    float = 0.0
+    version:    str = ""
+
+
+def run_folder(root: Path) -> Path:
+    stamp = time.strftime("%Y%m%d-%H%M%S")
+    folder = Path(root) / f"run-{stamp}-{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=False)
+    return folder
+
+
+def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None) -> Outcome:
+    from dovet.runner import Runner
+
+    start = time.monotonic()
+    kit = get_kit(bench.kit, model_library=bench.library)
+    kit.check_files()
+    cells = [kit.cell(name) for name in bench.cells]
+    outcome = Outcome(bench)
+    runner = Runner(run_folder(runs_root), jobs, progress=progress)
+    try:
+        flows = [CellFlow(kit, cell, list(bench.points), bench.index, runner, bench.typical, bench.options)
+                 for cell in cells]
+
+        def one(flow):
+            try:
+                return flow.run()
+            finally:
+                runner.release(flow.cell.name)
+
+        with ThreadPoolExecutor(max_workers=len(flows)) as pool:
+            results = list(pool.map(one, flows))
+    finally:
+        runner.close()
+
+    outcome.flows = flows
+    for models in results:
+        for model in models:
+            outcome.models.setdefault(model.point.name, []).append(model)
+    for point in bench.points:
+        outcome.libraries[point.name] = write_library(kit, point, outcome.models[point.name], bench.output)
+    outcome.simulations = runner.simulations
+    outcome.parses = runner.parses
+    outcome.version = runner.version or ""
+    outcome.seconds = time.monotonic() - start
+    return outcome
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def summary(outcome: Outcome) -> dict:
+    cells = []
+    for flow in outcome.flows:
+        arcs = []
+        for arc in flow.arcs:
+            refinement = flow.refinement.get(arc, {})
+            worst = refinement.get("worst", (0.0, "", "", 0.0, 0.0))
+            arcs.append({
+                "arc":          arc.name,
+                "sense":        arc.sense,
+                "states":       len(arc.states),
+                "slew_points":  len(flow.slews),
+                "load_points":  len(flow.loads[arc]),
+                "single_state": sum(1 for point in flow.points if len(flow.selection[(point, arc)]) == 1),
+                "midpoint_worst_of_half_bound": round(worst[0], 3),
+                "midpoint_worst_table": worst[1],
+            })
+        cells.append({
+            "cell":            flow.cell.name,
+            "runs":            flow.runs,
+            "fastest":         flow.fastest.name,
+            "slowest":         flow.slowest.name,
+            "slew_axis_ns":    [round(value * 1e9, 6) for value in flow.slews],
+            "max_capacitance_pf": {pin: round(value * 1e12, 6) for pin, value in flow.max_capacitance.items()},
+            "arcs":            arcs,
+            "missed":          [{"arc": name, "error": text} for name, text in flow.missed],
+        })
+    return {
+        "config":      outcome.bench.source,
+        "ngspice":     outcome.version,
+        "points":      [point.name for point in outcome.bench.points],
+        "libraries":   {name: str(path) for name, path in outcome.libraries.items()},
+        "simulations": outcome.simulations,
+        "model_parses": outcome.parses,
+        "seconds":     round(outcome.seconds, 1),
+        "cells":       cells,
+    }
+
+
+def report_text(data: dict) -> str:
+    lines = [f"DOVET run of {data['config']} with {data['ngspice']}",
+             f"{data['simulations']} simulations, {data['model_parses']} model parses, {data['seconds']} s", ""]
+    lines.append(f"{'cell':34} {'runs':>6}  {'fastest':14} {'slowest':14} {'slews':>5}")
+    for cell in data["cells"]:
+        lines.append(f"{cell['cell']:34} {cell['runs']:6d}  {cell['fastest']:14} {cell['slowest']:14} "
+                     f"{len(cell['slew_axis_ns']):5d}")
+    lines.append("")
+    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'loads':>5} {'single':>6} {'midpoint':>8}")
+    for cell in data["cells"]:
+        for arc in cell["arcs"]:
+            lines.append(f"{cell['cell']:34} {arc['arc']:10} {arc['sense']:15} {arc['states']:6d} "
+                         f"{arc['load_points']:5d} {arc['single_state']:6d} "
+                         f"{arc['midpoint_worst_of_half_bound']:8.3f}")
+    missed = [(cell["cell"], item) for cell in data["cells"] for item in cell["missed"]]
+    lines.append("")
+    if missed:
+        lines.append("Arcs left out of the libraries:")
+        for cell, item in missed:
+            lines.append(f"  {cell} {item['arc']}: {item['error']}")
+    else:
+        lines.append("No arc was left out.")
+    lines.append("")
+    lines.append("Libraries:")
+    for name, path in data["libraries"].items():
+        lines.append(f"  {name:16} {path}")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(data: dict, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2) + "\n")

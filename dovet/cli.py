@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# cli.py
+# The dovet command
+# ----------------------------------------------------------------------------
+
+import argparse
+import logging
+import os
+import sys
+from pathlib import Path
+
+from dovet.errors import DovetError
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="dovet", description="Delay over voltage and extreme temperature")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("run", help="characterise a bench and write its libraries")
+    run.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
+    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers at once")
+    run.add_argument("--cells", nargs="+", help="characterise only these cells of the bench")
+    run.add_argument("--output", help="folder of the written libraries")
+    run.add_argument("--report", default="build/report.json", help="JSON report")
+    run.add_argument("--quiet", action="store_true", help="no progress bar")
+
+    header = commands.add_parser("header", help="print the kit header that a bench reads")
+    header.add_argument("config", nargs="?")
+
+    arguments = parser.parse_args(argv)
+    logging.basicConfig(level=logging.INFO, format="%(asctime)s %(message)s", datefmt="%H:%M:%S")
+    try:
+        if arguments.command == "run":
+            return command_run(arguments)
+        if arguments.command == "header":
+            return command_header(arguments)
+    except DovetError as error:
+        print(f"dovet: {error}", file=sys.stderr)
+        return 2
+    return 1
+
+
+def command_run(arguments) -> int:
+    import dataclasses
+
+    from tqdm import tqdm
+
+    from dovet import bench as bench_module
+    from dovet import config
+
+    bench = config.load(arguments.config)
+    if arguments.cells:
+        unknown = set(arguments.cells) - set(bench.cells)
+        if unknown:
+            print(f"dovet: cells {sorted(unknown)} are not in {bench.source}", file=sys.stderr)
+            return 2
+        bench = dataclasses.replace(bench, cells=tuple(arguments.cells))
+    if arguments.output:
+        bench = dataclasses.replace(bench, output=Path(arguments.output))
+    with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
+        outcome = bench_module.characterise(bench, arguments.jobs, progress=progress)
+    data = bench_module.summary(outcome)
+    bench_module.write_report(data, Path(arguments.report))
+    print(bench_module.report_text(data))
+    return 1 if any(cell["missed"] for cell in data["cells"]) else 0
+
+
+def command_header(arguments) -> int:
+    from dovet import config
+    from dovet.kits import get_kit
+
+    bench = config.load(arguments.config)
+    kit = get_kit(bench.kit, model_library=bench.library)
+    header = kit.header
+    for name in ("source", "nom_voltage", "nom_temperature", "input_threshold_rise", "input_threshold_fall",
+                 "output_threshold_rise", "output_threshold_fall", "slew_lower_rise", "slew_upper_rise",
+                 "slew_lower_fall", "slew_upper_fall", "slew_derate", "default_max_transition", "time_unit",
+                 "voltage_unit", "capacitance_unit", "leakage_power_unit"):
+        print(f"{name:24} {getattr(header, name)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

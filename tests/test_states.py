@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# test_states.py
+# Tests for side-state selection
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from dovet.states import (TIE_ABSOLUTE, TIE_RELATIVE, Selection, StateError,
+                          select_states, slowest, tied_slowest)
+
+PS = 1e-12
+
+
+def test_tolerance_constants():
+    assert TIE_RELATIVE == 1e-3
+    assert TIE_ABSOLUTE == 1e-13
+
+
+# ----------------------------------------------------------------------------
+# Slowest
+# ----------------------------------------------------------------------------
+
+def test_slowest_first_in_order():
+    assert slowest({"B=1": 30.0, "A=0": 10.0, "C=1": 20.0}) == "B=1"
+
+
+def test_slowest_last_in_order():
+    assert slowest({"A=0": 10.0, "C=1": 20.0, "B=1": 30.0}) == "B=1"
+
+
+def test_slowest_exact_tie_takes_first():
+    assert slowest({"x": 2.0, "y": 2.0, "z": 1.0}) == "x"
+    assert slowest({"y": 2.0, "x": 2.0, "z": 1.0}) == "y"
+
+
+def test_slowest_accepts_any_hashable_key():
+    assert slowest({None: 1.0, (1, 0): 4.0, 7: 3.0}) == (1, 0)
+    assert slowest({None: 5.0, (1, 0): 4.0}) is None
+
+
+@pytest.mark.parametrize("values", [{}, {"a": math.nan}, {"a": 1.0, "b": math.inf},
+                                    {"a": 1.0, "b": "2.0"}])
+def test_slowest_rejects_bad_input(values):
+    with pytest.raises(StateError):
+        slowest(values)
+
+
+# ----------------------------------------------------------------------------
+# Tie tolerance
+# ----------------------------------------------------------------------------
+
+def test_unequal_delays_slowest_first():
+    assert tied_slowest({"slow": 30 * PS, "fast": 10 * PS, "mid": 20 * PS}) == ["slow"]
+
+
+def test_unequal_delays_slowest_last():
+    assert tied_slowest({"fast": 10 * PS, "mid": 20 * PS, "slow": 30 * PS}) == ["slow"]
+
+
+@pytest.mark.parametrize("faster, slower", [
+    # within 0.1 % of the largest delay
+    (100.00, 100.09),
+    (1000.0, 1000.9),
+    # within 0.1 ps for small delays
+    (5.00, 5.09),
+])
+def test_tie_within_tolerance(faster, slower):
+    assert tied_slowest({"a": faster * PS, "b": slower * PS}) == ["a", "b"]
+    assert tied_slowest({"b": slower * PS, "a": faster * PS}) == ["b", "a"]
+
+
+@pytest.mark.parametrize("faster, slower", [
+    # just past 0.1 %
+    (100.00, 100.11),
+    (1000.0, 1001.1),
+    # just past 0.1 ps
+    (5.00, 5.11),
+])
+def test_no_tie_past_tolerance(faster, slower):
+    assert tied_slowest({"a": faster * PS, "b": slower * PS}) == ["b"]
+    assert tied_slowest({"b": slower * PS, "a": faster * PS}) == ["b"]
+
+
+def test_tie_keeps_input_order():
+    delays = {"c": 50.0 * PS, "a": 50.05 * PS, "d": 20.0 * PS, "b": 50.0 * PS}
+    assert tied_slowest(delays) == ["c", "a", "b"]
+
+
+@pytest.mark.parametrize("delays", [
+    {},
+    {"a": math.nan},
+    {"a": 5 * PS, "b": math.nan},
+    {"a": 5 * PS, "b": math.inf},
+    {"a": 5 * PS, "b": -1 * PS},
+    {"a": 5 * PS, "b": 0.0},
+    {"a": 5 * PS, "b": None},
+])
+def test_tied_slowest_rejects_bad_input(delays):
+    with pytest.raises(StateError):
+        tied_slowest(delays)
+
+
+# ----------------------------------------------------------------------------
+# Selection
+# ----------------------------------------------------------------------------
+
+FAST = [10 * PS, 12 * PS, 30 * PS, 35 * PS, 20 * PS]
+SLOW = [11 * PS, 14 * PS, 33 * PS, 40 * PS, 22 * PS]
+
+
+def test_one_state_slowest_everywhere_listed_first():
+    selection = select_states({"B1=1": SLOW, "B1=0": FAST})
+    assert selection == Selection(("B1=1",), True)
+
+
+def test_one_state_slowest_everywhere_listed_last():
+    selection = select_states({"B1=0": FAST, "B2=0": FAST, "B1=1": SLOW})
+    assert selection.states == ("B1=1",)
+    assert selection.single
+
+
+def test_state_winning_four_entries_gives_all_states():
+    almost = [11 * PS, 14 * PS, 33 * PS, 40 * PS, 19 * PS]
+    selection = select_states({"a": FAST, "b": almost, "c": FAST})
+    assert selection.states == ("a", "b", "c")
+    assert not selection.single
+
+
+def test_states_sharing_the_lead_give_all_states():
+    first  = [11 * PS, 14 * PS, 30 * PS, 35 * PS, 20 * PS]
+    second = [10 * PS, 12 * PS, 33 * PS, 40 * PS, 22 * PS]
+    assert select_states({"x": first, "y": second}) == Selection(("x", "y"), False)
+
+
+def test_state_tied_everywhere_counts_as_slowest():
+    # "b" is never strictly the largest but stays within 0.1 ps of it
+    leader = [10.00 * PS, 12.00 * PS, 30.00 * PS, 35.00 * PS, 20.00 * PS]
+    close  = [10.05 * PS, 11.95 * PS, 30.05 * PS, 34.95 * PS, 20.05 * PS]
+    assert select_states({"b": leader, "a": close}) == Selection(("b",), True)
+    assert select_states({"a": close, "b": leader}) == Selection(("a",), True)
+
+
+def test_single_state_is_selected_alone():
+    assert select_states({"-": FAST}) == Selection(("-",), True)
+
+
+def test_single_probe_entry():
+    assert select_states({"a": [2 * PS], "b": [3 * PS]}) == Selection(("b",), True)
+
+
+def test_tuple_keys():
+    selection = select_states({(("A", 0),): FAST, (("A", 1),): SLOW})
+    assert selection.states == ((("A", 1),),)
+
+
+@pytest.mark.parametrize("probes", [
+    {},
+    {"a": [], "b": []},
+    {"a": FAST, "b": SLOW[:4]},
+    {"a": FAST, "b": SLOW[:4] + [math.nan]},
+    {"a": FAST, "b": SLOW[:4] + [-1 * PS]},
+    {"a": FAST, "b": 5 * PS},
+    {"a": FAST, "b": SLOW[:4] + ["20e-12"]},
+])
+def test_select_states_rejects_bad_input(probes):
+    with pytest.raises(StateError):
+        select_states(probes)
