@@ -39,15 +39,19 @@ def run_folder(root: Path) -> Path:
     return folder
 
 
-def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None) -> Outcome:
+def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None,
+                 cache_path: Path | None = Path("build/cache/results.sqlite")) -> Outcome:
+    from dovet.cache import Cache, environment_digest
     from dovet.runner import Runner
+    from dovet.session import library_path
 
     start = time.monotonic()
     kit = get_kit(bench.kit, model_library=bench.library)
     kit.check_files()
     cells = [kit.cell(name) for name in bench.cells]
     outcome = Outcome(bench)
-    runner = Runner(run_folder(runs_root), jobs, progress=progress)
+    cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
+    runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
     try:
         flows = [CellFlow(kit, cell, list(bench.points), bench.index, runner, bench.typical, bench.options)
                  for cell in cells]
@@ -62,6 +66,8 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
             results = list(pool.map(one, flows))
     finally:
         runner.close()
+        if cache:
+            cache.close()
 
     outcome.flows = flows
     for models in results:
@@ -91,7 +97,7 @@ def summary(outcome: Outcome) -> dict:
                 "arc":          arc.name,
                 "sense":        arc.sense,
                 "states":       len(arc.states),
-                "slew_points":  len(flow.slews),
+                "slew_points":  len(flow.slews[arc]),
                 "load_points":  len(flow.loads[arc]),
                 "single_state": sum(1 for point in flow.points if len(flow.selection[(point, arc)]) == 1),
                 "midpoint_worst_of_half_bound": round(worst[0], 3),
@@ -102,7 +108,7 @@ def summary(outcome: Outcome) -> dict:
             "runs":            flow.runs,
             "fastest":         flow.fastest.name,
             "slowest":         flow.slowest.name,
-            "slew_axis_ns":    [round(value * 1e9, 6) for value in flow.slews],
+            "slew_axis_end_ns": round(max(axis[-1] for axis in flow.slews.values()) * 1e9, 4),
             "max_capacitance_pf": {pin: round(value * 1e12, 6) for pin, value in flow.max_capacitance.items()},
             "arcs":            arcs,
             "missed":          [{"arc": name, "error": text} for name, text in flow.missed],
@@ -122,16 +128,17 @@ def summary(outcome: Outcome) -> dict:
 def report_text(data: dict) -> str:
     lines = [f"DOVET run of {data['config']} with {data['ngspice']}",
              f"{data['simulations']} simulations, {data['model_parses']} model parses, {data['seconds']} s", ""]
-    lines.append(f"{'cell':34} {'runs':>6}  {'fastest':14} {'slowest':14} {'slews':>5}")
+    lines.append(f"{'cell':34} {'runs':>6}  {'fastest':14} {'slowest':14} {'slew end ns':>11}")
     for cell in data["cells"]:
         lines.append(f"{cell['cell']:34} {cell['runs']:6d}  {cell['fastest']:14} {cell['slowest']:14} "
-                     f"{len(cell['slew_axis_ns']):5d}")
+                     f"{cell['slew_axis_end_ns']:11.4g}")
     lines.append("")
-    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'loads':>5} {'single':>6} {'midpoint':>8}")
+    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'slews':>5} {'loads':>5} {'single':>6} "
+                 f"{'midpoint':>8}")
     for cell in data["cells"]:
         for arc in cell["arcs"]:
             lines.append(f"{cell['cell']:34} {arc['arc']:10} {arc['sense']:15} {arc['states']:6d} "
-                         f"{arc['load_points']:5d} {arc['single_state']:6d} "
+                         f"{arc['slew_points']:5d} {arc['load_points']:5d} {arc['single_state']:6d} "
                          f"{arc['midpoint_worst_of_half_bound']:8.3f}")
     missed = [(cell["cell"], item) for cell in data["cells"] for item in cell["missed"]]
     lines.append("")

@@ -32,6 +32,7 @@ class IndexSettings:
     slew_margin:      float = 1.1
     reference_slew:   float = 1e-10
     passes:           int   = 4
+    max_points:       int   = 15
     refine_relative:  float = 0.025
     refine_absolute:  float = 1e-12
     arc_relative:     float = 0.05
@@ -122,7 +123,7 @@ class CellFlow:
         self.results: dict = {}
         self.slope: dict = {}
         self.max_capacitance: dict = {}
-        self.slews: list = []
+        self.slews: dict = {}
         self.loads: dict = {}
         self.selection: dict = {}
         self.refinement: dict = {}
@@ -283,8 +284,8 @@ class CellFlow:
         self.fastest, self.slowest = ordered[0], ordered[-1]
         self.largest_slew = largest
         top = self.settings.slew_margin * largest[self.slowest]
-        self.slews = geometric(self.settings.first_slew, top, self.settings.size)
         for arc in self.arcs:
+            self.slews[arc] = geometric(self.settings.first_slew, top, self.settings.size)
             self.loads[arc] = geometric(self.settings.first_load, self.max_capacitance[arc.output],
                                         self.settings.size)
 
@@ -293,7 +294,7 @@ class CellFlow:
     # ------------------------------------------------------------------------
 
     def probe_entries(self, arc: Arc) -> list[tuple[float, float]]:
-        slews, loads = self.slews, self.loads[arc]
+        slews, loads = self.slews[arc], self.loads[arc]
         last = len(slews) - 1
         middle = last // 2
         return [(slews[0], loads[0]), (slews[0], loads[last]), (slews[last], loads[0]),
@@ -329,13 +330,13 @@ class CellFlow:
         return self.edge_result(point, arc, state, slew, load, edge), state
 
     def grid_items(self, point: Point, arc: Arc, slews=None, loads=None):
-        slews = self.slews if slews is None else slews
+        slews = self.slews[arc] if slews is None else slews
         loads = self.loads[arc] if loads is None else loads
         return [(point, arc, state, slew, load) for state in self.selection[(point, arc)]
                 for slew in slews for load in loads]
 
     def table(self, point: Point, arc: Arc, figure: str, edge: str, slews=None, loads=None) -> np.ndarray:
-        slews = self.slews if slews is None else slews
+        slews = self.slews[arc] if slews is None else slews
         loads = self.loads[arc] if loads is None else loads
         values = np.empty((len(slews), len(loads)))
         for row, slew in enumerate(slews):
@@ -350,7 +351,7 @@ class CellFlow:
     def refine(self) -> None:
         settings = self.settings
         extremes = [self.fastest] if self.fastest == self.slowest else [self.fastest, self.slowest]
-        arc_slews = {arc: list(self.slews) for arc in self.arcs}
+        arc_slews = self.slews
         checked: dict = {}
         for round_number in range(settings.passes + 1):
             items = []
@@ -388,36 +389,46 @@ class CellFlow:
                             edge_items += [(point, arc, state, slew, load) for state in self.selection[(point, arc)]]
             self.simulate(edge_items)
 
+            # split every interval whose edges miss; a cell that misses only at its
+            # centre splits both of its intervals
             grew = False
             for arc, cells in failing.items():
                 slews, loads = arc_slews[arc], self.loads[arc]
                 if round_number == settings.passes:
                     self._judge_final(arc, max((error for _, _, error in cells), key=lambda error: error[0]))
                     continue
-                along_slew = max(cells, key=lambda cell: self._edge_error(extremes, arc, slews, loads, *cell[:2], "slew"))
-                along_load = max(cells, key=lambda cell: self._edge_error(extremes, arc, slews, loads, *cell[:2], "load"))
-                slew_error = self._edge_error(extremes, arc, slews, loads, *along_slew[:2], "slew")
-                load_error = self._edge_error(extremes, arc, slews, loads, *along_load[:2], "load")
-                if slew_error <= 1.0 and load_error <= 1.0:
-                    worst = max(cells, key=lambda cell: cell[2][0])
-                    along_slew = along_load = worst
-                    slew_error = load_error = 2.0
-                if slew_error > 1.0:
-                    slews.insert(along_slew[0] + 1, midpoint(slews, along_slew[0]))
-                if load_error > 1.0:
-                    loads.insert(along_load[1] + 1, midpoint(loads, along_load[1]))
+                split_slews, split_loads = {}, {}
+                for row, column, _ in cells:
+                    slew_error = self._edge_error(extremes, arc, slews, loads, row, column, "slew")
+                    load_error = self._edge_error(extremes, arc, slews, loads, row, column, "load")
+                    if slew_error <= 1.0 and load_error <= 1.0:
+                        slew_error = load_error = self._midpoint_error(extremes, arc, slews, loads, row, column)[0]
+                    if slew_error > 1.0:
+                        split_slews[row] = max(split_slews.get(row, 0.0), slew_error)
+                    if load_error > 1.0:
+                        split_loads[column] = max(split_loads.get(column, 0.0), load_error)
+
+                # worst intervals first, up to the axis limit
+                room = settings.max_points - len(slews)
+                split_slews = sorted(split_slews, key=split_slews.get, reverse=True)[:max(room, 0)]
+                room = settings.max_points - len(loads)
+                split_loads = sorted(split_loads, key=split_loads.get, reverse=True)[:max(room, 0)]
+                if not split_slews and not split_loads:
+                    self._judge_final(arc, max((error for _, _, error in cells), key=lambda error: error[0]))
+                    continue
+                for row in sorted(split_slews, reverse=True):
+                    slews.insert(row + 1, midpoint(slews, row))
+                for column in sorted(split_loads, reverse=True):
+                    loads.insert(column + 1, midpoint(loads, column))
                 grew = True
             if not grew:
                 break
 
-        # one slew axis for the cell: the union over its arcs
-        union = sorted({value for slews in arc_slews.values() for value in slews})
-        self.slews = union
         for arc in self.arcs:
             errors = [value for key, value in checked.items() if key[0] == arc]
             largest = max(errors, key=lambda error: error[0])
             self.refinement[arc] = {"cells_checked": len(errors), "worst": largest,
-                                    "slew_points": len(union), "load_points": len(self.loads[arc])}
+                                    "slew_points": len(self.slews[arc]), "load_points": len(self.loads[arc])}
 
     def _edge_points(self, slews, loads, row, column):
         middle_slew, middle_load = midpoint(slews, row), midpoint(loads, column)
@@ -559,7 +570,7 @@ class CellFlow:
                     tables[f"{edge}_power"] = self.table(point, arc, "energy", edge)
                     run = self.selection[(point, arc)]
                     states[edge] = [arc.states[state].state.label() for state in run]
-                arcs.append(ArcTables(arc, list(self.slews), list(self.loads[arc]), tables, states,
+                arcs.append(ArcTables(arc, list(self.slews[arc]), list(self.loads[arc]), tables, states,
                                       self.refinement.get(arc, {})))
             models.append(CellModel(
                 cell=self.cell, point=point, arcs=arcs,
@@ -570,8 +581,8 @@ class CellFlow:
 
     def check_slew_reach(self) -> None:
         """The slew axis must reach past every output slew of the slowest point."""
-        top = self.slews[-1]
         for arc in self.arcs:
+            top = self.slews[arc][-1]
             for edge in EDGES:
                 largest = float(np.max(self.table(self.slowest, arc, "transition", edge)))
                 if largest > top:

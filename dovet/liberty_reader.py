@@ -224,6 +224,7 @@ class _Parser:
 
             elif token[0] == _PUNCT and token[1] == "(":
                 if stop_at_cell and key == "cell":
+                    self.stopped_at_cell = True
                     return group
 
                 # complex attribute or subgroup
@@ -270,7 +271,14 @@ def parse_liberty(text: str, source: str = "<text>") -> Group:
 
 def parse_liberty_header(text: str, source: str = "<text>") -> Group:
     """Parse the library group up to, not including, its first cell group."""
-    return _Parser(text, source).top(stop_at_cell=True)
+    parser = _Parser(text, source)
+    parser.stopped_at_cell = False
+    library = parser.top(stop_at_cell=True)
+
+    # a library closed before its first cell must end the file
+    if not parser.stopped_at_cell:
+        parser.end()
+    return library
 
 
 def _find_cell(text: str, pattern: re.Pattern[str], start: int) -> re.Match[str] | None:

@@ -18,12 +18,41 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, sta
     before = shifted[:-1]
     after = shifted[1:]
     hits = np.nonzero((before < 0.0) & (after >= 0.0) & (time[1:] > start))[0]
+    if len(hits) and time[hits[0]] < start:
+        # the first interval straddles start: keep its crossing only if it lies past start
+        index = hits[0]
+        moment = time[index] - before[index] / (after[index] - before[index]) * (time[index + 1] - time[index])
+        if moment < start:
+            hits = hits[1:]
     if len(hits) == 0:
         sense = "rising" if rising else "falling"
         raise MeasurementError(f"no {sense} crossing of {level:.4g} V after {start:.4g} s")
     index = hits[0]
     fraction = -before[index] / (after[index] - before[index])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    linear = float(time[index] + fraction * (time[index + 1] - time[index]))
+    return _cubic(time, shifted, index, linear)
+
+
+def _cubic(time: np.ndarray, shifted: np.ndarray, index: int, linear: float) -> float:
+    """Refine a crossing with the cubic through the four samples around it.
+
+    ngspice keeps each sample accurate but takes long steps on smooth
+    stretches, so a straight line between two samples misplaces the crossing
+    by up to a picosecond at 1000 samples a run.
+    """
+    low, high = index - 1, index + 3
+    if low < 0 or high > len(time):
+        return linear
+    span = time[high - 1] - time[low]
+    position = (time[low:high] - time[low]) / span
+    coefficients = np.polyfit(position, shifted[low:high], 3)
+    start = (time[index] - time[low]) / span
+    stop = (time[index + 1] - time[low]) / span
+    roots = [root.real for root in np.roots(coefficients)
+             if abs(root.imag) < 1e-9 and start <= root.real <= stop]
+    if len(roots) != 1:
+        return linear
+    return float(time[low] + roots[0] * span)
 
 
 def sample(time: np.ndarray, wave: np.ndarray, moment: float) -> float:

@@ -67,10 +67,10 @@ def _serve(*arguments):
 class Runner:
     """Runs request batches on idle workers, at most `jobs` simulating at once."""
 
-    def __init__(self, folder: Path, jobs: int, progress=None, per_harness: int = 2):
+    def __init__(self, folder: Path, jobs: int, progress=None, per_harness: int | None = None, cache=None):
         self.folder = Path(folder)
         self.jobs = max(1, jobs)
-        self.per_harness = max(1, min(per_harness, self.jobs))
+        self.per_harness = self.jobs if per_harness is None else max(1, min(per_harness, self.jobs))
         self.context = multiprocessing.get_context("spawn")
         self.slots = threading.BoundedSemaphore(self.jobs)
         self.lock = threading.Lock()
@@ -81,6 +81,7 @@ class Runner:
         self.parses = 0
         self.version = None
         self.progress = progress
+        self.cache = cache
         self.pool = ThreadPoolExecutor(max_workers=4 * self.jobs)
 
     def _take(self, harness: Harness) -> Worker:
@@ -116,6 +117,19 @@ class Runner:
         return results
 
     def run(self, harness: Harness, requests: list) -> list:
+        if not requests:
+            return []
+        if self.cache is None:
+            return self._simulate(harness, requests)
+        keys = [self.cache.key(harness, request) for request in requests]
+        found = self.cache.get(keys)
+        missing = [position for position, key in enumerate(keys) if key not in found]
+        fresh = self._simulate(harness, [requests[position] for position in missing])
+        self.cache.put({keys[position]: result for position, result in zip(missing, fresh)})
+        found.update({keys[position]: result for position, result in zip(missing, fresh)})
+        return [found[key] for key in keys]
+
+    def _simulate(self, harness: Harness, requests: list) -> list:
         if not requests:
             return []
         parts = max(1, min(self.per_harness, (len(requests) + CHUNK - 1) // CHUNK))

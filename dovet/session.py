@@ -7,6 +7,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import subprocess
 import threading
 
 import numpy as np
@@ -39,11 +40,19 @@ _lock = threading.Lock()
 
 
 def library_path() -> str:
+    """Full path of the libngspice that workers load."""
     path = os.environ.get("DOVET_LIBNGSPICE") or ctypes.util.find_library("ngspice")
     if not path:
         raise SimulationError("libngspice not found (install ngspice with --with-ngshared, "
                               "or set DOVET_LIBNGSPICE)")
-    return path
+    if os.path.isabs(path):
+        return path
+    listing = subprocess.run(["ldconfig", "-p"], capture_output=True, text=True).stdout
+    for line in listing.splitlines():
+        name, _, target = line.strip().partition(" => ")
+        if name.split(" ")[0] == path and os.path.isfile(target):
+            return target
+    raise SimulationError(f"libngspice '{path}' is not in the loader cache")
 
 
 class Session:

@@ -209,7 +209,7 @@ def execute(session, request, inputs, outputs):
         message = str(error)
         if not message.startswith(request.context):
             message = f"{request.context}: {message}"
-        raise SimulationError(message) from None
+        raise type(error)(message) from None
     raise SimulationError(f"unknown request {type(request).__name__}")
 
 

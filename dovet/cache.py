@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# cache.py
+# Result cache keyed by the deck text as it runs
+# ----------------------------------------------------------------------------
+
+import hashlib
+import json
+import re
+import sqlite3
+import threading
+from pathlib import Path
+
+from dovet.decks import Harness, templates_digest
+from dovet.worker import POINTS_PER_RUN, LeakageRequest, SwitchRequest
+
+INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
+
+
+def file_digest(path: Path, seen: set | None = None) -> str:
+    """Content hash of a SPICE file and, recursively, of every file it includes."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    hasher = hashlib.sha256(str(path).encode())
+    if path in seen:
+        return hasher.hexdigest()
+    seen.add(path)
+    data = path.read_bytes()
+    hasher.update(data)
+    for line in data.decode(errors="replace").splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            included = (path.parent / match.group(1)).resolve()
+            if included.is_file():
+                hasher.update(file_digest(included, seen).encode())
+    return hasher.hexdigest()
+
+
+def request_deck(harness: Harness, request) -> str:
+    """The deck of a request's first attempt, every value written in."""
+    inputs = harness.cell.inputs
+    if isinstance(request, SwitchRequest):
+        second = request.first_edge + request.ramp_rise + request.window
+        stop = second + request.ramp_fall + request.window
+        step = stop / POINTS_PER_RUN
+        analysis = f".tran {step:.12g} {stop:.12g} 0 {step:.12g}"
+        values = request.parameters(second, inputs)
+        return harness.render(values, request.temperature, analysis) + f"* measure {request.kind}\n"
+    if isinstance(request, LeakageRequest):
+        values = {"vdd": request.vdd}
+        values.update({f"level_{pin.lower()}": request.vdd * request.levels[pin] for pin in inputs})
+        return harness.render(values, request.temperature, ".op")
+    raise TypeError(type(request).__name__)
+
+
+class Cache:
+    """SQLite store of run results; every write is one transaction."""
+
+    def __init__(self, path: Path, environment: str):
+        self.path = Path(path)
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.environment = environment
+        self.lock = threading.Lock()
+        self.connection = sqlite3.connect(self.path, check_same_thread=False, isolation_level=None)
+        self.connection.execute("PRAGMA journal_mode=WAL")
+        self.connection.execute("CREATE TABLE IF NOT EXISTS result (key TEXT PRIMARY KEY, value TEXT NOT NULL)")
+        self.hits = 0
+        self.misses = 0
+
+    def key(self, harness: Harness, request) -> str:
+        hasher = hashlib.sha256(self.environment.encode())
+        hasher.update(request_deck(harness, request).encode())
+        return hasher.hexdigest()
+
+    def get(self, keys: list[str]) -> dict:
+        found = {}
+        with self.lock:
+            for key in keys:
+                row = self.connection.execute("SELECT value FROM result WHERE key = ?", (key,)).fetchone()
+                if row:
+                    found[key] = json.loads(row[0])
+            self.hits += len(found)
+            self.misses += len(keys) - len(found)
+        return found
+
+    def put(self, items: dict) -> None:
+        with self.lock:
+            self.connection.execute("BEGIN")
+            try:
+                self.connection.executemany("INSERT OR REPLACE INTO result VALUES (?, ?)",
+                                            [(key, json.dumps(value)) for key, value in items.items()])
+                self.connection.execute("COMMIT")
+            except BaseException:
+                self.connection.execute("ROLLBACK")
+                raise
+
+    def close(self) -> None:
+        self.connection.close()
+
+
+def environment_digest(kit, libngspice: str) -> str:
+    """What every key shares: models, netlist, init, ngspice and the measurement code."""
+    hasher = hashlib.sha256()
+    for path in kit.input_files():
+        hasher.update(file_digest(path).encode())
+    hasher.update(Path(libngspice).resolve().read_bytes())
+    hasher.update(templates_digest().encode())
+    hasher.update(Path(__file__).read_bytes())
+    return hasher.hexdigest()

@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------------
+# test_kits.py
+# Kit lookup, Liberty header reading and kit files
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from dovet.errors import KitError
+from dovet.kits import get_kit, read_header
+
+# attributes of a well-formed header; each garbled case changes one thing
+ATTRIBUTES = {
+    "time_unit":                     '"1ns"',
+    "voltage_unit":                  '"1V"',
+    "leakage_power_unit":            '"1nW"',
+    "current_unit":                  '"1mA"',
+    "pulling_resistance_unit":       '"1kohm"',
+    "default_max_transition":        "1.5",
+    "input_threshold_pct_fall":      "50.0",
+    "input_threshold_pct_rise":      "50.0",
+    "nom_temperature":               "25.0",
+    "nom_voltage":                   "1.8",
+    "output_threshold_pct_fall":     "50.0",
+    "output_threshold_pct_rise":     "50.0",
+    "slew_derate_from_library":      "1.0",
+    "slew_lower_threshold_pct_fall": "20.0",
+    "slew_lower_threshold_pct_rise": "20.0",
+    "slew_upper_threshold_pct_fall": "80.0",
+    "slew_upper_threshold_pct_rise": "80.0",
+}
+LOAD_UNIT = '(1.0, "pf")'
+CONDITIONS = '    operating_conditions ("typical") {\n        voltage : 1.8;\n    }\n'
+CELL = '    cell ("probe_cell") {\n        area : 1.0;\n    }\n'
+
+
+def header_text(changes: dict | None = None, load_unit: str = LOAD_UNIT,
+                conditions: str = CONDITIONS, before_cell: str = "") -> str:
+    attributes = dict(ATTRIBUTES)
+    for key, value in (changes or {}).items():
+        if value is None:
+            del attributes[key]
+        else:
+            attributes[key] = value
+    lines = ['library ("probe_library") {']
+    lines += [f"    {key} : {value};" for key, value in attributes.items()]
+    lines.append(f"    capacitive_load_unit{load_unit};")
+    return "\n".join(lines) + "\n" + conditions + before_cell + CELL + "}\n"
+
+
+def write(tmp_path, text: str):
+    path = tmp_path / "header.lib"
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Shipped sky130 header
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sky130():
+    return get_kit("sky130_fd_sc_hd")
+
+
+def test_sky130_header_values(sky130):
+    # Expected numbers read by hand from the library group of
+    # sky130_fd_sc_hd__tt_025C_1v80.lib in the kit.
+    header = sky130.header
+    assert header.nom_voltage == 1.8
+    assert header.nom_temperature == 25.0
+    assert header.input_threshold_rise == 0.5
+    assert header.input_threshold_fall == 0.5
+    assert header.output_threshold_rise == 0.5
+    assert header.output_threshold_fall == 0.5
+    assert header.slew_lower_rise == 0.2
+    assert header.slew_lower_fall == 0.2
+    assert header.slew_upper_rise == 0.8
+    assert header.slew_upper_fall == 0.8
+    assert header.slew_derate == 1.0
+    assert header.default_max_transition == pytest.approx(1.5e-9, rel=1e-12)
+    assert header.time_unit == pytest.approx(1e-9, rel=1e-12)
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12)
+    assert header.voltage_unit == 1.0
+    assert header.leakage_power_unit == pytest.approx(1e-9, rel=1e-12)
+
+
+def test_sky130_ramp_time_for_100_ps(sky130):
+    # 100 ps between 20 and 80 % is a full ramp of 100 / 0.6 ps
+    assert sky130.header.ramp_time(100e-12, "rise") == pytest.approx(166.6666667e-12, rel=1e-9)
+    assert sky130.header.ramp_time(100e-12, "fall") == pytest.approx(166.6666667e-12, rel=1e-9)
+
+
+def test_sky130_files_present(sky130):
+    sky130.check_files()
+
+
+def test_sky130_inverter_view(sky130):
+    cell = sky130.cell("sky130_fd_sc_hd__inv_1")
+    assert cell.inputs == ["A"]
+    assert [pin.name for pin in cell.outputs] == ["Y"]
+    assert cell.pin("Y").function == "(!A)"
+    assert sorted(cell.supplies) == ["VGND", "VNB", "VPB", "VPWR"]
+
+
+def test_sky130_supply_levels(sky130):
+    assert [sky130.supply_level(pin) for pin in ("VPWR", "VPB", "VGND", "VNB")] == ["vdd", "vdd", "gnd", "gnd"]
+    with pytest.raises(KitError):
+        sky130.supply_level("A")
+
+
+def test_sky130_unknown_cell(sky130):
+    with pytest.raises(KitError, match="nosuchcell"):
+        sky130.cell("nosuchcell")
+
+
+def test_sky130_unknown_model_section(sky130):
+    with pytest.raises(KitError, match="section"):
+        sky130.model_lines("nosuchsection")
+
+
+# ----------------------------------------------------------------------------
+# Unknown kit and missing files
+# ----------------------------------------------------------------------------
+
+def test_unknown_kit():
+    with pytest.raises(KitError) as caught:
+        get_kit("nokit")
+    message = str(caught.value)
+    assert "nokit" in message
+    assert "sky130_fd_sc_hd" in message
+
+
+def test_missing_model_library(tmp_path):
+    missing = tmp_path / "missing.lib.spice"
+    kit = get_kit("sky130_fd_sc_hd", model_library=str(missing))
+    with pytest.raises(KitError, match="missing.lib.spice"):
+        kit.check_files()
+
+
+def test_missing_pdk_root(tmp_path):
+    kit = get_kit("sky130_fd_sc_hd", pdk_root=str(tmp_path))
+    with pytest.raises(KitError, match="missing file"):
+        kit.check_files()
+
+
+# ----------------------------------------------------------------------------
+# Garbled headers
+# ----------------------------------------------------------------------------
+
+def test_well_formed_header_reads(tmp_path):
+    header = read_header(write(tmp_path, header_text()))
+    assert header.nom_voltage == 1.8
+    assert header.slew_lower_rise == 0.2
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("changes", [
+    {"nom_voltage": None},
+    {"slew_derate_from_library": None},
+    {"nom_voltage": "high"},
+    {"input_threshold_pct_rise": "120.0"},
+    {"output_threshold_pct_fall": "-5.0"},
+    {"slew_lower_threshold_pct_rise": "80.0", "slew_upper_threshold_pct_rise": "20.0"},
+    {"slew_lower_threshold_pct_fall": "50.0", "slew_upper_threshold_pct_fall": "50.0"},
+    {"slew_derate_from_library": "1.5"},
+    {"time_unit": '"1 nanosecond"'},
+    {"time_unit": '"1nV"'},
+    {"voltage_unit": '"volts"'},
+], ids=["no_nom_voltage", "no_derate", "word_nom_voltage", "threshold_120", "threshold_negative",
+        "lower_above_upper", "lower_equals_upper", "derate_above_one", "unparsable_time_unit",
+        "time_unit_in_volts", "unparsable_voltage_unit"])
+def test_garbled_attribute(tmp_path, changes):
+    with pytest.raises(KitError):
+        read_header(write(tmp_path, header_text(changes)))
+
+
+@pytest.mark.parametrize("load_unit", ['(1.0, "pq")', '(one, "pf")', '(1.0)'],
+                         ids=["not_farad", "not_number", "one_argument"])
+def test_garbled_load_unit(tmp_path, load_unit):
+    with pytest.raises(KitError):
+        read_header(write(tmp_path, header_text(load_unit=load_unit)))
+
+
+def test_unclosed_group(tmp_path):
+    conditions = '    operating_conditions ("typical") {\n        voltage : 1.8;\n'
+    with pytest.raises(KitError):
+        read_header(write(tmp_path, header_text(conditions=conditions)))
+
+
+def test_stray_closing_brace(tmp_path):
+    # The extra brace closes the library before its cells.
+    with pytest.raises(KitError):
+        read_header(write(tmp_path, header_text(before_cell="    }\n")))
+
+
+def test_unreadable_header(tmp_path):
+    with pytest.raises(KitError):
+        read_header(tmp_path / "absent.lib")

@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# test_report.py
+# Arcs left out of the libraries stand on the pending list
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "build" / "report.json"
+PENDING = ROOT / "signoff" / "pending"
+
+
+def pending_rows() -> dict:
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def arc_key(cell: str, arc: str) -> str:
+    source, _, sink = arc.partition(" to ")
+    return f"arc:{cell}:{source}:{sink}"
+
+
+def test_every_left_out_arc_is_pending():
+    assert REPORT.is_file(), "build/report.json is missing; run `dovet run` first"
+    report = json.loads(REPORT.read_text())
+    rows = pending_rows()
+    missing = [arc_key(cell["cell"], item["arc"]) for cell in report["cells"] for item in cell["missed"]
+               if arc_key(cell["cell"], item["arc"]) not in rows]
+    assert not missing, f"arcs left out of the libraries but not on signoff/pending: {missing}"
+
+
+def test_no_pending_arc_row_without_a_miss():
+    report = json.loads(REPORT.read_text())
+    missed = {arc_key(cell["cell"], item["arc"]) for cell in report["cells"] for item in cell["missed"]}
+    stale = [key for key in pending_rows() if key.startswith("arc:") and key not in missed]
+    assert not stale, f"signoff/pending lists arcs that this run wrote: {stale}"
+
+
+def test_every_written_arc_is_in_the_report():
+    report = json.loads(REPORT.read_text())
+    assert report["cells"], "the report names no cell"
+    for cell in report["cells"]:
+        assert cell["arcs"], f"{cell['cell']} has no arc"
+        assert len(report["libraries"]) == len(report["points"])

@@ -1,0 +1,50 @@
+# DOVET
+
+DOVET (Delay Over Voltage and Extreme Temperature) is a regression bench for standard-cell timing over temperature and supply. It characterises cells of sky130_fd_sc_hd with ngspice 45, driven in-process through libngspice, and writes one small Liberty library for every operating point. The kit models are parsed once per worker process, and temperature, supply, input slew, load and side-input states are changed inside that session.
+
+Every number in a written library comes from the bench's own ngspice runs. No table is taken from a shipped library. The kit's shipped Liberty header supplies the nominal voltage, thresholds, slew derate, default_max_transition and units.
+
+## 1. Tools
+
+The tools listed below must be on PATH. The kits are read from `$PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with libngspice | every simulation (the shared library is loaded through ctypes) |
+| Yosys | maps a small design onto each written library |
+| OpenSTA (`sta`) | reads each written library, run by `signoff` |
+| `signoff` | the project's sign-off: only a last line of SIGNOFF PASS is signed off |
+| Python 3.11 | the `dovet` package, with numpy and tqdm from PyPI |
+
+## 2. Set-up on a fresh machine
+
+The main job characterises the cells of the embedded default configuration (`configs/sky130.toml`) at the four sign-off corners, writes the libraries under `build/lib` and prints a short report:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/dovet run
+```
+
+The tests need those libraries, so the test command writes them first (results are cached under `build/cache`, so a second run simulates only what changed):
+
+<!-- test command -->
+```
+python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dovet run --quiet && .venv/bin/python -m pytest -q
+```
+<!-- end -->
+
+CI runs `bash .ci/run`, which calls the test command above, then `signoff run signoff/sky130.toml` on the libraries just written, and prints `signoff/pending`.
+
+## 3. Commands
+
+The commands of `dovet` are listed below.
+
+| Command | Action |
+|---|---|
+| `dovet run [CONFIG]` | characterise a bench, write one library per point, print and save the report (`build/report.json`) |
+| `dovet run --jobs N` | at most N ngspice workers at once (default: the number of cores) |
+| `dovet run --no-cache` | simulate every deck again |
+| `dovet header [CONFIG]` | print the kit header values that the bench uses |
+
+## 4. Sign-off
+
+`signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
