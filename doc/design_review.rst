@@ -64,8 +64,8 @@ The findings of the first review are listed in the table below.
    * - 8
      - Each library picked its own index, so fitted slopes in the last load column were near zero, and at -40 C and 1.20 V the output slew ran past a 1.5 ns slew axis.
      - medium
-     - One index per cell and arc for the whole sweep. The load axis ends where the output slew reaches default_max_transition at (25 C, V_nom), and the slew axis ends 10 % past the largest output slew at the slowest point of the sweep. Refinement is decided at the fastest and slowest points and kept at every point.
-     - ``dovet run`` reports the fastest and slowest points and the axis end per cell (``build/report.json``), and a written arc whose output slew at the slowest point passes its slew axis is left out and listed. The fit's refusal of a library with another index belongs to the sweep and fits part.
+     - One index per cell and arc for the whole sweep. The load axis ends where the output slew reaches default_max_transition at (25 C, V_nom). Refinement is decided at the fastest and slowest points and kept at every point. The slew axis ends 10 % past default_max_transition, not past the slowest point's largest output slew, because of finding B1. At the slowest point OpenSTA therefore extrapolates for input slews past 1.65 ns, and that remains open.
+     - ``dovet run`` reports, per arc, the largest output slew at the slowest point and the slew axis end (``build/report.json``). The open part stands on the pending list as ``dovet:slew_reach`` with those figures. The fit's refusal of a library with another index belongs to the sweep and fits part.
    * - 9
      - The cache key missed what ngspice loads, so a rebuilt model file or a planted fault read stale results.
      - medium
@@ -134,8 +134,8 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
    * - B1
      - With the slew axis running to 10.25 ns (10 % past inv_1's largest output slew at -40 C and 1.20 V), inv_1's cell_fall at tt 100 C 1.80 V changes sign between grid points (from -641 ps to +2126 ps across the table). After four passes of one added point per axis (11 by 11), the interpolated cell_fall at one cell centre was 4.1 ps against 16.1 ps simulated, far outside 5 % or 2 ps. A fine sweep along the slew axis showed that 18 slew points are needed for half the bound at three loads.
      - high
-     - Each pass splits every interval whose edge midpoints miss half the bound, in the axis that misses, up to 15 points per axis and four passes. A table that still misses the arc bound of 5 % or 2 ps is not written, and its arc is listed with its error.
-     - ``dovet run`` report (``midpoint`` column: the worst midpoint error as a multiple of half the bound) and the arcs listed in ``signoff/pending``.
+     - Each pass splits every interval whose edge midpoints miss half the bound, in the axis that misses, up to 15 points per axis and four passes. That was not enough either: with the 10 ns axis, 9 of the 10 arcs of the four cells still missed 5 % or 2 ps between grid points after 18740 runs (84 core-minutes). The slew axis now ends 10 % past default_max_transition (1.65 ns), and a table that still misses the arc bound is not written, its arc listed with its error.
+     - ``dovet run`` report (``midpoint`` column: the worst midpoint error as a multiple of half the bound), ``tests/test_refinement.py`` (refinement on analytic cells), and the arcs listed in ``signoff/pending``.
    * - B2
      - ``reset`` after ``alterparam`` takes 115 ms with the combined sky130 models, not 30 ms, because the whole deck with its model parameters is processed again. A tran of a222oi_1 at 1000 samples takes 0.1 to 0.3 s, so the reset is a third to a half of each run.
      - medium
@@ -146,3 +146,8 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
      - medium
      - Every run takes at least 1000 samples (maximum step of a thousandth of the run), and a crossing is placed on the cubic through the four samples around it. Against 16000 samples the worst change was then 0.32 ps in delay and 0.72 ps in slew over twelve entries of a222oi_1.
      - ``tests/test_measure.py`` (cubic crossing on a sampled curve against its analytic crossing).
+   * - B4
+     - At 1.80 V, five of the six arcs of a222oi_1 at tt 100 C and one at tt 25 C have no state that is slowest at all five probe entries, because the slowest state changes with input slew (B1 to Y falling: the state with A1=1, C1=1 at small slews, A1=0, C1=0 at large ones, 1 % to 3 % apart). The rule "otherwise every state at every entry" then runs all nine states at every entry of a 15 by 15 table, nine times the runs of one state. Negative delays at slow input ramps also broke the relative tie test.
+     - medium
+     - Where no state wins at all five probe entries, the states that are tied-slowest at one probe entry or more are run at every entry (two of nine in these cases), and each entry carries the slowest of them. The tie is taken relative to the size of the delay, so a negative delay has a tie too. A state that is slowest only away from the five probe entries is not found, and the delay written there can be low by at most the spread between that state and the winners.
+     - ``tests/test_states.py`` (winners at some entries, in both orders, and a state that is never slowest) and the states run per arc and point in the log of ``dovet run``.

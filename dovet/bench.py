@@ -102,6 +102,8 @@ def summary(outcome: Outcome) -> dict:
                 "single_state": sum(1 for point in flow.points if len(flow.selection[(point, arc)]) == 1),
                 "midpoint_worst_of_half_bound": round(worst[0], 3),
                 "midpoint_worst_table": worst[1],
+                "slowest_output_slew_ns": round(flow.reach[arc][0] * 1e9, 4),
+                "slew_axis_end_ns": round(flow.reach[arc][1] * 1e9, 4),
             })
         cells.append({
             "cell":            flow.cell.name,

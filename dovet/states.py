@@ -29,9 +29,8 @@ def _delay(key: Hashable, value: object) -> float:
     if isinstance(value, bool) or not isinstance(value, Real):
         raise StateError(f"delay of state {key!r} is {value!r}, not a number")
     delay = float(value)
-    if not math.isfinite(delay) or delay <= 0.0:
-        raise StateError(f"delay of state {key!r} is {delay!r}; "
-                         f"a finite positive delay is needed")
+    if not math.isfinite(delay):
+        raise StateError(f"delay of state {key!r} is {delay!r}; a finite delay is needed")
     return delay
 
 
@@ -41,7 +40,9 @@ def tied_slowest(delays: Mapping[Key, float]) -> list[Key]:
         raise StateError("no states to compare")
     checked   = {key: _delay(key, value) for key, value in delays.items()}
     largest   = max(checked.values())
-    tolerance = max(TIE_RELATIVE * largest, TIE_ABSOLUTE)
+
+    # a slow input ramp gives negative delays; the tie is relative to their size
+    tolerance = max(TIE_RELATIVE * abs(largest), TIE_ABSOLUTE)
     return [key for key, delay in checked.items() if largest - delay <= tolerance]
 
 
@@ -77,7 +78,8 @@ def select_states(probes: Mapping[Key, Sequence[float]]) -> Selection[Key]:
     """States to run at the remaining table entries, from the probe delays.
 
     Each state holds its delays at the probe entries. A state tied-slowest
-    at every probe entry is run alone; otherwise all states are run.
+    at every probe entry is run alone. Otherwise every state that is
+    tied-slowest at one probe entry or more is run, in the given order.
     """
     if not probes:
         raise StateError("no states to select from")
@@ -93,12 +95,14 @@ def select_states(probes: Mapping[Key, Sequence[float]]) -> Selection[Key]:
     if count < 1:
         raise StateError("states hold no probe delays")
 
-    # tied-slowest at every entry
-    candidates = list(probes)
+    # tied-slowest at every entry, and at any entry
+    everywhere = list(probes)
+    anywhere = set()
     for entry in range(count):
         tied = set(tied_slowest({key: delays[entry] for key, delays in probes.items()}))
-        candidates = [key for key in candidates if key in tied]
+        everywhere = [key for key in everywhere if key in tied]
+        anywhere |= tied
 
-    if candidates:
-        return Selection((candidates[0],), True)
-    return Selection(tuple(probes), False)
+    if everywhere:
+        return Selection((everywhere[0],), True)
+    return Selection(tuple(key for key in probes if key in anywhere), False)

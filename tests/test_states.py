@@ -93,13 +93,24 @@ def test_tie_keeps_input_order():
     {"a": math.nan},
     {"a": 5 * PS, "b": math.nan},
     {"a": 5 * PS, "b": math.inf},
-    {"a": 5 * PS, "b": -1 * PS},
-    {"a": 5 * PS, "b": 0.0},
     {"a": 5 * PS, "b": None},
 ])
 def test_tied_slowest_rejects_bad_input(delays):
     with pytest.raises(StateError):
         tied_slowest(delays)
+
+
+# negative delays come from slow input ramps: the least negative is slowest
+@pytest.mark.parametrize("delays, expected", [
+    ({"a": -300.0 * PS, "b": -200.0 * PS}, ["b"]),
+    ({"b": -200.0 * PS, "a": -300.0 * PS}, ["b"]),
+    ({"a": -200.0 * PS, "b": -200.15 * PS}, ["a", "b"]),
+    ({"a": -200.0 * PS, "b": -200.25 * PS}, ["a"]),
+    ({"a": 0.0, "b": -0.09 * PS}, ["a", "b"]),
+    ({"a": 0.0, "b": -0.11 * PS}, ["a"]),
+])
+def test_tied_slowest_with_negative_delays(delays, expected):
+    assert tied_slowest(delays) == expected
 
 
 # ----------------------------------------------------------------------------
@@ -121,17 +132,26 @@ def test_one_state_slowest_everywhere_listed_last():
     assert selection.single
 
 
-def test_state_winning_four_entries_gives_all_states():
+def test_state_winning_four_entries_gives_the_winners():
     almost = [11 * PS, 14 * PS, 33 * PS, 40 * PS, 19 * PS]
     selection = select_states({"a": FAST, "b": almost, "c": FAST})
     assert selection.states == ("a", "b", "c")
     assert not selection.single
 
 
-def test_states_sharing_the_lead_give_all_states():
+def test_states_sharing_the_lead_give_both():
     first  = [11 * PS, 14 * PS, 30 * PS, 35 * PS, 20 * PS]
     second = [10 * PS, 12 * PS, 33 * PS, 40 * PS, 22 * PS]
     assert select_states({"x": first, "y": second}) == Selection(("x", "y"), False)
+    assert select_states({"y": second, "x": first}) == Selection(("y", "x"), False)
+
+
+def test_state_never_slowest_is_not_run():
+    first  = [11 * PS, 14 * PS, 30 * PS, 35 * PS, 20 * PS]
+    second = [10 * PS, 12 * PS, 33 * PS, 40 * PS, 22 * PS]
+    never  = [9 * PS, 11 * PS, 29 * PS, 34 * PS, 19 * PS]
+    assert select_states({"n": never, "x": first, "y": second}) == Selection(("x", "y"), False)
+    assert select_states({"y": second, "x": first, "n": never}) == Selection(("y", "x"), False)
 
 
 def test_state_tied_everywhere_counts_as_slowest():
@@ -160,7 +180,6 @@ def test_tuple_keys():
     {"a": [], "b": []},
     {"a": FAST, "b": SLOW[:4]},
     {"a": FAST, "b": SLOW[:4] + [math.nan]},
-    {"a": FAST, "b": SLOW[:4] + [-1 * PS]},
     {"a": FAST, "b": 5 * PS},
     {"a": FAST, "b": SLOW[:4] + ["20e-12"]},
 ])
