@@ -151,3 +151,13 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
      - medium
      - Where no state wins at all five probe entries, the states that are tied-slowest at one probe entry or more are run at every entry (two of nine in these cases), and each entry carries the slowest of them. The tie is taken relative to the size of the delay, so a negative delay has a tie too. A state that is slowest only away from the five probe entries is not found, and the delay written there can be low by at most the spread between that state and the winners.
      - ``tests/test_states.py`` (winners at some entries, in both orders, and a state that is never slowest) and the states run per arc and point in the log of ``dovet run``.
+   * - B5
+     - With the trapezoidal rule and 1000 samples a run, the supply currents ring after the fast input edge, and the internal energy of buf_1 at ss -40 C 1.60 V, 5 ps and 113 fF came out as -227 fJ for rise plus fall, where a run of 10000 samples gives 8.5 fJ. Signoff's energy comparison failed on three arcs.
+     - high
+     - The delay and capacitance decks integrate with Gear, and each supply charge is integrated inside ngspice (a current-controlled source into a capacitor) rather than from the sampled currents. At 1000 samples the same entry then gives 8.5 fJ. Against 16000 trapezoidal samples, delays of a222oi_1 moved by at most 1.0 ps (1.5 %) and slews by 4.1 ps (0.7 %).
+     - ``tests/test_peer.py`` (energy against a separately written deck) and signoff's energy comparison in ``signoff run``.
+   * - B6
+     - Where the slowest state changes between entries, a slew table that takes the slew of the slowest-delay state steps between the states' slews (a222oi_1 C1 to Y falling at -40 C, 1.20 V: 65.8 ps interpolated against 58.3 ps simulated between grid points, after 15 points on each axis).
+     - medium
+     - Delay and slew are each the largest over the states run at an entry, so a table has kinks but no steps. The energy is that of the state with the largest delay.
+     - ``tests/test_refinement.py`` (the slowest of two winning states at every entry).

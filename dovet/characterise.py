@@ -325,12 +325,19 @@ class CellFlow:
     # Tables
     # ------------------------------------------------------------------------
 
-    def entry(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> tuple[dict, int]:
-        """Figures of the slowest selected state at one entry."""
+    def entry(self, point: Point, arc: Arc, slew: float, load: float, edge: str, figure: str) -> float:
+        """One figure at one entry over the states run there.
+
+        Delay and slew are each the largest over those states, so that a change
+        of slowest state between entries leaves no step in the slew table. The
+        energy is that of the state with the largest delay.
+        """
         states = self.selection[(point, arc)]
-        delays = {state: self.edge_result(point, arc, state, slew, load, edge)["delay"] for state in states}
-        state = max(delays, key=lambda key: (delays[key], -key))
-        return self.edge_result(point, arc, state, slew, load, edge), state
+        results = {state: self.edge_result(point, arc, state, slew, load, edge) for state in states}
+        if figure in ("delay", "transition"):
+            return max(result[figure] for result in results.values())
+        slowest = max(results, key=lambda state: (results[state]["delay"], -state))
+        return results[slowest][figure]
 
     def grid_items(self, point: Point, arc: Arc, slews=None, loads=None):
         slews = self.slews[arc] if slews is None else slews
@@ -344,7 +351,7 @@ class CellFlow:
         values = np.empty((len(slews), len(loads)))
         for row, slew in enumerate(slews):
             for column, load in enumerate(loads):
-                values[row, column] = self.entry(point, arc, slew, load, edge)[0][figure]
+                values[row, column] = self.entry(point, arc, slew, load, edge, figure)
         return values
 
     # ------------------------------------------------------------------------
@@ -453,9 +460,9 @@ class CellFlow:
                         else:
                             ends = [(slew, loads[column]), (slew, loads[column + 1])]
                             position, index = load, loads[column:column + 2]
-                        values = [self.entry(point, arc, *end, edge)[0][figure] for end in ends]
+                        values = [self.entry(point, arc, *end, edge, figure) for end in ends]
                         guess = linear(index, values, position)
-                        actual = self.entry(point, arc, slew, load, edge)[0][figure]
+                        actual = self.entry(point, arc, slew, load, edge, figure)
                         allowed = max(self.settings.refine_relative * abs(actual), self.settings.refine_absolute)
                         worst = max(worst, abs(guess - actual) / allowed)
         return worst
@@ -472,7 +479,7 @@ class CellFlow:
                 for figure, name in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
                     grid = self.table(point, arc, figure, edge, corners_slew, corners_load)
                     guess = bilinear(corners_slew, corners_load, grid, *middle)
-                    actual = self.entry(point, arc, *middle, edge)[0][figure]
+                    actual = self.entry(point, arc, *middle, edge, figure)
                     allowed = max(settings.refine_relative * abs(actual), settings.refine_absolute)
                     ratio = abs(guess - actual) / allowed
                     if ratio > worst[0]:

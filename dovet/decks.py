@@ -13,6 +13,11 @@ from dovet.kits.base import CellInfo, Kit, subckt_ports
 
 TEMPLATES = ("delay", "capacitance", "leakage")
 
+CHARGE_GAIN            = 1000.0
+INTEGRATOR_CAPACITANCE = 1e-9
+INTEGRATOR_RESISTANCE  = 1e6
+CHARGE_SCALE           = INTEGRATOR_CAPACITANCE / CHARGE_GAIN
+
 
 def template_text(name: str) -> str:
     if name not in TEMPLATES:
@@ -108,6 +113,18 @@ class Harness:
         loads = [f"Cload_{pin.name.lower()} {node(pin.name)} 0 {{load_{pin.name.lower()}}}"
                  for pin in self.cell.outputs]
 
+        # each integrator holds CHARGE_GAIN times the charge, well above chgtol
+        integrators = []
+        if self.template != "leakage":
+            sources = [supply_source(pin) for pin in ports
+                       if pin in self.cell.supplies and self.kit.supply_level(pin) == "vdd"]
+            sources += [input_source(pin) for pin in self.cell.inputs]
+            for source in sources:
+                name = source.lower()
+                integrators += [f"Fq_{name} 0 q_{name} {source} {CHARGE_GAIN:g}",
+                                f"Cq_{name} q_{name} 0 {INTEGRATOR_CAPACITANCE:g}",
+                                f"Rq_{name} q_{name} 0 {INTEGRATOR_RESISTANCE:g}"]
+
         substitutions = {
             "cell":        self.cell.name,
             "models":      "\n".join(self.kit.model_lines(self.section)),
@@ -117,6 +134,7 @@ class Harness:
             "supplies":    "\n".join(supplies),
             "inputs":      "\n".join(inputs),
             "loads":       "\n".join(loads),
+            "integrators": "\n".join(integrators),
             "nodes":       " ".join(node(port) for port in ports),
             "temperature": f"{temperature:.12g}",
             "analysis":    analysis,

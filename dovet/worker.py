@@ -10,7 +10,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from dovet.errors import DovetError, MeasurementError, SimulationError
-from dovet.measure import crossing, integral, sample, transition
+from dovet.decks import CHARGE_SCALE
+from dovet.measure import crossing, sample, transition
 
 SETTLE_TOLERANCE = 0.10      # outcome: within 10 % of the rail
 WINDOW_TOLERANCE = 1e-3      # window: settled to 0.1 % so the supply charge is complete
@@ -132,9 +133,9 @@ def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list
     result = {"window": window}
 
     if request.kind == "capacitance":
-        current = session.vector(f"vin_{request.pin.lower()}#branch")
+        counter = session.vector(f"q_vin_{request.pin.lower()}")
         for begin, end, input_edge, _ in segments:
-            charge = -integral(time, current, begin, end)
+            charge = -(sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
             if input_edge == "fall":
                 charge = -charge
             if not charge > 0.0:
@@ -144,7 +145,8 @@ def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list
         return result
 
     levels = {name: session.vector(name.lower()) for name in outputs}
-    supplies = {vector: session.vector(vector) for vector, _ in request.supplies}
+    counters = {vector: session.vector("q_" + vector.split("#")[0]) for vector, level in request.supplies
+                if level == "vdd"}
     edges = request.edges
     for begin, end, input_edge, output_edge in segments:
         rising_in = input_edge == "rise"
@@ -162,9 +164,8 @@ def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list
 
         # supply energy, less leakage and the charge of loads that rose
         supplied = 0.0
-        for vector, level in request.supplies:
-            if level == "vdd":
-                supplied -= request.vdd * integral(time, supplies[vector], begin, end)
+        for vector, counter in counters.items():
+            supplied -= request.vdd * (sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
         settled = end - 1e-15 if end < time[-1] else time[-1]
         leakage = _static_power(session, request.supplies, request.vdd, settled, time)
         energy = supplied - leakage * (end - begin)

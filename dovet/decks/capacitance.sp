@@ -20,6 +20,13 @@ ${loads}
 
 X1 ${nodes} ${cell}
 
+* charge integrators: v(q_NAME) times charge_scale is the charge through source NAME
+${integrators}
+
+* Gear integration: the trapezoidal rule rings on the supply currents at
+* 1000 samples a run and put internal energy out by up to 40 fJ at 113 fF.
+.options method=gear
+
 .option temp=${temperature}
 ${analysis}
 .end
