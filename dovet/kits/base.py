@@ -103,17 +103,22 @@ def _number(attributes: dict, key: str, source: str) -> float:
     return value
 
 
-def read_header(path: Path) -> Header:
-    """Read units, thresholds, derate and nominal conditions of a shipped Liberty file."""
-    source = str(path)
+def _read_kit_liberty(path: Path, parse, what: str):
+    """Parse part of a shipped Liberty file; any fault is a KitError."""
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise KitError(f"cannot read kit Liberty header {source}: {error}") from None
+        raise KitError(f"cannot read kit Liberty {path}: {error}") from None
     try:
-        library = parse_liberty_header(text, source)
+        return parse(text)
     except LibertyError as error:
-        raise KitError(f"garbled kit Liberty header: {error}") from None
+        raise KitError(f"garbled kit Liberty {what}: {error}") from None
+
+
+def read_header(path: Path) -> Header:
+    """Read units, thresholds, derate and nominal conditions of a shipped Liberty file."""
+    source = str(path)
+    library = _read_kit_liberty(path, lambda text: parse_liberty_header(text, source), "header")
     attributes = library.attributes
 
     # thresholds in percent
@@ -201,14 +206,7 @@ class CellInfo:
 
 def read_cell(path: Path, name: str) -> CellInfo:
     """Pins, function and area of one cell; no table is read."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"cannot read kit Liberty {path}: {error}") from None
-    try:
-        group = extract_cell(text, name)
-    except LibertyError as error:
-        raise KitError(f"kit Liberty {path}: {error}") from None
+    group = _read_kit_liberty(path, lambda text: extract_cell(text, name, str(path)), f"cell {name}")
     if "area" not in group.attributes:
         raise KitError(f"kit Liberty {path}: cell {name} has no area")
     pins = []
