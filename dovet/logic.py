@@ -82,10 +82,7 @@ def _variable(name: str) -> Expression:
 # Function parser
 # ----------------------------------------------------------------------------
 
-# precedence: NOT > AND > XOR > OR
-
-# OpenSTA and the Liberty reference bind XOR tighter than AND, so a function
-# that mixes the two without parentheses can read differently there.
+# precedence: NOT > XOR > AND > OR, as in the Liberty reference and OpenSTA
 
 _AND_SIGNS  = "&*"
 _OR_SIGNS   = "|+"
@@ -149,21 +146,14 @@ class _FunctionParser:
         return expression
 
     def or_level(self) -> Expression:
-        operands = [self.xor_level()]
+        operands = [self.and_level()]
         while self.peek()[0] in _OR_SIGNS:
             self.take()
-            operands.append(self.xor_level())
+            operands.append(self.and_level())
         return operands[0] if len(operands) == 1 else Expression("|", tuple(operands))
 
-    def xor_level(self) -> Expression:
-        expression = self.and_level()
-        while self.peek()[0] == "^":
-            self.take()
-            expression = Expression("^", (expression, self.and_level()))
-        return expression
-
     def and_level(self) -> Expression:
-        operands = [self.unary()]
+        operands = [self.xor_level()]
         while True:
             kind = self.peek()[0]
             if kind in _AND_SIGNS:
@@ -171,8 +161,15 @@ class _FunctionParser:
             elif kind not in ("name", "quoted", "(", "!"):
                 break
             # an operand right after an operand is an implied AND
-            operands.append(self.unary())
+            operands.append(self.xor_level())
         return operands[0] if len(operands) == 1 else Expression("&", tuple(operands))
+
+    def xor_level(self) -> Expression:
+        expression = self.unary()
+        while self.peek()[0] == "^":
+            self.take()
+            expression = Expression("^", (expression, self.unary()))
+        return expression
 
     def unary(self) -> Expression:
         if self.peek()[0] == "!":

@@ -55,8 +55,8 @@ def test_two_input_functions(text, rule):
     # AND binds tighter than XOR, XOR tighter than OR
     ("A | B & C",   lambda a, b, c: a or (b and c)),
     ("A & B | C",   lambda a, b, c: (a and b) or c),
-    ("A ^ B & C",   lambda a, b, c: a != (b and c)),
-    ("A & B ^ C",   lambda a, b, c: (a and b) != c),
+    ("A ^ B & C",   lambda a, b, c: (a != b) and c),
+    ("A & B ^ C",   lambda a, b, c: a and (b != c)),
     ("A | B ^ C",   lambda a, b, c: a or (b != c)),
     ("A ^ B | C",   lambda a, b, c: (a != b) or c),
     ("A B + C",     lambda a, b, c: (a and b) or c),
@@ -83,7 +83,7 @@ def test_variables_sorted_and_unique():
 
 def test_text_form_shows_grouping():
     assert str(parse_function("!(A B)+C'")) == "(!(A&B)|!C)"
-    assert str(parse_function("A | B ^ C & 1")) == "(A|(B^(C&1)))"
+    assert str(parse_function("A | B ^ C & 1")) == "(A|((B^C)&1))"
 
 
 def test_evaluate_missing_variable():
