@@ -15,7 +15,7 @@ from dovet.interpolate import bilinear, linear
 from dovet.kits.base import CellInfo, Kit
 from dovet.logic import arc_sense, parse_function, sensitising_states
 from dovet.points import Point
-from dovet.states import select_states
+from dovet.states import select_states, slowest
 from dovet.worker import Edges, LeakageRequest, SwitchRequest
 
 log = logging.getLogger("dovet")
@@ -336,8 +336,7 @@ class CellFlow:
         results = {state: self.edge_result(point, arc, state, slew, load, edge) for state in states}
         if figure in ("delay", "transition"):
             return max(result[figure] for result in results.values())
-        slowest = max(results, key=lambda state: (results[state]["delay"], -state))
-        return results[slowest][figure]
+        return results[slowest({state: result["delay"] for state, result in results.items()})][figure]
 
     def grid_items(self, point: Point, arc: Arc, slews=None, loads=None):
         slews = self.slews[arc] if slews is None else slews
