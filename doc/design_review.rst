@@ -139,7 +139,7 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
    * - B2
      - ``reset`` after ``alterparam`` takes 115 ms with the combined sky130 models, not 30 ms, because the whole deck with its model parameters is processed again. A tran of a222oi_1 at 1000 samples takes 0.1 to 0.3 s, so the reset is a third to a half of each run.
      - medium
-     - None yet. The specified order (``alterparam``, ``reset``, ``option temp``) is kept, and the budget is counted with the measured cost.
+     - None yet. The specified order (``alterparam``, ``reset``, ``option temp``) is kept, and the budget is counted with the measured cost. The CI benchmark measured 0.276 core-seconds a run over 12591 runs, against the 0.15 s of the plan, and ``.ci/run`` took 31.0 minutes on 2 cores.
      - The CI benchmark in ``reports/ci_benchmark.md``.
    * - B3
      - ngspice keeps its samples accurate but takes long steps on smooth stretches, so a crossing found on a straight line between samples moved by up to 33 ps (a222oi_1, 10 ns slew) between 300 and 16000 samples a run.

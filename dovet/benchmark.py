@@ -63,7 +63,7 @@ def main(argv=None) -> int:
         f"| characterisation step, wall time | {seconds:.0f} s ({seconds / 60:.1f} min) |",
         f"| wall time per ngspice run, on {cores} cores | {seconds / runs:.3f} s |",
         f"| core time per ngspice run (wall time x cores / runs) | {seconds * cores / runs:.3f} s |",
-        f"| test command (characterisation and pytest) | {times['tests']} s |",
+        f"| test command (venv install, characterisation and pytest) | {times['tests']} s |",
         f"| signoff run | {times['signoff']} s |",
         f"| .ci/run as a whole | {times['total']} s ({times['total'] / 60:.1f} min) |",
         "",
@@ -74,6 +74,26 @@ def main(argv=None) -> int:
     ]
     for cell in report["cells"]:
         lines.append(f"| {cell['cell']} | {cell['runs']} |")
+    lines += [
+        "",
+        "## 3. Index of every arc",
+        "",
+        "The index that the same run chose for every arc is given in the table below, with the largest output "
+        "slew of the arc at the slowest point against the end of its slew axis.",
+        "",
+        "| Cell | Arc | Slew points | Load points | Largest output slew at the slowest point | Slew axis end |",
+        "|---|---|---|---|---|---|",
+    ]
+    for cell in report["cells"]:
+        for arc in cell["arcs"]:
+            lines.append(f"| {cell['cell']} | {arc['arc']} | {arc['slew_points']} | {arc['load_points']} | "
+                         f"{arc['slowest_output_slew_ns']:.3f} ns ({cell['slowest']}) | "
+                         f"{arc['slew_axis_end_ns']:.3f} ns |")
+    missed = [(cell["cell"], item) for cell in report["cells"] for item in cell["missed"]]
+    lines.append("")
+    lines.append("Arcs left out of the libraries in this run: " +
+                 ("; ".join(f"{cell} {item['arc']} ({item['error']})" for cell, item in missed) if missed
+                  else "none."))
     lines.append("")
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
