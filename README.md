@@ -48,3 +48,7 @@ The commands of `dovet` are listed below.
 ## 4. Sign-off
 
 `signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
+
+## 5. Reports
+
+`reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
