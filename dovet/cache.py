@@ -52,6 +52,14 @@ def request_deck(harness: Harness, request) -> str:
     raise TypeError(type(request).__name__)
 
 
+def measurement_settings(request) -> str:
+    """What the measurement reads beyond the deck: thresholds, senses, pins, supplies."""
+    if isinstance(request, SwitchRequest):
+        return repr((request.kind, request.pin, request.output, request.senses, request.edges,
+                     request.supplies, sorted(request.levels.items()), request.window))
+    return repr((sorted(request.levels.items()), request.supplies))
+
+
 class Cache:
     """SQLite store of run results; every write is one transaction."""
 
@@ -69,6 +77,7 @@ class Cache:
     def key(self, harness: Harness, request) -> str:
         hasher = hashlib.sha256(self.environment.encode())
         hasher.update(request_deck(harness, request).encode())
+        hasher.update(measurement_settings(request).encode())
         return hasher.hexdigest()
 
     def get(self, keys: list[str]) -> dict:
