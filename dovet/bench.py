@@ -127,6 +127,11 @@ def summary(outcome: Outcome) -> dict:
     }
 
 
+def missed_arcs(data: dict) -> list[tuple[str, dict]]:
+    """(cell, miss) for every arc that a run left out of its libraries."""
+    return [(cell["cell"], item) for cell in data["cells"] for item in cell["missed"]]
+
+
 def report_text(data: dict) -> str:
     lines = [f"DOVET run of {data['config']} with {data['ngspice']}",
              f"{data['simulations']} simulations, {data['model_parses']} model parses, {data['seconds']} s", ""]
@@ -142,7 +147,7 @@ def report_text(data: dict) -> str:
             lines.append(f"{cell['cell']:34} {arc['arc']:10} {arc['sense']:15} {arc['states']:6d} "
                          f"{arc['slew_points']:5d} {arc['load_points']:5d} {arc['single_state']:6d} "
                          f"{arc['midpoint_worst_of_half_bound']:8.3f}")
-    missed = [(cell["cell"], item) for cell in data["cells"] for item in cell["missed"]]
+    missed = missed_arcs(data)
     lines.append("")
     if missed:
         lines.append("Arcs left out of the libraries:")

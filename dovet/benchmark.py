@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dovet.bench import missed_arcs
+
 
 def read_times(path: Path) -> dict:
     times = {}
@@ -89,7 +91,7 @@ def main(argv=None) -> int:
             lines.append(f"| {cell['cell']} | {arc['arc']} | {arc['slew_points']} | {arc['load_points']} | "
                          f"{arc['slowest_output_slew_ns']:.3f} ns ({cell['slowest']}) | "
                          f"{arc['slew_axis_end_ns']:.3f} ns |")
-    missed = [(cell["cell"], item) for cell in report["cells"] for item in cell["missed"]]
+    missed = missed_arcs(report)
     lines.append("")
     lines.append("Arcs left out of the libraries in this run: " +
                  ("; ".join(f"{cell} {item['arc']} ({item['error']})" for cell, item in missed) if missed

@@ -53,7 +53,7 @@ def test_included_file_changed_under_the_same_path(tmp_path):
     model = tmp_path / "model.spice"
     top = tmp_path / "top.spice"
     model.write_text(".param vth0=0.45\n")
-    top.write_text('.include "model.spice"\\n')
+    top.write_text('.include "model.spice"\n')
     before = file_digest(top)
     model.write_text(".param vth0=0.46\n")
     assert file_digest(top) != before

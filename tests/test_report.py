@@ -6,18 +6,15 @@
 import json
 from pathlib import Path
 
+from dovet.pending import read_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "build" / "report.json"
 PENDING = ROOT / "signoff" / "pending"
 
 
 def pending_rows() -> dict:
-    rows = {}
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason.strip()
-    return rows
+    return read_rows(PENDING.read_text())
 
 
 def arc_key(cell: str, arc: str) -> str:
