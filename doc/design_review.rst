@@ -10,7 +10,7 @@ DOVET design review
 1. Scope
 ========
 
-The plan of the bench was reviewed before design work by reviewers who had only the requirements and the plan. A second review read the plan and the specification again and raised four cases. Work on the characteriser raised three more findings, which are recorded in the same way. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part, and the part stands on ``signoff/pending`` until it is built.
+The plan of the bench was reviewed before design work by reviewers who had only the requirements and the plan. A second review read the plan and the specification again and raised four cases. Work on the characteriser raised more findings, which are recorded in the same way. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part, and the part stands on ``signoff/pending`` until it is built.
 
 2. Findings of the first review
 ===============================
@@ -54,12 +54,12 @@ The findings of the first review are listed in the table below.
    * - 6
      - One job per cell serialises the full sweep on mux4_2.
      - medium
-     - A job is one cell and about ten points. Within this part, a batch of runs is split over the idle workers of a harness, so one slow cell does not hold a single core.
-     - Not built yet: the full-sweep benchmark on 8 cores (``dovet:sweep``).
+     - A job is one cell and about ten points. The runs of every cell go into one queue of small batches (at most 16 runs), and each of ``--jobs`` lanes takes the oldest batch whose harness has an idle worker, or starts a worker for the oldest batch, so no lane waits behind one slow cell or one model parse.
+     - ``tests/test_runner.py`` (lanes used, batch order, worker choice and the worker limit, without ngspice) and ``reports/pool_benchmark.md`` (share of the cores used on one cell). The full-sweep benchmark on 8 cores belongs to the sweep and fits part (``dovet:sweep``).
    * - 7
      - The side-state shortcut falls back to every state on mux4_2, whose states differ by 0.06 % (0.07 ps).
      - medium
-     - States within 0.1 % or 0.1 ps of the slowest at a probe entry are tied with it.
+     - States within 0.1 % or 0.1 ps of the slowest are tied with it. The probe-entry shortcut that the tie served is gone (finding B4), and how tied states stand for each other on mux4_2 belongs to the remaining cells part.
      - ``tests/test_states.py``: tied and untied values in both orders, and cases just past each tie limit. The mux4_2 run belongs to the remaining cells part.
    * - 8
      - Each library picked its own index, so fitted slopes in the last load column were near zero, and at -40 C and 1.20 V the output slew ran past a 1.5 ns slew axis.
@@ -74,8 +74,8 @@ The findings of the first review are listed in the table below.
    * - 10
      - In ngspice 45 an ``option temp`` given before ``reset`` is dropped, so every point ran at 27 C.
      - medium
-     - ``alterparam``, then ``reset``, then ``option temp`` for every run. The temperature is written into the keyed deck text.
-     - ``tests/test_session.py``: one session gives different delays at 25 C and 100 C, a point repeated after others is identical to the last digit, and a fresh session agrees with an altered one.
+     - Runs no longer reset (finding B2). Supplies, input edges and levels and loads are set by ``alter`` of their devices, each value is read back, and the temperature follows by ``option temp``. The rendered deck holds the same values and is the cache key.
+     - ``tests/test_session.py``: one session gives different delays at 25 C and 100 C, a point repeated after others is identical to the last digit, a fresh session agrees with an altered one, and a222oi_1 A1 to Y in all nine side states gives identical figures with and without a reset before each run.
    * - 11
      - Inversion was a sign test on slopes near zero, so step-size noise picked the sign.
      - medium
@@ -120,7 +120,7 @@ The cases of the second review are listed in the table below. Each was read agai
 4. Findings while building the characteriser
 =============================================
 
-The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 and __a222oi_1 (libngspice, tt section). They change the plan, and each row gives the measurement.
+The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 and __a222oi_1 (libngspice, tt section, and ss for B7). They change the plan, and each row gives the measurement.
 
 .. list-table::
    :header-rows: 1
@@ -139,18 +139,18 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
    * - B2
      - ``reset`` after ``alterparam`` takes 115 ms with the combined sky130 models, not 30 ms, because the whole deck with its model parameters is processed again. A tran of a222oi_1 at 1000 samples takes 0.1 to 0.3 s, so the reset is a third to a half of each run.
      - medium
-     - None yet. The specified order (``alterparam``, ``reset``, ``option temp``) is kept, and the budget is counted with the measured cost. The CI benchmark measured 0.276 core-seconds a run over 12591 runs, against the 0.15 s of the plan, and ``.ci/run`` took 31.0 minutes on 2 cores.
-     - The CI benchmark in ``reports/ci_benchmark.md``.
+     - Every value that changes between runs is a literal value of a device (supply and input DC values, the input PWL vectors, the load capacitors), set by ``alter`` with no ``reset``, and the temperature by ``option temp``. ngspice 45 accepts some ``alter`` lines without a message and leaves the device as it was (``alter NAME dc=0`` on a PWL source), so each altered value is read back through its ``@device[parameter]`` vector, and every run checks each input at every PWL corner and each supply at t = 0 in the returned vectors. The three deck templates became one harness deck per cell and model section, so delay, capacitance and leakage runs share one model parse.
+     - ``tests/test_session.py`` (the nine side states of a222oi_1 A1 to Y identical with and without reset, and a value left unchanged by ``alter`` raising), ``tests/test_worker.py`` (an input or supply just past its level raising) and ``reports/pool_benchmark.md`` (run set-up fell from 0.130 to 0.010 core seconds a run on a222oi_1).
    * - B3
      - ngspice keeps its samples accurate but takes long steps on smooth stretches, so a crossing found on a straight line between samples moved by up to 33 ps (a222oi_1, 10 ns slew) between 300 and 16000 samples a run.
      - medium
      - Every run takes at least 1000 samples (maximum step of a thousandth of the run), and a crossing is placed on the cubic through the four samples around it. Against 16000 samples the worst change was then 0.32 ps in delay and 0.72 ps in slew over twelve entries of a222oi_1.
      - ``tests/test_measure.py`` (cubic crossing on a sampled curve against its analytic crossing).
    * - B4
-     - At 1.80 V, five of the six arcs of a222oi_1 at tt 100 C and one at tt 25 C have no state that is slowest at all five probe entries, because the slowest state changes with input slew (B1 to Y falling: the state with A1=1, C1=1 at small slews, A1=0, C1=0 at large ones, 1 % to 3 % apart). The rule "otherwise every state at every entry" then runs all nine states at every entry of a 15 by 15 table, nine times the runs of one state. Negative delays at slow input ramps also broke the relative tie test.
-     - medium
-     - Where no state wins at all five probe entries, the states that are tied-slowest at one probe entry or more are run at every entry (two of nine in these cases), and each entry carries the slowest of them. The tie is taken relative to the size of the delay, so a negative delay has a tie too. A state that is slowest only away from the five probe entries is not found, and the delay written there can be low by at most the spread between that state and the winners.
-     - ``tests/test_states.py`` (winners at some entries, in both orders, and a state that is never slowest) and the states run per arc and point in the log of ``dovet run``.
+     - At 1.80 V, five of the six arcs of a222oi_1 at tt 100 C and one at tt 25 C have no state that is slowest at all five probe entries, because the slowest state changes with input slew. The rule that ran only the states that won a probe entry can miss a state that is slowest only between them, and the library writes one timing group per arc with no ``when``, so its table must be the slowest sensitising state everywhere.
+     - high
+     - The probe entries are gone. At the index points every side state is run at every grid entry, and a position between entries, where refinement is judged, runs the states tied slowest (within 0.1 % or 0.1 ps) at a corner of its table cell. At every other point an entry runs the states whose delay came within 10 % (or 2 ps) of the slowest at that entry at either index point, for either output edge. The rule reads delays only, because the output slew hardly depends on the side state. The delays of a222oi_1's nine states lie within 10 % of each other at most entries of one index point or the other, so most states are run there too. Each entry carries the largest delay and slew of the states run there (finding B6). A state that is far from the slowest at both index points and slowest at another point is not run there, and signoff's runs and the own check below are what would show it.
+     - ``tests/test_refinement.py`` (the slowest of two states written at every entry of three points, in both orders, and the four items of finding B7 as analytic cells whose slowest state lies only between the probe entries), ``tests/test_runs.py`` (the 10 % rule just inside and past, in both orders, at either index point and edge, and the tie between entries), and after every ``signoff run`` in CI the own check ``python -m dovet.side_state`` on signoff's arcs items (row ``dovet:tool:side_state``), tested on the four items in ``tests/cases/side_state_items.json``.
    * - B5
      - With the trapezoidal rule and 1000 samples a run, the supply currents ring after the fast input edge, and the internal energy of buf_1 at ss -40 C 1.60 V, 5 ps and 113 fF came out as -227 fJ for rise plus fall, where a run of 10000 samples gives 8.5 fJ. Signoff's energy comparison failed on three arcs.
      - high
@@ -161,3 +161,8 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
      - medium
      - Delay and slew are each the largest over the states run at an entry, so a table has kinks but no steps. The energy is that of the state with the largest delay.
      - ``tests/test_refinement.py`` (the slowest of two winning states at every entry).
+   * - B7
+     - signoff's runs of the first landing (ae0f973) hold four a222oi_1 rising delays whose table lies 5.2 % to 8.0 % below the slowest side state (A1 to Y at tt_100C_1v80, 23.85 ps and 0.7774 fF: table 157.6 ps, ngspice 98.26 to 167.8 ps). The table there was already the slowest of the nine states as the bench ran them (157.5 ps): the cause was the run, which raised the input and lowered it one short window later, so the second edge started with the internal nodes of the pull-up stack not settled. In one probe run of the earlier run_switch with the window held at 0.2, 2, 20 and 100 ns (a script not kept in the repository), the slowest state gave 157.1, 159.4, 162.5 and 163.1 ps.
+     - high
+     - Each input edge is a transient of its own, which starts from a DC operating point with the input at its level before the edge. Each takes at least 500 samples, so a request keeps about 1000, and its transient analyses take 0.160 core seconds on a222oi_1 against 0.145 for the one transient of the earlier run (``reports/pool_benchmark.md``). The nine states at the four items then span 187.5 to 262.4 ps, 98.2 to 167.8 ps, 276.3 to 440.8 ps and 833.4 to 1405.9 ps, against signoff's 187.5 to 262.4, 98.26 to 167.8, 277.1 to 442.2 and 833.7 to 1408 ps.
+     - ``tests/test_history.py`` (the fastest and slowest of the nine states at each of the four items within 1 % of signoff's runs), ``tests/test_worker.py`` (one transient for each edge) and the own side-state check after every ``signoff run`` in CI.

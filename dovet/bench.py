@@ -6,6 +6,7 @@
 import json
 import logging
 import os
+import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -13,7 +14,6 @@ from pathlib import Path
 
 from dovet.characterise import CellFlow
 from dovet.config import Bench
-from dovet.errors import DovetError
 from dovet.kits import get_kit
 from dovet.liberty import write_library
 
@@ -30,6 +30,10 @@ class Outcome:
     parses:     int = 0
     seconds:    float = 0.0
     version:    str = ""
+    jobs:       int = 1
+    timing:     dict = field(default_factory=dict)     # process seconds by step, and the core share
+    cache_hits: int = 0
+    cache_misses: int = 0
 
 
 def run_folder(root: Path) -> Path:
@@ -46,6 +50,8 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     from dovet.session import library_path
 
     start = time.monotonic()
+    own_start = resource.getrusage(resource.RUSAGE_SELF)
+    children_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     kit = get_kit(bench.kit, model_library=bench.library)
     kit.check_files()
     cells = [kit.cell(name) for name in bench.cells]
@@ -79,7 +85,23 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     outcome.parses = runner.parses
     outcome.version = runner.version or ""
     outcome.seconds = time.monotonic() - start
+    outcome.jobs = runner.jobs
+    if cache:
+        outcome.cache_hits, outcome.cache_misses = cache.hits, cache.misses
+
+    # workers are joined by now, so their time is in the children's usage
+    own = _processor_seconds(resource.getrusage(resource.RUSAGE_SELF)) - _processor_seconds(own_start)
+    children = (_processor_seconds(resource.getrusage(resource.RUSAGE_CHILDREN))
+                - _processor_seconds(children_start))
+    outcome.timing = {name: round(value, 2) for name, value in runner.usage.items()}
+    outcome.timing["main_process"] = round(own, 2)
+    outcome.timing["worker_processes"] = round(children, 2)
+    outcome.timing["core_share"] = round((own + children) / (runner.jobs * outcome.seconds), 4)
     return outcome
+
+
+def _processor_seconds(usage) -> float:
+    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -99,7 +121,7 @@ def summary(outcome: Outcome) -> dict:
                 "states":       len(arc.states),
                 "slew_points":  len(flow.slews[arc]),
                 "load_points":  len(flow.loads[arc]),
-                "single_state": sum(1 for point in flow.points if len(flow.selection[(point, arc)]) == 1),
+                "states_other_points": list(flow.near_states(arc)),
                 "midpoint_worst_of_half_bound": round(worst[0], 3),
                 "midpoint_worst_table": worst[1],
                 "slowest_output_slew_ns": round(flow.reach[arc][0] * 1e9, 4),
@@ -123,6 +145,9 @@ def summary(outcome: Outcome) -> dict:
         "simulations": outcome.simulations,
         "model_parses": outcome.parses,
         "seconds":     round(outcome.seconds, 1),
+        "jobs":        outcome.jobs,
+        "timing":      outcome.timing,
+        "cache":       {"hits": outcome.cache_hits, "misses": outcome.cache_misses},
         "cells":       cells,
     }
 
@@ -134,18 +159,20 @@ def missed_arcs(data: dict) -> list[tuple[str, dict]]:
 
 def report_text(data: dict) -> str:
     lines = [f"DOVET run of {data['config']} with {data['ngspice']}",
-             f"{data['simulations']} simulations, {data['model_parses']} model parses, {data['seconds']} s", ""]
+             f"{data['simulations']} simulations, {data['model_parses']} model parses, {data['seconds']} s "
+             f"on {data['jobs']} lanes, {data['timing']['core_share']:.0%} of their cores busy", ""]
     lines.append(f"{'cell':34} {'runs':>6}  {'fastest':14} {'slowest':14} {'slew end ns':>11}")
     for cell in data["cells"]:
         lines.append(f"{cell['cell']:34} {cell['runs']:6d}  {cell['fastest']:14} {cell['slowest']:14} "
                      f"{cell['slew_axis_end_ns']:11.4g}")
     lines.append("")
-    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'slews':>5} {'loads':>5} {'single':>6} "
+    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'slews':>5} {'loads':>5} {'other':>6} "
                  f"{'midpoint':>8}")
     for cell in data["cells"]:
         for arc in cell["arcs"]:
+            fewest, most = arc["states_other_points"]
             lines.append(f"{cell['cell']:34} {arc['arc']:10} {arc['sense']:15} {arc['states']:6d} "
-                         f"{arc['slew_points']:5d} {arc['load_points']:5d} {arc['single_state']:6d} "
+                         f"{arc['slew_points']:5d} {arc['load_points']:5d} {f'{fewest}-{most}':>6} "
                          f"{arc['midpoint_worst_of_half_bound']:8.3f}")
     missed = missed_arcs(data)
     lines.append("")

@@ -12,6 +12,8 @@ from pathlib import Path
 
 from dovet.bench import missed_arcs
 
+BUDGET_MINUTES = 50
+
 
 def read_times(path: Path) -> dict:
     times = {}
@@ -36,11 +38,19 @@ def main(argv=None) -> int:
     clone = Path(arguments.clone)
     times = read_times(clone / "build" / "ci_times.txt")
     report = json.loads((clone / "build" / "report.json").read_text())
+    hits = report.get("cache", {}).get("hits")
+    if hits is None:
+        raise SystemExit("benchmark: report.json does not give its cache hits")
+    if hits:
+        raise SystemExit(f"benchmark: the run took {hits} results from the cache, so it does not time an empty one")
     commit = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
     runs = report["simulations"]
     seconds = report["seconds"]
     cores = len(arguments.cores.split(","))
+    timing = report.get("timing")
+    if not timing:
+        raise SystemExit("benchmark: report.json has no timing")
 
     lines = [
         "# CI time benchmark",
@@ -51,7 +61,7 @@ def main(argv=None) -> int:
         "## 1. Run",
         "",
         f"The run was `taskset -c {arguments.cores} bash .ci/run` on a fresh clone of commit {commit}, "
-        f"with an empty HOME and an empty result cache, so every deck was simulated. "
+        f"with an empty HOME and an empty result cache (report.json gives 0 cache hits), so every deck was simulated. "
         f"The machine has {os.cpu_count()} cores, and the run was held to {cores} of them.",
         "",
         "## 2. Figures",
@@ -65,6 +75,10 @@ def main(argv=None) -> int:
         f"| characterisation step, wall time | {seconds:.0f} s ({seconds / 60:.1f} min) |",
         f"| wall time per ngspice run, on {cores} cores | {seconds / runs:.3f} s |",
         f"| core time per ngspice run (wall time x cores / runs) | {seconds * cores / runs:.3f} s |",
+        f"| transient analyses per ngspice run (window retries included) | {timing['transients'] / runs:.3f} |",
+        f"| worker time in model parses, run set-up and tran | {timing['parse']:.0f} s, {timing['apply']:.0f} s, "
+        f"{timing['tran']:.0f} s |",
+        f"| share of the cores busy in the characterisation step | {timing['core_share']:.1%} |",
         f"| test command (venv install, characterisation and pytest) | {times['tests']} s |",
         f"| signoff run | {times['signoff']} s |",
         f"| .ci/run as a whole | {times['total']} s ({times['total'] / 60:.1f} min) |",
@@ -91,6 +105,15 @@ def main(argv=None) -> int:
             lines.append(f"| {cell['cell']} | {arc['arc']} | {arc['slew_points']} | {arc['load_points']} | "
                          f"{arc['slowest_output_slew_ns']:.3f} ns ({cell['slowest']}) | "
                          f"{arc['slew_axis_end_ns']:.3f} ns |")
+    budget = BUDGET_MINUTES * 60 - times["total"]
+    lines += [
+        "",
+        "## 4. Budget",
+        "",
+        f"CI must end within 60 minutes on 2 cores with 10 minutes to spare, so .ci/run has {BUDGET_MINUTES} minutes. "
+        f"This run leaves {budget / 60:.1f} minutes for the configuration comparison proofs, which are not built yet, "
+        f"or {max(budget, 0) * cores / (seconds * cores / runs):.0f} ngspice runs at this run's core time per run.",
+    ]
     missed = missed_arcs(report)
     lines.append("")
     lines.append("Arcs left out of the libraries in this run: " +

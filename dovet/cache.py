@@ -11,7 +11,7 @@ import threading
 from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
-from dovet.worker import POINTS_PER_RUN, LeakageRequest, SwitchRequest
+from dovet.worker import POINTS_PER_EDGE, LeakageRequest, SwitchRequest
 
 INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
 
@@ -36,19 +36,19 @@ def file_digest(path: Path, seen: set | None = None) -> str:
 
 
 def request_deck(harness: Harness, request) -> str:
-    """The deck of a request's first attempt, every value written in."""
+    """The decks of a request's first attempt, every value written in."""
     inputs = harness.cell.inputs
     if isinstance(request, SwitchRequest):
-        second = request.first_edge + request.ramp_rise + request.window
-        stop = second + request.ramp_fall + request.window
-        step = stop / POINTS_PER_RUN
-        analysis = f".tran {step:.12g} {stop:.12g} 0 {step:.12g}"
-        values = request.parameters(second, inputs)
-        return harness.render(values, request.temperature, analysis) + f"* measure {request.kind}\n"
+        decks = []
+        for input_edge in ("rise", "fall"):
+            ramp = request.ramp_rise if input_edge == "rise" else request.ramp_fall
+            stop = request.first_edge + ramp + request.window
+            step = stop / POINTS_PER_EDGE
+            analysis = f".tran {step:.12g} {stop:.12g} 0 {step:.12g}"
+            decks.append(harness.render(request.stimulus(input_edge, stop, inputs), analysis))
+        return "".join(decks) + f"* measure {request.kind}\n"
     if isinstance(request, LeakageRequest):
-        values = {"vdd": request.vdd}
-        values.update({f"level_{pin.lower()}": request.vdd * request.levels[pin] for pin in inputs})
-        return harness.render(values, request.temperature, ".op")
+        return harness.render(request.stimulus(inputs), ".op") + "* measure leakage\n"
     raise TypeError(type(request).__name__)
 
 

@@ -19,7 +19,7 @@ def main(argv=None) -> int:
     run = commands.add_parser("run", help="characterise a bench and write its libraries")
     run.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
     run.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
-                     help="ngspice workers at once (default: the cores this process may use)")
+                     help="lanes, each running one ngspice worker at a time (default: the cores this process may use)")
     run.add_argument("--cells", nargs="+", help="characterise only these cells of the bench")
     run.add_argument("--output", help="folder of the written libraries")
     run.add_argument("--report", default="build/report.json", help="JSON report")

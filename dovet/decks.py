@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # decks.py
-# Harness decks rendered from the templates
+# Cell harness deck and the stimulus of one run
 # ----------------------------------------------------------------------------
 
 import hashlib
@@ -11,7 +11,7 @@ from string import Template
 from dovet.errors import SimulationError
 from dovet.kits.base import CellInfo, Kit, subckt_ports
 
-TEMPLATES = ("delay", "capacitance", "leakage")
+TEMPLATE = "cell"
 
 CHARGE_GAIN            = 1000.0
 INTEGRATOR_CAPACITANCE = 1e-9
@@ -19,16 +19,14 @@ INTEGRATOR_RESISTANCE  = 1e6
 CHARGE_SCALE           = INTEGRATOR_CAPACITANCE / CHARGE_GAIN
 
 
-def template_text(name: str) -> str:
-    if name not in TEMPLATES:
+def template_text(name: str = TEMPLATE) -> str:
+    if name != TEMPLATE:
         raise SimulationError(f"no deck template '{name}'")
     return resources.files("dovet").joinpath("decks", f"{name}.sp").read_text()
 
 
 def templates_digest() -> str:
-    hasher = hashlib.sha256()
-    for name in TEMPLATES:
-        hasher.update(template_text(name).encode())
+    hasher = hashlib.sha256(template_text().encode())
     for module in ("measure.py", "worker.py", "decks.py", "session.py"):
         hasher.update(resources.files("dovet").joinpath(module).read_bytes())
     return hasher.hexdigest()
@@ -46,103 +44,136 @@ def input_source(pin: str) -> str:
     return f"Vin_{pin.lower()}"
 
 
+def load_element(pin: str) -> str:
+    return f"Cload_{pin.lower()}"
+
+
+def number(value: float) -> str:
+    return f"{value:.12g}"
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stimulus:
+    """Every value of the harness that changes between runs.
+
+    The worker loads the harness once and sets these by `alter`, so the
+    rendered deck and the altered circuit hold the same values.
+    """
+    temperature: float
+    supplies:    tuple                     # (pin, volts)
+    inputs:      tuple                     # (pin, dc volts, PWL times and volts)
+    loads:       tuple                     # (output pin, farads)
+
+    def alterations(self) -> list[tuple[str, object]]:
+        """(device parameter, value) for every value of the stimulus."""
+        items = [(f"@{supply_source(pin).lower()}[dc]", volts) for pin, volts in self.supplies]
+        for pin, dc, pwl in self.inputs:
+            items.append((f"@{input_source(pin).lower()}[dc]", dc))
+            items.append((f"@{input_source(pin).lower()}[pwl]", tuple(pwl)))
+        items += [(f"@{load_element(pin).lower()}[capacitance]", farads) for pin, farads in self.loads]
+        return items
+
+    def input_corners(self) -> dict[str, list[tuple[float, float]]]:
+        """(time, volts) at each PWL corner, keyed by the input node."""
+        return {node(pin): list(zip(pwl[0::2], pwl[1::2])) for pin, _, pwl in self.inputs}
+
+
+def edge_pwl(start: float, final: float, edge: float, ramp: float, stop: float) -> tuple:
+    """One ramp from start to final at `edge`, flat where the two are equal.
+
+    Every input carries the same five corners, so an `alter` of the vector
+    never changes its length.
+    """
+    return (0.0, start, edge, start, edge + ramp, final, stop, final, stop + ramp, final)
+
+
+# ----------------------------------------------------------------------------
+# Harness
+# ----------------------------------------------------------------------------
+
 @dataclass(frozen=True)
 class Harness:
-    """One cell in one deck template, at one model section."""
+    """One cell in the harness deck, at one model section."""
 
     kit:      Kit
     cell:     CellInfo
     section:  str
-    template: str
     options:  tuple = ()
 
     @property
-    def key(self) -> tuple[str, str, str]:
-        return (self.cell.name, self.section, self.template)
+    def key(self) -> tuple[str, str]:
+        return (self.cell.name, self.section)
 
     @property
     def ports(self) -> list[str]:
         return subckt_ports(self.kit.netlist, self.cell.name)
 
+    def supply_pins(self) -> list[str]:
+        return [port for port in self.ports if port in self.cell.supplies]
+
     def supplies(self) -> list[tuple[str, str]]:
-        """(source vector, level) for every supply and well pin of the cell."""
-        pins = [port for port in self.ports if port in self.cell.supplies]
-        return [(f"{supply_source(pin)}#branch", self.kit.supply_level(pin)) for pin in pins]
+        """(pin, "vdd" or "gnd") for every supply and well pin of the cell."""
+        return [(pin, self.kit.supply_level(pin)) for pin in self.supply_pins()]
 
-    def parameter_defaults(self, vdd: float) -> dict[str, float]:
-        values = {"vdd": vdd}
-        if self.template == "leakage":
-            values.update({f"level_{pin.lower()}": 0.0 for pin in self.cell.inputs})
-            return values
-        values.update({"ramp_rise": 1e-11, "ramp_fall": 1e-11, "first_edge": 2e-11, "second_edge": 1e-9})
-        for pin in self.cell.inputs:
-            values[f"low_{pin.lower()}"] = 0.0
-            values[f"high_{pin.lower()}"] = 0.0
-        for pin in self.cell.outputs:
-            values[f"load_{pin.name.lower()}"] = 1e-15
-        return values
+    def default_stimulus(self) -> Stimulus:
+        """The values the harness is loaded with; every run alters all of them."""
+        vdd = self.kit.header.nom_voltage
+        supplies = tuple((pin, vdd if self.kit.supply_level(pin) == "vdd" else 0.0) for pin in self.supply_pins())
+        inputs = tuple((pin, 0.0, edge_pwl(0.0, 0.0, 2e-11, 1e-11, 1e-9)) for pin in self.cell.inputs)
+        loads = tuple((pin.name, 1e-15) for pin in self.cell.outputs)
+        return Stimulus(25.0, supplies, inputs, loads)
 
-    def render(self, values: dict[str, float], temperature: float, analysis: str = "") -> str:
-        """The deck exactly as it runs, with every parameter written in."""
+    def render(self, stimulus: Stimulus, analysis: str = "") -> str:
+        """The deck exactly as it runs, with every value written in."""
         ports = self.ports
         missing = [port for port in ports
                    if port not in self.cell.supplies and port not in [pin.name for pin in self.cell.pins]]
         if missing:
             raise SimulationError(f"{self.cell.name}: netlist ports {missing} are not pins of the Liberty view")
 
-        fixed = {"vdd", "ramp_rise", "ramp_fall", "first_edge", "second_edge"}
-        own = [name for name in values if name not in fixed]
-        parameters = "\n".join(f".param {name}={values[name]:.12g}" for name in own)
+        supplies = dict(stimulus.supplies)
+        inputs = {pin: (dc, pwl) for pin, dc, pwl in stimulus.inputs}
+        loads = dict(stimulus.loads)
+        expected = (set(self.supply_pins()), set(self.cell.inputs), {pin.name for pin in self.cell.outputs})
+        if (set(supplies), set(inputs), set(loads)) != expected:
+            raise SimulationError(f"{self.cell.name}: the stimulus does not name every supply, input and load "
+                                  f"of the harness")
 
-        supplies = []
-        for pin in [port for port in ports if port in self.cell.supplies]:
-            level = "{vdd}" if self.kit.supply_level(pin) == "vdd" else "0"
-            supplies.append(f"{supply_source(pin)} {node(pin)} 0 {level}")
-
-        inputs = []
+        supply_lines = [f"{supply_source(pin)} {node(pin)} 0 DC {number(supplies[pin])}"
+                        for pin in self.supply_pins()]
+        input_lines = []
         for pin in self.cell.inputs:
-            name = pin.lower()
-            if self.template == "leakage":
-                inputs.append(f"{input_source(pin)} {node(pin)} 0 {{level_{name}}}")
-                continue
-            inputs.append(
-                f"{input_source(pin)} {node(pin)} 0 PWL(0 {{low_{name}}} {{first_edge}} {{low_{name}}} "
-                f"{{first_edge+ramp_rise}} {{high_{name}}} {{second_edge}} {{high_{name}}} "
-                f"{{second_edge+ramp_fall}} {{low_{name}}})")
-
-        loads = [f"Cload_{pin.name.lower()} {node(pin.name)} 0 {{load_{pin.name.lower()}}}"
-                 for pin in self.cell.outputs]
+            dc, pwl = inputs[pin]
+            corners = " ".join(number(value) for value in pwl)
+            input_lines.append(f"{input_source(pin)} {node(pin)} 0 DC {number(dc)} PWL({corners})")
+        load_lines = [f"{load_element(pin.name)} {node(pin.name)} 0 {number(loads[pin.name])}"
+                      for pin in self.cell.outputs]
 
         # each integrator holds CHARGE_GAIN times the charge, well above chgtol
         integrators = []
-        if self.template != "leakage":
-            sources = [supply_source(pin) for pin in ports
-                       if pin in self.cell.supplies and self.kit.supply_level(pin) == "vdd"]
-            sources += [input_source(pin) for pin in self.cell.inputs]
-            for source in sources:
-                name = source.lower()
-                integrators += [f"Fq_{name} 0 q_{name} {source} {CHARGE_GAIN:g}",
-                                f"Cq_{name} q_{name} 0 {INTEGRATOR_CAPACITANCE:g}",
-                                f"Rq_{name} q_{name} 0 {INTEGRATOR_RESISTANCE:g}"]
+        sources = [supply_source(pin) for pin in self.supply_pins() if self.kit.supply_level(pin) == "vdd"]
+        sources += [input_source(pin) for pin in self.cell.inputs]
+        for source in sources:
+            name = source.lower()
+            integrators += [f"Fq_{name} 0 q_{name} {source} {CHARGE_GAIN:g}",
+                            f"Cq_{name} q_{name} 0 {INTEGRATOR_CAPACITANCE:g}",
+                            f"Rq_{name} q_{name} 0 {INTEGRATOR_RESISTANCE:g}"]
 
         substitutions = {
             "cell":        self.cell.name,
             "models":      "\n".join(self.kit.model_lines(self.section)),
             "netlist":     str(self.kit.netlist),
             "options":     "\n".join(self.kit.option_lines() + [f".options {option}" for option in self.options]),
-            "parameters":  parameters,
-            "supplies":    "\n".join(supplies),
-            "inputs":      "\n".join(inputs),
-            "loads":       "\n".join(loads),
+            "supplies":    "\n".join(supply_lines),
+            "inputs":      "\n".join(input_lines),
+            "loads":       "\n".join(load_lines),
             "integrators": "\n".join(integrators),
             "nodes":       " ".join(node(port) for port in ports),
-            "temperature": f"{temperature:.12g}",
+            "temperature": number(stimulus.temperature),
             "analysis":    analysis,
         }
-        for name in fixed:
-            if name in values:
-                substitutions[name] = f"{values[name]:.12g}"
-        try:
-            return Template(template_text(self.template)).substitute(substitutions)
-        except KeyError as error:
-            raise SimulationError(f"deck template {self.template} needs a value for {error}") from None
+        return Template(template_text()).substitute(substitutions)

@@ -1,18 +1,22 @@
 # ----------------------------------------------------------------------------
 # runner.py
-# ngspice worker processes and their slots
+# ngspice worker processes fed from one queue of batches
 # ----------------------------------------------------------------------------
 
 import itertools
+import math
 import multiprocessing
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future
+from dataclasses import dataclass
 from pathlib import Path
 
 from dovet.decks import Harness
 from dovet.errors import SimulationError
 
-CHUNK = 40
+BATCH_LIMIT = 16             # most runs sent to a worker at once
+SPAWN_RUNS  = 64             # queued runs of a harness for each worker it has before another is parsed
+USAGE       = ("parse", "apply", "tran", "op", "total", "transients")
 
 
 class Worker:
@@ -29,11 +33,12 @@ class Worker:
         self.process.start()
         child.close()
         self.connection = parent
-        status, payload = self._receive()
+        status, payload, seconds = self._receive()
         if status != "ready":
             self.close()
-            raise SimulationError(f"{harness.cell.name} ({harness.section}, {harness.template}): {payload}")
+            raise SimulationError(f"{harness.cell.name} ({harness.section}): {payload}")
         self.version = payload
+        self.parse_seconds = seconds
 
     def _receive(self):
         try:
@@ -42,12 +47,12 @@ class Worker:
             code = self.process.exitcode
             raise SimulationError(f"ngspice worker in {self.folder} died (exit code {code})") from None
 
-    def run(self, requests: list) -> list:
+    def run(self, requests: list) -> tuple[list, dict]:
         self.connection.send(requests)
-        status, payload = self._receive()
+        status, payload, usage = self._receive()
         if status != "done":
             raise SimulationError(payload)
-        return payload
+        return payload, usage
 
     def close(self) -> None:
         try:
@@ -64,57 +69,55 @@ def _serve(*arguments):
     serve(*arguments)
 
 
-class Runner:
-    """Runs request batches on idle workers, at most `jobs` simulating at once."""
+@dataclass
+class Batch:
+    harness:  Harness
+    requests: list
+    future:   Future
 
-    def __init__(self, folder: Path, jobs: int, progress=None, per_harness: int | None = None, cache=None):
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+
+class Runner:
+    """Runs request batches on `jobs` lanes, one ngspice worker each.
+
+    Every caller's requests go into one queue. A lane takes the oldest batch
+    whose harness has an idle worker, and otherwise starts a worker for the
+    oldest batch whose harness has none. Until there is a worker for every
+    lane, a lane that would wait starts one too; after that a harness gets
+    another only with more than SPAWN_RUNS queued runs for each worker it
+    has, because a model parse costs as much as about that many runs. Idle
+    workers of other harnesses are closed past `worker_limit`.
+    """
+
+    def __init__(self, folder: Path, jobs: int, progress=None, cache=None, worker_limit: int | None = None):
         self.folder = Path(folder)
         self.jobs = max(1, jobs)
-        self.per_harness = self.jobs if per_harness is None else max(1, min(per_harness, self.jobs))
+        self.worker_limit = worker_limit or max(4 * self.jobs, 16)
         self.context = multiprocessing.get_context("spawn")
-        self.slots = threading.BoundedSemaphore(self.jobs)
-        self.lock = threading.Lock()
+        self.condition = threading.Condition()
+        self.queue: list[Batch] = []
         self.idle: dict[tuple, list[Worker]] = {}
-        self.started: dict[tuple, int] = {}
+        self.count: dict[tuple, int] = {}
+        self.live = 0
         self.numbers = itertools.count()
         self.simulations = 0
         self.parses = 0
+        self.usage = dict.fromkeys(USAGE, 0.0)
         self.version = None
         self.progress = progress
         self.cache = cache
-        self.pool = ThreadPoolExecutor(max_workers=4 * self.jobs)
+        self.closing = False
+        self.lanes = [threading.Thread(target=self._lane, name=f"lane-{number}", daemon=True)
+                      for number in range(self.jobs)]
+        for lane in self.lanes:
+            lane.start()
 
-    def _take(self, harness: Harness) -> Worker:
-        with self.lock:
-            idle = self.idle.setdefault(harness.key, [])
-            if idle:
-                return idle.pop()
-            number = next(self.numbers)
-            self.started[harness.key] = self.started.get(harness.key, 0) + 1
-            self.parses += 1
-        deck = harness.render(harness.parameter_defaults(1.0), 25.0)
-        worker = Worker(self.context, harness, deck, self.folder / f"worker-{number}")
-        self.version = worker.version
-        return worker
-
-    def _give(self, worker: Worker) -> None:
-        with self.lock:
-            self.idle.setdefault(worker.harness.key, []).append(worker)
-
-    def _run_chunk(self, harness: Harness, requests: list) -> list:
-        with self.slots:
-            worker = self._take(harness)
-            try:
-                results = worker.run(requests)
-            except SimulationError:
-                worker.close()
-                raise
-            self._give(worker)
-        with self.lock:
-            self.simulations += len(requests)
-        if self.progress is not None:
-            self.progress.update(len(requests))
-        return results
+    # ------------------------------------------------------------------------
+    # Requests
+    # ------------------------------------------------------------------------
 
     def run(self, harness: Harness, requests: list) -> list:
         if not requests:
@@ -132,29 +135,128 @@ class Runner:
     def _simulate(self, harness: Harness, requests: list) -> list:
         if not requests:
             return []
-        parts = max(1, min(self.per_harness, (len(requests) + CHUNK - 1) // CHUNK))
-        size = (len(requests) + parts - 1) // parts
-        chunks = [requests[start:start + size] for start in range(0, len(requests), size)]
-        if len(chunks) == 1:
-            return self._run_chunk(harness, chunks[0])
-        futures = [self.pool.submit(self._run_chunk, harness, chunk) for chunk in chunks]
+        size = max(1, min(BATCH_LIMIT, math.ceil(len(requests) / (2 * self.jobs))))
+        batches = [Batch(harness, requests[start:start + size], Future())
+                   for start in range(0, len(requests), size)]
+        with self.condition:
+            if self.closing:
+                raise SimulationError("the runner is closed")
+            self.queue.extend(batches)
+            self.condition.notify_all()
         results = []
-        for future in futures:
-            results.extend(future.result())
+        for batch in batches:
+            results.extend(batch.future.result())
         return results
+
+    # ------------------------------------------------------------------------
+    # Lanes
+    # ------------------------------------------------------------------------
+
+    def _choose(self):
+        """Next batch with an idle worker of its harness, or one to start a worker for."""
+        for position, batch in enumerate(self.queue):
+            idle = self.idle.get(batch.harness.key)
+            if idle:
+                del self.queue[position]
+                return batch, idle.pop(), None
+        queued: dict = {}
+        for batch in self.queue:
+            queued[batch.harness.key] = queued.get(batch.harness.key, 0) + len(batch.requests)
+        for position, batch in enumerate(self.queue):
+            key = batch.harness.key
+            workers = self.count.get(key, 0)
+            if workers >= self.jobs:
+                continue
+            if workers and self.live >= self.jobs and queued[key] <= SPAWN_RUNS * workers:
+                continue
+            evicted = None
+            if self.live >= self.worker_limit:
+                others = [other for other, idle in self.idle.items() if idle and other != key]
+                if not others:
+                    continue
+                evicted = self.idle[others[0]].pop(0)
+                self.count[others[0]] -= 1
+                self.live -= 1
+            self.count[key] = self.count.get(key, 0) + 1
+            self.live += 1
+            self.parses += 1
+            del self.queue[position]
+            return batch, None, evicted
+        return None
+
+    def _lane(self) -> None:
+        while True:
+            with self.condition:
+                while True:
+                    if self.closing:
+                        return
+                    choice = self._choose()
+                    if choice is not None:
+                        break
+                    self.condition.wait()
+            batch, worker, evicted = choice
+            if evicted is not None:
+                evicted.close()
+            key = batch.harness.key
+            try:
+                if worker is None:
+                    worker = self._start(batch.harness)
+                results, usage = worker.run(batch.requests)
+            except BaseException as error:
+                if worker is not None:
+                    worker.close()
+                with self.condition:
+                    self.count[key] -= 1
+                    self.live -= 1
+                    self.condition.notify_all()
+                batch.future.set_exception(error)
+                continue
+            with self.condition:
+                self.idle.setdefault(key, []).append(worker)
+                self.simulations += len(batch.requests)
+                for name, value in usage.items():
+                    self.usage[name] += value
+                self.condition.notify_all()
+            if self.progress is not None:
+                self.progress.update(len(batch.requests))
+            batch.future.set_result(results)
+
+    def _start(self, harness: Harness) -> Worker:
+        deck = harness.render(harness.default_stimulus())
+        worker = Worker(self.context, harness, deck, self.folder / f"worker-{next(self.numbers)}")
+        with self.condition:
+            self.version = worker.version
+            self.usage["parse"] += worker.parse_seconds
+        return worker
+
+    # ------------------------------------------------------------------------
+    # Shutdown
+    # ------------------------------------------------------------------------
 
     def release(self, cell_name: str) -> None:
         """Stop the idle workers of a cell that is finished."""
-        with self.lock:
-            keys = [key for key in self.idle if key[0] == cell_name]
-            workers = [worker for key in keys for worker in self.idle.pop(key)]
+        with self.condition:
+            workers = []
+            for key in [key for key in self.idle if key[0] == cell_name]:
+                workers += self.idle.pop(key)
+            for worker in workers:
+                self.count[worker.harness.key] -= 1
+                self.live -= 1
+            self.condition.notify_all()
         for worker in workers:
             worker.close()
 
     def close(self) -> None:
-        with self.lock:
+        with self.condition:
+            self.closing = True
+            self.condition.notify_all()
+        for lane in self.lanes:
+            lane.join()
+        with self.condition:
             workers = [worker for group in self.idle.values() for worker in group]
             self.idle.clear()
+            waiting, self.queue = self.queue, []
+        for batch in waiting:
+            batch.future.set_exception(SimulationError("the runner closed before the batch ran"))
         for worker in workers:
             worker.close()
-        self.pool.shutdown(wait=True)

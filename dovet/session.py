@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 
 import numpy as np
 
@@ -81,6 +82,8 @@ class Session:
             self.command(line)
         self.version = self._read_version()
         self.loaded = False
+        self.seconds = {"apply": 0.0, "tran": 0.0, "op": 0.0}
+        self.transients = 0
 
     # ------------------------------------------------------------------------
     # Output capture
@@ -135,25 +138,47 @@ class Session:
             raise SimulationError(f"ngspice could not load the deck '{deck.splitlines()[0]}': {detail}")
         self.loaded = True
 
-    def prepare(self, parameters: dict[str, float], temperature: float) -> None:
-        """Alter parameters, reset, then set the temperature."""
-        for name, value in parameters.items():
-            self.command(f"alterparam {name}={value:.12g}")
-        self.command("reset")
+    def apply(self, stimulus, reset: bool = False) -> None:
+        """Alter every value of a stimulus, then set the temperature.
 
-        # ngspice 45 drops a temperature given before reset
-        self.command(f"option temp={temperature:.12g}")
+        With reset, the circuit goes back to the loaded deck first. Every
+        altered value is read back, because ngspice accepts some `alter`
+        lines without a message and leaves the device as it was.
+        """
+        started = time.process_time()
+        if reset:
+            self.command("reset")
+        alterations = stimulus.alterations()
+        for parameter, value in alterations:
+            if isinstance(value, tuple):
+                self.command(f"alter {parameter} = [ {' '.join(f'{item:.12g}' for item in value)} ]")
+            else:
+                self.command(f"alter {parameter} = {value:.12g}")
+        for parameter, value in alterations:
+            self.command(f"let probe = {parameter}")
+            held = self.vector("probe")
+            wanted = np.atleast_1d(np.asarray(value, dtype=float))
+            if held.shape != wanted.shape or not np.allclose(held, wanted, rtol=1e-9, atol=1e-21):
+                raise SimulationError(f"ngspice holds {parameter} = {held.tolist()} after altering it "
+                                      f"to {wanted.tolist()}")
+        self.command(f"option temp={stimulus.temperature:.12g}")
+        self.seconds["apply"] += time.process_time() - started
 
     def tran(self, step: float, stop: float, max_step: float) -> None:
+        started = time.process_time()
         self.command("destroy all")
         self.command(f"tran {step:.12g} {stop:.12g} 0 {max_step:.12g}")
-        time = self.vector("time")
-        if len(time) < 2 or time[-1] < stop * (1 - 1e-6):
-            raise SimulationError(f"tran stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        self.seconds["tran"] += time.process_time() - started
+        self.transients += 1
+        moments = self.vector("time")
+        if len(moments) < 2 or moments[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"tran stopped at {moments[-1]:.4g} s of {stop:.4g} s")
 
     def op(self) -> None:
+        started = time.process_time()
         self.command("destroy all")
         self.command("op")
+        self.seconds["op"] += time.process_time() - started
 
     def vector(self, name: str) -> np.ndarray:
         pointer = self.library.ngGet_Vec_Info(name.encode())

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------------
 # states.py
-# Side-state selection for a timing arc
+# Slowest and tied-slowest side states
 # ----------------------------------------------------------------------------
 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
 from numbers import Real
-from typing import Generic, Hashable, Mapping, Sequence, TypeVar
+from typing import Hashable, Mapping, TypeVar
 
 Key = TypeVar("Key", bound=Hashable)
 
@@ -62,47 +61,3 @@ def slowest(values: Mapping[Key, float]) -> Key:
         if value > best_value:
             best_key, best_value = key, value
     return best_key
-
-
-# ----------------------------------------------------------------------------
-# Selection
-# ----------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Selection(Generic[Key]):
-    states: tuple[Key, ...]
-    single: bool
-
-
-def select_states(probes: Mapping[Key, Sequence[float]]) -> Selection[Key]:
-    """States to run at the remaining table entries, from the probe delays.
-
-    Each state holds its delays at the probe entries. A state tied-slowest
-    at every probe entry is run alone. Otherwise every state that is
-    tied-slowest at one probe entry or more is run, in the given order.
-    """
-    if not probes:
-        raise StateError("no states to select from")
-
-    try:
-        lengths = {len(delays) for delays in probes.values()}
-    except TypeError:
-        raise StateError("each state needs a sequence of probe delays") from None
-    if len(lengths) != 1:
-        raise StateError(f"states hold different numbers of probe delays: "
-                         f"{sorted(lengths)}")
-    count = lengths.pop()
-    if count < 1:
-        raise StateError("states hold no probe delays")
-
-    # tied-slowest at every entry, and at any entry
-    everywhere = list(probes)
-    anywhere = set()
-    for entry in range(count):
-        tied = set(tied_slowest({key: delays[entry] for key, delays in probes.items()}))
-        everywhere = [key for key in everywhere if key in tied]
-        anywhere |= tied
-
-    if everywhere:
-        return Selection((everywhere[0],), True)
-    return Selection(tuple(key for key in probes if key in anywhere), False)

@@ -4,19 +4,22 @@
 # ----------------------------------------------------------------------------
 
 import os
+import time
 import traceback
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from dovet.errors import DovetError, MeasurementError, SimulationError
-from dovet.decks import CHARGE_SCALE
+from dovet.decks import CHARGE_SCALE, Stimulus, edge_pwl, node, supply_source
 from dovet.measure import crossing, sample, transition
 
+EDGES            = ("rise", "fall")
 SETTLE_TOLERANCE = 0.10      # outcome: within 10 % of the rail
 WINDOW_TOLERANCE = 1e-3      # window: settled to 0.1 % so the supply charge is complete
 WINDOW_ATTEMPTS  = 5
-POINTS_PER_RUN   = 1000
+POINTS_PER_EDGE  = 500       # at least this many samples a transient of one edge
+LEVEL_TOLERANCE  = 1e-6      # inputs and supplies against the stimulus, fraction of vdd
 
 
 @dataclass(frozen=True)
@@ -35,10 +38,10 @@ class Edges:
 
 @dataclass(frozen=True)
 class SwitchRequest:
-    """One input rises then falls; delay, slew and energy of both edges.
+    """One input rises, and in a second run falls; delay, slew and energy of both edges.
 
-    Used by the delay template (measure the output) and the capacitance
-    template (measure the charge drawn from the input source).
+    A delay request measures the output, a capacitance request the charge
+    drawn from the input source.
     """
     context:     str
     kind:        str                       # "delay" or "capacitance"
@@ -53,24 +56,25 @@ class SwitchRequest:
     edges:       Edges
     levels:      dict = field(default_factory=dict)     # side pins: 0 or 1
     loads:       dict = field(default_factory=dict)     # output pin: farad
-    supplies:    tuple = ()                # (vector, "vdd" or "gnd")
+    supplies:    tuple = ()                # (supply pin, "vdd" or "gnd")
     first_edge:  float = 2e-11
 
-    def parameters(self, second_edge: float, inputs: list[str]) -> dict[str, float]:
-        values = {"vdd": self.vdd, "ramp_rise": self.ramp_rise, "ramp_fall": self.ramp_fall,
-                  "first_edge": self.first_edge, "second_edge": second_edge}
+    def stimulus(self, input_edge: str, stop: float, inputs: list[str]) -> Stimulus:
+        """Side pins held, the measured pin moving once at first_edge."""
+        pins = []
         for pin in inputs:
             if pin == self.pin:
-                low, high = 0.0, self.vdd
+                start, final = (0.0, self.vdd) if input_edge == "rise" else (self.vdd, 0.0)
+                ramp = self.ramp_rise if input_edge == "rise" else self.ramp_fall
+                pwl = edge_pwl(start, final, self.first_edge, ramp, stop)
             elif pin in self.levels:
-                low = high = self.vdd * self.levels[pin]
+                start = self.vdd * self.levels[pin]
+                pwl = edge_pwl(start, start, self.first_edge, self.ramp_rise, stop)
             else:
                 raise SimulationError(f"{self.context}: input {pin} has no level")
-            values[f"low_{pin.lower()}"] = low
-            values[f"high_{pin.lower()}"] = high
-        for pin, load in self.loads.items():
-            values[f"load_{pin.lower()}"] = load
-        return values
+            pins.append((pin, start, pwl))
+        return Stimulus(self.temperature, supply_levels(self.supplies, self.vdd), tuple(pins),
+                        tuple(sorted(self.loads.items())))
 
 
 @dataclass(frozen=True)
@@ -79,7 +83,51 @@ class LeakageRequest:
     temperature: float
     vdd:         float
     levels:      dict
-    supplies:    tuple
+    supplies:    tuple                     # (supply pin, "vdd" or "gnd")
+    loads:       dict = field(default_factory=dict)
+
+    def stimulus(self, inputs: list[str]) -> Stimulus:
+        pins = []
+        for pin in inputs:
+            if pin not in self.levels:
+                raise SimulationError(f"{self.context}: input {pin} has no level")
+            level = self.vdd * self.levels[pin]
+            pins.append((pin, level, edge_pwl(level, level, 2e-11, 1e-11, 1e-9)))
+        return Stimulus(self.temperature, supply_levels(self.supplies, self.vdd), tuple(pins),
+                        tuple(sorted(self.loads.items())))
+
+
+def supply_levels(supplies: tuple, vdd: float) -> tuple:
+    return tuple((pin, vdd if level == "vdd" else 0.0) for pin, level in supplies)
+
+
+def supply_vector(pin: str) -> str:
+    return f"{supply_source(pin).lower()}#branch"
+
+
+def check_loads(context: str, stimulus: Stimulus, outputs: list[str]) -> None:
+    """Every output load is set, so no run keeps the load of the run before."""
+    named = sorted(pin for pin, _ in stimulus.loads)
+    if named != sorted(outputs):
+        raise SimulationError(f"{context}: loads are given for {named}, the outputs are {sorted(outputs)}")
+
+
+def check_levels(context: str, stimulus: Stimulus, time, vector, vdd: float) -> None:
+    """Every input at each PWL corner and every supply at t = 0, as the stimulus set them."""
+    tolerance = LEVEL_TOLERANCE * vdd
+    for pin, corners in stimulus.input_corners().items():
+        wave = vector(pin)
+        for moment, wanted in corners:
+            if moment > time[-1]:
+                continue
+            held = sample(time, wave, moment)
+            if abs(held - wanted) > tolerance:
+                raise SimulationError(f"{context}: input {pin} is at {held:.6g} V at {moment:.4g} s, "
+                                      f"not at {wanted:.6g} V")
+    for pin, wanted in stimulus.supplies:
+        held = float(vector(node(pin))[0])
+        if abs(held - wanted) > tolerance:
+            raise SimulationError(f"{context}: supply {pin} is at {held:.6g} V, not at {wanted:.6g} V")
 
 
 # ----------------------------------------------------------------------------
@@ -92,105 +140,112 @@ def _rail(edge: str, vdd: float) -> float:
 
 def _static_power(session, supplies, vdd, moment, time) -> float:
     power = 0.0
-    for vector, level in supplies:
+    for pin, level in supplies:
         if level == "vdd":
-            power -= vdd * sample(time, session.vector(vector), moment)
+            power -= vdd * sample(time, session.vector(supply_vector(pin)), moment)
     return power
 
 
 def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list[str]) -> dict:
+    """Both input edges, each in a transient of its own from a DC operating point.
+
+    Internal nodes of a stack start settled, as after a long wait: one run
+    with the fall a short window after the rise gave a222oi_1 output-rise
+    delays 4 % to 8 % short of the settled ones.
+    """
+    result = {"window": request.window}
+    for input_edge, output_edge in zip(EDGES, request.senses):
+        figures, window = run_edge(session, request, input_edge, output_edge, inputs, outputs)
+        result[input_edge] = figures
+        result["window"] = max(result["window"], window)
+    return result
+
+
+def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str, inputs: list[str],
+             outputs: list[str]) -> tuple[dict, float]:
+    vdd = request.vdd
+    ramp = request.ramp_rise if input_edge == "rise" else request.ramp_fall
     window = request.window
     for attempt in range(WINDOW_ATTEMPTS):
-        second = request.first_edge + request.ramp_rise + window
-        stop = second + request.ramp_fall + window
-        session.prepare(request.parameters(second, inputs), request.temperature)
-        session.tran(stop / POINTS_PER_RUN, stop, stop / POINTS_PER_RUN)
+        stop = request.first_edge + ramp + window
+        stimulus = request.stimulus(input_edge, stop, inputs)
+        check_loads(request.context, stimulus, outputs)
+        session.apply(stimulus)
+        session.tran(stop / POINTS_PER_EDGE, stop, stop / POINTS_PER_EDGE)
         time = session.vector("time")
+        check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())
-        first_level = sample(time, output, second)
-        last_level = output[-1]
-        targets = [_rail(edge, request.vdd) for edge in request.senses]
-        if (abs(first_level - targets[0]) <= WINDOW_TOLERANCE * request.vdd
-                and abs(last_level - targets[1]) <= WINDOW_TOLERANCE * request.vdd):
+        if abs(output[-1] - _rail(output_edge, vdd)) <= WINDOW_TOLERANCE * vdd:
             break
         window *= 2.0
     else:
         raise MeasurementError(
-            f"{request.context}: output {request.output} did not settle within "
-            f"{WINDOW_TOLERANCE:.1%} of the rail in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
-            f"(levels {first_level:.4g} V and {last_level:.4g} V)")
+            f"{request.context}: output {request.output} did not settle within {WINDOW_TOLERANCE:.1%} of the "
+            f"rail after the input {input_edge} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
+            f"(level {output[-1]:.4g} V)")
 
     # declared outcome: start at the other rail, cross, settle within 10 %
-    start_level = output[0]
-    if abs(start_level - _rail(request.senses[1], request.vdd)) > SETTLE_TOLERANCE * request.vdd:
-        raise MeasurementError(f"{request.context}: output starts at {start_level:.4g} V, "
-                               f"not at the {request.senses[1]} rail")
+    other = "fall" if output_edge == "rise" else "rise"
+    if abs(output[0] - _rail(other, vdd)) > SETTLE_TOLERANCE * vdd:
+        raise MeasurementError(f"{request.context}: output starts at {output[0]:.4g} V before the input "
+                               f"{input_edge}, not at the {other} rail")
 
     # ngspice may end a hair before the requested stop
-    segments = [(request.first_edge, second, "rise", request.senses[0]),
-                (second, min(stop, float(time[-1])), "fall", request.senses[1])]
-    pin_wave = session.vector(request.pin.lower())
-    result = {"window": window}
+    begin, end = request.first_edge, min(stop, float(time[-1]))
 
     if request.kind == "capacitance":
         counter = session.vector(f"q_vin_{request.pin.lower()}")
-        for begin, end, input_edge, _ in segments:
-            charge = -(sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
-            if input_edge == "fall":
-                charge = -charge
-            if not charge > 0.0:
-                raise MeasurementError(f"{request.context}: input charge of the {input_edge} edge "
-                                       f"is {charge:.4g} C, not positive")
-            result[input_edge] = {"capacitance": charge / request.vdd}
-        return result
+        charge = -(sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
+        if input_edge == "fall":
+            charge = -charge
+        if not charge > 0.0:
+            raise MeasurementError(f"{request.context}: input charge of the {input_edge} edge "
+                                   f"is {charge:.4g} C, not positive")
+        return {"capacitance": charge / vdd, "window": window}, window
 
-    levels = {name: session.vector(name.lower()) for name in outputs}
-    counters = {vector: session.vector("q_" + vector.split("#")[0]) for vector, level in request.supplies
-                if level == "vdd"}
     edges = request.edges
-    for begin, end, input_edge, output_edge in segments:
-        rising_in = input_edge == "rise"
-        rising_out = output_edge == "rise"
-        input_level = (edges.input_rise if rising_in else edges.input_fall) * request.vdd
-        output_level = (edges.output_rise if rising_out else edges.output_fall) * request.vdd
-        lower = edges.lower_rise if rising_out else edges.lower_fall
-        upper = edges.upper_rise if rising_out else edges.upper_fall
+    rising_in = input_edge == "rise"
+    rising_out = output_edge == "rise"
+    input_level = (edges.input_rise if rising_in else edges.input_fall) * vdd
+    output_level = (edges.output_rise if rising_out else edges.output_fall) * vdd
+    lower = edges.lower_rise if rising_out else edges.lower_fall
+    upper = edges.upper_rise if rising_out else edges.upper_fall
 
-        input_time = crossing(time, pin_wave, input_level, rising_in, begin)
-        output_time = crossing(time, output, output_level, rising_out, begin)
-        if output_time > end:
-            raise MeasurementError(f"{request.context}: output {output_edge} edge fell outside its window")
-        slew = transition(time, output, request.vdd, lower, upper, rising_out, begin) / edges.derate
+    input_time = crossing(time, session.vector(request.pin.lower()), input_level, rising_in, begin)
+    output_time = crossing(time, output, output_level, rising_out, begin)
+    if output_time > end:
+        raise MeasurementError(f"{request.context}: output {output_edge} edge fell outside its window")
+    slew = transition(time, output, vdd, lower, upper, rising_out, begin) / edges.derate
 
-        # supply energy, less leakage and the charge of loads that rose
-        supplied = 0.0
-        for vector, counter in counters.items():
-            supplied -= request.vdd * (sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
-        settled = end - 1e-15 if end < time[-1] else time[-1]
-        leakage = _static_power(session, request.supplies, request.vdd, settled, time)
-        energy = supplied - leakage * (end - begin)
-        for name, wave in levels.items():
-            rose = (sample(time, wave, begin) < 0.5 * request.vdd) and (sample(time, wave, end) > 0.5 * request.vdd)
-            if rose:
-                energy -= request.loads.get(name, 0.0) * request.vdd ** 2
-
-        result[input_edge] = {"edge": output_edge, "delay": output_time - input_time,
-                              "transition": slew, "energy": energy}
-    return result
-
-
-def run_leakage(session, request: LeakageRequest, inputs: list[str]) -> dict:
-    values = {"vdd": request.vdd}
-    for pin in inputs:
-        if pin not in request.levels:
-            raise SimulationError(f"{request.context}: input {pin} has no level")
-        values[f"level_{pin.lower()}"] = request.vdd * request.levels[pin]
-    session.prepare(values, request.temperature)
-    session.op()
-    power = 0.0
-    for vector, level in request.supplies:
+    # supply energy, less leakage and the charge of loads that rose
+    supplied = 0.0
+    for pin, level in request.supplies:
         if level == "vdd":
-            power -= request.vdd * float(session.vector(vector)[0])
+            counter = session.vector("q_" + supply_source(pin).lower())
+            supplied -= vdd * (sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
+    settled = end - 1e-15 if end < time[-1] else time[-1]
+    leakage = _static_power(session, request.supplies, vdd, settled, time)
+    energy = supplied - leakage * (end - begin)
+    for name in outputs:
+        wave = session.vector(name.lower())
+        rose = (sample(time, wave, begin) < 0.5 * vdd) and (sample(time, wave, end) > 0.5 * vdd)
+        if rose:
+            energy -= request.loads.get(name, 0.0) * vdd ** 2
+
+    return {"edge": output_edge, "delay": output_time - input_time, "transition": slew, "energy": energy,
+            "window": window}, window
+
+
+def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: list[str]) -> dict:
+    stimulus = request.stimulus(inputs)
+    check_loads(request.context, stimulus, outputs)
+    session.apply(stimulus)
+    session.op()
+    check_levels(request.context, stimulus, np.zeros(1), session.vector, request.vdd)
+    power = 0.0
+    for pin, level in request.supplies:
+        if level == "vdd":
+            power -= request.vdd * float(session.vector(supply_vector(pin))[0])
     if not np.isfinite(power) or power < -1e-15:
         raise MeasurementError(f"{request.context}: leakage power {power:.4g} W is not a physical value")
     return {"power": max(power, 0.0)}
@@ -205,7 +260,7 @@ def execute(session, request, inputs, outputs):
         if isinstance(request, SwitchRequest):
             return run_switch(session, request, inputs, outputs)
         if isinstance(request, LeakageRequest):
-            return run_leakage(session, request, inputs)
+            return run_leakage(session, request, inputs, outputs)
     except SimulationError as error:
         message = str(error)
         if not message.startswith(request.context):
@@ -215,33 +270,45 @@ def execute(session, request, inputs, outputs):
 
 
 def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: list[str], outputs: list[str]):
-    """Load one harness, then run request batches until told to stop."""
+    """Load one harness, then run request batches until told to stop.
+
+    Each reply carries the process time of the batch, split into ngspice
+    commands and the rest, with its count of transient analyses; the first
+    reply carries the time of the model parse.
+    """
     from dovet.session import Session
 
     try:
+        started = time.process_time()
         os.makedirs(folder, exist_ok=True)
         os.chdir(folder)
         with open("harness.sp", "w") as handle:
             handle.write(deck)
         session = Session(init_lines, log_path="ngspice.log")
         session.load(deck)
-        connection.send(("ready", session.version))
+        connection.send(("ready", session.version, time.process_time() - started))
     except DovetError as error:
-        connection.send(("error", str(error)))
+        connection.send(("error", str(error), 0.0))
         return
     except Exception:
-        connection.send(("error", traceback.format_exc()))
+        connection.send(("error", traceback.format_exc(), 0.0))
         return
 
     while True:
         batch = connection.recv()
         if batch is None:
             break
+        started = time.process_time()
+        before = dict(session.seconds)
+        transients = session.transients
         try:
             results = [execute(session, request, inputs, outputs) for request in batch]
-            connection.send(("done", results))
+            usage = {name: session.seconds[name] - before[name] for name in before}
+            usage["total"] = time.process_time() - started
+            usage["transients"] = session.transients - transients
+            connection.send(("done", results, usage))
         except DovetError as error:
-            connection.send(("error", str(error)))
+            connection.send(("error", str(error), None))
         except Exception:
-            connection.send(("error", traceback.format_exc()))
+            connection.send(("error", traceback.format_exc(), None))
     session.close()

@@ -13,12 +13,13 @@ from dovet.decks import Harness
 from dovet.errors import DovetError
 from dovet.kits import get_kit
 from dovet.measure import crossing, integral
-from dovet.worker import POINTS_PER_RUN, Edges, SwitchRequest, run_switch
+from dovet.worker import POINTS_PER_EDGE, Edges, SwitchRequest, run_edge, run_switch, supply_vector
 
 ROOT = Path(__file__).parent.parent
 KIT = "sky130_fd_sc_hd"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
+A222OI = "sky130_fd_sc_hd__a222oi_1"
 VDD = 1.8
 WINDOW = 1e-9
 
@@ -71,22 +72,17 @@ def failure(action) -> dict:
     return {"error": None, "message": None}
 
 
-def trace(session, supplies, first_edge: float, second: float, stop: float) -> dict:
-    """Crossings and supply charge of both edges, read straight from the vectors."""
+def trace(session, supplies, edge: str, first_edge: float, stop: float) -> dict:
+    """Crossings and supply charge of one edge's run, read straight from the vectors."""
     time = session.vector("time")
-    wave_in = session.vector("a")
-    wave_out = session.vector("y")
-    summary = {}
-    for begin, end, edge in ((first_edge, second, "rise"), (second, stop, "fall")):
-        rising = edge == "rise"
-        charge = 0.0
-        for vector, level in supplies:
-            if level == "vdd":
-                charge -= integral(time, session.vector(vector), begin, min(end, float(time[-1])))
-        summary[edge] = {"input":  crossing(time, wave_in, 0.5 * VDD, rising, begin),
-                         "output": crossing(time, wave_out, 0.5 * VDD, not rising, begin),
-                         "charge": charge}
-    return summary
+    rising = edge == "rise"
+    charge = 0.0
+    for pin, level in supplies:
+        if level == "vdd":
+            charge -= integral(time, session.vector(supply_vector(pin)), first_edge, min(stop, float(time[-1])))
+    return {"input":  crossing(time, session.vector("a"), 0.5 * VDD, rising, first_edge),
+            "output": crossing(time, session.vector("y"), 0.5 * VDD, not rising, first_edge),
+            "charge": charge}
 
 
 # ----------------------------------------------------------------------------
@@ -97,9 +93,9 @@ def delay_mode(arguments) -> dict:
     from dovet.session import Session
 
     kit = get_kit(KIT)
-    harness = Harness(kit, kit.cell(INVERTER), "tt", "delay")
+    harness = Harness(kit, kit.cell(INVERTER), "tt")
     session = Session()
-    session.load(harness.render(harness.parameter_defaults(1.0), 25.0))
+    session.load(harness.render(harness.default_stimulus()))
 
     # points in sequence
     runs = []
@@ -108,15 +104,17 @@ def delay_mode(arguments) -> dict:
         result = run_switch(session, request, harness.cell.inputs, ["Y"])
         runs.append({"label": label, "result": result})
 
-    # replay of the last run
-    window = runs[-1]["result"]["window"]
-    second = request.first_edge + request.ramp_rise + window
-    stop = second + request.ramp_fall + window
-    replay = {"values": request.parameters(second, harness.cell.inputs),
-              "temperature": request.temperature, "first_edge": request.first_edge,
-              "second": second, "stop": stop}
-    return {"version": session.version, "runs": runs, "replay": replay,
-            "trace": trace(session, harness.supplies(), request.first_edge, second, stop)}
+    # each edge of the last point again, traced and rendered for a fresh session
+    traces, replays = {}, {}
+    for edge in ("rise", "fall"):
+        sense = "fall" if edge == "rise" else "rise"
+        run_edge(session, request, edge, sense, harness.cell.inputs, ["Y"])
+        stop = request.first_edge + (request.ramp_rise if edge == "rise" else request.ramp_fall) \
+            + runs[-1]["result"][edge]["window"]
+        traces[edge] = trace(session, harness.supplies(), edge, request.first_edge, stop)
+        replays[edge] = {"stop": stop, "first_edge": request.first_edge,
+                         "deck": harness.render(request.stimulus(edge, stop, harness.cell.inputs))}
+    return {"version": session.version, "runs": runs, "replay": replays, "trace": traces}
 
 
 def fresh_mode(arguments) -> dict:
@@ -124,12 +122,12 @@ def fresh_mode(arguments) -> dict:
 
     replay = json.loads(Path(arguments.input).read_text())
     kit = get_kit(KIT)
-    harness = Harness(kit, kit.cell(INVERTER), "tt", "delay")
+    harness = Harness(kit, kit.cell(INVERTER), "tt")
     session = Session()
-    session.load(harness.render(replay["values"], replay["temperature"]))
+    session.load(replay["deck"])
     stop = replay["stop"]
-    session.tran(stop / POINTS_PER_RUN, stop, stop / POINTS_PER_RUN)
-    return {"trace": trace(session, harness.supplies(), replay["first_edge"], replay["second"], stop)}
+    session.tran(stop / POINTS_PER_EDGE, stop, stop / POINTS_PER_EDGE)
+    return {"trace": trace(session, harness.supplies(), replay["edge"], replay["first_edge"], stop)}
 
 
 def faults_mode(arguments) -> dict:
@@ -144,8 +142,8 @@ def faults_mode(arguments) -> dict:
 
     kit = get_kit(KIT)
     cell = kit.cell(NAND)
-    harness = Harness(kit, cell, "tt", "delay")
-    outcome["good_deck"] = failure(lambda: session.load(harness.render(harness.parameter_defaults(1.0), 25.0)))
+    harness = Harness(kit, cell, "tt")
+    outcome["good_deck"] = failure(lambda: session.load(harness.render(harness.default_stimulus())))
     outcome["second_session"] = failure(Session)
 
     # side pin B low holds Y high, so the A to Y arc never switches
@@ -167,9 +165,9 @@ def missing_mode(arguments) -> dict:
 
     missing = Path(arguments.output).parent / "missing.lib.spice"
     kit = get_kit(KIT, model_library=str(missing))
-    harness = Harness(kit, kit.cell(INVERTER), "tt", "delay")
+    harness = Harness(kit, kit.cell(INVERTER), "tt")
     session = Session()
-    deck = harness.render(harness.parameter_defaults(1.0), 25.0)
+    deck = harness.render(harness.default_stimulus())
     return {"path": str(missing), "exists": missing.exists(),
             "load": failure(lambda: session.load(deck))}
 
@@ -181,7 +179,7 @@ def capacitance_mode(arguments) -> dict:
     harness = capacitor_harness()
     header = harness.kit.header
     session = Session()
-    session.load(harness.render(harness.parameter_defaults(1.0), 25.0))
+    session.load(harness.render(harness.default_stimulus()))
     request = SwitchRequest(
         context="capacitor_cell pin A", kind="capacitance", temperature=25.0, vdd=VDD,
         pin="A", output="Y", senses=("rise", "fall"),
@@ -190,7 +188,75 @@ def capacitance_mode(arguments) -> dict:
     return run_switch(session, request, harness.cell.inputs, ["Y"])
 
 
-MODES = {"delay": delay_mode, "fresh": fresh_mode, "faults": faults_mode,
+class ResetSession:
+    """A session whose every run first resets the circuit to the loaded deck."""
+
+    def __init__(self, session):
+        self.session = session
+
+    def apply(self, stimulus):
+        self.session.apply(stimulus, reset=True)
+
+    def __getattr__(self, name):
+        return getattr(self.session, name)
+
+
+def states_mode(arguments) -> dict:
+    """a222oi_1 A1 to Y in all nine side states, altered only, then reset first in reverse order."""
+    from dovet.arcs import cell_arcs
+    from dovet.characterise import IndexSettings
+    from dovet.points import Point
+    from dovet.runs import StateRuns
+    from dovet.session import Session
+
+    kit = get_kit(KIT)
+    cell = kit.cell(A222OI)
+    arc = next(arc for arc in cell_arcs(cell) if arc.name == "A1 to Y")
+    runs = StateRuns(kit, cell, IndexSettings(), runner=None)
+    harness = runs.harness("tt")
+    session = Session()
+    session.load(harness.render(harness.default_stimulus()))
+
+    # temperature and supply change between neighbouring states
+    requests = []
+    for state in range(len(arc.states)):
+        point = Point("tt", 25.0, 1.8) if state % 2 == 0 else Point("tt", 100.0, 1.6)
+        requests.append(runs.switch_request(point, arc, state, 100e-12, 5e-15))
+    altered = [run_switch(session, request, cell.inputs, ["Y"]) for request in requests]
+    reset = [run_switch(ResetSession(session), request, cell.inputs, ["Y"]) for request in reversed(requests)]
+    return {"states": [arc.states[state].state.label() for state in range(len(arc.states))],
+            "altered": altered, "reset": list(reversed(reset))}
+
+
+def items_mode(arguments) -> dict:
+    """Every side state at the slew and load of each first-landing item of one model section."""
+    from dovet.arcs import cell_arcs
+    from dovet.characterise import IndexSettings
+    from dovet.points import Point
+    from dovet.runs import StateRuns
+    from dovet.session import Session
+
+    items = json.loads(Path(arguments.input).read_text())
+    kit = get_kit(KIT)
+    cell = kit.cell(A222OI)
+    runs = StateRuns(kit, cell, IndexSettings(), runner=None)
+    harness = runs.harness(items[0]["section"])
+    session = Session()
+    session.load(harness.render(harness.default_stimulus()))
+    delays = {}
+    for item in items:
+        arc = next(arc for arc in cell_arcs(cell) if arc.input == item["pin"])
+        point = Point(item["section"], item["temperature"], item["vdd"])
+        runs.slope[point] = item["slope"]
+        delays[item["name"]] = []
+        for state in range(len(arc.states)):
+            request = runs.switch_request(point, arc, state, item["slew"], item["load"])
+            result = run_switch(session, request, cell.inputs, ["Y"])
+            delays[item["name"]].append(result["fall"]["delay"])
+    return {"delays": delays}
+
+
+MODES = {"delay": delay_mode, "states": states_mode, "items": items_mode, "fresh": fresh_mode, "faults": faults_mode,
          "missing": missing_mode, "capacitance": capacitance_mode}
 
 

@@ -3,6 +3,8 @@
 # CI time file reading, good and garbled
 # ----------------------------------------------------------------------------
 
+import json
+
 import pytest
 
 from dovet.benchmark import read_times
@@ -21,3 +23,19 @@ def test_garbled_or_short_times_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SystemExit):
         read_times(path)
+
+
+@pytest.mark.parametrize("cache, message", [({"hits": 12, "misses": 100}, "took 12 results from the cache"),
+                                            (None, "does not give its cache hits")])
+def test_run_with_cache_hits_is_no_benchmark(tmp_path, cache, message):
+    from dovet.benchmark import main
+
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "ci_times.txt").write_text("tests 1816\nsignoff 44\ntotal 1860\n")
+    report = {"simulations": 100, "seconds": 10.0, "cells": []}
+    if cache is not None:
+        report["cache"] = cache
+    (build / "report.json").write_text(json.dumps(report))
+    with pytest.raises(SystemExit, match=message):
+        main(["--clone", str(tmp_path), "--cores", "0,1", "--output", str(tmp_path / "out.md")])

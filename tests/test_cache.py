@@ -18,13 +18,13 @@ EDGES = Edges(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 @pytest.fixture(scope="module")
 def harness():
     kit = get_kit("sky130_fd_sc_hd")
-    return Harness(kit, kit.cell("sky130_fd_sc_hd__inv_1"), "tt", "delay")
+    return Harness(kit, kit.cell("sky130_fd_sc_hd__inv_1"), "tt")
 
 
 def request(**changes) -> SwitchRequest:
     base = SwitchRequest(context="inv_1", kind="delay", temperature=25.0, vdd=1.8, pin="A", output="Y",
                          senses=("fall", "rise"), ramp_rise=1e-10, ramp_fall=1e-10, window=1e-9, edges=EDGES,
-                         loads={"Y": 1e-15}, supplies=(("vvpwr#branch", "vdd"),))
+                         loads={"Y": 1e-15}, supplies=(("VPWR", "vdd"), ("VGND", "gnd"), ("VPB", "vdd"), ("VNB", "gnd")))
     return dataclasses.replace(base, **changes)
 
 

@@ -65,7 +65,7 @@ CAPACITOR_CELL = CellInfo(name="capacitor_cell", area=1.0,
 
 
 def capacitor_harness() -> Harness:
-    return Harness(CapacitorKit(), CAPACITOR_CELL, "tt", "capacitance")
+    return Harness(CapacitorKit(), CAPACITOR_CELL, "tt")
 
 
 # ----------------------------------------------------------------------------
@@ -162,7 +162,7 @@ def capacitance(tmp_path_factory):
 
 def test_capacitor_deck_renders():
     harness = capacitor_harness()
-    deck = harness.render(harness.parameter_defaults(1.8), 25.0)
+    deck = harness.render(harness.default_stimulus())
     assert "capacitor_cell.spice" in deck
     assert ".lib" not in deck
     assert "X1 a y vgnd vnb vpb vpwr capacitor_cell" in deck

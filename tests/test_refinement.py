@@ -4,17 +4,22 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import json
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from dovet.characterise import CellFlow, IndexSettings
+from dovet.interpolate import bilinear
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
 from dovet.points import Point
 from dovet.worker import SwitchRequest
 
 POINTS = [Point("tt", 25.0, 1.8), Point("tt", -40.0, 1.2)]
+THREE_POINTS = POINTS + [Point("tt", 100.0, 1.5)]
 BUFFER = CellInfo("sky130_fd_sc_hd__buf_1", 3.75, (PinInfo("A", "input"), PinInfo("X", "output", "A")),
                   ("VGND", "VNB", "VPB", "VPWR"))
 A22OI = CellInfo("sky130_fd_sc_hd__a22oi_1", 7.5,
@@ -49,15 +54,15 @@ class AnalyticRunner:
         return results
 
 
-def flow_for(cell, delay, **changes):
+def flow_for(cell, delay, points=POINTS, fill=False, **changes):
     kit = get_kit("sky130_fd_sc_hd")
     settings = dataclasses.replace(IndexSettings(), **changes)
     runner = AnalyticRunner(kit, delay)
-    flow = CellFlow(kit, cell, POINTS, settings, runner)
-    flow.find_max_load()
-    flow.find_slew_axis()
-    flow.select()
-    flow.refine()
+    flow = CellFlow(kit, cell, points, settings, runner)
+    flow.index.run()
+    flow.refinement_step.run()
+    if fill:
+        flow.fill.run()
     return flow
 
 
@@ -116,7 +121,7 @@ def test_axis_limit_is_kept():
 
 
 @pytest.mark.parametrize("small, large", [("B1", "B2"), ("B2", "B1")])
-def test_winning_states_are_run_and_the_slowest_is_written(small, large):
+def test_slowest_state_is_written_at_every_entry(small, large):
     # one side state is slower at small input slews, another at large ones,
     # and the third is never slowest
     def delay(slew, load, levels):
@@ -129,16 +134,64 @@ def test_winning_states_are_run_and_the_slowest_is_written(small, large):
             return base + 3e-12
         return base
 
-    flow = flow_for(A22OI, delay)
+    flow = flow_for(A22OI, delay, points=THREE_POINTS, fill=True)
     arc = next(arc for arc in flow.arcs if arc.input == "A1")
-    chosen = [arc.states[state].state.as_dict() for state in flow.selection[(POINTS[0], arc)]]
-    assert sorted((levels[small], levels[large]) for levels in chosen) == [(0, 1), (1, 0)]
+    for point in THREE_POINTS:
+        scale = 1.2 / point.vdd
+        table = flow.state_runs.table(point, arc, "delay", "fall")
+        for row, slew in enumerate(flow.slews[arc]):
+            for column, load in enumerate(flow.loads[arc]):
+                extra = 2e-12 if slew < 5e-10 else 3e-12
+                expected = (3e-11 + 0.3 * slew + 4e3 * load + extra) * scale
+                assert table[row][column] == pytest.approx(expected, rel=1e-12)
 
-    # every entry carries the slowest state run there
-    slews, loads = flow.slews[arc], flow.loads[arc]
-    table = flow.table(POINTS[0], arc, "delay", "fall")
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            extra = 2e-12 if slew < 5e-10 else 3e-12
-            expected = (3e-11 + 0.3 * slew + 4e3 * load + extra) * 1.2 / 1.8
-            assert table[row][column] == pytest.approx(expected, rel=1e-12)
+
+# ----------------------------------------------------------------------------
+# The four items of the first landing as analytic cells
+# ----------------------------------------------------------------------------
+
+A222OI = CellInfo("sky130_fd_sc_hd__a222oi_1", 11.26,
+                  (PinInfo("A1", "input"), PinInfo("A2", "input"), PinInfo("B1", "input"), PinInfo("B2", "input"),
+                   PinInfo("C1", "input"), PinInfo("C2", "input"),
+                   PinInfo("Y", "output", "!((A1&A2)|(B1&B2)|(C1&C2))")),
+                  ("VGND", "VNB", "VPB", "VPWR"))
+ITEM_PATTERN = re.compile(r"at slew ([\d.]+) ps .*, load ([\d.]+) fF")
+BUMP_STATE = {"B1": 1, "B2": 0, "C1": 0, "C2": 1}
+BUMP_WIDTH = 0.6              # natural-log units of slew and load
+
+
+def first_landing_items() -> list[dict]:
+    data = json.loads((Path(__file__).parent / "cases" / "side_state_items.json").read_text())
+    items = []
+    for item in data["checks"]["arcs"]["items"]:
+        slew, load = (float(value) for value in ITEM_PATTERN.search(item["text"]).groups())
+        pin = item["name"].split("/")[3].split("-")[0]
+        items.append({"name": item["name"], "pin": pin, "slew": slew * 1e-12, "load": load * 1e-15,
+                      "fastest": min(item["ngspice_ps"]) * 1e-12, "slowest": max(item["ngspice_ps"]) * 1e-12})
+    return items
+
+
+@pytest.mark.parametrize("item", first_landing_items(), ids=lambda item: item["name"])
+def test_state_slowest_only_between_probe_entries_is_written(item):
+    # the other states differ by 0.1 % steps and one state is slower only
+    # around the item's slew and load, where the first landing missed it
+    def delay(slew, load, levels):
+        base = item["fastest"] * (0.6 + 0.2 * slew / item["slew"] + 0.2 * load / item["load"])
+        if item["pin"] in levels:
+            return base
+        if all(levels[pin] == level for pin, level in BUMP_STATE.items()):
+            distance = math.log(slew / item["slew"]) ** 2 + math.log(load / item["load"]) ** 2
+            ratio = item["slowest"] / item["fastest"] - 1.0
+            return base * (1.0 + ratio * math.exp(-distance / (2 * BUMP_WIDTH ** 2)))
+        return base * (1.0 + 1e-3 * (levels["B1"] + 2 * levels["B2"] + 4 * levels["C1"]))
+
+    flow = flow_for(A222OI, delay, points=THREE_POINTS, fill=True)
+    arc = next(arc for arc in flow.arcs if arc.input == item["pin"])
+    assert flow.missed == []
+    for point in THREE_POINTS:
+        scale = 1.2 / point.vdd
+        table = flow.state_runs.table(point, arc, "delay", "rise")
+        written = bilinear(flow.slews[arc], flow.loads[arc], table, item["slew"], item["load"])
+        slowest = item["slowest"] * scale
+        assert abs(written - slowest) <= max(0.05 * slowest, 2e-12), \
+            f"{point.name}: table gives {written * 1e12:.4g} ps, slowest state {slowest * 1e12:.4g} ps"

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_states.py
-# Tests for side-state selection
+# Slowest and tied-slowest side states
 # ----------------------------------------------------------------------------
 
 import math
 
 import pytest
 
-from dovet.states import (TIE_ABSOLUTE, TIE_RELATIVE, Selection, StateError,
-                          select_states, slowest, tied_slowest)
+from dovet.states import TIE_ABSOLUTE, TIE_RELATIVE, StateError, slowest, tied_slowest
 
 PS = 1e-12
 
@@ -111,78 +110,3 @@ def test_tied_slowest_rejects_bad_input(delays):
 ])
 def test_tied_slowest_with_negative_delays(delays, expected):
     assert tied_slowest(delays) == expected
-
-
-# ----------------------------------------------------------------------------
-# Selection
-# ----------------------------------------------------------------------------
-
-FAST = [10 * PS, 12 * PS, 30 * PS, 35 * PS, 20 * PS]
-SLOW = [11 * PS, 14 * PS, 33 * PS, 40 * PS, 22 * PS]
-
-
-def test_one_state_slowest_everywhere_listed_first():
-    selection = select_states({"B1=1": SLOW, "B1=0": FAST})
-    assert selection == Selection(("B1=1",), True)
-
-
-def test_one_state_slowest_everywhere_listed_last():
-    selection = select_states({"B1=0": FAST, "B2=0": FAST, "B1=1": SLOW})
-    assert selection.states == ("B1=1",)
-    assert selection.single
-
-
-def test_state_winning_four_entries_gives_the_winners():
-    almost = [11 * PS, 14 * PS, 33 * PS, 40 * PS, 19 * PS]
-    selection = select_states({"a": FAST, "b": almost, "c": FAST})
-    assert selection.states == ("a", "b", "c")
-    assert not selection.single
-
-
-def test_states_sharing_the_lead_give_both():
-    first  = [11 * PS, 14 * PS, 30 * PS, 35 * PS, 20 * PS]
-    second = [10 * PS, 12 * PS, 33 * PS, 40 * PS, 22 * PS]
-    assert select_states({"x": first, "y": second}) == Selection(("x", "y"), False)
-    assert select_states({"y": second, "x": first}) == Selection(("y", "x"), False)
-
-
-def test_state_never_slowest_is_not_run():
-    first  = [11 * PS, 14 * PS, 30 * PS, 35 * PS, 20 * PS]
-    second = [10 * PS, 12 * PS, 33 * PS, 40 * PS, 22 * PS]
-    never  = [9 * PS, 11 * PS, 29 * PS, 34 * PS, 19 * PS]
-    assert select_states({"n": never, "x": first, "y": second}) == Selection(("x", "y"), False)
-    assert select_states({"y": second, "x": first, "n": never}) == Selection(("y", "x"), False)
-
-
-def test_state_tied_everywhere_counts_as_slowest():
-    # "b" is never strictly the largest but stays within 0.1 ps of it
-    leader = [10.00 * PS, 12.00 * PS, 30.00 * PS, 35.00 * PS, 20.00 * PS]
-    close  = [10.05 * PS, 11.95 * PS, 30.05 * PS, 34.95 * PS, 20.05 * PS]
-    assert select_states({"b": leader, "a": close}) == Selection(("b",), True)
-    assert select_states({"a": close, "b": leader}) == Selection(("a",), True)
-
-
-def test_single_state_is_selected_alone():
-    assert select_states({"-": FAST}) == Selection(("-",), True)
-
-
-def test_single_probe_entry():
-    assert select_states({"a": [2 * PS], "b": [3 * PS]}) == Selection(("b",), True)
-
-
-def test_tuple_keys():
-    selection = select_states({(("A", 0),): FAST, (("A", 1),): SLOW})
-    assert selection.states == ((("A", 1),),)
-
-
-@pytest.mark.parametrize("probes", [
-    {},
-    {"a": [], "b": []},
-    {"a": FAST, "b": SLOW[:4]},
-    {"a": FAST, "b": SLOW[:4] + [math.nan]},
-    {"a": FAST, "b": 5 * PS},
-    {"a": FAST, "b": SLOW[:4] + ["20e-12"]},
-])
-def test_select_states_rejects_bad_input(probes):
-    with pytest.raises(StateError):
-        select_states(probes)

@@ -3,6 +3,7 @@
 # Kit adapter base, Liberty header and cell views
 # ----------------------------------------------------------------------------
 
+import functools
 import hashlib
 import os
 import re
@@ -291,6 +292,16 @@ class Kit:
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
     """Port order of a subcircuit in a SPICE netlist, continuation lines joined."""
     try:
+        status = Path(netlist).stat()
+    except OSError as error:
+        raise KitError(f"cannot read netlist {netlist}: {error}") from None
+    return list(_subckt_ports(str(netlist), status.st_mtime_ns, status.st_size, cell))
+
+
+# every deck rendered reads the port order, so it is kept while the file stays the same
+@functools.lru_cache(maxsize=256)
+def _subckt_ports(netlist: str, modified: int, size: int, cell: str) -> tuple[str, ...]:
+    try:
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise KitError(f"cannot read netlist {netlist}: {error}") from None
@@ -302,5 +313,5 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
                 if not following.startswith("+"):
                     break
                 ports += following[1:].split()
-            return [port for port in ports if "=" not in port]
+            return tuple(port for port in ports if "=" not in port)
     raise KitError(f"netlist {netlist} has no subcircuit {cell}")

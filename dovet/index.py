@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# index.py
+# Load and slew axes of every arc, and the index points
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from dovet.errors import CharacterisationError
+from dovet.points import Point
+from dovet.runs import StateRuns, canonical
+
+
+def geometric(first: float, last: float, count: int) -> list[float]:
+    return [canonical(value) for value in np.geomspace(first, last, count)]
+
+
+class IndexSetup:
+    """Maximum load at the nominal point, then the slew axis and the index points."""
+
+    def __init__(self, runs: StateRuns, arcs: list, points: list[Point], nominal: Point):
+        self.runs = runs
+        self.arcs = arcs
+        self.points = list(points)
+        self.nominal = nominal
+        self.settings = runs.settings
+        self.header = runs.header
+        self.cell = runs.cell
+        self.max_capacitance: dict = {}
+        self.largest_slew: dict = {}
+        self.fastest = self.slowest = None
+
+    def find_max_load(self) -> None:
+        """Load at which the output slew reaches default_max_transition at the nominal point."""
+        runs = self.runs
+        limit = self.header.default_max_transition
+        slew = self.settings.reference_slew
+        pairs = [(arc, state) for arc in self.arcs for state in range(len(arc.states))]
+        history = {pair: [] for pair in pairs}
+
+        runs.simulate([(self.nominal, arc, state, slew, load)
+                       for arc, state in pairs for load in (20e-15, 100e-15)])
+        for arc, state in pairs:
+            for load in (20e-15, 100e-15):
+                history[(arc, state)].append((load, runs.worst_slew(self.nominal, arc, state, slew, load)))
+
+        found = {}
+        for _ in range(5):
+            targets = {}
+            for pair, samples in history.items():
+                if pair in found:
+                    continue
+                (load_a, slew_a), (load_b, slew_b) = samples[-2], samples[-1]
+                if abs(slew_b - limit) <= 0.01 * limit:
+                    found[pair] = load_b
+                    continue
+                gradient = (slew_b - slew_a) / (load_b - load_a)
+                if not gradient > 0.0:
+                    raise CharacterisationError(f"{self.cell.name} arc {pair[0].name}: output slew does not "
+                                                f"grow with load ({samples})")
+                targets[pair] = canonical(load_b + (limit - slew_b) / gradient)
+                if targets[pair] <= 0.0:
+                    raise CharacterisationError(f"{self.cell.name} arc {pair[0].name}: no positive load "
+                                                f"reaches {limit * 1e12:.4g} ps")
+            if not targets:
+                break
+            runs.simulate([(self.nominal, arc, state, slew, load) for (arc, state), load in targets.items()])
+            for pair, load in targets.items():
+                history[pair].append((load, runs.worst_slew(self.nominal, *pair, slew, load)))
+        missing = [pair for pair in pairs if pair not in found]
+        if missing:
+            arc, state = missing[0]
+            raise CharacterisationError(f"{self.cell.name} arc {arc.name} state {arc.states[state].state.label()}: "
+                                        f"search for the maximum load did not converge: {history[missing[0]]}")
+
+        for output in self.cell.outputs:
+            loads = [load for (arc, _), load in found.items() if arc.output == output.name]
+            self.max_capacitance[output.name] = min(loads)
+
+    def find_slew_axis(self) -> None:
+        """Largest output slew at every point; the extremes are the index points."""
+        runs = self.runs
+        slew = self.header.default_max_transition
+        items = [(point, arc, state, slew, self.max_capacitance[arc.output])
+                 for point in self.points for arc in self.arcs for state in range(len(arc.states))]
+        runs.simulate(items)
+        largest = {}
+        for point, arc, state, _, load in items:
+            largest[point] = max(largest.get(point, 0.0), runs.worst_slew(point, arc, state, slew, load))
+        for point, value in largest.items():
+            runs.slope[point] = value / min(self.max_capacitance.values())
+        ordered = sorted(largest, key=lambda point: (largest[point], point))
+        self.fastest, self.slowest = ordered[0], ordered[-1]
+        self.largest_slew = largest
+        runs.index_points = (self.fastest,) if self.fastest == self.slowest else (self.fastest, self.slowest)
+
+        # The slew axis ends just past default_max_transition. Carrying it past the
+        # slowest point's largest output slew (10 ns on sky130 at -40 C, 1.20 V)
+        # made delays change sign between grid points at 1.80 V, and no index
+        # of 15 points held 5 % or 2 ps there.
+        top = self.settings.slew_margin * self.header.default_max_transition
+        for arc in self.arcs:
+            runs.slews[arc] = geometric(self.settings.first_slew, top, self.settings.size)
+            runs.loads[arc] = geometric(self.settings.first_load, self.max_capacitance[arc.output],
+                                        self.settings.size)
+
+    def run(self) -> None:
+        self.find_max_load()
+        self.find_slew_axis()

@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# tables.py
+# Table fill at every point, pin capacitance and leakage
+# ----------------------------------------------------------------------------
+
+import itertools
+
+import numpy as np
+
+from dovet.arcs import EDGES
+from dovet.errors import CharacterisationError
+from dovet.runs import StateRuns
+from dovet.worker import LeakageRequest
+
+
+class TableFill:
+    """Every grid entry at every point, with the states each entry takes."""
+
+    def __init__(self, runs: StateRuns, arcs: list, points: list):
+        self.runs = runs
+        self.arcs = arcs
+        self.points = list(points)
+        self.settings = runs.settings
+        self.cell = runs.cell
+
+    def run(self) -> None:
+        runs = self.runs
+        for arc in self.arcs:
+            runs.choose_near(arc)
+        runs.simulate([item for point in self.points for arc in self.arcs
+                       for item in runs.items(point, arc, runs.grid(arc))])
+
+    def tables(self, point, arc) -> tuple[dict, dict]:
+        """Liberty tables of an arc at a point, and the labels of the states run per edge."""
+        runs = self.runs
+        tables, labels = {}, {}
+        for edge in EDGES:
+            tables[f"cell_{edge}"] = runs.table(point, arc, "delay", edge)
+            tables[f"{edge}_transition"] = runs.table(point, arc, "transition", edge)
+            tables[f"{edge}_power"] = runs.table(point, arc, "energy", edge)
+            states = sorted({state for slew, load in runs.grid(arc) for state in runs.states(point, arc, slew, load)})
+            labels[edge] = [arc.states[state].state.label() for state in states]
+        return tables, labels
+
+    def slew_reach(self, point) -> dict:
+        """Largest output slew of every arc at a point, against its slew axis end."""
+        reach = {}
+        for arc in self.arcs:
+            largest = max(float(np.max(self.runs.table(point, arc, "transition", edge))) for edge in EDGES)
+            reach[arc] = (largest, self.runs.slews[arc][-1])
+        return reach
+
+    # ------------------------------------------------------------------------
+    # Capacitance and leakage
+    # ------------------------------------------------------------------------
+
+    def pins(self) -> tuple[dict, dict]:
+        """Input capacitance (rise, fall) per point and pin, and leakage per point and input state.
+
+        Both kinds of run go to the workers together, so neither waits for the other.
+        """
+        runs = self.runs
+        settings = self.settings
+        inputs = self.cell.inputs
+        loads = {pin.name: settings.first_load for pin in self.cell.outputs}
+        groups: dict = {}
+        for point in self.points:
+            group = groups.setdefault(point.section, [])
+            for pin in inputs:
+                arcs = [arc for arc in self.arcs if arc.input == pin]
+                if not arcs:
+                    raise CharacterisationError(f"{self.cell.name}: input {pin} drives no arc")
+                for arc in arcs:
+                    for state in range(len(arc.states)):
+                        request = runs.switch_request(point, arc, state, settings.capacitance_slew,
+                                                      settings.capacitance_load, kind="capacitance")
+                        group.append((("capacitance", point, pin, arc, state), request))
+            supplies = tuple(runs.harness(point.section).supplies())
+            for bits in itertools.product((0, 1), repeat=len(inputs)):
+                levels = dict(zip(inputs, bits))
+                when = "&".join(pin if bit else f"!{pin}" for pin, bit in levels.items())
+                request = LeakageRequest(context=f"{self.cell.name} leakage {when} at {point.label()}",
+                                         temperature=point.temperature, vdd=point.vdd, levels=levels,
+                                         supplies=supplies, loads=loads)
+                group.append((("leakage", point, when), request))
+        results = runs.run_sections(groups)
+
+        samples: dict = {}
+        leakage = {}
+        for key, result in results.items():
+            if key[0] == "capacitance":
+                samples.setdefault(key[1:3], []).append((result["rise"]["capacitance"],
+                                                         result["fall"]["capacitance"]))
+            else:
+                leakage[key[1:]] = result["power"]
+        capacitance = {key: (float(np.mean([rise for rise, _ in values])), float(np.mean([fall for _, fall in values])))
+                       for key, values in samples.items()}
+        return capacitance, leakage

@@ -32,7 +32,7 @@ python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dove
 ```
 <!-- end -->
 
-CI runs `bash .ci/run`, which calls the test command above, then `signoff run signoff/sky130.toml` on the libraries just written, and prints `signoff/pending`.
+CI runs `bash .ci/run`, which calls the test command above, then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, and prints `signoff/pending`.
 
 ## 3. Commands
 
@@ -41,7 +41,7 @@ The commands of `dovet` are listed below.
 | Command | Action |
 |---|---|
 | `dovet run [CONFIG]` | characterise a bench, write one library per point, print and save the report (`build/report.json`) |
-| `dovet run --jobs N` | at most N ngspice workers at once (default: the number of cores) |
+| `dovet run --jobs N` | N lanes, each running one ngspice worker at a time (default: the number of cores) |
 | `dovet run --no-cache` | simulate every deck again |
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
 
@@ -49,6 +49,14 @@ The commands of `dovet` are listed below.
 
 `signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
 
+A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. Signoff runs the side states at its sample points but passed tables below the slowest of them (row `dovet:tool:side_state`), so CI reads its arcs items again:
+
+```
+.venv/bin/python -m dovet.side_state build/signoff/sky130/report.json
+```
+
+The check fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
+
 ## 5. Reports
 
-`reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run, split into model parse, run set-up and transient analysis, and the share of the cores used, for one cell before and after the reset-free runs and the shared queue of the worker pool. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
