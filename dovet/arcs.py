@@ -8,9 +8,7 @@ from dataclasses import dataclass
 from dovet.errors import CharacterisationError
 from dovet.kits.base import CellInfo
 from dovet.logic import arc_sense, parse_function, sensitising_states
-from dovet.worker import Edges
-
-EDGES = ("rise", "fall")
+from dovet.worker import EDGES, Edges
 
 
 @dataclass(frozen=True)

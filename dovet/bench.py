@@ -121,7 +121,7 @@ def summary(outcome: Outcome) -> dict:
                 "states":       len(arc.states),
                 "slew_points":  len(flow.slews[arc]),
                 "load_points":  len(flow.loads[arc]),
-                "states_other_points": list(flow.near_states(arc)),
+                "states_other_points": list(flow.other_point_states(arc)),
                 "midpoint_worst_of_half_bound": round(worst[0], 3),
                 "midpoint_worst_table": worst[1],
                 "slowest_output_slew_ns": round(flow.reach[arc][0] * 1e9, 4),

@@ -11,7 +11,7 @@ import threading
 from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
-from dovet.worker import POINTS_PER_EDGE, LeakageRequest, SwitchRequest
+from dovet.worker import EDGES, LeakageRequest, SwitchRequest, transient
 
 INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
 
@@ -40,11 +40,10 @@ def request_deck(harness: Harness, request) -> str:
     inputs = harness.cell.inputs
     if isinstance(request, SwitchRequest):
         decks = []
-        for input_edge in ("rise", "fall"):
-            ramp = request.ramp_rise if input_edge == "rise" else request.ramp_fall
-            stop = request.first_edge + ramp + request.window
-            step = stop / POINTS_PER_EDGE
-            analysis = f".tran {step:.12g} {stop:.12g} 0 {step:.12g}"
+        for input_edge in EDGES:
+            stop = request.stop(input_edge, request.window)
+            step, _, largest = transient(stop)
+            analysis = f".tran {step:.12g} {stop:.12g} 0 {largest:.12g}"
             decks.append(harness.render(request.stimulus(input_edge, stop, inputs), analysis))
         return "".join(decks) + f"* measure {request.kind}\n"
     if isinstance(request, LeakageRequest):

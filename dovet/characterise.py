@@ -111,7 +111,7 @@ class CellFlow:
     def missed(self) -> list:
         return self.refinement_step.missed
 
-    def near_states(self, arc: Arc) -> tuple[int, int]:
+    def other_point_states(self, arc: Arc) -> tuple[int, int]:
         """Fewest and most states an entry runs at the points that are not index points."""
         counts = [len(states) for (owner, _), states in self.state_runs.near.items() if owner == arc]
         return (min(counts), max(counts)) if counts else (len(arc.states), len(arc.states))

@@ -59,14 +59,20 @@ class SwitchRequest:
     supplies:    tuple = ()                # (supply pin, "vdd" or "gnd")
     first_edge:  float = 2e-11
 
+    def ramp(self, input_edge: str) -> float:
+        return self.ramp_rise if input_edge == "rise" else self.ramp_fall
+
+    def stop(self, input_edge: str, window: float) -> float:
+        """End of the transient of one input edge."""
+        return self.first_edge + self.ramp(input_edge) + window
+
     def stimulus(self, input_edge: str, stop: float, inputs: list[str]) -> Stimulus:
         """Side pins held, the measured pin moving once at first_edge."""
         pins = []
         for pin in inputs:
             if pin == self.pin:
                 start, final = (0.0, self.vdd) if input_edge == "rise" else (self.vdd, 0.0)
-                ramp = self.ramp_rise if input_edge == "rise" else self.ramp_fall
-                pwl = edge_pwl(start, final, self.first_edge, ramp, stop)
+                pwl = edge_pwl(start, final, self.first_edge, self.ramp(input_edge), stop)
             elif pin in self.levels:
                 start = self.vdd * self.levels[pin]
                 pwl = edge_pwl(start, start, self.first_edge, self.ramp_rise, stop)
@@ -95,6 +101,11 @@ class LeakageRequest:
             pins.append((pin, level, edge_pwl(level, level, 2e-11, 1e-11, 1e-9)))
         return Stimulus(self.temperature, supply_levels(self.supplies, self.vdd), tuple(pins),
                         tuple(sorted(self.loads.items())))
+
+
+def transient(stop: float) -> tuple[float, float, float]:
+    """Step, stop and largest step of the transient of one edge."""
+    return stop / POINTS_PER_EDGE, stop, stop / POINTS_PER_EDGE
 
 
 def supply_levels(supplies: tuple, vdd: float) -> tuple:
@@ -164,14 +175,13 @@ def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list
 def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str, inputs: list[str],
              outputs: list[str]) -> tuple[dict, float]:
     vdd = request.vdd
-    ramp = request.ramp_rise if input_edge == "rise" else request.ramp_fall
     window = request.window
     for attempt in range(WINDOW_ATTEMPTS):
-        stop = request.first_edge + ramp + window
+        stop = request.stop(input_edge, window)
         stimulus = request.stimulus(input_edge, stop, inputs)
         check_loads(request.context, stimulus, outputs)
         session.apply(stimulus)
-        session.tran(stop / POINTS_PER_EDGE, stop, stop / POINTS_PER_EDGE)
+        session.tran(*transient(stop))
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())

@@ -13,7 +13,7 @@ from dovet.decks import Harness
 from dovet.errors import DovetError
 from dovet.kits import get_kit
 from dovet.measure import crossing, integral
-from dovet.worker import POINTS_PER_EDGE, Edges, SwitchRequest, run_edge, run_switch, supply_vector
+from dovet.worker import Edges, SwitchRequest, run_edge, run_switch, supply_vector, transient
 
 ROOT = Path(__file__).parent.parent
 KIT = "sky130_fd_sc_hd"
@@ -109,8 +109,7 @@ def delay_mode(arguments) -> dict:
     for edge in ("rise", "fall"):
         sense = "fall" if edge == "rise" else "rise"
         run_edge(session, request, edge, sense, harness.cell.inputs, ["Y"])
-        stop = request.first_edge + (request.ramp_rise if edge == "rise" else request.ramp_fall) \
-            + runs[-1]["result"][edge]["window"]
+        stop = request.stop(edge, runs[-1]["result"][edge]["window"])
         traces[edge] = trace(session, harness.supplies(), edge, request.first_edge, stop)
         replays[edge] = {"stop": stop, "first_edge": request.first_edge,
                          "deck": harness.render(request.stimulus(edge, stop, harness.cell.inputs))}
@@ -126,7 +125,7 @@ def fresh_mode(arguments) -> dict:
     session = Session()
     session.load(replay["deck"])
     stop = replay["stop"]
-    session.tran(stop / POINTS_PER_EDGE, stop, stop / POINTS_PER_EDGE)
+    session.tran(*transient(stop))
     return {"trace": trace(session, harness.supplies(), replay["edge"], replay["first_edge"], stop)}
 
 
