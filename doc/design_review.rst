@@ -64,13 +64,13 @@ The findings of the first review are listed in the table below.
    * - 8
      - Each library picked its own index, so fitted slopes in the last load column were near zero, and at -40 C and 1.20 V the output slew ran past a 1.5 ns slew axis.
      - medium
-     - One index per cell and arc for the whole sweep. The load axis ends where the output slew reaches default_max_transition at (25 C, V_nom). Refinement is decided at the fastest and slowest points and kept at every point. The slew axis ends 10 % past default_max_transition, not past the slowest point's largest output slew, because of finding B1. At the slowest point OpenSTA therefore extrapolates for input slews past 1.65 ns, and that remains open.
-     - ``dovet run`` reports, per arc, the largest output slew at the slowest point and the slew axis end (``build/report.json``). The open part stands on the pending list as ``dovet:slew_reach`` with those figures. The fit's refusal of a library with another index belongs to the sweep and fits part.
+     - One index per cell and arc for the whole sweep. The load axis ends where the output slew reaches default_max_transition at (25 C, V_nom). Refinement is decided at the fastest and slowest points and kept at every point. The slew axis ends 10 % past default_max_transition, not past the slowest point's largest output slew, because of finding B1. Every library keeps default_max_transition and a max_capacitance on each output, as the kit's own libraries do, so OpenSTA reports a max_transition violation on a net whose slew would leave the table (finding B1).
+     - ``dovet run`` reports, per arc, the largest output slew at the slowest point and the slew axis end (``build/report.json``), and ``tests/test_slew_guard.py`` shows OpenSTA reporting the violation at tt_n40C_1v20. The fit's refusal of a library with another index belongs to the sweep and fits part.
    * - 9
      - The cache key missed what ngspice loads, so a rebuilt model file or a planted fault read stale results.
      - medium
      - The key is the SHA-256 of the deck exactly as it runs, with every value written in, together with the content of every file that the deck includes (followed recursively), libngspice itself and the deck templates and measurement code. ``--no-cache`` simulates every deck again.
-     - Key tests (a changed model file under the same path, a killed run) belong to the sweep and fits part (``dovet:sweep``).
+     - ``tests/test_cache.py``: a model file changed under the same path, reached by ``.include`` and by ``.lib FILE SECTION``, changes the key, and a missing included file raises instead of being left out of the digest. The test of a killed run belongs to the sweep and fits part (``dovet:sweep``).
    * - 10
      - In ngspice 45 an ``option temp`` given before ``reset`` is dropped, so every point ran at 27 C.
      - medium
@@ -109,8 +109,8 @@ The cases of the second review are listed in the table below. Each was read agai
    * - R3
      - InSpice on the same deck repeats any error of that deck. A disable deck that starts the output at the wrong rail, or an internal energy that subtracts the load's C V^2 on the falling output too (0.32 pJ low at 0.1 pF and 1.8 V), passes such a check.
      - high
-     - The peer check of an internal energy is a separately written deck (``tests/cases/peer_inv_1_energy.sp``) that states its edge and sense itself and measures with ngspice's own ``.meas``, with the energy worked out by hand from its charges. The input capacitance is checked on a cell made of an ideal 2 fF capacitor against C = Q / V. The energy of a run subtracts C V^2 only for an output that rises in that edge's window.
-     - ``tests/test_peer.py``.
+     - The peer check of an internal energy is a separately written deck (``tests/cases/peer_inv_1_energy.sp``) that states its edge and sense itself and measures with ngspice's own ``.meas``, with the energy worked out by hand from its charges. The input capacitance is checked on a cell made of an ideal 2 fF capacitor against C = Q / V. The energy of a run subtracts C V^2 only for an output that rises in that edge's window. The setup and hold values of dfxtp_1 get the same kind of second simulation, a separately written deck with its own edges and senses, in place of InSpice running the bench's deck. InSpice may still check the session itself.
+     - ``tests/test_peer.py``. The setup and hold decks belong to the remaining cells part.
    * - R4
      - A strongly inverting arc whose D(T) is curved at 1.20 V misses the linear fit, is left out of the fitted model and the reports, and so drops out of the inversion report although its delay halves over temperature.
      - medium
@@ -134,8 +134,8 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
    * - B1
      - With the slew axis running to 10.25 ns (10 % past inv_1's largest output slew at -40 C and 1.20 V), inv_1's cell_fall at tt 100 C 1.80 V changes sign between grid points (from -641 ps to +2126 ps across the table). After four passes of one added point per axis (11 by 11), the interpolated cell_fall at one cell centre was 4.1 ps against 16.1 ps simulated, far outside 5 % or 2 ps. A fine sweep along the slew axis showed that 18 slew points are needed for half the bound at three loads.
      - high
-     - Each pass splits every interval whose edge midpoints miss half the bound, in the axis that misses, up to 15 points per axis and four passes. That was not enough either: with the 10 ns axis, 9 of the 10 arcs of the four cells still missed 5 % or 2 ps between grid points after 18740 runs (84 core-minutes). The slew axis now ends 10 % past default_max_transition (1.65 ns), and a table that still misses the arc bound is not written, its arc listed with its error.
-     - ``dovet run`` report (``midpoint`` column: the worst midpoint error as a multiple of half the bound), ``tests/test_refinement.py`` (refinement on analytic cells), and the arcs listed in ``signoff/pending``.
+     - Each pass splits every interval whose edge midpoints miss half the bound, in the axis that misses, up to 15 points per axis and four passes. That was not enough either: with the 10 ns axis, 9 of the 10 arcs of the four cells still missed 5 % or 2 ps between grid points after 18740 runs (84 core-minutes). The slew axis now ends 10 % past default_max_transition (1.65 ns). Once the axes stop growing, every cell centre of the final grid is judged against 5 % or 2 ps, and a table that misses is not written, its arc listed with its error. An input slew past the axis comes from a driver whose output slew is past default_max_transition, which every library keeps, so OpenSTA reports that net as a max_transition violation with ``report_check_types -max_slew -violators``. ``report_checks`` alone extrapolates past the axis without a message (a 3.3 ns input slew on the 1.65 ns axis gave 0.926 ns), so the violation report is the guard, and the open row of the slowest point's output slews was closed.
+     - ``dovet run`` report (``midpoint`` column: the worst centre error of the final grid as a multiple of half the bound), ``tests/test_refinement.py`` (refinement on analytic cells, and a cell left unsplit at the axis limit listed with its error), ``tests/test_slew_guard.py`` (OpenSTA 3.1.0 on the tt_n40C_1v20 library: a net loaded past the limit and one 2 % past the load where the table's slew reaches 1.5 ns are reported, one 2 % under it and one well inside are not, and a copy of the library without default_max_transition reports nothing), and the arcs listed in ``signoff/pending``.
    * - B2
      - ``reset`` after ``alterparam`` takes 115 ms with the combined sky130 models, not 30 ms, because the whole deck with its model parameters is processed again. A tran of a222oi_1 at 1000 samples takes 0.1 to 0.3 s, so the reset is a third to a half of each run.
      - medium
@@ -166,3 +166,43 @@ The findings below were made with runs of this bench on sky130_fd_sc_hd__inv_1 a
      - high
      - Each input edge is a transient of its own, which starts from a DC operating point with the input at its level before the edge. Each takes at least 500 samples, so a request keeps about 1000, and its transient analyses take 0.160 core seconds on a222oi_1 against 0.145 for the one transient of the earlier run (``reports/pool_benchmark.md``). The nine states at the four items then span 187.5 to 262.4 ps, 98.2 to 167.8 ps, 276.3 to 440.8 ps and 833.4 to 1405.9 ps, against signoff's 187.5 to 262.4, 98.26 to 167.8, 277.1 to 442.2 and 833.7 to 1408 ps.
      - ``tests/test_history.py`` (the fastest and slowest of the nine states at each of the four items within 1 % of signoff's runs), ``tests/test_worker.py`` (one transient for each edge) and the own side-state check after every ``signoff run`` in CI.
+
+5. Findings of the review of the first landing
+==============================================
+
+The review of the first landing read the bench's own checks and tests. Its findings are listed in the table below with the tests that cover them. A random draw of mutants of the first landing (seed 20261220) left five alive. Each of the five, carried to the module that now holds its line, fails a test named in row L2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Refinement judged only the cells still open in a round. A failing cell that found no room on its axis stayed judged and was never looked at again, so buf_1 with two kinks in its delay and eight slew points at most was written with no miss while one cell centre lay 2.53 times the arc bound out. The report's midpoint figure also took cells that had since been split.
+     - high
+     - Every round picks the intervals to split from the failing cells of the whole grid, worst first. Once the axes stop growing, every cell centre of the final grid is judged against 5 % or 2 ps, and the report gives the worst centre of the final grid and the count of cells judged.
+     - ``tests/test_refinement.py`` (the two-kink cell listed, its figure against a hand computation over the final grid, each cell judged once) and ``tests/test_picks.py`` (the worse of two failing intervals split first, in both orders).
+   * - L2
+     - ``pytest.approx`` compares within 1e-12 absolute unless told otherwise, so every test that gave only a relative tolerance passed for any pair of capacitances, energies or leakages, and allowed 1 ps on delays. A maximum load of 149 fF passed a test that expected 74.5 fF.
+     - high
+     - Every ``pytest.approx`` in the tests states its absolute tolerance, zero where none is meant.
+     - The five mutants of the draw (max_capacitance as the largest load, the refinement key one row off, the output edge of a negative-unate arc inverted, the window on the shorter input ramp, and the static power sampled at the wrong moment) and nine more of the flow's worst, least and slowest picks each fail at least one test of ``tests/test_picks.py``, ``tests/test_worker.py``, ``tests/test_arcs.py`` or ``tests/test_refinement.py``, run on copies of the package with one change each.
+   * - L3
+     - Measured data had defaults: the report gave 0.000 for an arc with no refinement record, a negative leakage was clamped to zero, and the cache digest left out an included file that was missing. The include pattern also took the 19 section headers of the combined sky130 library (``.lib tt``) for file names.
+     - medium
+     - Each is an error with its cause. A negative leakage within ngspice's current tolerance (1 pA a supply source times V) is written as measured. ``.lib NAME`` opens a section, and only ``.include FILE`` and ``.lib FILE SECTION`` read a file.
+     - ``tests/test_worker.py`` (leakage just inside and past the noise floor), ``tests/test_cache.py`` (a missing included file, a section header) and the report step of ``dovet run``.
+   * - L4
+     - The kit reader found a cell by text search, so a ``cell ("NAME")`` inside a comment was taken as the cell, and a kit file that lacked the final ``}`` gave a header and cells without an error. Point names split off the fraction before rounding, so 1.99999 V was named 1v10.
+     - medium
+     - Matches inside comments and strings are dropped, and every reader follows the library group to its closing brace. Names round first.
+     - ``tests/test_liberty_reader.py``, ``tests/test_kits.py`` and ``tests/test_points.py``.
+   * - L5
+     - The pending check matched gate names exactly and in lower case only, so ``sky130:reference_median`` or ``dovet:Heldout`` could stand on the list.
+     - medium
+     - A check part that starts with a gate name, in any case, is a gate. A left-out arc, cell or corner (key ``arc:``, ``cell:`` or ``corner:``) is no gate, and its reason must give its measured error in % or ps.
+     - ``tests/test_pending.py``.

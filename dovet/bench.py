@@ -14,6 +14,7 @@ from pathlib import Path
 
 from dovet.characterise import CellFlow
 from dovet.config import Bench
+from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
 from dovet.liberty import write_library
 
@@ -113,8 +114,10 @@ def summary(outcome: Outcome) -> dict:
     for flow in outcome.flows:
         arcs = []
         for arc in flow.arcs:
-            refinement = flow.refinement.get(arc, {})
-            worst = refinement.get("worst", (0.0, "", "", 0.0, 0.0))
+            if arc not in flow.refinement:
+                raise CharacterisationError(f"{flow.cell.name} arc {arc.name}: no refinement record to report")
+            refinement = flow.refinement[arc]
+            worst = refinement["worst"]
             arcs.append({
                 "arc":          arc.name,
                 "sense":        arc.sense,
@@ -122,8 +125,11 @@ def summary(outcome: Outcome) -> dict:
                 "slew_points":  len(flow.slews[arc]),
                 "load_points":  len(flow.loads[arc]),
                 "states_other_points": list(flow.other_point_states(arc)),
-                "midpoint_worst_of_half_bound": round(worst[0], 3),
-                "midpoint_worst_table": worst[1],
+                "cells_checked": refinement["cells_checked"],
+                "final_cells":   refinement["final_cells"],
+                "midpoint_worst_of_half_bound": round(worst.ratio, 3),
+                "midpoint_worst_table": worst.table,
+                "midpoint_worst_point": worst.point,
                 "slowest_output_slew_ns": round(flow.reach[arc][0] * 1e9, 4),
                 "slew_axis_end_ns": round(flow.reach[arc][1] * 1e9, 4),
             })

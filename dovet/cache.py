@@ -11,9 +11,12 @@ import threading
 from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
+from dovet.errors import KitError
 from dovet.worker import EDGES, LeakageRequest, SwitchRequest, transient
 
-INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.IGNORECASE)
+# ".lib NAME" alone opens a section; ".lib FILE SECTION" and ".include FILE" read a file
+INCLUDE = re.compile(r'^\s*\.(?:inc|include)\s+"?([^"\s]+)"?', re.IGNORECASE)
+LIBRARY = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+\w+', re.IGNORECASE)
 
 
 def file_digest(path: Path, seen: set | None = None) -> str:
@@ -26,12 +29,14 @@ def file_digest(path: Path, seen: set | None = None) -> str:
     seen.add(path)
     data = path.read_bytes()
     hasher.update(data)
-    for line in data.decode(errors="replace").splitlines():
-        match = INCLUDE.match(line)
-        if match:
-            included = (path.parent / match.group(1)).resolve()
-            if included.is_file():
-                hasher.update(file_digest(included, seen).encode())
+    for number, line in enumerate(data.decode(errors="replace").splitlines(), start=1):
+        match = INCLUDE.match(line) or LIBRARY.match(line)
+        if not match:
+            continue
+        included = (path.parent / match.group(1)).resolve()
+        if not included.is_file():
+            raise KitError(f"{path}:{number}: included file {included} is missing")
+        hasher.update(file_digest(included, seen).encode())
     return hasher.hexdigest()
 
 

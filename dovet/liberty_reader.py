@@ -180,12 +180,16 @@ class _Parser:
                                           f"{owner}, found {self.describe(token)}")
             token = self.next()
 
-    # one group; the stream stands just after its kind word
-    def group(self, kind: str, offset: int, stop_at_cell: bool = False) -> Group:
-        self.expect("(", f"after group name {kind}")
-        arguments = self.arguments(kind)
-        self.expect("{", f"to open group {kind}")
-        return self.body(kind, offset, arguments, stop_at_cell)
+    # kind, arguments and offset of a group; the stream is left after its '{'
+    def head(self) -> tuple[str, list[str], int]:
+        kind, value, offset = self.next()
+        if kind != _WORD:
+            raise self.fail(offset, f"expected a group, found "
+                                    f"{self.describe((kind, value, offset))}")
+        self.expect("(", f"after group name {value}")
+        arguments = self.arguments(value)
+        self.expect("{", f"to open group {value}")
+        return value, arguments, offset
 
     # group contents; the stream stands just after its '{'
     def body(self, kind: str, offset: int, arguments: list[str],
@@ -198,6 +202,8 @@ class _Parser:
             token_kind, key, offset = token
             if token_kind == _PUNCT and key == "}":
                 return group
+            if token_kind == _END:
+                raise self.fail(offset, _unclosed(group.kind, group.name, group.line))
             if token_kind != _WORD:
                 raise self.fail(offset, f"expected an attribute or group in "
                                         f"{group.kind}, found {self.describe(token)}")
@@ -244,17 +250,80 @@ class _Parser:
 
     # the top group of a file or fragment
     def top(self, stop_at_cell: bool = False) -> Group:
-        kind, value, offset = self.next()
-        if kind != _WORD:
-            raise self.fail(offset, f"expected a group, found "
-                                    f"{self.describe((kind, value, offset))}")
-        return self.group(value, offset, stop_at_cell)
+        kind, arguments, offset = self.head()
+        return self.body(kind, offset, arguments, stop_at_cell)
 
     def end(self) -> None:
         token = self.next()
         if token[0] != _END:
             raise self.fail(token[2], f"unexpected {self.describe(token)} "
                                       f"after the top group")
+
+
+def _unclosed(kind: str, name: str, line: int) -> str:
+    return f"unclosed {kind} group '{name}' (opened at line {line}) at end of file"
+
+
+def _line(text: str, offset: int) -> int:
+    return text.count("\n", 0, offset) + 1
+
+
+# ----------------------------------------------------------------------------
+# Skim
+# ----------------------------------------------------------------------------
+
+_STRING_TEXT  = r'" [^"\\\n]*+ (?: \\(?:\r\n|.) [^"\\\n]*+ )*+ "'
+_COMMENT_TEXT = r"/\*.*?\*/ | //[^\n]*+"
+
+# Code, strings and comments up to the next brace are matched in one step,
+# so only the braces come back to Python and a kit file skims in a fraction
+# of a second.
+_BRACE_RUN = re.compile(r'(?: [^"/{}]++ | ' + _STRING_TEXT + " | " + _COMMENT_TEXT + r" | /(?![*/]) )*+"
+                        r'( [{}] | /\* | " | \Z )', re.VERBOSE | re.DOTALL)
+_SKIPPED   = re.compile(_STRING_TEXT + " | " + _COMMENT_TEXT, re.VERBOSE | re.DOTALL)
+
+
+def _in_code(text: str, start: int, mark: int) -> bool:
+    """Whether mark lies outside comments and strings; start must lie in code."""
+    for skipped in _SKIPPED.finditer(text, start):
+        if skipped.end() > mark:
+            return skipped.start() > mark
+    return True
+
+
+def _skim(text: str, source: str, start: int, top: tuple[str, str, int],
+          marks: list[int]) -> list[int]:
+    """Follow the top group from start, inside its body, to its closing brace.
+
+    Returns the marks that lie in code rather than in a comment or string.
+    Marks ahead of start are outside the body and are dropped.
+    """
+    marks  = sorted(mark for mark in marks if mark >= start)
+    kept   = []
+    opened = []
+
+    for match in _BRACE_RUN.finditer(text, start):
+        while marks and marks[0] < match.start(1):
+            mark = marks.pop(0)
+            if _in_code(text, match.start(), mark):
+                kept.append(mark)
+
+        ending = match.group(1)
+        if ending == "{":
+            opened.append(match.start(1))
+        elif ending == "}" and opened:
+            opened.pop()
+        elif ending == "}":
+            _Parser(text, source, match.end(), _line(text, match.end())).end()
+            return kept
+        elif ending:
+            raise LibertyError(f"{source}:{_line(text, match.start(1))}: {_BAD_TOKEN[ending]}")
+
+    end = _line(text, len(text))
+    if opened:
+        raise LibertyError(f"{source}:{end}: unclosed group (opened at line "
+                           f"{_line(text, opened[-1])}) at end of file")
+    raise LibertyError(f"{source}:{end}: {_unclosed(*top)}")
 
 
 # ----------------------------------------------------------------------------
@@ -270,7 +339,11 @@ def parse_liberty(text: str, source: str = "<text>") -> Group:
 
 
 def parse_liberty_header(text: str, source: str = "<text>") -> Group:
-    """Parse the library group up to, not including, its first cell group."""
+    """Parse the library group up to, not including, its first cell group.
+
+    The cells are skimmed rather than parsed, which still refuses a file
+    whose library group is never closed.
+    """
     parser = _Parser(text, source)
     parser.stopped_at_cell = False
     library = parser.top(stop_at_cell=True)
@@ -278,6 +351,8 @@ def parse_liberty_header(text: str, source: str = "<text>") -> Group:
     # a library closed before its first cell must end the file
     if not parser.stopped_at_cell:
         parser.end()
+    else:
+        _skim(text, source, parser.offset, (library.kind, library.name, library.line), [])
     return library
 
 
@@ -292,24 +367,36 @@ def _find_cell(text: str, pattern: re.Pattern[str], start: int) -> re.Match[str]
 
 
 def extract_cell(text: str, cell_name: str, source: str = "<text>") -> Group:
-    """Find one cell group by text search and parse only that group."""
+    """Find one cell group by text search and parse only that group.
+
+    A match inside a comment or string is no cell, and the skim that tells
+    them apart also refuses a file whose library group is never closed.
+    """
     pattern = re.compile(r'cell\s*\(\s*"?' + re.escape(cell_name) + r'"?\s*\)')
+    opening = _Parser(text, source)
+    kind, arguments, offset = opening.head()
+    top = (kind, ", ".join(arguments), _line(text, offset))
+
+    # every match, then those in code
+    starts = []
     found = _find_cell(text, pattern, 0)
-    if found is None:
+    while found is not None:
+        starts.append(found.start())
+        found = _find_cell(text, pattern, found.end())
+    starts = _skim(text, source, opening.offset + 1, top, starts)
+    if not starts:
         raise LibertyError(f"{source}: cell {cell_name} not found")
 
-    parser = _Parser(text, source, found.start(), text.count("\n", 0, found.start()) + 1)
+    parser = _Parser(text, source, starts[0], _line(text, starts[0]))
     cell = parser.top()
     if cell.kind != "cell" or cell.name != cell_name:
         raise LibertyError(f"{source}:{cell.line}: found {cell.kind} "
                            f"'{cell.name}' where cell {cell_name} was expected")
 
     # A second definition would make the choice a guess, so refuse it.
-    again = _find_cell(text, pattern, parser.offset)
-    if again is not None:
-        line = text.count("\n", 0, again.start()) + 1
-        raise LibertyError(f"{source}:{line}: cell {cell_name} defined twice, "
-                           f"first at line {cell.line}")
+    if len(starts) > 1:
+        raise LibertyError(f"{source}:{_line(text, starts[1])}: cell {cell_name} "
+                           f"defined twice, first at line {cell.line}")
     return cell
 
 

@@ -8,24 +8,28 @@ from dataclasses import dataclass
 MODEL_RANGE = (-40.0, 125.0)
 
 
+# Names keep four decimal places. Rounding comes before the split into
+# whole and fraction, so 1.99999 V carries to 2v00 rather than reading 1v10.
+def _steps(value: float) -> int:
+    return round(value * 10000)
+
+
 def _number_text(value: float, width: int) -> str:
-    whole = int(abs(value))
-    fraction = abs(value) - whole
+    whole, fraction = divmod(abs(_steps(value)), 10000)
     text = f"{whole:0{width}d}"
-    if fraction > 1e-9:
-        text += "p" + f"{fraction:.4f}"[2:].rstrip("0")
+    if fraction:
+        text += "p" + f"{fraction:04d}".rstrip("0")
     return text
 
 
 def temperature_text(temperature: float) -> str:
-    if temperature < 0:
+    if _steps(temperature) < 0:
         return f"n{_number_text(temperature, 2)}C"
     return f"{_number_text(temperature, 3)}C"
 
 
 def voltage_text(voltage: float) -> str:
-    whole = int(voltage)
-    fraction = round((voltage - whole) * 10000)
+    whole, fraction = divmod(_steps(voltage), 10000)
     digits = f"{fraction:04d}".rstrip("0")
     return f"{whole}v{digits.ljust(2, '0')}"
 

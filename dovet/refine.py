@@ -3,6 +3,8 @@
 # Index refinement at the index points
 # ----------------------------------------------------------------------------
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from dovet.arcs import EDGES, Arc
@@ -24,11 +26,36 @@ def cell_corners(slews, loads, row, column):
     return [(slews[row + step_slew], loads[column + step_load]) for step_slew in (0, 1) for step_load in (0, 1)]
 
 
+def cell_key(arc: Arc, slews: list, loads: list, row: int, column: int) -> tuple:
+    """A table cell by the index values at its corners, which stay put when the axes grow."""
+    return (arc, slews[row], slews[row + 1], loads[column], loads[column + 1])
+
+
+def cells(slews: list, loads: list) -> list:
+    return [(row, column) for row in range(len(slews) - 1) for column in range(len(loads) - 1)]
+
+
+@dataclass(frozen=True)
+class CellError:
+    """Interpolation error of one figure at a table cell's centre."""
+    ratio:  float            # multiple of half the arc bound
+    table:  str
+    point:  str
+    guess:  float
+    actual: float
+
+
+def worst_of(errors) -> CellError:
+    return max(errors, key=lambda error: error.ratio)
+
+
 class Refinement:
     """Adds index points where interpolation misses half the arc bound.
 
     Judged at the index points only: the centre of every table cell first,
     then the edge midpoints of a failing cell tell which axis is short.
+    Once the axes stop growing, every cell of the final grid is judged
+    against the arc bound.
     """
 
     def __init__(self, runs: StateRuns, arcs: list):
@@ -49,36 +76,40 @@ class Refinement:
             runs.simulate([item for point in points for arc in self.arcs
                            for item in runs.items(point, arc, runs.grid(arc))])
 
-            # centre of every open cell, with the states near the slowest at its corners
+            # centre of every cell not judged yet, with the states slowest at its corners
             open_cells = {}
             items = []
             for arc in self.arcs:
                 slews, loads = runs.slews[arc], runs.loads[arc]
-                cells = [(row, column) for row in range(len(slews) - 1) for column in range(len(loads) - 1)
-                         if (arc, slews[row], slews[row + 1], loads[column], loads[column + 1]) not in checked]
-                open_cells[arc] = cells
+                open_cells[arc] = [(row, column) for row, column in cells(slews, loads)
+                                   if cell_key(arc, slews, loads, row, column) not in checked]
                 for point in points:
-                    for row, column in cells:
+                    for row, column in open_cells[arc]:
                         middle = (midpoint(slews, row), midpoint(loads, column))
                         runs.choose_between(point, arc, middle, cell_corners(slews, loads, row, column))
                         items += runs.items(point, arc, [middle])
             runs.simulate(items)
-
-            failing = {}
             for arc in self.arcs:
                 slews, loads = runs.slews[arc], runs.loads[arc]
                 for row, column in open_cells[arc]:
-                    key = (arc, slews[row], slews[row + 1], loads[column], loads[column + 1])
-                    error = self._midpoint_error(arc, slews, loads, row, column)
-                    checked[key] = error
-                    if error[0] > 1.0:
-                        failing.setdefault(arc, []).append((row, column, error))
+                    checked[cell_key(arc, slews, loads, row, column)] = self._midpoint_errors(arc, slews, loads,
+                                                                                             row, column)
+            if round_number == settings.passes:
+                break
+
+            # failing cells of the whole grid, also those left unsplit in an earlier round
+            failing = {}
+            for arc in self.arcs:
+                slews, loads = runs.slews[arc], runs.loads[arc]
+                for row, column in cells(slews, loads):
+                    if worst_of(checked[cell_key(arc, slews, loads, row, column)]).ratio > 1.0:
+                        failing.setdefault(arc, []).append((row, column))
 
             # edge midpoints of failing cells tell which axis is short of points
             items = []
-            for arc, cells in failing.items():
+            for arc, failed in failing.items():
                 slews, loads = runs.slews[arc], runs.loads[arc]
-                for row, column, _ in cells:
+                for row, column in failed:
                     corners = cell_corners(slews, loads, row, column)
                     for point in points:
                         for position in edge_points(slews, loads, row, column):
@@ -89,17 +120,14 @@ class Refinement:
             # split every interval whose edges miss; a cell that misses only at its
             # centre splits both of its intervals
             grew = False
-            for arc, cells in failing.items():
+            for arc, failed in failing.items():
                 slews, loads = runs.slews[arc], runs.loads[arc]
-                if round_number == settings.passes:
-                    self._judge_final(arc, max((error for _, _, error in cells), key=lambda error: error[0]))
-                    continue
                 split_slews, split_loads = {}, {}
-                for row, column, _ in cells:
+                for row, column in failed:
                     slew_error = self._edge_error(arc, slews, loads, row, column, "slew")
                     load_error = self._edge_error(arc, slews, loads, row, column, "load")
                     if slew_error <= 1.0 and load_error <= 1.0:
-                        slew_error = load_error = self._midpoint_error(arc, slews, loads, row, column)[0]
+                        slew_error = load_error = worst_of(checked[cell_key(arc, slews, loads, row, column)]).ratio
                     if slew_error > 1.0:
                         split_slews[row] = max(split_slews.get(row, 0.0), slew_error)
                     if load_error > 1.0:
@@ -110,14 +138,11 @@ class Refinement:
                 split_slews = sorted(split_slews, key=split_slews.get, reverse=True)[:max(room, 0)]
                 room = settings.max_points - len(loads)
                 split_loads = sorted(split_loads, key=split_loads.get, reverse=True)[:max(room, 0)]
-                if not split_slews and not split_loads:
-                    self._judge_final(arc, max((error for _, _, error in cells), key=lambda error: error[0]))
-                    continue
                 for row in sorted(split_slews, reverse=True):
                     slews.insert(row + 1, midpoint(slews, row))
                 for column in sorted(split_loads, reverse=True):
                     loads.insert(column + 1, midpoint(loads, column))
-                grew = True
+                grew = grew or bool(split_slews or split_loads)
             if not grew:
                 break
 
@@ -125,10 +150,13 @@ class Refinement:
         runs.simulate([item for point in points for arc in self.arcs
                        for item in runs.items(point, arc, runs.grid(arc))])
         for arc in self.arcs:
-            errors = [value for key, value in checked.items() if key[0] == arc]
-            largest = max(errors, key=lambda error: error[0])
-            self.refinement[arc] = {"cells_checked": len(errors), "worst": largest,
-                                    "slew_points": len(runs.slews[arc]), "load_points": len(runs.loads[arc])}
+            slews, loads = runs.slews[arc], runs.loads[arc]
+            final = [checked[cell_key(arc, slews, loads, row, column)] for row, column in cells(slews, loads)]
+            self.refinement[arc] = {"cells_checked": sum(1 for key in checked if key[0] == arc),
+                                    "final_cells": len(final),
+                                    "worst": worst_of([error for errors in final for error in errors]),
+                                    "slew_points": len(slews), "load_points": len(loads)}
+            self._judge_final(arc, final)
 
     def _edge_error(self, arc, slews, loads, row, column, axis) -> float:
         """Worst error of linear interpolation along one axis on a cell's edges."""
@@ -153,14 +181,14 @@ class Refinement:
                         worst = max(worst, abs(guess - actual) / allowed)
         return worst
 
-    def _midpoint_error(self, arc, slews, loads, row, column):
-        """Worst midpoint error of a table cell, as a multiple of half the arc bound."""
+    def _midpoint_errors(self, arc, slews, loads, row, column) -> tuple:
+        """Midpoint errors of a table cell, every figure at every index point."""
         runs = self.runs
         settings = self.settings
         middle = (midpoint(slews, row), midpoint(loads, column))
         corners_slew = slews[row:row + 2]
         corners_load = loads[column:column + 2]
-        worst = (0.0, "", None, 0.0, 0.0)
+        errors = []
         for point in runs.index_points:
             for edge in EDGES:
                 for figure, name in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
@@ -168,15 +196,22 @@ class Refinement:
                     guess = bilinear(corners_slew, corners_load, grid, *middle)
                     actual = runs.entry(point, arc, *middle, edge, figure)
                     allowed = max(settings.refine_relative * abs(actual), settings.refine_absolute)
-                    ratio = abs(guess - actual) / allowed
-                    if ratio > worst[0]:
-                        worst = (ratio, name, point.name, guess, actual)
-        return worst
+                    errors.append(CellError(abs(guess - actual) / allowed, name, point.name, guess, actual))
+        return tuple(errors)
 
-    def _judge_final(self, arc: Arc, error) -> None:
-        _, name, point, guess, actual = error
-        allowed = max(self.settings.arc_relative * abs(actual), self.settings.arc_absolute)
-        if abs(guess - actual) > allowed:
-            text = (f"{name} between grid points at {point}: interpolated {guess * 1e12:.4g} ps, "
-                    f"simulated {actual * 1e12:.4g} ps ({(guess - actual) / actual:+.1%})")
-            self.missed.append((arc.name, text))
+    def _judge_final(self, arc: Arc, final: list) -> None:
+        """The arc bound at every cell centre of the final grid."""
+        settings = self.settings
+
+        def excess(error: CellError) -> float:
+            return abs(error.guess - error.actual) / max(settings.arc_relative * abs(error.actual),
+                                                         settings.arc_absolute)
+
+        missing = [max(errors, key=excess) for errors in final if max(excess(error) for error in errors) > 1.0]
+        if not missing:
+            return
+        error = max(missing, key=excess)
+        text = (f"{error.table} between grid points at {error.point}: interpolated {error.guess * 1e12:.4g} ps, "
+                f"simulated {error.actual * 1e12:.4g} ps ({(error.guess - error.actual) / error.actual:+.1%}), "
+                f"{len(missing)} of {len(final)} cells past the arc bound")
+        self.missed.append((arc.name, text))

@@ -20,6 +20,7 @@ WINDOW_TOLERANCE = 1e-3      # window: settled to 0.1 % so the supply charge is 
 WINDOW_ATTEMPTS  = 5
 POINTS_PER_EDGE  = 500       # at least this many samples a transient of one edge
 LEVEL_TOLERANCE  = 1e-6      # inputs and supplies against the stimulus, fraction of vdd
+CURRENT_NOISE    = 1e-12     # amperes, ngspice's default abstol on each supply current
 
 
 @dataclass(frozen=True)
@@ -233,8 +234,7 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
         if level == "vdd":
             counter = session.vector("q_" + supply_source(pin).lower())
             supplied -= vdd * (sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
-    settled = end - 1e-15 if end < time[-1] else time[-1]
-    leakage = _static_power(session, request.supplies, vdd, settled, time)
+    leakage = _static_power(session, request.supplies, vdd, end, time)
     energy = supplied - leakage * (end - begin)
     for name in outputs:
         wave = session.vector(name.lower())
@@ -253,12 +253,18 @@ def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: li
     session.op()
     check_levels(request.context, stimulus, np.zeros(1), session.vector, request.vdd)
     power = 0.0
+    sources = 0
     for pin, level in request.supplies:
         if level == "vdd":
             power -= request.vdd * float(session.vector(supply_vector(pin))[0])
-    if not np.isfinite(power) or power < -1e-15:
-        raise MeasurementError(f"{request.context}: leakage power {power:.4g} W is not a physical value")
-    return {"power": max(power, 0.0)}
+            sources += 1
+
+    # a small negative sum is solver noise and is written as measured
+    floor = CURRENT_NOISE * request.vdd * sources
+    if not np.isfinite(power) or power < -floor:
+        raise MeasurementError(f"{request.context}: leakage power {power:.4g} W lies below the noise floor "
+                               f"of -{floor:.3g} W")
+    return {"power": power}
 
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import pytest
 
 from dovet.cache import Cache, file_digest
 from dovet.decks import Harness
+from dovet.errors import KitError
 from dovet.kits import get_kit
 from dovet.worker import Edges, SwitchRequest
 
@@ -49,14 +50,31 @@ def test_environment_changes_key(harness, tmp_path):
     assert first.key(harness, request()) != second.key(harness, request())
 
 
-def test_included_file_changed_under_the_same_path(tmp_path):
+@pytest.mark.parametrize("line, body", [('.include "model.spice"', "{}"),
+                                        ('.lib "model.spice" tt', ".lib tt\n{}.endl tt\n")],
+                         ids=["include", "library section"])
+def test_included_file_changed_under_the_same_path(tmp_path, line, body):
     model = tmp_path / "model.spice"
     top = tmp_path / "top.spice"
-    model.write_text(".param vth0=0.45\n")
-    top.write_text('.include "model.spice"\n')
+    model.write_text(body.format(".param vth0=0.45\n"))
+    top.write_text(line + "\n")
     before = file_digest(top)
-    model.write_text(".param vth0=0.46\n")
+    model.write_text(body.format(".param vth0=0.46\n"))
     assert file_digest(top) != before
+
+
+def test_section_header_is_no_include(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".lib tt\n.param vth0=0.45\n.endl tt\n")
+    file_digest(top)
+
+
+@pytest.mark.parametrize("line", ['.include "absent.spice"', ".inc absent.spice", '.lib "absent.spice" tt'])
+def test_missing_included_file_fails(tmp_path, line):
+    top = tmp_path / "top.spice"
+    top.write_text(f"* top\n{line}\n")
+    with pytest.raises(KitError, match=r"top.spice:2: included file .*absent.spice is missing"):
+        file_digest(top)
 
 
 def test_store_and_read_back(tmp_path):

@@ -51,5 +51,5 @@ def test_states_agree_with_signoffs_runs(delays, item, end):
     ours = delays[item["name"]]
     value = min(ours) if end == "fastest" else max(ours)
     theirs = item["signoff"][0] if end == "fastest" else item["signoff"][1]
-    assert value == pytest.approx(theirs, rel=AGREEMENT), \
+    assert value == pytest.approx(theirs, rel=AGREEMENT, abs=0), \
         f"{end} state {value * 1e12:.4g} ps against signoff's {theirs * 1e12:.4g} ps"

@@ -61,17 +61,17 @@ def test_bilinear_off_grid(x, y, expected):
     (1.0, 1.0,  5.0),
 ])
 def test_bilinear_on_grid_points(x, y, expected):
-    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected, rel=1e-12)
+    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_bilinear_accepts_arrays():
     result = bilinear(np.array(INDEX_1), np.array(INDEX_2), np.array(VALUES), 1.6, 0.25)
     assert isinstance(result, float)
-    assert result == pytest.approx(3.986, rel=1e-12)
+    assert result == pytest.approx(3.986, rel=1e-12, abs=0)
 
 
 def test_bilinear_single_row_table():
-    assert bilinear([2.0], INDEX_2, [VALUES[0]], 7.0, 0.25) == pytest.approx(1.0425, rel=1e-12)
+    assert bilinear([2.0], INDEX_2, [VALUES[0]], 7.0, 0.25) == pytest.approx(1.0425, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------------

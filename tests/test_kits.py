@@ -3,10 +3,15 @@
 # Kit lookup, Liberty header reading and kit files
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from dovet.errors import KitError
 from dovet.kits import get_kit, read_header
+from dovet.kits.base import HEADER_PERCENTS, read_cell
+
+CASES = Path(__file__).parent / "cases" / "liberty"
 
 # attributes of a well-formed header; each garbled case changes one thing
 ATTRIBUTES = {
@@ -77,17 +82,17 @@ def test_sky130_header_values(sky130):
     assert header.slew_upper_rise == 0.8
     assert header.slew_upper_fall == 0.8
     assert header.slew_derate == 1.0
-    assert header.default_max_transition == pytest.approx(1.5e-9, rel=1e-12)
-    assert header.time_unit == pytest.approx(1e-9, rel=1e-12)
-    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12)
+    assert header.default_max_transition == pytest.approx(1.5e-9, rel=1e-12, abs=0)
+    assert header.time_unit == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12, abs=0)
     assert header.voltage_unit == 1.0
-    assert header.leakage_power_unit == pytest.approx(1e-9, rel=1e-12)
+    assert header.leakage_power_unit == pytest.approx(1e-9, rel=1e-12, abs=0)
 
 
 def test_sky130_ramp_time_for_100_ps(sky130):
     # 100 ps between 20 and 80 % is a full ramp of 100 / 0.6 ps
-    assert sky130.header.ramp_time(100e-12, "rise") == pytest.approx(166.6666667e-12, rel=1e-9)
-    assert sky130.header.ramp_time(100e-12, "fall") == pytest.approx(166.6666667e-12, rel=1e-9)
+    assert sky130.header.ramp_time(100e-12, "rise") == pytest.approx(166.6666667e-12, rel=1e-9, abs=0)
+    assert sky130.header.ramp_time(100e-12, "fall") == pytest.approx(166.6666667e-12, rel=1e-9, abs=0)
 
 
 def test_sky130_files_present(sky130):
@@ -151,7 +156,7 @@ def test_well_formed_header_reads(tmp_path):
     header = read_header(write(tmp_path, header_text()))
     assert header.nom_voltage == 1.8
     assert header.slew_lower_rise == 0.2
-    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12)
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("changes", [
@@ -196,3 +201,95 @@ def test_stray_closing_brace(tmp_path):
 def test_unreadable_header(tmp_path):
     with pytest.raises(KitError):
         read_header(tmp_path / "absent.lib")
+
+
+# ----------------------------------------------------------------------------
+# Header limits
+# ----------------------------------------------------------------------------
+
+DELAY_THRESHOLDS = [key for key in HEADER_PERCENTS.values() if "slew" not in key]
+
+# changes that stay just inside a limit
+INSIDE = {
+    **{f"{key}_{value}": {key: value} for key in DELAY_THRESHOLDS for value in ("0.1", "99.9")},
+    **{f"slew_lower_{edge}_0.1":  {f"slew_lower_threshold_pct_{edge}": "0.1"} for edge in ("rise", "fall")},
+    **{f"slew_upper_{edge}_99.9": {f"slew_upper_threshold_pct_{edge}": "99.9"} for edge in ("rise", "fall")},
+    **{f"slew_{edge}_ordered":    {f"slew_lower_threshold_pct_{edge}": "50.0",
+                                   f"slew_upper_threshold_pct_{edge}": "50.1"} for edge in ("rise", "fall")},
+    "derate_1":                   {"slew_derate_from_library": "1.0"},
+    "derate_small":               {"slew_derate_from_library": "0.001"},
+    "nom_voltage_small":          {"nom_voltage": "0.001"},
+    "max_transition_small":       {"default_max_transition": "0.001"},
+}
+
+# changes just past a limit, with the words the error must hold
+PAST = {
+    **{f"{key}_{value}": ({key: value}, key)
+       for key in DELAY_THRESHOLDS for value in ("0.0", "-0.1", "100.0", "100.1")},
+    **{f"slew_lower_{edge}_{value}": ({f"slew_lower_threshold_pct_{edge}": value},
+                                      f"slew_lower_threshold_pct_{edge}")
+       for edge in ("rise", "fall") for value in ("0.0", "-0.1")},
+    **{f"slew_upper_{edge}_{value}": ({f"slew_upper_threshold_pct_{edge}": value},
+                                      f"slew_upper_threshold_pct_{edge}")
+       for edge in ("rise", "fall") for value in ("100.0", "100.1")},
+    **{f"slew_{edge}_reversed":      ({f"slew_lower_threshold_pct_{edge}": "50.1",
+                                       f"slew_upper_threshold_pct_{edge}": "50.0"}, f"{edge} edge")
+       for edge in ("rise", "fall")},
+    "derate_1.001":                  ({"slew_derate_from_library": "1.001"}, "slew_derate_from_library"),
+    "derate_0":                      ({"slew_derate_from_library": "0.0"},   "slew_derate_from_library"),
+    "derate_negative":               ({"slew_derate_from_library": "-0.1"},  "slew_derate_from_library"),
+    "nom_voltage_0":                 ({"nom_voltage": "0.0"},                "nom_voltage"),
+    "nom_voltage_negative":          ({"nom_voltage": "-0.1"},               "nom_voltage"),
+    "nom_voltage_infinite":          ({"nom_voltage": "inf"},                "nom_voltage"),
+    "nom_voltage_nan":               ({"nom_voltage": "nan"},                "nom_voltage"),
+    "max_transition_0":              ({"default_max_transition": "0.0"},     "default_max_transition"),
+    "max_transition_negative":       ({"default_max_transition": "-0.1"},    "default_max_transition"),
+    "max_transition_infinite":       ({"default_max_transition": "inf"},     "default_max_transition"),
+}
+
+
+@pytest.mark.parametrize("changes", INSIDE.values(), ids=INSIDE.keys())
+def test_value_just_inside_a_limit_reads(tmp_path, changes):
+    read_header(write(tmp_path, header_text(changes)))
+
+
+def test_values_at_the_limits_are_kept(tmp_path):
+    changes = {"input_threshold_pct_rise": "99.9", "slew_lower_threshold_pct_fall": "0.1",
+               "slew_derate_from_library": "0.001", "nom_voltage": "0.001"}
+    header = read_header(write(tmp_path, header_text(changes)))
+    assert header.input_threshold_rise == pytest.approx(0.999, rel=1e-12, abs=0)
+    assert header.slew_lower_fall == pytest.approx(0.001, rel=1e-12, abs=0)
+    assert header.slew_derate == 0.001
+    assert header.nom_voltage == 0.001
+
+
+# Neither rail can serve as a threshold: a waveform that starts or settles
+# on a rail never crosses it, so 0 and 100 % are the first values refused.
+@pytest.mark.parametrize("changes, words", PAST.values(), ids=PAST.keys())
+def test_value_just_past_a_limit_fails(tmp_path, changes, words):
+    with pytest.raises(KitError, match=words):
+        read_header(write(tmp_path, header_text(changes)))
+
+
+# ----------------------------------------------------------------------------
+# Commented cells and a library left open
+# ----------------------------------------------------------------------------
+
+def test_commented_cells_are_passed_over():
+    path = CASES / "commented_cell.lib"
+    assert read_header(path).nom_voltage == 1.8
+    cell = read_cell(path, "case_inv")
+    assert cell.area == 3.75
+    assert cell.inputs == ["A"]
+    assert cell.pin("Y").function == "(!A)"
+
+
+@pytest.mark.parametrize("read", [read_header,
+                                  lambda path: read_cell(path, "case_inv"),
+                                  lambda path: read_cell(path, "case_buf")],
+                         ids=["header", "first_cell", "last_cell"])
+def test_unclosed_library_fails(read):
+    path = CASES / "unclosed_library.lib"
+    lines = path.read_text().count("\n") + 1
+    with pytest.raises(KitError, match=f"unclosed_library.lib:{lines}: unclosed library group 'case_unclosed'"):
+        read(path)

@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -218,7 +220,8 @@ def test_table_error_names_the_line():
 
 @pytest.mark.parametrize("text, line, message", [
     # unbalanced braces
-    ("library (x) {\n  cell (c) {\n    area : 1;\n}\n",                 5, "end of file"),
+    ("library (x) {\n  cell (c) {\n    area : 1;\n}\n",                 5, "unclosed library group 'x'"),
+    ("library (x) {\n  cell (c) {\n    area : 1;\n",                    4, "unclosed cell group 'c'"),
     ("library (x) {\n  area : 1;\n}\n}\n",                              4, "after the top group"),
     ("library (x) {\n  cell (c) \n    area : 1;\n  }\n}\n",             3, "expected ';' or '{'"),
     # missing semicolons
@@ -317,6 +320,97 @@ def test_extract_cell_ignores_longer_names():
     cell = extract_cell(text, "demo")
     assert cell.attributes == {"area": "2"}
     assert cell.line == 3
+
+
+# ----------------------------------------------------------------------------
+# Commented cells and a library left open
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+def case(name: str) -> tuple[str, str]:
+    path = CASES / name
+    return path.read_text(), str(path)
+
+
+def test_commented_cells_are_passed_over():
+    text, source = case("commented_cell.lib")
+    cell = extract_cell(text, "case_inv", source)
+    assert cell.line == 41
+    assert cell.attributes["area"] == "3.75"
+    assert [pin.name for pin in cell.find("pin")] == ["A", "Y"]
+    assert cell == parse_liberty(text, source).get("cell", "case_inv")
+
+
+def test_header_runs_past_commented_cells():
+    text, source = case("commented_cell.lib")
+    header = parse_liberty_header(text, source)
+    assert header.attributes["nom_voltage"] == "1.8"
+    assert header.attributes["comment"] == "cell (case_inv) { area : 6.0; }"
+    assert header.find("cell") == []
+
+
+@pytest.mark.parametrize("hidden", ['/* cell ("demo_inv_1") {\n  area : 9.0;\n} */',
+                                    "// cell (demo_inv_1) { area : 9.0; }",
+                                    'comment : "cell (demo_inv_1) { area : 9.0; }";'],
+                         ids=["block_comment", "line_comment", "string"])
+def test_cell_only_in_a_comment_is_not_found(hidden):
+    text = f"library (x) {{\n  {hidden}\n}}\n"
+    with pytest.raises(LibertyError, match="demo_inv_1 not found"):
+        extract_cell(text, "demo_inv_1", "hidden.lib")
+
+
+READERS = {
+    "full":       parse_liberty,
+    "header":     parse_liberty_header,
+    "first_cell": lambda text, source: extract_cell(text, "case_inv", source),
+    "last_cell":  lambda text, source: extract_cell(text, "case_buf", source),
+}
+
+
+@pytest.mark.parametrize("read", READERS.values(), ids=READERS.keys())
+def test_unclosed_library_fails(read):
+    text, source = case("unclosed_library.lib")
+    end = text.count("\n") + 1
+    with pytest.raises(LibertyError) as error:
+        read(text, source)
+    assert str(error.value) == (f"{source}:{end}: unclosed library group 'case_unclosed' "
+                                f"(opened at line 6) at end of file")
+
+
+@pytest.mark.parametrize("tail", ["    /* } */\n", '    comment : "}";\n', "    // }\n"],
+                         ids=["block_comment", "string", "line_comment"])
+@pytest.mark.parametrize("read", READERS.values(), ids=READERS.keys())
+def test_brace_out_of_code_does_not_close(read, tail):
+    text, source = case("unclosed_library.lib")
+    with pytest.raises(LibertyError, match="unclosed library group 'case_unclosed'"):
+        read(text + tail, source)
+
+
+@pytest.mark.parametrize("read", READERS.values(), ids=READERS.keys())
+def test_inner_group_left_open_fails(read):
+    text, source = case("unclosed_library.lib")
+    cut = text[:text.rindex("        }\n    }\n")]
+    end = cut.count("\n") + 1
+    with pytest.raises(LibertyError, match=rf"^{re.escape(source)}:{end}: unclosed .*group"):
+        read(cut, source)
+
+
+@pytest.mark.parametrize("inserted, line, message", [
+    ("    }\n",               54, "unexpected '}' after the top group"),
+    ("    /* open\n",         53, "unterminated comment"),
+    ('    comment : "open\n', 53, "unterminated string"),
+], ids=["early_close", "open_comment", "open_string"])
+@pytest.mark.parametrize("read", [READERS["full"], READERS["header"], READERS["first_cell"]],
+                         ids=["full", "header", "first_cell"])
+def test_text_past_the_cells_is_checked(read, inserted, line, message):
+    text, source = case("commented_cell.lib")
+    closing = text.rindex("}")
+    with pytest.raises(LibertyError) as error:
+        read(text[:closing] + inserted + text[closing:], source)
+    assert str(error.value).startswith(f"{source}:{line}: ")
+    assert message in str(error.value)
 
 
 # ----------------------------------------------------------------------------

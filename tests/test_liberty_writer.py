@@ -53,31 +53,31 @@ def test_name_and_units(kit, tmp_path):
     assert float(library.attributes["nom_voltage"]) == 1.8
     assert float(library.attributes["nom_temperature"]) == 25.0
     assert float(library.attributes["slew_lower_threshold_pct_rise"]) == 20.0
-    assert float(library.attributes["default_max_transition"]) == pytest.approx(1.5)
+    assert float(library.attributes["default_max_transition"]) == pytest.approx(1.5, rel=1e-6, abs=0)
 
     # 1e-11 s is 0.01 ns; 2e-15 F is 0.002 pF; 3e-15 J is 0.003 pJ; 1e-12 W is 0.001 nW
     cell = library.get("cell", "sky130_fd_sc_hd__inv_1")
     pin = cell.get("pin", "A")
-    assert float(pin.attributes["rise_capacitance"]) == pytest.approx(0.002)
-    assert float(pin.attributes["fall_capacitance"]) == pytest.approx(0.0022)
-    assert float(pin.attributes["capacitance"]) == pytest.approx(0.0021)
-    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(0.002)
+    assert float(pin.attributes["rise_capacitance"]) == pytest.approx(0.002, rel=1e-6, abs=0)
+    assert float(pin.attributes["fall_capacitance"]) == pytest.approx(0.0022, rel=1e-6, abs=0)
+    assert float(pin.attributes["capacitance"]) == pytest.approx(0.0021, rel=1e-6, abs=0)
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(0.002, rel=1e-6, abs=0)
     output = cell.get("pin", "Y")
-    assert float(output.attributes["max_capacitance"]) == pytest.approx(0.05)
+    assert float(output.attributes["max_capacitance"]) == pytest.approx(0.05, rel=1e-6, abs=0)
     timing = output.find("timing")[0]
     assert timing.attributes["timing_sense"] == "negative_unate"
     template = library.get("lu_table_template", "delay_sky130_fd_sc_hd__inv_1_A_Y")
     index_1, index_2, values = table_values(timing.get("cell_rise", "delay_sky130_fd_sc_hd__inv_1_A_Y"), template)
-    assert list(index_1) == pytest.approx([0.005, 0.05, 0.5])
-    assert list(index_2) == pytest.approx([0.0005, 0.005, 0.05])
-    assert values[0][0] == pytest.approx(0.01)
-    assert values[2][2] == pytest.approx(1.04)
-    assert values[0][2] == pytest.approx(1.01)
-    assert values[2][0] == pytest.approx(0.04)
+    assert list(index_1) == pytest.approx([0.005, 0.05, 0.5], rel=1e-6, abs=0)
+    assert list(index_2) == pytest.approx([0.0005, 0.005, 0.05], rel=1e-6, abs=0)
+    assert values[0][0] == pytest.approx(0.01, rel=1e-6, abs=0)
+    assert values[2][2] == pytest.approx(1.04, rel=1e-6, abs=0)
+    assert values[0][2] == pytest.approx(1.01, rel=1e-6, abs=0)
+    assert values[2][0] == pytest.approx(0.04, rel=1e-6, abs=0)
     power = output.find("internal_power")[0]
     _, _, rise = table_values(power.get("rise_power", "energy_sky130_fd_sc_hd__inv_1_A_Y"),
                               library.get("power_lut_template", "energy_sky130_fd_sc_hd__inv_1_A_Y"))
-    assert rise[1][1] == pytest.approx(0.003)
+    assert rise[1][1] == pytest.approx(0.003, rel=1e-6, abs=0)
 
 
 def test_extrapolated_point_says_so(kit, tmp_path):

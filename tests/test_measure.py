@@ -163,22 +163,22 @@ def test_integral_of_constant():
     # 2 mA for 0.5 ns is 1 pC
     time = np.linspace(0.0, 1 * NS, 37)
     current = np.full_like(time, 2e-3)
-    assert integral(time, current, 0.2 * NS, 0.7 * NS) == pytest.approx(1e-12, rel=1e-12)
+    assert integral(time, current, 0.2 * NS, 0.7 * NS) == pytest.approx(1e-12, rel=1e-12, abs=0)
 
 
 def test_integral_of_ramp():
     # 1.8 t / 1 ns from 0.25 to 0.75 ns: 0.9 (0.75^2 - 0.25^2) ns = 0.45 ns V
     time = np.linspace(0.0, 1 * NS, 41)
     wave = 1.8 * time / NS
-    assert integral(time, wave, 0.25 * NS, 0.75 * NS) == pytest.approx(0.45e-9, rel=1e-12)
-    assert integral(time, wave, 0.0, 1 * NS) == pytest.approx(0.9e-9, rel=1e-12)
+    assert integral(time, wave, 0.25 * NS, 0.75 * NS) == pytest.approx(0.45e-9, rel=1e-12, abs=0)
+    assert integral(time, wave, 0.0, 1 * NS) == pytest.approx(0.9e-9, rel=1e-12, abs=0)
 
 
 def test_integral_between_samples():
     # both ends between the same two samples: 1.8 (0.31^2 - 0.26^2) / 2 ns
     time = np.linspace(0.0, 1 * NS, 11)
     wave = 1.8 * time / NS
-    assert integral(time, wave, 0.26 * NS, 0.31 * NS) == pytest.approx(0.02565e-9, rel=1e-9)
+    assert integral(time, wave, 0.26 * NS, 0.31 * NS) == pytest.approx(0.02565e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(-0.1 * NS, 0.5 * NS), (0.5 * NS, 1.1 * NS),
@@ -193,6 +193,6 @@ def test_integral_outside_run(start, stop):
 def test_sample_inside_and_outside():
     time = np.linspace(0.0, 1 * NS, 11)
     wave = 1.8 * time / NS
-    assert sample(time, wave, 0.25 * NS) == pytest.approx(0.45, rel=1e-12)
+    assert sample(time, wave, 0.25 * NS) == pytest.approx(0.45, rel=1e-12, abs=0)
     with pytest.raises(MeasurementError):
         sample(time, wave, 1.5 * NS)

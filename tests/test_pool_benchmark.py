@@ -30,17 +30,17 @@ def test_figures_against_hand_values(tmp_path):
     figures = measure(folder(tmp_path), cores=8)
 
     # 1600 core seconds over 8 lanes for 220 s is 90.9 %, and 0.16 s a run
-    assert figures["wall"] == pytest.approx(220.0)
-    assert figures["share"] == pytest.approx(1600.0 / (8 * 220.0))
-    assert figures["core_per_run"] == pytest.approx(0.16)
-    assert figures["per_run"]["tran"] == pytest.approx(0.13)
-    assert figures["per_run"]["other"] == pytest.approx((1600.0 - 1420.0) / 10000)
+    assert figures["wall"] == pytest.approx(220.0, rel=1e-6, abs=0)
+    assert figures["share"] == pytest.approx(1600.0 / (8 * 220.0), rel=1e-6, abs=0)
+    assert figures["core_per_run"] == pytest.approx(0.16, rel=1e-6, abs=0)
+    assert figures["per_run"]["tran"] == pytest.approx(0.13, rel=1e-6, abs=0)
+    assert figures["per_run"]["other"] == pytest.approx((1600.0 - 1420.0) / 10000, rel=1e-6, abs=0)
 
 
 def test_hours_in_the_wall_time(tmp_path):
     text = TIME.replace("3:40.00", "1:02:03.5")
     (tmp_path / "time.txt").write_text(text)
-    assert read_time(tmp_path / "time.txt")["wall"] == pytest.approx(3723.5)
+    assert read_time(tmp_path / "time.txt")["wall"] == pytest.approx(3723.5, rel=1e-6, abs=0)
 
 
 def test_run_with_cache_hits_fails(tmp_path):

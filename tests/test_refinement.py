@@ -11,12 +11,13 @@ from pathlib import Path
 
 import pytest
 
+from analytic import FormulaRunner
 from dovet.characterise import CellFlow, IndexSettings
 from dovet.interpolate import bilinear
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
 from dovet.points import Point
-from dovet.worker import SwitchRequest
+from dovet.refine import cell_key
 
 POINTS = [Point("tt", 25.0, 1.8), Point("tt", -40.0, 1.2)]
 THREE_POINTS = POINTS + [Point("tt", 100.0, 1.5)]
@@ -28,36 +29,19 @@ A22OI = CellInfo("sky130_fd_sc_hd__a22oi_1", 7.5,
                  ("VGND", "VNB", "VPB", "VPWR"))
 
 
-class AnalyticRunner:
-    """Answers switch requests from a formula instead of ngspice."""
+def analytic_runner(kit, delay):
+    """delay(slew, load, levels) at 1.2 V, scaled by 1.2 / vdd, with a slew linear in load."""
+    def model(pin, levels, edge, slew, load, vdd):
+        scale = 1.2 / vdd
+        return delay(slew, load, levels) * scale, 1e-11 + 1e4 * load * scale
 
-    def __init__(self, kit, delay):
-        self.header = kit.header
-        self.delay = delay
-        self.runs = 0
-
-    def run(self, harness, requests):
-        results = []
-        for request in requests:
-            assert isinstance(request, SwitchRequest)
-            slew = request.ramp_rise * (self.header.slew_upper_rise - self.header.slew_lower_rise) \
-                / self.header.slew_derate
-            load = request.loads[request.output]
-            scale = 1.2 / request.vdd
-            result = {}
-            for input_edge, output_edge in zip(("rise", "fall"), request.senses):
-                delay = self.delay(slew, load, request.levels) * scale
-                result[input_edge] = {"edge": output_edge, "delay": delay,
-                                      "transition": 1e-11 + 1e4 * load * scale, "energy": 1e-15}
-            results.append(result)
-            self.runs += 1
-        return results
+    return FormulaRunner(kit, model)
 
 
 def flow_for(cell, delay, points=POINTS, fill=False, **changes):
     kit = get_kit("sky130_fd_sc_hd")
     settings = dataclasses.replace(IndexSettings(), **changes)
-    runner = AnalyticRunner(kit, delay)
+    runner = analytic_runner(kit, delay)
     flow = CellFlow(kit, cell, points, settings, runner)
     flow.index.run()
     flow.refinement_step.run()
@@ -120,6 +104,76 @@ def test_axis_limit_is_kept():
     assert flow.missed
 
 
+def two_kinks(slew, load, levels):
+    return 2e-11 + 4e3 * load + 0.6 * abs(slew - 60e-12) + 0.25 * abs(slew - 400e-12)
+
+
+def final_grid_worst(flow, arc, delay):
+    """Worst centre error of the final grid against the formula, in half arc bounds."""
+    slews, loads = flow.slews[arc], flow.loads[arc]
+    worst = 0.0
+    for point in flow.state_runs.index_points:
+        scale = 1.2 / point.vdd
+        for edge in ("rise", "fall"):
+            for figure in ("delay", "transition"):
+                table = flow.state_runs.table(point, arc, figure, edge)
+                for row in range(len(slews) - 1):
+                    for column in range(len(loads) - 1):
+                        slew = float(f"{math.sqrt(slews[row] * slews[row + 1]):.6e}")
+                        load = float(f"{math.sqrt(loads[column] * loads[column + 1]):.6e}")
+                        guess = bilinear(slews, loads, table, slew, load)
+                        if figure == "delay":
+                            actual = delay(slew, load, {}) * scale
+                        else:
+                            actual = 1e-11 + 1e4 * load * scale
+                        worst = max(worst, abs(guess - actual) / max(0.025 * abs(actual), 1e-12))
+    return worst
+
+
+def test_cell_left_unsplit_at_the_axis_limit_is_listed():
+    # eight slew points cannot follow both kinks, so a cell stays 2.5 arc bounds out
+    flow = flow_for(BUFFER, two_kinks, max_points=8)
+    arc = flow.arcs[0]
+    assert len(flow.slews[arc]) == 8
+    assert [name for name, _ in flow.missed] == ["A to X"]
+    assert "cells past the arc bound" in flow.missed[0][1]
+
+    # the reported figure is the worst of the final grid, not of cells since split
+    record = flow.refinement[arc]
+    assert record["final_cells"] == 7 * 6
+    assert record["worst"].ratio == pytest.approx(final_grid_worst(flow, arc, two_kinks), rel=1e-9, abs=0)
+    assert record["worst"].ratio > 2.0
+
+
+def test_final_grid_within_the_bound_lists_no_miss():
+    flow = flow_for(BUFFER, two_kinks, max_points=15)
+    arc = flow.arcs[0]
+    assert flow.missed == []
+    assert flow.refinement[arc]["worst"].ratio == pytest.approx(final_grid_worst(flow, arc, two_kinks), rel=1e-9, abs=0)
+    assert flow.refinement[arc]["worst"].ratio <= 2.0
+
+
+def test_every_cell_is_judged_once():
+    # a slew point splits one row of cells into two, and only those are judged again
+    def delay(slew, load, levels):
+        return 2e-11 + 4e3 * load + 0.5 * abs(slew - 3e-10)
+
+    flow = flow_for(BUFFER, delay)
+    arc = flow.arcs[0]
+    added = len(flow.slews[arc]) - 7
+    assert added > 0 and len(flow.loads[arc]) == 7
+    record = flow.refinement[arc]
+    assert record["cells_checked"] == (6 + 2 * added) * 6
+    assert record["final_cells"] == (6 + added) * 6
+
+
+def test_cell_key_names_its_corners():
+    arc = object()
+    slews, loads = [1.0, 2.0, 3.0, 4.0], [10.0, 20.0, 30.0]
+    assert cell_key(arc, slews, loads, 0, 0) == (arc, 1.0, 2.0, 10.0, 20.0)
+    assert cell_key(arc, slews, loads, 2, 1) == (arc, 3.0, 4.0, 20.0, 30.0)
+
+
 @pytest.mark.parametrize("small, large", [("B1", "B2"), ("B2", "B1")])
 def test_slowest_state_is_written_at_every_entry(small, large):
     # one side state is slower at small input slews, another at large ones,
@@ -143,7 +197,7 @@ def test_slowest_state_is_written_at_every_entry(small, large):
             for column, load in enumerate(flow.loads[arc]):
                 extra = 2e-12 if slew < 5e-10 else 3e-12
                 expected = (3e-11 + 0.3 * slew + 4e3 * load + extra) * scale
-                assert table[row][column] == pytest.approx(expected, rel=1e-12)
+                assert table[row][column] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -195,3 +249,41 @@ def test_state_slowest_only_between_probe_entries_is_written(item):
         slowest = item["slowest"] * scale
         assert abs(written - slowest) <= max(0.05 * slowest, 2e-12), \
             f"{point.name}: table gives {written * 1e12:.4g} ps, slowest state {slowest * 1e12:.4g} ps"
+
+
+# ----------------------------------------------------------------------------
+# Arc bound at the final grid
+# ----------------------------------------------------------------------------
+
+def judged(*cells):
+    """Misses of one arc whose final grid holds the given cells, each a list of (guess, actual)."""
+    from types import SimpleNamespace
+
+    from dovet.refine import CellError, Refinement
+
+    refinement = Refinement(SimpleNamespace(settings=IndexSettings()), [])
+    final = [tuple(CellError(0.0, "cell_rise", "tt_025C_1v80", guess, actual) for guess, actual in cell)
+             for cell in cells]
+    refinement._judge_final(SimpleNamespace(name="A to X"), final)
+    return refinement.missed
+
+
+@pytest.mark.parametrize("guess, actual, missed", [
+    (104.9e-12, 100e-12, False), (105.1e-12, 100e-12, True),       # 5 %
+    (95.1e-12, 100e-12, False), (94.9e-12, 100e-12, True),
+    (21.9e-12, 20e-12, False), (22.1e-12, 20e-12, True),           # 2 ps
+    (18.1e-12, 20e-12, False), (17.9e-12, 20e-12, True),
+])
+def test_arc_bound_just_inside_and_past(guess, actual, missed):
+    assert bool(judged([(guess, actual)])) == missed
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_missing_cell_is_named(order):
+    cells = [[(106e-12, 100e-12)], [(120e-12, 100e-12), (100e-12, 100e-12)]]
+    missed = judged(*[cells[position] for position in order])
+    assert len(missed) == 1
+    name, text = missed[0]
+    assert name == "A to X"
+    assert "interpolated 120 ps" in text
+    assert "2 of 2 cells past the arc bound" in text

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_report.py
-# Arcs left out of the libraries stand on the pending list
+# The run's report against its libraries and the pending list
 # ----------------------------------------------------------------------------
 
 import json
 from pathlib import Path
 
+from dovet.liberty_reader import parse_liberty
 from dovet.pending import read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,3 +45,30 @@ def test_every_written_arc_is_in_the_report():
     for cell in report["cells"]:
         assert cell["arcs"], f"{cell['cell']} has no arc"
         assert len(report["libraries"]) == len(report["points"])
+
+
+def library_arcs(path: Path) -> dict:
+    """Cell name: {arc name: timing_sense} of one written library."""
+    library = parse_liberty(path.read_text(), str(path))
+    arcs = {}
+    for cell in library.find("cell"):
+        found = arcs.setdefault(cell.name, {})
+        for pin in cell.find("pin"):
+            for timing in pin.find("timing"):
+                name = f"{timing.attributes['related_pin']} to {pin.name}"
+                assert name not in found, f"{path}: {cell.name} has two timing groups for {name}"
+                found[name] = timing.attributes["timing_sense"]
+    return arcs
+
+
+def test_every_library_holds_the_report_arcs_less_those_left_out():
+    report = json.loads(REPORT.read_text())
+    expected = {}
+    for cell in report["cells"]:
+        left_out = {item["arc"] for item in cell["missed"]}
+        expected[cell["cell"]] = {arc["arc"]: arc["sense"] for arc in cell["arcs"] if arc["arc"] not in left_out}
+    assert sorted(report["libraries"]) == sorted(report["points"])
+    for point, path in report["libraries"].items():
+        path = ROOT / path
+        assert path.is_file(), f"{point}: library {path} is missing"
+        assert library_arcs(path) == expected, f"{point}: {path} differs from the report"

@@ -130,7 +130,7 @@ def test_states_near_at_either_index_point_and_either_edge(runs):
     other = list(second)
     other[7] = (300 * PS, 300 * PS)
     fake_results(runs, arc, OTHER, other)
-    assert runs.entry(OTHER, arc, 1e-10, 1e-15, "rise", "delay") == pytest.approx(200 * PS)
+    assert runs.entry(OTHER, arc, 1e-10, 1e-15, "rise", "delay") == pytest.approx(200 * PS, rel=1e-6, abs=0)
 
 
 def test_position_between_entries_runs_the_states_tied_at_its_corners(runs):

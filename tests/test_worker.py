@@ -6,8 +6,10 @@
 import numpy as np
 import pytest
 
+from dovet.decks import CHARGE_SCALE
 from dovet.errors import MeasurementError, SimulationError
-from dovet.worker import LEVEL_TOLERANCE, Edges, SwitchRequest, run_switch
+from dovet.worker import (CURRENT_NOISE, LEVEL_TOLERANCE, Edges, LeakageRequest, SwitchRequest, run_leakage,
+                          run_switch)
 
 VDD = 1.8
 EDGES = Edges(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
@@ -20,13 +22,19 @@ class SyntheticSession:
     volts away from its rail.
     """
 
-    def __init__(self, residual=0.0, offset=0.0, lag=20e-12, moves=True, stale=0.0, supply=0.0):
+    def __init__(self, residual=0.0, offset=0.0, lag=20e-12, moves=True, stale=0.0, supply=0.0,
+                 unsettled=None, tail=0.0, charge=None, current=0.0):
         self.residual = residual
         self.offset = offset
         self.lag = lag
         self.moves = moves
         self.stale = stale
         self.supply = supply
+        self.unsettled = unsettled          # input edge whose first window ends short of the rail
+        self.tail = tail                    # seconds the time vector runs past the stop
+        self.charge = charge or {}          # input edge: charge drawn from VPWR over the run, coulombs
+        self.current = current              # VPWR current after the input ramp, amperes
+        self.attempts = {"rise": 0, "fall": 0}
         self.runs = 0
 
     def apply(self, stimulus):
@@ -35,8 +43,11 @@ class SyntheticSession:
     def tran(self, step, stop, max_step):
         self.runs += 1
         _, _, pwl = self.stimulus.inputs[0]
-        corners = sorted(set(pwl[0::2]) | set(np.linspace(0.0, stop, 4001)))
-        self.time = np.array([moment for moment in corners if moment <= stop])
+        edge = "rise" if pwl[5] > pwl[1] else "fall"
+        self.attempts[edge] += 1
+        last = stop + self.tail
+        corners = sorted(set(pwl[0::2]) | set(np.linspace(0.0, last, 4001)))
+        self.time = np.array([moment for moment in corners if moment <= last])
         self.input = np.interp(self.time, pwl[0::2], pwl[1::2]) + self.stale
 
         # output: the input inverted and late by the lag; it starts `offset`
@@ -46,8 +57,17 @@ class SyntheticSession:
             final = start
         share = np.clip((self.time - pwl[2] - self.lag) / (pwl[4] - pwl[2]), 0.0, 1.0)
         begin = start - self.offset if start > 0 else start + self.offset
-        end = final - self.residual if final > 0 else final + self.residual
+        residual = self.residual
+        if edge == self.unsettled and self.attempts[edge] == 1:
+            residual = 0.01 * VDD
+        end = final - residual if final > 0 else final + residual
         self.output = begin + (end - begin) * share
+
+        # VPWR: its charge counter ramps over the input edge; source current is negative when drawn
+        counter = -self.charge.get(edge, 0.0) / CHARGE_SCALE
+        self.vpwr_counter = counter * np.clip((self.time - pwl[2]) / (pwl[4] - pwl[2]), 0.0, 1.0)
+        self.vpwr_current = np.where(self.time < pwl[4], -10.0 * self.current, -self.current)
+        self.input_counter = self.vpwr_counter if edge == "rise" else -self.vpwr_counter
 
     def vector(self, name):
         if name == "time":
@@ -58,11 +78,17 @@ class SyntheticSession:
             return self.output
         if name == "vpwr":
             return np.full_like(self.time, VDD + self.supply)
+        if name == "q_vvpwr":
+            return self.vpwr_counter
+        if name == "vvpwr#branch":
+            return self.vpwr_current
+        if name == "q_vin_a":
+            return self.input_counter
         return np.zeros_like(self.time)
 
 
-def request() -> SwitchRequest:
-    return SwitchRequest(context="synthetic inverter", kind="delay", temperature=25.0, vdd=VDD, pin="A",
+def request(kind="delay") -> SwitchRequest:
+    return SwitchRequest(context="synthetic inverter", kind=kind, temperature=25.0, vdd=VDD, pin="A",
                          output="Y", senses=("fall", "rise"), ramp_rise=1e-10, ramp_fall=1e-10, window=1e-9,
                          edges=EDGES, loads={"Y": 1e-15}, supplies=(("VPWR", "vdd"),))
 
@@ -74,7 +100,7 @@ def test_delay_against_hand_value():
     assert result["rise"]["edge"] == "fall"
     assert result["rise"]["delay"] == pytest.approx(20e-12, abs=1e-16)
     assert result["fall"]["delay"] == pytest.approx(20e-12, abs=1e-16)
-    assert result["rise"]["transition"] == pytest.approx(0.6e-10, rel=1e-9)
+    assert result["rise"]["transition"] == pytest.approx(0.6e-10, rel=1e-9, abs=0)
 
 
 def test_settled_just_inside_the_window_limit():
@@ -92,7 +118,11 @@ def test_unsettled_just_past_the_window_limit_fails():
 
 
 def test_start_just_inside_the_rail_limit():
-    run_switch(SyntheticSession(offset=0.09 * VDD), request(), ["A"], ["Y"])
+    # the output moves 0.91 VDD instead of VDD, so it crosses 50 % a little later
+    result = run_switch(SyntheticSession(offset=0.09 * VDD), request(), ["A"], ["Y"])
+    share = (0.5 - 0.09) / 0.91
+    assert result["rise"]["delay"] == pytest.approx(20e-12 + (share - 0.5) * 1e-10, abs=1e-16)
+    assert result["fall"]["delay"] == pytest.approx(20e-12 + (share - 0.5) * 1e-10, abs=1e-16)
 
 
 def test_start_just_past_the_rail_limit_fails():
@@ -134,3 +164,111 @@ def test_output_without_a_load_fails():
     # the load of the run before would stay in the circuit
     with pytest.raises(SimulationError, match="loads are given for"):
         run_switch(SyntheticSession(), request(), ["A"], ["Y", "Z"])
+
+
+# ----------------------------------------------------------------------------
+# Window, energy and charge
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("unsettled", ["rise", "fall"])
+def test_reported_window_is_the_longer_of_the_two_edges(unsettled):
+    # one edge needs its window doubled, the other does not
+    session = SyntheticSession(unsettled=unsettled)
+    result = run_switch(session, request(), ["A"], ["Y"])
+    assert session.runs == 3
+    assert result["window"] == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert result[unsettled]["window"] == pytest.approx(2e-9, rel=1e-6, abs=0)
+    other = "fall" if unsettled == "rise" else "rise"
+    assert result[other]["window"] == pytest.approx(1e-9, rel=1e-6, abs=0)
+
+
+def test_energy_against_hand_value():
+    # 20 fC drawn on the input fall (output rise), 5 fC on the rise, and a
+    # static 10 nA left in VPWR at the stop (ten times that until the input
+    # ramp ends) taken as leakage over the run from first_edge to the stop
+    current = 10e-9
+    session = SyntheticSession(charge={"rise": 5e-15, "fall": 20e-15}, current=current)
+    result = run_switch(session, request(), ["A"], ["Y"])
+    span = 1e-10 + 1e-9
+    load = 1e-15
+    assert result["fall"]["energy"] == pytest.approx(VDD * 20e-15 - VDD * current * span - load * VDD ** 2,
+                                                     rel=1e-9, abs=0)
+    assert result["rise"]["energy"] == pytest.approx(VDD * 5e-15 - VDD * current * span, rel=1e-9, abs=0)
+
+
+def test_output_edge_past_the_window_fails():
+    # the time vector runs past the stop and the output crosses there
+    session = SyntheticSession(lag=1.2e-9, tail=2e-9)
+    with pytest.raises(MeasurementError, match="synthetic inverter: output fall edge fell outside its window"):
+        run_switch(session, request(), ["A"], ["Y"])
+
+
+@pytest.mark.parametrize("charge", [0.0, -1e-15])
+def test_input_charge_at_or_below_zero_fails(charge):
+    session = SyntheticSession(charge={"rise": charge, "fall": charge})
+    with pytest.raises(MeasurementError, match="input charge of the rise edge .* not positive"):
+        run_switch(session, request("capacitance"), ["A"], ["Y"])
+
+
+def test_input_capacitance_against_hand_value():
+    # the input draws 3.6 fC on its rise and returns 1.8 fC on its fall: 2 fF and 1 fF at 1.8 V
+    session = SyntheticSession(charge={"rise": 3.6e-15, "fall": 1.8e-15})
+    result = run_switch(session, request("capacitance"), ["A"], ["Y"])
+    assert result["rise"]["capacitance"] == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert result["fall"]["capacitance"] == pytest.approx(1e-15, rel=1e-9, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------------
+
+class OperatingPointSession:
+    """A DC solution with given currents in the supply sources (negative when drawn)."""
+
+    def __init__(self, currents):
+        self.currents = currents
+
+    def apply(self, stimulus):
+        self.stimulus = stimulus
+
+    def op(self):
+        pass
+
+    def vector(self, name):
+        levels = {pin.lower(): level for pin, level, _ in self.stimulus.inputs}
+        levels.update({pin.lower(): level for pin, level in self.stimulus.supplies})
+        if name in levels:
+            return np.array([levels[name]])
+        if name.endswith("#branch"):
+            return np.array([self.currents.get(name, 0.0)])
+        raise KeyError(name)
+
+
+def leakage(currents):
+    request = LeakageRequest(context="synthetic leakage", temperature=25.0, vdd=VDD, levels={"A": 0},
+                             supplies=(("VPWR", "vdd"), ("VPB", "vdd"), ("VGND", "gnd")), loads={"Y": 1e-15})
+    return run_leakage(OperatingPointSession(currents), request, ["A"], ["Y"])
+
+
+def test_leakage_against_hand_value():
+    # 3 pA from VPWR and 1 pA from VPB at 1.8 V
+    result = leakage({"vvpwr#branch": -3e-12, "vvpb#branch": -1e-12, "vvgnd#branch": 4e-12})
+    assert result["power"] == pytest.approx(VDD * 4e-12, rel=1e-12, abs=0)
+
+
+def test_negative_leakage_inside_the_noise_floor_is_measured():
+    # two vdd sources, each within the solver's current tolerance
+    floor = 2 * CURRENT_NOISE
+    result = leakage({"vvpwr#branch": 0.45 * floor, "vvpb#branch": 0.45 * floor})
+    assert result["power"] == pytest.approx(-VDD * 0.9 * floor, rel=1e-12, abs=0)
+
+
+def test_negative_leakage_past_the_noise_floor_fails():
+    floor = 2 * CURRENT_NOISE
+    with pytest.raises(MeasurementError, match="synthetic leakage: leakage power .* below the noise floor"):
+        leakage({"vvpwr#branch": 0.55 * floor, "vvpb#branch": 0.55 * floor})
+
+
+def test_leakage_that_is_not_finite_fails():
+    with pytest.raises(MeasurementError, match="synthetic leakage"):
+        leakage({"vvpwr#branch": float("nan")})

@@ -5,6 +5,7 @@
 
 import functools
 import hashlib
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -99,8 +100,8 @@ def _number(attributes: dict, key: str, source: str) -> float:
         value = float(attributes[key].strip('"'))
     except ValueError:
         raise KitError(f"{source}: '{key}' is not a number: {attributes[key]!r}") from None
-    if value != value:
-        raise KitError(f"{source}: '{key}' is not a number: {attributes[key]!r}")
+    if not math.isfinite(value):
+        raise KitError(f"{source}: '{key}' is not a finite number: {attributes[key]!r}")
     return value
 
 
@@ -122,12 +123,13 @@ def read_header(path: Path) -> Header:
     library = _read_kit_liberty(path, lambda text: parse_liberty_header(text, source), "header")
     attributes = library.attributes
 
-    # thresholds in percent
+    # Thresholds in percent. Neither rail can serve, because a waveform that
+    # starts or settles on a rail never crosses it.
     fractions = {}
     for name, key in HEADER_PERCENTS.items():
         value = _number(attributes, key, source)
         if not 0.0 < value < 100.0:
-            raise KitError(f"{source}: '{key}' = {value} lies outside 0 to 100 %")
+            raise KitError(f"{source}: '{key}' = {value} must lie strictly between 0 and 100 %")
         fractions[name] = value / 100.0
     for edge in ("rise", "fall"):
         if fractions[f"slew_lower_{edge}"] >= fractions[f"slew_upper_{edge}"]:

@@ -57,6 +57,8 @@ A library writes one timing group per arc with no `when`, so each delay table mu
 
 The check fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
 
+Each table's slew axis ends 10 % past the kit's default_max_transition. Every library keeps default_max_transition and a max_capacitance on each output, so OpenSTA reports a net whose slew would leave the tables as a violation of `report_check_types -max_slew -violators`. `report_checks` alone extrapolates past the axis without a message. `tests/test_slew_guard.py` shows the violation on the library written at tt_n40C_1v20.
+
 ## 5. Reports
 
 `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run, split into model parse, run set-up and transient analysis, and the share of the cores used, for one cell before and after the reset-free runs and the shared queue of the worker pool. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
