@@ -40,7 +40,7 @@ The findings of the first review are listed in the table below.
      - CI characterisation of every sky130 cell at four corners overruns 60 minutes on 2 cores.
      - high
      - CI characterises a fixed sample. Budgets are counted in ngspice runs and checked by a benchmark on 2 cores.
-     - The CI benchmark in ``reports/ci_benchmark.md``, which counts the runs and wall time of the characterisation step and of ``.ci/run`` under ``taskset -c 0,1``. With every side state at every entry of the index points (finding B4) it measured 31712 runs and 49.4 minutes for ``.ci/run`` at commit 1c0a34d, which leaves 0.6 minutes for the comparison proofs, so the budget stands on the pending list as ``dovet:ci_budget``.
+     - The CI benchmark in ``reports/ci_benchmark.md``, which counts the runs and wall time of the characterisation step and of ``.ci/run`` under ``taskset -c 0,1``. With every side state at every entry of the index points (finding B4) it measured 31712 runs and 49.4 minutes for ``.ci/run`` at commit 1c0a34d, and the same runs took 44.9 minutes at commit 5140f88. The slower run leaves 0.6 minutes for the comparison proofs, so the budget stands on the pending list as ``dovet:ci_budget``.
    * - 4
      - CI checked the held-out gate at the centre entry only.
      - high
