@@ -10,9 +10,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 import pytest
 
+from dovet.interpolate import bilinear
 from dovet.liberty_reader import Group, parse_liberty, table_values
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -70,21 +70,17 @@ def arc_tables(library: Group, cell_name: str, related: str, output: str):
 
 
 def slew_at(tables, slew: float, load: float) -> float:
-    # Bilinear, as OpenSTA looks up a two-axis table, and the larger of
-    # rise and fall, as its slew check takes.
-    worst = 0.0
-    for slews, loads, values in tables:
+    # the larger of rise and fall, as OpenSTA's slew check takes
+    for slews, loads, _ in tables:
         assert slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]
-        row   = np.array([np.interp(slew, slews, values[:, j]) for j in range(len(loads))])
-        worst = max(worst, float(np.interp(load, loads, row)))
-    return worst
+    return max(bilinear(slews, loads, values, slew, load) for slews, loads, values in tables)
 
 
 def crossing_load(tables, slew: float, limit: float) -> float:
     """Smallest load at which the interpolated output slew reaches limit."""
     crossings = []
     for slews, loads, values in tables:
-        row = np.array([np.interp(slew, slews, values[:, j]) for j in range(len(loads))])
+        row = [bilinear(slews, loads, values, slew, load) for load in loads]
         for j in range(1, len(loads)):
             if row[j - 1] < limit <= row[j]:
                 share = (limit - row[j - 1]) / (row[j] - row[j - 1])
