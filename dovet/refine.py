@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from dovet.arcs import EDGES, Arc
+from dovet.errors import CharacterisationError
 from dovet.interpolate import bilinear, linear
 from dovet.runs import StateRuns, canonical
 
@@ -204,8 +205,12 @@ class Refinement:
         settings = self.settings
 
         def excess(error: CellError) -> float:
-            return abs(error.guess - error.actual) / max(settings.arc_relative * abs(error.actual),
-                                                         settings.arc_absolute)
+            value = abs(error.guess - error.actual) / max(settings.arc_relative * abs(error.actual),
+                                                          settings.arc_absolute)
+            if not np.isfinite(value):
+                raise CharacterisationError(f"{arc.name}: {error.table} at {error.point} is not a number "
+                                            f"(interpolated {error.guess}, simulated {error.actual})")
+            return value
 
         missing = [max(errors, key=excess) for errors in final if max(excess(error) for error in errors) > 1.0]
         if not missing:

@@ -287,3 +287,12 @@ def test_worst_missing_cell_is_named(order):
     assert name == "A to X"
     assert "interpolated 120 ps" in text
     assert "2 of 2 cells past the arc bound" in text
+
+
+@pytest.mark.parametrize("guess, actual", [(float("nan"), 100e-12), (100e-12, float("nan")),
+                                           (float("inf"), 100e-12)])
+def test_figure_that_is_not_a_number_fails(guess, actual):
+    from dovet.errors import CharacterisationError
+
+    with pytest.raises(CharacterisationError, match="A to X: cell_rise at tt_025C_1v80 is not a number"):
+        judged([(100e-12, 100e-12)], [(guess, actual)])
