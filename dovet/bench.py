@@ -45,7 +45,11 @@ def run_folder(root: Path) -> Path:
 
 
 def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None,
-                 cache_path: Path | None = Path("build/cache/results.sqlite")) -> Outcome:
+                 cache_path: Path | None = Path("build/cache/results.sqlite"), after=None) -> Outcome:
+    """Every cell at every point of the bench, and one library per point.
+
+    `after(flow)` runs once a cell's tables are done, on the same workers.
+    """
     from dovet.cache import Cache, environment_digest
     from dovet.runner import Runner
     from dovet.session import library_path
@@ -65,7 +69,10 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
 
         def one(flow):
             try:
-                return flow.run()
+                models = flow.run()
+                if after is not None:
+                    after(flow)
+                return models
             finally:
                 runner.release(flow.cell.name)
 

@@ -4,10 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import hashlib
+import itertools
 import json
+import multiprocessing
+import os
 import re
 import sqlite3
 import threading
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
@@ -17,6 +21,16 @@ from dovet.worker import EDGES, LeakageRequest, SwitchRequest, transient
 # ".lib NAME" alone opens a section; ".lib FILE SECTION" and ".include FILE" read a file
 INCLUDE = re.compile(r'^\s*\.(?:inc|include)\s+"?([^"\s]+)"?', re.IGNORECASE)
 LIBRARY = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+\w+', re.IGNORECASE)
+
+PARALLEL_KEYS = 20000       # requests past which keys are worked out in several processes
+KEY_CHUNK     = 4000
+
+# init file lines: modules, and the variables that guard them
+MODULE  = re.compile(r'^\s*(?:codemodel|osdi)\s+"?([^"\s]+)"?', re.IGNORECASE)
+UNSET   = re.compile(r'^\s*unset\s+(\w+)', re.IGNORECASE)
+SET     = re.compile(r'^\s*set\s+(\w+)', re.IGNORECASE)
+IF      = re.compile(r'^\s*if\s+(.*)$', re.IGNORECASE)
+END     = re.compile(r'^\s*end\b', re.IGNORECASE)
 
 
 def file_digest(path: Path, seen: set | None = None) -> str:
@@ -64,6 +78,17 @@ def measurement_settings(request) -> str:
     return repr((sorted(request.levels.items()), request.supplies))
 
 
+def request_key(environment: str, harness: Harness, request) -> str:
+    hasher = hashlib.sha256(environment.encode())
+    hasher.update(request_deck(harness, request).encode())
+    hasher.update(measurement_settings(request).encode())
+    return hasher.hexdigest()
+
+
+def chunk_keys(environment: str, harness: Harness, requests: list) -> list[str]:
+    return [request_key(environment, harness, request) for request in requests]
+
+
 class Cache:
     """SQLite store of run results; every write is one transaction."""
 
@@ -79,10 +104,16 @@ class Cache:
         self.misses = 0
 
     def key(self, harness: Harness, request) -> str:
-        hasher = hashlib.sha256(self.environment.encode())
-        hasher.update(request_deck(harness, request).encode())
-        hasher.update(measurement_settings(request).encode())
-        return hasher.hexdigest()
+        return request_key(self.environment, harness, request)
+
+    def keys(self, harness: Harness, requests: list, processes: int = 1) -> list[str]:
+        """Keys of many requests; a long list is split over several processes."""
+        if processes <= 1 or len(requests) < PARALLEL_KEYS:
+            return [self.key(harness, request) for request in requests]
+        chunks = [requests[start:start + KEY_CHUNK] for start in range(0, len(requests), KEY_CHUNK)]
+        with ProcessPoolExecutor(processes, mp_context=multiprocessing.get_context("spawn")) as pool:
+            parts = pool.map(chunk_keys, itertools.repeat(self.environment), itertools.repeat(harness), chunks)
+            return [key for part in parts for key in part]
 
     def get(self, keys: list[str]) -> dict:
         found = {}
@@ -110,11 +141,55 @@ class Cache:
         self.connection.close()
 
 
+def init_files(libngspice: str, home: str | None = None) -> list[Path]:
+    """Init files that libngspice reads when it starts, and the modules they load.
+
+    libngspice reads scripts/spinit from its data folder (or $SPICE_SCRIPTS)
+    and then ~/.spiceinit. Workers start in a fresh run folder, so no
+    .spiceinit of the current folder is read. Every codemodel and osdi line
+    counts, taken or not, because which branch runs depends on ngspice's build.
+    """
+    library = Path(libngspice).resolve()
+    scripts = os.environ.get("SPICE_SCRIPTS") or str(library.parent.parent / "share" / "ngspice" / "scripts")
+    spinit = Path(scripts) / "spinit"
+    if not spinit.is_file():
+        raise KitError(f"ngspice init file {spinit} is missing (set SPICE_SCRIPTS to the folder that holds spinit)")
+    files = [spinit]
+    user = Path(home if home is not None else os.path.expanduser("~")) / ".spiceinit"
+    if user.is_file():
+        files.append(user)
+    modules = []
+    unset: set = set()
+    for path in files:
+        taken: list[bool] = []
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+            if match := UNSET.match(line):
+                unset.add(match.group(1))
+            elif match := SET.match(line):
+                unset.discard(match.group(1))
+            elif match := IF.match(line):
+                guard = re.fullmatch(r"\$\?(\w+)", match.group(1).strip())
+                taken.append(not (guard and guard.group(1) in unset))
+            elif END.match(line):
+                if not taken:
+                    raise KitError(f"{path}:{number}: 'end' without 'if'")
+                taken.pop()
+            elif (match := MODULE.match(line)) and all(taken):
+                module = (path.parent / match.group(1)).resolve()
+                if not module.is_file():
+                    raise KitError(f"{path}:{number}: module {module} is missing")
+                modules.append(module)
+    return files + modules
+
+
 def environment_digest(kit, libngspice: str) -> str:
-    """What every key shares: models, netlist, init, ngspice and the measurement code."""
+    """What every key shares: models, netlist, init files and modules, ngspice and the measurement code."""
     hasher = hashlib.sha256()
     for path in kit.input_files():
         hasher.update(file_digest(path).encode())
+    for path in init_files(libngspice) + list(kit.osdi_modules()):
+        hasher.update(str(path).encode())
+        hasher.update(Path(path).read_bytes())
     hasher.update(Path(libngspice).resolve().read_bytes())
     hasher.update(templates_digest().encode())
     hasher.update(Path(__file__).read_bytes())

@@ -26,6 +26,21 @@ def main(argv=None) -> int:
     run.add_argument("--quiet", action="store_true", help="no progress bar")
     run.add_argument("--no-cache", action="store_true", help="simulate every deck again")
 
+    sweep = commands.add_parser("sweep", help="T and V sweep, line fits and the held-out gate")
+    sweep.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
+    sweep.add_argument("--steps", choices=("default", "paper"), default="default",
+                       help="line steps: the configuration's, or the paper's 1 C and 10 mV")
+    sweep.add_argument("--ci-sample", action="store_true",
+                       help="every fourth point of each line and its last, the five entries only, no library")
+    sweep.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                       help="lanes, each running one ngspice worker at a time (default: the cores this process may use)")
+    sweep.add_argument("--cells", nargs="+", help="sweep only these cells of the bench")
+    sweep.add_argument("--output", default="build/sweep", help="folder of the libraries and reports")
+    sweep.add_argument("--pending", default="signoff/pending",
+                       help="the committed list whose arc:CELL:ARC:fit rows leave arcs out of the fitted model")
+    sweep.add_argument("--quiet", action="store_true", help="no progress bar")
+    sweep.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+
     header = commands.add_parser("header", help="print the kit header that a bench reads")
     header.add_argument("config", nargs="?")
 
@@ -34,6 +49,8 @@ def main(argv=None) -> int:
     try:
         if arguments.command == "run":
             return command_run(arguments)
+        if arguments.command == "sweep":
+            return command_sweep(arguments)
         if arguments.command == "header":
             return command_header(arguments)
     except DovetError as error:
@@ -67,6 +84,53 @@ def command_run(arguments) -> int:
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
     return 0
+
+
+def command_sweep(arguments) -> int:
+    import dataclasses
+    import json
+
+    from tqdm import tqdm
+
+    from dovet import config
+    from dovet import sweep as sweep_module
+    from dovet.pending import PendingError, read_rows
+
+    bench = config.load(arguments.config)
+    if arguments.cells:
+        unknown = set(arguments.cells) - set(bench.cells)
+        if unknown:
+            print(f"dovet: cells {sorted(unknown)} are not in {bench.source}", file=sys.stderr)
+            return 2
+        bench = dataclasses.replace(bench, cells=tuple(arguments.cells))
+
+    # exclusions are read before any run
+    pending = Path(arguments.pending)
+    try:
+        exclusions = sweep_module.exclusions_from(read_rows(pending.read_text(), str(pending)))
+    except OSError as error:
+        print(f"dovet: cannot read {pending}: {error}", file=sys.stderr)
+        return 2
+    except PendingError as error:
+        print(f"dovet: {error}", file=sys.stderr)
+        return 2
+    exclusions = {pair: reason for pair, reason in exclusions.items() if pair[0] in bench.cells}
+
+    output = Path(arguments.output)
+    with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
+        outcome = sweep_module.run(bench, arguments.jobs, steps=arguments.steps, sample=arguments.ci_sample,
+                                   progress=progress, output=output / "lib", exclusions=exclusions,
+                                   cache_path=None if arguments.no_cache else Path("build/cache/results.sqlite"))
+    data = sweep_module.summary(outcome)
+    data["config"] = bench.source
+    data["cells"] = list(bench.cells)
+    name = "ci_sample" if arguments.ci_sample else "sweep"
+    output.mkdir(parents=True, exist_ok=True)
+    (output / f"{name}.json").write_text(json.dumps(data, indent=2) + "\n")
+    text = sweep_module.report_text(data)
+    (output / f"{name}.txt").write_text(text)
+    print(text, end="")
+    return 0 if data["gate"]["passed"] else 1
 
 
 def command_header(arguments) -> int:

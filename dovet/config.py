@@ -11,10 +11,11 @@ from importlib import resources
 from pathlib import Path
 
 from dovet.characterise import IndexSettings
+from dovet import grid
 from dovet.errors import ConfigError
 from dovet.points import Point
 
-TOP_KEYS = {"kit", "output", "cells", "models", "ngspice", "corner", "index"}
+TOP_KEYS = {"kit", "output", "cells", "models", "ngspice", "corner", "index", "sweep"}
 CORNER_KEYS = {"name", "section", "temperature", "vdd"}
 
 
@@ -29,6 +30,7 @@ class Bench:
     library:  str | None
     options:  tuple
     index:    IndexSettings
+    sweep:    grid.SweepSettings | None = None
 
 
 def default_text() -> str:
@@ -119,5 +121,8 @@ def parse(text: str, source: str) -> Bench:
     if settings.size < 3:
         raise ConfigError(f"{source}: [index] size must be at least 3")
 
+    sweep = grid.parse(data["sweep"], source) if "sweep" in data else None
+
     return Bench(source=source, kit=kit, cells=tuple(cells), output=output, points=tuple(points),
-                 typical=models.get("typical", "tt"), library=library, options=tuple(options), index=settings)
+                 typical=models.get("typical", "tt"), library=library, options=tuple(options), index=settings,
+                 sweep=sweep)

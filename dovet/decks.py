@@ -3,6 +3,7 @@
 # Cell harness deck and the stimulus of one run
 # ----------------------------------------------------------------------------
 
+import functools
 import hashlib
 from dataclasses import dataclass
 from importlib import resources
@@ -19,6 +20,7 @@ INTEGRATOR_RESISTANCE  = 1e6
 CHARGE_SCALE           = INTEGRATOR_CAPACITANCE / CHARGE_GAIN
 
 
+@functools.lru_cache(maxsize=None)
 def template_text(name: str = TEMPLATE) -> str:
     if name != TEMPLATE:
         raise SimulationError(f"no deck template '{name}'")
@@ -48,8 +50,7 @@ def load_element(pin: str) -> str:
     return f"Cload_{pin.lower()}"
 
 
-def number(value: float) -> str:
-    return f"{value:.12g}"
+number = "{:.12g}".format
 
 
 # ----------------------------------------------------------------------------
@@ -108,12 +109,46 @@ class Harness:
     def key(self) -> tuple[str, str]:
         return (self.cell.name, self.section)
 
-    @property
+    # A cache key renders the deck of every request, so the parts that stay
+    # fixed for a harness are worked out once.
+    @functools.cached_property
     def ports(self) -> list[str]:
         return subckt_ports(self.kit.netlist, self.cell.name)
 
     def supply_pins(self) -> list[str]:
-        return [port for port in self.ports if port in self.cell.supplies]
+        return list(self._fixed["supply_pins"])
+
+    @functools.cached_property
+    def _fixed(self) -> dict:
+        ports = self.ports
+        missing = [port for port in ports
+                   if port not in self.cell.supplies and port not in [pin.name for pin in self.cell.pins]]
+        if missing:
+            raise SimulationError(f"{self.cell.name}: netlist ports {missing} are not pins of the Liberty view")
+        supply_pins = [port for port in ports if port in self.cell.supplies]
+
+        # each integrator holds CHARGE_GAIN times the charge, well above chgtol
+        integrators = []
+        sources = [supply_source(pin) for pin in supply_pins if self.kit.supply_level(pin) == "vdd"]
+        sources += [input_source(pin) for pin in self.cell.inputs]
+        for source in sources:
+            name = source.lower()
+            integrators += [f"Fq_{name} 0 q_{name} {source} {CHARGE_GAIN:g}",
+                            f"Cq_{name} q_{name} 0 {INTEGRATOR_CAPACITANCE:g}",
+                            f"Rq_{name} q_{name} 0 {INTEGRATOR_RESISTANCE:g}"]
+        return {
+            "supply_pins": tuple(supply_pins),
+            "expected":    (set(supply_pins), set(self.cell.inputs), {pin.name for pin in self.cell.outputs}),
+            "template":    Template(template_text()),
+            "static": {
+                "cell":        self.cell.name,
+                "models":      "\n".join(self.kit.model_lines(self.section)),
+                "netlist":     str(self.kit.netlist),
+                "options":     "\n".join(self.kit.option_lines() + [f".options {option}" for option in self.options]),
+                "integrators": "\n".join(integrators),
+                "nodes":       " ".join(node(port) for port in ports),
+            },
+        }
 
     def supplies(self) -> list[tuple[str, str]]:
         """(pin, "vdd" or "gnd") for every supply and well pin of the cell."""
@@ -129,51 +164,30 @@ class Harness:
 
     def render(self, stimulus: Stimulus, analysis: str = "") -> str:
         """The deck exactly as it runs, with every value written in."""
-        ports = self.ports
-        missing = [port for port in ports
-                   if port not in self.cell.supplies and port not in [pin.name for pin in self.cell.pins]]
-        if missing:
-            raise SimulationError(f"{self.cell.name}: netlist ports {missing} are not pins of the Liberty view")
-
+        fixed = self._fixed
         supplies = dict(stimulus.supplies)
         inputs = {pin: (dc, pwl) for pin, dc, pwl in stimulus.inputs}
         loads = dict(stimulus.loads)
-        expected = (set(self.supply_pins()), set(self.cell.inputs), {pin.name for pin in self.cell.outputs})
-        if (set(supplies), set(inputs), set(loads)) != expected:
+        if (set(supplies), set(inputs), set(loads)) != fixed["expected"]:
             raise SimulationError(f"{self.cell.name}: the stimulus does not name every supply, input and load "
                                   f"of the harness")
 
         supply_lines = [f"{supply_source(pin)} {node(pin)} 0 DC {number(supplies[pin])}"
-                        for pin in self.supply_pins()]
+                        for pin in fixed["supply_pins"]]
         input_lines = []
         for pin in self.cell.inputs:
             dc, pwl = inputs[pin]
-            corners = " ".join(number(value) for value in pwl)
+            corners = " ".join(map(number, pwl))
             input_lines.append(f"{input_source(pin)} {node(pin)} 0 DC {number(dc)} PWL({corners})")
         load_lines = [f"{load_element(pin.name)} {node(pin.name)} 0 {number(loads[pin.name])}"
                       for pin in self.cell.outputs]
 
-        # each integrator holds CHARGE_GAIN times the charge, well above chgtol
-        integrators = []
-        sources = [supply_source(pin) for pin in self.supply_pins() if self.kit.supply_level(pin) == "vdd"]
-        sources += [input_source(pin) for pin in self.cell.inputs]
-        for source in sources:
-            name = source.lower()
-            integrators += [f"Fq_{name} 0 q_{name} {source} {CHARGE_GAIN:g}",
-                            f"Cq_{name} q_{name} 0 {INTEGRATOR_CAPACITANCE:g}",
-                            f"Rq_{name} q_{name} 0 {INTEGRATOR_RESISTANCE:g}"]
-
-        substitutions = {
-            "cell":        self.cell.name,
-            "models":      "\n".join(self.kit.model_lines(self.section)),
-            "netlist":     str(self.kit.netlist),
-            "options":     "\n".join(self.kit.option_lines() + [f".options {option}" for option in self.options]),
+        substitutions = dict(fixed["static"])
+        substitutions.update({
             "supplies":    "\n".join(supply_lines),
             "inputs":      "\n".join(input_lines),
             "loads":       "\n".join(load_lines),
-            "integrators": "\n".join(integrators),
-            "nodes":       " ".join(node(port) for port in ports),
             "temperature": number(stimulus.temperature),
             "analysis":    analysis,
-        }
-        return Template(template_text()).substitute(substitutions)
+        })
+        return fixed["template"].substitute(substitutions)

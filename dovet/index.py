@@ -93,15 +93,31 @@ class IndexSetup:
         self.largest_slew = largest
         runs.index_points = (self.fastest,) if self.fastest == self.slowest else (self.fastest, self.slowest)
 
+        self.set_axes()
+
+    def set_axes(self) -> None:
+        """The first index of every arc, before refinement adds points."""
         # The slew axis ends just past default_max_transition. Carrying it past the
         # slowest point's largest output slew (10 ns on sky130 at -40 C, 1.20 V)
         # made delays change sign between grid points at 1.80 V, and no index
         # of 15 points held 5 % or 2 ps there.
         top = self.settings.slew_margin * self.header.default_max_transition
         for arc in self.arcs:
-            runs.slews[arc] = geometric(self.settings.first_slew, top, self.settings.size)
-            runs.loads[arc] = geometric(self.settings.first_load, self.max_capacitance[arc.output],
-                                        self.settings.size)
+            self.runs.slews[arc] = geometric(self.settings.first_slew, top, self.settings.size)
+            self.runs.loads[arc] = geometric(self.settings.first_load, self.max_capacitance[arc.output],
+                                             self.settings.size)
+
+    def five_entries(self, arc) -> list[tuple[float, float]]:
+        """The four corners and the centre of an arc's first index.
+
+        Refinement only adds points, so these stay entries of the final index.
+        """
+        top = self.settings.slew_margin * self.header.default_max_transition
+        slews = geometric(self.settings.first_slew, top, self.settings.size)
+        loads = geometric(self.settings.first_load, self.max_capacitance[arc.output], self.settings.size)
+        middle = self.settings.size // 2
+        return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+                (slews[middle], loads[middle])]
 
     def run(self) -> None:
         self.find_max_load()

@@ -74,6 +74,7 @@ class Batch:
     harness:  Harness
     requests: list
     future:   Future
+    keys:     list | None = None     # cache keys, stored as soon as the batch is done
 
 
 # ----------------------------------------------------------------------------
@@ -124,19 +125,20 @@ class Runner:
             return []
         if self.cache is None:
             return self._simulate(harness, requests)
-        keys = [self.cache.key(harness, request) for request in requests]
+        keys = self.cache.keys(harness, requests, self.jobs)
         found = self.cache.get(keys)
         missing = [position for position, key in enumerate(keys) if key not in found]
-        fresh = self._simulate(harness, [requests[position] for position in missing])
-        self.cache.put({keys[position]: result for position, result in zip(missing, fresh)})
+        fresh = self._simulate(harness, [requests[position] for position in missing],
+                               [keys[position] for position in missing])
         found.update({keys[position]: result for position, result in zip(missing, fresh)})
         return [found[key] for key in keys]
 
-    def _simulate(self, harness: Harness, requests: list) -> list:
+    def _simulate(self, harness: Harness, requests: list, keys: list | None = None) -> list:
         if not requests:
             return []
         size = max(1, min(BATCH_LIMIT, math.ceil(len(requests) / (2 * self.jobs))))
-        batches = [Batch(harness, requests[start:start + size], Future())
+        batches = [Batch(harness, requests[start:start + size], Future(),
+                         keys[start:start + size] if keys is not None else None)
                    for start in range(0, len(requests), size)]
         with self.condition:
             if self.closing:
@@ -217,6 +219,14 @@ class Runner:
                 for name, value in usage.items():
                     self.usage[name] += value
                 self.condition.notify_all()
+            # each batch is stored in a transaction of its own, so a run that is
+            # killed keeps every batch finished before it
+            if batch.keys is not None:
+                try:
+                    self.cache.put(dict(zip(batch.keys, results)))
+                except BaseException as error:
+                    batch.future.set_exception(error)
+                    continue
             if self.progress is not None:
                 self.progress.update(len(batch.requests))
             batch.future.set_result(results)

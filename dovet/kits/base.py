@@ -271,6 +271,10 @@ class Kit:
     def input_files(self) -> list[Path]:
         return [self.model_library, self.netlist]
 
+    def osdi_modules(self) -> list[Path]:
+        """Compiled Verilog-A models that the kit loads besides ngspice's own init file."""
+        return []
+
     def check_files(self) -> None:
         for path in [self.model_library, self.netlist, self.header_liberty]:
             if not path.is_file():

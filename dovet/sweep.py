@@ -1,0 +1,486 @@
+# ----------------------------------------------------------------------------
+# sweep.py
+# T and V sweep, line fits and the held-out gate
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import logging
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from dovet import grid as grid_module
+from dovet.arcs import EDGES
+from dovet.errors import ConfigError, DovetError
+from dovet.fit import DELAY_TABLES, FitError, Series, fit_line, read_sweep
+from dovet.points import Point
+
+log = logging.getLogger("dovet")
+
+ARC_RELATIVE = 0.05         # held-out bound: 5 % or 2 ps, whichever is larger
+ARC_ABSOLUTE = 2e-12
+CI_EVERY     = 4
+
+
+class GateError(DovetError):
+    """The held-out gate cannot be judged."""
+
+
+def bound(direct: float) -> float:
+    return max(ARC_RELATIVE * abs(direct), ARC_ABSOLUTE)
+
+
+def table_edge(table: str) -> str:
+    return table.split("_")[1]
+
+
+# ----------------------------------------------------------------------------
+# Direct values at the five entries
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Direct:
+    """Delays at the five entries of every arc, the largest over the states run at each."""
+    entries: dict = field(default_factory=dict)     # (cell, arc): [(slew, load)] x 5
+    values:  dict = field(default_factory=dict)     # (cell, arc, table, point): array of 5
+    states:  dict = field(default_factory=dict)     # (cell, arc, point): states run, by entry
+
+
+def slowest_values(runs, point, arc, entries, states_of) -> dict:
+    """Largest delay per output edge at each entry over the states that `states_of` gives."""
+    values = {}
+    for table in DELAY_TABLES:
+        edge = table_edge(table)
+        values[table] = np.array([max(runs.edge_result(point, arc, state, slew, load, edge)["delay"]
+                                      for state in states_of(slew, load)) for slew, load in entries])
+    return values
+
+
+def held_out_runs(flow, points, direct: Direct) -> None:
+    """Every side state at the five entries of every arc at the held-out points."""
+    runs = flow.state_runs
+    left_out = {name for name, _ in flow.missed}
+    arcs = [arc for arc in flow.arcs if arc.name not in left_out]
+    every = {arc: flow.index.five_entries(arc) for arc in arcs}
+    runs.simulate([(point, arc, state, slew, load) for point in points for arc in arcs
+                   for state in range(len(arc.states)) for slew, load in every[arc]])
+    for arc in arcs:
+        direct.entries[(flow.cell.name, arc.name)] = every[arc]
+        for point in points:
+            values = slowest_values(runs, point, arc, every[arc], lambda slew, load: range(len(arc.states)))
+            for table, array in values.items():
+                direct.values[(flow.cell.name, arc.name, table, point)] = array
+
+
+# ----------------------------------------------------------------------------
+# CI sample: the five entries only, the slowest state at 25 C at the fit points
+# ----------------------------------------------------------------------------
+
+def sample_runs(flow, grid, direct: Direct) -> None:
+    """Index set-up at the nominal point, then the five entries of every arc at every point.
+
+    At the nominal point every state is run; the fit points run the states
+    slowest there for either output edge, and the held-out points every state.
+    """
+    runs = flow.state_runs
+    index = flow.index
+    index.find_max_load()
+    index.set_axes()
+    nominal = flow.nominal
+    fit_points = sorted({point for line in grid.lines for point in line.points})
+    for arc in flow.arcs:
+        entries = index.five_entries(arc)
+        direct.entries[(flow.cell.name, arc.name)] = entries
+    everything = [(point, arc, state, slew, load) for point in [nominal] + list(grid.held_out)
+                  for arc in flow.arcs for state in range(len(arc.states))
+                  for slew, load in direct.entries[(flow.cell.name, arc.name)]]
+    runs.simulate(everything)
+    chosen = {}
+    for arc in flow.arcs:
+        for slew, load in direct.entries[(flow.cell.name, arc.name)]:
+            states = set()
+            for edge in EDGES:
+                delays = runs.delays_at(nominal, arc, slew, load, edge)
+                states.add(max(sorted(delays), key=lambda state: delays[state]))
+            chosen[(arc, slew, load)] = tuple(sorted(states))
+    runs.simulate([(point, arc, state, slew, load) for point in fit_points for arc in flow.arcs
+                   for slew, load in direct.entries[(flow.cell.name, arc.name)]
+                   for state in chosen[(arc, slew, load)]])
+    for arc in flow.arcs:
+        entries = direct.entries[(flow.cell.name, arc.name)]
+        for point in fit_points:
+            values = slowest_values(runs, point, arc, entries, lambda slew, load: chosen[(arc, slew, load)])
+            for table, array in values.items():
+                direct.values[(flow.cell.name, arc.name, table, point)] = array
+            direct.states[(flow.cell.name, arc.name, point)] = [chosen[(arc, *entry)] for entry in entries]
+        for point in grid.held_out:
+            values = slowest_values(runs, point, arc, entries, lambda slew, load: range(len(arc.states)))
+            for table, array in values.items():
+                direct.values[(flow.cell.name, arc.name, table, point)] = array
+
+
+def sample_series(direct: Direct, fit_points) -> dict:
+    """Series of the five entries (one row of five) from the CI sample's runs."""
+    series = {}
+    for (cell, arc), entries in direct.entries.items():
+        for table in DELAY_TABLES:
+            values = {point: direct.values[(cell, arc, table, point)][np.newaxis, :] for point in fit_points}
+            series[(cell, arc, table)] = Series(cell, arc, table, np.array([slew for slew, _ in entries]),
+                                                np.array([load for _, load in entries]), values)
+    return series
+
+
+# ----------------------------------------------------------------------------
+# Fits and the gate
+# ----------------------------------------------------------------------------
+
+def entry_positions(series: Series, entries, sampled: bool) -> list[tuple]:
+    """Table positions of the five entries: (0, k) in a CI sample, (row, column) in a library."""
+    if sampled:
+        return [(0, number) for number in range(len(entries))]
+    positions = []
+    for slew, load in entries:
+        rows = np.flatnonzero(np.isclose(series.slews, slew, rtol=1e-6, atol=0.0))
+        columns = np.flatnonzero(np.isclose(series.loads, load, rtol=1e-6, atol=0.0))
+        if len(rows) != 1 or len(columns) != 1:
+            raise GateError(f"{series.cell} {series.arc} {series.table}: entry ({slew:.4g} s, {load:.4g} F) "
+                            "is not on the library's index")
+        positions.append((int(rows[0]), int(columns[0])))
+    return positions
+
+
+@dataclass
+class HeldOut:
+    """Worst held-out error of one arc."""
+    cell:      str
+    arc:       str
+    ratio:     float             # multiple of the bound
+    error:     float             # predicted - direct, seconds
+    direct:    float
+    predicted: float
+    table:     str
+    point:     str
+    line:      str
+    entry:     tuple
+
+    @property
+    def percent(self) -> float:
+        return 100.0 * self.error / abs(self.direct)
+
+    def text(self) -> str:
+        return (f"{self.percent:+.2f} % ({self.error * 1e12:+.3g} ps) in {self.table} at {self.point} "
+                f"({self.line}), slew {self.entry[0] * 1e12:.4g} ps, load {self.entry[1] * 1e15:.4g} fF, "
+                f"{self.ratio:.2f} of the bound")
+
+
+def fit_all(series: dict, lines) -> dict:
+    """LineFit of every (cell, arc, table) and line."""
+    return {(key, line.name): fit_line(line, item.values) for key, item in series.items() for line in lines}
+
+
+def judge(series: dict, fits: dict, direct: Direct, lines, sampled: bool) -> dict:
+    """Worst held-out error of every arc against the direct runs."""
+    worst: dict = {}
+    for key, item in series.items():
+        cell, arc, table = key
+        entries = direct.entries.get((cell, arc))
+        if entries is None:
+            raise GateError(f"{cell} {arc}: no direct runs at the held-out points")
+        positions = entry_positions(item, entries, sampled)
+        for line in lines:
+            fit = fits[(key, line.name)]
+            for point in line.held_out:
+                measured = direct.values.get((cell, arc, table, point))
+                if measured is None:
+                    raise GateError(f"{cell} {arc} {table}: no direct run at {point.name}")
+                predicted = fit.predict(line.value(point))
+                for number, (row, column) in enumerate(positions):
+                    value, guess = float(measured[number]), float(predicted[row, column])
+                    if not (np.isfinite(value) and np.isfinite(guess)):
+                        raise GateError(f"{cell} {arc} {table} at {point.name}: a value that is not a number")
+                    error = guess - value
+                    ratio = abs(error) / bound(value)
+                    found = HeldOut(cell, arc, ratio, error, value, guess, table, point.name, line.label(),
+                                    entries[number])
+                    if (cell, arc) not in worst or ratio > worst[(cell, arc)].ratio:
+                        worst[(cell, arc)] = found
+    return worst
+
+
+@dataclass
+class Verdict:
+    judged:   list               # HeldOut of arcs in the fitted model
+    excluded: list               # HeldOut of arcs on the exclusion list
+    failures: list               # messages
+    passed:   bool
+
+
+def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
+    """The held-out gate over every arc that the fitted model contains.
+
+    `expected` lists (cell, arc) of every arc the sweep should hold, and
+    `exclusions` maps (cell, arc) to the reason on the committed list. An arc
+    not excluded fails the gate when it misses or is absent; an excluded arc
+    that now passes fails it too, so that the list is kept true.
+    """
+    failures = []
+    judged, excluded = [], []
+    for cell, arc in expected:
+        found = worst.get((cell, arc))
+        listed = (cell, arc) in exclusions
+        if found is None:
+            if not listed:
+                failures.append(f"{cell} {arc}: absent from the fits")
+            continue
+        if listed:
+            excluded.append(found)
+            if found.ratio <= 1.0:
+                failures.append(f"{cell} {arc}: listed as left out of the fitted model, but passes "
+                                f"({found.text()}); remove its row")
+            continue
+        judged.append(found)
+        if found.ratio > 1.0:
+            failures.append(f"{cell} {arc}: held-out error {found.text()}")
+    for cell, arc in exclusions:
+        if (cell, arc) not in expected:
+            failures.append(f"{cell} {arc}: listed as left out, but the sweep holds no such arc")
+    if not judged:
+        failures.append("no arc is left to judge")
+    return Verdict(judged, excluded, failures, not failures)
+
+
+def exclusions_from(rows: dict) -> dict:
+    """Arcs left out of the fitted model: rows keyed arc:CELL:ARC:fit, ARC as INPUT-OUTPUT."""
+    found = {}
+    for key, reason in rows.items():
+        parts = key.split(":")
+        if parts[0].lower() == "arc" and len(parts) == 4 and parts[3] == "fit":
+            pin, _, output = parts[2].partition("-")
+            if not pin or not output:
+                raise GateError(f"pending row {key}: the arc must be written INPUT-OUTPUT")
+            found[(parts[1], f"{pin} to {output}")] = reason
+    return found
+
+
+def exclusion_key(cell: str, arc: str) -> str:
+    pin, _, output = arc.partition(" to ")
+    return f"arc:{cell}:{pin}-{output}:fit"
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+@dataclass
+class SweepOutcome:
+    grid:        object
+    steps:       str
+    every:       int
+    sampled:     bool
+    libraries:   dict
+    series:      dict
+    fits:        dict
+    worst:       dict
+    verdict:     Verdict
+    simulations: int
+    seconds:     float
+    jobs:        int
+    version:     str
+    cache:       dict
+    cells:       list
+    runs:        dict                # cell: runs
+    entries:     dict                # (cell, arc): the five entries
+
+
+def expected_arcs(flows) -> list:
+    return [(flow.cell.name, arc.name) for flow in flows for arc in flow.arcs]
+
+
+def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress=None,
+        cache_path: Path | None = Path("build/cache/results.sqlite"), output: Path = Path("build/sweep/lib"),
+        exclusions: dict | None = None, runs_root: Path = Path("build/runs")) -> SweepOutcome:
+    """The sweep of a bench: libraries at every point, fits per line and the held-out gate.
+
+    With `sample`, the CI sample runs instead: every fourth point of each line
+    and its last, the five entries of every arc only, and no library.
+    """
+    from dovet import bench as bench_module
+    from dovet.kits import get_kit
+
+    if bench.sweep is None:
+        raise ConfigError(f"{bench.source} has no [sweep]")
+    start = time.monotonic()
+    kit = get_kit(bench.kit, model_library=bench.library)
+    every = CI_EVERY if sample else 1
+    grid = grid_module.build(bench.sweep, kit.header.nom_voltage, steps, every)
+    exclusions = dict(exclusions or {})
+    for point in (grid.points if not sample else ()):
+        if point.extrapolated:
+            log.info("point %s is extrapolated: %g C lies outside the model range of -40 to 125 C",
+                     point.name, point.temperature)
+    direct = Direct()
+
+    if sample:
+        outcome = _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct)
+        flows, libraries = outcome["flows"], {}
+        series = sample_series(direct, sorted({point for line in grid.lines for point in line.points}))
+    else:
+        swept = dataclasses.replace(bench, points=grid.points, output=Path(output))
+        outcome = bench_module.characterise(swept, jobs, runs_root=runs_root, progress=progress,
+                                            cache_path=cache_path,
+                                            after=lambda flow: held_out_runs(flow, grid.held_out, direct))
+        flows = outcome.flows
+        libraries = {name: Path(path) for name, path in outcome.libraries.items()}
+        series = read_sweep([libraries[point.name] for point in grid.points])
+        outcome = {"flows": flows, "simulations": outcome.simulations, "version": outcome.version,
+                   "cache": {"hits": outcome.cache_hits, "misses": outcome.cache_misses}, "jobs": outcome.jobs}
+
+    fits = fit_all(series, grid.lines)
+    worst = judge(series, fits, direct, grid.lines, sample)
+
+    # arcs that refinement left out of the libraries are listed by the run itself
+    expected = [pair for pair in expected_arcs(flows)
+                if not any(pair[1] == name for flow in flows if flow.cell.name == pair[0]
+                           for name, _ in getattr(flow, "missed", []))]
+    verdict = gate(worst, expected, exclusions)
+    return SweepOutcome(grid=grid, steps=steps, every=every, sampled=sample, libraries=libraries, series=series,
+                        fits=fits, worst=worst, verdict=verdict, simulations=outcome["simulations"],
+                        seconds=time.monotonic() - start, jobs=outcome["jobs"], version=outcome["version"],
+                        cache=outcome["cache"], cells=[flow.cell.name for flow in flows],
+                        runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries)
+
+
+def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
+    from dovet.bench import run_folder
+    from dovet.cache import Cache, environment_digest
+    from dovet.characterise import CellFlow
+    from dovet.runner import Runner
+    from dovet.session import library_path
+
+    kit.check_files()
+    cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
+    runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
+    try:
+        flows = [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options)
+                 for name in bench.cells]
+
+        def one(flow):
+            try:
+                sample_runs(flow, grid, direct)
+            finally:
+                runner.release(flow.cell.name)
+
+        with ThreadPoolExecutor(max_workers=len(flows)) as pool:
+            list(pool.map(one, flows))
+    finally:
+        runner.close()
+        if cache:
+            cache.close()
+    return {"flows": flows, "simulations": runner.simulations, "version": runner.version or "",
+            "cache": {"hits": cache.hits if cache else 0, "misses": cache.misses if cache else 0},
+            "jobs": runner.jobs}
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def summary(outcome: SweepOutcome) -> dict:
+    grid = outcome.grid
+    lines = {line.name: line for line in grid.lines}
+    arcs = []
+    for (cell, arc), found in sorted(outcome.worst.items()):
+        item = {"cell": cell, "arc": arc, "tables": {}, "residuals": {}}
+        for table in DELAY_TABLES:
+            series = outcome.series[(cell, arc, table)]
+            position, entry = outcome_centre(outcome, series)
+            coefficients = {}
+            for name in lines:
+                fit = outcome.fits[((cell, arc, table), name)]
+                coefficients[name] = [float(value) for value in fit.coefficients[(slice(None),) + position]]
+            item["tables"][table] = {"centre_slew_ps": round(entry[0] * 1e12, 4),
+                                     "centre_load_ff": round(entry[1] * 1e15, 4),
+                                     "coefficients": coefficients}
+        for name in lines:
+            relative = np.concatenate([np.abs(outcome.fits[((cell, arc, table), name)].relative).ravel()
+                                       for table in DELAY_TABLES])
+            absolute = np.concatenate([np.abs(outcome.fits[((cell, arc, table), name)].residuals).ravel()
+                                       for table in DELAY_TABLES])
+            item["residuals"][name] = {"mean_pct": round(100.0 * float(np.mean(relative)), 4),
+                                       "worst_pct": round(100.0 * float(np.max(relative)), 4),
+                                       "worst_ps": round(float(np.max(absolute)) * 1e12, 4)}
+        item["heldout"] = {"ratio": round(found.ratio, 4), "error_pct": round(found.percent, 4),
+                           "error_ps": round(found.error * 1e12, 4), "direct_ps": round(found.direct * 1e12, 4),
+                           "predicted_ps": round(found.predicted * 1e12, 4), "table": found.table,
+                           "point": found.point, "line": found.line,
+                           "slew_ps": round(found.entry[0] * 1e12, 4), "load_ff": round(found.entry[1] * 1e15, 4)}
+        listed = any(found is other for other in outcome.verdict.excluded)
+        item["fitted_model"] = not listed
+        arcs.append(item)
+    points = []
+    for point in grid.points:
+        names = [line.name for line in grid.lines if point in line.points]
+        row = {"point": point.name, "temperature": point.temperature, "vdd": point.vdd, "lines": names,
+               "extrapolated": point.extrapolated}
+        if point.extrapolated:
+            row["note"] = f"extrapolated, {point.temperature:g} C"
+        if point.name in outcome.libraries:
+            row["library"] = str(outcome.libraries[point.name])
+        points.append(row)
+    return {
+        "steps":       outcome.steps,
+        "ci_sample":   outcome.sampled,
+        "every":       outcome.every,
+        "ngspice":     outcome.version,
+        "simulations": outcome.simulations,
+        "cache":       outcome.cache,
+        "seconds":     round(outcome.seconds, 1),
+        "jobs":        outcome.jobs,
+        "runs":        outcome.runs,
+        "lines":       {line.name: {"label": line.label(), "points": [point.name for point in line.points],
+                                    "held_out": [point.name for point in line.held_out]} for line in grid.lines},
+        "points":      points,
+        "arcs":        arcs,
+        "gate":        {"passed": outcome.verdict.passed, "judged": len(outcome.verdict.judged),
+                        "excluded": [f"{found.cell} {found.arc}" for found in outcome.verdict.excluded],
+                        "failures": outcome.verdict.failures},
+    }
+
+
+def outcome_centre(outcome: SweepOutcome, series: Series) -> tuple:
+    entries = outcome.entries[(series.cell, series.arc)]
+    return entry_positions(series, entries, outcome.sampled)[4], entries[4]
+
+
+def report_text(data: dict) -> str:
+    kind = "CI sample (every fourth point of each line and its last)" if data["ci_sample"] else "sweep"
+    lines = [f"DOVET {kind}, {data['steps']} steps, with {data['ngspice']}",
+             f"{data['simulations']} simulations ({data['cache']['hits']} cache hits, {data['cache']['misses']} "
+             f"misses), {data['seconds']} s on {data['jobs']} lanes", ""]
+    for name, line in data["lines"].items():
+        lines.append(f"{line['label']:20} {len(line['points']):4d} points, held out {', '.join(line['held_out'])}")
+    for point in data["points"]:
+        if point["extrapolated"]:
+            lines.append(f"{point['point']:20} {point['note']}")
+    lines.append("")
+    lines.append(f"{'cell':34} {'arc':10} {'residual mean/worst % by line':>40}   {'held-out worst':>14}")
+    for arc in data["arcs"]:
+        residuals = "  ".join(f"{value['mean_pct']:.2f}/{value['worst_pct']:.2f}"
+                              for value in arc["residuals"].values())
+        held = arc["heldout"]
+        mark = "" if arc["fitted_model"] else "  left out"
+        lines.append(f"{arc['cell']:34} {arc['arc']:10} {residuals:>40}   {held['error_pct']:+7.2f} % "
+                     f"{held['ratio']:5.2f}x{mark}")
+    lines.append("")
+    gate = data["gate"]
+    if gate["passed"]:
+        lines.append(f"Held-out gate passed over {gate['judged']} arcs of the fitted model.")
+    else:
+        lines.append("Held-out gate FAILED:")
+        lines.extend(f"  {failure}" for failure in gate["failures"])
+    if gate["excluded"]:
+        lines.append(f"Left out of the fitted model: {', '.join(gate['excluded'])}")
+    return "\n".join(lines) + "\n"
