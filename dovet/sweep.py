@@ -154,7 +154,7 @@ def entry_positions(series: Series, entries, sampled: bool) -> list[tuple]:
 
 @dataclass
 class HeldOut:
-    """Worst held-out error of one arc."""
+    """Worst held-out error of one arc's fit on one line."""
     cell:      str
     arc:       str
     ratio:     float             # multiple of the bound
@@ -163,8 +163,13 @@ class HeldOut:
     predicted: float
     table:     str
     point:     str
-    line:      str
+    line:      str               # label of the line
     entry:     tuple
+    name:      str = ""          # name of the line
+
+    @property
+    def key(self) -> tuple:
+        return (self.cell, self.arc, self.name)
 
     @property
     def percent(self) -> float:
@@ -182,7 +187,7 @@ def fit_all(series: dict, lines) -> dict:
 
 
 def judge(series: dict, fits: dict, direct: Direct, lines, sampled: bool) -> dict:
-    """Worst held-out error of every arc against the direct runs."""
+    """Worst held-out error of every arc on every line against the direct runs."""
     worst: dict = {}
     for key, item in series.items():
         cell, arc, table = key
@@ -204,70 +209,75 @@ def judge(series: dict, fits: dict, direct: Direct, lines, sampled: bool) -> dic
                     error = guess - value
                     ratio = abs(error) / bound(value)
                     found = HeldOut(cell, arc, ratio, error, value, guess, table, point.name, line.label(),
-                                    entries[number])
-                    if (cell, arc) not in worst or ratio > worst[(cell, arc)].ratio:
-                        worst[(cell, arc)] = found
+                                    entries[number], line.name)
+                    if found.key not in worst or ratio > worst[found.key].ratio:
+                        worst[found.key] = found
     return worst
 
 
 @dataclass
 class Verdict:
-    judged:   list               # HeldOut of arcs in the fitted model
-    excluded: list               # HeldOut of arcs on the exclusion list
+    judged:   list               # HeldOut of the fits in the fitted model
+    excluded: list               # HeldOut of the fits on the exclusion list
     failures: list               # messages
     passed:   bool
 
 
 def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
-    """The held-out gate over every arc that the fitted model contains.
+    """The held-out gate over every fit that the fitted model contains.
 
-    `expected` lists (cell, arc) of every arc the sweep should hold, and
-    `exclusions` maps (cell, arc) to the reason on the committed list. An arc
-    not excluded fails the gate when it misses or is absent; an excluded arc
-    that now passes fails it too, so that the list is kept true.
+    A fit is one arc on one line. `expected` lists (cell, arc, line) of every
+    fit the sweep should hold, and `exclusions` maps (cell, arc, line) to the
+    reason on the committed list. A fit not excluded fails the gate when it
+    misses or is absent; an excluded fit that now passes fails it too, so
+    that the list is kept true.
     """
     failures = []
     judged, excluded = [], []
-    for cell, arc in expected:
-        found = worst.get((cell, arc))
-        listed = (cell, arc) in exclusions
+    for key in expected:
+        cell, arc, line = key
+        found = worst.get(key)
+        listed = key in exclusions
         if found is None:
             if not listed:
-                failures.append(f"{cell} {arc}: absent from the fits")
+                failures.append(f"{cell} {arc} on {line}: absent from the fits")
             continue
         if listed:
             excluded.append(found)
             if found.ratio <= 1.0:
-                failures.append(f"{cell} {arc}: listed as left out of the fitted model, but passes "
+                failures.append(f"{cell} {arc} on {line}: listed as left out of the fitted model, but passes "
                                 f"({found.text()}); remove its row")
             continue
         judged.append(found)
         if found.ratio > 1.0:
-            failures.append(f"{cell} {arc}: held-out error {found.text()}")
-    for cell, arc in exclusions:
-        if (cell, arc) not in expected:
-            failures.append(f"{cell} {arc}: listed as left out, but the sweep holds no such arc")
+            failures.append(f"{cell} {arc} on {line}: held-out error {found.text()}")
+    for key in exclusions:
+        if key not in expected:
+            failures.append(f"{key[0]} {key[1]} on {key[2]}: listed as left out, but the sweep holds no such fit")
     if not judged:
-        failures.append("no arc is left to judge")
+        failures.append("no fit is left to judge")
     return Verdict(judged, excluded, failures, not failures)
 
 
 def exclusions_from(rows: dict) -> dict:
-    """Arcs left out of the fitted model: rows keyed arc:CELL:ARC:fit, ARC as INPUT-OUTPUT."""
+    """Fits left out of the fitted model: rows keyed arc:CELL:INPUT-OUTPUT:LINE."""
     found = {}
     for key, reason in rows.items():
         parts = key.split(":")
-        if parts[0].lower() == "arc" and len(parts) == 4 and parts[3] == "fit":
-            pin, _, output = parts[2].partition("-")
-            if not pin or not output:
-                raise GateError(f"pending row {key}: the arc must be written INPUT-OUTPUT")
-            found[(parts[1], f"{pin} to {output}")] = reason
+        if parts[0].lower() != "arc":
+            continue
+        if len(parts) != 4:
+            raise GateError(f"pending row {key}: a left-out fit is keyed arc:CELL:INPUT-OUTPUT:LINE")
+        pin, _, output = parts[2].partition("-")
+        if not pin or not output:
+            raise GateError(f"pending row {key}: the arc must be written INPUT-OUTPUT")
+        found[(parts[1], f"{pin} to {output}", parts[3])] = reason
     return found
 
 
-def exclusion_key(cell: str, arc: str) -> str:
+def exclusion_key(cell: str, arc: str, line: str) -> str:
     pin, _, output = arc.partition(" to ")
-    return f"arc:{cell}:{pin}-{output}:fit"
+    return f"arc:{cell}:{pin}-{output}:{line}"
 
 
 # ----------------------------------------------------------------------------
@@ -295,8 +305,14 @@ class SweepOutcome:
     entries:     dict                # (cell, arc): the five entries
 
 
-def expected_arcs(flows) -> list:
-    return [(flow.cell.name, arc.name) for flow in flows for arc in flow.arcs]
+def expected_fits(flows, lines) -> list:
+    """(cell, arc, line) of every arc that the libraries hold, on every line."""
+    fits = []
+    for flow in flows:
+        left_out = {name for name, _ in flow.missed}
+        fits += [(flow.cell.name, arc.name, line.name) for arc in flow.arcs if arc.name not in left_out
+                 for line in lines]
+    return fits
 
 
 def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress=None,
@@ -342,10 +358,7 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
     worst = judge(series, fits, direct, grid.lines, sample)
 
     # arcs that refinement left out of the libraries are listed by the run itself
-    expected = [pair for pair in expected_arcs(flows)
-                if not any(pair[1] == name for flow in flows if flow.cell.name == pair[0]
-                           for name, _ in getattr(flow, "missed", []))]
-    verdict = gate(worst, expected, exclusions)
+    verdict = gate(worst, expected_fits(flows, grid.lines), exclusions)
     return SweepOutcome(grid=grid, steps=steps, every=every, sampled=sample, libraries=libraries, series=series,
                         fits=fits, worst=worst, verdict=verdict, simulations=outcome["simulations"],
                         seconds=time.monotonic() - start, jobs=outcome["jobs"], version=outcome["version"],
@@ -388,12 +401,21 @@ def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> 
 # Report
 # ----------------------------------------------------------------------------
 
+def held_out_record(found: HeldOut, excluded: list) -> dict:
+    return {"ratio": round(found.ratio, 4), "error_pct": round(found.percent, 4),
+            "error_ps": round(found.error * 1e12, 4), "direct_ps": round(found.direct * 1e12, 4),
+            "predicted_ps": round(found.predicted * 1e12, 4), "table": found.table, "point": found.point,
+            "slew_ps": round(found.entry[0] * 1e12, 4), "load_ff": round(found.entry[1] * 1e15, 4),
+            "fitted_model": not any(found is other for other in excluded)}
+
+
 def summary(outcome: SweepOutcome) -> dict:
     grid = outcome.grid
     lines = {line.name: line for line in grid.lines}
     arcs = []
-    for (cell, arc), found in sorted(outcome.worst.items()):
-        item = {"cell": cell, "arc": arc, "tables": {}, "residuals": {}}
+    pairs = sorted({(cell, arc) for cell, arc, _ in outcome.worst})
+    for cell, arc in pairs:
+        item = {"cell": cell, "arc": arc, "tables": {}, "residuals": {}, "heldout": {}}
         for table in DELAY_TABLES:
             series = outcome.series[(cell, arc, table)]
             position, entry = outcome_centre(outcome, series)
@@ -412,13 +434,9 @@ def summary(outcome: SweepOutcome) -> dict:
             item["residuals"][name] = {"mean_pct": round(100.0 * float(np.mean(relative)), 4),
                                        "worst_pct": round(100.0 * float(np.max(relative)), 4),
                                        "worst_ps": round(float(np.max(absolute)) * 1e12, 4)}
-        item["heldout"] = {"ratio": round(found.ratio, 4), "error_pct": round(found.percent, 4),
-                           "error_ps": round(found.error * 1e12, 4), "direct_ps": round(found.direct * 1e12, 4),
-                           "predicted_ps": round(found.predicted * 1e12, 4), "table": found.table,
-                           "point": found.point, "line": found.line,
-                           "slew_ps": round(found.entry[0] * 1e12, 4), "load_ff": round(found.entry[1] * 1e15, 4)}
-        listed = any(found is other for other in outcome.verdict.excluded)
-        item["fitted_model"] = not listed
+            found = outcome.worst.get((cell, arc, name))
+            if found is not None:
+                item["heldout"][name] = held_out_record(found, outcome.verdict.excluded)
         arcs.append(item)
     points = []
     for point in grid.points:
@@ -445,7 +463,8 @@ def summary(outcome: SweepOutcome) -> dict:
         "points":      points,
         "arcs":        arcs,
         "gate":        {"passed": outcome.verdict.passed, "judged": len(outcome.verdict.judged),
-                        "excluded": [f"{found.cell} {found.arc}" for found in outcome.verdict.excluded],
+                        "excluded": [exclusion_key(found.cell, found.arc, found.name)
+                                     for found in outcome.verdict.excluded],
                         "failures": outcome.verdict.failures},
     }
 
@@ -457,7 +476,8 @@ def outcome_centre(outcome: SweepOutcome, series: Series) -> tuple:
 
 def report_text(data: dict) -> str:
     kind = "CI sample (every fourth point of each line and its last)" if data["ci_sample"] else "sweep"
-    lines = [f"DOVET {kind}, {data['steps']} steps, with {data['ngspice']}",
+    engine = data["ngspice"] or "no ngspice worker (every result came from the cache)"
+    lines = [f"DOVET {kind}, {data['steps']} steps, with {engine}",
              f"{data['simulations']} simulations ({data['cache']['hits']} cache hits, {data['cache']['misses']} "
              f"misses), {data['seconds']} s on {data['jobs']} lanes", ""]
     for name, line in data["lines"].items():
@@ -466,18 +486,23 @@ def report_text(data: dict) -> str:
         if point["extrapolated"]:
             lines.append(f"{point['point']:20} {point['note']}")
     lines.append("")
-    lines.append(f"{'cell':34} {'arc':10} {'residual mean/worst % by line':>40}   {'held-out worst':>14}")
+    names = list(data["lines"])
+    lines.append("Residuals (mean / worst %) and held-out worst error (% and multiple of the bound), by line:")
+    lines.append(f"{'cell':34} {'arc':8} " + " ".join(f"{name:>30}" for name in names))
     for arc in data["arcs"]:
-        residuals = "  ".join(f"{value['mean_pct']:.2f}/{value['worst_pct']:.2f}"
-                              for value in arc["residuals"].values())
-        held = arc["heldout"]
-        mark = "" if arc["fitted_model"] else "  left out"
-        lines.append(f"{arc['cell']:34} {arc['arc']:10} {residuals:>40}   {held['error_pct']:+7.2f} % "
-                     f"{held['ratio']:5.2f}x{mark}")
+        cells = []
+        for name in names:
+            residual = arc["residuals"][name]
+            held = arc["heldout"].get(name)
+            mark = "" if held is None or held["fitted_model"] else "*"
+            figure = "-" if held is None else f"{held['error_pct']:+.2f} {held['ratio']:.2f}x{mark}"
+            cells.append(f"{residual['mean_pct']:.2f}/{residual['worst_pct']:.2f} {figure:>15}")
+        lines.append(f"{arc['cell']:34} {arc['arc']:8} " + " ".join(f"{cell:>30}" for cell in cells))
+    lines.append("* left out of the fitted model")
     lines.append("")
     gate = data["gate"]
     if gate["passed"]:
-        lines.append(f"Held-out gate passed over {gate['judged']} arcs of the fitted model.")
+        lines.append(f"Held-out gate passed over {gate['judged']} fits (arc and line) of the fitted model.")
     else:
         lines.append("Held-out gate FAILED:")
         lines.extend(f"  {failure}" for failure in gate["failures"])

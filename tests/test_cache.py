@@ -81,3 +81,109 @@ def test_store_and_read_back(tmp_path):
     cache = Cache(tmp_path / "cache.sqlite", "environment")
     cache.put({"k": {"rise": {"delay": 1.5e-11}}})
     assert cache.get(["k", "absent"]) == {"k": {"rise": {"delay": 1.5e-11}}}
+
+
+# ----------------------------------------------------------------------------
+# ngspice init files and modules
+# ----------------------------------------------------------------------------
+
+class BareKit:
+    """A kit with no files of its own but the OSDI modules given."""
+
+    def __init__(self, modules=()):
+        self.modules = list(modules)
+
+    def input_files(self):
+        return []
+
+    def osdi_modules(self):
+        return self.modules
+
+
+SPINIT = """* init
+alias exit quit
+unset osdi_enabled
+if $?xspice_enabled
+ codemodel {folder}/analog.cm
+end
+if $?osdi_enabled
+ osdi {folder}/absent.osdi
+end
+"""
+
+
+@pytest.fixture
+def scripts(tmp_path, monkeypatch):
+    folder = tmp_path / "scripts"
+    folder.mkdir()
+    (folder / "analog.cm").write_bytes(b"code model one")
+    (folder / "spinit").write_text(SPINIT.format(folder=folder))
+    monkeypatch.setenv("SPICE_SCRIPTS", str(folder))
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    (tmp_path / "home").mkdir()
+    return folder
+
+
+def test_init_files_follow_the_guards(scripts):
+    from dovet.cache import init_files
+    from dovet.session import library_path
+    assert init_files(library_path()) == [scripts / "spinit", scripts / "analog.cm"]
+
+
+def test_missing_module_in_a_taken_branch_fails(scripts):
+    from dovet.cache import init_files
+    from dovet.session import library_path
+    (scripts / "analog.cm").unlink()
+    with pytest.raises(KitError, match=r"spinit:5: module .*analog.cm is missing"):
+        init_files(library_path())
+
+
+def test_missing_init_file_fails(scripts):
+    from dovet.cache import init_files
+    from dovet.session import library_path
+    (scripts / "spinit").unlink()
+    with pytest.raises(KitError, match="init file .* is missing"):
+        init_files(library_path())
+
+
+def test_unbalanced_init_file_fails(scripts):
+    from dovet.cache import init_files
+    from dovet.session import library_path
+    (scripts / "spinit").write_text("end\n")
+    with pytest.raises(KitError, match="'end' without 'if'"):
+        init_files(library_path())
+
+
+def test_module_changed_under_the_same_path_changes_the_environment(scripts):
+    from dovet.cache import environment_digest
+    from dovet.session import library_path
+    before = environment_digest(BareKit(), library_path())
+    (scripts / "analog.cm").write_bytes(b"code model two")
+    assert environment_digest(BareKit(), library_path()) != before
+
+
+def test_osdi_module_changed_under_the_same_path_changes_the_environment(scripts, tmp_path):
+    from dovet.cache import environment_digest
+    from dovet.session import library_path
+    module = tmp_path / "psp103.osdi"
+    module.write_bytes(b"compiled model one")
+    before = environment_digest(BareKit([module]), library_path())
+    module.write_bytes(b"compiled model two")
+    assert environment_digest(BareKit([module]), library_path()) != before
+
+
+def test_user_init_file_changes_the_environment(scripts, tmp_path):
+    from dovet.cache import environment_digest, init_files
+    from dovet.session import library_path
+    before = environment_digest(BareKit(), library_path())
+    (tmp_path / "home" / ".spiceinit").write_text("set ngbehavior=hs\n")
+    assert tmp_path / "home" / ".spiceinit" in init_files(library_path())
+    assert environment_digest(BareKit(), library_path()) != before
+
+
+def test_parallel_keys_equal_serial_keys(harness, tmp_path):
+    from dovet.cache import PARALLEL_KEYS
+    cache = Cache(tmp_path / "cache.sqlite", "environment")
+    requests = [request(temperature=float(number % 200), vdd=1.2 + 0.001 * (number // 200))
+                for number in range(PARALLEL_KEYS)]
+    assert cache.keys(harness, requests, processes=2) == [cache.key(harness, item) for item in requests]

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# test_fit.py
+# Line fits against hand values, and libraries of one sweep
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from dovet.fit import FitError, fit_line, read_library, read_sweep
+from dovet.grid import Line
+from dovet.kits import get_kit
+from dovet.liberty import write_library
+from dovet.points import Point
+
+from test_liberty_writer import inverter_model
+
+
+def t_line(temperatures, vdd=1.8) -> Line:
+    return Line("t_nominal", "temperature", vdd, tuple(Point("tt", value, vdd) for value in temperatures), ())
+
+
+def v_line(voltages) -> Line:
+    return Line("v_reference", "vdd", 25.0, tuple(Point("tt", 25.0, value) for value in voltages), ())
+
+
+# ----------------------------------------------------------------------------
+# Least squares against hand values
+# ----------------------------------------------------------------------------
+
+def test_linear_fit_hand_values():
+    # x = -40, 0, 40, 80, 120 (mean 40); y = 2 ps/C x + 100 ps + (+1, -1, 0, -1, +1) ps
+    # slope: sum((x - 40) (y - mean y)) / sum((x - 40)^2) = 6400e-12 (2 ps/C) + (-80 + 40 - 40 + 80) ps / 16000
+    #        = 2e-12 exactly, because the noise is even about the mean
+    # intercept: mean y - slope 40 = (180 + 0/5) ps - 80 ps = 100 ps
+    temperatures = [-40.0, 0.0, 40.0, 80.0, 120.0]
+    noise = np.array([1.0, -1.0, 0.0, -1.0, 1.0]) * 1e-12
+    values = {Point("tt", value, 1.8): np.array([[2e-12 * value + 100e-12 + extra]])
+              for value, extra in zip(temperatures, noise)}
+    fit = fit_line(t_line(temperatures), values)
+    assert fit.coefficients[0, 0, 0] == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert fit.coefficients[1, 0, 0] == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert fit.residuals[:, 0, 0] == pytest.approx(-noise, rel=0, abs=1e-21)
+    assert fit.predict(37.5)[0, 0] == pytest.approx(175e-12, rel=1e-9, abs=0)
+
+
+def test_linear_fit_odd_noise_hand_values():
+    # x = 0, 10, 20; y = 10, 13, 22 ps: slope (-10 * -5 + 10 * 7) / 200 = 0.6 ps/C,
+    # intercept 15 - 0.6 * 10 = 9 ps
+    values = {Point("tt", 0.0, 1.8): np.array([[10e-12]]), Point("tt", 10.0, 1.8): np.array([[13e-12]]),
+              Point("tt", 20.0, 1.8): np.array([[22e-12]])}
+    fit = fit_line(t_line([0.0, 10.0, 20.0]), values)
+    assert fit.coefficients[:, 0, 0] == pytest.approx([0.6e-12, 9e-12], rel=1e-9, abs=0)
+    assert fit.predict(5.0)[0, 0] == pytest.approx(12e-12, rel=1e-9, abs=0)
+
+
+def test_quadratic_fit_hand_values():
+    # D(V) = 300 ps V^2 - 1200 ps V + 1500 ps: 390.75 ps at 1.45 V, 312 ps at 1.8 V, 300.75 ps at 1.95 V
+    voltages = [1.45, 1.6, 1.8, 1.95]
+    values = {Point("tt", 25.0, value): np.array([[300e-12 * value ** 2 - 1200e-12 * value + 1500e-12]])
+              for value in voltages}
+    fit = fit_line(v_line(voltages), values)
+    assert fit.coefficients[:, 0, 0] == pytest.approx([300e-12, -1200e-12, 1500e-12], rel=1e-7, abs=0)
+    assert fit.predict(1.45)[0, 0] == pytest.approx(390.75e-12, rel=1e-9, abs=0)
+    assert fit.predict(1.8)[0, 0] == pytest.approx(312e-12, rel=1e-9, abs=0)
+    assert fit.predict(1.7125)[0, 0] == pytest.approx(300e-12 * 1.7125 ** 2 - 1200e-12 * 1.7125 + 1500e-12,
+                                                     rel=1e-9, abs=0)
+
+
+def test_fit_is_per_entry():
+    # two entries of one table on different lines through the same points
+    values = {Point("tt", value, 1.8): np.array([[value * 1e-12, 50e-12 - value * 1e-13]]) for value in (0.0, 50.0, 100.0)}
+    fit = fit_line(t_line([0.0, 50.0, 100.0]), values)
+    assert fit.coefficients[0, 0] == pytest.approx([1e-12, -1e-13], rel=1e-9, abs=0)
+    assert fit.coefficients[1, 0] == pytest.approx([0.0, 50e-12], rel=0, abs=1e-22)
+
+
+def test_fit_refuses_missing_point():
+    values = {Point("tt", 0.0, 1.8): np.array([[1e-11]]), Point("tt", 50.0, 1.8): np.array([[1e-11]])}
+    with pytest.raises(FitError, match="no data at tt_100C_1v80"):
+        fit_line(t_line([0.0, 50.0, 100.0]), values)
+
+
+def test_fit_refuses_not_a_number():
+    values = {Point("tt", value, 1.8): np.array([[np.nan if value == 50.0 else 1e-11]]) for value in (0.0, 50.0, 100.0)}
+    with pytest.raises(FitError, match="not a number"):
+        fit_line(t_line([0.0, 50.0, 100.0]), values)
+
+
+def test_fit_refuses_too_few_points():
+    values = {Point("tt", 25.0, value): np.array([[1e-11]]) for value in (1.6, 1.8, 1.9)}
+    with pytest.raises(FitError, match="3 points for a fit of degree 2"):
+        fit_line(v_line([1.6, 1.8, 1.9]), values)
+
+
+# ----------------------------------------------------------------------------
+# Libraries of one sweep
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit():
+    return get_kit("sky130_fd_sc_hd")
+
+
+def written(kit, folder, points, change=None):
+    paths = []
+    for number, point in enumerate(points):
+        model = inverter_model(point, delay_scale=1.0 + 0.1 * number)
+        if change is not None and number == len(points) - 1:
+            model = change(model)
+        paths.append(write_library(kit, point, [model], folder))
+    return paths
+
+
+def test_read_back_in_seconds(kit, tmp_path):
+    point = Point("tt", 25.0, 1.8)
+    [path] = written(kit, tmp_path, [point])
+    found, tables = read_library(path)
+    assert found == point
+    cell, arc, name, slews, loads, values = tables[0]
+    assert (cell, arc, name) == ("sky130_fd_sc_hd__inv_1", "A to Y", "cell_rise")
+    assert slews == pytest.approx([5e-12, 5e-11, 5e-10], rel=1e-6, abs=0)
+    assert loads == pytest.approx([0.5e-15, 5e-15, 50e-15], rel=1e-6, abs=0)
+    assert values[2, 1] == pytest.approx(14e-11, rel=1e-6, abs=0)
+    assert tables[1][2] == "cell_fall"
+    assert tables[1][5][2, 1] == pytest.approx(7e-11, rel=1e-6, abs=0)
+
+
+def test_sweep_of_one_index(kit, tmp_path):
+    points = [Point("tt", value, 1.8) for value in (-40.0, 25.0, 125.0)]
+    series = read_sweep(written(kit, tmp_path, points))
+    item = series[("sky130_fd_sc_hd__inv_1", "A to Y", "cell_rise")]
+    assert sorted(item.values) == points
+    assert item.values[points[2]][0, 0] == pytest.approx(1.2e-11, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("axis", ["slews", "loads"])
+def test_fit_refuses_another_index(kit, tmp_path, axis):
+    def moved(model):
+        table = model.arcs[0]
+        values = list(getattr(table, axis))
+        values[1] *= 1.01
+        return dataclasses.replace(model, arcs=[dataclasses.replace(table, **{axis: values})])
+
+    points = [Point("tt", value, 1.8) for value in (-40.0, 25.0, 125.0)]
+    with pytest.raises(FitError, match="another index"):
+        read_sweep(written(kit, tmp_path, points, moved))
+
+
+def test_fit_refuses_a_missing_arc(kit, tmp_path):
+    # each library holds inv_1 and a copy named inv_2, and the last one lacks inv_2's arc
+    def pair(point):
+        model = inverter_model(point)
+        twin = dataclasses.replace(model, cell=dataclasses.replace(model.cell, name="sky130_fd_sc_hd__inv_2"))
+        return [model, twin]
+
+    paths = [write_library(kit, point, pair(point), tmp_path) for point in
+             (Point("tt", -40.0, 1.8), Point("tt", 25.0, 1.8))]
+    text = paths[1].read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_2")')
+    start = text.index("timing () {", start)
+    end = text.index("internal_power () {", start)
+    paths[1].write_text(text[:start] + text[end:])
+    with pytest.raises(FitError, match="sky130_fd_sc_hd__inv_2 A to Y cell_rise is missing from"):
+        read_sweep(paths)
+
+
+def test_fit_refuses_a_library_without_delay(kit, tmp_path):
+    [path] = written(kit, tmp_path, [Point("tt", 25.0, 1.8)])
+    text = path.read_text()
+    path.write_text(text[:text.index("timing () {")] + text[text.index("internal_power () {"):])
+    with pytest.raises(FitError, match="no delay table"):
+        read_library(path)
+
+
+def test_fit_refuses_a_point_given_twice(kit, tmp_path):
+    point = Point("tt", 25.0, 1.8)
+    first = written(kit, tmp_path / "one", [point])
+    second = written(kit, tmp_path / "two", [point])
+    with pytest.raises(FitError, match="is also"):
+        read_sweep(first + second)
+
+
+def test_fit_refuses_a_garbled_library(kit, tmp_path):
+    [path] = written(kit, tmp_path, [Point("tt", 25.0, 1.8)])
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(FitError):
+        read_library(path)
+
+
+def test_fit_refuses_a_missing_library(tmp_path):
+    with pytest.raises(FitError, match="cannot read"):
+        read_library(tmp_path / "absent.lib")
+
+
+def test_fit_refuses_a_library_named_for_another_point(kit, tmp_path):
+    [path] = written(kit, tmp_path, [Point("tt", 25.0, 1.8)])
+    path.write_text(path.read_text().replace("nom_temperature : 25;", "nom_temperature : 26;"))
+    with pytest.raises(FitError, match="holds the point tt_026C_1v80"):
+        read_library(path)

@@ -1,0 +1,349 @@
+# ----------------------------------------------------------------------------
+# test_sweep.py
+# Sweep lines, the CI sample and the held-out gate
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from analytic import FormulaRunner
+from dovet import config, grid
+from dovet.characterise import CellFlow
+from dovet.errors import ConfigError
+from dovet.kits import get_kit
+from dovet.kits.base import CellInfo, PinInfo
+from dovet.pending import read_rows
+from dovet.points import Point
+from dovet.sweep import (Direct, GateError, HeldOut, exclusion_key, exclusions_from, fit_all, gate, judge,
+                         sample_runs, sample_series)
+
+BENCH = config.load()
+
+
+# ----------------------------------------------------------------------------
+# Lines of the default bench
+# ----------------------------------------------------------------------------
+
+def test_default_grid_has_68_libraries():
+    built = grid.build(BENCH.sweep, 1.8)
+    assert len(built.points) == 68
+    lines = {line.name: line for line in built.lines}
+    assert len(lines["t_nominal"].points) == 34
+    assert len(lines["v_reference"].points) == 21
+    assert len(lines["t_low"].points) == 12
+    assert [point.name for point in built.extrapolated] == ["tt_n55C_1v80", "tt_150C_1v80"]
+    assert all(point.extrapolated for point in built.extrapolated)
+    assert not any(point.extrapolated for line in built.lines for point in line.points)
+
+
+def test_held_out_points_of_the_plan():
+    lines = {line.name: line for line in grid.build(BENCH.sweep, 1.8).lines}
+    assert [point.temperature for point in lines["t_nominal"].held_out] == [-37.5, 37.5, 122.5]
+    assert [point.temperature for point in lines["t_low"].held_out] == [-32.5, 42.5, 117.5]
+    assert [point.vdd for point in lines["v_reference"].held_out] == [1.4625, 1.7125, 1.9375]
+    assert {point.vdd for point in lines["t_low"].held_out} == {1.2}
+    assert {point.temperature for point in lines["v_reference"].held_out} == {25.0}
+
+
+def test_held_out_points_lie_in_the_first_a_middle_and_the_last_interval():
+    for line in grid.build(BENCH.sweep, 1.8).lines:
+        values = [line.value(point) for point in line.points]
+        first, middle, last = (line.value(point) for point in line.held_out)
+        assert values[0] < first < values[1]
+        assert values[-2] < last < values[-1]
+        assert 0 < np.searchsorted(values, middle) < len(values) - 1
+        for value in (first, middle, last):
+            below = max(item for item in values if item < value)
+            above = min(item for item in values if item > value)
+            assert value == pytest.approx(0.5 * (below + above), rel=0, abs=1e-9)
+
+
+def test_paper_steps():
+    built = grid.build(BENCH.sweep, 1.8, "paper")
+    lines = {line.name: line for line in built.lines}
+    assert len(lines["t_nominal"].points) == 166
+    assert len(lines["v_reference"].points) == 51
+    assert len(lines["t_low"].points) == 166
+    assert lines["v_reference"].points[1].vdd == pytest.approx(1.46, rel=0, abs=1e-12)
+    assert all(point not in line.points for line in built.lines for point in line.held_out)
+
+
+def test_ci_sample_keeps_both_ends():
+    lines = {line.name: line for line in grid.build(BENCH.sweep, 1.8, every=4).lines}
+    assert [point.temperature for point in lines["t_nominal"].points] == [-40, -20, 0, 20, 40, 60, 80, 100, 120, 125]
+    assert [point.vdd for point in lines["v_reference"].points] == pytest.approx(
+        [1.45, 1.55, 1.65, 1.75, 1.85, 1.95], rel=0, abs=1e-12)
+    assert [point.temperature for point in lines["t_low"].points] == [-40, 20, 80, 125]
+    for line in lines.values():
+        held = [line.value(point) for point in line.held_out]
+        values = [line.value(point) for point in line.points]
+        assert values[0] < min(held) and max(held) < values[-1]
+
+
+def test_every_held_out_point_is_off_the_line():
+    with pytest.raises(ConfigError, match="held-out value 40 is a point of the line"):
+        settings = replace_line(BENCH.sweep, "t_nominal", held_out=(-37.5, 40.0, 122.5))
+        grid.build(settings, 1.8)
+
+
+@pytest.mark.parametrize("value", [-40.0, 125.0, 130.0])
+def test_held_out_point_outside_the_line(value):
+    settings = replace_line(BENCH.sweep, "t_nominal", held_out=(-37.5, 37.5, value))
+    with pytest.raises(ConfigError):
+        grid.build(settings, 1.8)
+
+
+def test_line_must_be_whole_steps():
+    settings = replace_line(BENCH.sweep, "v_reference", step=0.03)
+    with pytest.raises(ConfigError, match="not a whole number of 0.03 steps"):
+        grid.build(settings, 1.8)
+
+
+def test_extrapolated_point_must_lie_outside_the_model_range():
+    settings = dataclasses.replace(BENCH.sweep, extrapolated=(-40.0,))
+    with pytest.raises(ConfigError, match="inside the model range"):
+        grid.build(settings, 1.8)
+
+
+@pytest.mark.parametrize("steps, every", [("fine", 1), ("default", 0)])
+def test_unknown_steps_and_sample(steps, every):
+    with pytest.raises(ConfigError):
+        grid.build(BENCH.sweep, 1.8, steps, every)
+
+
+def test_too_few_points_for_a_quadratic():
+    settings = replace_line(BENCH.sweep, "v_reference", first=1.7, last=1.9, step=0.1, held_out=(1.75, 1.8, 1.85))
+    with pytest.raises(ConfigError):
+        grid.build(settings, 1.8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('section = "tt"\nreference_temperature = 25.0\n', "has no"),
+    ('section = "tt"\nreference_temperature = "warm"\n', "must be a number"),
+    ('reference_temperature = 25.0\n', "needs a model"),
+    ('section = "tt"\nreference_temperature = 25.0\nslope = 1\n', "unknown keys"),
+])
+def test_garbled_sweep_table(text, message):
+    import tomllib
+    with pytest.raises(ConfigError, match=message):
+        grid.parse(tomllib.loads(text), "case.toml")
+
+
+def replace_line(settings, name, **changes):
+    lines = tuple(dataclasses.replace(line, **changes) if line.name == name else line for line in settings.lines)
+    return dataclasses.replace(settings, lines=lines)
+
+
+# ----------------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------------
+
+def held(cell="cell", arc="A to Y", ratio=0.5, direct=100e-12, predicted=None, line="t_nominal"):
+    predicted = direct * (1 + 0.05 * ratio) if predicted is None else predicted
+    return HeldOut(cell, arc, ratio, predicted - direct, direct, predicted, "cell_rise", "tt_037p5C_1v80",
+                   "T line at 1.8 V", (5e-12, 5e-16), line)
+
+
+def fits(*items):
+    return {item.key: item for item in items}
+
+
+A_NOMINAL = ("cell", "A to Y", "t_nominal")
+A_LOW     = ("cell", "A to Y", "t_low")
+B_NOMINAL = ("cell", "B to Y", "t_nominal")
+
+
+def test_gate_passes_every_judged_fit():
+    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {})
+    assert verdict.passed
+    assert len(verdict.judged) == 2
+
+
+def test_gate_fails_a_miss():
+    verdict = gate(fits(held(ratio=1.01)), [A_NOMINAL], {})
+    assert not verdict.passed
+    assert "held-out error" in verdict.failures[0]
+
+
+def test_gate_fails_an_absent_fit():
+    verdict = gate(fits(held()), [A_NOMINAL, B_NOMINAL], {})
+    assert verdict.failures == ["cell B to Y on t_nominal: absent from the fits"]
+
+
+def test_gate_leaves_out_a_listed_miss():
+    verdict = gate(fits(held(), held(line="t_low", ratio=3.0)), [A_NOMINAL, A_LOW], {A_LOW: "6 %"})
+    assert verdict.passed
+    assert [item.key for item in verdict.excluded] == [A_LOW]
+    assert [item.key for item in verdict.judged] == [A_NOMINAL]
+
+
+def test_gate_keeps_the_other_lines_of_a_listed_arc():
+    verdict = gate(fits(held(ratio=1.5), held(line="t_low", ratio=3.0)), [A_NOMINAL, A_LOW], {A_LOW: "6 %"})
+    assert not verdict.passed
+    assert verdict.failures[0].startswith("cell A to Y on t_nominal: held-out error")
+
+
+def test_gate_fails_a_listed_fit_that_passes():
+    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {B_NOMINAL: "6 %"})
+    assert not verdict.passed
+    assert "remove its row" in verdict.failures[0]
+
+
+def test_gate_fails_with_nothing_to_judge():
+    verdict = gate(fits(held(ratio=3.0)), [A_NOMINAL], {A_NOMINAL: "15 %"})
+    assert verdict.failures == ["no fit is left to judge"]
+
+
+def test_gate_fails_a_listed_fit_the_sweep_lacks():
+    verdict = gate(fits(held()), [A_NOMINAL], {("cell", "C to Y", "t_nominal"): "6 %"})
+    assert "holds no such fit" in verdict.failures[0]
+
+
+def test_exclusions_from_pending_rows():
+    rows = read_rows("arc:sky130_fd_sc_hd__inv_1:A-Y:t_low    held-out error 19.3 % at tt_042p5C_1v20\n"
+                     "dovet:sweep    not built yet\n")
+    assert exclusions_from(rows) == {("sky130_fd_sc_hd__inv_1", "A to Y", "t_low"):
+                                     "held-out error 19.3 % at tt_042p5C_1v20"}
+    assert exclusion_key("sky130_fd_sc_hd__inv_1", "A to Y", "t_low") == "arc:sky130_fd_sc_hd__inv_1:A-Y:t_low"
+
+
+@pytest.mark.parametrize("key", ["arc:sky130_fd_sc_hd__inv_1:AY:t_low", "arc:sky130_fd_sc_hd__inv_1:A-Y"])
+def test_garbled_exclusion_row(key):
+    with pytest.raises(GateError):
+        exclusions_from({key: "6 %"})
+
+
+# ----------------------------------------------------------------------------
+# Held-out judgement on an analytic cell
+# ----------------------------------------------------------------------------
+
+AND_OR = CellInfo("sky130_fd_sc_hd__a21oi_1", 5.0,
+                  (PinInfo("A1", "input"), PinInfo("A2", "input"), PinInfo("B1", "input"),
+                   PinInfo("Y", "output", "!((A1&A2)|B1)")), ("VGND", "VNB", "VPB", "VPWR"))
+
+
+class SweptRunner(FormulaRunner):
+    """A formula runner whose formula also takes the temperature."""
+
+    def __init__(self, kit, model):
+        super().__init__(kit, None)
+        self.swept = model
+
+    def run(self, harness, requests):
+        answers = []
+        for request in requests:
+            self.model = lambda pin, levels, edge, slew, load, vdd: self.swept(
+                pin, levels, edge, slew, load, vdd, request.temperature)
+            answers += super().run(harness, [request])
+        return answers
+
+
+def delay_model(curvature=0.0):
+    """Linear in T and quadratic in V; curvature adds a T^2 term."""
+    def model(pin, levels, edge, slew, load, vdd, temperature):
+        base = 50e-12 + 0.2 * slew + 5e3 * load
+        scale = (1.0 + 2e-3 * (temperature - 25.0) + curvature * (temperature - 42.5) ** 2) \
+            * (1.2 * vdd ** 2 - 4.5 * vdd + 5.0)
+        return base * scale, 1e-11 + 1e4 * load
+
+    return model
+
+
+def sampled(model, cell=AND_OR):
+    kit = get_kit("sky130_fd_sc_hd")
+    built = grid.build(BENCH.sweep, 1.8, every=4)
+    flow = CellFlow(kit, cell, [], BENCH.index, SweptRunner(kit, model))
+    direct = Direct()
+    sample_runs(flow, built, direct)
+    fit_points = sorted({point for line in built.lines for point in line.points})
+    series = sample_series(direct, fit_points)
+    fits = fit_all(series, built.lines)
+    return flow, direct, judge(series, fits, direct, built.lines, sampled=True)
+
+
+def test_exact_model_passes_every_arc():
+    flow, direct, worst = sampled(delay_model())
+    assert {arc for _, arc, _ in worst} == {"A1 to Y", "A2 to Y", "B1 to Y"}
+    assert {line for _, _, line in worst} == {"t_nominal", "v_reference", "t_low"}
+    assert max(found.ratio for found in worst.values()) < 1e-6
+
+
+def test_five_entries_are_the_corners_and_centre():
+    flow, direct, _ = sampled(delay_model())
+    arc = flow.arcs[0]
+    slews, loads = flow.slews[arc], flow.loads[arc]
+    assert direct.entries[(AND_OR.name, arc.name)] == [
+        (slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+        (slews[3], loads[3])]
+
+
+def test_curvature_past_the_bound_is_caught():
+    # a T^2 term that puts the linear fit about 10 % out at the line ends
+    _, _, worst = sampled(delay_model(curvature=1.4e-5))
+    assert worst[(AND_OR.name, "A1 to Y", "t_nominal")].ratio > 1.0
+    assert worst[(AND_OR.name, "A1 to Y", "t_low")].ratio > 1.0
+    assert worst[(AND_OR.name, "A1 to Y", "v_reference")].ratio < 1e-6
+
+
+def test_every_state_is_run_at_the_held_out_points():
+    # B1 to Y is sensitised by the three states with A1 & A2 = 0. The state A1 = 1 is
+    # 1 % faster than the others at 25 C and grows slowest when hot, which the choice
+    # made at 25 C cannot see, so only the held-out runs in every state show it.
+    def model(pin, levels, edge, slew, load, vdd, temperature):
+        delay, transition = delay_model()(pin, levels, edge, slew, load, vdd, temperature)
+        if pin == "B1" and levels.get("A1") == 1:
+            delay *= 0.99 + 0.004 * max(temperature - 25.0, 0.0)
+        return delay, transition
+
+    flow, direct, worst = sampled(model)
+    arc = next(arc for arc in flow.arcs if arc.name == "B1 to Y")
+    assert len(arc.states) == 3
+    assert worst[(AND_OR.name, "B1 to Y", "t_nominal")].ratio > 1.0
+    assert worst[(AND_OR.name, "A1 to Y", "t_nominal")].ratio < 1e-6
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_two_held_out_errors_in_both_orders(order):
+    # two entries of the same table: 3 % and 4 % out; the judge keeps the 4 %
+    from dovet.fit import Series
+    from dovet.grid import Line
+    line = Line("t_nominal", "temperature", 1.8, tuple(Point("tt", value, 1.8) for value in (0.0, 50.0, 100.0)),
+                (Point("tt", 25.0, 1.8),))
+    values = {point: np.array([[100e-12, 100e-12]]) for point in line.points}
+    series = {("cell", "A to Y", "cell_rise"): Series("cell", "A to Y", "cell_rise", np.array([1e-11, 1e-11]),
+                                                      np.array([1e-15, 2e-15]), values),
+              ("cell", "A to Y", "cell_fall"): Series("cell", "A to Y", "cell_fall", np.array([1e-11, 1e-11]),
+                                                      np.array([1e-15, 2e-15]), values)}
+    measured = np.array([100e-12 / 1.03, 100e-12 / 1.04])[list(order)]
+    direct = Direct(entries={("cell", "A to Y"): [(1e-11, 1e-15), (1e-11, 2e-15)]},
+                    values={("cell", "A to Y", "cell_rise", line.held_out[0]): measured,
+                            ("cell", "A to Y", "cell_fall", line.held_out[0]): np.array([100e-12, 100e-12])})
+    fits = fit_all(series, [line])
+    worst = judge(series, fits, direct, [line], sampled=True)
+    found = worst[("cell", "A to Y", "t_nominal")]
+    assert found.percent == pytest.approx(4.0, rel=1e-9, abs=0)
+    assert found.entry == [(1e-11, 1e-15), (1e-11, 2e-15)][order.index(1)]
+
+
+@pytest.mark.parametrize("direct, predicted, passes", [
+    (100e-12, 105e-12, True), (100e-12, 105.001e-12, False), (100e-12, 94.999e-12, False),
+    (10e-12, 12e-12, True), (10e-12, 12.001e-12, False), (10e-12, 7.999e-12, False),
+])
+def test_bound_just_inside_and_past(direct, predicted, passes):
+    from dovet.sweep import bound
+    assert (abs(predicted - direct) / bound(direct) <= 1.0 + 1e-12) is passes
+
+
+def test_missing_direct_run_fails():
+    from dovet.fit import Series
+    from dovet.grid import Line
+    line = Line("t_nominal", "temperature", 1.8, tuple(Point("tt", value, 1.8) for value in (0.0, 50.0, 100.0)),
+                (Point("tt", 25.0, 1.8),))
+    values = {point: np.array([[100e-12]]) for point in line.points}
+    series = {("cell", "A to Y", "cell_rise"): Series("cell", "A to Y", "cell_rise", np.array([1e-11]),
+                                                      np.array([1e-15]), values)}
+    direct = Direct(entries={("cell", "A to Y"): [(1e-11, 1e-15)]})
+    with pytest.raises(GateError, match="no direct run at tt_025C_1v80"):
+        judge(series, fit_all(series, [line]), direct, [line], sampled=True)

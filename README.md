@@ -44,6 +44,9 @@ The commands of `dovet` are listed below.
 | `dovet run --jobs N` | N lanes, each running one ngspice worker at a time (default: the number of cores) |
 | `dovet run --no-cache` | simulate every deck again |
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
+| `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
+| `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
+| `dovet sweep --ci-sample` | the held-out gate on every fourth point of each line and its last, the five entries of each table only, no library |
 
 ## 4. Sign-off
 
@@ -59,6 +62,24 @@ The check fails when a delay table lies below the largest ngspice delay of its i
 
 Each table's slew axis ends 10 % past the kit's default_max_transition. Every library keeps default_max_transition and a max_capacitance on each output, so OpenSTA reports a net whose slew would leave the tables as a violation of `report_check_types -max_slew -violators`. `report_checks` alone extrapolates past the axis without a message. `tests/test_slew_guard.py` shows the violation on the library written at tt_n40C_1v20.
 
-## 5. Reports
+## 5. Sweep and fits
+
+`dovet sweep` runs the lines of the configuration's `[sweep]` table in one pool of ngspice workers and writes one library per point under `build/sweep/lib`. The default sky130 lines are listed in the table below. The T lines run at the header's nom_voltage and at 1.20 V, and the V line at 25 C.
+
+| Line | Points | Step (paper) | Held-out points |
+|---|---|---|---|
+| t_nominal | -40 to 125 C at 1.80 V | 5 C (1 C) | -37.5, 37.5 and 122.5 C |
+| v_reference | 1.45 to 1.95 V at 25 C | 25 mV (10 mV) | 1.4625, 1.7125 and 1.9375 V |
+| t_low | -40 to 125 C at 1.20 V | 15 C (1 C) | -32.5, 42.5 and 117.5 C |
+
+The points -55 C and 150 C at 1.80 V lie outside the model range. They are run, and their libraries, report rows and log say "extrapolated" with the temperature. They enter no fit.
+
+Every cell and arc keeps one index for the whole sweep. Refinement is judged at the sweep's fastest and slowest points, and the fit reads the written libraries back and refuses one whose index differs. For every delay table entry, D(T) = alpha0 T + alpha1 is fitted by least squares on each T line and D(V) = beta0 V^2 + beta1 V + beta2 on the V line. The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger.
+
+The gate fails when a fit misses, when an expected fit is absent, when nothing is left to judge, and when a fit that is listed as left out passes. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `arc:CELL:INPUT-OUTPUT:LINE` with their measured error. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`), where the fit points run the side state that is slowest at 25 C and V_nom, and the held-out points every state.
+
+Results are cached in SQLite under `build/cache`. The key is the SHA-256 of the decks of a run as they are sent to ngspice, with every value written in, together with the content of every file that they include, ngspice's init file and the modules it loads, libngspice itself and the deck template and measurement code. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
+
+## 6. Reports
 
 `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run, split into model parse, run set-up and transient analysis, and the share of the cores used, for one cell before and after the reset-free runs and the shared queue of the worker pool. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
