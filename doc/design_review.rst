@@ -30,7 +30,7 @@ The findings of the first review are listed in the table below.
      - A quadratic D(V) over 1.20 to 1.95 V misses the held-out bound (a222oi_1 A1 rising: 5.45 % at 1.3125 V), and b = 2 beta0 V_nom + beta1 turns positive, so no V_adapted exists.
      - high
      - The V line, which is the fitting window of D(V), spans 0.80 V_nom to the highest rated voltage (1.45 to 1.95 V). 1.20 V stays as the low-V T line only.
-     - Not built yet: the held-out gate over the end intervals and the unit test that b >= 0 and a negative discriminant raise belong to the sweep and fits part (``dovet:sweep`` on the pending list).
+     - The held-out gate of ``dovet sweep`` judges the first, a middle and the last interval of the V line (1.4625, 1.7125 and 1.9375 V), in CI on the CI sample (``dovet sweep --ci-sample`` in ``.ci/run``) and in the default sweep of ``reports/sweep.md``. ``tests/test_sweep.py`` asserts the held-out points and the 1.45 to 1.95 V window, and ``tests/test_fit.py`` the quadratic fit against hand values. The unit test that b >= 0 and a negative discriminant raise belongs to the voltage adaptation part (``dovet:v_adapted``).
    * - 2
      - A setup bisection probe inside the setup window and a three-state disable run at mid-rail both end without the crossing a delay deck expects, so the run raises and no library is written.
      - high
@@ -45,7 +45,7 @@ The findings of the first review are listed in the table below.
      - CI checked the held-out gate at the centre entry only.
      - high
      - Five entries at the held-out points in every side state.
-     - Not built yet: the held-out test of the sweep and fits part (``dovet:sweep``).
+     - ``tests/test_sweep.py``: the five entries are asserted to be the four corners and the centre of the first index, a state that is slowest only when hot is caught at the held-out points, and the fit points run the state slowest at 25 C in both orders. CI runs the gate on the CI sample in every side state at the held-out points (``.ci/run``).
    * - 5
      - The pytest budget held characterisation runs that it did not count (the four comparison proofs).
      - high
@@ -55,7 +55,7 @@ The findings of the first review are listed in the table below.
      - One job per cell serialises the full sweep on mux4_2.
      - medium
      - A job is one cell and about ten points. The runs of every cell go into one queue of small batches (at most 16 runs), and each of ``--jobs`` lanes takes the oldest batch whose harness has an idle worker, or starts a worker for the oldest batch, so no lane waits behind one slow cell or one model parse.
-     - ``tests/test_runner.py`` (lanes used, batch order, worker choice and the worker limit, without ngspice) and ``reports/pool_benchmark.md`` (share of the cores used on one cell). The full-sweep benchmark on 8 cores belongs to the sweep and fits part (``dovet:sweep``).
+     - ``tests/test_runner.py`` (lanes used, batch order, worker choice and the worker limit, without ngspice), ``reports/pool_benchmark.md`` (share of the cores used on one cell) and the default sweep of the four cells on 8 cores with an empty and a full cache in ``reports/sweep.md``.
    * - 7
      - The side-state shortcut falls back to every state on mux4_2, whose states differ by 0.06 % (0.07 ps).
      - medium
@@ -65,12 +65,12 @@ The findings of the first review are listed in the table below.
      - Each library picked its own index, so fitted slopes in the last load column were near zero, and at -40 C and 1.20 V the output slew ran past a 1.5 ns slew axis.
      - medium
      - One index per cell and arc for the whole sweep. The load axis ends where the output slew reaches default_max_transition at (25 C, V_nom). Refinement is decided at the fastest and slowest points and kept at every point. The slew axis ends 10 % past default_max_transition, not past the slowest point's largest output slew, because of finding B1. Every library keeps default_max_transition and a max_capacitance on each output, as the kit's own libraries do, so OpenSTA reports a max_transition violation on a net whose slew would leave the table (finding B1).
-     - ``dovet run`` reports, per arc, the largest output slew at the slowest point and the slew axis end (``build/report.json``), and ``tests/test_slew_guard.py`` shows OpenSTA reporting the violation at tt_n40C_1v20. The fit's refusal of a library with another index belongs to the sweep and fits part.
+     - ``dovet run`` reports, per arc, the largest output slew at the slowest point and the slew axis end (``build/report.json``), and ``tests/test_slew_guard.py`` shows OpenSTA reporting the violation at tt_n40C_1v20. ``tests/test_fit.py`` refuses a sweep in which one library moves one index value of either axis by 1 %, lacks an arc or gives a point twice. ``dovet sweep`` keeps one index per arc for all 68 points, decided at the sweep's fastest and slowest points (tt_025C_1v95 and tt_n40C_1v20 in ``reports/sweep.md``).
    * - 9
      - The cache key missed what ngspice loads, so a rebuilt model file or a planted fault read stale results.
      - medium
-     - The key is the SHA-256 of the deck exactly as it runs, with every value written in, together with the content of every file that the deck includes (followed recursively), libngspice itself and the deck templates and measurement code. ``--no-cache`` simulates every deck again.
-     - ``tests/test_cache.py``: a model file changed under the same path, reached by ``.include`` and by ``.lib FILE SECTION``, changes the key, and a missing included file raises instead of being left out of the digest. The test of a killed run belongs to the sweep and fits part (``dovet:sweep``).
+     - The key is the SHA-256 of the deck exactly as it runs, with every value written in, together with the content of every file that the deck includes (followed recursively), ngspice's init file with every module it loads, the kit's OSDI modules, libngspice itself and the deck templates and measurement code. ``--no-cache`` simulates every deck again.
+     - ``tests/test_cache.py``: a model file changed under the same path, reached by ``.include`` and by ``.lib FILE SECTION``, changes the key, and a missing included file raises instead of being left out of the digest. A code model that the init file loads, an OSDI module of the kit and a ``~/.spiceinit`` each change the key, and a missing module or init file raises. ``tests/test_sweep_runs.py``: a sweep killed with SIGKILL leaves a cache that passes SQLite's integrity check, a rerun takes every stored run from it and simulates only the rest, and ``--no-cache`` simulates every run again with the same figures and writes no cache. The pinned-temperature fault runs its sweeps with ``--no-cache`` (``signoff/sky130.toml``).
    * - 10
      - In ngspice 45 an ``option temp`` given before ``reset`` is dropped, so every point ran at 27 C.
      - medium
@@ -105,7 +105,7 @@ The cases of the second review are listed in the table below. Each was read agai
      - The held-out gate judges only the arcs that the fitted model contains, and a missed arc leaves that model, so a fit broken for every arc leaves nothing to judge and CI passes.
      - high
      - Exclusions are read from a committed list before the run. CI fails when an arc not on that list misses or is absent, and when no arc is left to judge.
-     - Not built yet: the held-out gate of the sweep and fits part (``dovet:sweep``), which carries this rule.
+     - ``tests/test_sweep.py``: the gate fails for a fit that misses, one that is absent, a listed fit that passes or that the sweep lacks, and when nothing is left to judge. ``dovet sweep`` reads the listed fits from ``signoff/pending`` before any run.
    * - R3
      - InSpice on the same deck repeats any error of that deck. A disable deck that starts the output at the wrong rail, or an internal energy that subtracts the load's C V^2 on the falling output too (0.32 pJ low at 0.1 pF and 1.8 V), passes such a check.
      - high
@@ -206,3 +206,33 @@ The review of the first landing read the bench's own checks and tests. Its findi
      - medium
      - A check part that starts with a gate name, in any case, is a gate. A left-out arc, cell or corner (key ``arc:``, ``cell:`` or ``corner:``) is no gate, and its reason must give its measured error in % or ps.
      - ``tests/test_pending.py``.
+
+6. Findings while building the sweep
+====================================
+
+The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI sample, tt section) and the default sweep of ``reports/sweep.md``. They change Sections 4.2 and 7 of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A delay linear in T misses the held-out bound at table corners where the delay is small or strongly curved. inv_1 A to Y cell_fall at 1650 ps and 0.5 fF, 1.80 V, is -71.1 ps at -40 C, -78.5 ps at 0 C and -37.6 ps at 125 C, so the linear fit is 15.2 % (11 ps) out at -37.5 C. At 1.20 V cell_rise at 5 ps and 142 fF falls from 6599 ps at -40 C to 2208 ps at 125 C, and the fit is 19.3 % (635 ps) out at 42.5 C. The V line of the same arc stays within 0.21 of the bound. Leaving the whole arc out of the fitted model for one line would drop fits that pass, and with every arc of the sample missing on a T line nothing would be left to judge.
+     - high
+     - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``arc:CELL:INPUT-OUTPUT:LINE`` with its measured error. The bound and the fit forms are unchanged.
+     - ``tests/test_sweep.py`` (a listed fit leaves the other lines of its arc judged, a T^2 term caught on both T lines while the V line passes) and the rows of ``signoff/pending``.
+   * - S2
+     - A cache key rendered both decks of its request, which took 1.8 ms on a222oi_1 because the harness looked up its ports and supplies and read its template at every render. At the roughly 350,000 requests estimated for a default sweep before it was run, a rerun with a full cache would spend about 10 minutes on keys alone.
+     - medium
+     - The fixed parts of a harness deck are worked out once (0.32 ms a key, the same text to the byte), and a list of more than 20,000 requests is keyed in as many processes as there are lanes (40,000 keys in 2.8 s on 8 cores).
+     - ``tests/test_cache.py`` (keys from several processes equal the keys of one) and the full-cache rerun in ``reports/sweep.md``.
+   * - S3
+     - Results were stored once a whole request list had run. The table fill of a222oi_1 is one list of several hundred thousand runs, so a sweep killed near its end kept none of them.
+     - medium
+     - Each batch of at most 16 runs is stored in its own transaction as soon as it is done.
+     - ``tests/test_sweep_runs.py`` (a sweep killed with SIGKILL, its cache checked and a rerun finishing from it).

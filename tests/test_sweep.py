@@ -347,3 +347,67 @@ def test_missing_direct_run_fails():
     direct = Direct(entries={("cell", "A to Y"): [(1e-11, 1e-15)]})
     with pytest.raises(GateError, match="no direct run at tt_025C_1v80"):
         judge(series, fit_all(series, [line]), direct, [line], sampled=True)
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_fit_points_run_the_state_slowest_at_25_c(slower):
+    # B1 to Y: of the states with A1 = 1 and A2 = 1, one is 5 % slower at every point, in either order
+    def model(pin, levels, edge, slew, load, vdd, temperature):
+        delay, transition = delay_model()(pin, levels, edge, slew, load, vdd, temperature)
+        if pin == "B1" and levels.get(("A1", "A2")[slower]) == 1:
+            delay *= 1.05
+        return delay, transition
+
+    flow, direct, worst = sampled(model)
+    arc = next(arc for arc in flow.arcs if arc.name == "B1 to Y")
+    wanted = next(number for number, state in enumerate(arc.states)
+                  if state.state.as_dict()[("A1", "A2")[slower]] == 1)
+    point = next(iter(grid.build(BENCH.sweep, 1.8, every=4).lines[0].points))
+    assert direct.states[(AND_OR.name, "B1 to Y", point)] == [(wanted,)] * 5
+    assert worst[(AND_OR.name, "B1 to Y", "t_nominal")].ratio < 1e-6
+
+
+# ----------------------------------------------------------------------------
+# Report of a sweep
+# ----------------------------------------------------------------------------
+
+def report_data(**changes):
+    data = {"simulations": 10, "seconds": 60.0, "cache": {"hits": 0, "misses": 10}, "jobs": 8, "runs": {"c": 10},
+            "lines": {"t_nominal": {"label": "T line at 1.8 V", "points": ["a", "b", "c"], "held_out": ["d"]}},
+            "points": [{"point": "a", "extrapolated": False, "library": "x"}],
+            "arcs": [{"cell": "c", "arc": "A to Y",
+                      "tables": {"cell_rise": {"centre_slew_ps": 90.0, "centre_load_ff": 8.0,
+                                               "coefficients": {"t_nominal": [-1.4e-13, 1.2e-10]}}},
+                      "residuals": {"t_nominal": {"mean_pct": 1.0, "worst_pct": 2.0, "worst_ps": 3.0}},
+                      "heldout": {"t_nominal": {"error_pct": 1.5, "error_ps": 1.0, "ratio": 0.5,
+                                                "table": "cell_rise", "point": "d", "slew_ps": 5.0,
+                                                "load_ff": 0.5, "fitted_model": True}}}],
+            "gate": {"passed": True, "judged": 1, "excluded": [], "failures": []}, "ci_sample": False}
+    data.update(changes)
+    return data
+
+
+def test_report_names_both_runs():
+    from dovet.sweep_report import render
+    text = render(report_data(), report_data(simulations=0, seconds=12.5, cache={"hits": 10, "misses": 0}),
+                  "abc1234", "dovet sweep --jobs 8", 8, [])
+    assert "commit abc1234" in text
+    assert "| full cache | 0 | 10 | 0 | 12.5 s |" in text
+    assert "| c | A to Y | cell_rise | 90 | 8 | -0.14 | 120 |" in text
+
+
+def test_report_refuses_a_rerun_that_simulated():
+    from dovet.sweep_report import ReportError, render
+    with pytest.raises(ReportError, match="not a full-cache run"):
+        render(report_data(), report_data(cache={"hits": 9, "misses": 1}), "abc", "dovet sweep", 8, [])
+
+
+@pytest.mark.parametrize("text, message", [("{", "cannot read"), ('{"simulations": 1}', "has no"),
+                                           (None, "CI sample")])
+def test_report_refuses_a_garbled_input(tmp_path, text, message):
+    import json
+    from dovet.sweep_report import ReportError, load
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps(report_data(ci_sample=True)) if text is None else text)
+    with pytest.raises(ReportError, match=message):
+        load(path)

@@ -12,6 +12,7 @@ import sqlite3
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -21,7 +22,10 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = CASES / "sweep_inv.toml"
 
+NOMINAL           = 1.8       # V
+REFERENCE         = 25.0      # C
 HAND_TEMPERATURES = (-40.0, 125.0)
+HAND_VOLTAGES     = (1.45, 1.95)
 SLOPE_TOLERANCE   = 0.10      # fitted dD/dT against the hand chord over the T line
 KILL_AFTER_ROWS   = 20
 
@@ -93,8 +97,14 @@ def rerun(killed):
 
 
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory):
-    return run_sweep(tmp_path_factory.mktemp("fresh"), "--no-cache")
+def fresh_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fresh")
+    return folder, run_sweep(folder, "--no-cache")
+
+
+@pytest.fixture(scope="module")
+def fresh(fresh_folder):
+    return fresh_folder[1]
 
 
 @pytest.mark.slow
@@ -121,24 +131,24 @@ def test_no_cache_simulates_again(fresh, rerun):
 
 
 @pytest.mark.slow
-def test_no_cache_run_writes_no_cache(tmp_path):
-    report = run_sweep(tmp_path, "--no-cache")
+def test_no_cache_run_writes_no_cache(fresh_folder):
+    folder, report = fresh_folder
     assert report["simulations"] > 0
-    assert not (tmp_path / "build" / "cache").exists()
+    assert not (folder / "build" / "cache").exists()
 
 
 # ----------------------------------------------------------------------------
 # Temperature slope against a hand deck
 # ----------------------------------------------------------------------------
 
-def hand_delays(folder: Path, temperature: float, slew: float, load: float) -> dict:
+def hand_delays(folder: Path, temperature: float, vdd: float, slew: float, load: float) -> dict:
     """cell_fall and cell_rise of inv_1 from tests/cases/peer_inv_1_temperature.sp."""
     program = shutil.which("ngspice")
     assert program, "the ngspice program is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
     text = Template((CASES / "peer_inv_1_temperature.sp").read_text()).substitute(
-        pdk_root=os.environ["PDK_ROOT"], temperature=f"{temperature:g}", ramp=f"{slew / 0.6:.9g}",
-        load=f"{load:.9g}")
+        pdk_root=os.environ["PDK_ROOT"], temperature=f"{temperature:g}", vdd=f"{vdd:g}", half=f"{vdd / 2:g}",
+        ramp=f"{slew / 0.6:.9g}", load=f"{load:.9g}")
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     finished = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -159,11 +169,16 @@ def centre(fresh):
 
 @pytest.fixture(scope="module")
 def hand(centre, tmp_path_factory):
+    """Hand-deck delays at the centre entry, keyed by (temperature, vdd)."""
     slew = centre["cell_fall"]["centre_slew_ps"] * 1e-12
     load = centre["cell_fall"]["centre_load_ff"] * 1e-15
     folder = tmp_path_factory.mktemp("hand")
-    return {temperature: hand_delays(folder / f"{temperature:g}", temperature, slew, load)
-            for temperature in HAND_TEMPERATURES}
+    points = [(temperature, NOMINAL) for temperature in HAND_TEMPERATURES]
+    points += [(REFERENCE, vdd) for vdd in HAND_VOLTAGES]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        delays = pool.map(lambda point: hand_delays(folder / f"{point[0]:g}_{point[1]:g}", point[0], point[1],
+                                                    slew, load), points)
+        return dict(zip(points, delays))
 
 
 def test_hand_deck_meets_the_product_sample_entry(centre):
@@ -171,6 +186,8 @@ def test_hand_deck_meets_the_product_sample_entry(centre):
     from dovet.kits import get_kit
     header = get_kit("sky130_fd_sc_hd").header
     assert (header.slew_lower_rise, header.slew_upper_rise, header.slew_derate) == (0.2, 0.8, 1.0)
+    assert (header.input_threshold_rise, header.output_threshold_fall) == (0.5, 0.5)
+    assert header.nom_voltage == NOMINAL
     assert centre["cell_rise"]["centre_slew_ps"] == centre["cell_fall"]["centre_slew_ps"]
 
 
@@ -178,7 +195,7 @@ def test_hand_deck_meets_the_product_sample_entry(centre):
 @pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
 def test_temperature_slope_against_hand_deck(centre, hand, table):
     low, high = HAND_TEMPERATURES
-    chord = (hand[high][table] - hand[low][table]) / (high - low)
+    chord = (hand[(high, NOMINAL)][table] - hand[(low, NOMINAL)][table]) / (high - low)
     alpha0, alpha1 = centre[table]["coefficients"]["t_nominal"]
     assert abs(chord) > 1e-14, f"hand deck: {table} hardly moves with temperature ({chord:.3g} s/C)"
     assert abs(alpha0 - chord) <= SLOPE_TOLERANCE * abs(chord), (
@@ -191,6 +208,29 @@ def test_temperature_slope_against_hand_deck(centre, hand, table):
 def test_fitted_delay_against_hand_deck(centre, hand, table, temperature):
     alpha0, alpha1 = centre[table]["coefficients"]["t_nominal"]
     fitted = alpha0 * temperature + alpha1
-    measured = hand[temperature][table]
+    measured = hand[(temperature, NOMINAL)][table]
     assert abs(fitted - measured) <= max(0.05 * abs(measured), 2e-12), (
         f"{table} at {temperature:g} C: fit {fitted * 1e12:.4g} ps, hand deck {measured * 1e12:.4g} ps")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("vdd", HAND_VOLTAGES)
+def test_supply_fit_against_hand_deck(centre, hand, table, vdd):
+    beta0, beta1, beta2 = centre[table]["coefficients"]["v_reference"]
+    fitted = beta0 * vdd ** 2 + beta1 * vdd + beta2
+    measured = hand[(REFERENCE, vdd)][table]
+    assert abs(fitted - measured) <= max(0.05 * abs(measured), 2e-12), (
+        f"{table} at {vdd:g} V: fit {fitted * 1e12:.4g} ps, hand deck {measured * 1e12:.4g} ps")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_supply_slope_against_hand_deck(centre, hand, table):
+    # the fitted dD/dV between the ends of the V line against the hand chord
+    low, high = HAND_VOLTAGES[0], HAND_VOLTAGES[-1]
+    beta0, beta1, _ = centre[table]["coefficients"]["v_reference"]
+    fitted = beta0 * (high + low) + beta1
+    chord = (hand[(REFERENCE, high)][table] - hand[(REFERENCE, low)][table]) / (high - low)
+    assert abs(fitted - chord) <= SLOPE_TOLERANCE * abs(chord), (
+        f"supply slope of {table}: fit {fitted * 1e12:.4g} ps/V, hand deck {chord * 1e12:.4g} ps/V")

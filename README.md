@@ -32,7 +32,7 @@ python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dove
 ```
 <!-- end -->
 
-CI runs `bash .ci/run`, which calls the test command above, then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, and prints `signoff/pending`.
+CI runs `bash .ci/run`, which calls the test command above, then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, then the held-out gate on the CI sample (`dovet sweep --ci-sample`), and prints `signoff/pending`.
 
 ## 3. Commands
 
@@ -60,6 +60,8 @@ A library writes one timing group per arc with no `when`, so each delay table mu
 
 The check fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
 
+The planted faults of the project are `[[fault]]` entries of `signoff/sky130.toml`, each a patch in `tests/faults` that signoff applies to a copy of the project. `pinned_temperature.patch` runs every deck at 27 C whatever its point. Its own test, `tests/test_sweep_runs.py`, sweeps inv_1 with `--no-cache` and compares the fitted temperature slope at the centre entry with a hand-written deck run at -40 C and 125 C, within 10 %.
+
 Each table's slew axis ends 10 % past the kit's default_max_transition. Every library keeps default_max_transition and a max_capacitance on each output, so OpenSTA reports a net whose slew would leave the tables as a violation of `report_check_types -max_slew -violators`. `report_checks` alone extrapolates past the axis without a message. `tests/test_slew_guard.py` shows the violation on the library written at tt_n40C_1v20.
 
 ## 5. Sweep and fits
@@ -82,4 +84,4 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of the 
 
 ## 6. Reports
 
-`reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run, split into model parse, run set-up and transient analysis, and the share of the cores used, for one cell before and after the reset-free runs and the shared queue of the worker pool. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the fitted coefficients at the centre entry, the residuals and the held-out errors of every fit, and names the commit and command that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run, split into model parse, run set-up and transient analysis, and the share of the cores used, for one cell before and after the reset-free runs and the shared queue of the worker pool. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
