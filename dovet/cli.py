@@ -59,27 +59,38 @@ def main(argv=None) -> int:
     return 1
 
 
+CACHE = Path("build/cache/results.sqlite")
+
+
+def load_bench(arguments):
+    """The bench of a command's configuration, narrowed to its --cells."""
+    import dataclasses
+
+    from dovet import config
+    from dovet.errors import ConfigError
+
+    bench = config.load(arguments.config)
+    if arguments.cells:
+        unknown = set(arguments.cells) - set(bench.cells)
+        if unknown:
+            raise ConfigError(f"cells {sorted(unknown)} are not in {bench.source}")
+        bench = dataclasses.replace(bench, cells=tuple(arguments.cells))
+    return bench
+
+
 def command_run(arguments) -> int:
     import dataclasses
 
     from tqdm import tqdm
 
     from dovet import bench as bench_module
-    from dovet import config
 
-    bench = config.load(arguments.config)
-    if arguments.cells:
-        unknown = set(arguments.cells) - set(bench.cells)
-        if unknown:
-            print(f"dovet: cells {sorted(unknown)} are not in {bench.source}", file=sys.stderr)
-            return 2
-        bench = dataclasses.replace(bench, cells=tuple(arguments.cells))
+    bench = load_bench(arguments)
     if arguments.output:
         bench = dataclasses.replace(bench, output=Path(arguments.output))
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = bench_module.characterise(bench, arguments.jobs, progress=progress,
-                                            cache_path=None if arguments.no_cache else
-                                            Path("build/cache/results.sqlite"))
+                                            cache_path=None if arguments.no_cache else CACHE)
     data = bench_module.summary(outcome)
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
@@ -87,22 +98,14 @@ def command_run(arguments) -> int:
 
 
 def command_sweep(arguments) -> int:
-    import dataclasses
     import json
 
     from tqdm import tqdm
 
-    from dovet import config
     from dovet import sweep as sweep_module
     from dovet.pending import PendingError, read_rows
 
-    bench = config.load(arguments.config)
-    if arguments.cells:
-        unknown = set(arguments.cells) - set(bench.cells)
-        if unknown:
-            print(f"dovet: cells {sorted(unknown)} are not in {bench.source}", file=sys.stderr)
-            return 2
-        bench = dataclasses.replace(bench, cells=tuple(arguments.cells))
+    bench = load_bench(arguments)
 
     # exclusions are read before any run
     pending = Path(arguments.pending)
@@ -114,13 +117,13 @@ def command_sweep(arguments) -> int:
     except PendingError as error:
         print(f"dovet: {error}", file=sys.stderr)
         return 2
-    exclusions = {pair: reason for pair, reason in exclusions.items() if pair[0] in bench.cells}
+    exclusions = {fit: reason for fit, reason in exclusions.items() if fit[0] in bench.cells}
 
     output = Path(arguments.output)
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = sweep_module.run(bench, arguments.jobs, steps=arguments.steps, sample=arguments.ci_sample,
                                    progress=progress, output=output / "lib", exclusions=exclusions,
-                                   cache_path=None if arguments.no_cache else Path("build/cache/results.sqlite"))
+                                   cache_path=None if arguments.no_cache else CACHE)
     data = sweep_module.summary(outcome)
     data["config"] = bench.source
     data["cells"] = list(bench.cells)
