@@ -22,7 +22,7 @@ def read_times(path: Path) -> dict:
         if not value.strip().isdigit():
             raise SystemExit(f"benchmark: garbled line in {path}: {line!r}")
         times[name] = int(value)
-    for name in ("tests", "signoff", "total"):
+    for name in ("tests", "signoff", "heldout", "total"):
         if name not in times:
             raise SystemExit(f"benchmark: {path} has no '{name}' step")
     return times
@@ -43,14 +43,20 @@ def main(argv=None) -> int:
         raise SystemExit("benchmark: report.json does not give its cache hits")
     if hits:
         raise SystemExit(f"benchmark: the run took {hits} results from the cache, so it does not time an empty one")
-    commit = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True, check=True).stdout.strip()
     runs = report["simulations"]
     seconds = report["seconds"]
     cores = len(arguments.cores.split(","))
     timing = report.get("timing")
     if not timing:
         raise SystemExit("benchmark: report.json has no timing")
+    sample_path = clone / "build" / "sweep_ci" / "ci_sample.json"
+    try:
+        sample = json.loads(sample_path.read_text())
+        sample_runs, sample_hits = sample["simulations"], sample["cache"]["hits"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"benchmark: cannot read the held-out runs from {sample_path}: {error!r}") from None
+    commit = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
 
     lines = [
         "# CI time benchmark",
@@ -81,6 +87,8 @@ def main(argv=None) -> int:
         f"| share of the cores busy in the characterisation step | {timing['core_share']:.1%} |",
         f"| test command (venv install, characterisation and pytest) | {times['tests']} s |",
         f"| signoff run | {times['signoff']} s |",
+        f"| held-out gate on the CI sample | {sample_runs} ngspice runs and {sample_hits} results from this run's "
+        f"cache in {times['heldout']} s |",
         f"| .ci/run as a whole | {times['total']} s ({times['total'] / 60:.1f} min) |",
         "",
         "The runs of each cell are given in the next table.",

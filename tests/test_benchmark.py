@@ -12,12 +12,14 @@ from dovet.benchmark import read_times
 
 def test_times_read(tmp_path):
     path = tmp_path / "ci_times.txt"
-    path.write_text("tests 1816\nsignoff 44\ntotal 1860\n")
-    assert read_times(path) == {"tests": 1816, "signoff": 44, "total": 1860}
+    path.write_text("tests 1816\nsignoff 44\nheldout 300\ntotal 2160\n")
+    assert read_times(path) == {"tests": 1816, "signoff": 44, "heldout": 300, "total": 2160}
 
 
-@pytest.mark.parametrize("text", ["tests 1816\nsignoff 44\n", "tests 1816\nsignoff forty\ntotal 1860\n",
-                                  "tests\nsignoff 44\ntotal 1860\n"])
+@pytest.mark.parametrize("text", ["tests 1816\nsignoff 44\nheldout 300\n",
+                                  "tests 1816\nsignoff forty\nheldout 300\ntotal 1860\n",
+                                  "tests\nsignoff 44\nheldout 300\ntotal 1860\n",
+                                  "tests 1816\nsignoff 44\ntotal 1860\n"])
 def test_garbled_or_short_times_fail(tmp_path, text):
     path = tmp_path / "ci_times.txt"
     path.write_text(text)
@@ -32,10 +34,24 @@ def test_run_with_cache_hits_is_no_benchmark(tmp_path, cache, message):
 
     build = tmp_path / "build"
     build.mkdir()
-    (build / "ci_times.txt").write_text("tests 1816\nsignoff 44\ntotal 1860\n")
+    (build / "ci_times.txt").write_text("tests 1816\nsignoff 44\nheldout 300\ntotal 2160\n")
     report = {"simulations": 100, "seconds": 10.0, "cells": []}
     if cache is not None:
         report["cache"] = cache
     (build / "report.json").write_text(json.dumps(report))
     with pytest.raises(SystemExit, match=message):
+        main(["--clone", str(tmp_path), "--cores", "0,1", "--output", str(tmp_path / "out.md")])
+
+
+def test_run_without_held_out_report_fails(tmp_path):
+    from dovet.benchmark import main
+
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "ci_times.txt").write_text("tests 1816\nsignoff 44\nheldout 300\ntotal 2160\n")
+    report = {"simulations": 100, "seconds": 10.0, "cells": [], "cache": {"hits": 0, "misses": 100},
+              "timing": {"transients": 200, "parse": 1.0, "apply": 1.0, "tran": 8.0, "core_share": 0.9},
+              "model_parses": 2}
+    (build / "report.json").write_text(json.dumps(report))
+    with pytest.raises(SystemExit, match="cannot read the held-out runs"):
         main(["--clone", str(tmp_path), "--cores", "0,1", "--output", str(tmp_path / "out.md")])
