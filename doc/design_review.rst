@@ -105,7 +105,7 @@ The cases of the second review are listed in the table below. Each was read agai
      - The held-out gate judges only the arcs that the fitted model contains, and a missed arc leaves that model, so a fit broken for every arc leaves nothing to judge and CI passes.
      - high
      - Exclusions are read from a committed list before the run. CI fails when an arc not on that list misses or is absent, and when no arc is left to judge.
-     - ``tests/test_sweep.py``: the gate fails for a fit that misses, one that is absent, a listed fit that passes or that the sweep lacks, and when nothing is left to judge. ``dovet sweep`` reads the listed fits from ``signoff/pending`` before any run.
+     - ``tests/test_sweep.py``: the gate fails for a fit that misses, one that is absent, a listed fit that the sweep lacks, and when nothing is left to judge. ``dovet sweep`` reads the listed fits from ``signoff/pending`` before any run.
    * - R3
      - InSpice on the same deck repeats any error of that deck. A disable deck that starts the output at the wrong rail, or an internal energy that subtracts the load's C V^2 on the falling output too (0.32 pJ low at 0.1 pF and 1.8 V), passes such a check.
      - high
@@ -222,7 +222,7 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
      - Fix
      - Covered by
    * - S1
-     - A delay linear in T misses the held-out bound at table corners where the delay is small or strongly curved. inv_1 A to Y cell_fall at 1650 ps and 0.5 fF, 1.80 V, is -71.1 ps at -40 C, -78.5 ps at 0 C and -37.6 ps at 125 C, so the linear fit is 15.2 % (11 ps) out at -37.5 C. At 1.20 V cell_rise at 5 ps and 142 fF falls from 6599 ps at -40 C to 2208 ps at 125 C, and the fit is 19.3 % (635 ps) out at 42.5 C. The V line of the same arc stays within 0.21 of the bound. Leaving the whole arc out of the fitted model for one line would drop fits that pass, and with every arc of the sample missing on a T line nothing would be left to judge.
+     - A delay linear in T misses the held-out bound at table corners where the delay is small or strongly curved. inv_1 A to Y cell_fall at 1650 ps and 0.5 fF, 1.80 V, is -71.1 ps at -40 C, -78.5 ps at 0 C and -37.6 ps at 125 C, so the linear fit is 15.2 % (11 ps) out at -37.5 C. At 1.20 V cell_rise at 5 ps and 142 fF falls from 6599 ps at -40 C to 2208 ps at 125 C, and the fit is 19.3 % (635 ps) out at 42.5 C. The V line of the same arc stays within 0.21 of the bound. Over the 30 fits of the CI sample of the four cells (commit 461fcff), the 10 V-line fits stay within 0.49 of the bound, 9 of the 10 fits at 1.80 V miss at 1650 ps and 0.5 fF (1.09 to 7.80 times the bound, where the delay is -0.2 to -78 ps or a few tens of ps and moves by 9 to 16 ps from a line), and all 10 fits at 1.20 V miss at 5 ps and the largest load (3.35 to 5.07 times). Leaving a whole arc out of the fitted model for one line would drop the fits that pass, and nothing would be left to judge.
      - high
      - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``arc:CELL:INPUT-OUTPUT:LINE`` with its measured error. The bound and the fit forms are unchanged.
      - ``tests/test_sweep.py`` (a listed fit leaves the other lines of its arc judged, a T^2 term caught on both T lines while the V line passes) and the rows of ``signoff/pending``.

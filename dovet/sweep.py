@@ -15,8 +15,7 @@ import numpy as np
 from dovet import grid as grid_module
 from dovet.arcs import EDGES
 from dovet.errors import ConfigError, DovetError
-from dovet.fit import DELAY_TABLES, FitError, Series, fit_line, read_sweep
-from dovet.points import Point
+from dovet.fit import DELAY_TABLES, Series, fit_line, read_sweep
 
 log = logging.getLogger("dovet")
 
@@ -221,6 +220,7 @@ class Verdict:
     excluded: list               # HeldOut of the fits on the exclusion list
     failures: list               # messages
     passed:   bool
+    notes:    list = field(default_factory=list)
 
 
 def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
@@ -229,10 +229,11 @@ def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
     A fit is one arc on one line. `expected` lists (cell, arc, line) of every
     fit the sweep should hold, and `exclusions` maps (cell, arc, line) to the
     reason on the committed list. A fit not excluded fails the gate when it
-    misses or is absent; an excluded fit that now passes fails it too, so
-    that the list is kept true.
+    misses or is absent. An excluded fit that passes is noted: the CI sample
+    and the full sweep read one list, and a fit near the bound can pass in
+    one and miss in the other.
     """
-    failures = []
+    failures, notes = [], []
     judged, excluded = [], []
     for key in expected:
         cell, arc, line = key
@@ -245,8 +246,8 @@ def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
         if listed:
             excluded.append(found)
             if found.ratio <= 1.0:
-                failures.append(f"{cell} {arc} on {line}: listed as left out of the fitted model, but passes "
-                                f"({found.text()}); remove its row")
+                notes.append(f"{cell} {arc} on {line}: listed as left out of the fitted model, but within the "
+                             f"bound in this run ({found.text()})")
             continue
         judged.append(found)
         if found.ratio > 1.0:
@@ -256,7 +257,7 @@ def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
             failures.append(f"{key[0]} {key[1]} on {key[2]}: listed as left out, but the sweep holds no such fit")
     if not judged:
         failures.append("no fit is left to judge")
-    return Verdict(judged, excluded, failures, not failures)
+    return Verdict(judged, excluded, failures, not failures, notes)
 
 
 def exclusions_from(rows: dict) -> dict:
@@ -465,7 +466,7 @@ def summary(outcome: SweepOutcome) -> dict:
         "gate":        {"passed": outcome.verdict.passed, "judged": len(outcome.verdict.judged),
                         "excluded": [exclusion_key(found.cell, found.arc, found.name)
                                      for found in outcome.verdict.excluded],
-                        "failures": outcome.verdict.failures},
+                        "failures": outcome.verdict.failures, "notes": outcome.verdict.notes},
     }
 
 
@@ -508,4 +509,6 @@ def report_text(data: dict) -> str:
         lines.extend(f"  {failure}" for failure in gate["failures"])
     if gate["excluded"]:
         lines.append(f"Left out of the fitted model: {', '.join(gate['excluded'])}")
+    for note in gate.get("notes", []):
+        lines.append(f"Note: {note}")
     return "\n".join(lines) + "\n"

@@ -185,10 +185,11 @@ def test_gate_keeps_the_other_lines_of_a_listed_arc():
     assert verdict.failures[0].startswith("cell A to Y on t_nominal: held-out error")
 
 
-def test_gate_fails_a_listed_fit_that_passes():
+def test_gate_notes_a_listed_fit_that_passes():
     verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {B_NOMINAL: "6 %"})
-    assert not verdict.passed
-    assert "remove its row" in verdict.failures[0]
+    assert verdict.passed
+    assert [item.key for item in verdict.judged] == [A_NOMINAL]
+    assert verdict.notes[0].startswith("cell B to Y on t_nominal: listed as left out of the fitted model, but within")
 
 
 def test_gate_fails_with_nothing_to_judge():
