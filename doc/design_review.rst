@@ -222,7 +222,7 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
      - Fix
      - Covered by
    * - S1
-     - A delay linear in T misses the held-out bound at table corners where the delay is small or strongly curved. inv_1 A to Y cell_fall at 1650 ps and 0.5 fF, 1.80 V, is -71.1 ps at -40 C, -78.5 ps at 0 C and -37.6 ps at 125 C, so the linear fit is 15.2 % (11 ps) out at -37.5 C. At 1.20 V cell_rise at 5 ps and 142 fF falls from 6599 ps at -40 C to 2208 ps at 125 C, and the fit is 19.3 % (635 ps) out at 42.5 C. The V line of the same arc stays within 0.21 of the bound. Over the 30 fits of the CI sample of the four cells (commit 461fcff), the 10 V-line fits stay within 0.49 of the bound, 9 of the 10 fits at 1.80 V miss at 1650 ps and 0.5 fF (1.09 to 7.80 times the bound, where the delay is -0.2 to -78 ps or a few tens of ps and moves by 9 to 16 ps from a line), and all 10 fits at 1.20 V miss at 5 ps and the largest load (3.35 to 5.07 times). Leaving a whole arc out of the fitted model for one line would drop the fits that pass, and nothing would be left to judge.
+     - A delay linear in T misses the held-out bound at table corners where the delay is small or strongly curved. inv_1 A to Y cell_fall at 1650 ps and 0.5 fF, 1.80 V, is -71.1 ps at -40 C, -78.5 ps at 0 C and -37.6 ps at 125 C, so the linear fit is 15.2 % (11 ps) out at -37.5 C. At 1.20 V cell_rise at 5 ps and 142 fF falls from 6599 ps at -40 C to 2208 ps at 125 C, and the fit is 19.3 % (635 ps) out at 42.5 C. The V line of the same arc stays within 0.21 of the bound. Over the 30 fits of the CI sample of the four cells (commit 461fcff), the 10 V-line fits stay within 0.49 of the bound, 9 of the 10 fits at 1.80 V miss at 1650 ps and 0.5 fF (1.09 to 7.80 times the bound, where the delay is 0.16 to 173 ps in magnitude and lies 8.9 to 15.6 ps off the line), and all 10 fits at 1.20 V miss at 5 ps and the largest load (3.35 to 5.07 times). Leaving a whole arc out of the fitted model for one line would drop the fits that pass, and nothing would be left to judge.
      - high
      - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``arc:CELL:INPUT-OUTPUT:LINE`` with its measured error. The bound and the fit forms are unchanged.
      - ``tests/test_sweep.py`` (a listed fit leaves the other lines of its arc judged, a T^2 term caught on both T lines while the V line passes) and the rows of ``signoff/pending``.
