@@ -391,8 +391,9 @@ def report_data(**changes):
 def test_report_names_both_runs():
     from dovet.sweep_report import render
     text = render(report_data(), report_data(simulations=0, seconds=12.5, cache={"hits": 10, "misses": 0}),
-                  "abc1234", "dovet sweep --jobs 8", 8, [])
-    assert "commit abc1234" in text
+                  ("abc1234", "def5678"), "dovet sweep --jobs 8", 8, [])
+    assert "first ran at commit abc1234" in text
+    assert "second at commit def5678" in text
     assert "| full cache | 0 | 10 | 0 | 12.5 s |" in text
     assert "| c | A to Y | cell_rise | 90 | 8 | -0.14 | 120 |" in text
 
@@ -400,7 +401,7 @@ def test_report_names_both_runs():
 def test_report_refuses_a_rerun_that_simulated():
     from dovet.sweep_report import ReportError, render
     with pytest.raises(ReportError, match="not a full-cache run"):
-        render(report_data(), report_data(cache={"hits": 9, "misses": 1}), "abc", "dovet sweep", 8, [])
+        render(report_data(), report_data(cache={"hits": 9, "misses": 1}), ("abc", "abc"), "dovet sweep", 8, [])
 
 
 @pytest.mark.parametrize("text, message", [("{", "cannot read"), ('{"simulations": 1}', "has no"),
