@@ -204,7 +204,7 @@ The review of the first landing read the bench's own checks and tests. Its findi
    * - L5
      - The pending check matched gate names exactly and in lower case only, so ``sky130:reference_median`` or ``dovet:Heldout`` could stand on the list.
      - medium
-     - A check part that starts with a gate name, in any case, is a gate. A left-out arc, cell or corner (key ``arc:``, ``cell:`` or ``corner:``) is no gate, and its reason must give its measured error in % or ps.
+     - A check part that starts with a gate name, in any case, is a gate. A left-out arc, cell, corner or line fit (key ``arc:``, ``cell:``, ``corner:`` or ``fit:``) is no gate, and its reason must give its measured error in % or ps.
      - ``tests/test_pending.py``.
 
 6. Findings while building the sweep
@@ -224,7 +224,7 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
    * - S1
      - A delay linear in T misses the held-out bound at table corners where the delay is small or strongly curved. inv_1 A to Y cell_fall at 1650 ps and 0.5 fF, 1.80 V, is -71.1 ps at -40 C, -78.5 ps at 0 C and -37.6 ps at 125 C, so the linear fit is 15.2 % (11 ps) out at -37.5 C. At 1.20 V cell_rise at 5 ps and 142 fF falls from 6599 ps at -40 C to 2208 ps at 125 C, and the fit is 19.3 % (635 ps) out at 42.5 C. The V line of the same arc stays within 0.21 of the bound. Over the 30 fits of the CI sample of the four cells (commit 461fcff), the 10 V-line fits stay within 0.49 of the bound, 9 of the 10 fits at 1.80 V miss at 1650 ps and 0.5 fF (1.09 to 7.80 times the bound, where the delay is 0.16 to 173 ps in magnitude and lies 8.9 to 15.6 ps off the line), and all 10 fits at 1.20 V miss at 5 ps and the largest load (3.35 to 5.07 times). Leaving a whole arc out of the fitted model for one line would drop the fits that pass, and nothing would be left to judge.
      - high
-     - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``arc:CELL:INPUT-OUTPUT:LINE`` with its measured error. The bound and the fit forms are unchanged.
+     - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``fit:CELL:INPUT:OUTPUT:LINE`` with its measured error. The bound and the fit forms are unchanged.
      - ``tests/test_sweep.py`` (a listed fit leaves the other lines of its arc judged, a T^2 term caught on both T lines while the V line passes) and the rows of ``signoff/pending``.
    * - S2
      - A cache key rendered both decks of its request, which took 1.8 ms on a222oi_1 because the harness looked up its ports and supplies and read its template at every render. At the roughly 350,000 requests estimated for a default sweep before it was run, a rerun with a full cache would spend about 10 minutes on keys alone.

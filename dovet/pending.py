@@ -10,8 +10,8 @@ from pathlib import Path
 # checks that judge accuracy: kit median, arcs against ngspice, held-out points, timed paths
 ACCURACY_CHECKS = ("reference", "arcs", "heldout", "paths")
 
-# left-out arcs, cells and corners, each listed by name with its measured error
-LEFT_OUT       = ("arc", "cell", "corner")
+# left-out arcs, cells, corners and line fits, each listed by name with its measured error
+LEFT_OUT       = ("arc", "cell", "corner", "fit")
 MEASURED_ERROR = re.compile(r"(?<![\w.])\d+(?:\.\d+)?\s*(?:%|ps\b)")
 
 

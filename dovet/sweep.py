@@ -261,24 +261,21 @@ def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
 
 
 def exclusions_from(rows: dict) -> dict:
-    """Fits left out of the fitted model: rows keyed arc:CELL:INPUT-OUTPUT:LINE."""
+    """Fits left out of the fitted model: rows keyed fit:CELL:INPUT:OUTPUT:LINE."""
     found = {}
     for key, reason in rows.items():
         parts = key.split(":")
-        if parts[0].lower() != "arc":
+        if parts[0].lower() != "fit":
             continue
-        if len(parts) != 4:
-            raise GateError(f"pending row {key}: a left-out fit is keyed arc:CELL:INPUT-OUTPUT:LINE")
-        pin, _, output = parts[2].partition("-")
-        if not pin or not output:
-            raise GateError(f"pending row {key}: the arc must be written INPUT-OUTPUT")
-        found[(parts[1], f"{pin} to {output}", parts[3])] = reason
+        if len(parts) != 5 or not all(parts[1:]):
+            raise GateError(f"pending row {key}: a left-out fit is keyed fit:CELL:INPUT:OUTPUT:LINE")
+        found[(parts[1], f"{parts[2]} to {parts[3]}", parts[4])] = reason
     return found
 
 
 def exclusion_key(cell: str, arc: str, line: str) -> str:
     pin, _, output = arc.partition(" to ")
-    return f"arc:{cell}:{pin}-{output}:{line}"
+    return f"fit:{cell}:{pin}:{output}:{line}"
 
 
 # ----------------------------------------------------------------------------

@@ -15,8 +15,11 @@ INV_ARC = "arc:sky130_fd_sc_hd__inv_1:A:Y"
 
 
 def test_committed_list_reads_and_holds_no_gate():
+    from dovet.sweep import exclusions_from
     rows = read_rows((ROOT / "signoff" / "pending").read_text())
-    assert "dovet:sweep" in rows
+    assert "dovet:compare" in rows
+    assert "dovet:sweep" not in rows
+    assert all(line in ("t_nominal", "v_reference", "t_low") for _, _, line in exclusions_from(rows))
     assert accuracy_gates(rows) == []
 
 
@@ -70,6 +73,7 @@ def test_rows_that_are_no_gate(key):
     "cell:sky130_fd_sc_hd__mux4_2  worst delay error 14 ps",
     "corner:ss_n40C_1v60  median 7.5%",
     "Corner:ss_n40C_1v60  median 7.5%",
+    "fit:sky130_fd_sc_hd__inv_1:A:Y:t_low  held-out error +19.3 % (+635 ps)",
 ])
 def test_left_out_row_with_its_error_is_no_gate(row):
     rows = read_rows(row + "\n")
@@ -84,7 +88,8 @@ def test_left_out_row_with_its_error_is_no_gate(row):
     "CORNER:ss_n40C_1v60  left out",
     "arc:  missed 6 %",
     "arc:sky130_fd_sc_hd__inv_1::Y  missed 6 %",
-], ids=["no_error", "no_unit", "unit_in_a_word", "cell", "corner", "no_name", "empty_pin"])
+    "fit:sky130_fd_sc_hd__inv_1:A:Y:t_low  misses on the low-V line",
+], ids=["no_error", "no_unit", "unit_in_a_word", "cell", "corner", "no_name", "empty_pin", "fit"])
 def test_left_out_row_without_its_error_fails(row):
     with pytest.raises(PendingError):
         read_rows(row + "\n")

@@ -203,14 +203,16 @@ def test_gate_fails_a_listed_fit_the_sweep_lacks():
 
 
 def test_exclusions_from_pending_rows():
-    rows = read_rows("arc:sky130_fd_sc_hd__inv_1:A-Y:t_low    held-out error 19.3 % at tt_042p5C_1v20\n"
+    rows = read_rows("fit:sky130_fd_sc_hd__inv_1:A:Y:t_low    held-out error 19.3 % at tt_042p5C_1v20\n"
+                     "arc:sky130_fd_sc_hd__inv_1:A:Y    left out of the libraries, 6.1 % between grid points\n"
                      "dovet:sweep    not built yet\n")
     assert exclusions_from(rows) == {("sky130_fd_sc_hd__inv_1", "A to Y", "t_low"):
                                      "held-out error 19.3 % at tt_042p5C_1v20"}
-    assert exclusion_key("sky130_fd_sc_hd__inv_1", "A to Y", "t_low") == "arc:sky130_fd_sc_hd__inv_1:A-Y:t_low"
+    assert exclusion_key("sky130_fd_sc_hd__inv_1", "A to Y", "t_low") == "fit:sky130_fd_sc_hd__inv_1:A:Y:t_low"
 
 
-@pytest.mark.parametrize("key", ["arc:sky130_fd_sc_hd__inv_1:AY:t_low", "arc:sky130_fd_sc_hd__inv_1:A-Y"])
+@pytest.mark.parametrize("key", ["fit:sky130_fd_sc_hd__inv_1:AY:t_low", "fit:sky130_fd_sc_hd__inv_1:A:Y",
+                                 "fit:sky130_fd_sc_hd__inv_1:A::t_low"])
 def test_garbled_exclusion_row(key):
     with pytest.raises(GateError):
         exclusions_from({key: "6 %"})

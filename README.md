@@ -78,7 +78,7 @@ The points -55 C and 150 C at 1.80 V lie outside the model range. They are run, 
 
 Every cell and arc keeps one index for the whole sweep. Refinement is judged at the sweep's fastest and slowest points, and the fit reads the written libraries back and refuses one whose index differs. For every delay table entry, D(T) = alpha0 T + alpha1 is fitted by least squares on each T line and D(V) = beta0 V^2 + beta1 V + beta2 on the V line. The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger.
 
-The gate fails when a fit misses, when an expected fit is absent and when nothing is left to judge. A listed fit that comes within the bound is noted in the report and stays out of the fitted model, because the CI sample and the full sweep read the same list and a fit near the bound can pass in one of them and miss in the other. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `arc:CELL:INPUT-OUTPUT:LINE` with their measured error. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`), where the fit points run the side state that is slowest at 25 C and V_nom, and the held-out points every state.
+The gate fails when a fit misses, when an expected fit is absent and when nothing is left to judge. A listed fit that comes within the bound is noted in the report and stays out of the fitted model, because the CI sample and the full sweep read the same list and a fit near the bound can pass in one of them and miss in the other. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`), where the fit points run the side state that is slowest at 25 C and V_nom, and the held-out points every state.
 
 Results are cached in SQLite under `build/cache`. The key is the SHA-256 of the decks of a run as they are sent to ngspice, with every value written in, together with the content of every file that they include, ngspice's init file and the modules it loads, libngspice itself and the deck template and measurement code. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
 
