@@ -301,6 +301,7 @@ class SweepOutcome:
     cells:       list
     runs:        dict                # cell: runs
     entries:     dict                # (cell, arc): the five entries
+    missed:      list = field(default_factory=list)      # (cell, arc, error) left out of the libraries
 
 
 def expected_fits(flows, lines) -> list:
@@ -361,7 +362,8 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                         fits=fits, worst=worst, verdict=verdict, simulations=outcome["simulations"],
                         seconds=time.monotonic() - start, jobs=outcome["jobs"], version=outcome["version"],
                         cache=outcome["cache"], cells=[flow.cell.name for flow in flows],
-                        runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries)
+                        runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries,
+                        missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed])
 
 
 def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
@@ -456,6 +458,7 @@ def summary(outcome: SweepOutcome) -> dict:
         "seconds":     round(outcome.seconds, 1),
         "jobs":        outcome.jobs,
         "runs":        outcome.runs,
+        "missed":      [{"cell": cell, "arc": arc, "error": text} for cell, arc, text in outcome.missed],
         "lines":       {line.name: {"label": line.label(), "points": [point.name for point in line.points],
                                     "held_out": [point.name for point in line.held_out]} for line in grid.lines},
         "points":      points,
@@ -498,6 +501,8 @@ def report_text(data: dict) -> str:
         lines.append(f"{arc['cell']:34} {arc['arc']:8} " + " ".join(f"{cell:>30}" for cell in cells))
     lines.append("* left out of the fitted model")
     lines.append("")
+    for item in data.get("missed", []):
+        lines.append(f"Left out of the libraries by refinement: {item['cell']} {item['arc']}: {item['error']}")
     gate = data["gate"]
     if gate["passed"]:
         lines.append(f"Held-out gate passed over {gate['judged']} fits (arc and line) of the fitted model.")
