@@ -117,7 +117,9 @@ def command_sweep(arguments) -> int:
     except PendingError as error:
         print(f"dovet: {error}", file=sys.stderr)
         return 2
-    exclusions = {fit: reason for fit, reason in exclusions.items() if fit[0] in bench.cells}
+    # rows of cells and lines that this bench does not sweep are not its to judge
+    lines = {line.name for line in bench.sweep.lines} if bench.sweep else set()
+    exclusions = {fit: reason for fit, reason in exclusions.items() if fit[0] in bench.cells and fit[2] in lines}
 
     output = Path(arguments.output)
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
