@@ -409,6 +409,21 @@ def held_out_record(found: HeldOut, excluded: list) -> dict:
             "fitted_model": not any(found is other for other in excluded)}
 
 
+def point_rows(grid, libraries: dict) -> list[dict]:
+    """Report rows of every point, each extrapolated one saying so with its temperature."""
+    rows = []
+    for point in grid.points:
+        names = [line.name for line in grid.lines if point in line.points]
+        row = {"point": point.name, "temperature": point.temperature, "vdd": point.vdd, "lines": names,
+               "extrapolated": point.extrapolated}
+        if point.extrapolated:
+            row["note"] = f"extrapolated, {point.temperature:g} C"
+        if point.name in libraries:
+            row["library"] = str(libraries[point.name])
+        rows.append(row)
+    return rows
+
+
 def summary(outcome: SweepOutcome) -> dict:
     grid = outcome.grid
     lines = {line.name: line for line in grid.lines}
@@ -438,16 +453,7 @@ def summary(outcome: SweepOutcome) -> dict:
             if found is not None:
                 item["heldout"][name] = held_out_record(found, outcome.verdict.excluded)
         arcs.append(item)
-    points = []
-    for point in grid.points:
-        names = [line.name for line in grid.lines if point in line.points]
-        row = {"point": point.name, "temperature": point.temperature, "vdd": point.vdd, "lines": names,
-               "extrapolated": point.extrapolated}
-        if point.extrapolated:
-            row["note"] = f"extrapolated, {point.temperature:g} C"
-        if point.name in outcome.libraries:
-            row["library"] = str(outcome.libraries[point.name])
-        points.append(row)
+    points = point_rows(grid, outcome.libraries)
     return {
         "steps":       outcome.steps,
         "ci_sample":   outcome.sampled,

@@ -38,6 +38,16 @@ def test_default_grid_has_68_libraries():
     assert not any(point.extrapolated for line in built.lines for point in line.points)
 
 
+def test_extrapolated_points_say_so_in_the_report_rows():
+    from dovet.sweep import point_rows
+    rows = {row["point"]: row for row in point_rows(grid.build(BENCH.sweep, 1.8), {})}
+    assert rows["tt_n55C_1v80"]["note"] == "extrapolated, -55 C"
+    assert rows["tt_150C_1v80"]["note"] == "extrapolated, 150 C"
+    assert rows["tt_150C_1v80"]["lines"] == []
+    assert "note" not in rows["tt_125C_1v80"] and "note" not in rows["tt_n40C_1v20"]
+    assert rows["tt_025C_1v80"]["lines"] == ["t_nominal", "v_reference"]
+
+
 def test_held_out_points_of_the_plan():
     lines = {line.name: line for line in grid.build(BENCH.sweep, 1.8).lines}
     assert [point.temperature for point in lines["t_nominal"].held_out] == [-37.5, 37.5, 122.5]
