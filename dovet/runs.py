@@ -59,13 +59,17 @@ class StateRuns:
         self.index_points: tuple = ()
         self.between: dict = {}
         self.near: dict = {}
+        self.harnesses: dict = {}
 
     # ------------------------------------------------------------------------
     # Requests
     # ------------------------------------------------------------------------
 
     def harness(self, section: str) -> Harness:
-        return Harness(self.kit, self.cell, section, self.options)
+        # one harness a section, so that its fixed deck parts are worked out once
+        if section not in self.harnesses:
+            self.harnesses[section] = Harness(self.kit, self.cell, section, self.options)
+        return self.harnesses[section]
 
     def context(self, point: Point, arc: Arc, state: int, slew: float, load: float) -> str:
         return (f"{self.cell.name} arc {arc.name} state {arc.states[state].state.label()} "
