@@ -17,6 +17,11 @@ class Arc:
     output: str
     states: tuple
 
+    # Arcs key every run of a sweep, so the hash skips the side states: equal
+    # arcs share their pins, which keeps it true to the generated equality.
+    def __hash__(self) -> int:
+        return hash((self.input, self.output))
+
     @property
     def name(self) -> str:
         return f"{self.input} to {self.output}"

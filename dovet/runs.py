@@ -3,6 +3,7 @@
 # Switching runs of one cell and the side states of each entry
 # ----------------------------------------------------------------------------
 
+import functools
 import logging
 from concurrent.futures import ThreadPoolExecutor
 
@@ -22,6 +23,7 @@ NEAR_ABSOLUTE     = 2e-12
 WINDOW_LOAD_FLOOR = 2e-15     # farads
 
 
+@functools.lru_cache(maxsize=4096)
 def canonical(value: float) -> float:
     return float(f"{value:.6e}")
 
