@@ -227,9 +227,9 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
      - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``fit:CELL:INPUT:OUTPUT:LINE`` with its measured error. The bound and the fit forms are unchanged.
      - ``tests/test_sweep.py`` (a listed fit leaves the other lines of its arc judged, a T^2 term caught on both T lines while the V line passes) and the rows of ``signoff/pending``.
    * - S2
-     - A cache key rendered both decks of its request, which took 1.8 ms on a222oi_1 because the harness looked up its ports and supplies and read its template at every render. At the roughly 350,000 requests estimated for a default sweep before it was run, a rerun with a full cache would spend about 10 minutes on keys alone.
+     - A cache key rendered both decks of its request, which took 1.8 ms on a222oi_1 because the harness looked up its ports and supplies and read its template at every render. The default sweep passes 559,256 requests through the cache, so a rerun with a full cache would spend about 17 minutes on keys alone. With keys fixed, the full-cache rerun still took 309 s, because every request built a new harness and worked out its fixed parts again, and every dictionary lookup hashed an arc with all its side states.
      - medium
-     - The fixed parts of a harness deck are worked out once (0.32 ms a key, the same text to the byte), and a list of more than 20,000 requests is keyed in as many processes as there are lanes (40,000 keys in 2.8 s on 8 cores).
+     - The fixed parts of a harness deck are worked out once (0.32 ms a key, the same text to the byte), a list of more than 20,000 requests is keyed in as many processes as there are lanes (40,000 keys in 2.8 s on 8 cores), a cell's runs keep one harness a model section, and an arc hashes on its pins. The full-cache rerun then took 113.8 s, still past its minute, and stands on the pending list as ``dovet:sweep_rerun``.
      - ``tests/test_cache.py`` (keys from several processes equal the keys of one) and the full-cache rerun in ``reports/sweep.md``.
    * - S3
      - Results were stored once a whole request list had run. The table fill of a222oi_1 is one list of several hundred thousand runs, so a sweep killed near its end kept none of them.

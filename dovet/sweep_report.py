@@ -36,7 +36,8 @@ def ps_per(value: float) -> str:
     return f"{value * 1e12:.5g}"
 
 
-def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, samples: list) -> str:
+def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, samples: list,
+           note: str = "") -> str:
     """Run figures of both runs; fits, residuals and held-out errors of the rerun.
 
     The rerun reads every result of the first run from the cache, so its
@@ -56,7 +57,7 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         f"Both runs were `{command}` on {cores} cores. The first ran at commit {commit[0]} with an empty cache, "
         f"and the second at commit {commit[1]} with the cache that the first had filled. The cache key covers "
         "the deck template and the measurement code, so the second run could take a result only where these "
-        "were unchanged. The figures of both runs are given in the table below.",
+        "were unchanged. The figures of both runs are given in the table below." + (f" {note}" if note else ""),
         "",
         "| Run | ngspice runs | Cache hits | Cache misses | Wall time |",
         "|---|---|---|---|---|",
@@ -155,10 +156,11 @@ def main(argv=None) -> int:
     parser.add_argument("--command", required=True)
     parser.add_argument("--cores", type=int, required=True)
     parser.add_argument("--samples", nargs="*", default=[], help="names of the libraries committed under liberty/")
+    parser.add_argument("--note", default="", help="a sentence on the conditions of the runs")
     arguments = parser.parse_args(argv)
     try:
         text = render(load(Path(arguments.first), RUN_KEYS), load(Path(arguments.rerun)), tuple(arguments.commit),
-                      arguments.command, arguments.cores, arguments.samples)
+                      arguments.command, arguments.cores, arguments.samples, arguments.note)
     except ReportError as error:
         print(f"sweep_report: {error}", file=sys.stderr)
         return 2
