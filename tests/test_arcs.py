@@ -58,3 +58,11 @@ def test_header_thresholds_keep_their_edges():
     assert (edges.input_rise, edges.input_fall, edges.output_rise, edges.output_fall) == (0.41, 0.42, 0.43, 0.44)
     assert (edges.lower_rise, edges.upper_rise, edges.lower_fall, edges.upper_fall) == (0.11, 0.91, 0.12, 0.92)
     assert edges.derate == 0.5
+
+
+def test_arcs_with_other_states_stay_apart_as_keys():
+    from dovet.arcs import Arc
+    first, second, same = Arc("A", "Y", (1, 2)), Arc("A", "Y", (2, 1)), Arc("A", "Y", (1, 2))
+    assert hash(first) == hash(second)
+    assert first != second
+    assert {first: 1, second: 2, same: 3} == {first: 3, second: 2}
