@@ -146,8 +146,10 @@ def init_files(libngspice: str, home: str | None = None) -> list[Path]:
 
     libngspice reads scripts/spinit from its data folder (or $SPICE_SCRIPTS)
     and then ~/.spiceinit. Workers start in a fresh run folder, so no
-    .spiceinit of the current folder is read. Every codemodel and osdi line
-    counts, taken or not, because which branch runs depends on ngspice's build.
+    .spiceinit of the current folder is read. A codemodel or osdi line counts
+    unless it stands in an `if $?NAME` branch whose NAME an earlier line
+    unsets. Any other branch counts as taken, because which of them runs
+    depends on how ngspice was built.
     """
     library = Path(libngspice).resolve()
     scripts = os.environ.get("SPICE_SCRIPTS") or str(library.parent.parent / "share" / "ngspice" / "scripts")
