@@ -31,9 +31,8 @@ def v_line(voltages) -> Line:
 
 def test_linear_fit_hand_values():
     # x = -40, 0, 40, 80, 120 (mean 40); y = 2 ps/C x + 100 ps + (+1, -1, 0, -1, +1) ps
-    # slope: sum((x - 40) (y - mean y)) / sum((x - 40)^2) = 6400e-12 (2 ps/C) + (-80 + 40 - 40 + 80) ps / 16000
-    #        = 2e-12 exactly, because the noise is even about the mean
-    # intercept: mean y - slope 40 = (180 + 0/5) ps - 80 ps = 100 ps
+    # slope = sum((x - 40) y) / sum((x - 40)^2): the noise adds (-80 + 40 + 0 - 40 + 80) ps C = 0,
+    # so the slope stays 2 ps/C; intercept = mean y - 40 C slope = 180 ps - 80 ps = 100 ps
     temperatures = [-40.0, 0.0, 40.0, 80.0, 120.0]
     noise = np.array([1.0, -1.0, 0.0, -1.0, 1.0]) * 1e-12
     values = {Point("tt", value, 1.8): np.array([[2e-12 * value + 100e-12 + extra]])
