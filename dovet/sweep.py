@@ -16,6 +16,7 @@ from dovet import grid as grid_module
 from dovet.arcs import EDGES
 from dovet.errors import ConfigError, DovetError
 from dovet.fit import DELAY_TABLES, Series, fit_line, read_sweep
+from dovet.states import slowest
 
 log = logging.getLogger("dovet")
 
@@ -103,7 +104,7 @@ def sample_runs(flow, grid, direct: Direct) -> None:
             states = set()
             for edge in EDGES:
                 delays = runs.delays_at(nominal, arc, slew, load, edge)
-                states.add(max(sorted(delays), key=lambda state: delays[state]))
+                states.add(slowest(delays))
             chosen[(arc, slew, load)] = tuple(sorted(states))
     runs.simulate([(point, arc, state, slew, load) for point in fit_points for arc in flow.arcs
                    for slew, load in direct.entries[(flow.cell.name, arc.name)]

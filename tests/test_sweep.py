@@ -425,3 +425,16 @@ def test_report_refuses_a_garbled_input(tmp_path, text, message):
     path.write_text(json.dumps(report_data(ci_sample=True)) if text is None else text)
     with pytest.raises(ReportError, match=message):
         load(path)
+
+
+def test_delay_that_is_not_a_number_at_25_c_fails():
+    from dovet.states import StateError
+
+    def model(pin, levels, edge, slew, load, vdd, temperature):
+        delay, transition = delay_model()(pin, levels, edge, slew, load, vdd, temperature)
+        if pin == "B1" and levels.get("A1") == 1 and temperature == 25.0:
+            delay = float("nan")
+        return delay, transition
+
+    with pytest.raises(StateError, match="not a finite number"):
+        sampled(model)
