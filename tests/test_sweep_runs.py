@@ -51,8 +51,12 @@ def run_sweep(folder: Path, *extra) -> dict:
 
 
 def rows(cache: Path) -> int:
+    # the sweep opens the file a moment before it creates the table, and no row is stored until it has
     connection = sqlite3.connect(cache)
     try:
+        tables = connection.execute("SELECT name FROM sqlite_master WHERE type = 'table' AND name = 'result'")
+        if tables.fetchone() is None:
+            return 0
         return connection.execute("SELECT COUNT(*) FROM result").fetchone()[0]
     finally:
         connection.close()
