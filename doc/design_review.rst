@@ -236,3 +236,44 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
      - medium
      - Each batch of at most 16 runs is stored in its own transaction as soon as it is done.
      - ``tests/test_sweep_runs.py`` (a sweep killed with SIGKILL, its cache checked and a rerun finishing from it).
+
+7. Findings of the review of the sweep and the repairs
+======================================================
+
+The findings below come from the review of the landings up to commit a7d5d4a, numbered as in that review. Rows 21, 23, 26, 28 and 31 belong to the run-cost change. They change Sections 4.1, 5 and 11.1 of the plan. The other findings of that review are covered by the fit-form, sweep sign-off, other-cells and voltage-adaptation work, and stand on ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - a222oi_1 A1 to Y rise at tt_100C_1v80 was written as 157.6 ps against 167.8 ps for signoff's slowest state. The bench ran the fall a short window after the rise, with the internal nodes of the pull-up stack still moving.
+     - high
+     - Every input edge of a combinational delay deck is a transient of its own from a DC operating point, and a run now simulates only the input edge whose output edge it serves.
+     - ``tests/test_history.py`` (the four items of the first landing within 1 % of signoff's runs of the same states), ``tests/test_runs.py`` (a run holds the one input edge of its output edge) and the side-state check on signoff's report at the four locked corners in ``.ci/run``.
+   * - 23
+     - A state 12 % faster than the slowest at both index points is skipped at 125 C and 1.20 V, where it is 5 % slower, and the table is written 4.8 % low.
+     - medium
+     - Every state runs at the nine probe entries of every point (first, middle and last slew by first, middle and last load of the first index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, per output edge, the states within 2 % or 1 ps of the slowest at one of its probe entries. Signing off every sweep library, the other half of the fix, belongs to the sweep sign-off work (``dovet:sweep_signoff``).
+     - ``tests/test_runs.py``: the case of this finding, where the state is now run at the far point and its 210 ps lands in the table, the margin just inside and just past 2 % and 1 ps in both orders, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``.
+   * - 26
+     - At the kit corners signoff wrote items named ``.../delay/A-Y/rise/bend1``, and the side-state check exited 1 with "is not CELL/CORNER/delay/ARC/EDGE[/between]" while signoff passed every arc.
+     - medium
+     - The check reads grid items, items between points and items at sharp bends (``bendN``, N from 1), judges each the same way, and refuses only an item kind it does not know.
+     - ``tests/test_side_state.py`` with ``tests/cases/side_state_bends.json``, ten arcs items of a signoff report of inv_1 and nand2_1 at ff_100C_1v95 that holds bend1 to bend3, and unknown kinds that must fail.
+   * - 28
+     - dfxtp_1 starts with Q at 1.8 V at -40 C and at 0 V at 25 C from the same DC point, disabled ebufn_2 floats Z between 0.35 and 1.75 V, and setup and hold need both edges in one transient.
+     - high
+     - Per-edge runs from a DC operating point are kept to combinational delay decks. Sequential and three-state decks set their start with ``.ic``, and constraint decks keep both edges in one transient.
+     - Not built yet: the decks and their tests (dfxtp_1 at -40 C and 25 C, ebufn_2 enable at 25 C and 125 C) belong to the other-cells work (``dovet:cells`` rows of ebufn_2 and dfxtp_1). Every run of the bench today is a combinational delay, capacitance or leakage run.
+   * - 31
+     - The fall-output states of a222oi_1 lie within a few % of each other, so a screen of 5 % keeps all of them at every entry, and the count falls on neither edge.
+     - medium
+     - The screen margin is 2 % or 1 ps, charged to the arc bound beside the interpolation's half of it, and the screen is kept per point and per output edge.
+     - The runs per cell and output edge and the fewest and most screened states of every arc in ``reports/ci_benchmark.md``.
+

@@ -131,7 +131,7 @@ def summary(outcome: Outcome) -> dict:
                 "states":       len(arc.states),
                 "slew_points":  len(flow.slews[arc]),
                 "load_points":  len(flow.loads[arc]),
-                "states_other_points": list(flow.other_point_states(arc)),
+                "screened_states": list(flow.screened_states(arc)),
                 "cells_checked": refinement["cells_checked"],
                 "final_cells":   refinement["final_cells"],
                 "midpoint_worst_of_half_bound": round(worst.ratio, 3),
@@ -143,6 +143,7 @@ def summary(outcome: Outcome) -> dict:
         cells.append({
             "cell":            flow.cell.name,
             "runs":            flow.runs,
+            "edge_runs":       flow.edge_runs,
             "fastest":         flow.fastest.name,
             "slowest":         flow.slowest.name,
             "slew_axis_end_ns": round(max(axis[-1] for axis in flow.slews.values()) * 1e9, 4),
@@ -179,11 +180,11 @@ def report_text(data: dict) -> str:
         lines.append(f"{cell['cell']:34} {cell['runs']:6d}  {cell['fastest']:14} {cell['slowest']:14} "
                      f"{cell['slew_axis_end_ns']:11.4g}")
     lines.append("")
-    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'slews':>5} {'loads':>5} {'other':>6} "
+    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'slews':>5} {'loads':>5} {'screen':>6} "
                  f"{'midpoint':>8}")
     for cell in data["cells"]:
         for arc in cell["arcs"]:
-            fewest, most = arc["states_other_points"]
+            fewest, most = arc["screened_states"]
             lines.append(f"{cell['cell']:34} {arc['arc']:10} {arc['sense']:15} {arc['states']:6d} "
                          f"{arc['slew_points']:5d} {arc['load_points']:5d} {f'{fewest}-{most}':>6} "
                          f"{arc['midpoint_worst_of_half_bound']:8.3f}")

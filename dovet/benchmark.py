@@ -12,7 +12,11 @@ from pathlib import Path
 
 from dovet.bench import missed_arcs
 
-BUDGET_MINUTES = 50
+BUDGET_MINUTES    = 50
+AIM_RUNS          = 16000
+AIM_STEP_MINUTES  = 10
+AIM_TOTAL_MINUTES = 25
+AIM_CORE_SECONDS  = 0.05
 
 
 def read_times(path: Path) -> dict:
@@ -28,14 +32,8 @@ def read_times(path: Path) -> dict:
     return times
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="write the CI time benchmark report")
-    parser.add_argument("--clone", required=True, help="folder of the clone that ran .ci/run")
-    parser.add_argument("--cores", required=True, help="cores the run was pinned to, as given to taskset")
-    parser.add_argument("--output", default="reports/ci_benchmark.md")
-    arguments = parser.parse_args(argv)
-
-    clone = Path(arguments.clone)
+def measure(clone: Path, cores: int) -> dict:
+    """Figures of one finished .ci/run in its clone."""
     times = read_times(clone / "build" / "ci_times.txt")
     report = json.loads((clone / "build" / "report.json").read_text())
     hits = report.get("cache", {}).get("hits")
@@ -43,9 +41,6 @@ def main(argv=None) -> int:
         raise SystemExit("benchmark: report.json does not give its cache hits")
     if hits:
         raise SystemExit(f"benchmark: the run took {hits} results from the cache, so it does not time an empty one")
-    runs = report["simulations"]
-    seconds = report["seconds"]
-    cores = len(arguments.cores.split(","))
     timing = report.get("timing")
     if not timing:
         raise SystemExit("benchmark: report.json has no timing")
@@ -57,74 +52,143 @@ def main(argv=None) -> int:
         raise SystemExit(f"benchmark: cannot read the held-out runs from {sample_path}: {error!r}") from None
     commit = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
+    runs = report["simulations"]
+    seconds = report["seconds"]
+    return {"commit": commit, "times": times, "report": report, "timing": timing, "runs": runs,
+            "seconds": seconds, "core_per_run": seconds * cores / runs,
+            "transients": timing["transients"], "core_per_transient": seconds * cores / timing["transients"],
+            "sample_runs": sample_runs, "sample_hits": sample_hits}
+
+
+def figure_rows(run: dict, cores: int) -> list[tuple[str, str]]:
+    times, timing, report = run["times"], run["timing"], run["report"]
+    seconds, runs = run["seconds"], run["runs"]
+    return [
+        ("ngspice runs of the characterisation step", f"{runs}"),
+        ("input edges simulated a run", "1" if "edge_runs" in report["cells"][0] else "2"),
+        ("transient analyses (window retries included)", f"{timing['transients']:.0f}"),
+        ("model parses (one per worker process)", f"{report['model_parses']}"),
+        ("characterisation step, wall time", f"{seconds:.0f} s ({seconds / 60:.1f} min)"),
+        (f"core time per ngspice run (wall time x {cores} cores / runs)", f"{run['core_per_run']:.3f} s"),
+        ("core time per transient analysis", f"{run['core_per_transient']:.3f} s"),
+        ("worker time in model parses, run set-up and tran",
+         f"{timing['parse']:.0f} s, {timing['apply']:.0f} s, {timing['tran']:.0f} s"),
+        ("share of the cores busy in the characterisation step", f"{timing['core_share']:.1%}"),
+        ("test command (venv install, characterisation and pytest)", f"{times['tests']} s"),
+        ("signoff run", f"{times['signoff']} s"),
+        ("held-out gate on the CI sample", f"{run['sample_runs']} ngspice runs and {run['sample_hits']} results "
+                                           f"from the run's cache in {times['heldout']} s"),
+        (".ci/run as a whole", f"{times['total']} s ({times['total'] / 60:.1f} min)"),
+    ]
+
+
+def aims(run: dict, cores: int) -> list[tuple[str, str, bool]]:
+    """(aim, figure, met) for the run-cost aims of the CI characterisation."""
+    seconds = run["seconds"]
+    return [
+        (f"at most {AIM_RUNS} ngspice runs in the characterisation step", f"{run['runs']}", run["runs"] <= AIM_RUNS),
+        (f"the characterisation step within {AIM_STEP_MINUTES} minutes on {cores} cores", f"{seconds / 60:.1f} min",
+         seconds <= AIM_STEP_MINUTES * 60),
+        (f".ci/run within {AIM_TOTAL_MINUTES} minutes on {cores} cores",
+         f"{run['times']['total'] / 60:.1f} min", run["times"]["total"] <= AIM_TOTAL_MINUTES * 60),
+        (f"at most {AIM_CORE_SECONDS} core seconds an ngspice run", f"{run['core_per_run']:.3f} s",
+         run["core_per_run"] <= AIM_CORE_SECONDS),
+    ]
+
+
+def cell_rows(run: dict) -> dict:
+    """Runs of each cell, and by output edge where the run counts them."""
+    rows = {}
+    for cell in run["report"]["cells"]:
+        edges = cell.get("edge_runs")
+        rows[cell["cell"]] = (cell["runs"], edges.get("rise") if edges else None, edges.get("fall") if edges else None)
+    return rows
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="write the CI time benchmark report")
+    parser.add_argument("--clone", required=True, help="folder of the clone that ran .ci/run")
+    parser.add_argument("--before", help="folder of a clone of an earlier commit that ran .ci/run the same way")
+    parser.add_argument("--cores", required=True, help="cores the runs were pinned to, as given to taskset")
+    parser.add_argument("--output", default="reports/ci_benchmark.md")
+    arguments = parser.parse_args(argv)
+
+    cores = len(arguments.cores.split(","))
+    after = measure(Path(arguments.clone), cores)
+    before = measure(Path(arguments.before), cores) if arguments.before else None
+    runs = [run for run in (before, after) if run is not None]
+    names = " and ".join(f"commit {run['commit']}" for run in runs)
+    header = "| Figure | " + " | ".join(f"{'Before' if run is before else 'After'} ({run['commit']})"
+                                       for run in runs) + " |"
+    rule = "|---|" + "---|" * len(runs)
 
     lines = [
         "# CI time benchmark",
         "",
-        "Generated by `python -m dovet.benchmark` from the files that one run of `.ci/run` left in its clone "
-        "(`build/ci_times.txt` and `build/report.json`).",
+        "Generated by `python -m dovet.benchmark` from the files that each run of `.ci/run` left in its clone "
+        "(`build/ci_times.txt`, `build/report.json` and `build/sweep_ci/ci_sample.json`).",
         "",
-        "## 1. Run",
+        "## 1. Runs",
         "",
-        f"The run was `taskset -c {arguments.cores} bash .ci/run` on a fresh clone of commit {commit}, "
+        f"Each run was `taskset -c {arguments.cores} bash .ci/run` on a fresh clone of {names}, "
         f"with an empty HOME and an empty result cache (report.json gives 0 cache hits), so every deck was simulated. "
-        f"The machine has {os.cpu_count()} cores, and the run was held to {cores} of them.",
+        f"The machine has {os.cpu_count()} cores, and each run was held to {cores} of them. A run of the earlier "
+        "commit simulated both input edges of a side state in one ngspice run, and a run of the later one simulates "
+        "the one input edge whose output edge it serves, so the transient analyses compare the two.",
         "",
         "## 2. Figures",
         "",
-        "The figures of the run are given in the table below.",
+        "The figures of the runs are given in the table below.",
         "",
-        "| Figure | Value |",
-        "|---|---|",
-        f"| ngspice runs of the characterisation step | {runs} |",
-        f"| model parses (one per worker process) | {report['model_parses']} |",
-        f"| characterisation step, wall time | {seconds:.0f} s ({seconds / 60:.1f} min) |",
-        f"| wall time per ngspice run, on {cores} cores | {seconds / runs:.3f} s |",
-        f"| core time per ngspice run (wall time x cores / runs) | {seconds * cores / runs:.3f} s |",
-        f"| transient analyses per ngspice run (window retries included) | {timing['transients'] / runs:.3f} |",
-        f"| worker time in model parses, run set-up and tran | {timing['parse']:.0f} s, {timing['apply']:.0f} s, "
-        f"{timing['tran']:.0f} s |",
-        f"| share of the cores busy in the characterisation step | {timing['core_share']:.1%} |",
-        f"| test command (venv install, characterisation and pytest) | {times['tests']} s |",
-        f"| signoff run | {times['signoff']} s |",
-        f"| held-out gate on the CI sample | {sample_runs} ngspice runs and {sample_hits} results from this run's "
-        f"cache in {times['heldout']} s |",
-        f"| .ci/run as a whole | {times['total']} s ({times['total'] / 60:.1f} min) |",
-        "",
-        "The runs of each cell are given in the next table.",
-        "",
-        "| Cell | ngspice runs |",
-        "|---|---|",
+        header,
+        rule,
     ]
-    for cell in report["cells"]:
-        lines.append(f"| {cell['cell']} | {cell['runs']} |")
+    columns = [figure_rows(run, cores) for run in runs]
+    for position, (title, _) in enumerate(columns[-1]):
+        lines.append(f"| {title} | " + " | ".join(column[position][1] for column in columns) + " |")
+    lines += ["", "The runs of each cell are given in the next table, with the runs of the later commit by the "
+                  "output edge they serve.", ""]
+    lines.append("| Cell | " + " | ".join(f"runs ({run['commit']})" for run in runs) + " | output rise | output fall |")
+    lines.append("|---|" + "---|" * (len(runs) + 2))
+    tables = [cell_rows(run) for run in runs]
+    for cell in tables[-1]:
+        counts = [str(table[cell][0]) if cell in table else "-" for table in tables]
+        _, rise, fall = tables[-1][cell]
+        lines.append(f"| {cell} | " + " | ".join(counts) + f" | {rise if rise is not None else '-'} | "
+                     f"{fall if fall is not None else '-'} |")
     lines += [
         "",
         "## 3. Index of every arc",
         "",
-        "The index that the same run chose for every arc is given in the table below, with the largest output "
-        "slew of the arc at the slowest point against the end of its slew axis.",
+        f"The index that the run of commit {after['commit']} chose for every arc is given in the table below, with "
+        "the largest output slew of the arc at the slowest point against the end of its slew axis, and the fewest and "
+        "most states that the screen kept at a point and output edge.",
         "",
-        "| Cell | Arc | Slew points | Load points | Largest output slew at the slowest point | Slew axis end |",
-        "|---|---|---|---|---|---|",
+        "| Cell | Arc | States | Screened states | Slew points | Load points | Largest output slew at the slowest "
+        "point | Slew axis end |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for cell in report["cells"]:
+    for cell in after["report"]["cells"]:
         for arc in cell["arcs"]:
-            lines.append(f"| {cell['cell']} | {arc['arc']} | {arc['slew_points']} | {arc['load_points']} | "
+            fewest, most = arc["screened_states"]
+            lines.append(f"| {cell['cell']} | {arc['arc']} | {arc['states']} | {fewest} to {most} | "
+                         f"{arc['slew_points']} | {arc['load_points']} | "
                          f"{arc['slowest_output_slew_ns']:.3f} ns ({cell['slowest']}) | "
                          f"{arc['slew_axis_end_ns']:.3f} ns |")
-    budget = BUDGET_MINUTES * 60 - times["total"]
+    lines += ["", "## 4. Aims", "", f"The aims of the run cost are judged on the run of commit {after['commit']} "
+                                    "in the table below.", "", "| Aim | Figure | Met |", "|---|---|---|"]
+    for aim, figure, met in aims(after, cores):
+        lines.append(f"| {aim} | {figure} | {'yes' if met else 'no'} |")
+    budget = BUDGET_MINUTES * 60 - after["times"]["total"]
     lines += [
         "",
-        "## 4. Budget",
-        "",
         f"CI must end within 60 minutes on 2 cores with 10 minutes to spare, so .ci/run has {BUDGET_MINUTES} minutes. "
-        f"This run leaves {budget / 60:.1f} minutes for the configuration comparison proofs, which are not built yet, "
-        f"or {max(budget, 0) * cores / (seconds * cores / runs):.0f} ngspice runs at this run's core time per run.",
+        f"The later run leaves {budget / 60:.1f} minutes for the configuration comparison proofs, which are not built "
+        f"yet, or {max(budget, 0) * cores / after['core_per_run']:.0f} ngspice runs at its core time per run.",
     ]
-    missed = missed_arcs(report)
+    missed = missed_arcs(after["report"])
     lines.append("")
-    lines.append("Arcs left out of the libraries in this run: " +
+    lines.append("Arcs left out of the libraries in the later run: " +
                  ("; ".join(f"{cell} {item['arc']} ({item['error']})" for cell, item in missed) if missed
                   else "none."))
     lines.append("")

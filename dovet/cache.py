@@ -16,7 +16,7 @@ from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
 from dovet.errors import KitError
-from dovet.worker import EDGES, LeakageRequest, SwitchRequest, transient
+from dovet.worker import LeakageRequest, SwitchRequest, transient
 
 # ".lib NAME" alone opens a section; ".lib FILE SECTION" and ".include FILE" read a file
 INCLUDE = re.compile(r'^\s*\.(?:inc|include)\s+"?([^"\s]+)"?', re.IGNORECASE)
@@ -59,9 +59,9 @@ def request_deck(harness: Harness, request) -> str:
     inputs = harness.cell.inputs
     if isinstance(request, SwitchRequest):
         decks = []
-        for input_edge in EDGES:
+        for input_edge in request.input_edges:
             stop = request.stop(input_edge, request.window)
-            step, _, largest = transient(stop)
+            step, _, largest = transient(stop, request.samples)
             analysis = f".tran {step:.12g} {stop:.12g} 0 {largest:.12g}"
             decks.append(harness.render(request.stimulus(input_edge, stop, inputs), analysis))
         return "".join(decks) + f"* measure {request.kind}\n"
@@ -74,7 +74,8 @@ def measurement_settings(request) -> str:
     """What the measurement reads beyond the deck: thresholds, senses, pins, supplies."""
     if isinstance(request, SwitchRequest):
         return repr((request.kind, request.pin, request.output, request.senses, request.edges,
-                     request.supplies, sorted(request.levels.items()), request.window))
+                     request.supplies, sorted(request.levels.items()), request.window, request.input_edges,
+                     request.samples))
     return repr((sorted(request.levels.items()), request.supplies))
 
 

@@ -7,6 +7,7 @@ import logging
 from dataclasses import dataclass, field
 
 from dovet.arcs import Arc, cell_arcs
+from dovet.errors import CharacterisationError
 from dovet.index import IndexSetup
 from dovet.kits.base import CellInfo, Kit
 from dovet.points import Point
@@ -111,10 +112,16 @@ class CellFlow:
     def missed(self) -> list:
         return self.refinement_step.missed
 
-    def other_point_states(self, arc: Arc) -> tuple[int, int]:
-        """Fewest and most states an entry runs at the points that are not index points."""
-        counts = [len(states) for (owner, _), states in self.state_runs.near.items() if owner == arc]
-        return (min(counts), max(counts)) if counts else (len(arc.states), len(arc.states))
+    def screened_states(self, arc: Arc) -> tuple[int, int]:
+        """Fewest and most states that the screen keeps at a point and output edge."""
+        counts = [len(states) for (_, owner, _), states in self.state_runs.screens.items() if owner == arc]
+        if not counts:
+            raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no point was screened")
+        return min(counts), max(counts)
+
+    @property
+    def edge_runs(self) -> dict:
+        return dict(self.state_runs.edge_runs)
 
     def run(self) -> list[CellModel]:
         name = self.cell.name

@@ -10,7 +10,7 @@ import numpy as np
 
 from dovet.errors import DovetError
 from dovet.kits.base import parse_unit
-from dovet.liberty_reader import LibertyError, parse_liberty, table_values
+from dovet.liberty_reader import LibertyError, read_liberty, table_values
 from dovet.points import Point
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -108,9 +108,7 @@ def read_library(path: Path) -> tuple[Point, list]:
     """Delay tables of every arc in one written library, in SI units."""
     source = str(path)
     try:
-        library = parse_liberty(Path(path).read_text(), source)
-    except OSError as error:
-        raise FitError(f"cannot read {source}: {error}") from None
+        library = read_liberty(path)
     except LibertyError as error:
         raise FitError(str(error)) from None
     point = library_point(library, source)

@@ -106,6 +106,7 @@ class IndexSetup:
             self.runs.slews[arc] = geometric(self.settings.first_slew, top, self.settings.size)
             self.runs.loads[arc] = geometric(self.settings.first_load, self.max_capacitance[arc.output],
                                              self.settings.size)
+            self.runs.set_probes(arc)
 
     def five_entries(self, arc) -> list[tuple[float, float]]:
         """The four corners and the centre of an arc's first index.

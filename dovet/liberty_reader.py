@@ -8,6 +8,7 @@ from __future__ import annotations
 import math
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 from typing import Iterator
 
 import numpy as np
@@ -336,6 +337,15 @@ def parse_liberty(text: str, source: str = "<text>") -> Group:
     library = parser.top()
     parser.end()
     return library
+
+
+def read_liberty(path) -> Group:
+    """The library group of a Liberty file; an unreadable file is a LibertyError too."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    return parse_liberty(text, str(path))
 
 
 def parse_liberty_header(text: str, source: str = "<text>") -> Group:

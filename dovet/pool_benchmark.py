@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-AIM_CORE_SECONDS = 0.09
+AIM_CORE_SECONDS = 0.05
 AIM_SHARE        = 0.85
 
 
@@ -71,10 +71,13 @@ def measure(folder: Path, cores: int) -> dict:
     if runs <= 0:
         raise BenchmarkError(f"{folder}: the run made no ngspice run")
     split["other"] = times["processor"] - sum(split.values())
-    return {"runs": runs, "parses": report["model_parses"], "wall": times["wall"],
+    transients = (report.get("timing") or {}).get("transients")
+    if not transients:
+        raise BenchmarkError(f"{folder}: the report gives no count of transient analyses")
+    return {"runs": runs, "transients": int(transients), "parses": report["model_parses"], "wall": times["wall"],
             "processor": times["processor"], "share": times["processor"] / (cores * times["wall"]),
             "per_run": {name: value / runs for name, value in split.items()},
-            "core_per_run": times["processor"] / runs}
+            "core_per_run": times["processor"] / runs, "core_per_transient": times["processor"] / transients}
 
 
 def write(before: dict, after: dict, labels: tuple[str, str], command: str, cores: int) -> str:
@@ -102,11 +105,14 @@ def write(before: dict, after: dict, labels: tuple[str, str], command: str, core
         "| Figure | Before | After |",
         "|---|---|---|",
     ]
-    rows = [("ngspice runs", "runs", "{:d}"), ("model parses", "parses", "{:d}"),
+    rows = [("ngspice runs", "runs", "{:d}"), ("transient analyses", "transients", "{:d}"),
+            ("model parses", "parses", "{:d}"),
             ("wall time, s", "wall", "{:.1f}"), ("core seconds", "processor", "{:.1f}")]
     for title, key, form in rows:
         lines.append(f"| {title} | {form.format(before[key])} | {form.format(after[key])} |")
     lines.append(f"| core seconds a run | {before['core_per_run']:.4f} | {after['core_per_run']:.4f} |")
+    lines.append(f"| core seconds a transient analysis | {before['core_per_transient']:.4f} | "
+                 f"{after['core_per_transient']:.4f} |")
     for title, key in (("parse", "parse"), ("run set-up (prepare)", "prepare"), ("tran and op", "tran"),
                        ("the rest", "other")):
         lines.append(f"| of which {title} | {before['per_run'][key]:.4f} | {after['per_run'][key]:.4f} |")

@@ -23,10 +23,6 @@ def edge_points(slews, loads, row, column):
             (slews[row], middle_load), (slews[row + 1], middle_load)]
 
 
-def cell_corners(slews, loads, row, column):
-    return [(slews[row + step_slew], loads[column + step_load]) for step_slew in (0, 1) for step_load in (0, 1)]
-
-
 def cell_key(arc: Arc, slews: list, loads: list, row: int, column: int) -> tuple:
     """A table cell by the index values at its corners, which stay put when the axes grow."""
     return (arc, slews[row], slews[row + 1], loads[column], loads[column + 1])
@@ -54,9 +50,9 @@ class Refinement:
     """Adds index points where interpolation misses half the arc bound.
 
     Judged at the index points only: the centre of every table cell first,
-    then the edge midpoints of a failing cell tell which axis is short.
-    Once the axes stop growing, every cell of the final grid is judged
-    against the arc bound.
+    in every state, then the edge midpoints of a failing cell tell which
+    axis is short. Once the axes stop growing, every cell of the final grid
+    is judged against the arc bound.
     """
 
     def __init__(self, runs: StateRuns, arcs: list):
@@ -71,13 +67,14 @@ class Refinement:
         settings = self.settings
         points = runs.index_points
         checked: dict = {}
+        runs.screen(points, self.arcs)
         for round_number in range(settings.passes + 1):
 
-            # every state at every grid entry
+            # grid entries: every state at the probes, the screened states elsewhere
             runs.simulate([item for point in points for arc in self.arcs
                            for item in runs.items(point, arc, runs.grid(arc))])
 
-            # centre of every cell not judged yet, with the states slowest at its corners
+            # centre of every cell not judged yet, in every state
             open_cells = {}
             items = []
             for arc in self.arcs:
@@ -87,9 +84,16 @@ class Refinement:
                 for point in points:
                     for row, column in open_cells[arc]:
                         middle = (midpoint(slews, row), midpoint(loads, column))
-                        runs.choose_between(point, arc, middle, cell_corners(slews, loads, row, column))
+                        runs.every_state_at(point, arc, middle)
                         items += runs.items(point, arc, [middle])
             runs.simulate(items)
+
+            # states near the slowest at a centre join the screen, and the grid runs them too
+            for point in points:
+                for arc in self.arcs:
+                    runs.choose_screen(point, arc)
+            runs.simulate([item for point in points for arc in self.arcs
+                           for item in runs.items(point, arc, runs.grid(arc))])
             for arc in self.arcs:
                 slews, loads = runs.slews[arc], runs.loads[arc]
                 for row, column in open_cells[arc]:
@@ -111,11 +115,8 @@ class Refinement:
             for arc, failed in failing.items():
                 slews, loads = runs.slews[arc], runs.loads[arc]
                 for row, column in failed:
-                    corners = cell_corners(slews, loads, row, column)
                     for point in points:
-                        for position in edge_points(slews, loads, row, column):
-                            runs.choose_between(point, arc, position, corners)
-                            items += runs.items(point, arc, [position])
+                        items += runs.items(point, arc, edge_points(slews, loads, row, column))
             runs.simulate(items)
 
             # split every interval whose edges miss; a cell that misses only at its
@@ -147,12 +148,12 @@ class Refinement:
             if not grew:
                 break
 
-        # the final grid's entries carry every state
+        # every cell of the final grid judged again, on the screens as they ended
         runs.simulate([item for point in points for arc in self.arcs
                        for item in runs.items(point, arc, runs.grid(arc))])
         for arc in self.arcs:
             slews, loads = runs.slews[arc], runs.loads[arc]
-            final = [checked[cell_key(arc, slews, loads, row, column)] for row, column in cells(slews, loads)]
+            final = [self._midpoint_errors(arc, slews, loads, row, column) for row, column in cells(slews, loads)]
             self.refinement[arc] = {"cells_checked": sum(1 for key in checked if key[0] == arc),
                                     "final_cells": len(final),
                                     "worst": worst_of([error for errors in final for error in errors]),

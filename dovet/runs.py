@@ -13,13 +13,13 @@ from dovet.arcs import EDGES, Arc, header_edges
 from dovet.decks import Harness
 from dovet.errors import CharacterisationError
 from dovet.points import Point
-from dovet.states import slowest, tied_slowest
+from dovet.states import slowest
 from dovet.worker import SwitchRequest
 
 log = logging.getLogger("dovet")
 
-NEAR_RELATIVE     = 0.10      # a state this close to the slowest at an index point is run elsewhere
-NEAR_ABSOLUTE     = 2e-12
+SCREEN_RELATIVE   = 0.02      # a state this close to the slowest at a probe entry runs at every entry
+SCREEN_ABSOLUTE   = 1e-12
 WINDOW_LOAD_FLOOR = 2e-15     # farads
 
 
@@ -28,21 +28,29 @@ def canonical(value: float) -> float:
     return float(f"{value:.6e}")
 
 
-def near_states(delays: dict) -> set:
-    """States whose delay is within NEAR_RELATIVE (or NEAR_ABSOLUTE) of the largest."""
-    largest = delays[slowest(delays)]
-    margin = max(NEAR_RELATIVE * abs(largest), NEAR_ABSOLUTE)
-    return {state for state, delay in delays.items() if largest - delay <= margin}
+def screened(values: dict) -> set:
+    """States whose delay or slew is within SCREEN_RELATIVE (or SCREEN_ABSOLUTE) of the largest."""
+    largest = values[slowest(values)]
+    margin = max(SCREEN_RELATIVE * abs(largest), SCREEN_ABSOLUTE)
+    return {state for state, value in values.items() if largest - value <= margin}
+
+
+def probe_positions(slews: list, loads: list) -> list[tuple[float, float]]:
+    """First, middle and last slew by first, middle and last load."""
+    def picks(axis):
+        return sorted({axis[0], axis[len(axis) // 2], axis[-1]})
+    return [(canonical(slew), canonical(load)) for slew in picks(slews) for load in picks(loads)]
 
 
 class StateRuns:
     """Results of every run of a cell, and which side states each entry takes.
 
-    At an index point every state is run at every grid entry; a position
-    between entries there, where refinement is judged, runs the states tied
-    slowest at a corner of its table cell. At every other point an entry runs
-    the states whose delay came within 10 % of the slowest at that entry at
-    an index point.
+    A run is one input edge, the one whose output edge it serves. At every
+    point every state runs at the nine probe entries of each arc, and at the
+    index points also at the cell centres that refinement judges. Every other
+    entry of a point runs, for each output edge, the states whose delay or
+    output slew came within 2 % or 1 ps of the largest at one of those
+    entries of that point and edge.
     """
 
     def __init__(self, kit, cell, settings, runner, options: tuple = ()):
@@ -53,14 +61,16 @@ class StateRuns:
         self.options = tuple(options)
         self.header = kit.header
         self.edges = header_edges(self.header)
-        self.results: dict = {}
+        self.results: dict = {}                   # (point, arc, state, slew, load): {input edge: figures}
         self.slope: dict = {}
         self.runs = 0
+        self.edge_runs = dict.fromkeys(EDGES, 0)  # runs by the output edge they serve
         self.slews: dict = {}
         self.loads: dict = {}
         self.index_points: tuple = ()
-        self.between: dict = {}
-        self.near: dict = {}
+        self.probes: dict = {}                    # arc: positions where every state runs at every point
+        self.centres: dict = {}                   # (point, arc): judged cell centres, every state
+        self.screens: dict = {}                   # (point, arc, output edge): states of the other entries
         self.harnesses: dict = {}
 
     # ------------------------------------------------------------------------
@@ -85,7 +95,7 @@ class StateRuns:
         return 2e-11 + ramp + 6.0 * slope * max(load, WINDOW_LOAD_FLOOR)
 
     def switch_request(self, point: Point, arc: Arc, state: int, slew: float, load: float,
-                       kind: str = "delay") -> SwitchRequest:
+                       kind: str = "delay", input_edges: tuple = EDGES) -> SwitchRequest:
         levels = arc.states[state].state.as_dict()
         loads = {pin.name: self.settings.first_load for pin in self.cell.outputs}
         loads[arc.output] = load
@@ -95,20 +105,39 @@ class StateRuns:
             temperature=point.temperature, vdd=point.vdd, pin=arc.input, output=arc.output,
             senses=senses, ramp_rise=self.header.ramp_time(slew, "rise"),
             ramp_fall=self.header.ramp_time(slew, "fall"), window=self.window(point, slew, load),
-            edges=self.edges, levels=levels, loads=loads, supplies=tuple(self.harness(point.section).supplies()))
+            edges=self.edges, levels=levels, loads=loads, supplies=tuple(self.harness(point.section).supplies()),
+            input_edges=tuple(input_edges))
+
+    def input_edge(self, arc: Arc, state: int, output_edge: str) -> str:
+        for edge in EDGES:
+            if arc.output_edge(state, edge) == output_edge:
+                return edge
+        raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no {output_edge} output edge")
 
     def simulate(self, items) -> None:
-        """Run every (point, arc, state, slew, load) not yet measured."""
+        """Run every item not yet measured.
+
+        An item (point, arc, state, slew, load, output edge) runs the one input
+        edge that serves that output edge; an item without the output edge runs
+        both input edges, each as a run of its own.
+        """
         pending = {}
-        for point, arc, state, slew, load in items:
+        for item in items:
+            point, arc, state, slew, load = item[:5]
             key = (point, arc, state, canonical(slew), canonical(load))
-            if key in self.results or key in pending:
-                continue
-            pending[key] = self.switch_request(point, arc, state, key[3], key[4])
+            wanted = [self.input_edge(arc, state, item[5])] if len(item) > 5 else list(EDGES)
+            for input_edge in wanted:
+                if input_edge in self.results.get(key, {}) or (key, input_edge) in pending:
+                    continue
+                pending[(key, input_edge)] = self.switch_request(point, arc, state, key[3], key[4],
+                                                                 input_edges=(input_edge,))
         groups: dict = {}
-        for key, request in pending.items():
-            groups.setdefault(key[0].section, []).append((key, request))
-        self.results.update(self.run_sections(groups))
+        for (key, input_edge), request in pending.items():
+            groups.setdefault(key[0].section, []).append(((key, input_edge), request))
+        for (key, input_edge), result in self.run_sections(groups).items():
+            self.results.setdefault(key, {})[input_edge] = result[input_edge]
+            point, arc, state = key[:3]
+            self.edge_runs[arc.output_edge(state, input_edge)] += 1
 
     def run_sections(self, groups: dict) -> dict:
         """Results of (key, request) lists keyed by model section, all sections at once."""
@@ -132,10 +161,7 @@ class StateRuns:
 
     def edge_result(self, point, arc, state, slew, load, output_edge) -> dict:
         """Figures of the input edge that moves the output the given way."""
-        for input_edge in EDGES:
-            if arc.output_edge(state, input_edge) == output_edge:
-                return self.result(point, arc, state, slew, load)[input_edge]
-        raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no {output_edge} output edge")
+        return self.result(point, arc, state, slew, load)[self.input_edge(arc, state, output_edge)]
 
     def worst_slew(self, point, arc, state, slew, load) -> float:
         result = self.result(point, arc, state, slew, load)
@@ -145,54 +171,61 @@ class StateRuns:
     # States of each entry
     # ------------------------------------------------------------------------
 
-    def on_grid(self, arc: Arc, slew: float, load: float) -> bool:
-        return canonical(slew) in self.slews[arc] and canonical(load) in self.loads[arc]
+    def set_probes(self, arc: Arc) -> None:
+        """Probe entries from the arc's axes as they stand; refinement only adds points."""
+        self.probes[arc] = probe_positions(self.slews[arc], self.loads[arc])
 
-    def states(self, point: Point, arc: Arc, slew: float, load: float) -> tuple:
+    def every_state_at(self, point: Point, arc: Arc, position: tuple) -> None:
+        """A cell centre that refinement judges, run in every state."""
+        self.centres.setdefault((point, arc), set()).add((canonical(position[0]), canonical(position[1])))
+
+    def states(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> tuple:
+        """States that an entry runs for one output edge."""
         position = (canonical(slew), canonical(load))
-        if point in self.index_points:
-            if self.on_grid(arc, slew, load):
-                return tuple(range(len(arc.states)))
-            key = (point, arc, position)
-            if key not in self.between:
-                raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no states were chosen between "
-                                            f"entries at {position} at {point.name}")
-            return self.between[key]
-        key = (arc, position)
-        if key not in self.near:
-            raise CharacterisationError(f"{self.cell.name} arc {arc.name}: entry {position} has no states "
-                                        f"from the index points")
-        return self.near[key]
+        if arc not in self.probes:
+            raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no probe entries are set")
+        if position in self.probes[arc] or position in self.centres.get((point, arc), ()):
+            return tuple(range(len(arc.states)))
+        key = (point, arc, edge)
+        if key not in self.screens:
+            raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no states were screened for the "
+                                        f"{edge} output at {point.name}")
+        if not self.screens[key]:
+            raise CharacterisationError(f"{self.cell.name} arc {arc.name}: the {edge} output has no states "
+                                        f"at {point.name}")
+        return self.screens[key]
 
-    def delays_at(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> dict:
-        return {state: self.edge_result(point, arc, state, slew, load, edge)["delay"]
+    def figures_at(self, point: Point, arc: Arc, slew: float, load: float, edge: str, figure: str) -> dict:
+        return {state: self.edge_result(point, arc, state, slew, load, edge)[figure]
                 for state in range(len(arc.states))}
 
-    def near_at(self, point: Point, arc: Arc, slew: float, load: float) -> set:
-        """States near the slowest delay at one grid entry of an index point, either output edge."""
-        chosen = set()
+    def delays_at(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> dict:
+        return self.figures_at(point, arc, slew, load, edge, "delay")
+
+    def choose_screen(self, point: Point, arc: Arc) -> None:
+        """States of the other entries of a point, per output edge.
+
+        The probe entries screen, and at the index points so do the judged
+        cell centres, which run every state as well: a state that is slowest
+        only between grid entries would otherwise stay out of the grid and
+        show up as an interpolation error that no added point can mend.
+        """
+        positions = list(self.probes[arc]) + sorted(self.centres.get((point, arc), ()))
         for edge in EDGES:
-            chosen |= near_states(self.delays_at(point, arc, slew, load, edge))
-        return chosen
+            chosen = set()
+            for slew, load in positions:
+                # the table takes the largest slew over the states run, so those near it stay too
+                for figure in ("delay", "transition"):
+                    chosen |= screened(self.figures_at(point, arc, slew, load, edge, figure))
+            self.screens[(point, arc, edge)] = tuple(sorted(chosen))
 
-    def choose_between(self, point: Point, arc: Arc, position: tuple, corners: list) -> tuple:
-        """States of a position between grid entries, from the corners of its table cell."""
-        key = (point, arc, (canonical(position[0]), canonical(position[1])))
-        chosen = set(self.between.get(key, ()))
-        for slew, load in corners:
-            for edge in EDGES:
-                chosen |= set(tied_slowest(self.delays_at(point, arc, slew, load, edge)))
-        self.between[key] = tuple(sorted(chosen))
-        return self.between[key]
-
-    def choose_near(self, arc: Arc) -> None:
-        """States of every grid entry at the other points, from the index points."""
-        for slew in self.slews[arc]:
-            for load in self.loads[arc]:
-                chosen = set()
-                for point in self.index_points:
-                    chosen |= self.near_at(point, arc, slew, load)
-                self.near[(arc, (canonical(slew), canonical(load)))] = tuple(sorted(chosen))
+    def screen(self, points, arcs) -> None:
+        """Every state at the probe entries of each point, then the states of its other entries."""
+        self.simulate([(point, arc, state, slew, load) for point in points for arc in arcs
+                       for state in range(len(arc.states)) for slew, load in self.probes[arc]])
+        for point in points:
+            for arc in arcs:
+                self.choose_screen(point, arc)
 
     # ------------------------------------------------------------------------
     # Figures
@@ -205,7 +238,7 @@ class StateRuns:
         of slowest state between entries leaves no step in the slew table. The
         energy is that of the state with the largest delay.
         """
-        states = self.states(point, arc, slew, load)
+        states = self.states(point, arc, slew, load, edge)
         results = {state: self.edge_result(point, arc, state, slew, load, edge) for state in states}
         if figure in ("delay", "transition"):
             return max(result[figure] for result in results.values())
@@ -221,9 +254,9 @@ class StateRuns:
         return values
 
     def items(self, point: Point, arc: Arc, positions) -> list:
-        """Run items of the states each position takes."""
-        return [(point, arc, state, slew, load) for slew, load in positions
-                for state in self.states(point, arc, slew, load)]
+        """Run items of the states each position takes, per output edge."""
+        return [(point, arc, state, slew, load, edge) for slew, load in positions for edge in EDGES
+                for state in self.states(point, arc, slew, load, edge)]
 
     def grid(self, arc: Arc) -> list:
         return [(slew, load) for slew in self.slews[arc] for load in self.loads[arc]]

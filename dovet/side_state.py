@@ -6,11 +6,19 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 RELATIVE = 0.05
 ABSOLUTE = 2.0               # picoseconds
+
+# Delay item kinds
+# A grid item ends at EDGE, one between points in /between and one at a sharp
+# bend in /bend1, /bend2 and on. Refuse any other ending, so that a new kind
+# from signoff stops the check rather than going unread.
+PLACES = re.compile(r"between|bend[1-9][0-9]*")
+FORMS  = "CELL/CORNER/delay/ARC/EDGE[/between|/bendN]"
 
 
 class ReportError(ValueError):
@@ -18,7 +26,7 @@ class ReportError(ValueError):
 
 
 def delay_items(path: Path) -> list[dict]:
-    """Delay items of the arcs check in signoff's report.json."""
+    """Delay items of the arcs check in signoff's report.json: on the grid, between points and at bends."""
     try:
         data = json.loads(Path(path).read_text())
     except OSError as error:
@@ -40,8 +48,8 @@ def delay_items(path: Path) -> list[dict]:
         parts = name.split("/")
         if len(parts) < 3 or parts[2] != "delay":
             continue
-        if len(parts) not in (5, 6) or (len(parts) == 6 and parts[5] != "between"):
-            raise ReportError(f"{path}: delay item name '{name}' is not CELL/CORNER/delay/ARC/EDGE[/between]")
+        if len(parts) not in (5, 6) or (len(parts) == 6 and not PLACES.fullmatch(parts[5])):
+            raise ReportError(f"{path}: delay item name '{name}' is not {FORMS}, N from 1")
         table = item.get("table_ps")
         ngspice = item.get("ngspice_ps")
         if not _number(table) or not isinstance(ngspice, list) or not ngspice \

@@ -24,9 +24,9 @@ class TableFill:
         self.cell = runs.cell
 
     def run(self) -> None:
+        """Screen every point that refinement did not, then run each entry's states."""
         runs = self.runs
-        for arc in self.arcs:
-            runs.choose_near(arc)
+        runs.screen([point for point in self.points if point not in runs.index_points], self.arcs)
         runs.simulate([item for point in self.points for arc in self.arcs
                        for item in runs.items(point, arc, runs.grid(arc))])
 
@@ -38,7 +38,8 @@ class TableFill:
             tables[f"cell_{edge}"] = runs.table(point, arc, "delay", edge)
             tables[f"{edge}_transition"] = runs.table(point, arc, "transition", edge)
             tables[f"{edge}_power"] = runs.table(point, arc, "energy", edge)
-            states = sorted({state for slew, load in runs.grid(arc) for state in runs.states(point, arc, slew, load)})
+            states = sorted({state for slew, load in runs.grid(arc)
+                             for state in runs.states(point, arc, slew, load, edge)})
             labels[edge] = [arc.states[state].state.label() for state in states]
         return tables, labels
 
@@ -72,9 +73,11 @@ class TableFill:
                     raise CharacterisationError(f"{self.cell.name}: input {pin} drives no arc")
                 for arc in arcs:
                     for state in range(len(arc.states)):
-                        request = runs.switch_request(point, arc, state, settings.capacitance_slew,
-                                                      settings.capacitance_load, kind="capacitance")
-                        group.append((("capacitance", point, pin, arc, state), request))
+                        for edge in EDGES:
+                            request = runs.switch_request(point, arc, state, settings.capacitance_slew,
+                                                          settings.capacitance_load, kind="capacitance",
+                                                          input_edges=(edge,))
+                            group.append((("capacitance", point, pin, arc, state, edge), request))
             supplies = tuple(runs.harness(point.section).supplies())
             for bits in itertools.product((0, 1), repeat=len(inputs)):
                 levels = dict(zip(inputs, bits))
@@ -89,10 +92,11 @@ class TableFill:
         leakage = {}
         for key, result in results.items():
             if key[0] == "capacitance":
-                samples.setdefault(key[1:3], []).append((result["rise"]["capacitance"],
-                                                         result["fall"]["capacitance"]))
+                edge = key[5]
+                samples.setdefault((key[1], key[2], edge), []).append(result[edge]["capacitance"])
             else:
                 leakage[key[1:]] = result["power"]
-        capacitance = {key: (float(np.mean([rise for rise, _ in values])), float(np.mean([fall for _, fall in values])))
-                       for key, values in samples.items()}
+        capacitance = {(point, pin): (float(np.mean(samples[(point, pin, "rise")])),
+                                      float(np.mean(samples[(point, pin, "fall")])))
+                       for point, pin, edge in samples if edge == "rise"}
         return capacitance, leakage

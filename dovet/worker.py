@@ -18,7 +18,7 @@ EDGES            = ("rise", "fall")
 SETTLE_TOLERANCE = 0.10      # outcome: within 10 % of the rail
 WINDOW_TOLERANCE = 1e-3      # window: settled to 0.1 % so the supply charge is complete
 WINDOW_ATTEMPTS  = 5
-POINTS_PER_EDGE  = 500       # at least this many samples a transient of one edge
+POINTS_PER_EDGE  = 500       # uniform step of the transient of one edge, stop / POINTS_PER_EDGE
 LEVEL_TOLERANCE  = 1e-6      # inputs and supplies against the stimulus, fraction of vdd
 CURRENT_NOISE    = 1e-12     # amperes, ngspice's default abstol on each supply current
 
@@ -39,10 +39,11 @@ class Edges:
 
 @dataclass(frozen=True)
 class SwitchRequest:
-    """One input rises, and in a second run falls; delay, slew and energy of both edges.
+    """Input edges of one pin, each a transient of its own; delay, slew and energy of each.
 
-    A delay request measures the output, a capacitance request the charge
-    drawn from the input source.
+    A delay run of the bench runs the one input edge whose output edge it
+    serves. A request with `samples` runs that many steps a window in place
+    of POINTS_PER_EDGE, as a reference.
     """
     context:     str
     kind:        str                       # "delay" or "capacitance"
@@ -59,6 +60,12 @@ class SwitchRequest:
     loads:       dict = field(default_factory=dict)     # output pin: farad
     supplies:    tuple = ()                # (supply pin, "vdd" or "gnd")
     first_edge:  float = 2e-11
+    input_edges: tuple = EDGES             # the input edges run, in EDGES order
+    samples:     int = 0                   # uniform steps a window; 0 for POINTS_PER_EDGE
+
+    def sense(self, input_edge: str) -> str:
+        """Output edge after an input edge."""
+        return self.senses[EDGES.index(input_edge)]
 
     def ramp(self, input_edge: str) -> float:
         return self.ramp_rise if input_edge == "rise" else self.ramp_fall
@@ -104,9 +111,16 @@ class LeakageRequest:
                         tuple(sorted(self.loads.items())))
 
 
-def transient(stop: float) -> tuple[float, float, float]:
-    """Step, stop and largest step of the transient of one edge."""
-    return stop / POINTS_PER_EDGE, stop, stop / POINTS_PER_EDGE
+def transient(stop: float, samples: int = 0) -> tuple[float, float, float]:
+    """Step, stop and largest step of the transient of one edge.
+
+    The step is uniform over the window. ngspice 45 holds one largest step
+    for a whole analysis, and neither a coarse largest step with tight
+    trtol and reltol nor a shorter window met the reference of 4000 samples
+    (reports/edge_sampling.md).
+    """
+    points = samples or POINTS_PER_EDGE
+    return stop / points, stop, stop / points
 
 
 def supply_levels(supplies: tuple, vdd: float) -> tuple:
@@ -159,18 +173,31 @@ def _static_power(session, supplies, vdd, moment, time) -> float:
 
 
 def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list[str]) -> dict:
-    """Both input edges, each in a transient of its own from a DC operating point.
+    """The request's input edges, each in a transient of its own from a DC operating point.
 
     Internal nodes of a stack start settled, as after a long wait: one run
     with the fall a short window after the rise gave a222oi_1 output-rise
     delays 4 % to 8 % short of the settled ones.
     """
+    if not request.input_edges or any(edge not in EDGES for edge in request.input_edges):
+        raise SimulationError(f"{request.context}: input edges {request.input_edges!r} are not of {EDGES}")
     result = {"window": request.window}
-    for input_edge, output_edge in zip(EDGES, request.senses):
+    for input_edge in request.input_edges:
+        output_edge = request.sense(input_edge)
         figures, window = run_edge(session, request, input_edge, output_edge, inputs, outputs)
         result[input_edge] = figures
         result["window"] = max(result["window"], window)
     return result
+
+
+def supplied_energy(session, request: SwitchRequest, time, begin: float, end: float) -> float:
+    """Energy drawn from the vdd supplies between two moments."""
+    supplied = 0.0
+    for pin, level in request.supplies:
+        if level == "vdd":
+            counter = session.vector("q_" + supply_source(pin).lower())
+            supplied -= request.vdd * (sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
+    return supplied
 
 
 def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str, inputs: list[str],
@@ -182,7 +209,7 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
         stimulus = request.stimulus(input_edge, stop, inputs)
         check_loads(request.context, stimulus, outputs)
         session.apply(stimulus)
-        session.tran(*transient(stop))
+        session.tran(*transient(stop, request.samples))
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())
@@ -228,13 +255,13 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
         raise MeasurementError(f"{request.context}: output {output_edge} edge fell outside its window")
     slew = transition(time, output, vdd, lower, upper, rising_out, begin) / edges.derate
 
-    # supply energy, less leakage and the charge of loads that rose
-    supplied = 0.0
-    for pin, level in request.supplies:
-        if level == "vdd":
-            counter = session.vector("q_" + supply_source(pin).lower())
-            supplied -= vdd * (sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
-    leakage = _static_power(session, request.supplies, vdd, end, time)
+    # Supply energy, less leakage and the charge of loads that rose. Leakage is
+    # the static power of the operating point before the edge: at the end of
+    # the window a node inside a stack can still be charging with the output
+    # settled (a222oi_1 at -40 C and 1.20 V drew 47 nW there against 4.5 pW
+    # settled), and that current taken as leakage put the energy 6 % low.
+    supplied = supplied_energy(session, request, time, begin, end)
+    leakage = _static_power(session, request.supplies, vdd, begin, time)
     energy = supplied - leakage * (end - begin)
     for name in outputs:
         wave = session.vector(name.lower())

@@ -55,3 +55,25 @@ def test_run_without_held_out_report_fails(tmp_path):
     (build / "report.json").write_text(json.dumps(report))
     with pytest.raises(SystemExit, match="cannot read the held-out runs"):
         main(["--clone", str(tmp_path), "--cores", "0,1", "--output", str(tmp_path / "out.md")])
+
+
+# ----------------------------------------------------------------------------
+# Aims of the run cost, each just inside and just past
+# ----------------------------------------------------------------------------
+
+def run_figures(runs=16000, seconds=600.0, total=1500, core_per_run=0.05) -> dict:
+    return {"runs": runs, "seconds": seconds, "times": {"total": total}, "core_per_run": core_per_run}
+
+
+@pytest.mark.parametrize("changes, failing", [
+    ({}, None),
+    ({"runs": 16001}, 0),
+    ({"seconds": 600.5}, 1),
+    ({"total": 1501}, 2),
+    ({"core_per_run": 0.0501}, 3),
+])
+def test_aims_just_inside_and_just_past(changes, failing):
+    from dovet.benchmark import aims
+
+    verdicts = [met for _, _, met in aims(run_figures(**changes), cores=2)]
+    assert verdicts == [position != failing for position in range(4)]

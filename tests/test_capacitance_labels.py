@@ -51,7 +51,7 @@ class ChargeRunner:
                 continue
             assert isinstance(request, SwitchRequest) and request.kind == "capacitance"
             results.append({edge: {"capacitance": CHARGES[request.pin][edge] / request.vdd,
-                                   "window": request.window} for edge in EDGES})
+                                   "window": request.window} for edge in request.input_edges})
         return results
 
 
@@ -78,10 +78,11 @@ def written_pins(pins, tmp_path_factory):
     return {pin: cell.get("pin", pin).attributes for pin in NAND.inputs}
 
 
-def test_every_input_is_run_for_capacitance(pins):
+def test_every_input_is_run_for_capacitance_once_an_edge(pins):
     _, runner, _, _ = pins
     switched = [request for request in runner.requests if isinstance(request, SwitchRequest)]
-    assert sorted(request.pin for request in switched) == ["A", "B"]
+    assert sorted((request.pin, request.input_edges) for request in switched) == [
+        ("A", ("fall",)), ("A", ("rise",)), ("B", ("fall",)), ("B", ("rise",))]
 
 
 @pytest.mark.parametrize("pin", ["A", "B"])

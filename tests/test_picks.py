@@ -131,6 +131,7 @@ def runs():
     arc = next(arc for arc in cell_arcs(cell) if arc.name == "A1 to Y")
     runs.slews[arc] = [1e-11, 1e-10]
     runs.loads[arc] = [1e-15, 1e-14]
+    runs.set_probes(arc)
     runs.index_points = (NOMINAL,)
     return runs, arc
 
@@ -186,12 +187,20 @@ def test_slew_reach_takes_the_larger_edge(slower):
     assert end == flow.slews[arc][-1]
 
 
-def test_other_point_states_are_the_fewest_and_most(runs):
+@pytest.mark.parametrize("order", [1, -1], ids=["fewest first", "fewest last"])
+def test_screened_states_are_the_fewest_and_most(runs, order):
     runs, arc = runs
     flow = flow_for("sky130_fd_sc_hd__a22oi_1", supply_scaled)
-    flow.state_runs.near = {(arc, (1e-11, 1e-15)): (0, 1), (arc, (1e-10, 1e-15)): (2,),
-                            (arc, (1e-11, 1e-14)): (0, 1, 2)}
-    assert flow.other_point_states(arc) == (1, 3)
+    screens = [((NOMINAL, arc, "rise"), (0, 1)), ((NOMINAL, arc, "fall"), (2,)), ((COLD, arc, "rise"), (0, 1, 2))]
+    flow.state_runs.screens = dict(screens[::order])
+    assert flow.screened_states(arc) == (1, 3)
+
+
+def test_screened_states_of_an_arc_never_screened_fail(runs):
+    runs, arc = runs
+    flow = flow_for("sky130_fd_sc_hd__a22oi_1", supply_scaled)
+    with pytest.raises(CharacterisationError, match="no point was screened"):
+        flow.screened_states(arc)
 
 
 # ----------------------------------------------------------------------------

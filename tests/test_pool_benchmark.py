@@ -21,7 +21,7 @@ TIME = """\tCommand being timed: "dovet run configs/benchmark_a222oi.toml --jobs
 def folder(tmp_path, time_text=TIME, cache=None, timing=None):
     (tmp_path / "time.txt").write_text(time_text)
     report = {"simulations": 10000, "model_parses": 8, "cache": cache or {"hits": 0, "misses": 0},
-              "timing": timing or {"parse": 80.0, "apply": 40.0, "tran": 1300.0, "op": 0.0}}
+              "timing": timing or {"parse": 80.0, "apply": 40.0, "tran": 1300.0, "op": 0.0, "transients": 16000}}
     (tmp_path / "report.json").write_text(json.dumps(report))
     return tmp_path
 
@@ -33,8 +33,14 @@ def test_figures_against_hand_values(tmp_path):
     assert figures["wall"] == pytest.approx(220.0, rel=1e-6, abs=0)
     assert figures["share"] == pytest.approx(1600.0 / (8 * 220.0), rel=1e-6, abs=0)
     assert figures["core_per_run"] == pytest.approx(0.16, rel=1e-6, abs=0)
+    assert figures["core_per_transient"] == pytest.approx(0.1, rel=1e-6, abs=0)
     assert figures["per_run"]["tran"] == pytest.approx(0.13, rel=1e-6, abs=0)
     assert figures["per_run"]["other"] == pytest.approx((1600.0 - 1420.0) / 10000, rel=1e-6, abs=0)
+
+
+def test_report_without_transients_fails(tmp_path):
+    with pytest.raises(BenchmarkError, match="no count of transient analyses"):
+        measure(folder(tmp_path, timing={"parse": 80.0, "apply": 40.0, "tran": 1300.0, "op": 0.0}), cores=8)
 
 
 def test_hours_in_the_wall_time(tmp_path):

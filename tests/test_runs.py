@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_runs.py
-# Side states an entry runs away from the index points
+# State screen per point and output edge
 # ----------------------------------------------------------------------------
 
 import pytest
 
 from dovet.errors import CharacterisationError
 from dovet.points import Point
-from dovet.runs import NEAR_ABSOLUTE, NEAR_RELATIVE, near_states
+from dovet.runs import SCREEN_ABSOLUTE, SCREEN_RELATIVE, probe_positions, screened
 
 PS = 1e-12
 
@@ -17,44 +17,66 @@ def figures(*delays):
 
 
 def test_constants():
-    assert NEAR_RELATIVE == 0.10
-    assert NEAR_ABSOLUTE == 2e-12
+    assert SCREEN_RELATIVE == 0.02
+    assert SCREEN_ABSOLUTE == 1e-12
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_state_just_inside_ten_percent_is_near(order):
-    delays = [400 * PS, 400 * PS * (1 - 0.099)]
-    assert near_states(figures(*[delays[position] for position in order])) == {0, 1}
+def test_state_just_inside_two_percent_is_kept(order):
+    delays = [400 * PS, 400 * PS * (1 - 0.0199)]
+    assert screened(figures(*[delays[position] for position in order])) == {0, 1}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_state_just_past_ten_percent_is_not(order):
-    delays = [400 * PS, 400 * PS * (1 - 0.101)]
+def test_state_just_past_two_percent_is_not(order):
+    delays = [400 * PS, 400 * PS * (1 - 0.0201)]
     slowest = order.index(0)
-    assert near_states(figures(*[delays[position] for position in order])) == {slowest}
+    assert screened(figures(*[delays[position] for position in order])) == {slowest}
 
 
-def test_two_picosecond_floor_for_short_delays():
-    # 10 % of 5 ps is 0.5 ps; the floor keeps a state 1.9 ps short
-    assert near_states(figures(5 * PS, 3.1 * PS)) == {0, 1}
-    assert near_states(figures(5 * PS, 2.9 * PS)) == {0}
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_one_picosecond_floor_just_inside(order):
+    # 2 % of 30 ps is 0.6 ps; the floor keeps a state 0.99 ps short
+    delays = [30 * PS, 29.01 * PS]
+    assert screened(figures(*[delays[position] for position in order])) == {0, 1}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_one_picosecond_floor_just_past(order):
+    delays = [30 * PS, 28.99 * PS]
+    slowest = order.index(0)
+    assert screened(figures(*[delays[position] for position in order])) == {slowest}
 
 
 def test_negative_delays_measured_from_the_largest():
-    # a slow input ramp gives negative delays; 10 % of |-30 ps| is 3 ps
-    assert near_states(figures(-30 * PS, -32.9 * PS, -33.1 * PS)) == {0, 1}
+    # a slow input ramp gives negative delays; 2 % of |-100 ps| is 2 ps
+    assert screened(figures(-100 * PS, -101.9 * PS, -102.1 * PS)) == {0, 1}
 
 
 def test_garbled_figure_fails():
     with pytest.raises(Exception):
-        near_states({0: float("nan"), 1: 1 * PS})
+        screened({0: float("nan"), 1: 1 * PS})
     with pytest.raises(Exception):
-        near_states({})
+        screened({})
+
+
+def test_probe_positions_are_first_middle_and_last():
+    slews = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    loads = [10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
+    assert probe_positions(slews, loads) == [(slew, load) for slew in (1.0, 4.0, 7.0) for load in (10.0, 40.0, 70.0)]
 
 
 # ----------------------------------------------------------------------------
 # States of an entry
 # ----------------------------------------------------------------------------
+
+INDEX = Point("tt", 25.0, 1.8)
+OTHER = Point("tt", 100.0, 1.8)
+SECOND = Point("tt", -40.0, 1.2)
+SLEWS = [1e-11, 2e-11, 5e-11, 1e-10]
+LOADS = [1e-15, 2e-15, 5e-15, 1e-14]
+OFF_PROBE = (2e-11, 2e-15)          # an entry of the 4 by 4 grid that is no probe
+
 
 @pytest.fixture
 def runs():
@@ -67,80 +89,202 @@ def runs():
     cell = kit.cell("sky130_fd_sc_hd__a222oi_1")
     runs = StateRuns(kit, cell, IndexSettings(), runner=None)
     arc = next(arc for arc in cell_arcs(cell) if arc.name == "A1 to Y")
-    runs.slews[arc] = [1e-11, 1e-10]
-    runs.loads[arc] = [1e-15, 1e-14]
+    runs.slews[arc] = list(SLEWS)
+    runs.loads[arc] = list(LOADS)
+    runs.set_probes(arc)
     runs.index_points = (INDEX,)
     return runs, arc
 
 
-INDEX = Point("tt", 25.0, 1.8)
-OTHER = Point("tt", 100.0, 1.8)
+def fake_results(runs, arc, point, delays, positions=None):
+    """Results of every state at the given positions; delays[state] is (output rise, output fall).
+
+    Each slew is half its delay, so the slowest state has the largest slew too.
+    """
+    positions = positions or [(slew, load) for slew in runs.slews[arc] for load in runs.loads[arc]]
+    for slew, load in positions:
+        for state, (rise, fall) in enumerate(delays):
+            runs.results[(point, arc, state, slew, load)] = {
+                "rise": {"edge": "fall", "delay": fall, "transition": 0.5 * fall, "energy": 1e-15},
+                "fall": {"edge": "rise", "delay": rise, "transition": 0.5 * rise, "energy": 1e-15}}
 
 
-def test_grid_entry_at_an_index_point_runs_every_state(runs):
+def test_probe_entry_runs_every_state(runs):
     runs, arc = runs
-    assert runs.states(INDEX, arc, 1e-10, 1e-15) == tuple(range(9))
+    for edge in ("rise", "fall"):
+        assert runs.states(OTHER, arc, 1e-10, 1e-15, edge) == tuple(range(9))
 
 
-def test_position_between_entries_without_states_fails(runs):
+def test_judged_cell_centre_runs_every_state_at_its_point_only(runs):
     runs, arc = runs
-    with pytest.raises(CharacterisationError, match="no states were chosen between"):
-        runs.states(INDEX, arc, 3e-11, 1e-15)
+    runs.screens[(OTHER, arc, "rise")] = (2,)
+    runs.every_state_at(INDEX, arc, OFF_PROBE)
+    assert runs.states(INDEX, arc, *OFF_PROBE, "rise") == tuple(range(9))
+    assert runs.states(OTHER, arc, *OFF_PROBE, "rise") == (2,)
 
 
-def test_entry_at_another_point_without_states_fails(runs):
+def test_entry_of_an_unscreened_point_fails(runs):
     runs, arc = runs
-    with pytest.raises(CharacterisationError, match="has no states from the index points"):
-        runs.states(OTHER, arc, 1e-10, 1e-15)
+    with pytest.raises(CharacterisationError, match="no states were screened for the rise output"):
+        runs.states(OTHER, arc, *OFF_PROBE, "rise")
 
 
-def fake_results(runs, arc, point, delays):
-    """Results of every state at every grid entry; delays[state] is (output rise, output fall)."""
-    for slew in runs.slews[arc]:
-        for load in runs.loads[arc]:
-            for state, (rise, fall) in enumerate(delays):
-                runs.results[(point, arc, state, slew, load)] = {
-                    "rise": {"edge": "fall", "delay": fall, "transition": 1e-11, "energy": 1e-15},
-                    "fall": {"edge": "rise", "delay": rise, "transition": 1e-11, "energy": 1e-15}}
-
-
-SECOND = Point("tt", -40.0, 1.2)
-
-
-def test_states_near_at_either_index_point_and_either_edge(runs):
+def test_entry_with_no_states_fails(runs):
     runs, arc = runs
-    runs.index_points = (INDEX, SECOND)
-    far = (100 * PS, 100 * PS)
-    first = [far] * 9
-    second = [far] * 9
-    first[0] = (200 * PS, 200 * PS)           # slowest at both points
-    second[0] = (200 * PS, 200 * PS)
-    first[3] = (185 * PS, 100 * PS)           # near on the rising output at the first point only
-    second[5] = (100 * PS, 181 * PS)          # near on the falling output at the second point only
-    first[7] = (179 * PS, 179 * PS)           # just past 10 % at both points
-    second[7] = (179 * PS, 179 * PS)
-    fake_results(runs, arc, INDEX, first)
-    fake_results(runs, arc, SECOND, second)
-    runs.choose_near(arc)
-    for slew in runs.slews[arc]:
-        for load in runs.loads[arc]:
-            assert runs.states(OTHER, arc, slew, load) == (0, 3, 5)
-
-    # at the other point state 7 is slowest but was not near at an index point
-    other = list(second)
-    other[7] = (300 * PS, 300 * PS)
-    fake_results(runs, arc, OTHER, other)
-    assert runs.entry(OTHER, arc, 1e-10, 1e-15, "rise", "delay") == pytest.approx(200 * PS, rel=1e-6, abs=0)
+    runs.screens[(OTHER, arc, "fall")] = ()
+    with pytest.raises(CharacterisationError, match="has no states"):
+        runs.states(OTHER, arc, *OFF_PROBE, "fall")
 
 
-def test_position_between_entries_runs_the_states_tied_at_its_corners(runs):
+def test_arc_without_probes_fails(runs):
+    runs, arc = runs
+    del runs.probes[arc]
+    with pytest.raises(CharacterisationError, match="no probe entries"):
+        runs.states(OTHER, arc, *OFF_PROBE, "rise")
+
+
+@pytest.mark.parametrize("probe", [(1e-11, 1e-15), (1e-10, 1e-14)], ids=["first entry", "last entry"])
+def test_state_slowest_at_one_probe_entry_only_is_kept(runs, probe):
     runs, arc = runs
     delays = [(100 * PS, 100 * PS)] * 9
-    delays[2] = (150 * PS, 100 * PS)                     # slowest rising output
-    delays[4] = (100 * PS, 150 * PS)                     # slowest falling output
-    delays[6] = (150 * PS * (1 - 0.0009), 100 * PS)      # within the 0.1 % tie
-    delays[8] = (150 * PS * (1 - 0.0011), 100 * PS)      # just past it
+    delays[0] = (200 * PS, 200 * PS)
+    fake_results(runs, arc, OTHER, delays)
+    special = list(delays)
+    special[4] = (250 * PS, 100 * PS)             # slowest on the rising output at one probe entry
+    fake_results(runs, arc, OTHER, special, positions=[probe])
+    runs.choose_screen(OTHER, arc)
+    assert runs.screens[(OTHER, arc, "rise")] == (0, 4)
+    assert runs.screens[(OTHER, arc, "fall")] == (0,)
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_state_slowest_on_one_edge_runs_on_that_edge_only(runs, order):
+    runs, arc = runs
+    delays = [(150 * PS, 150 * PS)] * 9
+    if order == "rise first":
+        delays[3] = (200 * PS, 50 * PS)           # slowest rising output, fastest falling
+        slow_edge, fast_edge = "rise", "fall"
+    else:
+        delays[3] = (50 * PS, 200 * PS)
+        slow_edge, fast_edge = "fall", "rise"
+    fake_results(runs, arc, OTHER, delays, positions=runs.probes[arc])
+    runs.choose_screen(OTHER, arc)
+    assert runs.screens[(OTHER, arc, slow_edge)] == (3,)
+    assert 3 not in runs.screens[(OTHER, arc, fast_edge)]
+    items = runs.items(OTHER, arc, [OFF_PROBE])
+    assert [item[5] for item in items if item[2] == 3] == [slow_edge]
+    assert sorted(item[2] for item in items if item[5] == fast_edge) == [0, 1, 2, 4, 5, 6, 7, 8]
+
+
+class CountingRunner:
+    """Answers every request with one delay a state, and keeps each request."""
+
+    def __init__(self, delays, arc):
+        self.delays = delays
+        self.arc = arc
+        self.requests = []
+
+    def run(self, harness, requests):
+        results = []
+        for request in requests:
+            self.requests.append(request)
+            state = self.state(request)
+            result = {"window": request.window}
+            for input_edge in request.input_edges:
+                output_edge = request.sense(input_edge)
+                rise, fall = self.delays[state]
+                delay = rise if output_edge == "rise" else fall
+                result[input_edge] = {"edge": output_edge, "delay": delay, "transition": 0.5 * delay,
+                                      "energy": 1e-15}
+            results.append(result)
+        return results
+
+    def state(self, request):
+        return next(number for number, item in enumerate(self.arc.states) if item.state.as_dict() == request.levels)
+
+
+def test_run_simulates_the_one_input_edge_of_its_output_edge(runs):
+    runs, arc = runs
+    delays = [(100 * PS, 100 * PS)] * 9
+    runner = CountingRunner(delays, arc)
+    runs.runner = runner
+    runs.simulate([(OTHER, arc, 0, 1e-10, 1e-15, "rise"), (OTHER, arc, 0, 1e-10, 1e-15, "rise")])
+    assert len(runner.requests) == 1
+    assert runner.requests[0].input_edges == ("fall",)          # A1 to Y is negative unate
+    assert runs.runs == 1
+    assert runs.edge_runs == {"rise": 1, "fall": 0}
+    runs.simulate([(OTHER, arc, 0, 1e-10, 1e-15)])
+    assert [request.input_edges for request in runner.requests] == [("fall",), ("rise",)]
+    assert runs.edge_runs == {"rise": 1, "fall": 1}
+
+
+def test_state_slowest_far_from_the_index_points_lands_in_the_table(runs):
+    # A state 12 % faster than the slowest at both index points is slowest at
+    # a point far from them. The screen of that point runs it, so its table
+    # holds the slowest state's delay.
+    runs, arc = runs
+    runs.index_points = (INDEX, SECOND)
+    at_index = [(100 * PS, 100 * PS)] * 9
+    at_index[0] = (200 * PS, 200 * PS)
+    at_index[7] = (176 * PS, 176 * PS)
+    at_other = [(100 * PS, 100 * PS)] * 9
+    at_other[0] = (200 * PS, 200 * PS)
+    at_other[7] = (210 * PS, 210 * PS)
+    delays = {INDEX: at_index, SECOND: at_index, OTHER: at_other}
+
+    class PointRunner(CountingRunner):
+        def run(self, harness, requests):
+            results = []
+            for request in requests:
+                point = next(point for point in delays if point.temperature == request.temperature
+                             and point.vdd == request.vdd)
+                self.delays = delays[point]
+                results += super().run(harness, [request])
+            return results
+
+    runs.runner = PointRunner(at_index, arc)
+    runs.screen([INDEX, SECOND, OTHER], [arc])
+    for point in (INDEX, SECOND):
+        assert runs.screens[(point, arc, "rise")] == (0,)
+    assert runs.screens[(OTHER, arc, "rise")] == (7,)
+    runs.simulate(runs.items(OTHER, arc, [OFF_PROBE]))
+    assert runs.entry(OTHER, arc, *OFF_PROBE, "rise", "delay") == pytest.approx(210 * PS, rel=1e-9, abs=0)
+    assert runs.entry(OTHER, arc, *OFF_PROBE, "fall", "delay") == pytest.approx(210 * PS, rel=1e-9, abs=0)
+
+
+def test_state_slowest_at_a_judged_centre_joins_the_screen_of_its_point(runs):
+    # every state runs at a centre that refinement judges, so a state slowest
+    # there screens as at a probe entry, for that point and output edge only
+    runs, arc = runs
+    delays = [(100 * PS, 100 * PS)] * 9
+    delays[0] = (200 * PS, 200 * PS)
     fake_results(runs, arc, INDEX, delays)
-    corners = [(slew, load) for slew in runs.slews[arc] for load in runs.loads[arc]]
-    assert runs.choose_between(INDEX, arc, (3e-11, 3e-15), corners) == (2, 4, 6)
-    assert runs.states(INDEX, arc, 3e-11, 3e-15) == (2, 4, 6)
+    fake_results(runs, arc, OTHER, delays)
+    centre = list(delays)
+    centre[6] = (203 * PS, 100 * PS)
+    fake_results(runs, arc, INDEX, centre, positions=[OFF_PROBE])
+    fake_results(runs, arc, OTHER, centre, positions=[OFF_PROBE])
+    runs.every_state_at(INDEX, arc, OFF_PROBE)
+    runs.choose_screen(INDEX, arc)
+    runs.choose_screen(OTHER, arc)
+    assert runs.screens[(INDEX, arc, "rise")] == (0, 6)
+    assert runs.screens[(INDEX, arc, "fall")] == (0,)
+    assert runs.screens[(OTHER, arc, "rise")] == (0,)
+
+
+@pytest.mark.parametrize("order", ["slew state first", "slew state last"])
+def test_state_of_the_largest_slew_joins_the_screen(runs, order):
+    # the table takes the largest slew over the states run, so a state whose
+    # slew leads at a probe entry runs everywhere, though its delay does not
+    runs, arc = runs
+    slow, slewed = (2, 5) if order == "slew state first" else (5, 2)
+    for slew, load in [(slew, load) for slew in runs.slews[arc] for load in runs.loads[arc]]:
+        for state in range(9):
+            delay = 200 * PS if state == slow else 100 * PS
+            transition = 90 * PS if state == slewed else 50 * PS
+            runs.results[(OTHER, arc, state, slew, load)] = {
+                edge: {"edge": arc.output_edge(state, edge), "delay": delay, "transition": transition,
+                       "energy": 1e-15} for edge in ("rise", "fall")}
+    runs.choose_screen(OTHER, arc)
+    for edge in ("rise", "fall"):
+        assert runs.screens[(OTHER, arc, edge)] == tuple(sorted((slow, slewed)))

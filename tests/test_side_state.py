@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from dovet.side_state import ABSOLUTE, RELATIVE, ReportError, check, main
+from dovet.side_state import ABSOLUTE, RELATIVE, ReportError, check, delay_items, main
 
 CASES = Path(__file__).parent / "cases"
 NAME = "sky130_fd_sc_hd__a222oi_1/tt_025C_1v80/delay/A1-Y/rise"
+BEND = "sky130_fd_sc_hd__inv_1/ff_100C_1v95/delay/A-Y/rise/bend1"
 
 
 def report(tmp_path, *items) -> Path:
@@ -124,3 +125,71 @@ def test_report_without_delay_items_fails(tmp_path):
 def test_garbled_item_fails(tmp_path, item):
     with pytest.raises(ReportError):
         check(report(tmp_path, item))
+
+
+# ----------------------------------------------------------------------------
+# Items at sharp bends
+# ----------------------------------------------------------------------------
+
+def test_bend_items_of_a_real_report_are_read():
+    items = delay_items(CASES / "side_state_bends.json")
+    endings = [item["name"].split("/")[-1] for item in items]
+    assert len(items) == 9
+    assert sorted(ending for ending in endings if ending.startswith("bend")) == ["bend1", "bend2", "bend3"]
+    assert endings.count("between") == 3
+    assert check(CASES / "side_state_bends.json") == ([], 9)
+    assert main([str(CASES / "side_state_bends.json")]) == 0
+
+
+def test_bend_item_of_a_real_report_is_judged(tmp_path):
+    data = json.loads((CASES / "side_state_bends.json").read_text())
+    bend = next(item for item in data["checks"]["arcs"]["items"] if item["name"].endswith("/delay/A-Y/rise/bend3"))
+    bend["table_ps"] = max(bend["ngspice_ps"]) - 2.5
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+
+    lines, count = check(path)
+    assert count == 9
+    assert [line.split(":")[0] for line in lines] == [bend["name"]]
+    assert main([str(path)]) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("table, ngspice, missed", [
+    (95.1, [60.0, 100.0], False),      # 4.9 ps short: over 2 ps, under 5 %
+    (94.9, [60.0, 100.0], True),
+    (18.1, [12.0, 20.0], False),       # 1.9 ps short: over 5 %, under 2 ps
+    (17.9, [12.0, 20.0], True),
+])
+def test_bend_item_at_the_bounds(tmp_path, order, table, ngspice, missed):
+    lines, count = check(report(tmp_path, delay(table, ngspice[::order], name=BEND)))
+    assert count == 1
+    assert len(lines) == (1 if missed else 0)
+    assert all(line.startswith(BEND + ":") for line in lines)
+
+
+@pytest.mark.parametrize("ending", ["bend2", "bend10"])
+def test_later_bends_are_read(tmp_path, ending):
+    name = BEND.replace("bend1", ending)
+    lines, count = check(report(tmp_path, delay(14.0, [13.1, 13.1], name=BEND), delay(20.0, [20.8, 20.8], name=name)))
+    assert (lines, count) == ([], 2)
+
+
+@pytest.mark.parametrize("ending", ["bend", "bend0", "bendx", "bend-1", "wobble"])
+def test_unknown_item_kind_fails(tmp_path, ending):
+    path = report(tmp_path, delay(13.4, [13.1], name=BEND), delay(13.4, [13.1], name=BEND.replace("bend1", ending)))
+    with pytest.raises(ReportError, match=r"is not CELL/CORNER/delay/ARC/EDGE\[/between\|/bendN\]"):
+        check(path)
+    assert main([str(path)]) == 1
+
+
+@pytest.mark.parametrize("item", [
+    {"name": BEND, "ngspice_ps": [13.1, 13.1]},
+    {"name": BEND, "table_ps": None, "ngspice_ps": [13.1, 13.1]},
+    {"name": BEND, "table_ps": 13.4},
+])
+def test_bend_item_without_its_numbers_fails(tmp_path, item):
+    path = report(tmp_path, delay(42.2, [42.1, 42.1], name=BEND.replace("rise/bend1", "fall")), item)
+    with pytest.raises(ReportError, match="lacks a table_ps number"):
+        check(path)
+    assert main([str(path)]) == 1

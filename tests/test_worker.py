@@ -33,7 +33,7 @@ class SyntheticSession:
         self.unsettled = unsettled          # input edge whose first window ends short of the rail
         self.tail = tail                    # seconds the time vector runs past the stop
         self.charge = charge or {}          # input edge: charge drawn from VPWR over the run, coulombs
-        self.current = current              # VPWR current after the input ramp, amperes
+        self.current = current              # VPWR current before the input edge, amperes
         self.attempts = {"rise": 0, "fall": 0}
         self.runs = 0
 
@@ -66,7 +66,10 @@ class SyntheticSession:
         # VPWR: its charge counter ramps over the input edge; source current is negative when drawn
         counter = -self.charge.get(edge, 0.0) / CHARGE_SCALE
         self.vpwr_counter = counter * np.clip((self.time - pwl[2]) / (pwl[4] - pwl[2]), 0.0, 1.0)
-        self.vpwr_current = np.where(self.time < pwl[4], -10.0 * self.current, -self.current)
+        # ten times the static current on the ramp and three times after it,
+        # as with a node inside a stack still charging at the stop
+        self.vpwr_current = np.where(self.time <= pwl[2], -self.current,
+                                     np.where(self.time < pwl[4], -10.0 * self.current, -3.0 * self.current))
         self.input_counter = self.vpwr_counter if edge == "rise" else -self.vpwr_counter
 
     def vector(self, name):
@@ -183,9 +186,9 @@ def test_reported_window_is_the_longer_of_the_two_edges(unsettled):
 
 
 def test_energy_against_hand_value():
-    # 20 fC drawn on the input fall (output rise), 5 fC on the rise, and a
-    # static 10 nA left in VPWR at the stop (ten times that until the input
-    # ramp ends) taken as leakage over the run from first_edge to the stop
+    # 20 fC drawn on the input fall (output rise), 5 fC on the rise, and the
+    # static 10 nA of VPWR before the edge taken as leakage over the run from
+    # first_edge to the stop (ten times that on the ramp, three times at the stop)
     current = 10e-9
     session = SyntheticSession(charge={"rise": 5e-15, "fall": 20e-15}, current=current)
     result = run_switch(session, request(), ["A"], ["Y"])

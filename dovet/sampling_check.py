@@ -1,0 +1,618 @@
+# ----------------------------------------------------------------------------
+# sampling_check.py
+# Edge sampling against a reference of uniform samples
+# ----------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import shlex
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dovet import config
+from dovet.arcs import Arc, cell_arcs
+from dovet.bench import run_folder
+from dovet.errors import DovetError, KitError
+from dovet.index import IndexSetup
+from dovet.kits import get_kit
+from dovet.kits.base import SCALE, CellInfo, parse_unit
+from dovet.liberty_reader import LibertyError, read_liberty, table_values
+from dovet.points import Point
+from dovet.runner import Runner
+from dovet.runs import StateRuns, canonical
+from dovet.worker import POINTS_PER_EDGE, SwitchRequest
+
+DELAY_RELATIVE    = 0.005
+DELAY_ABSOLUTE    = 0.5e-12      # seconds
+SLEW_RELATIVE     = 0.005
+SLEW_ABSOLUTE     = 0.5e-12      # seconds
+ENERGY_RELATIVE   = 0.01
+REFERENCE_SAMPLES = 4000         # uniform steps of stop / 4000 on the same deck
+
+FIGURES = ("delay", "transition", "energy")
+BOUNDS  = {"delay":      (DELAY_RELATIVE, DELAY_ABSOLUTE),
+           "transition": (SLEW_RELATIVE, SLEW_ABSOLUTE),
+           "energy":     (ENERGY_RELATIVE, 0.0)}
+NAMES   = {"delay": "delay", "transition": "slew", "energy": "internal energy"}
+EDGES   = ("rise", "fall")
+KINDS   = ("slope", "product", "reference")
+COMMAND = "python -m dovet.sampling_check"
+
+
+class SamplingError(DovetError):
+    """The edge sampling check cannot be run or judged."""
+
+
+# ----------------------------------------------------------------------------
+# Written libraries
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ArcIndex:
+    """Index of one arc in a written library, in seconds and farads."""
+    slews:       tuple
+    loads:       tuple
+    transitions: dict              # output edge: output slew table, rows by input slew
+
+
+def library_file(folder: Path, corner: str) -> Path:
+    """The one library that `dovet run` wrote for a corner."""
+    found = sorted((Path(folder) / corner).glob("*.lib"))
+    if not found:
+        raise SamplingError(f"no library of corner {corner} in {Path(folder) / corner}; "
+                            f"run `dovet run` on the same configuration first")
+    if len(found) > 1:
+        raise SamplingError(f"{Path(folder) / corner} holds {len(found)} libraries, expected one")
+    return found[0]
+
+
+def _units(library, source: str) -> tuple[float, float]:
+    """Time and capacitance units of a library, in seconds and farads."""
+    if "time_unit" not in library.attributes:
+        raise SamplingError(f"{source}: the library has no time_unit")
+    loads = library.complex_values("capacitive_load_unit")
+    if len(loads) != 1 or len(loads[0]) != 2 or loads[0][1].lower()[-1:] != "f":
+        raise SamplingError(f"{source}: the library has no valid capacitive_load_unit")
+    try:
+        time_unit = parse_unit(library.attributes["time_unit"], "s", source)
+        capacitance_unit = float(loads[0][0]) * SCALE[loads[0][1].lower()[:-1]]
+    except (KitError, ValueError, KeyError) as error:
+        raise SamplingError(f"{source}: the library units cannot be read: {error}") from None
+    return time_unit, capacitance_unit
+
+
+def _axis(values, name: str, where: str) -> tuple:
+    if len(values) < 1 or not all(value > 0.0 for value in values) or np.any(np.diff(values) <= 0.0):
+        raise SamplingError(f"{where}: {name} is not a rising list of positive values")
+    return tuple(float(value) for value in values)
+
+
+def read_library(path: Path, arcs: dict) -> tuple[dict, dict]:
+    """Index and transition tables of every arc, and the max_capacitance of each output.
+
+    `arcs` maps each cell name to its (input, output) pairs. The results are
+    keyed by (cell, input, output) and (cell, output).
+    """
+    source = str(path)
+    try:
+        library = read_liberty(path)
+    except LibertyError as error:
+        raise SamplingError(str(error)) from None
+    time_unit, capacitance_unit = _units(library, source)
+
+    indexes = {}
+    capacitances = {}
+    # cells, outputs and arcs
+    for cell_name, pairs in arcs.items():
+        cells = library.find("cell", cell_name)
+        if not cells:
+            raise SamplingError(f"{source}: cell {cell_name} is missing from the library")
+        if len(cells) != 1:
+            raise SamplingError(f"{source}: cell {cell_name} is given {len(cells)} times, expected once")
+        cell = cells[0]
+        for output in sorted({output for _, output in pairs}):
+            pins = cell.find("pin", output)
+            if not pins:
+                raise SamplingError(f"{source}: {cell_name} output {output} is missing from the library")
+            if len(pins) != 1:
+                raise SamplingError(f"{source}: {cell_name} output {output} is given {len(pins)} times, "
+                                    f"expected once")
+            pin = pins[0]
+            try:
+                capacitance = float(pin.attributes["max_capacitance"]) * capacitance_unit
+            except (KeyError, ValueError):
+                raise SamplingError(f"{source}: {cell_name} output {output} has no max_capacitance") from None
+            if not (math.isfinite(capacitance) and capacitance > 0.0):
+                raise SamplingError(f"{source}: {cell_name} output {output} has a max_capacitance of "
+                                    f"{capacitance:g} F")
+            capacitances[(cell_name, output)] = capacitance
+
+            for input_pin in [input_pin for input_pin, owner in pairs if owner == output]:
+                label = f"{cell_name} arc {input_pin} to {output}"
+                timings = [timing for timing in pin.find("timing")
+                           if timing.attributes.get("related_pin", "").strip('"') == input_pin]
+                if not timings:
+                    raise SamplingError(f"{source}: {label} is missing from the library")
+                if len(timings) != 1:
+                    raise SamplingError(f"{source}: {label} has {len(timings)} timing groups, expected one")
+                indexes[(cell_name, input_pin, output)] = _arc_index(library, timings[0], source, label,
+                                                                     (time_unit, capacitance_unit))
+    return indexes, capacitances
+
+
+def _arc_index(library, timing, source: str, label: str, units: tuple) -> ArcIndex:
+    where = f"{source}: {label}"
+    time_unit, capacitance_unit = units
+    axes = None
+    transitions = {}
+    for edge in EDGES:
+        tables = timing.find(f"{edge}_transition")
+        if len(tables) != 1:
+            raise SamplingError(f"{where} has {len(tables)} {edge}_transition tables, expected one")
+        table = tables[0]
+        templates = library.find("lu_table_template", table.name)
+        try:
+            slews, loads, values = table_values(table, templates[0] if len(templates) == 1 else None)
+        except LibertyError as error:
+            # the reader's message names the file and line already
+            raise SamplingError(f"{label}: {error}") from None
+        if loads is None:
+            raise SamplingError(f"{where}: the {edge}_transition table has no load index")
+        if axes is not None and (len(slews) != len(axes[0]) or len(loads) != len(axes[1])
+                                 or np.any(slews != axes[0]) or np.any(loads != axes[1])):
+            raise SamplingError(f"{where}: the rise and fall transition tables have different indexes")
+        axes = (slews, loads)
+        if not np.all(values > 0.0):
+            raise SamplingError(f"{where}: the {edge}_transition table holds a slew that is not positive")
+        transitions[edge] = values * time_unit
+    return ArcIndex(_axis(axes[0] * time_unit, "index_1", where),
+                    _axis(axes[1] * capacitance_unit, "index_2", where), transitions)
+
+
+# ----------------------------------------------------------------------------
+# Worst entries
+# ----------------------------------------------------------------------------
+
+def worst_entries(transitions) -> list[tuple[int, int]]:
+    """(row, column) of the four corners of a table and of its largest output slew, each once.
+
+    A largest slew that a corner shares is that corner, so the table then
+    gives four entries.
+    """
+    values = np.asarray(transitions, dtype=float)
+    if values.ndim != 2 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise SamplingError(f"a transition table of shape {values.shape} with every value finite is needed")
+    last_row, last_column = values.shape[0] - 1, values.shape[1] - 1
+    corners = [(0, 0), (0, last_column), (last_row, 0), (last_row, last_column)]
+
+    largest = values.max()
+    tied = [corner for corner in corners if values[corner] == largest]
+    if tied:
+        pick = tied[0]
+    else:
+        row, column = np.unravel_index(int(np.argmax(values)), values.shape)
+        pick = (int(row), int(column))
+
+    entries = []
+    for entry in corners + [pick]:
+        if entry not in entries:
+            entries.append(entry)
+    return entries
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def _finite(value) -> bool:
+    return isinstance(value, (int, float, np.floating)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def ratio(figure: str, product, reference) -> float:
+    """Difference of the product from the reference as a multiple of the figure's bound."""
+    relative, absolute = BOUNDS[figure]
+    for kind, value in (("product", product), ("reference", reference)):
+        if not _finite(value):
+            raise SamplingError(f"the {kind} {NAMES[figure]} is {value!r}, not a finite number")
+    bound = max(relative * abs(reference), absolute)
+    if not bound > 0.0:
+        raise SamplingError(f"the reference {NAMES[figure]} is 0, which leaves no bound to judge against")
+    return abs(float(product) - float(reference)) / bound
+
+
+def compare(product: dict, reference: dict, output_edge: str) -> dict:
+    """Ratios of delay, slew and energy of one product run against its reference."""
+    for kind, figures in (("product", product), ("reference", reference)):
+        if figures.get("edge") != output_edge:
+            raise SamplingError(f"the {kind} run measured the output {figures.get('edge')!r}, "
+                                f"not the {output_edge}")
+    return {figure: ratio(figure, product[figure], reference[figure]) for figure in FIGURES}
+
+
+def passed(ratios: dict) -> bool:
+    return all(ratios[figure] <= 1.0 for figure in FIGURES)
+
+
+def worst_item(items: list, figure: str) -> dict:
+    """The item with the largest ratio of one figure, the first on an exact tie."""
+    if not items:
+        raise SamplingError("no item to judge")
+    best = items[0]
+    for item in items[1:]:
+        if item["ratios"][figure] > best["ratios"][figure]:
+            best = item
+    return best
+
+
+def groups(items: list) -> list[dict]:
+    """Runs compared, worst item of each figure and outcome of every cell and output edge."""
+    keyed: dict = {}
+    for item in items:
+        keyed.setdefault((item["cell"], item["output_edge"]), []).append(item)
+    return [{"cell": cell, "output_edge": edge, "runs": len(members),
+             "worst": {figure: worst_item(members, figure) for figure in FIGURES},
+             "passed": all(member["passed"] for member in members)}
+            for (cell, edge), members in keyed.items()]
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def _bound_text(figure: str) -> str:
+    relative, absolute = BOUNDS[figure]
+    if absolute:
+        return f"{relative:.1%} or {absolute * 1e12:g} ps, whichever is larger"
+    return f"{relative:.0%} of the reference"
+
+
+def report_text(data: dict) -> str:
+    """The Markdown datasheet of one check."""
+    state = ("The work tree was dirty: `git status --porcelain` listed changes, so the figures belong to the "
+             "files as they stood and not to that commit alone." if data["dirty"]
+             else "The work tree was clean.")
+    lines = [
+        "# Edge sampling check",
+        "",
+        f"Generated by `{COMMAND}` from the libraries in `{data['libraries']}` that `dovet run` wrote for "
+        f"`{data['config']}`, one for each of the corners {', '.join(data['corners'])}.",
+        "",
+        "## 1. Run",
+        "",
+        f"The command was `{data['command']}` at commit {data['commit']}. {state} "
+        f"The check ran {data['ngspice']} on {data['jobs']} lanes, one ngspice worker each, and its process "
+        f"could use {data['usable_cores']} of the machine's {data['cores']} cores.",
+        "",
+        "## 2. Bounds",
+        "",
+        "Each cell, arc and output edge runs at the four corners of its table and at its entry of largest output "
+        "slew, at every corner of the bench and in every sensitising side state. The product run takes the "
+        f"transient of the bench (a uniform step of stop / {data['product_samples']}) and the reference run a "
+        f"uniform step of stop / {data['samples']} on the same deck and window. The bounds that every comparison "
+        "must hold are given in the table below.",
+        "",
+        "| Figure          | Bound                                    |",
+        "|-----------------|------------------------------------------|",
+    ]
+    for figure in FIGURES:
+        lines.append(f"| {NAMES[figure]:15} | {_bound_text(figure):40} |")
+
+    # errors by cell and output edge
+    lines += ["", "## 3. Errors", ""]
+    for number, group in enumerate(groups(data["items"]), start=1):
+        outcome = "all within their bounds" if group["passed"] else "not all within their bounds"
+        lines += [
+            f"### 3.{number} {group['cell']}, output {group['output_edge']}",
+            "",
+            f"The {group['runs']} comparisons of this output edge are {outcome}, and the worst of each figure "
+            "is given in the table below.",
+            "",
+            "| Figure          | Error / bound | Arc      | Slew (ps) | Load (fF) | Corner         | State        "
+            "| Result |",
+            "|-----------------|--------------:|----------|----------:|----------:|----------------|--------------"
+            "|--------|",
+        ]
+        for figure in FIGURES:
+            item = group["worst"][figure]
+            value = item["ratios"][figure]
+            lines.append(f"| {NAMES[figure]:15} | {value:13.3f} | {item['arc']:8} | {item['slew'] * 1e12:9.4g} | "
+                         f"{item['load'] * 1e15:9.4g} | {item['corner']:14} | {item['state']:12} | "
+                         f"{'pass' if value <= 1.0 else 'miss':6} |")
+        lines.append("")
+    misses = [item for item in data["items"] if not item["passed"]]
+    if misses:
+        lines.append(f"{len(misses)} of {len(data['items'])} comparisons miss a bound; the JSON of the check "
+                     "lists each of them.")
+    else:
+        lines.append(f"Every one of the {len(data['items'])} comparisons lies within its bounds.")
+
+    # cost
+    cost = data["cost"]
+    lines += [
+        "",
+        "## 4. Cost",
+        "",
+        "The process time of the ngspice workers for each kind of run, from the runner's batch usage, is given in "
+        "the table below. The slope runs find each corner's output slope at the end of the slew axis, as the "
+        "bench does, so that the product runs start from the bench's windows.",
+        "",
+        "| Kind                       |  Runs | Core seconds a run | Transients a run |",
+        "|----------------------------|------:|-------------------:|-----------------:|",
+    ]
+    labels = {"slope": "slope, bench transient", "product": "product, bench transient",
+              "reference": f"reference, {data['samples']} samples"}
+    for kind in KINDS:
+        figures = cost[kind]
+        runs = figures["runs"]
+        lines.append(f"| {labels[kind]:26} | {runs:5d} | {figures['seconds'] / runs:18.4f} | "
+                     f"{figures['transients'] / runs:16.3f} |")
+    product, reference = cost["product"], cost["reference"]
+    factor = (reference["seconds"] / reference["runs"]) / (product["seconds"] / product["runs"])
+    lines += ["", f"A reference run costs {factor:.1f} times the core time of a product run.", ""]
+    return "\n".join(lines)
+
+
+def miss_lines(items: list) -> list[str]:
+    lines = []
+    for item in items:
+        if item["passed"]:
+            continue
+        figures = ", ".join(f"{NAMES[figure]} {item['ratios'][figure]:.3f}" for figure in FIGURES
+                            if item["ratios"][figure] > 1.0)
+        lines.append(f"{item['cell']} arc {item['arc']} output {item['output_edge']} at {item['corner']} "
+                     f"state {item['state']} slew {item['slew'] * 1e12:.4g} ps load {item['load'] * 1e15:.4g} fF: "
+                     f"{figures} of the bound")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Flow:
+    """One cell's arcs and the runs that build its requests."""
+    cell:            CellInfo
+    arcs:            list
+    points:          list
+    max_capacitance: dict           # output pin: farad
+    runs:            StateRuns
+
+
+@dataclass(frozen=True)
+class Planned:
+    cell:        str
+    arc:         Arc
+    output_edge: str
+    point:       Point
+    state:       int
+    slew:        float
+    load:        float
+    largest:     bool              # the table's entry of largest output slew
+    request:     SwitchRequest
+
+
+def usage_delta(runner, before: dict, runs: int) -> dict:
+    return {"runs": runs, "seconds": runner.usage["total"] - before["total"],
+            "transients": runner.usage["transients"] - before["transients"]}
+
+
+def find_slopes(flows: list, runner) -> dict:
+    """Each corner's output slope, found the way the bench's index set-up finds it.
+
+    A product run's window scales with that slope, so without it the runs
+    would start from the guessed slope and settle in other windows than the
+    bench's.
+    """
+    before = dict(runner.usage)
+    runs_before = sum(flow.runs.runs for flow in flows)
+
+    def one(flow):
+        setup = IndexSetup(flow.runs, flow.arcs, flow.points, flow.points[0])
+        setup.max_capacitance = dict(flow.max_capacitance)
+        setup.find_slew_axis()
+
+    with ThreadPoolExecutor(max_workers=len(flows)) as pool:
+        list(pool.map(one, flows))
+    return usage_delta(runner, before, sum(flow.runs.runs for flow in flows) - runs_before)
+
+
+def run_kind(planned: list, runner, harness) -> tuple[list, dict]:
+    """Results of every planned request, every harness at once, and the usage of the batch."""
+    keyed: dict = {}
+    for position, item in enumerate(planned):
+        keyed.setdefault((item.cell, item.point.section), []).append(position)
+    before = dict(runner.usage)
+
+    def one(key):
+        positions = keyed[key]
+        return key, runner.run(harness(*key), [planned[position].request for position in positions])
+
+    with ThreadPoolExecutor(max_workers=len(keyed)) as pool:
+        answers = dict(pool.map(one, list(keyed)))
+    results = [None] * len(planned)
+    for key, positions in keyed.items():
+        for position, result in zip(positions, answers[key]):
+            results[position] = result
+    return results, usage_delta(runner, before, len(planned))
+
+
+def plan(flows: list, libraries: dict) -> list[Planned]:
+    """Product requests at the worst entries of every table, in every side state."""
+    planned = []
+    for flow in flows:
+        runs, cell = flow.runs, flow.cell
+        for arc in flow.arcs:
+            for output_edge in EDGES:
+                for point in flow.points:
+                    index = libraries[point.name][(cell.name, arc.input, arc.output)]
+                    values = index.transitions[output_edge]
+                    largest = float(np.max(values))
+                    for row, column in worst_entries(values):
+                        slew, load = canonical(index.slews[row]), canonical(index.loads[column])
+                        for state in range(len(arc.states)):
+                            input_edge = runs.input_edge(arc, state, output_edge)
+                            request = runs.switch_request(point, arc, state, slew, load,
+                                                          input_edges=(input_edge,))
+                            planned.append(Planned(cell.name, arc, output_edge, point, state, slew, load,
+                                                   bool(values[row, column] == largest), request))
+    return planned
+
+
+def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) -> tuple[list, dict, str]:
+    """Every compared item, the usage of each kind of run and the ngspice version."""
+    kit = get_kit(bench.kit, model_library=bench.library)
+    kit.check_files()
+    cells = [kit.cell(name) for name in bench.cells]
+    arcs = {cell.name: cell_arcs(cell) for cell in cells}
+    pairs = {name: [(arc.input, arc.output) for arc in owned] for name, owned in arcs.items()}
+
+    # every library is read before any run
+    libraries = {}
+    capacitances = {}
+    for point in bench.points:
+        libraries[point.name], capacitances[point.name] = read_library(library_file(folder, point.name), pairs)
+
+    # the bench writes one max_capacitance for an output at every corner
+    maxima = {}
+    for cell in cells:
+        for output in sorted({arc.output for arc in arcs[cell.name]}):
+            values = {canonical(capacitances[point.name][(cell.name, output)]) for point in bench.points}
+            if len(values) != 1:
+                raise SamplingError(f"{cell.name} output {output}: the libraries give max_capacitance "
+                                    f"{sorted(values)}, not one value")
+            maxima.setdefault(cell.name, {})[output] = values.pop()
+
+    runner = Runner(run_folder(runs_root), jobs, cache=None)
+    try:
+        flows = [Flow(cell, arcs[cell.name], list(bench.points), maxima[cell.name],
+                      StateRuns(kit, cell, bench.index, runner, bench.options)) for cell in cells]
+        usage = {"slope": find_slopes(flows, runner)}
+
+        # product runs, then references, so that each kind's usage stands apart
+        planned = plan(flows, libraries)
+        if not planned:
+            raise SamplingError(f"{bench.source}: the libraries give no entry to compare")
+        by_cell = {flow.cell.name: flow.runs for flow in flows}
+
+        def harness(cell_name, section):
+            return by_cell[cell_name].harness(section)
+
+        print(f"sampling check: {len(planned)} product runs", file=sys.stderr)
+        products, usage["product"] = run_kind(planned, runner, harness)
+        references = [dataclasses.replace(item, request=dataclasses.replace(item.request,
+                                                                            samples=REFERENCE_SAMPLES))
+                      for item in planned]
+        print(f"sampling check: {len(references)} reference runs", file=sys.stderr)
+        results, usage["reference"] = run_kind(references, runner, harness)
+        version = runner.version or ""
+    finally:
+        runner.close()
+
+    # comparisons
+    items = []
+    for item, product, reference in zip(planned, products, results):
+        input_edge = item.request.input_edges[0]
+        context = item.request.context
+        try:
+            ratios = compare(product[input_edge], reference[input_edge], item.output_edge)
+        except SamplingError as error:
+            raise SamplingError(f"{context}: {error}") from None
+        items.append({
+            "cell":               item.cell,
+            "arc":                item.arc.name,
+            "output_edge":        item.output_edge,
+            "input_edge":         input_edge,
+            "corner":             item.point.name,
+            "state":              item.arc.states[item.state].state.label(),
+            "slew":               item.slew,
+            "load":               item.load,
+            "largest_slew_entry": item.largest,
+            "product":            {key: product[input_edge][key] for key in FIGURES + ("window",)},
+            "reference":          {key: reference[input_edge][key] for key in FIGURES + ("window",)},
+            "ratios":             ratios,
+            "passed":             passed(ratios),
+        })
+    return items, usage, version
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def git_state() -> tuple[str, bool]:
+    """Short commit and whether the work tree holds changes, of the repository of this package."""
+    folder = Path(__file__).resolve().parent
+    try:
+        commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "-C", str(folder), "status", "--porcelain"],
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SamplingError(f"cannot read the commit of {folder}: {error}") from None
+    if not commit:
+        raise SamplingError(f"git gave no commit for {folder}")
+    return commit, bool(status.strip())
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(
+        prog=COMMAND, description="compare the transient of the bench's switching runs with a reference "
+                                  f"of {REFERENCE_SAMPLES} uniform samples at the worst entries of every table")
+    parser.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
+    parser.add_argument("--libraries", default="build/lib", help="folder of the libraries that `dovet run` wrote")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="lanes, each running one ngspice worker at a time")
+    parser.add_argument("--output", default="reports/edge_sampling.md", help="Markdown report")
+    parser.add_argument("--json", default="build/edge_sampling.json", help="every compared item")
+    arguments = parser.parse_args(argv)
+
+    try:
+        bench = config.load(arguments.config)
+        commit, dirty = git_state()
+        items, usage, version = check(bench, Path(arguments.libraries), arguments.jobs)
+        data = {
+            "command":      " ".join([COMMAND] + [shlex.quote(argument) for argument in argv]),
+            "commit":       commit,
+            "dirty":        dirty,
+            "config":       bench.source,
+            "libraries":    arguments.libraries,
+            "corners":      [point.name for point in bench.points],
+            "ngspice":      version,
+            "jobs":         arguments.jobs,
+            "usable_cores": len(os.sched_getaffinity(0)),
+            "cores":        os.cpu_count(),
+            "samples":      REFERENCE_SAMPLES,
+            "product_samples": POINTS_PER_EDGE,
+            "bounds":       {figure: {"relative": BOUNDS[figure][0], "absolute": BOUNDS[figure][1]}
+                             for figure in FIGURES},
+            "cost":         usage,
+            "passed":       all(item["passed"] for item in items),
+            "items":        items,
+        }
+        text = report_text(data)
+    except DovetError as error:
+        print(f"sampling check: {error}", file=sys.stderr)
+        return 1
+
+    for path, content in ((Path(arguments.json), json.dumps(data, indent=2) + "\n"),
+                          (Path(arguments.output), text)):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(content)
+    print(text)
+    for line in miss_lines(items):
+        print(f"sampling check: miss: {line}", file=sys.stderr)
+    return 0 if data["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -52,13 +52,15 @@ The commands of `dovet` are listed below.
 
 `signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
 
-A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. Signoff runs the side states at its sample points but passed tables below the slowest of them (row `dovet:tool:side_state`), so CI reads its arcs items again:
+A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, for each output edge, the states that came within 2 % or 1 ps of the slowest at one of that point's probe entries.
+
+Signoff runs the side states at its sample points but passed tables below the slowest of them (row `dovet:tool:side_state`), so CI reads its arcs items again:
 
 ```
 .venv/bin/python -m dovet.side_state build/signoff/sky130/report.json
 ```
 
-The check fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
+The check reads the delay items on the grid, between grid points and at sharp bends (`.../bendN`), and fails on an item kind it does not know. It fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
 
 The planted faults of the project are `[[fault]]` entries of `signoff/sky130.toml`, each a patch in `tests/faults` that signoff applies to a copy of the project. `pinned_temperature.patch` runs every deck at 27 C whatever its point. Its own test, `tests/test_sweep_runs.py`, sweeps inv_1 with `--no-cache` and compares the fitted temperature slope at the centre entry with a hand-written deck run at -40 C and 125 C, within 10 %.
 
@@ -84,4 +86,4 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of the 
 
 ## 6. Reports
 
-`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the fitted coefficients at the centre entry, the residuals and the held-out errors of every fit, and names the commit and command that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run, split into model parse, run set-up and transient analysis, and the share of the cores used, for one cell before and after the reset-free runs and the shared queue of the worker pool. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the fitted coefficients at the centre entry, the residuals and the held-out errors of every fit, and names the commit and command that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
