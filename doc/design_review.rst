@@ -274,6 +274,41 @@ The findings below come from the review of the landings up to commit a7d5d4a, nu
    * - 31
      - The fall-output states of a222oi_1 lie within a few % of each other, so a screen of 5 % keeps all of them at every entry, and the count falls on neither edge.
      - medium
-     - The screen margin is 2 % or 1 ps, charged to the arc bound beside the interpolation's half of it, and the screen is kept per point and per output edge.
+     - The screen margin is 2 % or 1 ps, charged to the arc bound beside the interpolation's half of it, and the screen is kept per point and per output edge. The margin did not cut the fall side: at the largest load every fall-output state still lies within 2 % (finding C2).
      - The runs per cell and output edge and the fewest and most screened states of every arc in ``reports/ci_benchmark.md``.
+
+8. Findings while cutting the run cost
+======================================
+
+The findings below were made with ``dovet run`` of the default bench on 8 lanes and with ``python -m dovet.sampling_check`` (``reports/edge_sampling.md``), after the change to runs of one input edge and the state screen per point and output edge. They change Sections 4.1 and 5 of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A screen on delay alone kept a state out of the grid entries whose output slew was the largest at the probe entries. The slew table, which takes the largest slew over the states run at an entry, then held every state at the probe entries and cell centres and fewer elsewhere, so refinement took A1 to Y and A2 to Y of a222oi_1 to 15 by 15 points and still left both out of the libraries (fall_transition at tt_100C_1v80 interpolated 161.4 ps against 181.3 ps, 100 of 196 cells past the arc bound).
+     - high
+     - A state joins the screen when its delay or its output slew is within 2 % or 1 ps of the largest at a screening entry. At the index points the judged cell centres, which run every state, screen as the probe entries do. The same run then kept 9 by 7 to 13 by 11 points on every a222oi_1 arc and left no arc out.
+     - ``tests/test_runs.py`` (the state of the largest slew joins the screen in both orders, a state slowest at a judged centre joins the screen of its own point and edge only) and ``dovet run`` of the default bench with no arc left out.
+   * - C2
+     - On a222oi_1 the screen keeps nearly every state. At the probe entries of the largest load (44.09 fF) every fall-output state lies within 2 % of the slowest at every corner, so the screen of the fall output holds 7 to 9 of the 9 states, and the rise output 3 to 5. Every state at every judged cell centre of the two index points adds 720 cells x 9 states x 2 edges x 2 points, or 25,920 runs. The CI characterisation of the four cells took 67,694 runs of one input edge (a222oi_1 59,470), against 31,712 runs of two input edges before, so the transients fell by none.
+     - high
+     - None within the rule as planned. The counts stand on the pending list (``dovet:ci_budget``, ``dovet:run_cost``). Two other rules were counted on the results of the same bench, by variants of the code that are not committed, and neither reaches the aim: a screen local to the quadrant of the probe grid that holds each entry would run 21,867 of the 27,908 screened grid runs of a222oi_1, and cell centres run in the screened states in place of every state would take 51,502 runs for a222oi_1 (59,726 in all) with no arc left out.
+     - ``reports/ci_benchmark.md`` (runs per cell and output edge, screened states per arc).
+   * - C3
+     - The uniform step of stop / 500 misses a reference of 4000 steps on the same deck at the worst entries of the locked corners: 172 of 1857 comparisons, with slew up to 2.92 times the bound of 0.5 % or 0.5 ps (buf_1 A to X rise at 1650 ps and 0.5 fF, tt_100C_1v80, 40.12 ps against 38.66 ps), delay up to 1.36 times, and internal energy up to 7.97 times 1 % where the energy lies near zero (nand2_1 A to Y fall at 1650 ps and 141.4 fF, -0.067 fJ against -0.073 fJ). A slow input ramp into a small load leaves about seven samples on an output edge of 40 ps in a window of 2.9 ns. No coarser setting was found that meets the reference. ngspice 45 holds one largest step for a whole transient, a coarse largest step (stop / 70) with trtol 1 and reltol 1e-4 left 8 samples on the slow-input output edge of inv_1 (slew 2.3 times the bound at tt_025C_1v80), stop / 250 missed the slew of inv_1 by 1.9 times at tt_100C_1v80, and a window without its second input ramp put the internal energy of a222oi_1 5.5 % low at 1650 ps and 0.5 fF. These three settings were run in one libngspice session against the same request with 4000 steps, by scripts that are not committed.
+     - medium
+     - The uniform step of stop / 500 stays, and the check stands on the pending list (``dovet:edge_sampling``) with its figures.
+     - ``reports/edge_sampling.md`` and ``tests/test_sampling_check.py``.
+   * - C4
+     - The energy of an edge took as leakage the supply current at the end of the window. For a222oi_1 A1 to Y at -40 C and 1.20 V, 100 ps and 10 fF, input fall, an internal node was still charging there with the output settled (47 nW against 4.5 pW at the end of a window twice as long), so the energy came out 6 % low in the shorter window. This was run in one libngspice session by a script that is not committed.
+     - medium
+     - Leakage is the static power of the DC operating point before the edge.
+     - ``tests/test_worker.py`` (a synthetic run whose supply current differs before the edge, on the ramp and at the stop, against a hand value).
 
