@@ -52,7 +52,7 @@ The commands of `dovet` are listed below.
 
 `signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
 
-A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, for each output edge, the states that came within 2 % or 1 ps of the slowest at one of that point's probe entries.
+A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, for each output edge, the states whose delay or output slew came within 2 % or 1 ps of the largest at one of that point's probe entries, or at the index points at one of the judged cell centres.
 
 Signoff runs the side states at its sample points but passed tables below the slowest of them (row `dovet:tool:side_state`), so CI reads its arcs items again:
 
