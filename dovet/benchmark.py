@@ -109,11 +109,16 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="write the CI time benchmark report")
     parser.add_argument("--clone", required=True, help="folder of the clone that ran .ci/run")
     parser.add_argument("--before", help="folder of a clone of an earlier commit that ran .ci/run the same way")
-    parser.add_argument("--cores", required=True, help="cores the runs were pinned to, as given to taskset")
+    parser.add_argument("--cores", required=True, help="cores the run was pinned to, as given to taskset")
+    parser.add_argument("--before-cores", help="cores the earlier run was pinned to (default: --cores)")
+    parser.add_argument("--note", default="", help="a sentence on what else the machine ran meanwhile")
     parser.add_argument("--output", default="reports/ci_benchmark.md")
     arguments = parser.parse_args(argv)
 
     cores = len(arguments.cores.split(","))
+    before_cores = arguments.before_cores or arguments.cores
+    if len(before_cores.split(",")) != cores:
+        raise SystemExit("benchmark: both runs must be held to the same number of cores")
     after = measure(Path(arguments.clone), cores)
     before = measure(Path(arguments.before), cores) if arguments.before else None
     runs = [run for run in (before, after) if run is not None]
@@ -130,11 +135,15 @@ def main(argv=None) -> int:
         "",
         "## 1. Runs",
         "",
-        f"Each run was `taskset -c {arguments.cores} bash .ci/run` on a fresh clone of {names}, "
+        f"Each run was `taskset -c CORES bash .ci/run` on a fresh clone of {names}, "
         f"with an empty HOME and an empty result cache (report.json gives 0 cache hits), so every deck was simulated. "
-        f"The machine has {os.cpu_count()} cores, and each run was held to {cores} of them. A run of the earlier "
-        "commit simulated both input edges of a side state in one ngspice run, and a run of the later one simulates "
-        "the one input edge whose output edge it serves, so the transient analyses compare the two.",
+        f"The machine has {os.cpu_count()} cores, and each run was held to {cores} of them "
+        + (f"(cores {before_cores} for commit {before['commit']} and {arguments.cores} for commit {after['commit']}). "
+           if before else f"(cores {arguments.cores}). ")
+        + (f"{arguments.note} " if arguments.note else "")
+        + ("A run of the earlier commit simulated both input edges of a side state in one ngspice run, and a run of "
+           "the later one simulates the one input edge whose output edge it serves, so the transient analyses "
+           "compare the two." if before else ""),
         "",
         "## 2. Figures",
         "",
@@ -180,11 +189,15 @@ def main(argv=None) -> int:
     for aim, figure, met in aims(after, cores):
         lines.append(f"| {aim} | {figure} | {'yes' if met else 'no'} |")
     budget = BUDGET_MINUTES * 60 - after["times"]["total"]
+    room = (f"The later run leaves {budget / 60:.1f} minutes for the configuration comparison proofs, which are not "
+            f"built yet, or {budget * cores / after['core_per_run']:.0f} ngspice runs at its core time per run."
+            if budget >= 0 else
+            f"The later run is {-budget / 60:.1f} minutes over them, so it leaves no time for the configuration "
+            "comparison proofs, which are not built yet.")
     lines += [
         "",
         f"CI must end within 60 minutes on 2 cores with 10 minutes to spare, so .ci/run has {BUDGET_MINUTES} minutes. "
-        f"The later run leaves {budget / 60:.1f} minutes for the configuration comparison proofs, which are not built "
-        f"yet, or {max(budget, 0) * cores / after['core_per_run']:.0f} ngspice runs at its core time per run.",
+        + room,
     ]
     missed = missed_arcs(after["report"])
     lines.append("")
