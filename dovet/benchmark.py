@@ -50,12 +50,20 @@ def measure(clone: Path, cores: int) -> dict:
         sample_runs, sample_hits = sample["simulations"], sample["cache"]["hits"]
     except (OSError, ValueError, KeyError) as error:
         raise SystemExit(f"benchmark: cannot read the held-out runs from {sample_path}: {error!r}") from None
+    cells = report.get("cells")
+    if not cells:
+        raise SystemExit("benchmark: report.json lists no cell")
+
+    # a report that counts runs by output edge comes from runs of one input edge
+    single = {"edge_runs" in cell for cell in cells}
+    if len(single) != 1:
+        raise SystemExit("benchmark: report.json counts runs by output edge for some cells only")
     commit = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
     runs = report["simulations"]
     seconds = report["seconds"]
-    return {"commit": commit, "times": times, "report": report, "timing": timing, "runs": runs,
-            "seconds": seconds, "core_per_run": seconds * cores / runs,
+    return {"commit": commit, "single_edge": single.pop(), "times": times, "report": report, "timing": timing,
+            "runs": runs, "seconds": seconds, "core_per_run": seconds * cores / runs,
             "transients": timing["transients"], "core_per_transient": seconds * cores / timing["transients"],
             "sample_runs": sample_runs, "sample_hits": sample_hits}
 
@@ -65,7 +73,7 @@ def figure_rows(run: dict, cores: int) -> list[tuple[str, str]]:
     seconds, runs = run["seconds"], run["runs"]
     return [
         ("ngspice runs of the characterisation step", f"{runs}"),
-        ("input edges simulated a run", "1" if "edge_runs" in report["cells"][0] else "2"),
+        ("input edges simulated a run", "1" if run["single_edge"] else "2"),
         ("transient analyses (window retries included)", f"{timing['transients']:.0f}"),
         ("model parses (one per worker process)", f"{report['model_parses']}"),
         ("characterisation step, wall time", f"{seconds:.0f} s ({seconds / 60:.1f} min)"),

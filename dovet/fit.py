@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from dovet.errors import DovetError
-from dovet.kits.base import parse_unit
+from dovet.kits.base import library_units
 from dovet.liberty_reader import LibertyError, read_liberty, table_values
 from dovet.points import Point
 
@@ -112,9 +112,7 @@ def read_library(path: Path) -> tuple[Point, list]:
     except LibertyError as error:
         raise FitError(str(error)) from None
     point = library_point(library, source)
-    time_unit = parse_unit(_attribute(library, "time_unit", source).strip('"'), "s", source)
-    load_value, load_unit = library.complex_values("capacitive_load_unit")[0]
-    capacitance_unit = float(load_value) * parse_unit("1" + load_unit.strip().strip('"'), "f", source)
+    time_unit, capacitance_unit = library_units(library, source)
     templates = {group.name: group for group in library.find("lu_table_template")}
     tables = []
     for cell in library.find("cell"):

@@ -70,10 +70,6 @@ class Refinement:
         runs.screen(points, self.arcs)
         for round_number in range(settings.passes + 1):
 
-            # grid entries: every state at the probes, the screened states elsewhere
-            runs.simulate([item for point in points for arc in self.arcs
-                           for item in runs.items(point, arc, runs.grid(arc))])
-
             # centre of every cell not judged yet, in every state
             open_cells = {}
             items = []
@@ -88,7 +84,8 @@ class Refinement:
                         items += runs.items(point, arc, [middle])
             runs.simulate(items)
 
-            # states near the slowest at a centre join the screen, and the grid runs them too
+            # States near the slowest at a centre join the screen. The grid then runs
+            # every state at the probes and the screened states elsewhere.
             for point in points:
                 for arc in self.arcs:
                     runs.choose_screen(point, arc)
@@ -149,8 +146,6 @@ class Refinement:
                 break
 
         # every cell of the final grid judged again, on the screens as they ended
-        runs.simulate([item for point in points for arc in self.arcs
-                       for item in runs.items(point, arc, runs.grid(arc))])
         for arc in self.arcs:
             slews, loads = runs.slews[arc], runs.loads[arc]
             final = [self._midpoint_errors(arc, slews, loads, row, column) for row, column in cells(slews, loads)]

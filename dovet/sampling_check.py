@@ -23,7 +23,7 @@ from dovet.bench import run_folder
 from dovet.errors import DovetError, KitError
 from dovet.index import IndexSetup
 from dovet.kits import get_kit
-from dovet.kits.base import SCALE, CellInfo, parse_unit
+from dovet.kits.base import CellInfo, library_units
 from dovet.liberty_reader import LibertyError, read_liberty, table_values
 from dovet.points import Point
 from dovet.runner import Runner
@@ -76,17 +76,10 @@ def library_file(folder: Path, corner: str) -> Path:
 
 def _units(library, source: str) -> tuple[float, float]:
     """Time and capacitance units of a library, in seconds and farads."""
-    if "time_unit" not in library.attributes:
-        raise SamplingError(f"{source}: the library has no time_unit")
-    loads = library.complex_values("capacitive_load_unit")
-    if len(loads) != 1 or len(loads[0]) != 2 or loads[0][1].lower()[-1:] != "f":
-        raise SamplingError(f"{source}: the library has no valid capacitive_load_unit")
     try:
-        time_unit = parse_unit(library.attributes["time_unit"], "s", source)
-        capacitance_unit = float(loads[0][0]) * SCALE[loads[0][1].lower()[:-1]]
-    except (KitError, ValueError, KeyError) as error:
-        raise SamplingError(f"{source}: the library units cannot be read: {error}") from None
-    return time_unit, capacitance_unit
+        return library_units(library, source)
+    except KitError as error:
+        raise SamplingError(f"the library units cannot be read: {error}") from None
 
 
 def _axis(values, name: str, where: str) -> tuple:

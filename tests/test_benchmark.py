@@ -77,3 +77,41 @@ def test_aims_just_inside_and_just_past(changes, failing):
 
     verdicts = [met for _, _, met in aims(run_figures(**changes), cores=2)]
     assert verdicts == [position != failing for position in range(4)]
+
+
+# ----------------------------------------------------------------------------
+# Runs of one or two input edges, and the cores of both runs
+# ----------------------------------------------------------------------------
+
+def clone_with(tmp_path, cells):
+    build = tmp_path / "build"
+    (build / "sweep_ci").mkdir(parents=True)
+    (build / "ci_times.txt").write_text("tests 1816\nsignoff 44\nheldout 300\ntotal 2160\n")
+    (build / "sweep_ci" / "ci_sample.json").write_text(json.dumps({"simulations": 10, "cache": {"hits": 0}}))
+    report = {"simulations": 100, "seconds": 10.0, "cells": cells, "cache": {"hits": 0, "misses": 100},
+              "timing": {"transients": 200, "parse": 1.0, "apply": 1.0, "tran": 8.0, "core_share": 0.9},
+              "model_parses": 2}
+    (build / "report.json").write_text(json.dumps(report))
+    return tmp_path
+
+
+@pytest.mark.parametrize("cells, message", [
+    ([], "lists no cell"),
+    ([{"cell": "a", "runs": 1, "edge_runs": {"rise": 1, "fall": 0}}, {"cell": "b", "runs": 1}],
+     "for some cells only"),
+    ([{"cell": "b", "runs": 1}, {"cell": "a", "runs": 1, "edge_runs": {"rise": 1, "fall": 0}}],
+     "for some cells only"),
+])
+def test_report_without_cells_or_with_mixed_counts_fails(tmp_path, cells, message):
+    from dovet.benchmark import measure
+
+    with pytest.raises(SystemExit, match=message):
+        measure(clone_with(tmp_path, cells), 2)
+
+
+def test_runs_held_to_different_core_counts_fail(tmp_path):
+    from dovet.benchmark import main
+
+    with pytest.raises(SystemExit, match="same number of cores"):
+        main(["--clone", str(tmp_path), "--before", str(tmp_path), "--cores", "0,1", "--before-cores", "2,3,4",
+              "--output", str(tmp_path / "out.md")])

@@ -293,3 +293,33 @@ def test_unclosed_library_fails(read):
     lines = path.read_text().count("\n") + 1
     with pytest.raises(KitError, match=f"unclosed_library.lib:{lines}: unclosed library group 'case_unclosed'"):
         read(path)
+
+
+# ----------------------------------------------------------------------------
+# Units of a written library
+# ----------------------------------------------------------------------------
+
+def units_of(text: str):
+    from dovet.kits.base import library_units
+    from dovet.liberty_reader import parse_liberty
+
+    return library_units(parse_liberty(text, "units.lib"), "units.lib")
+
+
+@pytest.mark.parametrize("time_unit, load_unit, expected", [
+    ('"1ns"', '(1.0, "pf")', (1e-9, 1e-12)),
+    ('"1ps"', '(1.0, "ff")', (1e-12, 1e-15)),
+])
+def test_library_units_against_hand_values(time_unit, load_unit, expected):
+    seconds, farads = units_of(f'library (x) {{\n time_unit : {time_unit};\n capacitive_load_unit {load_unit};\n}}\n')
+    assert seconds == pytest.approx(expected[0], rel=1e-12, abs=0)
+    assert farads == pytest.approx(expected[1], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("body", ['capacitive_load_unit (1.0, "pf");',
+                                  'time_unit : "1ns";\n capacitive_load_unit (1.0, "pw");',
+                                  'time_unit : "1nv";\n capacitive_load_unit (1.0, "pf");',
+                                  'time_unit : "1ns";'])
+def test_library_units_missing_or_garbled_fail(body):
+    with pytest.raises(KitError):
+        units_of(f"library (x) {{\n {body}\n}}\n")

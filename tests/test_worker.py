@@ -3,6 +3,8 @@
 # Outcome limits of a switching run on synthetic waveforms
 # ----------------------------------------------------------------------------
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -275,3 +277,22 @@ def test_negative_leakage_past_the_noise_floor_fails():
 def test_leakage_that_is_not_finite_fails():
     with pytest.raises(MeasurementError, match="synthetic leakage"):
         leakage({"vvpwr#branch": float("nan")})
+
+
+# ----------------------------------------------------------------------------
+# Input edges of a request
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_request_runs_its_one_input_edge_only(input_edge):
+    session = SyntheticSession()
+    result = run_switch(session, dataclasses.replace(request(), input_edges=(input_edge,)), ["A"], ["Y"])
+    assert set(result) == {input_edge, "window"}
+    assert result[input_edge]["edge"] == ("fall" if input_edge == "rise" else "rise")
+    assert session.attempts == {"rise": int(input_edge == "rise"), "fall": int(input_edge == "fall")}
+
+
+@pytest.mark.parametrize("input_edges", [(), ("up",), ("rise", "sideways")])
+def test_request_with_garbled_input_edges_fails(input_edges):
+    with pytest.raises(SimulationError, match="input edges"):
+        run_switch(SyntheticSession(), dataclasses.replace(request(), input_edges=input_edges), ["A"], ["Y"])

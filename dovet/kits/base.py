@@ -33,6 +33,27 @@ def parse_unit(text: str, expected: str, source: str) -> float:
     return float(match.group(1)) * SCALE[prefix.lower()]
 
 
+def capacitance_unit(library, source: str) -> float:
+    """Farads of a library's capacitive_load_unit."""
+    loads = library.complex_values("capacitive_load_unit")
+    if len(loads) != 1 or len(loads[0]) != 2:
+        raise KitError(f"{source}: library header has no valid 'capacitive_load_unit'")
+    value, unit = loads[0][0], loads[0][1].strip().strip('"').lower()
+    if unit[-1:] != "f":
+        raise KitError(f"{source}: capacitive_load_unit {loads[0]} is not a capacitance")
+    try:
+        return float(value) * SCALE[unit[:-1]]
+    except (ValueError, KeyError):
+        raise KitError(f"{source}: capacitive_load_unit {loads[0]} is not a capacitance") from None
+
+
+def library_units(library, source: str) -> tuple[float, float]:
+    """Seconds of a library's time_unit and farads of its capacitive_load_unit."""
+    if "time_unit" not in library.attributes:
+        raise KitError(f"{source}: library header has no 'time_unit'")
+    return parse_unit(library.attributes["time_unit"], "s", source), capacitance_unit(library, source)
+
+
 # ----------------------------------------------------------------------------
 # Liberty header of a kit
 # ----------------------------------------------------------------------------
@@ -146,15 +167,8 @@ def read_header(path: Path) -> Header:
             raise KitError(f"{source}: library header has no '{key}'")
         texts[key] = attributes[key].strip('"')
         units[name] = parse_unit(attributes[key], kind, source)
+    units["capacitance_unit"] = capacitance_unit(library, source)
     loads = library.complex_values("capacitive_load_unit")
-    if len(loads) != 1 or len(loads[0]) != 2:
-        raise KitError(f"{source}: library header has no valid 'capacitive_load_unit'")
-    try:
-        units["capacitance_unit"] = float(loads[0][0]) * SCALE[loads[0][1].lower()[:-1]]
-    except (ValueError, KeyError):
-        raise KitError(f"{source}: capacitive_load_unit {loads[0]} is not a capacitance") from None
-    if loads[0][1].lower()[-1:] != "f":
-        raise KitError(f"{source}: capacitive_load_unit {loads[0]} is not a capacitance")
     texts["capacitive_load_unit"] = (loads[0][0], loads[0][1])
 
     derate = _number(attributes, "slew_derate_from_library", source)
