@@ -460,6 +460,15 @@ def plan(flows: list, libraries: dict) -> list[Planned]:
     return planned
 
 
+def one_max_capacitance(cell: str, output: str, libraries: list) -> float:
+    """The max_capacitance of an output, which the bench writes alike at every corner."""
+    values = {canonical(library[(cell, output)]) for library in libraries}
+    if len(values) != 1:
+        raise SamplingError(f"{cell} output {output}: the libraries give max_capacitance {sorted(values)}, "
+                            "not one value")
+    return values.pop()
+
+
 def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) -> tuple[list, dict, str]:
     """Every compared item, the usage of each kind of run and the ngspice version."""
     kit = get_kit(bench.kit, model_library=bench.library)
@@ -474,15 +483,10 @@ def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) 
     for point in bench.points:
         libraries[point.name], capacitances[point.name] = read_library(library_file(folder, point.name), pairs)
 
-    # the bench writes one max_capacitance for an output at every corner
-    maxima = {}
-    for cell in cells:
-        for output in sorted({arc.output for arc in arcs[cell.name]}):
-            values = {canonical(capacitances[point.name][(cell.name, output)]) for point in bench.points}
-            if len(values) != 1:
-                raise SamplingError(f"{cell.name} output {output}: the libraries give max_capacitance "
-                                    f"{sorted(values)}, not one value")
-            maxima.setdefault(cell.name, {})[output] = values.pop()
+    maxima = {cell.name: {output: one_max_capacitance(cell.name, output,
+                                                      [capacitances[point.name] for point in bench.points])
+                          for output in sorted({arc.output for arc in arcs[cell.name]})}
+              for cell in cells}
 
     runner = Runner(run_folder(runs_root), jobs, cache=None)
     try:

@@ -228,3 +228,23 @@ def test_report_gives_misses_and_cost():
     row = next(line for line in text.splitlines() if line.startswith("| reference, 4000 samples"))
     assert [cell.strip() for cell in row.strip("|").split("|")] == ["reference, 4000 samples", "8", "0.1500", "1.000"]
     assert "12.0 times" in text
+
+
+# ----------------------------------------------------------------------------
+# One max_capacitance an output over the corners
+# ----------------------------------------------------------------------------
+
+def test_one_max_capacitance_over_the_corners():
+    from dovet.sampling_check import one_max_capacitance
+
+    libraries = [{("case_inv", "Y"): 5e-14}, {("case_inv", "Y"): 5e-14}]
+    assert one_max_capacitance("case_inv", "Y", libraries) == pytest.approx(5e-14, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corners_that_disagree_on_max_capacitance_fail(order):
+    from dovet.sampling_check import one_max_capacitance
+
+    libraries = [{("case_inv", "Y"): 5e-14}, {("case_inv", "Y"): 5.1e-14}][::order]
+    with pytest.raises(SamplingError, match="not one value"):
+        one_max_capacitance("case_inv", "Y", libraries)
