@@ -1,29 +1,26 @@
 # ----------------------------------------------------------------------------
 # cache.py
-# Result cache keyed by the deck text as it runs
+# Result cache keyed by the harness, the request's values and the deck code
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import hashlib
-import itertools
 import json
-import multiprocessing
 import os
 import re
 import sqlite3
 import threading
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
 from dovet.errors import KitError
-from dovet.worker import LeakageRequest, SwitchRequest, transient
+from dovet.worker import LeakageRequest, SwitchRequest
 
 # ".lib NAME" alone opens a section; ".lib FILE SECTION" and ".include FILE" read a file
 INCLUDE = re.compile(r'^\s*\.(?:inc|include)\s+"?([^"\s]+)"?', re.IGNORECASE)
 LIBRARY = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+\w+', re.IGNORECASE)
 
-PARALLEL_KEYS = 20000       # requests past which keys are worked out in several processes
-KEY_CHUNK     = 4000
+LOOKUP_CHUNK = 500          # keys a query; SQLite takes at most 32766 values a statement
 
 # init file lines: modules, and the variables that guard them
 MODULE  = re.compile(r'^\s*(?:codemodel|osdi)\s+"?([^"\s]+)"?', re.IGNORECASE)
@@ -54,40 +51,29 @@ def file_digest(path: Path, seen: set | None = None) -> str:
     return hasher.hexdigest()
 
 
-def request_deck(harness: Harness, request) -> str:
-    """The decks of a request's first attempt, every value written in."""
-    inputs = harness.cell.inputs
-    if isinstance(request, SwitchRequest):
-        decks = []
-        for input_edge in request.input_edges:
-            stop = request.stop(input_edge, request.window)
-            step, _, largest = transient(stop, request.samples)
-            analysis = f".tran {step:.12g} {stop:.12g} 0 {largest:.12g}"
-            decks.append(harness.render(request.stimulus(input_edge, stop, inputs), analysis))
-        return "".join(decks) + f"* measure {request.kind}\n"
-    if isinstance(request, LeakageRequest):
-        return harness.render(request.stimulus(inputs), ".op") + "* measure leakage\n"
-    raise TypeError(type(request).__name__)
+def request_values(request) -> str:
+    """Every value of a request but its context, which only names the run.
 
-
-def measurement_settings(request) -> str:
-    """What the measurement reads beyond the deck: thresholds, senses, pins, supplies."""
-    if isinstance(request, SwitchRequest):
-        return repr((request.kind, request.pin, request.output, request.senses, request.edges,
-                     request.supplies, sorted(request.levels.items()), request.window, request.input_edges,
-                     request.samples))
-    return repr((sorted(request.levels.items()), request.supplies))
+    A deck is rendered from the harness and these values by the code of
+    decks.py and worker.py, and the measurement reads them too; that code is
+    part of the environment digest, so equal values give equal decks.
+    """
+    if not isinstance(request, (SwitchRequest, LeakageRequest)):
+        raise TypeError(type(request).__name__)
+    values = []
+    for item in dataclasses.fields(request):
+        if item.name == "context":
+            continue
+        value = getattr(request, item.name)
+        values.append((item.name, sorted(value.items()) if isinstance(value, dict) else value))
+    return repr((type(request).__name__, values))
 
 
 def request_key(environment: str, harness: Harness, request) -> str:
     hasher = hashlib.sha256(environment.encode())
-    hasher.update(request_deck(harness, request).encode())
-    hasher.update(measurement_settings(request).encode())
+    hasher.update(harness.digest.encode())
+    hasher.update(request_values(request).encode())
     return hasher.hexdigest()
-
-
-def chunk_keys(environment: str, harness: Harness, requests: list) -> list[str]:
-    return [request_key(environment, harness, request) for request in requests]
 
 
 class Cache:
@@ -107,24 +93,21 @@ class Cache:
     def key(self, harness: Harness, request) -> str:
         return request_key(self.environment, harness, request)
 
-    def keys(self, harness: Harness, requests: list, processes: int = 1) -> list[str]:
-        """Keys of many requests; a long list is split over several processes."""
-        if processes <= 1 or len(requests) < PARALLEL_KEYS:
-            return [self.key(harness, request) for request in requests]
-        chunks = [requests[start:start + KEY_CHUNK] for start in range(0, len(requests), KEY_CHUNK)]
-        with ProcessPoolExecutor(processes, mp_context=multiprocessing.get_context("spawn")) as pool:
-            parts = pool.map(chunk_keys, itertools.repeat(self.environment), itertools.repeat(harness), chunks)
-            return [key for part in parts for key in part]
+    def keys(self, harness: Harness, requests: list) -> list[str]:
+        return [self.key(harness, request) for request in requests]
 
     def get(self, keys: list[str]) -> dict:
+        """Stored results of the keys that the cache holds, LOOKUP_CHUNK keys a query."""
         found = {}
         with self.lock:
-            for key in keys:
-                row = self.connection.execute("SELECT value FROM result WHERE key = ?", (key,)).fetchone()
-                if row:
-                    found[key] = json.loads(row[0])
-            self.hits += len(found)
-            self.misses += len(keys) - len(found)
+            for start in range(0, len(keys), LOOKUP_CHUNK):
+                chunk = keys[start:start + LOOKUP_CHUNK]
+                marks = ",".join("?" * len(chunk))
+                for key, value in self.connection.execute(
+                        f"SELECT key, value FROM result WHERE key IN ({marks})", chunk):
+                    found[key] = json.loads(value)
+            self.hits += sum(1 for key in keys if key in found)
+            self.misses += sum(1 for key in keys if key not in found)
         return found
 
     def put(self, items: dict) -> None:

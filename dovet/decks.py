@@ -109,8 +109,15 @@ class Harness:
     def key(self) -> tuple[str, str]:
         return (self.cell.name, self.section)
 
-    # A cache key renders the deck of every request, so the parts that stay
-    # fixed for a harness are worked out once.
+    # The parts that stay fixed for a harness are worked out once, and a cache
+    # key takes their digest in place of the deck of every request.
+    @functools.cached_property
+    def digest(self) -> str:
+        fixed = self._fixed
+        text = repr((self.cell.name, self.section, self.cell.inputs, [pin.name for pin in self.cell.outputs],
+                     fixed["supply_pins"], sorted(fixed["static"].items()), fixed["template"].template))
+        return hashlib.sha256(text.encode()).hexdigest()
+
     @functools.cached_property
     def ports(self) -> list[str]:
         return subckt_ports(self.kit.netlist, self.cell.name)

@@ -125,7 +125,7 @@ class Runner:
             return []
         if self.cache is None:
             return self._simulate(harness, requests)
-        keys = self.cache.keys(harness, requests, self.jobs)
+        keys = self.cache.keys(harness, requests)
         found = self.cache.get(keys)
         missing = [position for position, key in enumerate(keys) if key not in found]
         fresh = self._simulate(harness, [requests[position] for position in missing],

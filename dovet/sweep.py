@@ -315,6 +315,12 @@ def expected_fits(flows, lines) -> list:
     return fits
 
 
+def locked_corners(bench, grid) -> tuple:
+    """Corners of the bench that no line of the sweep holds."""
+    points = set(grid.points)
+    return tuple(point for point in bench.points if point not in points)
+
+
 def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress=None,
         cache_path: Path | None = Path("build/cache/results.sqlite"), output: Path = Path("build/sweep/lib"),
         exclusions: dict | None = None, runs_root: Path = Path("build/runs")) -> SweepOutcome:
@@ -344,7 +350,9 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
         flows, libraries = outcome["flows"], {}
         series = sample_series(direct, sorted({point for line in grid.lines for point in line.points}))
     else:
-        swept = dataclasses.replace(bench, points=grid.points, output=Path(output))
+        # included corners add up in the sweep's sign-off, so each corner of the
+        # bench that no line holds gets its library too
+        swept = dataclasses.replace(bench, points=grid.points + locked_corners(bench, grid), output=Path(output))
         outcome = bench_module.characterise(swept, jobs, runs_root=runs_root, progress=progress,
                                             cache_path=cache_path,
                                             after=lambda flow: held_out_runs(flow, grid.held_out, direct))

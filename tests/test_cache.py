@@ -44,6 +44,45 @@ def test_changed_deck_or_measurement_changes_key(harness, tmp_path, changes):
     assert cache.key(harness, request(**changes)) != cache.key(harness, request())
 
 
+# every value of a request but its context, each changed once
+CHANGED = {
+    "kind": "capacitance", "temperature": 100.0, "vdd": 1.2, "pin": "B", "output": "X",
+    "senses": ("rise", "fall"), "ramp_rise": 2e-10, "ramp_fall": 2e-10, "window": 2e-9,
+    "edges": dataclasses.replace(EDGES, lower_fall=0.1), "levels": {"B": 1}, "loads": {"Y": 2e-15},
+    "supplies": (("VPWR", "vdd"), ("VGND", "gnd")), "first_edge": 3e-11, "input_edges": ("rise",),
+    "samples": 4000,
+}
+
+
+def test_every_value_of_a_request_is_in_its_key(harness, tmp_path):
+    cache = Cache(tmp_path / "cache.sqlite", "environment")
+    names = {item.name for item in dataclasses.fields(SwitchRequest)} - {"context"}
+    assert set(CHANGED) == names
+    keys = {name: cache.key(harness, request(**{name: value})) for name, value in CHANGED.items()}
+    assert len(set(keys.values()) | {cache.key(harness, request())}) == len(CHANGED) + 1
+
+
+def test_context_and_dictionary_order_leave_the_key(harness, tmp_path):
+    cache = Cache(tmp_path / "cache.sqlite", "environment")
+    one = request(context="first run", loads={"Y": 1e-15, "Z": 2e-15})
+    other = request(context="second run", loads={"Z": 2e-15, "Y": 1e-15})
+    assert cache.key(harness, one) == cache.key(harness, other)
+
+
+def test_harness_section_and_options_change_key(harness, tmp_path):
+    cache = Cache(tmp_path / "cache.sqlite", "environment")
+    other_section = Harness(harness.kit, harness.cell, "ss")
+    other_options = Harness(harness.kit, harness.cell, "tt", ("reltol=1e-4",))
+    keys = {cache.key(item, request()) for item in (harness, other_section, other_options)}
+    assert len(keys) == 3
+
+
+def test_unknown_request_has_no_key(harness, tmp_path):
+    cache = Cache(tmp_path / "cache.sqlite", "environment")
+    with pytest.raises(TypeError, match="tuple"):
+        cache.key(harness, ("inv_1", 25.0))
+
+
 def test_environment_changes_key(harness, tmp_path):
     first = Cache(tmp_path / "first.sqlite", "environment one")
     second = Cache(tmp_path / "second.sqlite", "environment two")
@@ -81,6 +120,18 @@ def test_store_and_read_back(tmp_path):
     cache = Cache(tmp_path / "cache.sqlite", "environment")
     cache.put({"k": {"rise": {"delay": 1.5e-11}}})
     assert cache.get(["k", "absent"]) == {"k": {"rise": {"delay": 1.5e-11}}}
+    assert (cache.hits, cache.misses) == (1, 1)
+
+
+def test_lookup_past_one_chunk(tmp_path):
+    from dovet.cache import LOOKUP_CHUNK
+    cache = Cache(tmp_path / "cache.sqlite", "environment")
+    stored = {f"k{number}": {"rise": {"delay": number * 1e-12}} for number in range(0, 2 * LOOKUP_CHUNK + 3, 2)}
+    cache.put(stored)
+    keys = [f"k{number}" for number in range(2 * LOOKUP_CHUNK + 3)]
+    found = cache.get(keys)
+    assert found == stored
+    assert (cache.hits, cache.misses) == (len(stored), len(keys) - len(stored))
 
 
 # ----------------------------------------------------------------------------
@@ -179,11 +230,3 @@ def test_user_init_file_changes_the_environment(scripts, tmp_path):
     (tmp_path / "home" / ".spiceinit").write_text("set ngbehavior=hs\n")
     assert tmp_path / "home" / ".spiceinit" in init_files(library_path())
     assert environment_digest(BareKit(), library_path()) != before
-
-
-def test_parallel_keys_equal_serial_keys(harness, tmp_path):
-    from dovet.cache import PARALLEL_KEYS
-    cache = Cache(tmp_path / "cache.sqlite", "environment")
-    requests = [request(temperature=float(number % 200), vdd=1.2 + 0.001 * (number // 200))
-                for number in range(PARALLEL_KEYS)]
-    assert cache.keys(harness, requests, processes=2) == [cache.key(harness, item) for item in requests]
