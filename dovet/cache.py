@@ -3,7 +3,7 @@
 # Result cache keyed by the harness, the request's values and the deck code
 # ----------------------------------------------------------------------------
 
-import dataclasses
+import functools
 import hashlib
 import json
 import os
@@ -14,7 +14,7 @@ from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
 from dovet.errors import KitError
-from dovet.worker import LeakageRequest, SwitchRequest
+from dovet.worker import Edges, LeakageRequest, SwitchRequest
 
 # ".lib NAME" alone opens a section; ".lib FILE SECTION" and ".include FILE" read a file
 INCLUDE = re.compile(r'^\s*\.(?:inc|include)\s+"?([^"\s]+)"?', re.IGNORECASE)
@@ -60,13 +60,22 @@ def request_values(request) -> str:
     """
     if not isinstance(request, (SwitchRequest, LeakageRequest)):
         raise TypeError(type(request).__name__)
-    values = []
-    for item in dataclasses.fields(request):
-        if item.name == "context":
+    values = [type(request).__name__]
+    for name, value in vars(request).items():
+        if name == "context":
             continue
-        value = getattr(request, item.name)
-        values.append((item.name, sorted(value.items()) if isinstance(value, dict) else value))
-    return repr((type(request).__name__, values))
+        if type(value) is dict:
+            value = sorted(value.items())
+        elif type(value) is Edges:
+            value = edges_text(value)
+        values.append((name, value))
+    return repr(values)
+
+
+# thresholds are one object a cell, and a dataclass repr costs more than the rest of a key
+@functools.lru_cache(maxsize=64)
+def edges_text(edges: Edges) -> str:
+    return repr(edges)
 
 
 def request_key(environment: str, harness: Harness, request) -> str:

@@ -38,6 +38,10 @@ def main(argv=None) -> int:
     sweep.add_argument("--output", default="build/sweep", help="folder of the libraries and reports")
     sweep.add_argument("--pending", default="signoff/pending",
                        help="the committed list whose arc:CELL:ARC:fit rows leave arcs out of the fitted model")
+    sweep.add_argument("--signoff", default="signoff/sky130-sweep.toml",
+                       help="signoff configuration written for every library of the sweep")
+    sweep.add_argument("--limits", default="signoff/sky130.limits.toml",
+                       help="locked limits file that the signoff configuration includes")
     sweep.add_argument("--quiet", action="store_true", help="no progress bar")
     sweep.add_argument("--no-cache", action="store_true", help="simulate every deck again")
 
@@ -135,7 +139,34 @@ def command_sweep(arguments) -> int:
     text = sweep_module.report_text(data)
     (output / f"{name}.txt").write_text(text)
     print(text, end="")
+
+    # the libraries stand whatever the gate says, so their sign-off is written either way
+    if not arguments.ci_sample:
+        from dovet import sweep_signoff
+
+        points = outcome.grid.points + outcome.corners
+        target = Path(arguments.signoff)
+        sweep_signoff.write(target, sweep_signoff.render(points, outcome.libraries, outcome.cells,
+                                                         Path(arguments.limits), sweep_command(arguments),
+                                                         target.name))
+        print(f"signoff configuration: {target}")
     return 0 if data["gate"]["passed"] else 1
+
+
+def sweep_command(arguments) -> str:
+    """The command line of a sweep as the signoff configuration names it."""
+    words = ["dovet", "sweep"]
+    if arguments.config:
+        words.append(arguments.config)
+    if arguments.steps != "default":
+        words += ["--steps", arguments.steps]
+    if arguments.cells:
+        words += ["--cells", *arguments.cells]
+    if arguments.output != "build/sweep":
+        words += ["--output", arguments.output]
+    if arguments.limits != "signoff/sky130.limits.toml":
+        words += ["--limits", arguments.limits]
+    return " ".join(words)
 
 
 def command_header(arguments) -> int:

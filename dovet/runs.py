@@ -72,6 +72,10 @@ class StateRuns:
         self.centres: dict = {}                   # (point, arc): judged cell centres, every state
         self.screens: dict = {}                   # (point, arc, output edge): states of the other entries
         self.harnesses: dict = {}
+        self.parts: dict = {}                     # (arc, state): label, side levels, output senses
+        self.labels: dict = {}                    # point: label
+        self.section_supplies: dict = {}          # section: (supply pin, level)
+        self.slew_ramps: dict = {}                # slew: full ramps of the rise and the fall
 
     # ------------------------------------------------------------------------
     # Requests
@@ -84,28 +88,52 @@ class StateRuns:
         return self.harnesses[section]
 
     def context(self, point: Point, arc: Arc, state: int, slew: float, load: float) -> str:
-        return (f"{self.cell.name} arc {arc.name} state {arc.states[state].state.label()} "
-                f"slew {slew * 1e12:.4g} ps load {load * 1e15:.4g} fF at {point.label()}")
+        return (f"{self.cell.name} arc {arc.name} state {self.state_parts(arc, state)[0]} "
+                f"slew {slew * 1e12:.4g} ps load {load * 1e15:.4g} fF at {self.point_label(point)}")
+
+    # A sweep builds every request again to look it up in the cache, so the
+    # parts that stay fixed for a state, a point or a section are kept.
+    def state_parts(self, arc: Arc, state: int) -> tuple:
+        """Label, side levels and output senses of a state."""
+        key = (arc, state)
+        if key not in self.parts:
+            side = arc.states[state].state
+            self.parts[key] = (side.label(), side.as_dict(), tuple(arc.output_edge(state, edge) for edge in EDGES))
+        return self.parts[key]
+
+    def point_label(self, point: Point) -> str:
+        if point not in self.labels:
+            self.labels[point] = point.label()
+        return self.labels[point]
+
+    def supplies(self, section: str) -> tuple:
+        if section not in self.section_supplies:
+            self.section_supplies[section] = tuple(self.harness(section).supplies())
+        return self.section_supplies[section]
+
+    def ramps(self, slew: float) -> tuple[float, float]:
+        if slew not in self.slew_ramps:
+            self.slew_ramps[slew] = (self.header.ramp_time(slew, "rise"), self.header.ramp_time(slew, "fall"))
+        return self.slew_ramps[slew]
 
     def window(self, point: Point, slew: float, load: float) -> float:
         # below a few femtofarads the cell's own output capacitance sets the
         # settling time, and a window scaled by the load alone was run twice
         slope = self.slope.get(point, self.settings.guess_slope)
-        ramp = max(self.header.ramp_time(slew, edge) for edge in EDGES)
+        ramp = max(self.ramps(slew))
         return 2e-11 + ramp + 6.0 * slope * max(load, WINDOW_LOAD_FLOOR)
 
     def switch_request(self, point: Point, arc: Arc, state: int, slew: float, load: float,
                        kind: str = "delay", input_edges: tuple = EDGES) -> SwitchRequest:
-        levels = arc.states[state].state.as_dict()
+        _, levels, senses = self.state_parts(arc, state)
         loads = {pin.name: self.settings.first_load for pin in self.cell.outputs}
         loads[arc.output] = load
-        senses = tuple(arc.output_edge(state, edge) for edge in EDGES)
+        ramp_rise, ramp_fall = self.ramps(slew)
         return SwitchRequest(
             context=self.context(point, arc, state, slew, load), kind=kind,
             temperature=point.temperature, vdd=point.vdd, pin=arc.input, output=arc.output,
-            senses=senses, ramp_rise=self.header.ramp_time(slew, "rise"),
-            ramp_fall=self.header.ramp_time(slew, "fall"), window=self.window(point, slew, load),
-            edges=self.edges, levels=levels, loads=loads, supplies=tuple(self.harness(point.section).supplies()),
+            senses=senses, ramp_rise=ramp_rise, ramp_fall=ramp_fall, window=self.window(point, slew, load),
+            edges=self.edges, levels=dict(levels), loads=loads, supplies=self.supplies(point.section),
             input_edges=tuple(input_edges))
 
     def input_edge(self, arc: Arc, state: int, output_edge: str) -> str:
@@ -252,6 +280,36 @@ class StateRuns:
             for column, load in enumerate(loads):
                 values[row, column] = self.entry(point, arc, slew, load, edge, figure)
         return values
+
+    def arc_tables(self, point: Point, arc: Arc) -> tuple[dict, dict]:
+        """Delay, slew and energy tables of both output edges in one pass over the grid.
+
+        Every entry holds what entry() gives, and the states run are returned
+        per output edge.
+        """
+        slews, loads = self.slews[arc], self.loads[arc]
+        serves = {(state, edge): self.input_edge(arc, state, edge)
+                  for state in range(len(arc.states)) for edge in EDGES}
+        shape = (len(slews), len(loads))
+        tables = {}
+        for edge in EDGES:
+            for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+                tables[name] = np.empty(shape)
+        run = {edge: set() for edge in EDGES}
+        results = self.results
+        for row, slew in enumerate(slews):
+            slew = canonical(slew)
+            for column, load in enumerate(loads):
+                load = canonical(load)
+                for edge in EDGES:
+                    states = self.states(point, arc, slew, load, edge)
+                    figures = [results[(point, arc, state, slew, load)][serves[(state, edge)]] for state in states]
+                    delays = {state: figure["delay"] for state, figure in zip(states, figures)}
+                    tables[f"cell_{edge}"][row, column] = max(delays.values())
+                    tables[f"{edge}_transition"][row, column] = max(figure["transition"] for figure in figures)
+                    tables[f"{edge}_power"][row, column] = figures[states.index(slowest(delays))]["energy"]
+                    run[edge].update(states)
+        return tables, run
 
     def items(self, point: Point, arc: Arc, positions) -> list:
         """Run items of the states each position takes, per output edge."""

@@ -303,6 +303,8 @@ class SweepOutcome:
     runs:        dict                # cell: runs
     entries:     dict                # (cell, arc): the five entries
     missed:      list = field(default_factory=list)      # (cell, arc, error) left out of the libraries
+    corners:     tuple = ()          # bench corners that no line holds, characterised for the sign-off
+    index_points: dict = field(default_factory=dict)     # cell: names of its fastest and slowest points
 
 
 def expected_fits(flows, lines) -> list:
@@ -372,7 +374,10 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                         seconds=time.monotonic() - start, jobs=outcome["jobs"], version=outcome["version"],
                         cache=outcome["cache"], cells=[flow.cell.name for flow in flows],
                         runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries,
-                        missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed])
+                        missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed],
+                        corners=() if sample else locked_corners(bench, grid),
+                        index_points={} if sample else {flow.cell.name: [flow.fastest.name, flow.slowest.name]
+                                                        for flow in flows})
 
 
 def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
@@ -418,15 +423,17 @@ def held_out_record(found: HeldOut, excluded: list) -> dict:
             "fitted_model": not any(found is other for other in excluded)}
 
 
-def point_rows(grid, libraries: dict) -> list[dict]:
-    """Report rows of every point, each extrapolated one saying so with its temperature."""
+def point_rows(grid, libraries: dict, corners: tuple = ()) -> list[dict]:
+    """Report rows of every point, each extrapolated one or locked corner saying so."""
     rows = []
-    for point in grid.points:
+    for point in grid.points + tuple(corners):
         names = [line.name for line in grid.lines if point in line.points]
         row = {"point": point.name, "temperature": point.temperature, "vdd": point.vdd, "lines": names,
                "extrapolated": point.extrapolated}
         if point.extrapolated:
             row["note"] = f"extrapolated, {point.temperature:g} C"
+        if point in corners:
+            row["note"] = "locked corner on no line, for the sign-off only"
         if point.name in libraries:
             row["library"] = str(libraries[point.name])
         rows.append(row)
@@ -462,7 +469,7 @@ def summary(outcome: SweepOutcome) -> dict:
             if found is not None:
                 item["heldout"][name] = held_out_record(found, outcome.verdict.excluded)
         arcs.append(item)
-    points = point_rows(grid, outcome.libraries)
+    points = point_rows(grid, outcome.libraries, outcome.corners)
     return {
         "steps":       outcome.steps,
         "ci_sample":   outcome.sampled,
@@ -473,6 +480,7 @@ def summary(outcome: SweepOutcome) -> dict:
         "seconds":     round(outcome.seconds, 1),
         "jobs":        outcome.jobs,
         "runs":        outcome.runs,
+        "index_points": outcome.index_points,
         "missed":      [{"cell": cell, "arc": arc, "error": text} for cell, arc, text in outcome.missed],
         "lines":       {line.name: {"label": line.label(), "points": [point.name for point in line.points],
                                     "held_out": [point.name for point in line.held_out]} for line in grid.lines},
@@ -499,7 +507,7 @@ def report_text(data: dict) -> str:
     for name, line in data["lines"].items():
         lines.append(f"{line['label']:20} {len(line['points']):4d} points, held out {', '.join(line['held_out'])}")
     for point in data["points"]:
-        if point["extrapolated"]:
+        if point["extrapolated"] or not point["lines"]:
             lines.append(f"{point['point']:20} {point['note']}")
     lines.append("")
     names = list(data["lines"])

@@ -8,6 +8,7 @@ import json
 import sys
 from pathlib import Path
 
+from dovet import side_state
 from dovet.errors import DovetError
 
 
@@ -17,6 +18,12 @@ class ReportError(DovetError):
 
 RUN_KEYS     = ("simulations", "seconds", "cache", "jobs", "runs")
 FIGURES_KEYS = ("arcs", "lines", "points", "gate")
+
+# Aims of the default sweep of four cells on 8 cores
+AIM_EMPTY_MINUTES   = 45.0
+AIM_FULL_SECONDS    = 60.0
+AIM_SIGNOFF_MINUTES = 20.0
+SIGNOFF_COMMAND     = "signoff run signoff/sky130-sweep.toml"
 
 
 def load(path: Path, keys=RUN_KEYS + FIGURES_KEYS) -> dict:
@@ -32,12 +39,80 @@ def load(path: Path, keys=RUN_KEYS + FIGURES_KEYS) -> dict:
     return data
 
 
+# ----------------------------------------------------------------------------
+# Sign-off of the sweep libraries
+# ----------------------------------------------------------------------------
+
+def point_groups(points: list[dict]) -> dict:
+    """Groups of each point: its lines, or what it is when it lies on none."""
+    groups = {}
+    for point in points:
+        if point["lines"]:
+            groups[point["point"]] = list(point["lines"])
+        elif point["extrapolated"]:
+            groups[point["point"]] = ["extrapolated"]
+        else:
+            groups[point["point"]] = ["locked corner"]
+    return groups
+
+
+def signoff_figures(path: Path, points: list[dict]) -> dict:
+    """Verdict, checks with their item counts, and the worst delay item against its slowest state by group.
+
+    Every point of the sweep must have delay items, and every delay item
+    must stand at a point of the sweep.
+    """
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    verdict = data.get("verdict") if isinstance(data, dict) else None
+    checks = data.get("checks") if isinstance(data, dict) else None
+    if not isinstance(verdict, str) or not isinstance(checks, dict) or not checks:
+        raise ReportError(f"{path} has no verdict or no checks")
+    counts = {}
+    for name, check in checks.items():
+        if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
+            raise ReportError(f"{path}: check {name} has no status or no list of items")
+        try:
+            seconds = float(check.get("seconds", 0.0))
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}: check {name} gives seconds of {check.get('seconds')!r}") from None
+        counts[name] = {"status": check["status"], "items": len(check["items"]), "seconds": seconds}
+    try:
+        items = side_state.delay_items(Path(path))
+    except side_state.ReportError as error:
+        raise ReportError(str(error)) from None
+
+    groups = point_groups(points)
+    worst: dict = {}
+    judged = set()
+    for item in items:
+        corner = item["name"].split("/")[1]
+        if corner not in groups:
+            raise ReportError(f"{path}: delay item {item['name']} stands at {corner}, which is no point of the sweep")
+        judged.add(corner)
+        slowest, short, _ = side_state.shortfall(item)
+        ratio = short / max(side_state.RELATIVE * abs(slowest), side_state.ABSOLUTE)
+        found = {"item": item["name"], "table_ps": item["table_ps"], "slowest_ps": slowest, "short_ps": short,
+                 "ratio": ratio}
+        for group in groups[corner]:
+            if group not in worst or ratio > worst[group]["ratio"]:
+                worst[group] = found
+    unjudged = sorted(set(groups) - judged)
+    if unjudged:
+        raise ReportError(f"{path}: no delay item at {', '.join(unjudged)}")
+    return {"verdict": verdict, "checks": counts, "delay_items": len(items), "corners": len(judged),
+            "worst": worst}
+
+
 def ps_per(value: float) -> str:
     return f"{value * 1e12:.5g}"
 
 
 def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, samples: list,
-           note: str = "") -> str:
+           note: str = "", signoff: dict | None = None, signoff_minutes: float | None = None,
+           signoff_commit: str = "") -> str:
     """Run figures of both runs; fits, residuals and held-out errors of the rerun.
 
     The rerun reads every result of the first run from the cache, so its
@@ -66,14 +141,16 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         f"| full cache | {rerun['simulations']} | {rerun['cache']['hits']} | {rerun['cache']['misses']} | "
         f"{rerun['seconds']:.1f} s |",
         "",
-        "The ngspice runs of the first run per cell are listed in the next table, held-out runs included. The "
-        "fits, residuals and held-out errors below are those of the second run, which took every result of the "
-        "first from the cache.",
+        "The ngspice runs of the first run per cell are listed in the next table, held-out runs included, with "
+        "the fastest and slowest points at which refinement judged each cell's index. The fits, residuals and "
+        "held-out errors below are those of the second run, which took every result of the first from the cache.",
         "",
-        "| Cell | ngspice runs |",
-        "|---|---|",
+        "| Cell | ngspice runs | Index points |",
+        "|---|---|---|",
     ]
-    lines += [f"| {cell} | {runs} |" for cell, runs in first["runs"].items()]
+    index_points = rerun.get("index_points", {})
+    lines += [f"| {cell} | {runs} | {' and '.join(index_points.get(cell, ['not recorded']))} |"
+              for cell, runs in first["runs"].items()]
     lines += ["", "## 2. Points", "",
               f"The sweep wrote {sum(1 for point in figures['points'] if 'library' in point)} libraries, one per "
               "point. Its lines and held-out points are given in the table below.", "",
@@ -86,6 +163,10 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         lines += ["", "These points lie outside the model range of -40 to 125 C. They were run and written, "
                   "and their libraries say so, but they enter no fit: "
                   + ", ".join(f"{point['point']} ({point['note']})" for point in extrapolated) + "."]
+    corners = [point["point"] for point in figures["points"] if not point["lines"] and not point["extrapolated"]]
+    if corners:
+        lines += ["", "These locked corners lie on no line. They were characterised with the same index for the "
+                  "sign-off of Section 6 and enter no fit: " + ", ".join(corners) + "."]
 
     lines += ["", "## 3. Fits at the centre entry", "",
               "The coefficients of every arc at the centre entry of its first index are listed in the table "
@@ -136,11 +217,45 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
     if gate["excluded"]:
         lines += ["", "Left out of the fitted model: " + ", ".join(f"`{key}`" for key in gate["excluded"]) + "."]
 
+    section = 6
+    if signoff is not None:
+        lines += signoff_section(signoff, signoff_minutes, signoff_commit, cores, first, rerun)
+        section = 7
     if samples:
-        lines += ["", "## 6. Sample libraries", "",
+        lines += ["", f"## {section}. Sample libraries", "",
                   "These libraries of the first run are committed under liberty/: "
                   + ", ".join(f"`{name}`" for name in samples) + "."]
     return "\n".join(lines) + "\n"
+
+
+def signoff_section(signoff: dict, minutes: float | None, commit: str, cores: int, first: dict,
+                    rerun: dict) -> list[str]:
+    if minutes is None:
+        raise ReportError("the sign-off's wall time is needed beside its report")
+    lines = ["", "## 6. Sign-off", "",
+             f"`{SIGNOFF_COMMAND}` judged the {signoff['corners']} libraries of the rerun at commit {commit}, "
+             f"on {cores} cores, in {minutes:.1f} minutes. Its verdict was SIGNOFF {signoff['verdict']}. Its "
+             "checks are listed in the table below with their items and the seconds that each reported.", "",
+             "| Check | Status | Items | Seconds |", "|---|---|---|---|"]
+    for name, check in signoff["checks"].items():
+        lines.append(f"| {name} | {check['status']} | {check['items']} | {check['seconds']:.1f} |")
+    lines += ["", f"The side-state check (`python -m dovet.side_state`) read its {signoff['delay_items']} delay items. "
+              "The item whose table lies furthest below the slowest side state that signoff ran is given in the "
+              "table below for each line. The bound is 5 % or 2 ps, whichever is larger, and a negative shortfall "
+              "means that the table lies above every state.", "",
+              "| Line | Item | Table (ps) | Slowest state (ps) | Shortfall (ps) | Multiple of bound |",
+              "|---|---|---|---|---|---|"]
+    for group, worst in signoff["worst"].items():
+        lines.append(f"| {group} | {worst['item']} | {worst['table_ps']:.4g} | {worst['slowest_ps']:.4g} | "
+                     f"{worst['short_ps']:+.3g} | {worst['ratio']:+.2f} |")
+    aims = [("empty-cache sweep", first["seconds"] / 60.0, AIM_EMPTY_MINUTES, "min"),
+            ("full-cache sweep", rerun["seconds"], AIM_FULL_SECONDS, "s"),
+            ("sign-off of every library", minutes, AIM_SIGNOFF_MINUTES, "min")]
+    lines += ["", f"The aims of the default sweep of four cells on {cores} cores are compared with these runs in "
+              "the table below.", "", "| Step | Measured | Aim | Met |", "|---|---|---|---|"]
+    for name, value, aim, unit in aims:
+        lines.append(f"| {name} | {value:.1f} {unit} | {aim:g} {unit} | {'yes' if value <= aim else 'no'} |")
+    return lines
 
 
 def short(cell: str) -> str:
@@ -157,10 +272,16 @@ def main(argv=None) -> int:
     parser.add_argument("--cores", type=int, required=True)
     parser.add_argument("--samples", nargs="*", default=[], help="names of the libraries committed under liberty/")
     parser.add_argument("--note", default="", help="a sentence on the conditions of the runs")
+    parser.add_argument("--signoff", help="signoff's report.json of the sweep libraries")
+    parser.add_argument("--signoff-minutes", type=float, help="wall time of that sign-off")
+    parser.add_argument("--signoff-commit", default="", help="commit of the sign-off run")
     arguments = parser.parse_args(argv)
     try:
-        text = render(load(Path(arguments.first), RUN_KEYS), load(Path(arguments.rerun)), tuple(arguments.commit),
-                      arguments.command, arguments.cores, arguments.samples, arguments.note)
+        rerun = load(Path(arguments.rerun))
+        signoff = signoff_figures(Path(arguments.signoff), rerun["points"]) if arguments.signoff else None
+        text = render(load(Path(arguments.first), RUN_KEYS), rerun, tuple(arguments.commit),
+                      arguments.command, arguments.cores, arguments.samples, arguments.note, signoff,
+                      arguments.signoff_minutes, arguments.signoff_commit)
     except ReportError as error:
         print(f"sweep_report: {error}", file=sys.stderr)
         return 2

@@ -32,22 +32,16 @@ class TableFill:
 
     def tables(self, point, arc) -> tuple[dict, dict]:
         """Liberty tables of an arc at a point, and the labels of the states run per edge."""
-        runs = self.runs
-        tables, labels = {}, {}
-        for edge in EDGES:
-            tables[f"cell_{edge}"] = runs.table(point, arc, "delay", edge)
-            tables[f"{edge}_transition"] = runs.table(point, arc, "transition", edge)
-            tables[f"{edge}_power"] = runs.table(point, arc, "energy", edge)
-            states = sorted({state for slew, load in runs.grid(arc)
-                             for state in runs.states(point, arc, slew, load, edge)})
-            labels[edge] = [arc.states[state].state.label() for state in states]
+        tables, run = self.runs.arc_tables(point, arc)
+        labels = {edge: [arc.states[state].state.label() for state in sorted(run[edge])] for edge in EDGES}
         return tables, labels
 
     def slew_reach(self, point) -> dict:
         """Largest output slew of every arc at a point, against its slew axis end."""
         reach = {}
         for arc in self.arcs:
-            largest = max(float(np.max(self.runs.table(point, arc, "transition", edge))) for edge in EDGES)
+            tables, _ = self.runs.arc_tables(point, arc)
+            largest = max(float(np.max(tables[f"{edge}_transition"])) for edge in EDGES)
             reach[arc] = (largest, self.runs.slews[arc][-1])
         return reach
 

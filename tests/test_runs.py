@@ -288,3 +288,51 @@ def test_state_of_the_largest_slew_joins_the_screen(runs, order):
     runs.choose_screen(OTHER, arc)
     for edge in ("rise", "fall"):
         assert runs.screens[(OTHER, arc, edge)] == tuple(sorted((slow, slewed)))
+
+
+# ----------------------------------------------------------------------------
+# Tables of an arc in one pass
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["slow state first", "slow state last"])
+def test_arc_tables_hold_what_each_entry_gives(runs, order):
+    # every entry differs, the slowest state and the one of the largest slew
+    # differ, and one off-probe centre runs every state
+    runs, arc = runs
+    slow, slewed = (2, 5) if order == "slow state first" else (5, 2)
+    for row, slew in enumerate(runs.slews[arc]):
+        for column, load in enumerate(runs.loads[arc]):
+            base = (1 + row) * (10 + column) * PS
+            for state in range(9):
+                delay = base * (2.0 if state == slow else 1.0 + 0.01 * state)
+                transition = base * (1.5 if state == slewed else 0.4)
+                runs.results[(OTHER, arc, state, slew, load)] = {
+                    edge: {"edge": arc.output_edge(state, edge), "delay": delay * (1.1 if edge == "rise" else 1.0),
+                           "transition": transition, "energy": (state + 1) * 1e-15}
+                    for edge in ("rise", "fall")}
+    runs.screens[(OTHER, arc, "rise")] = (slow, slewed)
+    runs.screens[(OTHER, arc, "fall")] = (slewed,)
+    runs.every_state_at(OTHER, arc, OFF_PROBE)
+    tables, run = runs.arc_tables(OTHER, arc)
+    figures = {"cell": "delay", "transition": "transition", "power": "energy"}
+    for name, table in tables.items():
+        parts = name.split("_")
+        edge, figure = (parts[1], "delay") if parts[0] == "cell" else (parts[0], figures[parts[1]])
+        for row, slew in enumerate(runs.slews[arc]):
+            for column, load in enumerate(runs.loads[arc]):
+                assert table[row, column] == runs.entry(OTHER, arc, slew, load, edge, figure)
+    assert list(tables) == ["cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition",
+                            "fall_power"]
+    assert run == {"rise": set(range(9)), "fall": set(range(9))}
+    assert tables["fall_power"][1, 1] == (slow + 1) * 1e-15
+    assert tables["fall_power"][1, 2] == (slewed + 1) * 1e-15
+
+
+def test_arc_tables_fail_on_a_missing_run(runs):
+    runs, arc = runs
+    fake_results(runs, arc, OTHER, [(100 * PS, 100 * PS)] * 9)
+    runs.screens[(OTHER, arc, "rise")] = (0,)
+    runs.screens[(OTHER, arc, "fall")] = (0,)
+    del runs.results[(OTHER, arc, 0, SLEWS[-1], LOADS[1])]
+    with pytest.raises(KeyError):
+        runs.arc_tables(OTHER, arc)

@@ -387,7 +387,7 @@ def test_fit_points_run_the_state_slowest_at_25_c(slower):
 def report_data(**changes):
     data = {"simulations": 10, "seconds": 60.0, "cache": {"hits": 0, "misses": 10}, "jobs": 8, "runs": {"c": 10},
             "lines": {"t_nominal": {"label": "T line at 1.8 V", "points": ["a", "b", "c"], "held_out": ["d"]}},
-            "points": [{"point": "a", "extrapolated": False, "library": "x"}],
+            "points": [{"point": "a", "extrapolated": False, "library": "x", "lines": ["t_nominal"]}],
             "arcs": [{"cell": "c", "arc": "A to Y",
                       "tables": {"cell_rise": {"centre_slew_ps": 90.0, "centre_load_ff": 8.0,
                                                "coefficients": {"t_nominal": [-1.4e-13, 1.2e-10]}}},
@@ -438,3 +438,108 @@ def test_delay_that_is_not_a_number_at_25_c_fails():
 
     with pytest.raises(StateError, match="not a finite number"):
         sampled(model)
+
+
+# ----------------------------------------------------------------------------
+# Sign-off of the sweep libraries in the report
+# ----------------------------------------------------------------------------
+
+SWEEP_POINTS = [{"point": "tt_025C_1v80", "lines": ["t_nominal", "v_reference"], "extrapolated": False},
+                {"point": "tt_125C_1v80", "lines": ["t_nominal"], "extrapolated": False},
+                {"point": "tt_150C_1v80", "lines": [], "extrapolated": True, "note": "extrapolated, 150 C"},
+                {"point": "ss_n40C_1v60", "lines": [], "extrapolated": False,
+                 "note": "locked corner on no line, for the sign-off only"}]
+
+
+def delay_item(corner: str, table: float, slowest: float, arc: str = "A-Y/rise") -> dict:
+    return {"name": f"sky130_fd_sc_hd__inv_1/{corner}/delay/{arc}", "status": "pass", "table_ps": table,
+            "ngspice_ps": [slowest - 3.0, slowest]}
+
+
+def signoff_report(tmp_path, items, verdict="PASS"):
+    import json
+    data = {"verdict": verdict,
+            "checks": {"liberty": {"status": "pass", "items": [{"name": "x"}] * 4, "seconds": "2.0"},
+                       "arcs": {"status": "pass", "items": items, "seconds": "30.5"}}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def every_point(table=100.0, slowest=100.0):
+    return [delay_item(point["point"], table, slowest) for point in SWEEP_POINTS]
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse last"])
+def test_worst_item_by_line_in_both_orders(tmp_path, order):
+    from dovet.sweep_report import signoff_figures
+    worse = delay_item("tt_125C_1v80", 90.0, 100.0, "A-Y/fall")      # 10 ps short, bound 5 ps
+    milder = delay_item("tt_025C_1v80", 19.0, 20.0, "A-Y/fall")      # 1 ps short, bound 2 ps
+    pair = [worse, milder] if order == "worse first" else [milder, worse]
+    figures = signoff_figures(signoff_report(tmp_path, every_point() + pair), SWEEP_POINTS)
+    assert figures["worst"]["t_nominal"]["item"].endswith("tt_125C_1v80/delay/A-Y/fall")
+    assert figures["worst"]["t_nominal"]["ratio"] == pytest.approx(2.0, rel=1e-12)
+    assert figures["worst"]["v_reference"]["ratio"] == pytest.approx(0.5, rel=1e-12)
+    assert figures["worst"]["extrapolated"]["ratio"] == 0.0
+    assert figures["worst"]["locked corner"]["short_ps"] == 0.0
+    assert figures["delay_items"] == 6 and figures["corners"] == 4
+    assert figures["checks"]["arcs"] == {"status": "pass", "items": 6, "seconds": 30.5}
+
+
+def test_table_above_every_state_gives_a_negative_shortfall(tmp_path):
+    from dovet.sweep_report import signoff_figures
+    figures = signoff_figures(signoff_report(tmp_path, every_point(table=110.0)), SWEEP_POINTS)
+    assert figures["worst"]["t_nominal"]["short_ps"] == pytest.approx(-10.0)
+    assert figures["worst"]["t_nominal"]["ratio"] == pytest.approx(-2.0)
+
+
+def test_item_at_a_corner_the_sweep_lacks_fails(tmp_path):
+    from dovet.sweep_report import ReportError, signoff_figures
+    items = every_point() + [delay_item("tt_100C_1v80", 100.0, 100.0)]
+    with pytest.raises(ReportError, match="tt_100C_1v80, which is no point of the sweep"):
+        signoff_figures(signoff_report(tmp_path, items), SWEEP_POINTS)
+
+
+def test_point_without_a_delay_item_fails(tmp_path):
+    from dovet.sweep_report import ReportError, signoff_figures
+    with pytest.raises(ReportError, match="no delay item at ss_n40C_1v60"):
+        signoff_figures(signoff_report(tmp_path, every_point()[:3]), SWEEP_POINTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{", "cannot read"), ("[]", "no verdict"), ('{"verdict": "PASS", "checks": {}}', "no verdict"),
+    ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass"}}}', "no list of items"),
+    ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass", "items": 3}}}', "no list of items"),
+    ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass", "items": [], "seconds": "x"}}}', "gives seconds"),
+    ('{"verdict": "PASS", "checks": {"liberty": {"status": "pass", "items": []}}}', "no items of an arcs check"),
+])
+def test_garbled_signoff_report_fails(tmp_path, text, message):
+    from dovet.sweep_report import ReportError, signoff_figures
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        signoff_figures(path, SWEEP_POINTS)
+
+
+@pytest.mark.parametrize("minutes, met", [(20.0, "yes"), (20.05, "no")])
+def test_signoff_aim_just_inside_and_past(tmp_path, minutes, met):
+    from dovet.sweep_report import render, signoff_figures
+    points = [dict(point, library="x") for point in SWEEP_POINTS]
+    figures = signoff_figures(signoff_report(tmp_path, every_point()), SWEEP_POINTS)
+    text = render(report_data(points=points), report_data(points=points, simulations=0, seconds=60.0,
+                                                          cache={"hits": 10, "misses": 0}),
+                  ("abc1234", "def5678"), "dovet sweep --jobs 8", 8, [], signoff=figures,
+                  signoff_minutes=minutes, signoff_commit="def5678")
+    assert f"| sign-off of every library | {minutes:.1f} min | 20 min | {met} |" in text
+    assert "| full-cache sweep | 60.0 s | 60 s | yes |" in text
+    assert "| empty-cache sweep | 1.0 min | 45 min | yes |" in text
+    assert "Its verdict was SIGNOFF PASS" in text
+    assert "These locked corners lie on no line" in text and "ss_n40C_1v60." in text
+
+
+def test_signoff_without_its_time_fails(tmp_path):
+    from dovet.sweep_report import ReportError, render, signoff_figures
+    figures = signoff_figures(signoff_report(tmp_path, every_point()), SWEEP_POINTS)
+    with pytest.raises(ReportError, match="wall time"):
+        render(report_data(), report_data(simulations=0, cache={"hits": 10, "misses": 0}), ("a", "b"),
+               "dovet sweep", 8, [], signoff=figures)

@@ -47,6 +47,7 @@ The commands of `dovet` are listed below.
 | `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
 | `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
 | `dovet sweep --ci-sample` | the held-out gate on every fourth point of each line and its last, the five entries of each table only, no library |
+| `dovet sweep --signoff FILE --limits FILE` | where the sweep writes its signoff configuration, and the locked limits that it includes (default `signoff/sky130-sweep.toml` and `signoff/sky130.limits.toml`) |
 
 ## 4. Sign-off
 
@@ -82,8 +83,18 @@ Every cell and arc keeps one index for the whole sweep. Refinement is judged at 
 
 The gate fails when a fit misses, when an expected fit is absent and when nothing is left to judge. A listed fit that comes within the bound is noted in the report and stays out of the fitted model, because the CI sample and the full sweep read the same list and a fit near the bound can pass in one of them and miss in the other. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`), where the fit points run the side state that is slowest at 25 C and V_nom, and the held-out points every state.
 
-Results are cached in SQLite under `build/cache`. The key is the SHA-256 of the decks of a run as they are sent to ngspice, with every value written in, together with the content of every file that they include, ngspice's init file and the modules it loads, libngspice itself and the deck template and measurement code. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
+Every library of the sweep is signed off as well. `dovet sweep` writes `signoff/sky130-sweep.toml`, which includes the locked `signoff/sky130.limits.toml` and gives every sweep point as a corner. The file is generated and committed, and its first lines name the command that wrote it. Included corners add up, so the sweep also characterises every corner of the bench that none of its lines holds (ss_n40C_1v60), with the same index, and that library enters no fit. The sign-off and the side-state check on its report are steps of their own after the sweep:
+
+```
+.venv/bin/dovet sweep --jobs 8
+signoff run signoff/sky130-sweep.toml
+.venv/bin/python -m dovet.side_state build/signoff/sky130-sweep/report.json
+```
+
+`python -m dovet.sweep_report` writes `reports/sweep.md` from the `sweep.json` of an empty-cache run and of a full-cache rerun, and with `--signoff build/signoff/sky130-sweep/report.json` it adds the sign-off's verdict, the item count of every check and, for each line, the delay item whose table lies furthest below the slowest side state that signoff ran. It fails when a point of the sweep has no delay item or an item stands at a corner that is no point of the sweep.
+
+Results are cached in SQLite under `build/cache`. The key is the SHA-256 of three parts. The first is the environment: the content of every model file that the decks include, ngspice's init file and the modules it loads, libngspice itself, the deck template and the code that renders the decks and measures the runs. The second is the harness of the cell and model section (models, netlist, options and the fixed deck lines). The third is every value of the request (temperature, supply, ramps, window, side pins, loads, thresholds, edges and samples), but not its context label, which only names the run. The deck is rendered from these parts alone, so equal keys give equal decks. Lookups take 500 keys a query. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
 
 ## 6. Reports
 
-`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the fitted coefficients at the centre entry, the residuals and the held-out errors of every fit, and names the commit and command that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the fitted coefficients at the centre entry, the residuals and the held-out errors of every fit, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
