@@ -317,7 +317,7 @@ def expected_fits(flows, lines) -> list:
     return fits
 
 
-def locked_corners(bench, grid) -> tuple:
+def corners_off_lines(bench, grid) -> tuple:
     """Corners of the bench that no line of the sweep holds."""
     points = set(grid.points)
     return tuple(point for point in bench.points if point not in points)
@@ -354,7 +354,8 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
     else:
         # included corners add up in the sweep's sign-off, so each corner of the
         # bench that no line holds gets its library too
-        swept = dataclasses.replace(bench, points=grid.points + locked_corners(bench, grid), output=Path(output))
+        swept = dataclasses.replace(bench, points=grid.points + corners_off_lines(bench, grid),
+                                    output=Path(output))
         outcome = bench_module.characterise(swept, jobs, runs_root=runs_root, progress=progress,
                                             cache_path=cache_path,
                                             after=lambda flow: held_out_runs(flow, grid.held_out, direct))
@@ -375,7 +376,7 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                         cache=outcome["cache"], cells=[flow.cell.name for flow in flows],
                         runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries,
                         missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed],
-                        corners=() if sample else locked_corners(bench, grid),
+                        corners=() if sample else corners_off_lines(bench, grid),
                         index_points={} if sample else {flow.cell.name: [flow.fastest.name, flow.slowest.name]
                                                         for flow in flows})
 

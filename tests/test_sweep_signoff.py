@@ -10,7 +10,7 @@ import pytest
 
 from dovet import config, grid
 from dovet.points import Point
-from dovet.sweep import locked_corners as bench_corners
+from dovet.sweep import corners_off_lines
 from dovet.sweep_signoff import SweepSignoffError, render
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -37,7 +37,7 @@ temp    = -40
 
 def default_points() -> tuple:
     built = grid.build(BENCH.sweep, 1.8)
-    return built.points + bench_corners(BENCH, built)
+    return built.points + corners_off_lines(BENCH, built)
 
 
 def libraries(points) -> dict:
