@@ -240,7 +240,7 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
 7. Findings of the review of the sweep and the repairs
 ======================================================
 
-The findings below come from the review of the landings up to commit a7d5d4a, numbered as in that review. Rows 21, 23, 26, 28 and 31 belong to the run-cost change. They change Sections 4.1, 5 and 11.1 of the plan. The other findings of that review are covered by the fit-form, sweep sign-off, other-cells and voltage-adaptation work, and stand on ``signoff/pending`` until then.
+The findings below come from the review of the landings up to commit a7d5d4a, numbered as in that review. Rows 21, 23, 26, 28 and 31 belong to the run-cost change, and rows 23 (its second half) and 30 to the sign-off of the sweep libraries. They change Sections 4.1, 5, 11.1 and 13 of the plan. The other findings of that review are covered by the fit-form, sweep sign-off, other-cells and voltage-adaptation work, and stand on ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +259,8 @@ The findings below come from the review of the landings up to commit a7d5d4a, nu
    * - 23
      - A state 12 % faster than the slowest at both index points is skipped at 125 C and 1.20 V, where it is 5 % slower, and the table is written 4.8 % low.
      - medium
-     - Every state runs at the nine probe entries of every point (first, middle and last slew by first, middle and last load of the first index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, per output edge, the states within 2 % or 1 ps of the slowest at one of its probe entries. Signing off every sweep library, the other half of the fix, belongs to the sweep sign-off work (``dovet:sweep_signoff``).
-     - ``tests/test_runs.py``: the case of this finding, where the state is now run at the far point and its 210 ps lands in the table, the margin just inside and just past 2 % and 1 ps in both orders, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``.
+     - Every state runs at the nine probe entries of every point (first, middle and last slew by first, middle and last load of the first index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, per output edge, the states within 2 % or 1 ps of the slowest at one of its probe entries. Every library of the sweep is signed off too: ``dovet sweep`` writes ``signoff/sky130-sweep.toml`` with every point as a corner, and the side-state check reads every delay item of that sign-off.
+     - ``tests/test_runs.py``: the case of this finding, where the state is now run at the far point and its 210 ps lands in the table, the margin just inside and just past 2 % and 1 ps in both orders, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``. At the 69 points of the default sweep, ``signoff run signoff/sky130-sweep.toml`` and the side-state check on its report, run at commit 689f54a on the libraries of ``reports/sweep.md``, give the figures of Section 6 of that report.
    * - 26
      - At the kit corners signoff wrote items named ``.../delay/A-Y/rise/bend1``, and the side-state check exited 1 with "is not CELL/CORNER/delay/ARC/EDGE[/between]" while signoff passed every arc.
      - medium
@@ -271,6 +271,11 @@ The findings below come from the review of the landings up to commit a7d5d4a, nu
      - high
      - Per-edge runs from a DC operating point are kept to combinational delay decks. Sequential and three-state decks set their start with ``.ic``, and constraint decks keep both edges in one transient.
      - Not built yet: the decks and their tests (dfxtp_1 at -40 C and 25 C, ebufn_2 enable at 25 C and 125 C) belong to the other-cells work (``dovet:cells`` rows of ebufn_2 and dfxtp_1). Every run of the bench today is a combinational delay, capacitance or leakage run.
+   * - 30
+     - A signoff configuration that includes the locked limits and gives only the sweep's tt libraries has no library at ss_n40C_1v60, and signoff fails it with nothing judged at that corner. The sweep writes no such configuration at all, so its 68 libraries were never signed off.
+     - high
+     - ``dovet sweep`` characterises every corner of the bench that none of its lines holds (ss_n40C_1v60) with the sweep's own index, writes its library beside the others, and writes ``signoff/sky130-sweep.toml``: generated, naming its command in its first lines, including ``signoff/sky130.limits.toml``, giving the four locked corners their library alone and every other point its process, supply, temperature and library. The library of the locked corner enters no fit. The sign-off is a step of its own after the sweep.
+     - ``tests/test_sweep_signoff.py`` (the 69 corners of the default sweep, the committed file equal to its generator's output, a locked corner without a library, a locked corner at a supply or temperature just past and just inside 1e-9 in both directions, another process, garbled and missing limits, a point without a library, no cell), and the sign-off of the default sweep in ``reports/sweep.md``.
    * - 31
      - The fall-output states of a222oi_1 lie within a few % of each other, so a screen of 5 % keeps all of them at every entry, and the count falls on neither edge.
      - medium
@@ -312,3 +317,28 @@ The findings below were made with ``dovet run`` of the default bench on 8 lanes 
      - Leakage is the static power of the DC operating point before the edge.
      - ``tests/test_worker.py`` (a synthetic run whose supply current differs before the edge, on the ramp and at the stop, against a hand value).
 
+
+9. Findings while signing off the sweep
+=======================================
+
+The findings below were made with the default sweep of ``reports/sweep.md``: ``dovet sweep --jobs 8`` with an empty cache at commit da2b7bc, the same with a full cache at commit 689f54a, and a profile of the full-cache rerun in one thread (``cProfile``, by a script that is not committed). They change Section 13 of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The full-cache rerun of finding S2 built the deck of every request to key it and looked every key up in a query of its own. After the change to runs of one input edge the sweep holds 840,682 requests, so the deck text alone, at 0.32 ms a key (finding S2), would have cost about 270 s.
+     - medium
+     - A key is the SHA-256 of the environment, the digest of the harness's fixed deck parts and the text of every value of the request but its context label. The deck is rendered from exactly these, by code that is part of the environment, so equal keys still give equal decks. Lookups take 500 keys a query, the tables of an arc are assembled in one pass over its grid, and the parts of a request that stay fixed for a state, a point or a section are kept. The keys in several processes are dropped. The rerun then took 147.2 s at commit 689f54a, still past its minute: in the profile, keys took 27 % (mostly the text of the values), lookups 12 % (half of it JSON decoding), building the requests 18 %, refinement at the two index points 21 % and the table assembly 7 %. cache.py is part of the key, so a cheaper key form needs a fresh sweep of 144 minutes, and the row ``dovet:sweep_rerun`` stands with these figures.
+     - ``tests/test_cache.py`` (each value of a request changes its key, the context label and the order of a dictionary do not, another model section or option changes it, lookups over more than one query with keys absent), ``tests/test_runs.py`` (the tables of one pass equal the figure of every entry on a table whose entries all differ, with the slowest state first and last, and a missing run fails) and the full-cache rerun of ``reports/sweep.md`` with 0 misses.
+   * - W2
+     - The default sweep with an empty cache took 840,682 runs of one input edge and 144.2 minutes on 8 cores, against 45 minutes. a222oi_1 took 733,716 runs, and its table fill at the 68 points of the tt section alone was one list of 581,434 runs, about 8,550 a point against the 750 of the plan, because the screen keeps nearly every fall-output state (finding C2).
+     - high
+     - None within the screen as planned. The row ``dovet:sweep_time`` stands with these figures. The sign-off of the 69 libraries took 3.5 minutes on 8 cores against its 20, so its budget is met with room.
+     - ``reports/sweep.md`` (runs per cell, wall times and the aims).

@@ -76,6 +76,7 @@ class StateRuns:
         self.labels: dict = {}                    # point: label
         self.section_supplies: dict = {}          # section: (supply pin, level)
         self.slew_ramps: dict = {}                # slew: full ramps of the rise and the fall
+        self.output_names = [pin.name for pin in cell.outputs]
 
     # ------------------------------------------------------------------------
     # Requests
@@ -126,7 +127,7 @@ class StateRuns:
     def switch_request(self, point: Point, arc: Arc, state: int, slew: float, load: float,
                        kind: str = "delay", input_edges: tuple = EDGES) -> SwitchRequest:
         _, levels, senses = self.state_parts(arc, state)
-        loads = {pin.name: self.settings.first_load for pin in self.cell.outputs}
+        loads = dict.fromkeys(self.output_names, self.settings.first_load)
         loads[arc.output] = load
         ramp_rise, ramp_fall = self.ramps(slew)
         return SwitchRequest(

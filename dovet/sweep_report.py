@@ -131,8 +131,9 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         "",
         f"Both runs were `{command}` on {cores} cores. The first ran at commit {commit[0]} with an empty cache, "
         f"and the second at commit {commit[1]} with the cache that the first had filled. The cache key covers "
-        "the deck template and the measurement code, so the second run could take a result only where these "
-        "were unchanged. The figures of both runs are given in the table below." + (f" {note}" if note else ""),
+        "the harness, every value of a run's request and the code that renders and measures the decks, so the "
+        "second run could take a result only where these were unchanged. The figures of both runs are given in "
+        "the table below." + (f" {note}" if note else ""),
         "",
         "| Run | ngspice runs | Cache hits | Cache misses | Wall time |",
         "|---|---|---|---|---|",
@@ -223,7 +224,7 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         section = 7
     if samples:
         lines += ["", f"## {section}. Sample libraries", "",
-                  "These libraries of the first run are committed under liberty/: "
+                  "These libraries of the second run are committed under liberty/: "
                   + ", ".join(f"`{name}`" for name in samples) + "."]
     return "\n".join(lines) + "\n"
 

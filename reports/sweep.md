@@ -4,25 +4,25 @@
 
 ## 1. Runs
 
-Both runs were `dovet sweep --jobs 8` on 8 cores. The first ran at commit 3d55c44 with an empty cache, and the second at commit a577866 with the cache that the first had filled. The cache key covers the deck template and the measurement code, so the second run could take a result only where these were unchanged. The figures of both runs are given in the table below. The machine was not held for the first run alone. For about 35 of its 188 minutes pytest runs and a CI-sample sweep on 2 lanes shared the 8 cores, and its 8 lanes used 765 % of a core on average (GNU time).
+Both runs were `dovet sweep --jobs 8 --quiet` on 8 cores. The first ran at commit da2b7bc with an empty cache, and the second at commit 689f54a with the cache that the first had filled. The cache key covers the harness, every value of a run's request and the code that renders and measures the decks, so the second run could take a result only where these were unchanged. The figures of both runs are given in the table below. During the first run the 8 cores were shared only with about two minutes of unit tests on one core, and its 8 lanes used 785 % of a core on average (GNU time). The second run wrote the same 69 library files as the first, byte for byte (diff -r). The sign-off of Section 6 shared the machine, for all but its first minute, with a profile of the full-cache rerun in one thread on one core.
 
 | Run | ngspice runs | Cache hits | Cache misses | Wall time |
 |---|---|---|---|---|
-| empty cache | 559256 | 0 | 559256 | 188.0 min |
-| full cache | 0 | 559256 | 0 | 113.8 s |
+| empty cache | 840682 | 0 | 840682 | 144.2 min |
+| full cache | 0 | 840682 | 0 | 147.2 s |
 
-The ngspice runs of the first run per cell are listed in the next table, held-out runs included. The fits, residuals and held-out errors below are those of the second run, which took every result of the first from the cache.
+The ngspice runs of the first run per cell are listed in the next table, held-out runs included, with the fastest and slowest points at which refinement judged each cell's index. The fits, residuals and held-out errors below are those of the second run, which took every result of the first from the cache.
 
-| Cell | ngspice runs |
-|---|---|
-| sky130_fd_sc_hd__inv_1 | 15110 |
-| sky130_fd_sc_hd__buf_1 | 8762 |
-| sky130_fd_sc_hd__nand2_1 | 29136 |
-| sky130_fd_sc_hd__a222oi_1 | 506248 |
+| Cell | ngspice runs | Index points |
+|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 30510 | tt_025C_1v95 and tt_n40C_1v20 |
+| sky130_fd_sc_hd__buf_1 | 17634 | tt_025C_1v95 and tt_n40C_1v20 |
+| sky130_fd_sc_hd__nand2_1 | 58822 | tt_025C_1v95 and tt_n40C_1v20 |
+| sky130_fd_sc_hd__a222oi_1 | 733716 | tt_025C_1v95 and tt_n40C_1v20 |
 
 ## 2. Points
 
-The sweep wrote 68 libraries, one per point. Its lines and held-out points are given in the table below.
+The sweep wrote 69 libraries, one per point. Its lines and held-out points are given in the table below.
 
 | Line | Points | First | Last | Held-out points |
 |---|---|---|---|---|
@@ -31,6 +31,8 @@ The sweep wrote 68 libraries, one per point. Its lines and held-out points are g
 | T line at 1.2 V | 12 | tt_n40C_1v20 | tt_125C_1v20 | tt_n32p5C_1v20, tt_042p5C_1v20, tt_117p5C_1v20 |
 
 These points lie outside the model range of -40 to 125 C. They were run and written, and their libraries say so, but they enter no fit: tt_n55C_1v80 (extrapolated, -55 C), tt_150C_1v80 (extrapolated, 150 C).
+
+These locked corners lie on no line. They were characterised with the same index for the sign-off of Section 6 and enter no fit: ss_n40C_1v60.
 
 ## 3. Fits at the centre entry
 
@@ -65,7 +67,7 @@ The mean and worst relative residual of the fits over every entry of both delay 
 
 | Cell | Arc | t_nominal mean % | t_nominal worst % | t_nominal worst ps | v_reference mean % | v_reference worst % | v_reference worst ps | t_low mean % | t_low worst % | t_low worst ps |
 |---|---|---|---|---|---|---|---|---|---|---|
-| a222oi_1 | A1 to Y | 0.47 | 6.37 | 22.3 | 0.36 | 2.53 | 36.6 | 4.54 | 32.20 | 1.55e+03 |
+| a222oi_1 | A1 to Y | 0.41 | 6.37 | 22.3 | 0.40 | 2.53 | 36.6 | 4.80 | 32.20 | 1.55e+03 |
 | a222oi_1 | A2 to Y | 0.34 | 5.12 | 22.7 | 0.42 | 2.54 | 37.2 | 4.97 | 32.15 | 1.57e+03 |
 | a222oi_1 | B1 to Y | 0.45 | 10.65 | 25.7 | 0.41 | 2.55 | 35.9 | 5.06 | 32.50 | 1.54e+03 |
 | a222oi_1 | B2 to Y | 0.42 | 7.50 | 25.4 | 0.41 | 2.55 | 36.5 | 5.11 | 32.43 | 1.57e+03 |
@@ -117,6 +119,40 @@ The gate passed over 11 fits of the fitted model.
 
 Left out of the fitted model: `fit:sky130_fd_sc_hd__inv_1:A:Y:t_nominal`, `fit:sky130_fd_sc_hd__inv_1:A:Y:t_low`, `fit:sky130_fd_sc_hd__buf_1:A:X:t_nominal`, `fit:sky130_fd_sc_hd__buf_1:A:X:t_low`, `fit:sky130_fd_sc_hd__nand2_1:A:Y:t_nominal`, `fit:sky130_fd_sc_hd__nand2_1:A:Y:t_low`, `fit:sky130_fd_sc_hd__nand2_1:B:Y:t_nominal`, `fit:sky130_fd_sc_hd__nand2_1:B:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:A1:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:A1:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:A2:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:B1:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:B1:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:B2:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:B2:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:C1:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:C1:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:C2:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:C2:Y:t_low`.
 
-## 6. Sample libraries
+## 6. Sign-off
 
-These libraries of the first run are committed under liberty/: `dovet_sky130_tt_n55C_1v80.lib`, `dovet_sky130_tt_025C_1v45.lib`, `dovet_sky130_tt_125C_1v20.lib`.
+`signoff run signoff/sky130-sweep.toml` judged the 69 libraries of the rerun at commit 689f54a, on 8 cores, in 3.5 minutes. Its verdict was SIGNOFF PASS. Its checks are listed in the table below with their items and the seconds that each reported.
+
+| Check | Status | Items | Seconds |
+|---|---|---|---|
+| lock | pass | 1 | 0.1 |
+| logic | pass | 276 | 99.2 |
+| liberty | pass | 1104 | 22.9 |
+| arcs | pass | 7416 | 208.4 |
+| reference | pass | 3 | 68.0 |
+| spec | n/a | 0 | 0.0 |
+| rebuilt | n/a | 0 | 0.0 |
+| goals | n/a | 0 | 0.0 |
+| faults | n/a | 0 | 0.0 |
+
+The side-state check (`python -m dovet.side_state`) read its 2760 delay items. The item whose table lies furthest below the slowest side state that signoff ran is given in the table below for each line. The bound is 5 % or 2 ps, whichever is larger, and a negative shortfall means that the table lies above every state.
+
+| Line | Item | Table (ps) | Slowest state (ps) | Shortfall (ps) | Multiple of bound |
+|---|---|---|---|---|---|
+| t_nominal | sky130_fd_sc_hd__inv_1/tt_110C_1v80/delay/A-Y/fall/between | -3.266 | -2.384 | +0.883 | +0.44 |
+| v_reference | sky130_fd_sc_hd__inv_1/tt_025C_1v575/delay/A-Y/fall/between | 66.5 | 68.62 | +2.12 | +0.62 |
+| locked corner | sky130_fd_sc_hd__a222oi_1/ss_n40C_1v60/delay/A2-Y/fall/between | 502.5 | 508.2 | +5.69 | +0.22 |
+| t_low | sky130_fd_sc_hd__inv_1/tt_095C_1v20/delay/A-Y/rise/between | 189 | 191.4 | +2.38 | +0.25 |
+| extrapolated | sky130_fd_sc_hd__buf_1/tt_n55C_1v80/delay/A-X/rise/between | 98.26 | 99.35 | +1.09 | +0.22 |
+
+The aims of the default sweep of four cells on 8 cores are compared with these runs in the table below.
+
+| Step | Measured | Aim | Met |
+|---|---|---|---|
+| empty-cache sweep | 144.2 min | 45 min | no |
+| full-cache sweep | 147.2 s | 60 s | no |
+| sign-off of every library | 3.5 min | 20 min | yes |
+
+## 7. Sample libraries
+
+These libraries of the second run are committed under liberty/: `dovet_sky130_tt_n55C_1v80.lib`, `dovet_sky130_tt_025C_1v45.lib`, `dovet_sky130_tt_125C_1v20.lib`.
