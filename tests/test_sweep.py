@@ -543,3 +543,19 @@ def test_signoff_without_its_time_fails(tmp_path):
     with pytest.raises(ReportError, match="wall time"):
         render(report_data(), report_data(simulations=0, cache={"hits": 10, "misses": 0}), ("a", "b"),
                "dovet sweep", 8, [], signoff=figures)
+
+
+@pytest.mark.parametrize("first_seconds, rerun_seconds, rows", [
+    (45.0 * 60, 60.0, ("| empty-cache sweep | 45.0 min | 45 min | yes |", "| full-cache sweep | 60.0 s | 60 s | yes |")),
+    (45.1 * 60, 60.1, ("| empty-cache sweep | 45.1 min | 45 min | no |", "| full-cache sweep | 60.1 s | 60 s | no |")),
+])
+def test_sweep_aims_just_inside_and_past(tmp_path, first_seconds, rerun_seconds, rows):
+    from dovet.sweep_report import render, signoff_figures
+    points = [dict(point, library="x") for point in SWEEP_POINTS]
+    figures = signoff_figures(signoff_report(tmp_path, every_point()), SWEEP_POINTS)
+    text = render(report_data(points=points, seconds=first_seconds),
+                  report_data(points=points, simulations=0, seconds=rerun_seconds, cache={"hits": 10, "misses": 0}),
+                  ("abc1234", "def5678"), "dovet sweep --jobs 8", 8, [], signoff=figures, signoff_minutes=3.0,
+                  signoff_commit="def5678")
+    for row in rows:
+        assert row in text
