@@ -33,6 +33,11 @@ def delay_items(path: Path) -> list[dict]:
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise ReportError(f"{path} is not JSON: {error}") from None
+    return report_delay_items(data, path)
+
+
+def report_delay_items(data, path) -> list[dict]:
+    """Delay items of the arcs check in a report already read; `path` names it in errors."""
     try:
         items = data["checks"]["arcs"]["items"]
     except (KeyError, TypeError):

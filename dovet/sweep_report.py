@@ -80,7 +80,7 @@ def signoff_figures(path: Path, points: list[dict]) -> dict:
             raise ReportError(f"{path}: check {name} gives seconds of {check.get('seconds')!r}") from None
         counts[name] = {"status": check["status"], "items": len(check["items"]), "seconds": seconds}
     try:
-        items = side_state.delay_items(Path(path))
+        items = side_state.report_delay_items(data, path)
     except side_state.ReportError as error:
         raise ReportError(str(error)) from None
 
