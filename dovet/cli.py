@@ -37,7 +37,8 @@ def main(argv=None) -> int:
     sweep.add_argument("--cells", nargs="+", help="sweep only these cells of the bench")
     sweep.add_argument("--output", default="build/sweep", help="folder of the libraries and reports")
     sweep.add_argument("--pending", default="signoff/pending",
-                       help="the committed list whose arc:CELL:ARC:fit rows leave arcs out of the fitted model")
+                       help="the committed list whose fit:CELL:INPUT:OUTPUT:LINE rows leave fits out of the fitted "
+                            "model and whose arc:CELL:INPUT:OUTPUT rows leave arcs out of the libraries")
     sweep.add_argument("--signoff", default="signoff/sky130-sweep.toml",
                        help="signoff configuration written for every library of the sweep")
     sweep.add_argument("--limits", default="signoff/sky130.limits.toml",
@@ -114,7 +115,9 @@ def command_sweep(arguments) -> int:
     # exclusions are read before any run
     pending = Path(arguments.pending)
     try:
-        exclusions = sweep_module.exclusions_from(read_rows(pending.read_text(), str(pending)))
+        rows = read_rows(pending.read_text(), str(pending))
+        exclusions = sweep_module.exclusions_from(rows)
+        left_out_arcs = sweep_module.left_out_arcs_from(rows)
     except OSError as error:
         print(f"dovet: cannot read {pending}: {error}", file=sys.stderr)
         return 2
@@ -129,7 +132,7 @@ def command_sweep(arguments) -> int:
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = sweep_module.run(bench, arguments.jobs, steps=arguments.steps, sample=arguments.ci_sample,
                                    progress=progress, output=output / "lib", exclusions=exclusions,
-                                   cache_path=None if arguments.no_cache else CACHE)
+                                   left_out_arcs=left_out_arcs, cache_path=None if arguments.no_cache else CACHE)
     data = sweep_module.summary(outcome)
     data["config"] = bench.source
     data["cells"] = list(bench.cells)

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # fit.py
-# Delay fits linear in T and quadratic in V
+# Delay fits in T and V and the order of each
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -39,12 +39,13 @@ class Series:
 class LineFit:
     """Least-squares coefficients of every entry on one line, highest power first."""
     line:         object     # grid.Line
-    coefficients: np.ndarray # (degree + 1, *entry shape)
+    order:        int
+    coefficients: np.ndarray # (order + 1, *entry shape)
     values:       np.ndarray # (points, *entry shape), the data fitted
     fitted:       np.ndarray # the fit at the same points
 
     def predict(self, value: float) -> np.ndarray:
-        powers = np.array([value ** power for power in range(self.line.degree, -1, -1)])
+        powers = np.array([value ** power for power in range(self.order, -1, -1)])
         return np.tensordot(powers, self.coefficients, axes=1)
 
     @property
@@ -56,25 +57,134 @@ class LineFit:
         return self.residuals / np.abs(self.values)
 
 
-def fit_line(line, values: dict) -> LineFit:
-    """D(T) = alpha0 T + alpha1 on a T line, D(V) = beta0 V^2 + beta1 V + beta2 on a V line."""
+def line_data(line, values: dict) -> np.ndarray:
+    """Values of every point of a line stacked in line order, refusing a gap or a value that is no number."""
     missing = [point.name for point in line.points if point not in values]
     if missing:
         raise FitError(f"{line.label()}: no data at {', '.join(missing)}")
-    if len(line.points) < line.degree + 2:
-        raise FitError(f"{line.label()}: {len(line.points)} points for a fit of degree {line.degree}")
     data = np.stack([np.asarray(values[point], dtype=float) for point in line.points])
     if not np.all(np.isfinite(data)):
         raise FitError(f"{line.label()}: data that is not a number")
+    return data
+
+
+def solve(abscissa: np.ndarray, flat: np.ndarray, order: int, where: str) -> np.ndarray:
+    """Least squares of every column of `flat` by a polynomial of `order`, highest power first.
+
+    The columns of the Vandermonde matrix span six decades for a cubic in T,
+    so they are scaled to unit norm for the solve and the scale is taken off
+    the coefficients afterwards.
+    """
+    matrix = np.vander(abscissa, order + 1)
+    scale = np.linalg.norm(matrix, axis=0)
+    scale[scale == 0.0] = 1.0
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix / scale, flat, rcond=None)
+    if rank < order + 1:
+        raise FitError(f"{where}: the points do not determine a fit of order {order}")
+    return coefficients / scale[:, np.newaxis]
+
+
+def fit_line(line, values: dict, order: int | None = None) -> LineFit:
+    """Polynomial in T or V of every entry; without `order`, the paper's form of the line.
+
+    The paper's forms are D(T) = alpha0 T + alpha1 on a T line and
+    D(V) = beta0 V^2 + beta1 V + beta2 on a V line.
+    """
+    order = line.degree if order is None else order
+    data = line_data(line, values)
+    if len(line.points) < order + 2:
+        raise FitError(f"{line.label()}: {len(line.points)} points for a fit of order {order}")
     shape = data.shape[1:]
     abscissa = np.array([line.value(point) for point in line.points], dtype=float)
-    matrix = np.vander(abscissa, line.degree + 1)
     flat = data.reshape(len(line.points), -1)
-    coefficients, _, rank, _ = np.linalg.lstsq(matrix, flat, rcond=None)
-    if rank < line.degree + 1:
-        raise FitError(f"{line.label()}: the points do not determine a fit of degree {line.degree}")
-    fitted = (matrix @ coefficients).reshape(data.shape)
-    return LineFit(line, coefficients.reshape((line.degree + 1,) + shape), data, fitted)
+    coefficients = solve(abscissa, flat, order, line.label())
+    fitted = (np.vander(abscissa, order + 1) @ coefficients).reshape(data.shape)
+    return LineFit(line, order, coefficients.reshape((order + 1,) + shape), data, fitted)
+
+
+# ----------------------------------------------------------------------------
+# Order of a line's fit
+# ----------------------------------------------------------------------------
+
+ORDER_HIGHEST = 3
+HALF_RELATIVE = 0.025       # leave-one-out limit: half the held-out bound of 5 % or 2 ps
+HALF_ABSOLUTE = 1e-12
+
+
+def points_needed(order: int) -> int:
+    """Points a line needs so that a fit of `order` still has one to spare with a point left out."""
+    return order + 3
+
+
+@dataclass
+class LeftOut:
+    """Worst leave-one-out error of one order, as a multiple of half the bound."""
+    order:     int
+    ratio:     float
+    error:     float             # predicted - simulated, seconds
+    simulated: float
+    value:     float             # T or V of the point left out
+
+
+@dataclass
+class OrderChoice:
+    """The order a line's fit takes, and the leave-one-out figure of every order tried."""
+    order:  int
+    passed: bool                 # False when no order was within half the bound
+    tried:  list                 # LeftOut, lowest order first
+
+    def worst(self, order: int) -> LeftOut:
+        return next(item for item in self.tried if item.order == order)
+
+
+def leave_one_out(abscissa: np.ndarray, flat: np.ndarray, order: int, where: str) -> LeftOut:
+    """Worst error at each interior point of a fit made without it, over every column.
+
+    End points are fitted and never left out: predicting one of them is an
+    extrapolation, which the held-out points of a line never ask for.
+    """
+    worst = None
+    for number in range(1, len(abscissa) - 1):
+        kept = np.arange(len(abscissa)) != number
+        coefficients = solve(abscissa[kept], flat[kept], order, where)
+        powers = np.array([abscissa[number] ** power for power in range(order, -1, -1)])
+        predicted = powers @ coefficients
+        simulated = flat[number]
+        ratios = np.abs(predicted - simulated) / np.maximum(HALF_RELATIVE * np.abs(simulated), HALF_ABSOLUTE)
+        column = int(np.argmax(ratios))
+        if worst is None or ratios[column] > worst.ratio:
+            worst = LeftOut(order, float(ratios[column]), float(predicted[column] - simulated[column]),
+                            float(simulated[column]), float(abscissa[number]))
+    return worst
+
+
+def choose_order(line, tables: list) -> OrderChoice:
+    """Lowest order from the paper's form up to the third whose leave-one-out error is within half the bound.
+
+    `tables` holds one array per delay table, each shaped (points, *entries)
+    in line order; every entry of every table must pass. When no order
+    passes, the third is taken and the held-out gate decides.
+    """
+    if not tables:
+        raise FitError(f"{line.label()}: no table to choose an order from")
+    flat = np.concatenate([np.asarray(table, dtype=float).reshape(len(line.points), -1) for table in tables],
+                          axis=1)
+    if not np.all(np.isfinite(flat)):
+        raise FitError(f"{line.label()}: data that is not a number")
+    needed = points_needed(ORDER_HIGHEST)
+    if len(line.points) < needed:
+        raise FitError(f"{line.label()}: {len(line.points)} points, and an order up to {ORDER_HIGHEST} "
+                       f"needs {needed}")
+    abscissa = np.array([line.value(point) for point in line.points], dtype=float)
+    if np.any(np.diff(abscissa) <= 0.0):
+        raise FitError(f"{line.label()}: the points do not rise along the line")
+    tried = []
+    for order in range(line.degree, ORDER_HIGHEST + 1):
+        found = leave_one_out(abscissa, flat, order, line.label())
+        tried.append(found)
+        if found.ratio <= 1.0:
+            return OrderChoice(order, True, tried)
+    return OrderChoice(ORDER_HIGHEST, False, tried)
 
 
 # ----------------------------------------------------------------------------

@@ -7,10 +7,12 @@ import math
 from dataclasses import dataclass
 
 from dovet.errors import ConfigError
+from dovet.fit import ORDER_HIGHEST, points_needed
 from dovet.points import Point
 
-STEPS      = ("default", "paper")
-TOLERANCE  = 1e-9           # values closer than this are one value
+STEPS        = ("default", "paper")
+TOLERANCE    = 1e-9         # values closer than this are one value
+SAMPLE_LEAST = points_needed(ORDER_HIGHEST)
 
 
 def rounded(value: float) -> float:
@@ -49,6 +51,7 @@ class Line:
 
     @property
     def degree(self) -> int:
+        """Order of the paper's form: linear in T, quadratic in V."""
         return 1 if self.variable == "temperature" else 2
 
     def value(self, point: Point) -> float:
@@ -90,11 +93,18 @@ def line_values(first: float, last: float, step: float, where: str) -> list[floa
     return [rounded(first + number * step) for number in range(intervals + 1)]
 
 
-def sample(values: list[float], every: int) -> list[float]:
-    """Every n-th value from the first, and the last, so that both end intervals stay covered."""
-    chosen = values[::every]
-    if chosen[-1] != values[-1]:
-        chosen.append(values[-1])
+def sample(values: list[float], every: int, least: int = SAMPLE_LEAST) -> list[float]:
+    """Every n-th value from the first, and the last, so that both end intervals stay covered.
+
+    n drops below `every` until the line keeps `least` points, so that every
+    order up to the third can still be chosen on a short line.
+    """
+    for step in range(every, 0, -1):
+        chosen = values[::step]
+        if chosen[-1] != values[-1]:
+            chosen.append(values[-1])
+        if len(chosen) >= least:
+            break
     return chosen
 
 
@@ -128,18 +138,15 @@ def build(settings: SweepSettings, nominal_vdd: float, steps: str = "default", e
             fixed = settings.reference
             points = tuple(Point(settings.section, fixed, value) for value in values)
             held = tuple(Point(settings.section, fixed, value) for value in line.held_out)
-        if len(points) < line_degree(line) + 2:
-            raise ConfigError(f"{where}: {len(points)} points cannot test a fit of degree {line_degree(line)}")
+        if len(points) < SAMPLE_LEAST:
+            raise ConfigError(f"{where}: {len(points)} points, and choosing an order up to {ORDER_HIGHEST} "
+                              f"needs {SAMPLE_LEAST}")
         lines.append(Line(line.name, line.variable, fixed, points, held))
     extrapolated = tuple(Point(settings.section, temperature, nominal_vdd) for temperature in settings.extrapolated)
     for point in extrapolated:
         if not point.extrapolated:
             raise ConfigError(f"extrapolated point {point.temperature:g} C lies inside the model range")
     return Grid(tuple(lines), extrapolated)
-
-
-def line_degree(line: LineSettings) -> int:
-    return 1 if line.variable == "temperature" else 2
 
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 import dataclasses
 import logging
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,7 +16,7 @@ import numpy as np
 from dovet import grid as grid_module
 from dovet.arcs import EDGES
 from dovet.errors import ConfigError, DovetError
-from dovet.fit import DELAY_TABLES, Series, fit_line, read_sweep
+from dovet.fit import DELAY_TABLES, Series, choose_order, fit_line, line_data, read_sweep
 from dovet.states import slowest
 
 log = logging.getLogger("dovet")
@@ -76,28 +77,27 @@ def held_out_runs(flow, points, direct: Direct) -> None:
 
 
 # ----------------------------------------------------------------------------
-# CI sample: the five entries only, the slowest state at 25 C at the fit points
+# CI sample: the five entries only, the states slowest at 25 C at every point
 # ----------------------------------------------------------------------------
 
 def sample_runs(flow, grid, direct: Direct) -> None:
     """Index set-up at the nominal point, then the five entries of every arc at every point.
 
-    At the nominal point every state is run; the fit points run the states
-    slowest there for either output edge, and the held-out points every state.
+    At the nominal point every state is run. The fit points and the held-out
+    points run the states slowest there for either output edge, so that the
+    fit and its judge see the same states.
     """
     runs = flow.state_runs
     index = flow.index
     index.find_max_load()
     index.set_axes()
     nominal = flow.nominal
-    fit_points = sorted({point for line in grid.lines for point in line.points})
+    points = sorted({point for line in grid.lines for point in line.points} | set(grid.held_out))
     for arc in flow.arcs:
         entries = index.five_entries(arc)
         direct.entries[(flow.cell.name, arc.name)] = entries
-    everything = [(point, arc, state, slew, load) for point in [nominal] + list(grid.held_out)
-                  for arc in flow.arcs for state in range(len(arc.states))
-                  for slew, load in direct.entries[(flow.cell.name, arc.name)]]
-    runs.simulate(everything)
+    runs.simulate([(nominal, arc, state, slew, load) for arc in flow.arcs for state in range(len(arc.states))
+                   for slew, load in direct.entries[(flow.cell.name, arc.name)]])
     chosen = {}
     for arc in flow.arcs:
         for slew, load in direct.entries[(flow.cell.name, arc.name)]:
@@ -106,20 +106,16 @@ def sample_runs(flow, grid, direct: Direct) -> None:
                 delays = runs.delays_at(nominal, arc, slew, load, edge)
                 states.add(slowest(delays))
             chosen[(arc, slew, load)] = tuple(sorted(states))
-    runs.simulate([(point, arc, state, slew, load) for point in fit_points for arc in flow.arcs
+    runs.simulate([(point, arc, state, slew, load) for point in points for arc in flow.arcs
                    for slew, load in direct.entries[(flow.cell.name, arc.name)]
                    for state in chosen[(arc, slew, load)]])
     for arc in flow.arcs:
         entries = direct.entries[(flow.cell.name, arc.name)]
-        for point in fit_points:
+        for point in points:
             values = slowest_values(runs, point, arc, entries, lambda slew, load: chosen[(arc, slew, load)])
             for table, array in values.items():
                 direct.values[(flow.cell.name, arc.name, table, point)] = array
             direct.states[(flow.cell.name, arc.name, point)] = [chosen[(arc, *entry)] for entry in entries]
-        for point in grid.held_out:
-            values = slowest_values(runs, point, arc, entries, lambda slew, load: range(len(arc.states)))
-            for table, array in values.items():
-                direct.values[(flow.cell.name, arc.name, table, point)] = array
 
 
 def sample_series(direct: Direct, fit_points) -> dict:
@@ -181,9 +177,27 @@ class HeldOut:
                 f"{self.ratio:.2f} of the bound")
 
 
-def fit_all(series: dict, lines) -> dict:
-    """LineFit of every (cell, arc, table) and line."""
-    return {(key, line.name): fit_line(line, item.values) for key, item in series.items() for line in lines}
+@dataclass
+class Fits:
+    """Line fits of every delay table: the chosen order, and the paper's form as a study."""
+    chosen: dict                 # ((cell, arc, table), line): LineFit
+    paper:  dict                 # the same keys
+    orders: dict                 # (cell, arc, line): OrderChoice
+
+
+def fit_all(series: dict, lines) -> Fits:
+    """Both forms of every (cell, arc, table) on every line, one order per arc and line."""
+    chosen, paper, orders = {}, {}, {}
+    arcs = sorted({(cell, arc) for cell, arc, _ in series})
+    for cell, arc in arcs:
+        keys = [key for key in ((cell, arc, table) for table in DELAY_TABLES) if key in series]
+        for line in lines:
+            choice = choose_order(line, [line_data(line, series[key].values) for key in keys])
+            orders[(cell, arc, line.name)] = choice
+            for key in keys:
+                chosen[(key, line.name)] = fit_line(line, series[key].values, choice.order)
+                paper[(key, line.name)] = fit_line(line, series[key].values)
+    return Fits(chosen, paper, orders)
 
 
 def judge(series: dict, fits: dict, direct: Direct, lines, sampled: bool) -> dict:
@@ -216,36 +230,81 @@ def judge(series: dict, fits: dict, direct: Direct, lines, sampled: bool) -> dic
 
 
 @dataclass
+class Listed:
+    """A fit on the exclusion list with the figure its row gives and the one measured now."""
+    key:      tuple              # (cell, arc, line)
+    row:      float | None       # multiple of the bound on the row, for this kind of run
+    measured: HeldOut
+
+
+@dataclass
 class Verdict:
     judged:   list               # HeldOut of the fits in the fitted model
     excluded: list               # HeldOut of the fits on the exclusion list
     failures: list               # messages
     passed:   bool
     notes:    list = field(default_factory=list)
+    listed:   list = field(default_factory=list)     # Listed
+    absent:   list = field(default_factory=list)     # (cell, arc, line) left out of the libraries, with a row
 
 
-def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
+ROW_AGREEMENT = 0.10        # a row's figure within 10 % of the measured one
+ROW_FIGURE    = re.compile(r"(\d+(?:\.\d+)?) times the bound[^()]*\((dovet sweep[^)]*)\)")
+
+
+def run_kind(sampled: bool) -> str:
+    return "CI sample" if sampled else "sweep"
+
+
+def row_figures(reason: str) -> dict:
+    """Multiples of the bound that a fit row gives, by kind of run, each followed by its run in brackets."""
+    figures = {}
+    for value, command in ROW_FIGURE.findall(reason):
+        kind = run_kind("--ci-sample" in command.split())
+        if kind in figures:
+            raise GateError(f"a fit row gives two figures of the {kind}: {reason}")
+        figures[kind] = float(value)
+    return figures
+
+
+def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, left_out_arcs=frozenset()) -> Verdict:
     """The held-out gate over every fit that the fitted model contains.
 
     A fit is one arc on one line. `expected` lists (cell, arc, line) of every
-    fit the sweep should hold, and `exclusions` maps (cell, arc, line) to the
-    reason on the committed list. A fit not excluded fails the gate when it
-    misses or is absent. An excluded fit that passes is noted: the CI sample
-    and the full sweep read one list, and a fit near the bound can pass in
-    one and miss in the other.
+    arc the bench holds on every line, and `exclusions` maps (cell, arc, line)
+    to the reason on the committed list. A fit not excluded fails the gate
+    when it misses or is absent, unless its arc stands in `left_out_arcs`, the
+    arcs listed as left out of the libraries. Every line needs a fit judged.
+    An excluded fit is measured all the same, and its row must give that
+    figure for this kind of run within 10 %; one that passes is noted, since
+    the CI sample and the full sweep read one list.
     """
-    failures, notes = [], []
+    failures, notes, listed, absent = [], [], [], []
     judged, excluded = [], []
+    kind = run_kind(sampled)
     for key in expected:
         cell, arc, line = key
         found = worst.get(key)
-        listed = key in exclusions
         if found is None:
-            if not listed:
-                failures.append(f"{cell} {arc} on {line}: absent from the fits")
+            if (cell, arc) in left_out_arcs:
+                absent.append(key)
+            elif key not in exclusions:
+                failures.append(f"{cell} {arc} on {line}: absent from the fits, and no row "
+                                f"arc:{cell}:{arc.replace(' to ', ':')} lists it as left out of the libraries")
+            else:
+                failures.append(f"{cell} {arc} on {line}: listed as left out of the fitted model, but absent "
+                                "from the fits, so its figure cannot be measured")
             continue
-        if listed:
+        if key in exclusions:
             excluded.append(found)
+            figure = row_figures(exclusions[key]).get(kind)
+            listed.append(Listed(key, figure, found))
+            if figure is None:
+                failures.append(f"{cell} {arc} on {line}: its row gives no multiple of the bound for the {kind}, "
+                                f"measured {found.ratio:.2f}")
+            elif abs(figure - found.ratio) > ROW_AGREEMENT * found.ratio:
+                failures.append(f"{cell} {arc} on {line}: its row gives {figure:.2f} times the bound for the "
+                                f"{kind}, measured {found.ratio:.2f}")
             if found.ratio <= 1.0:
                 notes.append(f"{cell} {arc} on {line}: listed as left out of the fitted model, but within the "
                              f"bound in this run ({found.text()})")
@@ -256,9 +315,13 @@ def gate(worst: dict, expected: list, exclusions: dict) -> Verdict:
     for key in exclusions:
         if key not in expected:
             failures.append(f"{key[0]} {key[1]} on {key[2]}: listed as left out, but the sweep holds no such fit")
-    if not judged:
+    lines = list(dict.fromkeys(line for _, _, line in expected))
+    for line in lines:
+        if not any(found.name == line for found in judged):
+            failures.append(f"no fit is left to judge on {line}")
+    if not lines:
         failures.append("no fit is left to judge")
-    return Verdict(judged, excluded, failures, not failures, notes)
+    return Verdict(judged, excluded, failures, not failures, notes, listed, absent)
 
 
 def exclusions_from(rows: dict) -> dict:
@@ -272,6 +335,19 @@ def exclusions_from(rows: dict) -> dict:
             raise GateError(f"pending row {key}: a left-out fit is keyed fit:CELL:INPUT:OUTPUT:LINE")
         found[(parts[1], f"{parts[2]} to {parts[3]}", parts[4])] = reason
     return found
+
+
+def left_out_arcs_from(rows: dict) -> frozenset:
+    """Arcs left out of the libraries: rows keyed arc:CELL:INPUT:OUTPUT."""
+    found = set()
+    for key in rows:
+        parts = key.split(":")
+        if parts[0].lower() != "arc":
+            continue
+        if len(parts) != 4 or not all(parts[1:]):
+            raise GateError(f"pending row {key}: a left-out arc is keyed arc:CELL:INPUT:OUTPUT")
+        found.add((parts[1], f"{parts[2]} to {parts[3]}"))
+    return frozenset(found)
 
 
 def exclusion_key(cell: str, arc: str, line: str) -> str:
@@ -291,8 +367,8 @@ class SweepOutcome:
     sampled:     bool
     libraries:   dict
     series:      dict
-    fits:        dict
-    worst:       dict
+    fits:        Fits
+    worst:       dict                # (cell, arc, line): HeldOut of the chosen order
     verdict:     Verdict
     simulations: int
     seconds:     float
@@ -305,16 +381,12 @@ class SweepOutcome:
     missed:      list = field(default_factory=list)      # (cell, arc, error) left out of the libraries
     corners:     tuple = ()          # bench corners that no line holds, characterised for the sign-off
     index_points: dict = field(default_factory=dict)     # cell: names of its fastest and slowest points
+    paper_worst: dict = field(default_factory=dict)      # (cell, arc, line): HeldOut of the paper's form
 
 
 def expected_fits(flows, lines) -> list:
-    """(cell, arc, line) of every arc that the libraries hold, on every line."""
-    fits = []
-    for flow in flows:
-        left_out = {name for name, _ in flow.missed}
-        fits += [(flow.cell.name, arc.name, line.name) for arc in flow.arcs if arc.name not in left_out
-                 for line in lines]
-    return fits
+    """(cell, arc, line) of every arc of the cells, on every line, those refinement left out included."""
+    return [(flow.cell.name, arc.name, line.name) for flow in flows for arc in flow.arcs for line in lines]
 
 
 def corners_off_lines(bench, grid) -> tuple:
@@ -325,7 +397,8 @@ def corners_off_lines(bench, grid) -> tuple:
 
 def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress=None,
         cache_path: Path | None = Path("build/cache/results.sqlite"), output: Path = Path("build/sweep/lib"),
-        exclusions: dict | None = None, runs_root: Path = Path("build/runs")) -> SweepOutcome:
+        exclusions: dict | None = None, runs_root: Path = Path("build/runs"),
+        left_out_arcs=frozenset()) -> SweepOutcome:
     """The sweep of a bench: libraries at every point, fits per line and the held-out gate.
 
     With `sample`, the CI sample runs instead: every fourth point of each line
@@ -366,10 +439,9 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                    "cache": {"hits": outcome.cache_hits, "misses": outcome.cache_misses}, "jobs": outcome.jobs}
 
     fits = fit_all(series, grid.lines)
-    worst = judge(series, fits, direct, grid.lines, sample)
-
-    # arcs that refinement left out of the libraries are listed by the run itself
-    verdict = gate(worst, expected_fits(flows, grid.lines), exclusions)
+    worst = judge(series, fits.chosen, direct, grid.lines, sample)
+    paper_worst = judge(series, fits.paper, direct, grid.lines, sample)
+    verdict = gate(worst, expected_fits(flows, grid.lines), exclusions, sample, left_out_arcs)
     return SweepOutcome(grid=grid, steps=steps, every=every, sampled=sample, libraries=libraries, series=series,
                         fits=fits, worst=worst, verdict=verdict, simulations=outcome["simulations"],
                         seconds=time.monotonic() - start, jobs=outcome["jobs"], version=outcome["version"],
@@ -378,7 +450,8 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                         missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed],
                         corners=() if sample else corners_off_lines(bench, grid),
                         index_points={} if sample else {flow.cell.name: [flow.fastest.name, flow.slowest.name]
-                                                        for flow in flows})
+                                                        for flow in flows},
+                        paper_worst=paper_worst)
 
 
 def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
@@ -416,12 +489,21 @@ def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> 
 # Report
 # ----------------------------------------------------------------------------
 
-def held_out_record(found: HeldOut, excluded: list) -> dict:
+def held_out_record(found: HeldOut) -> dict:
     return {"ratio": round(found.ratio, 4), "error_pct": round(found.percent, 4),
             "error_ps": round(found.error * 1e12, 4), "direct_ps": round(found.direct * 1e12, 4),
             "predicted_ps": round(found.predicted * 1e12, 4), "table": found.table, "point": found.point,
-            "slew_ps": round(found.entry[0] * 1e12, 4), "load_ff": round(found.entry[1] * 1e15, 4),
-            "fitted_model": not any(found is other for other in excluded)}
+            "slew_ps": round(found.entry[0] * 1e12, 4), "load_ff": round(found.entry[1] * 1e15, 4)}
+
+
+def residual_record(fits: dict, cell: str, arc: str, line: str) -> dict:
+    """Mean and worst relative residual and worst absolute residual over both delay tables."""
+    relative = np.concatenate([np.abs(fits[((cell, arc, table), line)].relative).ravel() for table in DELAY_TABLES])
+    absolute = np.concatenate([np.abs(fits[((cell, arc, table), line)].residuals).ravel()
+                               for table in DELAY_TABLES])
+    return {"mean_pct": round(100.0 * float(np.mean(relative)), 4),
+            "worst_pct": round(100.0 * float(np.max(relative)), 4),
+            "worst_ps": round(float(np.max(absolute)) * 1e12, 4)}
 
 
 def point_rows(grid, libraries: dict, corners: tuple = ()) -> list[dict]:
@@ -443,32 +525,39 @@ def point_rows(grid, libraries: dict, corners: tuple = ()) -> list[dict]:
 
 def summary(outcome: SweepOutcome) -> dict:
     grid = outcome.grid
-    lines = {line.name: line for line in grid.lines}
+    lines = [line.name for line in grid.lines]
+    excluded = {found.key for found in outcome.verdict.excluded}
     arcs = []
     pairs = sorted({(cell, arc) for cell, arc, _ in outcome.worst})
     for cell, arc in pairs:
-        item = {"cell": cell, "arc": arc, "tables": {}, "residuals": {}, "heldout": {}}
+        item = {"cell": cell, "arc": arc, "tables": {}, "fits": {}}
         for table in DELAY_TABLES:
             series = outcome.series[(cell, arc, table)]
             position, entry = outcome_centre(outcome, series)
-            coefficients = {}
+            coefficients, paper = {}, {}
             for name in lines:
-                fit = outcome.fits[((cell, arc, table), name)]
-                coefficients[name] = [float(value) for value in fit.coefficients[(slice(None),) + position]]
+                for target, fits in ((coefficients, outcome.fits.chosen), (paper, outcome.fits.paper)):
+                    fit = fits[((cell, arc, table), name)]
+                    target[name] = [float(value) for value in fit.coefficients[(slice(None),) + position]]
             item["tables"][table] = {"centre_slew_ps": round(entry[0] * 1e12, 4),
                                      "centre_load_ff": round(entry[1] * 1e15, 4),
-                                     "coefficients": coefficients}
+                                     "coefficients": coefficients, "paper_coefficients": paper,
+                                     "fitted_model": {name: (cell, arc, name) not in excluded for name in lines}}
         for name in lines:
-            relative = np.concatenate([np.abs(outcome.fits[((cell, arc, table), name)].relative).ravel()
-                                       for table in DELAY_TABLES])
-            absolute = np.concatenate([np.abs(outcome.fits[((cell, arc, table), name)].residuals).ravel()
-                                       for table in DELAY_TABLES])
-            item["residuals"][name] = {"mean_pct": round(100.0 * float(np.mean(relative)), 4),
-                                       "worst_pct": round(100.0 * float(np.max(relative)), 4),
-                                       "worst_ps": round(float(np.max(absolute)) * 1e12, 4)}
-            found = outcome.worst.get((cell, arc, name))
-            if found is not None:
-                item["heldout"][name] = held_out_record(found, outcome.verdict.excluded)
+            choice = outcome.fits.orders[(cell, arc, name)]
+            paper = outcome.paper_worst.get((cell, arc, name))
+            item["fits"][name] = {
+                "order": choice.order, "paper_order": next(line.degree for line in grid.lines if line.name == name),
+                "order_passed": choice.passed,
+                "leave_one_out": [{"order": tried.order, "ratio": round(tried.ratio, 4),
+                                   "error_ps": round(tried.error * 1e12, 4),
+                                   "simulated_ps": round(tried.simulated * 1e12, 4), "value": tried.value}
+                                  for tried in choice.tried],
+                "fitted_model": (cell, arc, name) not in excluded,
+                "residuals": residual_record(outcome.fits.chosen, cell, arc, name),
+                "paper_residuals": residual_record(outcome.fits.paper, cell, arc, name),
+                "heldout": held_out_record(outcome.worst[(cell, arc, name)]),
+                "paper_heldout": None if paper is None else held_out_record(paper)}
         arcs.append(item)
     points = point_rows(grid, outcome.libraries, outcome.corners)
     return {
@@ -483,15 +572,24 @@ def summary(outcome: SweepOutcome) -> dict:
         "runs":        outcome.runs,
         "index_points": outcome.index_points,
         "missed":      [{"cell": cell, "arc": arc, "error": text} for cell, arc, text in outcome.missed],
-        "lines":       {line.name: {"label": line.label(), "points": [point.name for point in line.points],
+        "lines":       {line.name: {"label": line.label(), "variable": line.variable,
+                                    "points": [point.name for point in line.points],
                                     "held_out": [point.name for point in line.held_out]} for line in grid.lines},
         "points":      points,
         "arcs":        arcs,
-        "gate":        {"passed": outcome.verdict.passed, "judged": len(outcome.verdict.judged),
-                        "excluded": [exclusion_key(found.cell, found.arc, found.name)
-                                     for found in outcome.verdict.excluded],
-                        "failures": outcome.verdict.failures, "notes": outcome.verdict.notes},
+        "gate":        gate_record(outcome.verdict, lines),
     }
+
+
+def gate_record(verdict: Verdict, lines: list) -> dict:
+    return {"passed": verdict.passed, "judged": len(verdict.judged),
+            "fits": len(verdict.judged) + len(verdict.excluded) + len(verdict.absent),
+            "judged_by_line": {name: sum(1 for found in verdict.judged if found.name == name) for name in lines},
+            "excluded": [exclusion_key(*found.key) for found in verdict.excluded],
+            "listed": [{"key": exclusion_key(*item.key), "row": item.row, "measured": round(item.measured.ratio, 4)}
+                       for item in verdict.listed],
+            "absent": [exclusion_key(*key) for key in verdict.absent],
+            "failures": verdict.failures, "notes": verdict.notes}
 
 
 def outcome_centre(outcome: SweepOutcome, series: Series) -> tuple:
@@ -500,7 +598,8 @@ def outcome_centre(outcome: SweepOutcome, series: Series) -> tuple:
 
 
 def report_text(data: dict) -> str:
-    kind = "CI sample (every fourth point of each line and its last)" if data["ci_sample"] else "sweep"
+    kind = ("CI sample (every fourth point of each line and its last, at least six a line)" if data["ci_sample"]
+            else "sweep")
     engine = data["ngspice"] or "no ngspice worker (every result came from the cache)"
     lines = [f"DOVET {kind}, {data['steps']} steps, with {engine}",
              f"{data['simulations']} simulations ({data['cache']['hits']} cache hits, {data['cache']['misses']} "
@@ -511,30 +610,44 @@ def report_text(data: dict) -> str:
         if point["extrapolated"] or not point["lines"]:
             lines.append(f"{point['point']:20} {point['note']}")
     lines.append("")
+
+    # chosen order beside the paper's form
     names = list(data["lines"])
-    lines.append("Residuals (mean / worst %) and held-out worst error (% and multiple of the bound), by line:")
-    lines.append(f"{'cell':34} {'arc':8} " + " ".join(f"{name:>30}" for name in names))
+    lines.append("Order chosen (paper's form), chosen residual mean / worst %, and held-out worst error as a "
+                 "multiple of the bound, chosen / paper's form, by line:")
+    lines.append(f"{'cell':34} {'arc':8} " + " ".join(f"{name:>32}" for name in names))
     for arc in data["arcs"]:
         cells = []
         for name in names:
-            residual = arc["residuals"][name]
-            held = arc["heldout"].get(name)
-            mark = "" if held is None or held["fitted_model"] else "*"
-            figure = "-" if held is None else f"{held['error_pct']:+.2f} {held['ratio']:.2f}x{mark}"
-            cells.append(f"{residual['mean_pct']:.2f}/{residual['worst_pct']:.2f} {figure:>15}")
-        lines.append(f"{arc['cell']:34} {arc['arc']:8} " + " ".join(f"{cell:>30}" for cell in cells))
-    lines.append("* left out of the fitted model")
+            fit = arc["fits"][name]
+            mark = "" if fit["fitted_model"] else "*"
+            order = f"{fit['order']}{'' if fit['order_passed'] else '!'} ({fit['paper_order']})"
+            paper = "-" if fit["paper_heldout"] is None else f"{fit['paper_heldout']['ratio']:.2f}"
+            cells.append(f"{order} {fit['residuals']['mean_pct']:.2f}/{fit['residuals']['worst_pct']:.2f} "
+                         f"{fit['heldout']['ratio']:.2f}{mark}/{paper}")
+        lines.append(f"{arc['cell']:34} {arc['arc']:8} " + " ".join(f"{cell:>32}" for cell in cells))
+    lines.append("* left out of the fitted model; ! no order within half the bound at leave-one-out, "
+                 "so the third is taken")
     lines.append("")
     for item in data.get("missed", []):
         lines.append(f"Left out of the libraries by refinement: {item['cell']} {item['arc']}: {item['error']}")
+
+    # gate
     gate = data["gate"]
+    judged = ", ".join(f"{count} on {name}" for name, count in gate["judged_by_line"].items())
+    missing = len(gate["excluded"]) + len(gate["absent"])
     if gate["passed"]:
-        lines.append(f"Held-out gate passed over {gate['judged']} fits (arc and line) of the fitted model.")
+        lines.append(f"Held-out gate passed over {gate['judged']} of {gate['fits']} fits (arc and line) of the "
+                     f"fitted model ({judged}); {missing} of {gate['fits']} are left out and listed.")
     else:
-        lines.append("Held-out gate FAILED:")
+        lines.append(f"Held-out gate FAILED ({gate['judged']} of {gate['fits']} fits judged: {judged}):")
         lines.extend(f"  {failure}" for failure in gate["failures"])
-    if gate["excluded"]:
-        lines.append(f"Left out of the fitted model: {', '.join(gate['excluded'])}")
+    for item in gate["listed"]:
+        row = "no figure" if item["row"] is None else f"{item['row']:.2f}"
+        lines.append(f"Left out of the fitted model: {item['key']}, row {row}, measured {item['measured']:.2f} "
+                     "times the bound")
+    for key in gate["absent"]:
+        lines.append(f"Left out of the libraries, with its row: {key}")
     for note in gate.get("notes", []):
         lines.append(f"Note: {note}")
     return "\n".join(lines) + "\n"

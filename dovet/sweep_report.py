@@ -169,59 +169,12 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         lines += ["", "These locked corners lie on no line. They were characterised with the same index for the "
                   "sign-off of Section 6 and enter no fit: " + ", ".join(corners) + "."]
 
-    lines += ["", "## 3. Fits at the centre entry", "",
-              "The coefficients of every arc at the centre entry of its first index are listed in the table "
-              "below, in ps and ps per C or V. alpha0 and alpha1 are those of D(T) = alpha0 T + alpha1 on each "
-              "T line, and beta0 to beta2 those of D(V) = beta0 V^2 + beta1 V + beta2 on the V line.", "",
-              "| Cell | Arc | Table | Slew (ps) | Load (fF) | " + " | ".join(
-                  f"{name} {label}" for name in names for label in
-                  (("alpha0", "alpha1") if figures["lines"][name]["label"].startswith("T") else
-                   ("beta0", "beta1", "beta2"))) + " |",
-              "|---|---|---|---|---|" + "---|" * sum(2 if figures["lines"][name]["label"].startswith("T") else 3
-                                                      for name in names)]
-    for arc in figures["arcs"]:
-        for table, item in arc["tables"].items():
-            values = [ps_per(value) for name in names for value in item["coefficients"][name]]
-            lines.append(f"| {short(arc['cell'])} | {arc['arc']} | {table} | {item['centre_slew_ps']:g} | "
-                         f"{item['centre_load_ff']:g} | " + " | ".join(values) + " |")
+    lines += fit_sections(figures, names)
 
-    lines += ["", "## 4. Residuals", "",
-              "The mean and worst relative residual of the fits over every entry of both delay tables are listed "
-              "in the table below, by line. A relative residual is large where a delay lies near zero, which "
-              "happens at the largest input slew and the smallest load.", "",
-              "| Cell | Arc | " + " | ".join(f"{name} mean % | {name} worst % | {name} worst ps" for name in names)
-              + " |", "|---|---|" + "---|---|---|" * len(names)]
-    for arc in figures["arcs"]:
-        cells = []
-        for name in names:
-            residual = arc["residuals"][name]
-            cells += [f"{residual['mean_pct']:.2f}", f"{residual['worst_pct']:.2f}", f"{residual['worst_ps']:.3g}"]
-        lines.append(f"| {short(arc['cell'])} | {arc['arc']} | " + " | ".join(cells) + " |")
-
-    lines += ["", "## 5. Held-out points", "",
-              "The worst error of every fit at its line's held-out points, over every side state and the five "
-              "entries, is listed in the table below. The bound is 5 % or 2 ps, whichever is larger, and a fit "
-              "past it is left out of the fitted model and stands in signoff/pending.", "",
-              "| Cell | Arc | Line | Error % | Error ps | Multiple of bound | Table | Point | Slew (ps) | Load (fF) "
-              "| In fitted model |", "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for arc in figures["arcs"]:
-        for name in names:
-            held = arc["heldout"][name]
-            lines.append(f"| {short(arc['cell'])} | {arc['arc']} | {name} | {held['error_pct']:+.2f} | "
-                         f"{held['error_ps']:+.3g} | {held['ratio']:.2f} | {held['table']} | {held['point']} | "
-                         f"{held['slew_ps']:g} | {held['load_ff']:g} | {'yes' if held['fitted_model'] else 'no'} |")
-    gate = figures["gate"]
-    verdict = "passed" if gate["passed"] else "failed"
-    lines += ["", f"The gate {verdict} over {gate['judged']} fits of the fitted model."]
-    if gate["failures"]:
-        lines += ["It reported:", ""] + [f"- {failure}" for failure in gate["failures"]]
-    if gate["excluded"]:
-        lines += ["", "Left out of the fitted model: " + ", ".join(f"`{key}`" for key in gate["excluded"]) + "."]
-
-    section = 6
+    section = 7
     if signoff is not None:
         lines += signoff_section(signoff, signoff_minutes, signoff_commit, cores, first, rerun)
-        section = 7
+        section = 8
     if samples:
         lines += ["", f"## {section}. Sample libraries", "",
                   "These libraries of the second run are committed under liberty/: "
@@ -229,11 +182,115 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
     return "\n".join(lines) + "\n"
 
 
+def powers(variable: str, order: int) -> str:
+    unit = "C" if variable == "temperature" else "V"
+    names = [f"ps/{unit}^{power}" if power > 1 else (f"ps/{unit}" if power == 1 else "ps")
+             for power in range(order, -1, -1)]
+    return ", ".join(names)
+
+
+def coefficients_text(values: list) -> str:
+    return ", ".join(ps_per(value) for value in values)
+
+
+def fit_sections(figures: dict, names: list) -> list[str]:
+    """Orders, centre coefficients, residuals and held-out errors, the chosen order beside the paper's form."""
+    variables = {name: figures["lines"][name]["variable"] for name in names}
+    lines = ["", "## 3. Fit orders", "",
+             "Every arc takes on each line the lowest order, from the paper's form (first order in T, second in V) "
+             "up to the third, whose leave-one-out error at every interior fit point and every entry of both delay "
+             "tables is within half the bound (2.5 % or 1 ps). End points are always fitted and never left out, "
+             "and the held-out points play no part. When no order passes, the third is taken and the held-out "
+             "gate decides. The worst leave-one-out error of each order tried is listed in the table below as a "
+             "multiple of half the bound.", "",
+             "| Cell | Arc | Line | Paper's order | Chosen order | Leave-one-out by order | Within half the bound |",
+             "|---|---|---|---|---|---|---|"]
+    for arc in figures["arcs"]:
+        for name in names:
+            fit = arc["fits"][name]
+            tried = ", ".join(f"{item['order']}: {item['ratio']:.2f}" for item in fit["leave_one_out"])
+            lines.append(f"| {short(arc['cell'])} | {arc['arc']} | {name} | {fit['paper_order']} | {fit['order']} | "
+                         f"{tried} | {'yes' if fit['order_passed'] else 'no, third order taken'} |")
+
+    lines += ["", "## 4. Fits at the centre entry", "",
+              "The coefficients of every arc at the centre entry of its first index are listed in the table below, "
+              "highest power first, in ps and ps per C or V to each power. The chosen order stands beside the "
+              "paper's form, D(T) = alpha0 T + alpha1 on a T line and D(V) = beta0 V^2 + beta1 V + beta2 on the V "
+              "line. A fit marked no in the last column is left out of the fitted model.", "",
+              "| Cell | Arc | Table | Slew (ps) | Load (fF) | Line | Order | Chosen coefficients | Units | "
+              "Paper's coefficients | In fitted model |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for arc in figures["arcs"]:
+        for table, item in arc["tables"].items():
+            for name in names:
+                fit = arc["fits"][name]
+                lines.append(f"| {short(arc['cell'])} | {arc['arc']} | {table} | {item['centre_slew_ps']:g} | "
+                             f"{item['centre_load_ff']:g} | {name} | {fit['order']} | "
+                             f"{coefficients_text(item['coefficients'][name])} | "
+                             f"{powers(variables[name], fit['order'])} | "
+                             f"{coefficients_text(item['paper_coefficients'][name])} | "
+                             f"{'yes' if fit['fitted_model'] else 'no'} |")
+
+    lines += ["", "## 5. Residuals", "",
+              "The mean and worst relative residual and the worst absolute residual over every entry of both delay "
+              "tables are listed in the table below for the chosen order and the paper's form. A relative residual "
+              "is large where a delay lies near zero, which happens at the largest input slew and the smallest "
+              "load.", "",
+              "| Cell | Arc | Line | Chosen mean % | Chosen worst % | Chosen worst ps | Paper's mean % | "
+              "Paper's worst % | Paper's worst ps |", "|---|---|---|---|---|---|---|---|---|"]
+    for arc in figures["arcs"]:
+        for name in names:
+            fit = arc["fits"][name]
+            cells = [f"{figures_of[key]:{form}}" for figures_of in (fit["residuals"], fit["paper_residuals"])
+                     for key, form in (("mean_pct", ".2f"), ("worst_pct", ".2f"), ("worst_ps", ".3g"))]
+            lines.append(f"| {short(arc['cell'])} | {arc['arc']} | {name} | " + " | ".join(cells) + " |")
+
+    lines += ["", "## 6. Held-out points", "",
+              "The worst error of every fit at its line's held-out points, over every side state and the five "
+              "entries, is listed in the table below for the chosen order and the paper's form, with the table, "
+              "point and entry where the chosen order's worst lies. The bound is 5 % or 2 ps, whichever is larger. "
+              "The gate judges the chosen order, and a fit past the bound is left out of the fitted model and "
+              "stands in signoff/pending.", "",
+              "| Cell | Arc | Line | Order | Error % | Error ps | Multiple of bound | Paper's error % | "
+              "Paper's multiple of bound | Table | Point | Slew (ps) | Load (fF) | In fitted model |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for arc in figures["arcs"]:
+        for name in names:
+            fit = arc["fits"][name]
+            held, paper = fit["heldout"], fit["paper_heldout"]
+            lines.append(f"| {short(arc['cell'])} | {arc['arc']} | {name} | {fit['order']} | "
+                         f"{held['error_pct']:+.2f} | {held['error_ps']:+.3g} | {held['ratio']:.2f} | "
+                         f"{paper['error_pct']:+.2f} | {paper['ratio']:.2f} | {held['table']} | {held['point']} | "
+                         f"{held['slew_ps']:g} | {held['load_ff']:g} | {'yes' if fit['fitted_model'] else 'no'} |")
+    paper_misses = sum(1 for arc in figures["arcs"] for name in names
+                       if arc["fits"][name]["paper_heldout"]["ratio"] > 1.0)
+    total = len(names) * len(figures["arcs"])
+    gate = figures["gate"]
+    verdict = "passed" if gate["passed"] else "failed"
+    left_out = len(gate["excluded"]) + len(gate.get("absent", []))
+    by_line = ", ".join(f"{count} on {name}" for name, count in gate["judged_by_line"].items())
+    lines += ["", f"The gate {verdict} over {gate['judged']} of {gate['fits']} fits of the fitted model ({by_line}), "
+              f"and {left_out} of {gate['fits']} are left out of it and listed. The paper's form misses the bound "
+              f"in {paper_misses} of {total} fits."]
+    if gate["failures"]:
+        lines += ["It reported:", ""] + [f"- {failure}" for failure in gate["failures"]]
+    if gate["listed"]:
+        lines += ["", "The fits left out of the fitted model are listed in the table below with the figure of "
+                  "their row in signoff/pending and the figure measured in this run.", "",
+                  "| Row | Row's multiple of bound | Measured multiple of bound |", "|---|---|---|"]
+        lines += [f"| `{item['key']}` | {'none' if item['row'] is None else format(item['row'], '.2f')} | "
+                  f"{item['measured']:.2f} |" for item in gate["listed"]]
+    if gate.get("absent"):
+        lines += ["", "Left out of the libraries, each with its arc row: "
+                  + ", ".join(f"`{key}`" for key in gate["absent"]) + "."]
+    return lines
+
+
 def signoff_section(signoff: dict, minutes: float | None, commit: str, cores: int, first: dict,
                     rerun: dict) -> list[str]:
     if minutes is None:
         raise ReportError("the sign-off's wall time is needed beside its report")
-    lines = ["", "## 6. Sign-off", "",
+    lines = ["", "## 7. Sign-off", "",
              f"`{SIGNOFF_COMMAND}` judged the {signoff['corners']} libraries of the rerun at commit {commit}, "
              f"on {cores} cores, in {minutes:.1f} minutes. Its verdict was SIGNOFF {signoff['verdict']}. Its "
              "checks are listed in the table below with their items and the seconds that each reported.", "",

@@ -8,7 +8,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from dovet.fit import FitError, fit_line, read_library, read_sweep
+from dovet.fit import FitError, choose_order, fit_line, read_library, read_sweep
 from dovet.grid import Line
 from dovet.kits import get_kit
 from dovet.liberty import write_library
@@ -89,8 +89,128 @@ def test_fit_refuses_not_a_number():
 
 def test_fit_refuses_too_few_points():
     values = {Point("tt", 25.0, value): np.array([[1e-11]]) for value in (1.6, 1.8, 1.9)}
-    with pytest.raises(FitError, match="3 points for a fit of degree 2"):
+    with pytest.raises(FitError, match="3 points for a fit of order 2"):
         fit_line(v_line([1.6, 1.8, 1.9]), values)
+
+
+def test_cubic_fit_hand_values():
+    # D(T) = 1e-4 ps T^3 - 0.02 ps T^2 + 0.5 ps T + 300 ps, exact on seven points
+    temperatures = [-40.0, -10.0, 20.0, 50.0, 80.0, 110.0, 125.0]
+    cubic = [1e-16, -2e-14, 5e-13, 300e-12]
+    values = {Point("tt", value, 1.8): np.array([[np.polyval(cubic, value)]]) for value in temperatures}
+    fit = fit_line(t_line(temperatures), values, order=3)
+    assert fit.order == 3
+    assert fit.coefficients[:, 0, 0] == pytest.approx(cubic, rel=1e-6, abs=0)
+    # 100 C: 100 - 200 + 50 + 300 = 250 ps
+    assert fit.predict(100.0)[0, 0] == pytest.approx(250e-12, rel=1e-9, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Order from leave-one-out at the interior fit points
+# ----------------------------------------------------------------------------
+
+SIX_T = [-40.0, -7.0, 26.0, 59.0, 92.0, 125.0]
+
+
+def series_of(line, function):
+    return [np.array([[function(line.value(point))]]) for point in line.points]
+
+
+def stacked(line, function):
+    return [np.stack(series_of(line, function))]
+
+
+def test_linear_series_takes_the_first_order():
+    line = t_line(SIX_T)
+    choice = choose_order(line, stacked(line, lambda value: 2e-12 * value + 100e-12))
+    assert (choice.order, choice.passed) == (1, True)
+    assert choice.worst(1).ratio == pytest.approx(0.0, rel=0, abs=1e-6)
+
+
+def test_cubic_series_takes_the_third_order():
+    # 1e-4 ps/C^3 on 200 ps: left out, a second order misses an interior point by 4.4 times the half bound
+    line = t_line(SIX_T)
+    choice = choose_order(line, stacked(line, lambda value: 1e-16 * value ** 3 + 200e-12))
+    assert (choice.order, choice.passed) == (3, True)
+    assert [item.order for item in choice.tried] == [1, 2, 3]
+    assert choice.worst(2).ratio > 1.0
+    assert choice.worst(3).ratio == pytest.approx(0.0, rel=0, abs=1e-6)
+
+
+def test_quadratic_v_series_starts_at_the_paper_form():
+    line = v_line([1.45, 1.55, 1.65, 1.75, 1.85, 1.95])
+    choice = choose_order(line, stacked(line, lambda value: 300e-12 * value ** 2 - 1200e-12 * value + 1500e-12))
+    assert (choice.order, choice.passed) == (2, True)
+    assert [item.order for item in choice.tried] == [2]
+
+
+@pytest.mark.parametrize("base, step, order", [
+    # 30 ps: 2.5 % is 0.75 ps, so the half bound is 1 ps
+    (30e-12, 0.99e-12, 1), (30e-12, 1.01e-12, 3),
+    # 200 ps: the half bound is 2.5 % of the simulated 205.1 ps, 5.1275 ps
+    (200e-12, 5.1e-12, 1), (200e-12, 5.2e-12, 3),
+    # the same below the line
+    (200e-12, -4.87e-12, 1), (200e-12, -4.9e-12, 3),
+])
+def test_interior_point_just_inside_and_past_half_the_bound(base, step, order):
+    # A line with one interior point lifted by `step`: leaving that point out, every
+    # order fits the straight line through the rest exactly and misses it by `step`.
+    line = t_line(SIX_T)
+    lifted = line.value(line.points[2])
+
+    def delay(value):
+        return base + 1e-14 * (value - lifted) + (step if value == lifted else 0.0)
+
+    choice = choose_order(line, stacked(line, delay))
+    assert choice.order == order
+    assert choice.passed == (order == 1)
+    assert choice.worst(1).value == lifted
+    assert choice.worst(1).error == pytest.approx(-step, rel=1e-6, abs=0)
+
+
+def test_end_points_are_never_left_out():
+    # an exponential whose second-order fit, made without -40 C, misses it by 1.85 times the half bound
+    line = t_line([-40.0, -10.0, 20.0, 50.0, 80.0, 110.0, 125.0])
+
+    def delay(value):
+        return 100e-12 * np.exp(value / 150.0)
+
+    abscissa = np.array([line.value(point) for point in line.points])
+    values = delay(abscissa)
+    extrapolated = np.polyval(np.polyfit(abscissa[1:], values[1:], 2), abscissa[0])
+    assert abs(extrapolated - values[0]) > 0.025 * values[0]
+    choice = choose_order(line, stacked(line, delay))
+    assert (choice.order, choice.passed) == (2, True)
+    assert all(item.value not in (abscissa[0], abscissa[-1]) for item in choice.tried)
+
+
+def test_worst_entry_over_both_tables_in_both_orders():
+    # the same interior lift in one table passes alone and fails beside the other table
+    line = t_line(SIX_T)
+    lifted = line.value(line.points[3])
+    flat = stacked(line, lambda value: 100e-12)[0]
+    bump = stacked(line, lambda value: 100e-12 + (3e-12 if value == lifted else 0.0))[0]
+    assert choose_order(line, [flat]).order == 1
+    assert choose_order(line, [flat, bump]).order == 3
+    assert choose_order(line, [bump, flat]).order == 3
+    assert choose_order(line, [bump, flat]).worst(1).value == lifted
+
+
+def test_order_needs_six_points():
+    line = t_line(SIX_T[:5])
+    with pytest.raises(FitError, match="5 points, and an order up to 3 needs 6"):
+        choose_order(line, stacked(line, lambda value: 1e-11))
+
+
+def test_order_refuses_not_a_number():
+    line = t_line(SIX_T)
+    with pytest.raises(FitError, match="not a number"):
+        choose_order(line, stacked(line, lambda value: np.nan if value == 26.0 else 1e-11))
+
+
+def test_order_refuses_no_table():
+    with pytest.raises(FitError, match="no table"):
+        choose_order(t_line(SIX_T), [])
 
 
 # ----------------------------------------------------------------------------

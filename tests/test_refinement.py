@@ -167,6 +167,48 @@ def test_every_cell_is_judged_once():
     assert record["final_cells"] == (6 + added) * 6
 
 
+def edge_ratios(delay, slews, loads, axis):
+    """Linear-interpolation error at the geometric midpoint of every cell edge along one axis, both index points."""
+    ratios = []
+    for point in POINTS:
+        scale = 1.2 / point.vdd
+        along, across = (slews, loads) if axis == "slew" else (loads, slews)
+        for number in range(len(along) - 1):
+            middle = float(f"{math.sqrt(along[number] * along[number + 1]):.6e}")
+            for other in across:
+                def value(position):
+                    pair = (position, other) if axis == "slew" else (other, position)
+                    return delay(*pair, {}) * scale
+
+                low, high = value(along[number]), value(along[number + 1])
+                guess = low + (high - low) * (middle - along[number]) / (along[number + 1] - along[number])
+                actual = value(middle)
+                ratios.append(abs(guess - actual) / max(0.025 * abs(actual), 1e-12))
+    return ratios
+
+
+@pytest.mark.parametrize("axis", ["slew", "load"])
+def test_axis_within_the_refine_bound_is_not_split(axis):
+    # One axis has a kink that fails its cells; along the other a logarithm leaves every
+    # edge between 0.5 and 1 of the refine bound, so only the kinked axis gains points.
+    if axis == "slew":
+        def delay(slew, load, levels):
+            return 20e-12 + 7e-12 * math.log(slew / 5e-12) + 1e3 * abs(load - 20e-15)
+    else:
+        def delay(slew, load, levels):
+            return 20e-12 + 4e-12 * math.log(load / 5e-16) + 0.5 * abs(slew - 3e-10)
+
+    flow = flow_for(BUFFER, delay)
+    arc = flow.arcs[0]
+    slews, loads = flow.slews[arc], flow.loads[arc]
+    kept, grown = (slews, loads) if axis == "slew" else (loads, slews)
+    ratios = edge_ratios(delay, slews, loads, axis)
+    assert 0.5 < max(ratios) <= 1.0
+    assert len(kept) == 7
+    assert len(grown) > 7
+    assert flow.missed == []
+
+
 def test_cell_key_names_its_corners():
     arc = object()
     slews, loads = [1.0, 2.0, 3.0, 4.0], [10.0, 20.0, 30.0]

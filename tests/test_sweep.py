@@ -12,12 +12,13 @@ from analytic import FormulaRunner
 from dovet import config, grid
 from dovet.characterise import CellFlow
 from dovet.errors import ConfigError
+from dovet.fit import fit_line
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
 from dovet.pending import read_rows
 from dovet.points import Point
 from dovet.sweep import (Direct, GateError, HeldOut, exclusion_key, exclusions_from, fit_all, gate, judge,
-                         sample_runs, sample_series)
+                         left_out_arcs_from, sample_runs, sample_series)
 
 BENCH = config.load()
 
@@ -85,11 +86,37 @@ def test_ci_sample_keeps_both_ends():
     assert [point.temperature for point in lines["t_nominal"].points] == [-40, -20, 0, 20, 40, 60, 80, 100, 120, 125]
     assert [point.vdd for point in lines["v_reference"].points] == pytest.approx(
         [1.45, 1.55, 1.65, 1.75, 1.85, 1.95], rel=0, abs=1e-12)
-    assert [point.temperature for point in lines["t_low"].points] == [-40, 20, 80, 125]
+    # every fourth of the twelve points of t_low leaves four, so every second is taken
+    assert [point.temperature for point in lines["t_low"].points] == [-40, -10, 20, 50, 80, 110, 125]
     for line in lines.values():
         held = [line.value(point) for point in line.held_out]
         values = [line.value(point) for point in line.points]
         assert values[0] < min(held) and max(held) < values[-1]
+        assert len(values) >= 6
+
+
+@pytest.mark.parametrize("count, every, expected", [
+    # 21 values: every fourth keeps 6, the least
+    (21, 4, [0, 4, 8, 12, 16, 20]),
+    # 20 values: every fourth and the last keep 6
+    (20, 4, [0, 4, 8, 12, 16, 19]),
+    # 17 values: every fourth keeps 5, every third and the last 7
+    (17, 4, [0, 3, 6, 9, 12, 15, 16]),
+    # 6 values: every one
+    (6, 4, [0, 1, 2, 3, 4, 5]),
+])
+def test_sample_keeps_six_points_and_both_ends(count, every, expected):
+    values = [float(number) for number in range(count)]
+    assert grid.sample(values, every) == [float(number) for number in expected]
+
+
+def test_too_few_points_to_choose_an_order():
+    # five points cannot choose up to the third order; six can
+    settings = replace_line(BENCH.sweep, "v_reference", first=1.5, last=1.9, step=0.1, held_out=(1.55, 1.75, 1.85))
+    with pytest.raises(ConfigError, match="5 points, and choosing an order up to 3 needs 6"):
+        grid.build(settings, 1.8)
+    settings = replace_line(BENCH.sweep, "v_reference", first=1.4, last=1.9, step=0.1, held_out=(1.45, 1.75, 1.85))
+    assert len(grid.build(settings, 1.8).lines[1].points) == 6
 
 
 def test_every_held_out_point_is_off_the_line():
@@ -121,12 +148,6 @@ def test_extrapolated_point_must_lie_outside_the_model_range():
 def test_unknown_steps_and_sample(steps, every):
     with pytest.raises(ConfigError):
         grid.build(BENCH.sweep, 1.8, steps, every)
-
-
-def test_too_few_points_for_a_quadratic():
-    settings = replace_line(BENCH.sweep, "v_reference", first=1.7, last=1.9, step=0.1, held_out=(1.75, 1.8, 1.85))
-    with pytest.raises(ConfigError):
-        grid.build(settings, 1.8)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -163,53 +184,140 @@ def fits(*items):
 A_NOMINAL = ("cell", "A to Y", "t_nominal")
 A_LOW     = ("cell", "A to Y", "t_low")
 B_NOMINAL = ("cell", "B to Y", "t_nominal")
+B_LOW     = ("cell", "B to Y", "t_low")
+
+
+def row(sweep=None, sample=None):
+    """A fit row giving the multiple of the bound of either kind of run."""
+    parts = ["held-out error 6 %"]
+    if sample is not None:
+        parts.append(f"{sample:.2f} times the bound of 5 % or 2 ps (dovet sweep --ci-sample at abc1234)")
+    if sweep is not None:
+        parts.append(f"{sweep:.2f} times the bound of 5 % or 2 ps (dovet sweep at abc1234)")
+    return "; ".join(parts)
 
 
 def test_gate_passes_every_judged_fit():
-    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {})
+    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {}, sampled=False)
     assert verdict.passed
     assert len(verdict.judged) == 2
 
 
 def test_gate_fails_a_miss():
-    verdict = gate(fits(held(ratio=1.01)), [A_NOMINAL], {})
+    verdict = gate(fits(held(ratio=1.01)), [A_NOMINAL], {}, sampled=False)
     assert not verdict.passed
     assert "held-out error" in verdict.failures[0]
 
 
 def test_gate_fails_an_absent_fit():
-    verdict = gate(fits(held()), [A_NOMINAL, B_NOMINAL], {})
-    assert verdict.failures == ["cell B to Y on t_nominal: absent from the fits"]
+    verdict = gate(fits(held()), [A_NOMINAL, B_NOMINAL], {}, sampled=False)
+    assert verdict.failures == ["cell B to Y on t_nominal: absent from the fits, and no row arc:cell:B:Y lists "
+                                "it as left out of the libraries"]
+
+
+def test_gate_takes_an_arc_left_out_of_the_libraries_with_its_row():
+    # refinement left B to Y out, so it has no fit on any line
+    verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
+                   left_out_arcs=frozenset({("cell", "B to Y")}))
+    assert verdict.passed
+    assert verdict.absent == [B_NOMINAL, B_LOW]
+
+
+def test_gate_fails_a_listed_fit_that_is_absent():
+    verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL],
+                   {B_NOMINAL: row(sweep=3.0)}, sampled=False)
+    assert verdict.failures == ["cell B to Y on t_nominal: listed as left out of the fitted model, but absent "
+                                "from the fits, so its figure cannot be measured"]
 
 
 def test_gate_leaves_out_a_listed_miss():
-    verdict = gate(fits(held(), held(line="t_low", ratio=3.0)), [A_NOMINAL, A_LOW], {A_LOW: "6 %"})
+    verdict = gate(fits(held(), held(line="t_low", ratio=3.0), held(arc="B to Y", line="t_low")),
+                   [A_NOMINAL, A_LOW, B_LOW], {A_LOW: row(sweep=3.0)}, sampled=False)
     assert verdict.passed
     assert [item.key for item in verdict.excluded] == [A_LOW]
-    assert [item.key for item in verdict.judged] == [A_NOMINAL]
+    assert [item.key for item in verdict.judged] == [A_NOMINAL, B_LOW]
+    assert [(item.key, item.row, item.measured.ratio) for item in verdict.listed] == [(A_LOW, 3.0, 3.0)]
 
 
 def test_gate_keeps_the_other_lines_of_a_listed_arc():
-    verdict = gate(fits(held(ratio=1.5), held(line="t_low", ratio=3.0)), [A_NOMINAL, A_LOW], {A_LOW: "6 %"})
+    verdict = gate(fits(held(ratio=1.5), held(line="t_low", ratio=3.0), held(arc="B to Y", line="t_low")),
+                   [A_NOMINAL, A_LOW, B_LOW], {A_LOW: row(sweep=3.0)}, sampled=False)
     assert not verdict.passed
     assert verdict.failures[0].startswith("cell A to Y on t_nominal: held-out error")
 
 
 def test_gate_notes_a_listed_fit_that_passes():
-    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {B_NOMINAL: "6 %"})
+    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {B_NOMINAL: row(sweep=0.5)},
+                   sampled=False)
     assert verdict.passed
     assert [item.key for item in verdict.judged] == [A_NOMINAL]
     assert verdict.notes[0].startswith("cell B to Y on t_nominal: listed as left out of the fitted model, but within")
 
 
 def test_gate_fails_with_nothing_to_judge():
-    verdict = gate(fits(held(ratio=3.0)), [A_NOMINAL], {A_NOMINAL: "15 %"})
-    assert verdict.failures == ["no fit is left to judge"]
+    verdict = gate(fits(held(ratio=3.0)), [A_NOMINAL], {A_NOMINAL: row(sweep=3.0)}, sampled=False)
+    assert verdict.failures == ["no fit is left to judge on t_nominal"]
+
+
+def test_gate_fails_a_line_with_nothing_to_judge():
+    # every fit of t_low is listed, so that line has none judged although t_nominal has
+    verdict = gate(fits(held(), held(arc="B to Y"), held(line="t_low", ratio=3.0),
+                        held(arc="B to Y", line="t_low", ratio=4.0)),
+                   [A_NOMINAL, B_NOMINAL, A_LOW, B_LOW], {A_LOW: row(sweep=3.0), B_LOW: row(sweep=4.0)},
+                   sampled=False)
+    assert verdict.failures == ["no fit is left to judge on t_low"]
+
+
+def test_gate_fails_with_no_fit_expected():
+    assert gate({}, [], {}, sampled=False).failures == ["no fit is left to judge"]
 
 
 def test_gate_fails_a_listed_fit_the_sweep_lacks():
-    verdict = gate(fits(held()), [A_NOMINAL], {("cell", "C to Y", "t_nominal"): "6 %"})
+    verdict = gate(fits(held()), [A_NOMINAL], {("cell", "C to Y", "t_nominal"): row(sweep=3.0)}, sampled=False)
     assert "holds no such fit" in verdict.failures[0]
+
+
+@pytest.mark.parametrize("figure, measured, passes", [
+    (3.30, 3.0, True), (3.31, 3.0, False), (2.70, 3.0, True), (2.69, 3.0, False),
+    # the row of the case in design review finding 25: 3.86 against 364 measured
+    (3.86, 364.0, False),
+])
+def test_row_figure_just_inside_and_past_ten_percent(figure, measured, passes):
+    verdict = gate(fits(held(), held(arc="B to Y", ratio=measured)), [A_NOMINAL, B_NOMINAL],
+                   {B_NOMINAL: row(sweep=figure)}, sampled=False)
+    assert verdict.passed is passes
+    assert verdict.listed[0].row == figure
+    if not passes:
+        assert verdict.failures == [f"cell B to Y on t_nominal: its row gives {figure:.2f} times the bound for the "
+                                    f"sweep, measured {measured:.2f}"]
+
+
+@pytest.mark.parametrize("sampled, figure", [(True, 2.0), (False, 5.0)])
+def test_row_figure_of_its_own_kind_of_run(sampled, figure):
+    reason = row(sweep=5.0, sample=2.0)
+    verdict = gate(fits(held(), held(arc="B to Y", ratio=figure)), [A_NOMINAL, B_NOMINAL], {B_NOMINAL: reason},
+                   sampled=sampled)
+    assert verdict.passed
+    assert verdict.listed[0].row == figure
+
+
+@pytest.mark.parametrize("reason", [
+    "held-out error 6 %",
+    "held-out error 6 %, 3.00 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at abc1234)",
+    "held-out error 6 %, 3.00 times the bound of 5 % or 2 ps",
+])
+def test_row_without_a_figure_of_this_run_fails(reason):
+    verdict = gate(fits(held(), held(arc="B to Y", ratio=3.0)), [A_NOMINAL, B_NOMINAL], {B_NOMINAL: reason},
+                   sampled=False)
+    assert verdict.failures == ["cell B to Y on t_nominal: its row gives no multiple of the bound for the sweep, "
+                                "measured 3.00"]
+
+
+def test_row_with_two_figures_of_one_run_fails():
+    reason = row(sweep=3.0) + "; " + row(sweep=3.1)
+    with pytest.raises(GateError, match="two figures of the sweep"):
+        gate(fits(held(), held(arc="B to Y", ratio=3.0)), [A_NOMINAL, B_NOMINAL], {B_NOMINAL: reason},
+             sampled=False)
 
 
 def test_exclusions_from_pending_rows():
@@ -218,6 +326,7 @@ def test_exclusions_from_pending_rows():
                      "dovet:sweep    not built yet\n")
     assert exclusions_from(rows) == {("sky130_fd_sc_hd__inv_1", "A to Y", "t_low"):
                                      "held-out error 19.3 % at tt_042p5C_1v20"}
+    assert left_out_arcs_from(rows) == {("sky130_fd_sc_hd__inv_1", "A to Y")}
     assert exclusion_key("sky130_fd_sc_hd__inv_1", "A to Y", "t_low") == "fit:sky130_fd_sc_hd__inv_1:A:Y:t_low"
 
 
@@ -226,6 +335,13 @@ def test_exclusions_from_pending_rows():
 def test_garbled_exclusion_row(key):
     with pytest.raises(GateError):
         exclusions_from({key: "6 %"})
+
+
+@pytest.mark.parametrize("key", ["arc:sky130_fd_sc_hd__inv_1:AY", "arc:sky130_fd_sc_hd__inv_1:A:Y:t_low",
+                                 "arc:sky130_fd_sc_hd__inv_1::Y"])
+def test_garbled_arc_row(key):
+    with pytest.raises(GateError):
+        left_out_arcs_from({key: "6 %"})
 
 
 # ----------------------------------------------------------------------------
@@ -273,7 +389,20 @@ def sampled(model, cell=AND_OR):
     fit_points = sorted({point for line in built.lines for point in line.points})
     series = sample_series(direct, fit_points)
     fits = fit_all(series, built.lines)
-    return flow, direct, judge(series, fits, direct, built.lines, sampled=True)
+    return flow, direct, judge(series, fits.chosen, direct, built.lines, sampled=True)
+
+
+def sampled_paper(model, cell=AND_OR):
+    """Held-out errors of the paper's form and the chosen orders of a CI sample."""
+    kit = get_kit("sky130_fd_sc_hd")
+    built = grid.build(BENCH.sweep, 1.8, every=4)
+    flow = CellFlow(kit, cell, [], BENCH.index, SweptRunner(kit, model))
+    direct = Direct()
+    sample_runs(flow, built, direct)
+    series = sample_series(direct, sorted({point for line in built.lines for point in line.points}))
+    fits = fit_all(series, built.lines)
+    return fits, judge(series, fits.paper, direct, built.lines, sampled=True), \
+        judge(series, fits.chosen, direct, built.lines, sampled=True)
 
 
 def test_exact_model_passes_every_arc():
@@ -293,28 +422,38 @@ def test_five_entries_are_the_corners_and_centre():
 
 
 def test_curvature_past_the_bound_is_caught():
-    # a T^2 term that puts the linear fit about 10 % out at the line ends
-    _, _, worst = sampled(delay_model(curvature=1.4e-5))
-    assert worst[(AND_OR.name, "A1 to Y", "t_nominal")].ratio > 1.0
-    assert worst[(AND_OR.name, "A1 to Y", "t_low")].ratio > 1.0
-    assert worst[(AND_OR.name, "A1 to Y", "v_reference")].ratio < 1e-6
+    # a T^2 term that puts the paper's linear form about 10 % out at the line ends; the
+    # second order takes it exactly
+    fits, paper, worst = sampled_paper(delay_model(curvature=1.4e-5))
+    assert paper[(AND_OR.name, "A1 to Y", "t_nominal")].ratio > 1.0
+    assert paper[(AND_OR.name, "A1 to Y", "v_reference")].ratio < 1e-6
+    assert fits.orders[(AND_OR.name, "A1 to Y", "t_nominal")].order == 2
+    assert fits.orders[(AND_OR.name, "A1 to Y", "t_low")].order == 2
+    assert fits.orders[(AND_OR.name, "A1 to Y", "v_reference")].order == 2
+    assert max(found.ratio for found in worst.values()) < 1e-6
 
 
-def test_every_state_is_run_at_the_held_out_points():
+@pytest.mark.parametrize("growth", [0.0008, -0.0008])
+def test_sample_fits_and_judges_the_same_states(growth):
     # B1 to Y is sensitised by the three states with A1 & A2 = 0. The state A1 = 1 is
-    # 1 % faster than the others at 25 C and grows slowest when hot, which the choice
-    # made at 25 C cannot see, so only the held-out runs in every state show it.
+    # 1 % faster than the others at 25 C and, hot, grows slower or faster (design review,
+    # finding 24). The sample fits the states slowest at 25 C and judges the same ones,
+    # so neither a state change nor its absence shows as a fit error.
     def model(pin, levels, edge, slew, load, vdd, temperature):
         delay, transition = delay_model()(pin, levels, edge, slew, load, vdd, temperature)
         if pin == "B1" and levels.get("A1") == 1:
-            delay *= 0.99 + 0.004 * max(temperature - 25.0, 0.0)
+            delay *= 0.99 + growth * max(temperature - 25.0, 0.0)
         return delay, transition
 
     flow, direct, worst = sampled(model)
     arc = next(arc for arc in flow.arcs if arc.name == "B1 to Y")
     assert len(arc.states) == 3
-    assert worst[(AND_OR.name, "B1 to Y", "t_nominal")].ratio > 1.0
-    assert worst[(AND_OR.name, "A1 to Y", "t_nominal")].ratio < 1e-6
+    hot = next(point for point in grid.build(BENCH.sweep, 1.8, every=4).held_out if point.temperature == 122.5)
+    fit_point = next(iter(grid.build(BENCH.sweep, 1.8, every=4).lines[0].points))
+    assert direct.states[(AND_OR.name, "B1 to Y", hot)] == direct.states[(AND_OR.name, "B1 to Y", fit_point)]
+    assert all(1 not in [arc.states[state].state.as_dict()["A1"] for state in chosen]
+               for chosen in direct.states[(AND_OR.name, "B1 to Y", hot)])
+    assert max(found.ratio for found in worst.values()) < 1e-6
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -333,7 +472,7 @@ def test_worst_of_two_held_out_errors_in_both_orders(order):
     direct = Direct(entries={("cell", "A to Y"): [(1e-11, 1e-15), (1e-11, 2e-15)]},
                     values={("cell", "A to Y", "cell_rise", line.held_out[0]): measured,
                             ("cell", "A to Y", "cell_fall", line.held_out[0]): np.array([100e-12, 100e-12])})
-    fits = fit_all(series, [line])
+    fits = {(key, line.name): fit_line(line, item.values) for key, item in series.items()}
     worst = judge(series, fits, direct, [line], sampled=True)
     found = worst[("cell", "A to Y", "t_nominal")]
     assert found.percent == pytest.approx(4.0, rel=1e-9, abs=0)
@@ -359,7 +498,8 @@ def test_missing_direct_run_fails():
                                                       np.array([1e-15]), values)}
     direct = Direct(entries={("cell", "A to Y"): [(1e-11, 1e-15)]})
     with pytest.raises(GateError, match="no direct run at tt_025C_1v80"):
-        judge(series, fit_all(series, [line]), direct, [line], sampled=True)
+        judge(series, {(key, line.name): fit_line(line, item.values) for key, item in series.items()}, direct,
+              [line], sampled=True)
 
 
 @pytest.mark.parametrize("slower", [0, 1])
@@ -384,18 +524,29 @@ def test_fit_points_run_the_state_slowest_at_25_c(slower):
 # Report of a sweep
 # ----------------------------------------------------------------------------
 
+def held_record(ratio, percent=1.5):
+    return {"error_pct": percent, "error_ps": 1.0, "ratio": ratio, "direct_ps": 100.0, "predicted_ps": 101.0,
+            "table": "cell_rise", "point": "d", "slew_ps": 5.0, "load_ff": 0.5}
+
+
 def report_data(**changes):
+    residuals = {"mean_pct": 1.0, "worst_pct": 2.0, "worst_ps": 3.0}
     data = {"simulations": 10, "seconds": 60.0, "cache": {"hits": 0, "misses": 10}, "jobs": 8, "runs": {"c": 10},
-            "lines": {"t_nominal": {"label": "T line at 1.8 V", "points": ["a", "b", "c"], "held_out": ["d"]}},
+            "lines": {"t_nominal": {"label": "T line at 1.8 V", "variable": "temperature", "points": ["a", "b", "c"],
+                                    "held_out": ["d"]}},
             "points": [{"point": "a", "extrapolated": False, "library": "x", "lines": ["t_nominal"]}],
             "arcs": [{"cell": "c", "arc": "A to Y",
                       "tables": {"cell_rise": {"centre_slew_ps": 90.0, "centre_load_ff": 8.0,
-                                               "coefficients": {"t_nominal": [-1.4e-13, 1.2e-10]}}},
-                      "residuals": {"t_nominal": {"mean_pct": 1.0, "worst_pct": 2.0, "worst_ps": 3.0}},
-                      "heldout": {"t_nominal": {"error_pct": 1.5, "error_ps": 1.0, "ratio": 0.5,
-                                                "table": "cell_rise", "point": "d", "slew_ps": 5.0,
-                                                "load_ff": 0.5, "fitted_model": True}}}],
-            "gate": {"passed": True, "judged": 1, "excluded": [], "failures": []}, "ci_sample": False}
+                                               "coefficients": {"t_nominal": [2e-16, -1.4e-13, 1.2e-10]},
+                                               "paper_coefficients": {"t_nominal": [-1.5e-13, 1.3e-10]}}},
+                      "fits": {"t_nominal": {"order": 2, "paper_order": 1, "order_passed": True,
+                                             "leave_one_out": [{"order": 1, "ratio": 1.6}, {"order": 2, "ratio": 0.4}],
+                                             "fitted_model": True, "residuals": residuals,
+                                             "paper_residuals": {"mean_pct": 4.0, "worst_pct": 8.0, "worst_ps": 9.0},
+                                             "heldout": held_record(0.5), "paper_heldout": held_record(2.5, 12.5)}}}],
+            "gate": {"passed": True, "judged": 1, "fits": 1, "judged_by_line": {"t_nominal": 1}, "excluded": [],
+                     "listed": [], "absent": [], "failures": []},
+            "ci_sample": False}
     data.update(changes)
     return data
 
@@ -407,7 +558,33 @@ def test_report_names_both_runs():
     assert "first ran at commit abc1234" in text
     assert "second at commit def5678" in text
     assert "| full cache | 0 | 10 | 0 | 12.5 s |" in text
-    assert "| c | A to Y | cell_rise | 90 | 8 | -0.14 | 120 |" in text
+
+
+def test_report_gives_the_chosen_order_beside_the_paper_form():
+    from dovet.sweep_report import render
+    text = render(report_data(), report_data(simulations=0, seconds=12.5, cache={"hits": 10, "misses": 0}),
+                  ("abc1234", "def5678"), "dovet sweep --jobs 8", 8, [])
+    assert "| c | A to Y | t_nominal | 1 | 2 | 1: 1.60, 2: 0.40 | yes |" in text
+    assert ("| c | A to Y | cell_rise | 90 | 8 | t_nominal | 2 | 0.0002, -0.14, 120 | ps/C^2, ps/C, ps | "
+            "-0.15, 130 | yes |") in text
+    assert "| c | A to Y | t_nominal | 1.00 | 2.00 | 3 | 4.00 | 8.00 | 9 |" in text
+    assert ("| c | A to Y | t_nominal | 2 | +1.50 | +1 | 0.50 | +12.50 | 2.50 | cell_rise | d | 5 | 0.5 | yes |"
+            in text)
+    assert ("The gate passed over 1 of 1 fits of the fitted model (1 on t_nominal), and 0 of 1 are left out of it "
+            "and listed. The paper's form misses the bound in 1 of 1 fits.") in text
+
+
+def test_report_marks_a_listed_fit_and_gives_both_figures():
+    from dovet.sweep_report import render
+    data = report_data()
+    data["arcs"][0]["fits"]["t_nominal"]["fitted_model"] = False
+    data["gate"].update(judged=0, excluded=["fit:c:A:Y:t_nominal"], judged_by_line={"t_nominal": 0},
+                        listed=[{"key": "fit:c:A:Y:t_nominal", "row": 1.6, "measured": 1.5}])
+    rerun = dict(data, simulations=0, seconds=12.5, cache={"hits": 10, "misses": 0})
+    text = render(report_data(), rerun, ("abc1234", "def5678"), "dovet sweep --jobs 8", 8, [])
+    assert "| -0.15, 130 | no |" in text
+    assert "| 5 | 0.5 | no |" in text
+    assert "| `fit:c:A:Y:t_nominal` | 1.60 | 1.50 |" in text
 
 
 def test_report_refuses_a_rerun_that_simulated():
@@ -559,3 +736,97 @@ def test_sweep_aims_just_inside_and_past(tmp_path, first_seconds, rerun_seconds,
                   signoff_commit="def5678")
     for row in rows:
         assert row in text
+
+
+# ----------------------------------------------------------------------------
+# Summary of a sweep
+# ----------------------------------------------------------------------------
+
+SUMMARY_SLEWS = np.array([1e-11, 2e-11, 4e-11])
+SUMMARY_LOADS = np.array([1e-15, 2e-15, 4e-15, 8e-15])
+
+
+def summary_delay(table, row, column, temperature, vdd):
+    """D = a T + c V^2 + d with a, c and d different at every entry and in each table."""
+    shift = 0.5e-12 if table == "cell_fall" else 0.0
+    slope = (row + 1) * 1e-13 + column * 1e-14
+    curve = 10e-12 + row * 1e-12 + column * 3e-12 + shift
+    offset = 50e-12 + row * 7e-12 + column * 2e-12
+    return slope * temperature + curve * vdd ** 2 + offset
+
+
+def summary_outcome(listed=()):
+    from dovet.fit import Series
+    from dovet.grid import Grid, Line
+    from dovet.sweep import SweepOutcome, expected_fits
+    t_line = Line("t_nominal", "temperature", 1.8,
+                  tuple(Point("tt", value, 1.8) for value in (-40.0, -7.0, 26.0, 59.0, 92.0, 125.0)),
+                  (Point("tt", 37.5, 1.8),))
+    v_line = Line("v_reference", "vdd", 25.0,
+                  tuple(Point("tt", 25.0, value) for value in (1.45, 1.55, 1.65, 1.75, 1.85, 1.95)),
+                  (Point("tt", 25.0, 1.7125),))
+    built = Grid((t_line, v_line), ())
+    points = sorted(set(t_line.points) | set(v_line.points))
+    series = {}
+    for table in ("cell_rise", "cell_fall"):
+        values = {point: np.array([[summary_delay(table, row, column, point.temperature, point.vdd)
+                                    for column in range(len(SUMMARY_LOADS))] for row in range(len(SUMMARY_SLEWS))])
+                  for point in points}
+        series[("cell", "A to Y", table)] = Series("cell", "A to Y", table, SUMMARY_SLEWS, SUMMARY_LOADS, values)
+
+    # the centre entry lies off the middle of the table, at row 1 and column 2
+    entries = [(SUMMARY_SLEWS[0], SUMMARY_LOADS[0]), (SUMMARY_SLEWS[0], SUMMARY_LOADS[-1]),
+               (SUMMARY_SLEWS[-1], SUMMARY_LOADS[0]), (SUMMARY_SLEWS[-1], SUMMARY_LOADS[-1]),
+               (SUMMARY_SLEWS[1], SUMMARY_LOADS[2])]
+    positions = [(0, 0), (0, 3), (2, 0), (2, 3), (1, 2)]
+    direct = Direct(entries={("cell", "A to Y"): entries})
+    for table in ("cell_rise", "cell_fall"):
+        for point in built.held_out:
+            direct.values[("cell", "A to Y", table, point)] = np.array(
+                [summary_delay(table, row, column, point.temperature, point.vdd) for row, column in positions])
+    fits = fit_all(series, built.lines)
+    worst = judge(series, fits.chosen, direct, built.lines, sampled=False)
+    paper = judge(series, fits.paper, direct, built.lines, sampled=False)
+
+    class Flow:
+        cell = CellInfo("cell", 1.0, (), ())
+        arcs = [type("Arc", (), {"name": "A to Y"})()]
+        missed = []
+
+    exclusions = {key: row(sweep=0.0) for key in listed}
+    verdict = gate(worst, expected_fits([Flow()], built.lines), exclusions, sampled=False)
+    return SweepOutcome(grid=built, steps="default", every=1, sampled=False, libraries={}, series=series, fits=fits,
+                        worst=worst, verdict=verdict, simulations=0, seconds=0.0, jobs=1, version="", cache={},
+                        cells=["cell"], runs={}, entries=direct.entries, paper_worst=paper)
+
+
+def test_summary_gives_the_centre_entry_coefficients():
+    from dovet.sweep import summary
+    data = summary(summary_outcome())
+    arc = data["arcs"][0]
+    for table in ("cell_rise", "cell_fall"):
+        item = arc["tables"][table]
+        assert (item["centre_slew_ps"], item["centre_load_ff"]) == (20.0, 4.0)
+        slope = summary_delay(table, 1, 2, 1.0, 0.0) - summary_delay(table, 1, 2, 0.0, 0.0)
+        curve = summary_delay(table, 1, 2, 0.0, 1.0) - summary_delay(table, 1, 2, 0.0, 0.0)
+        offset = summary_delay(table, 1, 2, 0.0, 0.0)
+        assert item["coefficients"]["t_nominal"] == pytest.approx([slope, curve * 1.8 ** 2 + offset],
+                                                                  rel=1e-9, abs=0)
+        assert item["paper_coefficients"]["t_nominal"] == pytest.approx(item["coefficients"]["t_nominal"],
+                                                                        rel=1e-9, abs=0)
+        assert item["coefficients"]["v_reference"] == pytest.approx([curve, 0.0, 25.0 * slope + offset],
+                                                                    rel=1e-6, abs=1e-18)
+        assert item["fitted_model"] == {"t_nominal": True, "v_reference": True}
+    assert arc["fits"]["t_nominal"]["order"] == 1
+    assert arc["fits"]["v_reference"]["order"] == 2
+    assert data["gate"]["passed"]
+    assert data["gate"]["judged_by_line"] == {"t_nominal": 1, "v_reference": 1}
+
+
+def test_summary_marks_a_listed_fit_beside_its_coefficients():
+    from dovet.sweep import summary
+    data = summary(summary_outcome(listed=[("cell", "A to Y", "v_reference")]))
+    arc = data["arcs"][0]
+    assert arc["tables"]["cell_rise"]["fitted_model"] == {"t_nominal": True, "v_reference": False}
+    assert arc["fits"]["v_reference"]["fitted_model"] is False
+    assert data["gate"]["listed"] == [{"key": "fit:cell:A:Y:v_reference", "row": 0.0, "measured": 0.0}]

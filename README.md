@@ -46,7 +46,7 @@ The commands of `dovet` are listed below.
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
 | `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
 | `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
-| `dovet sweep --ci-sample` | the held-out gate on every fourth point of each line and its last, the five entries of each table only, no library |
+| `dovet sweep --ci-sample` | the held-out gate on every fourth point of each line and its last (at least six points a line), the five entries of each table only, no library |
 | `dovet sweep --signoff FILE --limits FILE` | where the sweep writes its signoff configuration, and the locked limits that it includes (default `signoff/sky130-sweep.toml` and `signoff/sky130.limits.toml`) |
 
 ## 4. Sign-off
@@ -79,9 +79,11 @@ Each table's slew axis ends 10 % past the kit's default_max_transition. Every li
 
 The points -55 C and 150 C at 1.80 V lie outside the model range. They are run, and their libraries, report rows and log say "extrapolated" with the temperature. They enter no fit.
 
-Every cell and arc keeps one index for the whole sweep. Refinement is judged at the sweep's fastest and slowest points, and the fit reads the written libraries back and refuses one whose index differs. For every delay table entry, D(T) = alpha0 T + alpha1 is fitted by least squares on each T line and D(V) = beta0 V^2 + beta1 V + beta2 on the V line. The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger.
+Every cell and arc keeps one index for the whole sweep. Refinement is judged at the sweep's fastest and slowest points, and the fit reads the written libraries back and refuses one whose index differs. Every delay table entry is fitted by least squares on each line with a polynomial in T or V. The order is chosen once for each arc and line, from the paper's form (first order on a T line, D(T) = alpha0 T + alpha1, and second order on the V line, D(V) = beta0 V^2 + beta1 V + beta2) up to the third order. The fitted model takes the lowest order whose leave-one-out error is within half the bound (2.5 % or 1 ps, whichever is larger) at every interior fit point and every entry of both delay tables. Each interior point is left out in turn and predicted by the fit of the others. End points are always fitted and never left out, because predicting one is an extrapolation. When no order passes, the third order is taken and the held-out gate decides. The held-out points play no part in the choice. A line needs six points, which the third order needs with one point left out and one to spare.
 
-The gate fails when a fit misses, when an expected fit is absent and when nothing is left to judge. A listed fit that comes within the bound is noted in the report and stays out of the fitted model, because the CI sample and the full sweep read the same list and a fit near the bound can pass in one of them and miss in the other. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`), where the fit points run the side state that is slowest at 25 C and V_nom, and the held-out points every state.
+The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger. The paper's form is fitted and judged beside the chosen order as a study, and the report gives both, but only the chosen order is gated.
+
+The gate fails when a fit misses, when an expected fit is absent, and when a line has no fit left to judge. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The row gives the multiple of the bound for each kind of run that reads it, each followed by its run in brackets (for example `1.09 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at 461fcff)`). A listed fit is measured all the same, its figure is printed beside its row's, and the gate fails when the row gives no figure for the run or one more than 10 % off the measured one. A listed fit that comes within the bound is noted as well. An arc that refinement leaves out of the libraries has no fit, and it needs its row `arc:CELL:INPUT:OUTPUT`, or the gate fails. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`). The sample takes every fourth point of each line and its last, and a line that would keep fewer than six points takes every third or every second point instead. At every fit point and held-out point the sample runs, fits and judges the side states that are slowest at 25 C and V_nom for either output edge.
 
 Every library of the sweep is signed off as well. `dovet sweep` writes `signoff/sky130-sweep.toml`, which includes the locked `signoff/sky130.limits.toml` and gives every sweep point as a corner. The file is generated and committed, and its first lines name the command that wrote it. Included corners add up, so the sweep also characterises every corner of the bench that none of its lines holds (ss_n40C_1v60), with the same index, and that library enters no fit. The sign-off and the side-state check on its report are steps of their own after the sweep:
 
@@ -97,4 +99,4 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 6. Reports
 
-`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the fitted coefficients at the centre entry, the residuals and the held-out errors of every fit, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
