@@ -224,8 +224,8 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
    * - S1
      - A delay linear in T misses the held-out bound at table corners where the delay is small or strongly curved. inv_1 A to Y cell_fall at 1650 ps and 0.5 fF, 1.80 V, is -71.1 ps at -40 C, -78.5 ps at 0 C and -37.6 ps at 125 C, so the linear fit is 15.2 % (11 ps) out at -37.5 C. At 1.20 V cell_rise at 5 ps and 142 fF falls from 6599 ps at -40 C to 2208 ps at 125 C, and the fit is 19.3 % (635 ps) out at 42.5 C. The V line of the same arc stays within 0.21 of the bound. Over the 30 fits of the CI sample of the four cells (commit 461fcff), the 10 V-line fits stay within 0.49 of the bound, 9 of the 10 fits at 1.80 V miss at 1650 ps and 0.5 fF (1.09 to 7.80 times the bound, where the delay is 0.16 to 173 ps in magnitude and lies 8.9 to 15.6 ps off the line), and all 10 fits at 1.20 V miss at 5 ps and the largest load (3.35 to 5.07 times). Leaving a whole arc out of the fitted model for one line would drop the fits that pass, and nothing would be left to judge.
      - high
-     - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``fit:CELL:INPUT:OUTPUT:LINE`` with its measured error. The bound and the fit forms are unchanged.
-     - ``tests/test_sweep.py`` (a listed fit leaves the other lines of its arc judged, a T^2 term caught on both T lines while the V line passes) and the rows of ``signoff/pending``.
+     - The gate judges each arc on each line, called a fit. A fit that misses is left out of the fitted model alone and stands in ``signoff/pending`` under ``fit:CELL:INPUT:OUTPUT:LINE`` with its measured error. The bound is unchanged. The fit forms were changed later (finding 22), and no fit stands on the list since.
+     - ``tests/test_sweep.py`` (a listed fit leaves the other lines of its arc judged, and a T^2 term is caught in the paper's form on the T line while the V line passes).
    * - S2
      - A cache key rendered both decks of its request, which took 1.8 ms on a222oi_1 because the harness looked up its ports and supplies and read its template at every render. The default sweep passes 559,256 requests through the cache, so a rerun with a full cache would spend about 17 minutes on keys alone. With keys fixed, the full-cache rerun still took 309 s, because every request built a new harness and worked out its fixed parts again, and every dictionary lookup hashed an arc with all its side states.
      - medium
@@ -240,7 +240,9 @@ The findings below were made with ``dovet sweep`` on sky130_fd_sc_hd__inv_1 (CI 
 7. Findings of the review of the sweep and the repairs
 ======================================================
 
-The findings below come from the review of the landings up to commit a7d5d4a, numbered as in that review. Rows 21, 23, 26, 28 and 31 belong to the run-cost change, and rows 23 (its second half) and 30 to the sign-off of the sweep libraries. They change Sections 4.1, 5, 11.1 and 13 of the plan. The other findings of that review are covered by the fit-form, sweep sign-off, other-cells and voltage-adaptation work, and stand on ``signoff/pending`` until then.
+The findings below come from the review of the landings up to commit a7d5d4a, numbered as in that review. Rows 21, 23, 26, 28 and 31 belong to the run-cost change, rows 23 (its second half) and 30 to the sign-off of the sweep libraries, and rows 22, 24, 25, 27 and 29 to the fit forms. They change Sections 4.1, 5, 7, 11.1 and 13 of the plan. Finding 32 belongs to the voltage adaptation, which is not built yet (``dovet:v_adapted``).
+
+The same review drew mutants of commit a7d5d4a at random, and two of them survived every test. The first, ``if slew_error > 1.0`` changed to ``> 0.5`` in ``refine.py``, now fails ``tests/test_refinement.py::test_axis_within_the_refine_bound_is_not_split``, which has load edges failing while every slew edge lies between 0.5 and 1 of the refine bound, and the same test with the axes swapped fails the twin change of ``load_error``. The second, ``slews[row + step_slew]`` changed to ``slews[row - step_slew]``, stood in ``cell_corners``, which the run-cost change removed (commit 60d9fa6). The corners of a table cell are now ``slews[row:row + 2]`` in ``_midpoint_errors``, and a change of that slice to the row below fails six tests of ``tests/test_refinement.py``. Each change was run on the package with that one change and reverted.
 
 .. list-table::
    :header-rows: 1
@@ -256,21 +258,46 @@ The findings below come from the review of the landings up to commit a7d5d4a, nu
      - high
      - Every input edge of a combinational delay deck is a transient of its own from a DC operating point, and a run now simulates only the input edge whose output edge it serves.
      - ``tests/test_history.py`` (the four items of the first landing within 1 % of signoff's runs of the same states), ``tests/test_runs.py`` (a run holds the one input edge of its output edge) and the side-state check on signoff's report at the four locked corners in ``.ci/run``.
+   * - 22
+     - inv_1 rise at 1.20 V, 5 ps and 142 fF falls from 6.6 ns at -40 C to 2.2 ns at 125 C, and the paper's linear D(T) over the line's 12 points misses 117.5 C by -18.2 %. At 1.80 V, 1650 ps and 0.5 fF it is 8 to 17 ps off. 19 of 30 fits stood on the list, every one of the 1.20 V line.
+     - high
+     - Every arc takes on each line the lowest order, from the paper's form up to the third, whose leave-one-out error at the interior fit points is within half the bound at every entry of both delay tables (``fit.choose_order``). The paper's form is fitted and judged beside it as a study, and ``reports/sweep.md`` and ``sweep.json`` give both.
+     - ``tests/test_fit.py`` (a linear series takes the first order and a cubic one the third, an interior point just inside and just past half the bound on the absolute and the relative side and below the line, the worst entry over both tables in both orders, a cubic against hand values, too few points and a value that is no number raise). ``tests/test_sweep.py`` (a T^2 term that the paper's form misses is fitted exactly in the second order). In the default sweep rerun at commit 38015d6 every one of the 30 fits is within the bound, the worst at 0.47 times (nand2_1 B to Y on the V line), while the paper's form misses 19 of 30 (``reports/sweep.md``, Sections 3 to 6).
    * - 23
      - A state 12 % faster than the slowest at both index points is skipped at 125 C and 1.20 V, where it is 5 % slower, and the table is written 4.8 % low.
      - medium
      - Every state runs at the nine probe entries of every point (first, middle and last slew by first, middle and last load of the first index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, per output edge, the states within 2 % or 1 ps of the slowest at one of its probe entries. Every library of the sweep is signed off too: ``dovet sweep`` writes ``signoff/sky130-sweep.toml`` with every point as a corner, and the side-state check reads every delay item of that sign-off.
      - ``tests/test_runs.py``: the case of this finding, where the state is now run at the far point and its 210 ps lands in the table, the margin just inside and just past 2 % and 1 ps in both orders, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``. At the 69 points of the default sweep, ``signoff run signoff/sky130-sweep.toml`` and the side-state check on its report, run at commit 689f54a on the libraries of ``reports/sweep.md``, give the figures of Section 6 of that report.
+   * - 24
+     - With a state S1 = S0 (0.99 + 0.0008 max(T - 25, 0)), the CI sample fitted S0 and judged max(S0, S1), so 122.5 C gave 1.27 times the bound, and the fit was listed for the full sweep too, where it gave 0.30 times. A bump in S1 hides a miss the other way.
+     - medium
+     - The CI sample runs, fits and judges at every fit point and held-out point the states that are slowest at 25 C and V_nom for either output edge. The full sweep fits the written tables, which hold the slowest of the states run at each entry, and judges them against every state at the held-out points.
+     - ``tests/test_sweep.py::test_sample_fits_and_judges_the_same_states``: the case of this finding and the same state growing faster when hot, with the states of the held-out point equal to those of the fit points and the fit exact.
+   * - 25
+     - With every fit of the 1.20 V line listed, the gate passed with no fit judged on that line. Fed a listed fit at 364 times the bound against 3.86 on its row, it passed with no message.
+     - high
+     - A line with no fit left to judge fails. A listed fit is measured all the same, its figure is printed beside its row's, and a row that gives no multiple of the bound for the kind of run (CI sample or sweep), or one more than 10 % off the measured figure, fails. A row gives the figure of each kind of run that reads it, each followed by its run in brackets.
+     - ``tests/test_sweep.py``: a line with nothing judged beside one with fits judged, the row's figure just inside and just past 10 % on either side, the case of this finding (3.86 against 364), a row without a figure of its run or with no run named, two figures of one run, the figure of each kind of run read by its own run, and the report's table of the row and measured figures. ``signoff/pending`` holds no fit row since every fit passes.
    * - 26
      - At the kit corners signoff wrote items named ``.../delay/A-Y/rise/bend1``, and the side-state check exited 1 with "is not CELL/CORNER/delay/ARC/EDGE[/between]" while signoff passed every arc.
      - medium
      - The check reads grid items, items between points and items at sharp bends (``bendN``, N from 1), judges each the same way, and refuses only an item kind it does not know.
      - ``tests/test_side_state.py`` with ``tests/cases/side_state_bends.json``, ten arcs items of a signoff report of inv_1 and nand2_1 at ff_100C_1v95 that holds bend1 to bend3, and unknown kinds that must fail.
+   * - 27
+     - An arc listed as missed by refinement left the expected fits, got no held-out runs, and the gate passed with no row for it.
+     - medium
+     - Every arc of every cell is an expected fit on every line. An arc that refinement left out of the libraries has no fit and passes only with its row ``arc:CELL:INPUT:OUTPUT`` in ``signoff/pending``, which ``dovet sweep`` reads before any run.
+     - ``tests/test_sweep.py``: an absent arc without a row fails and names the row it needs, the same arc with its row passes and is reported as left out of the libraries, a listed fit that is absent fails, and garbled arc rows raise.
    * - 28
      - dfxtp_1 starts with Q at 1.8 V at -40 C and at 0 V at 25 C from the same DC point, disabled ebufn_2 floats Z between 0.35 and 1.75 V, and setup and hold need both edges in one transient.
      - high
      - Per-edge runs from a DC operating point are kept to combinational delay decks. Sequential and three-state decks set their start with ``.ic``, and constraint decks keep both edges in one transient.
      - Not built yet: the decks and their tests (dfxtp_1 at -40 C and 25 C, ebufn_2 enable at 25 C and 125 C) belong to the other-cells work (``dovet:cells`` rows of ebufn_2 and dfxtp_1). Every run of the bench today is a combinational delay, capacitance or leakage run.
+   * - 29
+     - inv_1 rise at 5 ps and 142 fF on the 12 points of the 1.20 V line: leaving out 125 C misses by 34, 14 and 5.6 % for first to third order, so a leave-one-out over every point finds no order, although the full third-order fit is 0.3 to 0.9 % off at the held-out points. The CI sample kept 3 to 4 points on that line.
+     - high
+     - Leave-one-out runs at the interior points only, and the third order is taken when none passes. A line needs six points (the third order with one point left out and one to spare), and the CI sample takes every third or every second point of a line where every fourth would keep fewer. Its 1.20 V line keeps 7 points (-40 to 110 C every 30 C, and 125 C).
+     - ``tests/test_fit.py`` (an exponential whose second order passes at the interior points although leaving out -40 C misses by 1.85 times half the bound, and no end point among the points judged). ``tests/test_sweep.py`` (the CI sample lines of the default bench, every one with six points or more and both ends, the sample rule at 21, 20, 17 and 6 values, and a line of five points refused and one of six taken). In the default sweep at commit 38015d6 the six arcs of a222oi_1 on the 1.20 V line found no order within half the bound, took the third, and passed the held-out gate at 0.27 to 0.28 times the bound.
    * - 30
      - A signoff configuration that includes the locked limits and gives only the sweep's tt libraries has no library at ss_n40C_1v60, and signoff fails it with nothing judged at that corner. The sweep writes no such configuration at all, so its 68 libraries were never signed off.
      - high

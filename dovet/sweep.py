@@ -84,8 +84,8 @@ def sample_runs(flow, grid, direct: Direct) -> None:
     """Index set-up at the nominal point, then the five entries of every arc at every point.
 
     At the nominal point every state is run. The fit points and the held-out
-    points run the states slowest there for either output edge, so that the
-    fit and its judge see the same states.
+    points run the states slowest at the nominal point for either output edge,
+    so that the fit and its judge see the same states.
     """
     runs = flow.state_runs
     index = flow.index

@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
+import numpy as np
 import pytest
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -63,7 +64,8 @@ def rows(cache: Path) -> int:
 
 
 def heldout_figures(report: dict) -> dict:
-    return {(arc["cell"], arc["arc"]): arc["heldout"] for arc in report["arcs"]}
+    return {(arc["cell"], arc["arc"], line): (fit["order"], fit["heldout"], fit["paper_heldout"])
+            for arc in report["arcs"] for line, fit in arc["fits"].items()}
 
 
 # ----------------------------------------------------------------------------
@@ -200,18 +202,18 @@ def test_hand_deck_meets_the_product_sample_entry(centre):
 def test_temperature_slope_against_hand_deck(centre, hand, table):
     low, high = HAND_TEMPERATURES
     chord = (hand[(high, NOMINAL)][table] - hand[(low, NOMINAL)][table]) / (high - low)
-    alpha0, alpha1 = centre[table]["coefficients"]["t_nominal"]
+    coefficients = centre[table]["coefficients"]["t_nominal"]
+    fitted = (np.polyval(coefficients, high) - np.polyval(coefficients, low)) / (high - low)
     assert abs(chord) > 1e-14, f"hand deck: {table} hardly moves with temperature ({chord:.3g} s/C)"
-    assert abs(alpha0 - chord) <= SLOPE_TOLERANCE * abs(chord), (
-        f"temperature slope of {table}: fit {alpha0 * 1e12:.4g} ps/C, hand deck {chord * 1e12:.4g} ps/C")
+    assert abs(fitted - chord) <= SLOPE_TOLERANCE * abs(chord), (
+        f"temperature slope of {table}: fit {fitted * 1e12:.4g} ps/C, hand deck {chord * 1e12:.4g} ps/C")
 
 
 @pytest.mark.slow
 @pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
 @pytest.mark.parametrize("temperature", HAND_TEMPERATURES)
 def test_fitted_delay_against_hand_deck(centre, hand, table, temperature):
-    alpha0, alpha1 = centre[table]["coefficients"]["t_nominal"]
-    fitted = alpha0 * temperature + alpha1
+    fitted = np.polyval(centre[table]["coefficients"]["t_nominal"], temperature)
     measured = hand[(temperature, NOMINAL)][table]
     assert abs(fitted - measured) <= max(0.05 * abs(measured), 2e-12), (
         f"{table} at {temperature:g} C: fit {fitted * 1e12:.4g} ps, hand deck {measured * 1e12:.4g} ps")
@@ -221,8 +223,7 @@ def test_fitted_delay_against_hand_deck(centre, hand, table, temperature):
 @pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
 @pytest.mark.parametrize("vdd", HAND_VOLTAGES)
 def test_supply_fit_against_hand_deck(centre, hand, table, vdd):
-    beta0, beta1, beta2 = centre[table]["coefficients"]["v_reference"]
-    fitted = beta0 * vdd ** 2 + beta1 * vdd + beta2
+    fitted = np.polyval(centre[table]["coefficients"]["v_reference"], vdd)
     measured = hand[(REFERENCE, vdd)][table]
     assert abs(fitted - measured) <= max(0.05 * abs(measured), 2e-12), (
         f"{table} at {vdd:g} V: fit {fitted * 1e12:.4g} ps, hand deck {measured * 1e12:.4g} ps")
@@ -233,8 +234,8 @@ def test_supply_fit_against_hand_deck(centre, hand, table, vdd):
 def test_supply_slope_against_hand_deck(centre, hand, table):
     # the fitted dD/dV between the ends of the V line against the hand chord
     low, high = HAND_VOLTAGES[0], HAND_VOLTAGES[-1]
-    beta0, beta1, _ = centre[table]["coefficients"]["v_reference"]
-    fitted = beta0 * (high + low) + beta1
+    coefficients = centre[table]["coefficients"]["v_reference"]
+    fitted = (np.polyval(coefficients, high) - np.polyval(coefficients, low)) / (high - low)
     chord = (hand[(REFERENCE, high)][table] - hand[(REFERENCE, low)][table]) / (high - low)
     assert abs(fitted - chord) <= SLOPE_TOLERANCE * abs(chord), (
         f"supply slope of {table}: fit {fitted * 1e12:.4g} ps/V, hand deck {chord * 1e12:.4g} ps/V")
