@@ -380,27 +380,25 @@ def delay_model(curvature=0.0):
     return model
 
 
-def sampled(model, cell=AND_OR):
-    kit = get_kit("sky130_fd_sc_hd")
-    built = grid.build(BENCH.sweep, 1.8, every=4)
-    flow = CellFlow(kit, cell, [], BENCH.index, SweptRunner(kit, model))
-    direct = Direct()
-    sample_runs(flow, built, direct)
-    fit_points = sorted({point for line in built.lines for point in line.points})
-    series = sample_series(direct, fit_points)
-    fits = fit_all(series, built.lines)
-    return flow, direct, judge(series, fits.chosen, direct, built.lines, sampled=True)
-
-
-def sampled_paper(model, cell=AND_OR):
-    """Held-out errors of the paper's form and the chosen orders of a CI sample."""
+def sample_fits(model, cell=AND_OR):
+    """Flow, direct runs, series and fits of a CI sample of an analytic cell."""
     kit = get_kit("sky130_fd_sc_hd")
     built = grid.build(BENCH.sweep, 1.8, every=4)
     flow = CellFlow(kit, cell, [], BENCH.index, SweptRunner(kit, model))
     direct = Direct()
     sample_runs(flow, built, direct)
     series = sample_series(direct, sorted({point for line in built.lines for point in line.points}))
-    fits = fit_all(series, built.lines)
+    return flow, direct, series, fit_all(series, built.lines), built
+
+
+def sampled(model, cell=AND_OR):
+    flow, direct, series, fits, built = sample_fits(model, cell)
+    return flow, direct, judge(series, fits.chosen, direct, built.lines, sampled=True)
+
+
+def sampled_paper(model, cell=AND_OR):
+    """Held-out errors of the paper's form and the chosen orders of a CI sample."""
+    _, direct, series, fits, built = sample_fits(model, cell)
     return fits, judge(series, fits.paper, direct, built.lines, sampled=True), \
         judge(series, fits.chosen, direct, built.lines, sampled=True)
 
