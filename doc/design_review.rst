@@ -267,7 +267,7 @@ The same review drew mutants of commit a7d5d4a at random, and two of them surviv
      - A state 12 % faster than the slowest at both index points is skipped at 125 C and 1.20 V, where it is 5 % slower, and the table is written 4.8 % low.
      - medium
      - Every state runs at the nine probe entries of every point (first, middle and last slew by first, middle and last load of the first index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, per output edge, the states within 2 % or 1 ps of the slowest at one of its probe entries. Every library of the sweep is signed off too: ``dovet sweep`` writes ``signoff/sky130-sweep.toml`` with every point as a corner, and the side-state check reads every delay item of that sign-off.
-     - ``tests/test_runs.py``: the case of this finding, where the state is now run at the far point and its 210 ps lands in the table, the margin just inside and just past 2 % and 1 ps in both orders, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``. At the 69 points of the default sweep, ``signoff run signoff/sky130-sweep.toml`` and the side-state check on its report, run at commit 689f54a on the libraries of ``reports/sweep.md``, give the figures of Section 6 of that report.
+     - ``tests/test_runs.py``: the case of this finding, where the state is now run at the far point and its 210 ps lands in the table, the margin just inside and just past 2 % and 1 ps in both orders, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``. At the 69 points of the default sweep, ``signoff run signoff/sky130-sweep.toml`` and the side-state check on its report, run at commit 689f54a and again at commit ef1eb74 on the libraries of ``reports/sweep.md``, gave SIGNOFF PASS and no delay item below the slowest side state both times, and the later run gives the figures of Section 7 of that report.
    * - 24
      - With a state S1 = S0 (0.99 + 0.0008 max(T - 25, 0)), the CI sample fitted S0 and judged max(S0, S1), so 122.5 C gave 1.27 times the bound, and the fit was listed for the full sweep too, where it gave 0.30 times. A bump in S1 hides a miss the other way.
      - medium
@@ -348,7 +348,7 @@ The findings below were made with ``dovet run`` of the default bench on 8 lanes 
 9. Findings while signing off the sweep
 =======================================
 
-The findings below were made with the default sweep of ``reports/sweep.md``: ``dovet sweep --jobs 8`` with an empty cache at commit da2b7bc, the same with a full cache at commit 689f54a, and a profile of the full-cache rerun in one thread (``cProfile``, by a script that is not committed). They change Section 13 of the plan.
+The findings below were made with the default sweep of ``reports/sweep.md``: ``dovet sweep --jobs 8`` with an empty cache at commit da2b7bc, the same with a full cache at commit 689f54a (the report now gives a later full-cache rerun, at commit ef1eb74, which took 138.3 s), and a profile of the full-cache rerun in one thread (``cProfile``, by a script that is not committed). They change Section 13 of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -367,5 +367,5 @@ The findings below were made with the default sweep of ``reports/sweep.md``: ``d
    * - W2
      - The default sweep with an empty cache took 840,682 runs of one input edge and 144.2 minutes on 8 cores, against 45 minutes. a222oi_1 took 733,716 runs, and its table fill at the 68 points of the tt section alone was one list of 581,434 runs, about 8,550 a point against the 750 of the plan, because the screen keeps nearly every fall-output state (finding C2).
      - high
-     - None within the screen as planned. The row ``dovet:sweep_time`` stands with these figures. The sign-off of the 69 libraries took 3.5 minutes on 8 cores against its 20, so its budget is met with room.
+     - None within the screen as planned. The row ``dovet:sweep_time`` stands with these figures. The sign-off of the 69 libraries took 3.5 minutes on 8 cores at commit 689f54a, and 3.4 minutes at commit ef1eb74, against its 20, so its budget is met with room.
      - ``reports/sweep.md`` (runs per cell, wall times and the aims).

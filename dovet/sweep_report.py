@@ -167,7 +167,7 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
     corners = [point["point"] for point in figures["points"] if not point["lines"] and not point["extrapolated"]]
     if corners:
         lines += ["", "These locked corners lie on no line. They were characterised with the same index for the "
-                  "sign-off of Section 6 and enter no fit: " + ", ".join(corners) + "."]
+                  "sign-off of Section 7 and enter no fit: " + ", ".join(corners) + "."]
 
     lines += fit_sections(figures, names)
 

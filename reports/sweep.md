@@ -4,12 +4,12 @@
 
 ## 1. Runs
 
-Both runs were `dovet sweep --jobs 8 --quiet` on 8 cores. The first ran at commit da2b7bc with an empty cache, and the second at commit 689f54a with the cache that the first had filled. The cache key covers the harness, every value of a run's request and the code that renders and measures the decks, so the second run could take a result only where these were unchanged. The figures of both runs are given in the table below. During the first run the 8 cores were shared only with about two minutes of unit tests on one core, and its 8 lanes used 785 % of a core on average (GNU time). The second run wrote the same 69 library files as the first, byte for byte (diff -r). The sign-off of Section 6 shared the machine, for all but its first minute, with a profile of the full-cache rerun in one thread on one core.
+Both runs were `dovet sweep --jobs 8 --quiet` on 8 cores. The first ran at commit da2b7bc with an empty cache, and the second at commit ef1eb74 with the cache that the first had filled. The cache key covers the harness, every value of a run's request and the code that renders and measures the decks, so the second run could take a result only where these were unchanged. The figures of both runs are given in the table below. During the first run the 8 cores were shared only with about two minutes of unit tests on one core, and its 8 lanes used 785 % of a core on average (GNU time). The second run wrote the same 69 library files as the first, byte for byte (diff -r). The second run and the sign-off of Section 7 ran on an otherwise idle machine. The fit code is not part of the cache key, so the second run fitted the first run's results with the orders of Section 3.
 
 | Run | ngspice runs | Cache hits | Cache misses | Wall time |
 |---|---|---|---|---|
 | empty cache | 840682 | 0 | 840682 | 144.2 min |
-| full cache | 0 | 840682 | 0 | 147.2 s |
+| full cache | 0 | 840682 | 0 | 138.3 s |
 
 The ngspice runs of the first run per cell are listed in the next table, held-out runs included, with the fastest and slowest points at which refinement judged each cell's index. The fits, residuals and held-out errors below are those of the second run, which took every result of the first from the cache.
 
@@ -32,104 +32,199 @@ The sweep wrote 69 libraries, one per point. Its lines and held-out points are g
 
 These points lie outside the model range of -40 to 125 C. They were run and written, and their libraries say so, but they enter no fit: tt_n55C_1v80 (extrapolated, -55 C), tt_150C_1v80 (extrapolated, 150 C).
 
-These locked corners lie on no line. They were characterised with the same index for the sign-off of Section 6 and enter no fit: ss_n40C_1v60.
+These locked corners lie on no line. They were characterised with the same index for the sign-off of Section 7 and enter no fit: ss_n40C_1v60.
 
-## 3. Fits at the centre entry
+## 3. Fit orders
 
-The coefficients of every arc at the centre entry of its first index are listed in the table below, in ps and ps per C or V. alpha0 and alpha1 are those of D(T) = alpha0 T + alpha1 on each T line, and beta0 to beta2 those of D(V) = beta0 V^2 + beta1 V + beta2 on the V line.
+Every arc takes on each line the lowest order, from the paper's form (first order in T, second in V) up to the third, whose leave-one-out error at every interior fit point and every entry of both delay tables is within half the bound (2.5 % or 1 ps). End points are always fitted and never left out, and the held-out points play no part. When no order passes, the third is taken and the held-out gate decides. The worst leave-one-out error of each order tried is listed in the table below as a multiple of half the bound.
 
-| Cell | Arc | Table | Slew (ps) | Load (fF) | t_nominal alpha0 | t_nominal alpha1 | v_reference beta0 | v_reference beta1 | v_reference beta2 | t_low alpha0 | t_low alpha1 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| a222oi_1 | A1 to Y | cell_rise | 90.8295 | 4.6951 | -0.38221 | 310.18 | 779.87 | -3149.9 | 3438.8 | -7.6716 | 1442.2 |
-| a222oi_1 | A1 to Y | cell_fall | 90.8295 | 4.6951 | 0.15163 | 92.508 | 76.769 | -333.87 | 448.19 | 0.30765 | 169.34 |
-| a222oi_1 | A2 to Y | cell_rise | 90.8295 | 4.6951 | -0.42623 | 337.35 | 839.58 | -3393 | 3708.7 | -8.3085 | 1556.9 |
-| a222oi_1 | A2 to Y | cell_fall | 90.8295 | 4.6951 | 0.15119 | 92.058 | 83.417 | -366.35 | 484.66 | 0.31143 | 177.8 |
-| a222oi_1 | B1 to Y | cell_rise | 90.8295 | 4.6951 | -0.38314 | 291.6 | 743.29 | -2995.7 | 3261.3 | -7.4597 | 1375.6 |
-| a222oi_1 | B1 to Y | cell_fall | 90.8295 | 4.6951 | 0.11652 | 85.194 | 75.118 | -324.72 | 428.95 | 0.20753 | 160.62 |
-| a222oi_1 | B2 to Y | cell_rise | 90.8295 | 4.6951 | -0.42737 | 318.77 | 802.99 | -3238.8 | 3531.2 | -8.0975 | 1490.3 |
-| a222oi_1 | B2 to Y | cell_fall | 90.8295 | 4.6951 | 0.11486 | 84.883 | 81.298 | -355.77 | 464.46 | 0.21183 | 169.17 |
-| a222oi_1 | C1 to Y | cell_rise | 90.8295 | 4.6951 | -0.36437 | 248.58 | 651.43 | -2615.4 | 2832.3 | -6.7572 | 1200.2 |
-| a222oi_1 | C1 to Y | cell_fall | 90.8295 | 4.6951 | 0.067171 | 70.723 | 62.251 | -273.39 | 362.55 | 0.068409 | 139.72 |
-| a222oi_1 | C2 to Y | cell_rise | 90.8295 | 4.6951 | -0.41022 | 275.9 | 710.27 | -2856.1 | 3100.6 | -7.3962 | 1315.5 |
-| a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | 0.064198 | 70.305 | 69.397 | -308.39 | 401.93 | 0.07388 | 148.41 |
-| buf_1 | A to X | cell_rise | 90.8295 | 7.52 | -0.080731 | 127.87 | 230.26 | -953.87 | 1095.4 | -1.6912 | 430.95 |
-| buf_1 | A to X | cell_fall | 90.8295 | 7.52 | -0.033076 | 116.5 | 126.97 | -541.81 | 678.89 | -0.70073 | 287.13 |
-| inv_1 | A to Y | cell_rise | 90.8295 | 8.4386 | -0.14248 | 118.31 | 185.07 | -756.87 | 876.2 | -1.7168 | 378.74 |
-| inv_1 | A to Y | cell_fall | 90.8295 | 8.4386 | 0.035401 | 65.657 | 33.924 | -166.83 | 256.84 | 0.017831 | 115.81 |
-| nand2_1 | A to Y | cell_rise | 90.8295 | 8.4096 | -0.14356 | 120.66 | 191.02 | -780.71 | 902.13 | -1.7664 | 388.93 |
-| nand2_1 | A to Y | cell_fall | 90.8295 | 8.4096 | 0.085134 | 85.283 | 91.408 | -390.83 | 494.45 | 0.080234 | 179.27 |
-| nand2_1 | B to Y | cell_rise | 90.8295 | 8.4096 | -0.15605 | 129.14 | 203.55 | -832.29 | 962.46 | -1.8978 | 415.9 |
-| nand2_1 | B to Y | cell_fall | 90.8295 | 8.4096 | 0.083285 | 84.996 | 97.242 | -420.74 | 529.05 | 0.08758 | 187.56 |
+| Cell | Arc | Line | Paper's order | Chosen order | Leave-one-out by order | Within half the bound |
+|---|---|---|---|---|---|---|
+| a222oi_1 | A1 to Y | t_nominal | 1 | 2 | 1: 2.32, 2: 0.23 | yes |
+| a222oi_1 | A1 to Y | v_reference | 2 | 2 | 2: 0.61 | yes |
+| a222oi_1 | A1 to Y | t_low | 1 | 3 | 1: 8.89, 2: 2.78, 3: 1.02 | no, third order taken |
+| a222oi_1 | A2 to Y | t_nominal | 1 | 2 | 1: 1.80, 2: 0.25 | yes |
+| a222oi_1 | A2 to Y | v_reference | 2 | 2 | 2: 0.61 | yes |
+| a222oi_1 | A2 to Y | t_low | 1 | 3 | 1: 8.88, 2: 2.78, 3: 1.01 | no, third order taken |
+| a222oi_1 | B1 to Y | t_nominal | 1 | 2 | 1: 3.84, 2: 0.46 | yes |
+| a222oi_1 | B1 to Y | v_reference | 2 | 2 | 2: 0.61 | yes |
+| a222oi_1 | B1 to Y | t_low | 1 | 3 | 1: 8.97, 2: 2.80, 3: 1.03 | no, third order taken |
+| a222oi_1 | B2 to Y | t_nominal | 1 | 2 | 1: 2.74, 2: 0.34 | yes |
+| a222oi_1 | B2 to Y | v_reference | 2 | 2 | 2: 0.61 | yes |
+| a222oi_1 | B2 to Y | t_low | 1 | 3 | 1: 8.95, 2: 2.80, 3: 1.03 | no, third order taken |
+| a222oi_1 | C1 to Y | t_nominal | 1 | 3 | 1: 13.41, 2: 1.93, 3: 0.13 | yes |
+| a222oi_1 | C1 to Y | v_reference | 2 | 3 | 2: 1.14, 3: 0.23 | yes |
+| a222oi_1 | C1 to Y | t_low | 1 | 3 | 1: 9.14, 2: 2.85, 3: 1.05 | no, third order taken |
+| a222oi_1 | C2 to Y | t_nominal | 1 | 3 | 1: 12.92, 2: 1.93, 3: 0.16 | yes |
+| a222oi_1 | C2 to Y | v_reference | 2 | 3 | 2: 1.19, 3: 0.57 | yes |
+| a222oi_1 | C2 to Y | t_low | 1 | 3 | 1: 9.12, 2: 2.84, 3: 1.07 | no, third order taken |
+| buf_1 | A to X | t_nominal | 1 | 3 | 1: 6.84, 2: 1.06, 3: 0.10 | yes |
+| buf_1 | A to X | v_reference | 2 | 3 | 2: 1.65, 3: 0.47 | yes |
+| buf_1 | A to X | t_low | 1 | 3 | 1: 5.64, 2: 1.59, 3: 0.51 | yes |
+| inv_1 | A to Y | t_nominal | 1 | 3 | 1: 13.15, 2: 2.27, 3: 0.26 | yes |
+| inv_1 | A to Y | v_reference | 2 | 3 | 2: 2.47, 3: 0.45 | yes |
+| inv_1 | A to Y | t_low | 1 | 3 | 1: 6.62, 2: 1.95, 3: 0.71 | yes |
+| nand2_1 | A to Y | t_nominal | 1 | 3 | 1: 15.59, 2: 2.53, 3: 0.30 | yes |
+| nand2_1 | A to Y | v_reference | 2 | 3 | 2: 2.30, 3: 0.49 | yes |
+| nand2_1 | A to Y | t_low | 1 | 3 | 1: 6.62, 2: 1.96, 3: 0.67 | yes |
+| nand2_1 | B to Y | t_nominal | 1 | 3 | 1: 16.82, 2: 3.03, 3: 0.29 | yes |
+| nand2_1 | B to Y | v_reference | 2 | 3 | 2: 1.86, 3: 1.12 | no, third order taken |
+| nand2_1 | B to Y | t_low | 1 | 3 | 1: 6.61, 2: 1.95, 3: 0.67 | yes |
 
-## 4. Residuals
+## 4. Fits at the centre entry
 
-The mean and worst relative residual of the fits over every entry of both delay tables are listed in the table below, by line. A relative residual is large where a delay lies near zero, which happens at the largest input slew and the smallest load.
+The coefficients of every arc at the centre entry of its first index are listed in the table below, highest power first, in ps and ps per C or V to each power. The chosen order stands beside the paper's form, D(T) = alpha0 T + alpha1 on a T line and D(V) = beta0 V^2 + beta1 V + beta2 on the V line. A fit marked no in the last column is left out of the fitted model.
 
-| Cell | Arc | t_nominal mean % | t_nominal worst % | t_nominal worst ps | v_reference mean % | v_reference worst % | v_reference worst ps | t_low mean % | t_low worst % | t_low worst ps |
+| Cell | Arc | Table | Slew (ps) | Load (fF) | Line | Order | Chosen coefficients | Units | Paper's coefficients | In fitted model |
 |---|---|---|---|---|---|---|---|---|---|---|
-| a222oi_1 | A1 to Y | 0.41 | 6.37 | 22.3 | 0.40 | 2.53 | 36.6 | 4.80 | 32.20 | 1.55e+03 |
-| a222oi_1 | A2 to Y | 0.34 | 5.12 | 22.7 | 0.42 | 2.54 | 37.2 | 4.97 | 32.15 | 1.57e+03 |
-| a222oi_1 | B1 to Y | 0.45 | 10.65 | 25.7 | 0.41 | 2.55 | 35.9 | 5.06 | 32.50 | 1.54e+03 |
-| a222oi_1 | B2 to Y | 0.42 | 7.50 | 25.4 | 0.41 | 2.55 | 36.5 | 5.11 | 32.43 | 1.57e+03 |
-| a222oi_1 | C1 to Y | 3.42 | 23169.66 | 23.2 | 0.49 | 136.03 | 34.9 | 5.17 | 33.19 | 1.52e+03 |
-| a222oi_1 | C2 to Y | 0.91 | 55.61 | 23.7 | 0.46 | 91.70 | 35.5 | 5.15 | 33.10 | 1.54e+03 |
-| buf_1 | A to X | 1.10 | 18.60 | 30.8 | 0.88 | 2543.31 | 24.4 | 3.17 | 20.64 | 757 |
-| inv_1 | A to Y | 3.25 | 5274.48 | 21.7 | 0.45 | 135.10 | 24.8 | 2.76 | 24.12 | 884 |
-| nand2_1 | A to Y | 4.61 | 16209.10 | 19.2 | 0.61 | 1153.81 | 24.8 | 2.81 | 24.11 | 881 |
-| nand2_1 | B to Y | 3.42 | 7853.41 | 21 | 0.47 | 630.38 | 25 | 2.63 | 24.08 | 886 |
+| a222oi_1 | A1 to Y | cell_rise | 90.8295 | 4.6951 | t_nominal | 2 | 0.00061685, -0.43464, 309.81 | ps/C^2, ps/C, ps | -0.38221, 310.18 | yes |
+| a222oi_1 | A1 to Y | cell_rise | 90.8295 | 4.6951 | v_reference | 2 | 779.87, -3149.9, 3438.8 | ps/V^2, ps/V, ps | 779.87, -3149.9, 3438.8 | yes |
+| a222oi_1 | A1 to Y | cell_rise | 90.8295 | 4.6951 | t_low | 3 | -0.00037047, 0.10127, -12.501, 1348.1 | ps/C^3, ps/C^2, ps/C, ps | -7.6716, 1442.2 | yes |
+| a222oi_1 | A1 to Y | cell_fall | 90.8295 | 4.6951 | t_nominal | 2 | 3.0732e-05, 0.14901, 92.489 | ps/C^2, ps/C, ps | 0.15163, 92.508 | yes |
+| a222oi_1 | A1 to Y | cell_fall | 90.8295 | 4.6951 | v_reference | 2 | 76.769, -333.87, 448.19 | ps/V^2, ps/V, ps | 76.769, -333.87, 448.19 | yes |
+| a222oi_1 | A1 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | -1.8161e-07, -0.00014226, 0.3216, 169.46 | ps/C^3, ps/C^2, ps/C, ps | 0.30765, 169.34 | yes |
+| a222oi_1 | A2 to Y | cell_rise | 90.8295 | 4.6951 | t_nominal | 2 | 0.00070565, -0.48621, 336.93 | ps/C^2, ps/C, ps | -0.42623, 337.35 | yes |
+| a222oi_1 | A2 to Y | cell_rise | 90.8295 | 4.6951 | v_reference | 2 | 839.58, -3393, 3708.7 | ps/V^2, ps/V, ps | 839.58, -3393, 3708.7 | yes |
+| a222oi_1 | A2 to Y | cell_rise | 90.8295 | 4.6951 | t_low | 3 | -0.00039857, 0.10934, -13.537, 1455.3 | ps/C^3, ps/C^2, ps/C, ps | -8.3085, 1556.9 | yes |
+| a222oi_1 | A2 to Y | cell_fall | 90.8295 | 4.6951 | t_nominal | 2 | 1.753e-05, 0.1497, 92.047 | ps/C^2, ps/C, ps | 0.15119, 92.058 | yes |
+| a222oi_1 | A2 to Y | cell_fall | 90.8295 | 4.6951 | v_reference | 2 | 83.417, -366.35, 484.66 | ps/V^2, ps/V, ps | 83.417, -366.35, 484.66 | yes |
+| a222oi_1 | A2 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | -7.5546e-07, -6.3556e-05, 0.32454, 177.84 | ps/C^3, ps/C^2, ps/C, ps | 0.31143, 177.8 | yes |
+| a222oi_1 | B1 to Y | cell_rise | 90.8295 | 4.6951 | t_nominal | 2 | 0.00060844, -0.43486, 291.23 | ps/C^2, ps/C, ps | -0.38314, 291.6 | yes |
+| a222oi_1 | B1 to Y | cell_rise | 90.8295 | 4.6951 | v_reference | 2 | 743.29, -2995.7, 3261.3 | ps/V^2, ps/V, ps | 743.29, -2995.7, 3261.3 | yes |
+| a222oi_1 | B1 to Y | cell_rise | 90.8295 | 4.6951 | t_low | 3 | -0.00036033, 0.098542, -12.16, 1284 | ps/C^3, ps/C^2, ps/C, ps | -7.4597, 1375.6 | yes |
+| a222oi_1 | B1 to Y | cell_fall | 90.8295 | 4.6951 | t_nominal | 2 | 8.809e-06, 0.11577, 85.189 | ps/C^2, ps/C, ps | 0.11652, 85.194 | yes |
+| a222oi_1 | B1 to Y | cell_fall | 90.8295 | 4.6951 | v_reference | 2 | 75.118, -324.72, 428.95 | ps/V^2, ps/V, ps | 75.118, -324.72, 428.95 | yes |
+| a222oi_1 | B1 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | 1.5756e-07, -0.00019443, 0.22245, 160.79 | ps/C^3, ps/C^2, ps/C, ps | 0.20753, 160.62 | yes |
+| a222oi_1 | B2 to Y | cell_rise | 90.8295 | 4.6951 | t_nominal | 2 | 0.00069789, -0.48669, 318.35 | ps/C^2, ps/C, ps | -0.42737, 318.77 | yes |
+| a222oi_1 | B2 to Y | cell_rise | 90.8295 | 4.6951 | v_reference | 2 | 802.99, -3238.8, 3531.2 | ps/V^2, ps/V, ps | 802.99, -3238.8, 3531.2 | yes |
+| a222oi_1 | B2 to Y | cell_rise | 90.8295 | 4.6951 | t_low | 3 | -0.00038916, 0.10671, -13.198, 1391.2 | ps/C^3, ps/C^2, ps/C, ps | -8.0975, 1490.3 | yes |
+| a222oi_1 | B2 to Y | cell_fall | 90.8295 | 4.6951 | t_nominal | 2 | -4.9554e-06, 0.11529, 84.886 | ps/C^2, ps/C, ps | 0.11486, 84.883 | yes |
+| a222oi_1 | B2 to Y | cell_fall | 90.8295 | 4.6951 | v_reference | 2 | 81.298, -355.77, 464.46 | ps/V^2, ps/V, ps | 81.298, -355.77, 464.46 | yes |
+| a222oi_1 | B2 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | -4.4403e-07, -0.00011056, 0.22576, 169.26 | ps/C^3, ps/C^2, ps/C, ps | 0.21183, 169.17 | yes |
+| a222oi_1 | C1 to Y | cell_rise | 90.8295 | 4.6951 | t_nominal | 3 | -1.1028e-06, 0.00084793, -0.4257, 248.03 | ps/C^3, ps/C^2, ps/C, ps | -0.36437, 248.58 | yes |
+| a222oi_1 | C1 to Y | cell_rise | 90.8295 | 4.6951 | v_reference | 3 | -947.92, 5485.8, -10795, 7423.1 | ps/V^3, ps/V^2, ps/V, ps | 651.43, -2615.4, 2832.3 | yes |
+| a222oi_1 | C1 to Y | cell_rise | 90.8295 | 4.6951 | t_low | 3 | -0.00032656, 0.08981, -11.06, 1116.8 | ps/C^3, ps/C^2, ps/C, ps | -6.7572, 1200.2 | yes |
+| a222oi_1 | C1 to Y | cell_fall | 90.8295 | 4.6951 | t_nominal | 3 | -8.7261e-09, -6.1887e-06, 0.067782, 70.726 | ps/C^3, ps/C^2, ps/C, ps | 0.067171, 70.723 | yes |
+| a222oi_1 | C1 to Y | cell_fall | 90.8295 | 4.6951 | v_reference | 3 | -87.83, 510.18, -1031.3, 787.92 | ps/V^3, ps/V^2, ps/V, ps | 62.251, -273.39, 362.55 | yes |
+| a222oi_1 | C1 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | 9.4901e-07, -0.00028021, 0.082547, 139.98 | ps/C^3, ps/C^2, ps/C, ps | 0.068409, 139.72 | yes |
+| a222oi_1 | C2 to Y | cell_rise | 90.8295 | 4.6951 | t_nominal | 3 | -1.2467e-06, 0.00094132, -0.47808, 275.3 | ps/C^3, ps/C^2, ps/C, ps | -0.41022, 275.9 | yes |
+| a222oi_1 | C2 to Y | cell_rise | 90.8295 | 4.6951 | v_reference | 3 | -1028.4, 5955.3, -11730, 8081.4 | ps/V^3, ps/V^2, ps/V, ps | 710.27, -2856.1, 3100.6 | yes |
+| a222oi_1 | C2 to Y | cell_rise | 90.8295 | 4.6951 | t_low | 3 | -0.00035656, 0.098109, -12.099, 1224.3 | ps/C^3, ps/C^2, ps/C, ps | -7.3962, 1315.5 | yes |
+| a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | t_nominal | 3 | -1.0411e-07, 1.1571e-05, 0.064229, 70.295 | ps/C^3, ps/C^2, ps/C, ps | 0.064198, 70.305 | yes |
+| a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | v_reference | 3 | -83.697, 496.25, -1030.6, 807.28 | ps/V^3, ps/V^2, ps/V, ps | 69.397, -308.39, 401.93 | yes |
+| a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | 2.4626e-08, -0.00014517, 0.085968, 148.53 | ps/C^3, ps/C^2, ps/C, ps | 0.07388, 148.41 | yes |
+| buf_1 | A to X | cell_rise | 90.8295 | 7.52 | t_nominal | 3 | -1.3773e-07, 0.00026062, -0.10154, 127.71 | ps/C^3, ps/C^2, ps/C, ps | -0.080731, 127.87 | yes |
+| buf_1 | A to X | cell_rise | 90.8295 | 7.52 | v_reference | 3 | -295.65, 1738.1, -3505, 2527.2 | ps/V^3, ps/V^2, ps/V, ps | 230.26, -953.87, 1095.4 | yes |
+| buf_1 | A to X | cell_rise | 90.8295 | 7.52 | t_low | 3 | -6.0785e-05, 0.018159, -2.6147, 414.15 | ps/C^3, ps/C^2, ps/C, ps | -1.6912, 430.95 | yes |
+| buf_1 | A to X | cell_fall | 90.8295 | 7.52 | t_nominal | 3 | -3.0814e-08, 6.5444e-05, -0.038338, 116.46 | ps/C^3, ps/C^2, ps/C, ps | -0.033076, 116.5 | yes |
+| buf_1 | A to X | cell_fall | 90.8295 | 7.52 | v_reference | 3 | -181.92, 1054.8, -2111.6, 1559.9 | ps/V^3, ps/V^2, ps/V, ps | 126.97, -541.81, 678.89 | yes |
+| buf_1 | A to X | cell_fall | 90.8295 | 7.52 | t_low | 3 | -2.4803e-05, 0.0072752, -1.0661, 280.39 | ps/C^3, ps/C^2, ps/C, ps | -0.70073, 287.13 | yes |
+| inv_1 | A to Y | cell_rise | 90.8295 | 8.4386 | t_nominal | 3 | -2.7763e-07, 0.0002667, -0.16245, 118.14 | ps/C^3, ps/C^2, ps/C, ps | -0.14248, 118.31 | yes |
+| inv_1 | A to Y | cell_rise | 90.8295 | 8.4386 | v_reference | 3 | -261.79, 1520.2, -3015.8, 2144.1 | ps/V^3, ps/V^2, ps/V, ps | 185.07, -756.87, 876.2 | yes |
+| inv_1 | A to Y | cell_rise | 90.8295 | 8.4386 | t_low | 3 | -6.7074e-05, 0.019348, -2.6773, 360.81 | ps/C^3, ps/C^2, ps/C, ps | -1.7168, 378.74 | yes |
+| inv_1 | A to Y | cell_fall | 90.8295 | 8.4386 | t_nominal | 3 | 4.991e-08, -1.531e-05, 0.036216, 65.667 | ps/C^3, ps/C^2, ps/C, ps | 0.035401, 65.657 | yes |
+| inv_1 | A to Y | cell_fall | 90.8295 | 8.4386 | v_reference | 3 | -40.857, 242.3, -519.39, 454.72 | ps/V^3, ps/V^2, ps/V, ps | 33.924, -166.83, 256.84 | yes |
+| inv_1 | A to Y | cell_fall | 90.8295 | 8.4386 | t_low | 3 | 3.1659e-07, -0.00010749, 0.023738, 115.91 | ps/C^3, ps/C^2, ps/C, ps | 0.017831, 115.81 | yes |
+| nand2_1 | A to Y | cell_rise | 90.8295 | 8.4096 | t_nominal | 3 | -2.9605e-07, 0.00027093, -0.16371, 120.49 | ps/C^3, ps/C^2, ps/C, ps | -0.14356, 120.66 | yes |
+| nand2_1 | A to Y | cell_rise | 90.8295 | 8.4096 | v_reference | 3 | -270.39, 1570, -3113.8, 2211.6 | ps/V^3, ps/V^2, ps/V, ps | 191.02, -780.71, 902.13 | yes |
+| nand2_1 | A to Y | cell_rise | 90.8295 | 8.4096 | t_low | 3 | -6.9073e-05, 0.01993, -2.7559, 370.46 | ps/C^3, ps/C^2, ps/C, ps | -1.7664, 388.93 | yes |
+| nand2_1 | A to Y | cell_fall | 90.8295 | 8.4096 | t_nominal | 3 | 1.4209e-08, -7.2818e-06, 0.085614, 85.287 | ps/C^3, ps/C^2, ps/C, ps | 0.085134, 85.283 | yes |
+| nand2_1 | A to Y | cell_fall | 90.8295 | 8.4096 | v_reference | 3 | -105.89, 631.45, -1304.6, 1007.3 | ps/V^3, ps/V^2, ps/V, ps | 91.408, -390.83, 494.45 | yes |
+| nand2_1 | A to Y | cell_fall | 90.8295 | 8.4096 | t_low | 3 | 7.0785e-07, -0.00027217, 0.096148, 179.52 | ps/C^3, ps/C^2, ps/C, ps | 0.080234, 179.27 | yes |
+| nand2_1 | B to Y | cell_rise | 90.8295 | 8.4096 | t_nominal | 3 | -3.1113e-07, 0.00029325, -0.17795, 128.96 | ps/C^3, ps/C^2, ps/C, ps | -0.15605, 129.14 | yes |
+| nand2_1 | B to Y | cell_rise | 90.8295 | 8.4096 | v_reference | 3 | -287.95, 1672.1, -3316.9, 2357 | ps/V^3, ps/V^2, ps/V, ps | 203.55, -832.29, 962.46 | yes |
+| nand2_1 | B to Y | cell_rise | 90.8295 | 8.4096 | t_low | 3 | -7.4357e-05, 0.021462, -2.9636, 396.02 | ps/C^3, ps/C^2, ps/C, ps | -1.8978, 415.9 | yes |
+| nand2_1 | B to Y | cell_fall | 90.8295 | 8.4096 | t_nominal | 3 | -9.1832e-08, -6.7639e-06, 0.084755, 84.997 | ps/C^3, ps/C^2, ps/C, ps | 0.083285, 84.996 | yes |
+| nand2_1 | B to Y | cell_fall | 90.8295 | 8.4096 | v_reference | 3 | -113.44, 675.78, -1399.6, 1078.4 | ps/V^3, ps/V^2, ps/V, ps | 97.242, -420.74, 529.05 | yes |
+| nand2_1 | B to Y | cell_fall | 90.8295 | 8.4096 | t_low | 3 | 5.5219e-07, -0.00027427, 0.10526, 187.81 | ps/C^3, ps/C^2, ps/C, ps | 0.08758, 187.56 | yes |
 
-## 5. Held-out points
+## 5. Residuals
 
-The worst error of every fit at its line's held-out points, over every side state and the five entries, is listed in the table below. The bound is 5 % or 2 ps, whichever is larger, and a fit past it is left out of the fitted model and stands in signoff/pending.
+The mean and worst relative residual and the worst absolute residual over every entry of both delay tables are listed in the table below for the chosen order and the paper's form. A relative residual is large where a delay lies near zero, which happens at the largest input slew and the smallest load.
 
-| Cell | Arc | Line | Error % | Error ps | Multiple of bound | Table | Point | Slew (ps) | Load (fF) | In fitted model |
-|---|---|---|---|---|---|---|---|---|---|---|
-| a222oi_1 | A1 to Y | t_nominal | -5.78 | -10 | 1.16 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| a222oi_1 | A1 to Y | v_reference | +1.79 | +18.2 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
-| a222oi_1 | A1 to Y | t_low | -24.37 | -697 | 4.87 | cell_rise | tt_117p5C_1v20 | 5 | 44.0871 | no |
-| a222oi_1 | A2 to Y | t_nominal | -4.57 | -19.4 | 0.91 | cell_rise | tt_122p5C_1v80 | 1650 | 0.5 | yes |
-| a222oi_1 | A2 to Y | v_reference | +1.79 | +18.6 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
-| a222oi_1 | A2 to Y | t_low | -24.33 | -709 | 4.87 | cell_rise | tt_117p5C_1v20 | 5 | 44.0871 | no |
-| a222oi_1 | B1 to Y | t_nominal | -9.63 | -10.9 | 1.93 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| a222oi_1 | B1 to Y | v_reference | +1.80 | +18.1 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
-| a222oi_1 | B1 to Y | t_low | -24.58 | -694 | 4.92 | cell_rise | tt_117p5C_1v20 | 5 | 44.0871 | no |
-| a222oi_1 | B2 to Y | t_nominal | -6.90 | -9.61 | 1.38 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| a222oi_1 | B2 to Y | v_reference | +1.80 | +18.4 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
-| a222oi_1 | B2 to Y | t_low | -24.53 | -706 | 4.91 | cell_rise | tt_117p5C_1v20 | 5 | 44.0871 | no |
-| a222oi_1 | C1 to Y | t_nominal | -1352.91 | -13.6 | 6.82 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| a222oi_1 | C1 to Y | v_reference | +3.04 | +1.14 | 0.57 | cell_fall | tt_025C_1v9375 | 1650 | 0.5 | yes |
-| a222oi_1 | C1 to Y | t_low | -25.09 | -683 | 5.02 | cell_rise | tt_117p5C_1v20 | 5 | 44.0871 | no |
-| a222oi_1 | C2 to Y | t_nominal | -37.61 | -13.1 | 6.57 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| a222oi_1 | C2 to Y | v_reference | +2.77 | +1.04 | 0.52 | cell_fall | tt_025C_1v9375 | 1650 | 0.5 | yes |
-| a222oi_1 | C2 to Y | t_low | -25.03 | -695 | 5.01 | cell_rise | tt_117p5C_1v20 | 5 | 44.0871 | no |
-| buf_1 | A to X | t_nominal | -17.01 | -13.8 | 3.40 | cell_rise | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| buf_1 | A to X | v_reference | +46.75 | +1.73 | 0.87 | cell_rise | tt_025C_1v9375 | 1650 | 0.5 | yes |
-| buf_1 | A to X | t_low | -15.57 | -358 | 3.11 | cell_rise | tt_117p5C_1v20 | 5 | 113.1 | no |
-| inv_1 | A to Y | t_nominal | -20.02 | -7.77 | 3.88 | cell_fall | tt_122p5C_1v80 | 1650 | 0.5 | no |
-| inv_1 | A to Y | v_reference | +2.45 | +2.68 | 0.49 | cell_fall | tt_025C_1v9375 | 1650 | 0.5 | yes |
-| inv_1 | A to Y | t_low | -18.22 | -414 | 3.64 | cell_rise | tt_117p5C_1v20 | 5 | 142.418 | no |
-| nand2_1 | A to Y | t_nominal | -38.58 | -15.1 | 7.53 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| nand2_1 | A to Y | v_reference | +3.53 | +2.44 | 0.71 | cell_fall | tt_025C_1v9375 | 1650 | 0.5 | yes |
-| nand2_1 | A to Y | t_low | -18.22 | -412 | 3.64 | cell_rise | tt_117p5C_1v20 | 5 | 141.441 | no |
-| nand2_1 | B to Y | t_nominal | -10499.12 | -17.1 | 8.53 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | no |
-| nand2_1 | B to Y | v_reference | +2.54 | +1.61 | 0.51 | cell_fall | tt_025C_1v9375 | 1650 | 0.5 | yes |
-| nand2_1 | B to Y | t_low | -18.20 | -415 | 3.64 | cell_rise | tt_117p5C_1v20 | 5 | 141.441 | no |
+| Cell | Arc | Line | Chosen mean % | Chosen worst % | Chosen worst ps | Paper's mean % | Paper's worst % | Paper's worst ps |
+|---|---|---|---|---|---|---|---|---|
+| a222oi_1 | A1 to Y | t_nominal | 0.05 | 0.68 | 4 | 0.41 | 6.37 | 22.3 |
+| a222oi_1 | A1 to Y | v_reference | 0.40 | 2.53 | 36.6 | 0.40 | 2.53 | 36.6 |
+| a222oi_1 | A1 to Y | t_low | 0.42 | 2.12 | 85.3 | 4.80 | 32.20 | 1.55e+03 |
+| a222oi_1 | A2 to Y | t_nominal | 0.05 | 0.74 | 4.15 | 0.34 | 5.12 | 22.7 |
+| a222oi_1 | A2 to Y | v_reference | 0.42 | 2.54 | 37.2 | 0.42 | 2.54 | 37.2 |
+| a222oi_1 | A2 to Y | t_low | 0.43 | 2.11 | 86.7 | 4.97 | 32.15 | 1.57e+03 |
+| a222oi_1 | B1 to Y | t_nominal | 0.05 | 1.38 | 2.67 | 0.45 | 10.65 | 25.7 |
+| a222oi_1 | B1 to Y | v_reference | 0.41 | 2.55 | 35.9 | 0.41 | 2.55 | 35.9 |
+| a222oi_1 | B1 to Y | t_low | 0.44 | 2.14 | 84.9 | 5.06 | 32.50 | 1.54e+03 |
+| a222oi_1 | B2 to Y | t_nominal | 0.05 | 1.07 | 2.91 | 0.42 | 7.50 | 25.4 |
+| a222oi_1 | B2 to Y | v_reference | 0.41 | 2.55 | 36.5 | 0.41 | 2.55 | 36.5 |
+| a222oi_1 | B2 to Y | t_low | 0.45 | 2.14 | 86.4 | 5.11 | 32.43 | 1.57e+03 |
+| a222oi_1 | C1 to Y | t_nominal | 0.02 | 92.81 | 0.418 | 3.42 | 23169.66 | 23.2 |
+| a222oi_1 | C1 to Y | v_reference | 0.08 | 6.65 | 5.92 | 0.49 | 136.03 | 34.9 |
+| a222oi_1 | C1 to Y | t_low | 0.45 | 2.19 | 83.9 | 5.17 | 33.19 | 1.52e+03 |
+| a222oi_1 | C2 to Y | t_nominal | 0.01 | 1.18 | 0.429 | 0.91 | 55.61 | 23.7 |
+| a222oi_1 | C2 to Y | v_reference | 0.11 | 38.53 | 6.01 | 0.46 | 91.70 | 35.5 |
+| a222oi_1 | C2 to Y | t_low | 0.45 | 2.18 | 85.3 | 5.15 | 33.10 | 1.54e+03 |
+| buf_1 | A to X | t_nominal | 0.01 | 0.35 | 0.435 | 1.10 | 18.60 | 30.8 |
+| buf_1 | A to X | v_reference | 0.17 | 484.70 | 4.46 | 0.88 | 2543.31 | 24.4 |
+| buf_1 | A to X | t_low | 0.23 | 1.03 | 33.8 | 3.17 | 20.64 | 757 |
+| inv_1 | A to Y | t_nominal | 0.06 | 73.58 | 0.66 | 3.25 | 5274.48 | 21.7 |
+| inv_1 | A to Y | v_reference | 0.11 | 34.09 | 4.12 | 0.45 | 135.10 | 24.8 |
+| inv_1 | A to Y | t_low | 0.22 | 1.39 | 43 | 2.76 | 24.12 | 884 |
+| nand2_1 | A to Y | t_nominal | 0.09 | 334.85 | 0.599 | 4.61 | 16209.10 | 19.2 |
+| nand2_1 | A to Y | v_reference | 0.16 | 339.58 | 4.24 | 0.61 | 1153.81 | 24.8 |
+| nand2_1 | A to Y | t_low | 0.22 | 1.36 | 42.4 | 2.81 | 24.11 | 881 |
+| nand2_1 | B to Y | t_nominal | 0.07 | 206.16 | 0.487 | 3.42 | 7853.41 | 21 |
+| nand2_1 | B to Y | v_reference | 0.27 | 572.83 | 4.26 | 0.47 | 630.38 | 25 |
+| nand2_1 | B to Y | t_low | 0.21 | 1.35 | 42.6 | 2.63 | 24.08 | 886 |
 
-The gate passed over 11 fits of the fitted model.
+## 6. Held-out points
 
-Left out of the fitted model: `fit:sky130_fd_sc_hd__inv_1:A:Y:t_nominal`, `fit:sky130_fd_sc_hd__inv_1:A:Y:t_low`, `fit:sky130_fd_sc_hd__buf_1:A:X:t_nominal`, `fit:sky130_fd_sc_hd__buf_1:A:X:t_low`, `fit:sky130_fd_sc_hd__nand2_1:A:Y:t_nominal`, `fit:sky130_fd_sc_hd__nand2_1:A:Y:t_low`, `fit:sky130_fd_sc_hd__nand2_1:B:Y:t_nominal`, `fit:sky130_fd_sc_hd__nand2_1:B:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:A1:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:A1:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:A2:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:B1:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:B1:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:B2:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:B2:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:C1:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:C1:Y:t_low`, `fit:sky130_fd_sc_hd__a222oi_1:C2:Y:t_nominal`, `fit:sky130_fd_sc_hd__a222oi_1:C2:Y:t_low`.
+The worst error of every fit at its line's held-out points, over every side state and the five entries, is listed in the table below for the chosen order and the paper's form, with the table, point and entry where the chosen order's worst lies. The bound is 5 % or 2 ps, whichever is larger. The gate judges the chosen order, and a fit past the bound is left out of the fitted model and stands in signoff/pending.
 
-## 6. Sign-off
+| Cell | Arc | Line | Order | Error % | Error ps | Multiple of bound | Paper's error % | Paper's multiple of bound | Table | Point | Slew (ps) | Load (fF) | In fitted model |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| a222oi_1 | A1 to Y | t_nominal | 2 | -0.54 | -2.06 | 0.11 | -5.78 | 1.16 | cell_rise | tt_122p5C_1v80 | 1650 | 0.5 | yes |
+| a222oi_1 | A1 to Y | v_reference | 2 | +1.79 | +18.2 | 0.36 | +1.79 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
+| a222oi_1 | A1 to Y | t_low | 3 | -1.37 | -59.6 | 0.27 | -24.37 | 4.87 | cell_rise | tt_042p5C_1v20 | 5 | 44.0871 | yes |
+| a222oi_1 | A2 to Y | t_nominal | 2 | -0.62 | -2.65 | 0.12 | -4.57 | 0.91 | cell_rise | tt_122p5C_1v80 | 1650 | 0.5 | yes |
+| a222oi_1 | A2 to Y | v_reference | 2 | +1.79 | +18.6 | 0.36 | +1.79 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
+| a222oi_1 | A2 to Y | t_low | 3 | -1.37 | -60.6 | 0.27 | -24.33 | 4.87 | cell_rise | tt_042p5C_1v20 | 5 | 44.0871 | yes |
+| a222oi_1 | B1 to Y | t_nominal | 2 | -1.16 | -1.31 | 0.23 | -9.63 | 1.93 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | yes |
+| a222oi_1 | B1 to Y | v_reference | 2 | +1.80 | +18.1 | 0.36 | +1.80 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
+| a222oi_1 | B1 to Y | t_low | 3 | -1.38 | -59.4 | 0.28 | -24.58 | 4.92 | cell_rise | tt_042p5C_1v20 | 5 | 44.0871 | yes |
+| a222oi_1 | B2 to Y | t_nominal | 2 | +0.89 | +1.11 | 0.18 | -6.90 | 1.38 | cell_fall | tt_122p5C_1v80 | 1650 | 0.5 | yes |
+| a222oi_1 | B2 to Y | v_reference | 2 | +1.80 | +18.4 | 0.36 | +1.80 | 0.36 | cell_rise | tt_025C_1v9375 | 5 | 44.0871 | yes |
+| a222oi_1 | B2 to Y | t_low | 3 | -1.38 | -60.5 | 0.28 | -24.53 | 4.91 | cell_rise | tt_042p5C_1v20 | 5 | 44.0871 | yes |
+| a222oi_1 | C1 to Y | t_nominal | 3 | -0.39 | -0.15 | 0.07 | -1352.91 | 6.82 | cell_fall | tt_122p5C_1v80 | 1650 | 0.5 | yes |
+| a222oi_1 | C1 to Y | v_reference | 3 | -0.47 | -0.12 | 0.06 | +3.04 | 0.57 | cell_fall | tt_025C_1v4625 | 5 | 0.5 | yes |
+| a222oi_1 | C1 to Y | t_low | 3 | -1.40 | -58.6 | 0.28 | -25.09 | 5.02 | cell_rise | tt_042p5C_1v20 | 5 | 44.0871 | yes |
+| a222oi_1 | C2 to Y | t_nominal | 3 | -1.28 | -0.158 | 0.08 | -37.61 | 6.57 | cell_fall | tt_037p5C_1v80 | 1650 | 0.5 | yes |
+| a222oi_1 | C2 to Y | v_reference | 3 | +0.77 | +0.452 | 0.15 | +2.77 | 0.52 | cell_fall | tt_025C_1v7125 | 1650 | 0.5 | yes |
+| a222oi_1 | C2 to Y | t_low | 3 | -1.40 | -59.7 | 0.28 | -25.03 | 5.01 | cell_rise | tt_042p5C_1v20 | 5 | 44.0871 | yes |
+| buf_1 | A to X | t_nominal | 3 | -0.37 | -1.78 | 0.07 | -17.01 | 3.40 | cell_fall | tt_n37p5C_1v80 | 5 | 113.1 | yes |
+| buf_1 | A to X | v_reference | 3 | +8.43 | +0.313 | 0.16 | +46.75 | 0.87 | cell_rise | tt_025C_1v9375 | 1650 | 0.5 | yes |
+| buf_1 | A to X | t_low | 3 | -0.72 | -23.3 | 0.14 | -15.57 | 3.11 | cell_rise | tt_042p5C_1v20 | 5 | 113.1 | yes |
+| inv_1 | A to Y | t_nominal | 3 | -0.83 | -0.32 | 0.16 | -20.02 | 3.88 | cell_fall | tt_122p5C_1v80 | 1650 | 0.5 | yes |
+| inv_1 | A to Y | v_reference | 3 | +0.43 | +0.193 | 0.09 | +2.45 | 0.49 | cell_fall | tt_025C_1v7125 | 1650 | 0.5 | yes |
+| inv_1 | A to Y | t_low | 3 | -0.93 | -30.5 | 0.19 | -18.22 | 3.64 | cell_rise | tt_042p5C_1v20 | 5 | 142.418 | yes |
+| nand2_1 | A to Y | t_nominal | 3 | -0.86 | -0.338 | 0.17 | -38.58 | 7.53 | cell_fall | tt_n37p5C_1v80 | 1650 | 0.5 | yes |
+| nand2_1 | A to Y | v_reference | 3 | +4.27 | +0.333 | 0.17 | +3.53 | 0.71 | cell_fall | tt_025C_1v7125 | 1650 | 0.5 | yes |
+| nand2_1 | A to Y | t_low | 3 | -0.92 | -30.2 | 0.18 | -18.22 | 3.64 | cell_rise | tt_042p5C_1v20 | 5 | 141.441 | yes |
+| nand2_1 | B to Y | t_nominal | 3 | -3.30 | -0.29 | 0.14 | -10499.12 | 8.53 | cell_fall | tt_122p5C_1v80 | 1650 | 0.5 | yes |
+| nand2_1 | B to Y | v_reference | 3 | +4.33 | +0.94 | 0.47 | +2.54 | 0.51 | cell_fall | tt_025C_1v7125 | 1650 | 0.5 | yes |
+| nand2_1 | B to Y | t_low | 3 | -0.92 | -30.4 | 0.18 | -18.20 | 3.64 | cell_rise | tt_042p5C_1v20 | 5 | 141.441 | yes |
 
-`signoff run signoff/sky130-sweep.toml` judged the 69 libraries of the rerun at commit 689f54a, on 8 cores, in 3.5 minutes. Its verdict was SIGNOFF PASS. Its checks are listed in the table below with their items and the seconds that each reported.
+The gate passed over 30 of 30 fits of the fitted model (10 on t_nominal, 10 on v_reference, 10 on t_low), and 0 of 30 are left out of it and listed. The paper's form misses the bound in 19 of 30 fits.
+
+## 7. Sign-off
+
+`signoff run signoff/sky130-sweep.toml` judged the 69 libraries of the rerun at commit ef1eb74, on 8 cores, in 3.4 minutes. Its verdict was SIGNOFF PASS. Its checks are listed in the table below with their items and the seconds that each reported.
 
 | Check | Status | Items | Seconds |
 |---|---|---|---|
-| lock | pass | 1 | 0.1 |
-| logic | pass | 276 | 99.2 |
-| liberty | pass | 1104 | 22.9 |
-| arcs | pass | 7416 | 208.4 |
-| reference | pass | 3 | 68.0 |
+| lock | pass | 1 | 0.0 |
+| logic | pass | 276 | 80.3 |
+| liberty | pass | 1104 | 15.5 |
+| arcs | pass | 7416 | 195.6 |
+| reference | pass | 3 | 64.0 |
 | spec | n/a | 0 | 0.0 |
 | rebuilt | n/a | 0 | 0.0 |
 | goals | n/a | 0 | 0.0 |
@@ -150,9 +245,9 @@ The aims of the default sweep of four cells on 8 cores are compared with these r
 | Step | Measured | Aim | Met |
 |---|---|---|---|
 | empty-cache sweep | 144.2 min | 45 min | no |
-| full-cache sweep | 147.2 s | 60 s | no |
-| sign-off of every library | 3.5 min | 20 min | yes |
+| full-cache sweep | 138.3 s | 60 s | no |
+| sign-off of every library | 3.4 min | 20 min | yes |
 
-## 7. Sample libraries
+## 8. Sample libraries
 
-These libraries of the second run are committed under liberty/: `dovet_sky130_tt_n55C_1v80.lib`, `dovet_sky130_tt_025C_1v45.lib`, `dovet_sky130_tt_125C_1v20.lib`.
+These libraries of the second run are committed under liberty/: `dovet_sky130_tt_025C_1v45.lib`, `dovet_sky130_tt_125C_1v20.lib`, `dovet_sky130_tt_n55C_1v80.lib`.
