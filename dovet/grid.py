@@ -12,7 +12,7 @@ from dovet.points import Point
 
 STEPS        = ("default", "paper")
 TOLERANCE    = 1e-9         # values closer than this are one value
-SAMPLE_LEAST = points_needed(ORDER_HIGHEST)
+LEAST_POINTS = points_needed(ORDER_HIGHEST)
 
 
 def rounded(value: float) -> float:
@@ -93,7 +93,7 @@ def line_values(first: float, last: float, step: float, where: str) -> list[floa
     return [rounded(first + number * step) for number in range(intervals + 1)]
 
 
-def sample(values: list[float], every: int, least: int = SAMPLE_LEAST) -> list[float]:
+def sample(values: list[float], every: int, least: int = LEAST_POINTS) -> list[float]:
     """Every n-th value from the first, and the last, so that both end intervals stay covered.
 
     n drops below `every` until the line keeps `least` points, so that every
@@ -138,9 +138,9 @@ def build(settings: SweepSettings, nominal_vdd: float, steps: str = "default", e
             fixed = settings.reference
             points = tuple(Point(settings.section, fixed, value) for value in values)
             held = tuple(Point(settings.section, fixed, value) for value in line.held_out)
-        if len(points) < SAMPLE_LEAST:
+        if len(points) < LEAST_POINTS:
             raise ConfigError(f"{where}: {len(points)} points, and choosing an order up to {ORDER_HIGHEST} "
-                              f"needs {SAMPLE_LEAST}")
+                              f"needs {LEAST_POINTS}")
         lines.append(Line(line.name, line.variable, fixed, points, held))
     extrapolated = tuple(Point(settings.section, temperature, nominal_vdd) for temperature in settings.extrapolated)
     for point in extrapolated:

@@ -246,6 +246,7 @@ class Verdict:
     notes:    list = field(default_factory=list)
     listed:   list = field(default_factory=list)     # Listed
     absent:   list = field(default_factory=list)     # (cell, arc, line) left out of the libraries, with a row
+    expected: int = 0                                # fits the bench holds, arc and line
 
 
 ROW_AGREEMENT = 0.10        # a row's figure within 10 % of the measured one
@@ -321,7 +322,7 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, left_out_
             failures.append(f"no fit is left to judge on {line}")
     if not lines:
         failures.append("no fit is left to judge")
-    return Verdict(judged, excluded, failures, not failures, notes, listed, absent)
+    return Verdict(judged, excluded, failures, not failures, notes, listed, absent, len(expected))
 
 
 def exclusions_from(rows: dict) -> dict:
@@ -526,6 +527,7 @@ def point_rows(grid, libraries: dict, corners: tuple = ()) -> list[dict]:
 def summary(outcome: SweepOutcome) -> dict:
     grid = outcome.grid
     lines = [line.name for line in grid.lines]
+    paper_orders = {line.name: line.degree for line in grid.lines}
     excluded = {found.key for found in outcome.verdict.excluded}
     arcs = []
     pairs = sorted({(cell, arc) for cell, arc, _ in outcome.worst})
@@ -545,10 +547,8 @@ def summary(outcome: SweepOutcome) -> dict:
                                      "fitted_model": {name: (cell, arc, name) not in excluded for name in lines}}
         for name in lines:
             choice = outcome.fits.orders[(cell, arc, name)]
-            paper = outcome.paper_worst.get((cell, arc, name))
             item["fits"][name] = {
-                "order": choice.order, "paper_order": next(line.degree for line in grid.lines if line.name == name),
-                "order_passed": choice.passed,
+                "order": choice.order, "paper_order": paper_orders[name], "order_passed": choice.passed,
                 "leave_one_out": [{"order": tried.order, "ratio": round(tried.ratio, 4),
                                    "error_ps": round(tried.error * 1e12, 4),
                                    "simulated_ps": round(tried.simulated * 1e12, 4), "value": tried.value}
@@ -557,7 +557,7 @@ def summary(outcome: SweepOutcome) -> dict:
                 "residuals": residual_record(outcome.fits.chosen, cell, arc, name),
                 "paper_residuals": residual_record(outcome.fits.paper, cell, arc, name),
                 "heldout": held_out_record(outcome.worst[(cell, arc, name)]),
-                "paper_heldout": None if paper is None else held_out_record(paper)}
+                "paper_heldout": held_out_record(outcome.paper_worst[(cell, arc, name)])}
         arcs.append(item)
     points = point_rows(grid, outcome.libraries, outcome.corners)
     return {
@@ -583,12 +583,12 @@ def summary(outcome: SweepOutcome) -> dict:
 
 def gate_record(verdict: Verdict, lines: list) -> dict:
     return {"passed": verdict.passed, "judged": len(verdict.judged),
-            "fits": len(verdict.judged) + len(verdict.excluded) + len(verdict.absent),
+            "fits": verdict.expected,
             "judged_by_line": {name: sum(1 for found in verdict.judged if found.name == name) for name in lines},
             "excluded": [exclusion_key(*found.key) for found in verdict.excluded],
             "listed": [{"key": exclusion_key(*item.key), "row": item.row, "measured": round(item.measured.ratio, 4)}
                        for item in verdict.listed],
-            "absent": [exclusion_key(*key) for key in verdict.absent],
+            "absent": sorted({f"arc:{cell}:{arc.replace(' to ', ':')}" for cell, arc, _ in verdict.absent}),
             "failures": verdict.failures, "notes": verdict.notes}
 
 
@@ -635,7 +635,7 @@ def report_text(data: dict) -> str:
     # gate
     gate = data["gate"]
     judged = ", ".join(f"{count} on {name}" for name, count in gate["judged_by_line"].items())
-    missing = len(gate["excluded"]) + len(gate["absent"])
+    missing = gate["fits"] - gate["judged"]
     if gate["passed"]:
         lines.append(f"Held-out gate passed over {gate['judged']} of {gate['fits']} fits (arc and line) of the "
                      f"fitted model ({judged}); {missing} of {gate['fits']} are left out and listed.")
@@ -647,7 +647,7 @@ def report_text(data: dict) -> str:
         lines.append(f"Left out of the fitted model: {item['key']}, row {row}, measured {item['measured']:.2f} "
                      "times the bound")
     for key in gate["absent"]:
-        lines.append(f"Left out of the libraries, with its row: {key}")
+        lines.append(f"Left out of the libraries by refinement, with its row: {key}")
     for note in gate.get("notes", []):
         lines.append(f"Note: {note}")
     return "\n".join(lines) + "\n"

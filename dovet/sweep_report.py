@@ -267,10 +267,10 @@ def fit_sections(figures: dict, names: list) -> list[str]:
     total = len(names) * len(figures["arcs"])
     gate = figures["gate"]
     verdict = "passed" if gate["passed"] else "failed"
-    left_out = len(gate["excluded"]) + len(gate.get("absent", []))
+    left_out = gate["fits"] - gate["judged"]
     by_line = ", ".join(f"{count} on {name}" for name, count in gate["judged_by_line"].items())
     lines += ["", f"The gate {verdict} over {gate['judged']} of {gate['fits']} fits of the fitted model ({by_line}), "
-              f"and {left_out} of {gate['fits']} are left out of it and listed. The paper's form misses the bound "
+              f"and {left_out} of {gate['fits']} are left out of it. The paper's form misses the bound "
               f"in {paper_misses} of {total} fits."]
     if gate["failures"]:
         lines += ["It reported:", ""] + [f"- {failure}" for failure in gate["failures"]]
@@ -281,8 +281,8 @@ def fit_sections(figures: dict, names: list) -> list[str]:
         lines += [f"| `{item['key']}` | {'none' if item['row'] is None else format(item['row'], '.2f')} | "
                   f"{item['measured']:.2f} |" for item in gate["listed"]]
     if gate.get("absent"):
-        lines += ["", "Left out of the libraries, each with its arc row: "
-                  + ", ".join(f"`{key}`" for key in gate["absent"]) + "."]
+        lines += ["", "Arcs left out of the libraries by refinement, each with its row, so none of their fits is "
+                  "judged: " + ", ".join(f"`{key}`" for key in gate["absent"]) + "."]
     return lines
 
 

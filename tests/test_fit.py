@@ -208,6 +208,12 @@ def test_order_refuses_not_a_number():
         choose_order(line, stacked(line, lambda value: np.nan if value == 26.0 else 1e-11))
 
 
+def test_order_refuses_points_out_of_line_order():
+    line = t_line(list(reversed(SIX_T)))
+    with pytest.raises(FitError, match="do not rise along the line"):
+        choose_order(line, stacked(line, lambda value: 1e-11))
+
+
 def test_order_refuses_no_table():
     with pytest.raises(FitError, match="no table"):
         choose_order(t_line(SIX_T), [])

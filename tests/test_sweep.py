@@ -223,6 +223,16 @@ def test_gate_takes_an_arc_left_out_of_the_libraries_with_its_row():
     assert verdict.absent == [B_NOMINAL, B_LOW]
 
 
+def test_gate_record_counts_every_expected_fit_and_names_the_arc_rows():
+    from dovet.sweep import gate_record
+    verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
+                   left_out_arcs=frozenset({("cell", "B to Y")}))
+    record = gate_record(verdict, ["t_nominal", "t_low"])
+    assert (record["judged"], record["fits"]) == (2, 4)
+    assert record["absent"] == ["arc:cell:B:Y"]
+    assert record["judged_by_line"] == {"t_nominal": 1, "t_low": 1}
+
+
 def test_gate_fails_a_listed_fit_that_is_absent():
     verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL],
                    {B_NOMINAL: row(sweep=3.0)}, sampled=False)
@@ -568,8 +578,8 @@ def test_report_gives_the_chosen_order_beside_the_paper_form():
     assert "| c | A to Y | t_nominal | 1.00 | 2.00 | 3 | 4.00 | 8.00 | 9 |" in text
     assert ("| c | A to Y | t_nominal | 2 | +1.50 | +1 | 0.50 | +12.50 | 2.50 | cell_rise | d | 5 | 0.5 | yes |"
             in text)
-    assert ("The gate passed over 1 of 1 fits of the fitted model (1 on t_nominal), and 0 of 1 are left out of it "
-            "and listed. The paper's form misses the bound in 1 of 1 fits.") in text
+    assert ("The gate passed over 1 of 1 fits of the fitted model (1 on t_nominal), and 0 of 1 are left out of it. "
+            "The paper's form misses the bound in 1 of 1 fits.") in text
 
 
 def test_report_marks_a_listed_fit_and_gives_both_figures():

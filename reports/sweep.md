@@ -212,7 +212,7 @@ The worst error of every fit at its line's held-out points, over every side stat
 | nand2_1 | B to Y | v_reference | 3 | +4.33 | +0.94 | 0.47 | +2.54 | 0.51 | cell_fall | tt_025C_1v7125 | 1650 | 0.5 | yes |
 | nand2_1 | B to Y | t_low | 3 | -0.92 | -30.4 | 0.18 | -18.20 | 3.64 | cell_rise | tt_042p5C_1v20 | 5 | 141.441 | yes |
 
-The gate passed over 30 of 30 fits of the fitted model (10 on t_nominal, 10 on v_reference, 10 on t_low), and 0 of 30 are left out of it and listed. The paper's form misses the bound in 19 of 30 fits.
+The gate passed over 30 of 30 fits of the fitted model (10 on t_nominal, 10 on v_reference, 10 on t_low), and 0 of 30 are left out of it. The paper's form misses the bound in 19 of 30 fits.
 
 ## 7. Sign-off
 
