@@ -296,7 +296,7 @@ The same review drew mutants of commit a7d5d4a at random, and two of them surviv
    * - 29
      - inv_1 rise at 5 ps and 142 fF on the 12 points of the 1.20 V line: leaving out 125 C misses by 34, 14 and 5.6 % for first to third order, so a leave-one-out over every point finds no order, although the full third-order fit is 0.3 to 0.9 % off at the held-out points. The CI sample kept 3 to 4 points on that line.
      - high
-     - Leave-one-out runs at the interior points only, and the third order is taken when none passes. A line needs six points (the third order with one point left out and one to spare), and the CI sample takes every third or every second point of a line where every fourth would keep fewer. Its 1.20 V line keeps 7 points (-40 to 110 C every 30 C, and 125 C).
+     - Leave-one-out runs at the interior points only, and the third order is taken when none passes. A line needs six points (the third order with one point left out and one to spare), and the CI sample takes every third or every second point of a line where every fourth would keep fewer. Its 1.20 V line keeps 7 points (-40 to 110 C every 30 C, and 125 C). The CI sample so changed took 5408 ngspice runs in 342.9 s on 2 cores with an empty cache at commit 38015d6 (``dovet sweep --ci-sample --jobs 2`` on cores 0 and 1).
      - ``tests/test_fit.py`` (an exponential whose second order passes at the interior points although leaving out -40 C misses by 1.85 times half the bound, and no end point among the points judged). ``tests/test_sweep.py`` (the CI sample lines of the default bench, every one with six points or more and both ends, the sample rule at 21, 20, 17 and 6 values, and a line of five points refused and one of six taken). In the default sweep at commit 38015d6 the six arcs of a222oi_1 on the 1.20 V line found no order within half the bound, took the third, and passed the held-out gate at 0.27 to 0.28 times the bound.
    * - 30
      - A signoff configuration that includes the locked limits and gives only the sweep's tt libraries has no library at ss_n40C_1v60, and signoff fails it with nothing judged at that corner. The sweep writes no such configuration at all, so its 68 libraries were never signed off.

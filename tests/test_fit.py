@@ -168,6 +168,21 @@ def test_interior_point_just_inside_and_past_half_the_bound(base, step, order):
     assert choice.worst(1).error == pytest.approx(-step, rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("lifts", [(1.5e-12, 3e-12), (3e-12, 1.5e-12)])
+def test_worst_of_two_interior_points_in_both_orders(lifts):
+    # two interior points lifted by unequal steps on 30 ps, where half the bound is 1 ps
+    line = t_line(SIX_T)
+    first, second = line.value(line.points[1]), line.value(line.points[3])
+
+    def delay(value):
+        return 30e-12 + (lifts[0] if value == first else lifts[1] if value == second else 0.0)
+
+    choice = choose_order(line, stacked(line, delay))
+    worse = first if lifts[0] > lifts[1] else second
+    assert choice.worst(1).value == worse
+    assert choice.worst(1).ratio > 1.0
+
+
 def test_end_points_are_never_left_out():
     # an exponential whose second-order fit, made without -40 C, misses it by 1.85 times the half bound
     line = t_line([-40.0, -10.0, 20.0, 50.0, 80.0, 110.0, 125.0])
