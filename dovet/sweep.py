@@ -196,7 +196,8 @@ def fit_all(series: dict, lines) -> Fits:
             orders[(cell, arc, line.name)] = choice
             for key in keys:
                 chosen[(key, line.name)] = fit_line(line, series[key].values, choice.order)
-                paper[(key, line.name)] = fit_line(line, series[key].values)
+                paper[(key, line.name)] = (chosen[(key, line.name)] if choice.order == line.degree
+                                           else fit_line(line, series[key].values))
     return Fits(chosen, paper, orders)
 
 

@@ -18,6 +18,7 @@ class ReportError(DovetError):
 
 RUN_KEYS     = ("simulations", "seconds", "cache", "jobs", "runs")
 FIGURES_KEYS = ("arcs", "lines", "points", "gate")
+ARC_KEYS     = ("cell", "arc", "tables", "fits")
 
 # Aims of the default sweep of four cells on 8 cores
 AIM_EMPTY_MINUTES   = 45.0
@@ -36,6 +37,13 @@ def load(path: Path, keys=RUN_KEYS + FIGURES_KEYS) -> dict:
             raise ReportError(f"{path} has no '{key}'")
     if data.get("ci_sample"):
         raise ReportError(f"{path} is a CI sample, not a sweep")
+    for arc in data["arcs"] if "arcs" in keys else []:
+        for key in ARC_KEYS:
+            if not isinstance(arc, dict) or key not in arc:
+                raise ReportError(f"{path}: an arc has no '{key}'")
+        absent = [name for name in data["lines"] if name not in arc["fits"]]
+        if absent:
+            raise ReportError(f"{path}: {arc['cell']} {arc['arc']} has no fit on {', '.join(absent)}")
     return data
 
 

@@ -612,6 +612,30 @@ def test_report_refuses_a_garbled_input(tmp_path, text, message):
         load(path)
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc.pop("fits"), "an arc has no 'fits'"),
+    (lambda arc: arc.pop("tables"), "an arc has no 'tables'"),
+    (lambda arc: arc["fits"].pop("t_nominal"), "c A to Y has no fit on t_nominal"),
+])
+def test_report_refuses_an_arc_without_its_fits(tmp_path, change, message):
+    import json
+    from dovet.sweep_report import ReportError, load
+    data = report_data()
+    change(data["arcs"][0])
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match=message):
+        load(path)
+
+
+def test_report_reads_a_whole_arc(tmp_path):
+    import json
+    from dovet.sweep_report import load
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps(report_data()))
+    assert load(path)["arcs"][0]["fits"]["t_nominal"]["order"] == 2
+
+
 def test_delay_that_is_not_a_number_at_25_c_fails():
     from dovet.states import StateError
 
