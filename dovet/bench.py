@@ -12,8 +12,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dovet import index_file
 from dovet.characterise import CellFlow
-from dovet.config import Bench
+from dovet.config import EMBEDDED, Bench
 from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
 from dovet.liberty import write_library
@@ -35,6 +36,7 @@ class Outcome:
     timing:     dict = field(default_factory=dict)     # process seconds by step, and the core share
     cache_hits: int = 0
     cache_misses: int = 0
+    index:      Path | None = None                     # committed index read, or the one written under build
 
 
 def run_folder(root: Path) -> Path:
@@ -44,11 +46,96 @@ def run_folder(root: Path) -> Path:
     return folder
 
 
+# ----------------------------------------------------------------------------
+# Index of a bench
+# ----------------------------------------------------------------------------
+
+def search_points(bench: Bench, kit) -> tuple:
+    """Points over which the index points are found: the default sweep and the bench's corners."""
+    from dovet import grid
+
+    points = set(bench.points)
+    if bench.sweep is not None:
+        points |= set(grid.build(bench.sweep, kit.header.nom_voltage).points)
+    return tuple(sorted(points))
+
+
+def config_label(bench: Bench) -> str:
+    return "" if bench.source == EMBEDDED else bench.source
+
+
+def index_command(bench: Bench) -> str:
+    return " ".join(word for word in (index_file.COMMAND, config_label(bench)) if word)
+
+
+def committed_index(bench: Bench, kit) -> tuple[dict | None, dict]:
+    """Cells of the bench's committed index, None where it has none, and the digest parts of this bench."""
+    parts = index_file.digest_parts(kit, bench, search_points(bench, kit), index_file.ngspice_version())
+    path = index_file.locate(bench.source)
+    if not path.is_file():
+        log.info("no committed index at %s: refining at run time", path)
+        return None, parts
+    cells = index_file.read(path, parts, config_label(bench))
+    missing = [name for name in bench.cells if name not in cells]
+    if missing:
+        raise index_file.IndexFileError(f"{path} holds no index of {', '.join(missing)}; run "
+                                        f"`{index_command(bench)}`")
+    log.info("committed index %s", path)
+    return cells, parts
+
+
+def write_index(bench: Bench, kit, flows, parts: dict, path: Path) -> Path:
+    data = index_file.render(config_label(bench), index_command(bench), parts, index_file.ngspice_version(),
+                             search_points(bench, kit), {flow.cell.name: flow.index_entry() for flow in flows})
+    index_file.write(path, data)
+    return path
+
+
+def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None,
+                cache_path: Path | None = Path("build/cache/results.sqlite"), target: Path | None = None) -> Path:
+    """Index points, refinement and verdicts of every cell, written as the bench's committed index."""
+    from dovet.cache import Cache, environment_digest
+    from dovet.runner import Runner
+    from dovet.session import library_path
+
+    kit = get_kit(bench.kit, model_library=bench.library)
+    kit.check_files()
+    search = search_points(bench, kit)
+    parts = index_file.digest_parts(kit, bench, search, index_file.ngspice_version())
+    cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
+    runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
+    try:
+        flows = [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
+                          search_points=search) for name in bench.cells]
+
+        def one(flow):
+            try:
+                flow.build_index()
+            finally:
+                runner.release(flow.cell.name)
+
+        with ThreadPoolExecutor(max_workers=len(flows)) as pool:
+            list(pool.map(one, flows))
+    finally:
+        runner.close()
+        if cache:
+            cache.close()
+    return write_index(bench, kit, flows, parts, target or index_file.locate(bench.source))
+
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
 def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None,
-                 cache_path: Path | None = Path("build/cache/results.sqlite"), after=None) -> Outcome:
+                 cache_path: Path | None = Path("build/cache/results.sqlite"), after=None,
+                 index_bench: Bench | None = None) -> Outcome:
     """Every cell at every point of the bench, and one library per point.
 
-    `after(flow)` runs once a cell's tables are done, on the same workers.
+    The committed index of `index_bench` (the bench itself by default) gives
+    the axes, carried states and verdicts; without one, each cell refines at
+    run time and the index is written under build/index. `after(flow)` runs
+    once a cell's tables are done, on the same workers.
     """
     from dovet.cache import Cache, environment_digest
     from dovet.runner import Runner
@@ -61,10 +148,14 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     kit.check_files()
     cells = [kit.cell(name) for name in bench.cells]
     outcome = Outcome(bench)
+    index_bench = index_bench or bench
+    stored, parts = committed_index(index_bench, kit)
+    search = search_points(index_bench, kit)
     cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
     runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
     try:
-        flows = [CellFlow(kit, cell, list(bench.points), bench.index, runner, bench.typical, bench.options)
+        flows = [CellFlow(kit, cell, list(bench.points), bench.index, runner, bench.typical, bench.options,
+                          search_points=search, stored=stored[cell.name] if stored else None)
                  for cell in cells]
 
         def one(flow):
@@ -84,6 +175,8 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
             cache.close()
 
     outcome.flows = flows
+    outcome.index = index_file.locate(index_bench.source) if stored else write_index(
+        index_bench, kit, flows, parts, index_file.build_path(index_bench.source))
     for models in results:
         for model in models:
             outcome.models.setdefault(model.point.name, []).append(model)
@@ -131,7 +224,7 @@ def summary(outcome: Outcome) -> dict:
                 "states":       len(arc.states),
                 "slew_points":  len(flow.slews[arc]),
                 "load_points":  len(flow.loads[arc]),
-                "screened_states": list(flow.screened_states(arc)),
+                "covering_states": flow.covering_states(arc),
                 "cells_checked": refinement["cells_checked"],
                 "final_cells":   refinement["final_cells"],
                 "midpoint_worst_of_half_bound": round(worst.ratio, 3),
@@ -153,6 +246,7 @@ def summary(outcome: Outcome) -> dict:
         })
     return {
         "config":      outcome.bench.source,
+        "index":       str(outcome.index) if outcome.index else None,
         "ngspice":     outcome.version,
         "points":      [point.name for point in outcome.bench.points],
         "libraries":   {name: str(path) for name, path in outcome.libraries.items()},
@@ -174,17 +268,19 @@ def missed_arcs(data: dict) -> list[tuple[str, dict]]:
 def report_text(data: dict) -> str:
     lines = [f"DOVET run of {data['config']} with {data['ngspice']}",
              f"{data['simulations']} simulations, {data['model_parses']} model parses, {data['seconds']} s "
-             f"on {data['jobs']} lanes, {data['timing']['core_share']:.0%} of their cores busy", ""]
+             f"on {data['jobs']} lanes, {data['timing']['core_share']:.0%} of their cores busy",
+             f"Index: {data['index']}" if data.get("index") else "Index: none", ""]
     lines.append(f"{'cell':34} {'runs':>6}  {'fastest':14} {'slowest':14} {'slew end ns':>11}")
     for cell in data["cells"]:
         lines.append(f"{cell['cell']:34} {cell['runs']:6d}  {cell['fastest']:14} {cell['slowest']:14} "
                      f"{cell['slew_axis_end_ns']:11.4g}")
     lines.append("")
-    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'slews':>5} {'loads':>5} {'screen':>6} "
+    lines.append(f"{'cell':34} {'arc':10} {'sense':15} {'states':>6} {'slews':>5} {'loads':>5} {'cover':>6} "
                  f"{'midpoint':>8}")
     for cell in data["cells"]:
         for arc in cell["arcs"]:
-            fewest, most = arc["screened_states"]
+            fewest = min(record["fewest"] for record in arc["covering_states"].values())
+            most = max(record["most"] for record in arc["covering_states"].values())
             lines.append(f"{cell['cell']:34} {arc['arc']:10} {arc['sense']:15} {arc['states']:6d} "
                          f"{arc['slew_points']:5d} {arc['load_points']:5d} {f'{fewest}-{most}':>6} "
                          f"{arc['midpoint_worst_of_half_bound']:8.3f}")

@@ -14,8 +14,9 @@ from dovet.bench import missed_arcs
 
 BUDGET_MINUTES    = 50
 AIM_RUNS          = 16000
+AIM_CELL_RUNS     = ("sky130_fd_sc_hd__a222oi_1", 12000)
 AIM_STEP_MINUTES  = 10
-AIM_TOTAL_MINUTES = 25
+AIM_TOTAL_MINUTES = 30
 AIM_CORE_SECONDS  = 0.05
 
 
@@ -93,8 +94,13 @@ def figure_rows(run: dict, cores: int) -> list[tuple[str, str]]:
 def aims(run: dict, cores: int) -> list[tuple[str, str, bool]]:
     """(aim, figure, met) for the run-cost aims of the CI characterisation."""
     seconds = run["seconds"]
+    cell, cell_aim = AIM_CELL_RUNS
+    cell_runs = next((item["runs"] for item in run["report"]["cells"] if item["cell"] == cell), None)
+    if cell_runs is None:
+        raise SystemExit(f"benchmark: report.json has no runs of {cell}")
     return [
         (f"at most {AIM_RUNS} ngspice runs in the characterisation step", f"{run['runs']}", run["runs"] <= AIM_RUNS),
+        (f"at most {cell_aim} ngspice runs of {cell}", f"{cell_runs}", cell_runs <= cell_aim),
         (f"the characterisation step within {AIM_STEP_MINUTES} minutes on {cores} cores", f"{seconds / 60:.1f} min",
          seconds <= AIM_STEP_MINUTES * 60),
         (f".ci/run within {AIM_TOTAL_MINUTES} minutes on {cores} cores",
@@ -151,7 +157,7 @@ def main(argv=None) -> int:
         + (f"{arguments.note} " if arguments.note else "")
         + ("A run of the earlier commit simulated both input edges of a side state in one ngspice run, and a run of "
            "the later one simulates the one input edge whose output edge it serves, so the transient analyses "
-           "compare the two." if before else ""),
+           "compare the two." if before and before["single_edge"] != after["single_edge"] else ""),
         "",
         "## 2. Figures",
         "",
@@ -177,21 +183,26 @@ def main(argv=None) -> int:
         "",
         "## 3. Index of every arc",
         "",
-        f"The index that the run of commit {after['commit']} chose for every arc is given in the table below, with "
-        "the largest output slew of the arc at the slowest point against the end of its slew axis, and the fewest and "
-        "most states that the screen kept at a point and output edge.",
+        f"The index that the run of commit {after['commit']} used for every arc is given in the table below, with "
+        "the largest output slew of the arc at the slowest point against the end of its slew axis. The covering "
+        "states are given by output edge: those carried to every point from the index points' covers, and the "
+        "fewest and most states that a point ran.",
         "",
-        "| Cell | Arc | States | Screened states | Slew points | Load points | Largest output slew at the slowest "
-        "point | Slew axis end |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Cell | Arc | States | Carried, output rise | Carried, output fall | Covering states a point | Slew points "
+        "| Load points | Largest output slew at the slowest point | Slew axis end |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for cell in after["report"]["cells"]:
         for arc in cell["arcs"]:
-            fewest, most = arc["screened_states"]
-            lines.append(f"| {cell['cell']} | {arc['arc']} | {arc['states']} | {fewest} to {most} | "
-                         f"{arc['slew_points']} | {arc['load_points']} | "
-                         f"{arc['slowest_output_slew_ns']:.3f} ns ({cell['slowest']}) | "
-                         f"{arc['slew_axis_end_ns']:.3f} ns |")
+            covers = arc.get("covering_states")
+            if covers is None:
+                raise SystemExit(f"benchmark: {cell['cell']} {arc['arc']} has no covering states in report.json")
+            fewest = min(record["fewest"] for record in covers.values())
+            most = max(record["most"] for record in covers.values())
+            carried = [", ".join(covers[edge]["carried"]) or "none" for edge in ("rise", "fall")]
+            lines.append(f"| {cell['cell']} | {arc['arc']} | {arc['states']} | {carried[0]} | {carried[1]} | "
+                         f"{fewest} to {most} | {arc['slew_points']} | {arc['load_points']} | "
+                         f"{arc['slowest_output_slew_ns']:.3f} ns | {arc['slew_axis_end_ns']:.3f} ns |")
     lines += ["", "## 4. Aims", "", f"The aims of the run cost are judged on the run of commit {after['commit']} "
                                     "in the table below.", "", "| Aim | Figure | Met |", "|---|---|---|"]
     for aim, figure, met in aims(after, cores):

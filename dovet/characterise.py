@@ -3,15 +3,16 @@
 # Settings, models and the flow of one cell
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import logging
 from dataclasses import dataclass, field
 
-from dovet.arcs import Arc, cell_arcs
+from dovet.arcs import EDGES, Arc, cell_arcs
 from dovet.errors import CharacterisationError
 from dovet.index import IndexSetup
 from dovet.kits.base import CellInfo, Kit
 from dovet.points import Point
-from dovet.refine import Refinement
+from dovet.refine import CellError, Refinement
 from dovet.runs import StateRuns
 from dovet.tables import TableFill
 
@@ -65,16 +66,18 @@ class CellFlow:
     """Characterises one cell at every point of a sweep with one index per arc."""
 
     def __init__(self, kit: Kit, cell: CellInfo, points: list[Point], settings: IndexSettings,
-                 runner, typical_section: str = "tt", options: tuple = ()):
+                 runner, typical_section: str = "tt", options: tuple = (), search_points=None, stored=None):
         self.kit = kit
         self.cell = cell
         self.points = list(points)
+        self.search_points = list(search_points) if search_points is not None else list(points)
+        self.stored = stored
         self.settings = settings
         header = kit.header
         self.nominal = Point(typical_section, header.nom_temperature, header.nom_voltage)
         self.arcs = cell_arcs(cell)
         self.state_runs = StateRuns(kit, cell, settings, runner, options)
-        self.index = IndexSetup(self.state_runs, self.arcs, self.points, self.nominal)
+        self.index = IndexSetup(self.state_runs, self.arcs, self.search_points, self.nominal)
         self.refinement_step = Refinement(self.state_runs, self.arcs)
         self.fill = TableFill(self.state_runs, self.arcs, self.points)
         self.reach: dict = {}
@@ -112,27 +115,81 @@ class CellFlow:
     def missed(self) -> list:
         return self.refinement_step.missed
 
-    def screened_states(self, arc: Arc) -> tuple[int, int]:
-        """Fewest and most states that the screen keeps at a point and output edge."""
-        counts = [len(states) for (_, owner, _), states in self.state_runs.screens.items() if owner == arc]
-        if not counts:
-            raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no point was screened")
-        return min(counts), max(counts)
+    def covering_states(self, arc: Arc) -> dict:
+        """Per output edge: the states carried to every point, and the fewest and most a point runs."""
+        runs = self.state_runs
+        record = {}
+        for edge in EDGES:
+            counts = [len(states) for (_, owner, side), states in runs.covers.items() if owner == arc and side == edge]
+            if not counts:
+                raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no point was screened")
+            carried = sorted(runs.carried.get((arc, edge), set()))
+            record[edge] = {"carried": [arc.states[state].state.label() for state in carried],
+                            "fewest": min(counts), "most": max(counts)}
+        return record
 
     @property
     def edge_runs(self) -> dict:
         return dict(self.state_runs.edge_runs)
 
-    def run(self) -> list[CellModel]:
+    def build_index(self) -> None:
+        """Index points over the search points, then refinement there."""
         name = self.cell.name
-        log.info("%s: index set-up at %s and %d points", name, self.nominal.label(), len(self.points))
+        log.info("%s: index set-up at %s and %d points", name, self.nominal.label(), len(self.search_points))
         self.index.run()
         log.info("%s: refinement at %s", name, " and ".join(point.name for point in self.state_runs.index_points))
         self.refinement_step.run()
-        log.info("%s: tables at every point", name)
+
+    def use_index(self) -> None:
+        """Axes, carried states and verdicts of a committed index, and the window slope of every point."""
+        self.index.use(self.stored)
+        self.index.largest_slews(self.points)
+        for arc in self.arcs:
+            entry = self.stored["arcs"][arc.name]
+            record = dict(entry["refinement"])
+            record["worst"] = CellError(**record["worst"])
+            self.refinement_step.refinement[arc] = record
+            if entry["verdict"]["left_out"]:
+                self.refinement_step.missed.append((arc.name, entry["verdict"]["text"]))
+
+    def index_entry(self) -> dict:
+        """This cell's part of an index file."""
+        runs = self.state_runs
+        left_out = dict(self.missed)
+        arcs = {}
+        for arc in self.arcs:
+            record = dict(self.refinement[arc])
+            record["worst"] = dataclasses.asdict(record["worst"])
+            arcs[arc.name] = {
+                "slews": list(runs.slews[arc]), "loads": list(runs.loads[arc]),
+                "carried": {edge: [arc.states[state].state.label() for state in sorted(runs.carried.get((arc, edge),
+                                                                                                       set()))]
+                            for edge in EDGES},
+                "verdict": {"left_out": arc.name in left_out, "worst": record["arc_worst"],
+                            "text": left_out.get(arc.name, "")},
+                "refinement": record}
+        return {"index_points": [{"section": point.section, "temperature": point.temperature, "vdd": point.vdd}
+                                 for point in runs.index_points],
+                "max_capacitance": dict(self.max_capacitance), "arcs": arcs}
+
+    def slowest_own_point(self) -> Point:
+        largest = self.index.largest_slew
+        return max(self.points, key=lambda point: (largest[point], point))
+
+    def run(self) -> list[CellModel]:
+        if self.stored is None:
+            self.build_index()
+            others = [point for point in self.points if point not in self.index.largest_slew]
+            if others:
+                self.index.largest_slews(others)
+        else:
+            self.use_index()
+            log.info("%s: committed index, index points %s", self.cell.name,
+                     " and ".join(point.name for point in self.state_runs.index_points))
+        log.info("%s: tables at every point", self.cell.name)
         self.fill.run()
         capacitance, leakage = self.fill.pins()
-        self.reach = self.fill.slew_reach(self.slowest)
+        self.reach = self.fill.slew_reach(self.slowest_own_point())
 
         left_out = {arc_name for arc_name, _ in self.missed}
         models = []

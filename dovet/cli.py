@@ -46,6 +46,14 @@ def main(argv=None) -> int:
     sweep.add_argument("--quiet", action="store_true", help="no progress bar")
     sweep.add_argument("--no-cache", action="store_true", help="simulate every deck again")
 
+    index = commands.add_parser("index", help="find the index points, refine there and write the committed index")
+    index.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
+    index.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                       help="lanes, each running one ngspice worker at a time (default: the cores this process may use)")
+    index.add_argument("--output", help="index file (default: index/BENCH.json beside the configuration)")
+    index.add_argument("--quiet", action="store_true", help="no progress bar")
+    index.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+
     header = commands.add_parser("header", help="print the kit header that a bench reads")
     header.add_argument("config", nargs="?")
 
@@ -56,6 +64,8 @@ def main(argv=None) -> int:
             return command_run(arguments)
         if arguments.command == "sweep":
             return command_sweep(arguments)
+        if arguments.command == "index":
+            return command_index(arguments)
         if arguments.command == "header":
             return command_header(arguments)
     except DovetError as error:
@@ -102,6 +112,34 @@ def command_run(arguments) -> int:
     return 0
 
 
+def command_index(arguments) -> int:
+    import json
+
+    from tqdm import tqdm
+
+    from dovet import bench as bench_module
+    from dovet import config
+
+    bench = config.load(arguments.config)
+    with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
+        path = bench_module.build_index(bench, arguments.jobs, progress=progress,
+                                        cache_path=None if arguments.no_cache else CACHE,
+                                        target=Path(arguments.output) if arguments.output else None)
+    data = json.loads(path.read_text())
+    for cell, entry in data["cells"].items():
+        points = " and ".join(f"{point['section']} {point['temperature']:g} C {point['vdd']:g} V"
+                              for point in entry["index_points"])
+        print(f"{cell}: index points {points}")
+        for arc, record in entry["arcs"].items():
+            verdict = record["verdict"]
+            state = f"left out: {verdict['text']}" if verdict["left_out"] else "kept"
+            carried = "; ".join(f"{edge} {', '.join(labels) or '-'}" for edge, labels in record["carried"].items())
+            print(f"  {arc:10} {len(record['slews']):2d} x {len(record['loads']):2d}, worst {verdict['worst']:.3f} "
+                  f"of the arc bound, {state}, carried {carried}")
+    print(f"index: {path}")
+    return 0
+
+
 def command_sweep(arguments) -> int:
     import json
 
@@ -117,7 +155,7 @@ def command_sweep(arguments) -> int:
     try:
         rows = read_rows(pending.read_text(), str(pending))
         exclusions = sweep_module.exclusions_from(rows)
-        left_out_arcs = sweep_module.left_out_arcs_from(rows)
+        arc_rows = sweep_module.left_out_arcs_from(rows)
     except OSError as error:
         print(f"dovet: cannot read {pending}: {error}", file=sys.stderr)
         return 2
@@ -132,7 +170,7 @@ def command_sweep(arguments) -> int:
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = sweep_module.run(bench, arguments.jobs, steps=arguments.steps, sample=arguments.ci_sample,
                                    progress=progress, output=output / "lib", exclusions=exclusions,
-                                   left_out_arcs=left_out_arcs, cache_path=None if arguments.no_cache else CACHE)
+                                   arc_rows=arc_rows, cache_path=None if arguments.no_cache else CACHE)
     data = sweep_module.summary(outcome)
     data["config"] = bench.source
     data["cells"] = list(bench.cells)

@@ -33,13 +33,16 @@ class Bench:
     sweep:    grid.SweepSettings | None = None
 
 
+EMBEDDED = "embedded sky130.toml"
+
+
 def default_text() -> str:
     return resources.files("dovet").joinpath("configs", "sky130.toml").read_text()
 
 
 def load(path: str | None = None) -> Bench:
     if path is None:
-        return parse(default_text(), "embedded sky130.toml")
+        return parse(default_text(), EMBEDDED)
     try:
         text = Path(path).read_text()
     except OSError as error:

@@ -108,6 +108,15 @@ def sample(values: list[float], every: int, least: int = LEAST_POINTS) -> list[f
     return chosen
 
 
+def sample_held_out(values: list[float]) -> tuple:
+    """Midpoints of the first, the middle and the last interval of a sampled line."""
+    intervals = list(zip(values, values[1:]))
+    if len(intervals) < 3:
+        raise ConfigError(f"a sampled line of {len(values)} points has no three intervals to hold out")
+    chosen = (intervals[0], intervals[len(intervals) // 2], intervals[-1])
+    return tuple(rounded(0.5 * (low + high)) for low, high in chosen)
+
+
 def check_held_out(values: list[float], held_out: tuple, where: str) -> None:
     for value in held_out:
         if not values[0] < value < values[-1]:
@@ -117,7 +126,11 @@ def check_held_out(values: list[float], held_out: tuple, where: str) -> None:
 
 
 def build(settings: SweepSettings, nominal_vdd: float, steps: str = "default", every: int = 1) -> Grid:
-    """Points of every line at the chosen steps, or every n-th of them for the CI sample."""
+    """Points of every line at the chosen steps, or every n-th of them for the CI sample.
+
+    The CI sample holds out the midpoints of the first, the middle and the
+    last of its own intervals instead of the configured held-out values.
+    """
     if steps not in STEPS:
         raise ConfigError(f"steps must be one of {', '.join(STEPS)}, not '{steps}'")
     if every < 1:
@@ -128,16 +141,19 @@ def build(settings: SweepSettings, nominal_vdd: float, steps: str = "default", e
         step = line.paper_step if steps == "paper" else line.step
         values = line_values(line.first, line.last, step, where)
         check_held_out(values, line.held_out, where)
+        held_out = line.held_out
         if every > 1:
+            # the sample's own intervals are wider, so it holds out their midpoints
             values = sample(values, every)
+            held_out = sample_held_out(values)
         if line.variable == "temperature":
             fixed = nominal_vdd if line.fixed is None else line.fixed
             points = tuple(Point(settings.section, value, fixed) for value in values)
-            held = tuple(Point(settings.section, value, fixed) for value in line.held_out)
+            held = tuple(Point(settings.section, value, fixed) for value in held_out)
         else:
             fixed = settings.reference
             points = tuple(Point(settings.section, fixed, value) for value in values)
-            held = tuple(Point(settings.section, fixed, value) for value in line.held_out)
+            held = tuple(Point(settings.section, fixed, value) for value in held_out)
         if len(points) < LEAST_POINTS:
             raise ConfigError(f"{where}: {len(points)} points, and choosing an order up to {ORDER_HIGHEST} "
                               f"needs {LEAST_POINTS}")

@@ -76,46 +76,53 @@ class IndexSetup:
             loads = [load for (arc, _), load in found.items() if arc.output == output.name]
             self.max_capacitance[output.name] = min(loads)
 
-    def find_slew_axis(self) -> None:
-        """Largest output slew at every point; the extremes are the index points."""
+    def largest_slews(self, points) -> dict:
+        """Largest output slew at each point, which also sets the point's window slope."""
         runs = self.runs
         slew = self.header.default_max_transition
         items = [(point, arc, state, slew, self.max_capacitance[arc.output])
-                 for point in self.points for arc in self.arcs for state in range(len(arc.states))]
+                 for point in points for arc in self.arcs for state in range(len(arc.states))]
         runs.simulate(items)
         largest = {}
         for point, arc, state, _, load in items:
             largest[point] = max(largest.get(point, 0.0), runs.worst_slew(point, arc, state, slew, load))
         for point, value in largest.items():
             runs.slope[point] = value / min(self.max_capacitance.values())
+        self.largest_slew.update(largest)
+        return largest
+
+    def find_slew_axis(self) -> None:
+        """Largest output slew at every point; the extremes are the index points."""
+        largest = self.largest_slews(self.points)
         ordered = sorted(largest, key=lambda point: (largest[point], point))
         self.fastest, self.slowest = ordered[0], ordered[-1]
-        self.largest_slew = largest
-        runs.index_points = (self.fastest,) if self.fastest == self.slowest else (self.fastest, self.slowest)
-
+        self.runs.index_points = (self.fastest,) if self.fastest == self.slowest else (self.fastest, self.slowest)
         self.set_axes()
 
-    def set_axes(self) -> None:
-        """The first index of every arc, before refinement adds points."""
+    def first_index(self, arc) -> tuple[list, list]:
+        """Slew and load axes of an arc before refinement adds points."""
         # The slew axis ends just past default_max_transition. Carrying it past the
         # slowest point's largest output slew (10 ns on sky130 at -40 C, 1.20 V)
         # made delays change sign between grid points at 1.80 V, and no index
         # of 15 points held 5 % or 2 ps there.
         top = self.settings.slew_margin * self.header.default_max_transition
+        return (geometric(self.settings.first_slew, top, self.settings.size),
+                geometric(self.settings.first_load, self.max_capacitance[arc.output], self.settings.size))
+
+    def set_axes(self) -> None:
+        """The first index of every arc, and its probe and lattice entries."""
         for arc in self.arcs:
-            self.runs.slews[arc] = geometric(self.settings.first_slew, top, self.settings.size)
-            self.runs.loads[arc] = geometric(self.settings.first_load, self.max_capacitance[arc.output],
-                                             self.settings.size)
-            self.runs.set_probes(arc)
+            slews, loads = self.first_index(arc)
+            self.runs.slews[arc] = list(slews)
+            self.runs.loads[arc] = list(loads)
+            self.runs.set_screening(arc, slews, loads)
 
     def five_entries(self, arc) -> list[tuple[float, float]]:
         """The four corners and the centre of an arc's first index.
 
         Refinement only adds points, so these stay entries of the final index.
         """
-        top = self.settings.slew_margin * self.header.default_max_transition
-        slews = geometric(self.settings.first_slew, top, self.settings.size)
-        loads = geometric(self.settings.first_load, self.max_capacitance[arc.output], self.settings.size)
+        slews, loads = self.first_index(arc)
         middle = self.settings.size // 2
         return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
                 (slews[middle], loads[middle])]
@@ -123,3 +130,44 @@ class IndexSetup:
     def run(self) -> None:
         self.find_max_load()
         self.find_slew_axis()
+
+    # ------------------------------------------------------------------------
+    # Committed index
+    # ------------------------------------------------------------------------
+
+    def use_capacitance(self, stored: dict) -> None:
+        outputs = {pin.name for pin in self.cell.outputs}
+        if set(stored["max_capacitance"]) != outputs:
+            raise CharacterisationError(f"{self.cell.name}: the index gives max_capacitance of "
+                                        f"{sorted(stored['max_capacitance'])}, the cell has outputs {sorted(outputs)}")
+        self.max_capacitance = {pin: float(value) for pin, value in stored["max_capacitance"].items()}
+
+    def use(self, stored: dict) -> None:
+        """Axes, index points and carried states of a committed index; nothing is refined."""
+        runs = self.runs
+        self.use_capacitance(stored)
+        index_points = tuple(stored["index_points"])
+        self.fastest, self.slowest = index_points[0], index_points[-1]
+        runs.index_points = index_points
+        arcs = stored["arcs"]
+        names = {arc.name for arc in self.arcs}
+        if set(arcs) != names:
+            raise CharacterisationError(f"{self.cell.name}: the index holds arcs {sorted(arcs)}, the cell has "
+                                        f"{sorted(names)}")
+        for arc in self.arcs:
+            entry = arcs[arc.name]
+            slews, loads = self.first_index(arc)
+            if not (set(slews) <= set(entry["slews"]) and set(loads) <= set(entry["loads"])):
+                raise CharacterisationError(f"{self.cell.name} arc {arc.name}: the index axes do not hold its "
+                                            "first index")
+            runs.slews[arc] = [canonical(value) for value in entry["slews"]]
+            runs.loads[arc] = [canonical(value) for value in entry["loads"]]
+            runs.set_screening(arc, slews, loads)
+            labels = [state.state.label() for state in arc.states]
+            for edge, carried in entry["carried"].items():
+                unknown = set(carried) - set(labels)
+                if unknown:
+                    raise CharacterisationError(f"{self.cell.name} arc {arc.name}: the index carries states "
+                                                f"{sorted(unknown)}, which the arc does not have")
+                runs.carry(arc, edge, [labels.index(label) for label in carried])
+        runs.carried_fixed = True

@@ -49,10 +49,10 @@ def worst_of(errors) -> CellError:
 class Refinement:
     """Adds index points where interpolation misses half the arc bound.
 
-    Judged at the index points only: the centre of every table cell first,
-    in every state, then the edge midpoints of a failing cell tell which
-    axis is short. Once the axes stop growing, every cell of the final grid
-    is judged against the arc bound.
+    Judged at the index points only, in their covering states: the centre of
+    every table cell first, then the edge midpoints of a failing cell tell
+    which axis is short. Once the axes stop growing, every cell of the final
+    grid is judged against the arc bound.
     """
 
     def __init__(self, runs: StateRuns, arcs: list):
@@ -70,27 +70,17 @@ class Refinement:
         runs.screen(points, self.arcs)
         for round_number in range(settings.passes + 1):
 
-            # centre of every cell not judged yet, in every state
+            # centre of every cell not judged yet, then the whole grid, in the covering states
             open_cells = {}
             items = []
             for arc in self.arcs:
                 slews, loads = runs.slews[arc], runs.loads[arc]
                 open_cells[arc] = [(row, column) for row, column in cells(slews, loads)
                                    if cell_key(arc, slews, loads, row, column) not in checked]
+                middles = [(midpoint(slews, row), midpoint(loads, column)) for row, column in open_cells[arc]]
                 for point in points:
-                    for row, column in open_cells[arc]:
-                        middle = (midpoint(slews, row), midpoint(loads, column))
-                        runs.every_state_at(point, arc, middle)
-                        items += runs.items(point, arc, [middle])
+                    items += runs.items(point, arc, middles + runs.grid(arc))
             runs.simulate(items)
-
-            # States near the slowest at a centre join the screen. The grid then runs
-            # every state at the probes and the screened states elsewhere.
-            for point in points:
-                for arc in self.arcs:
-                    runs.choose_screen(point, arc)
-            runs.simulate([item for point in points for arc in self.arcs
-                           for item in runs.items(point, arc, runs.grid(arc))])
             for arc in self.arcs:
                 slews, loads = runs.slews[arc], runs.loads[arc]
                 for row, column in open_cells[arc]:
@@ -145,7 +135,7 @@ class Refinement:
             if not grew:
                 break
 
-        # every cell of the final grid judged again, on the screens as they ended
+        # every cell of the final grid judged again
         for arc in self.arcs:
             slews, loads = runs.slews[arc], runs.loads[arc]
             final = [self._midpoint_errors(arc, slews, loads, row, column) for row, column in cells(slews, loads)]
@@ -153,7 +143,7 @@ class Refinement:
                                     "final_cells": len(final),
                                     "worst": worst_of([error for errors in final for error in errors]),
                                     "slew_points": len(slews), "load_points": len(loads)}
-            self._judge_final(arc, final)
+            self.refinement[arc]["arc_worst"] = self._judge_final(arc, final)
 
     def _edge_error(self, arc, slews, loads, row, column, axis) -> float:
         """Worst error of linear interpolation along one axis on a cell's edges."""
@@ -196,8 +186,8 @@ class Refinement:
                     errors.append(CellError(abs(guess - actual) / allowed, name, point.name, guess, actual))
         return tuple(errors)
 
-    def _judge_final(self, arc: Arc, final: list) -> None:
-        """The arc bound at every cell centre of the final grid."""
+    def _judge_final(self, arc: Arc, final: list) -> float:
+        """The arc bound at every cell centre of the final grid; the worst error as a multiple of it."""
         settings = self.settings
 
         def excess(error: CellError) -> float:
@@ -208,11 +198,13 @@ class Refinement:
                                             f"(interpolated {error.guess}, simulated {error.actual})")
             return value
 
+        worst = max((excess(error) for errors in final for error in errors), default=0.0)
         missing = [max(errors, key=excess) for errors in final if max(excess(error) for error in errors) > 1.0]
         if not missing:
-            return
+            return round(worst, 4)
         error = max(missing, key=excess)
         text = (f"{error.table} between grid points at {error.point}: interpolated {error.guess * 1e12:.4g} ps, "
                 f"simulated {error.actual * 1e12:.4g} ps ({(error.guess - error.actual) / error.actual:+.1%}), "
                 f"{len(missing)} of {len(final)} cells past the arc bound")
         self.missed.append((arc.name, text))
+        return round(worst, 4)

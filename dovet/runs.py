@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------------
 # runs.py
-# Switching runs of one cell and the side states of each entry
+# Switching runs of one cell and the covering states of each point
 # ----------------------------------------------------------------------------
 
 import functools
+import itertools
 import logging
+import math
 from concurrent.futures import ThreadPoolExecutor
+from numbers import Real
 
 import numpy as np
 
@@ -18,8 +21,9 @@ from dovet.worker import SwitchRequest
 
 log = logging.getLogger("dovet")
 
-SCREEN_RELATIVE   = 0.02      # a state this close to the slowest at a probe entry runs at every entry
-SCREEN_ABSOLUTE   = 1e-12
+COVER_RELATIVE    = 0.01      # the cover's largest may fall this far short of the largest over all states
+COVER_ABSOLUTE    = 0.3e-12
+COVER_FIGURES     = ("delay", "transition")
 WINDOW_LOAD_FLOOR = 2e-15     # farads
 
 
@@ -28,11 +32,56 @@ def canonical(value: float) -> float:
     return float(f"{value:.6e}")
 
 
-def screened(values: dict) -> set:
-    """States whose delay or slew is within SCREEN_RELATIVE (or SCREEN_ABSOLUTE) of the largest."""
-    largest = values[slowest(values)]
-    margin = max(SCREEN_RELATIVE * abs(largest), SCREEN_ABSOLUTE)
-    return {state for state, value in values.items() if largest - value <= margin}
+# ----------------------------------------------------------------------------
+# Covering states
+# ----------------------------------------------------------------------------
+
+def _figure_array(figures: dict) -> tuple[list, np.ndarray]:
+    """States and an array [figure, state, entry] of every screening figure."""
+    if set(figures) != set(COVER_FIGURES):
+        raise CharacterisationError(f"a cover needs the figures {', '.join(COVER_FIGURES)}, not {sorted(figures)}")
+    states = sorted(figures[COVER_FIGURES[0]])
+    if not states:
+        raise CharacterisationError("a cover needs at least one state")
+    rows = []
+    for figure in COVER_FIGURES:
+        if sorted(figures[figure]) != states:
+            raise CharacterisationError(f"the {figure} figures do not name the states of the others")
+        block = []
+        for state in states:
+            values = list(figures[figure][state])
+            for value in values:
+                if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+                    raise CharacterisationError(f"{figure} of state {state} is {value!r}, not a finite number")
+            block.append(values)
+        rows.append(block)
+    lengths = {len(values) for block in rows for values in block}
+    if len(lengths) != 1 or 0 in lengths:
+        raise CharacterisationError("every state needs a figure at every screening entry")
+    return states, np.array(rows, dtype=float)
+
+
+def covering_states(figures: dict) -> tuple:
+    """The fewest states whose largest delay and slew stay near the largest of all.
+
+    `figures` maps "delay" and "transition" to {state: [value at each screening
+    entry]}. A set covers when, at every entry and for each figure, its largest
+    value lies within 1 % or 0.3 ps of the largest over all states. Sets are
+    tried in order of size, and among the covers of the smallest size the one
+    with the least worst shortfall is taken, the first in state order on a tie.
+    """
+    states, values = _figure_array(figures)
+    largest = values.max(axis=1)
+    allowed = np.maximum(COVER_RELATIVE * np.abs(largest), COVER_ABSOLUTE)
+    for size in range(1, len(states) + 1):
+        best, best_shortfall = None, math.inf
+        for chosen in itertools.combinations(range(len(states)), size):
+            shortfall = float(np.max((largest - values[:, list(chosen), :].max(axis=1)) / allowed))
+            if shortfall <= 1.0 and shortfall < best_shortfall:
+                best, best_shortfall = chosen, shortfall
+        if best is not None:
+            return tuple(states[number] for number in best)
+    raise CharacterisationError("no set of states covers the screening entries")
 
 
 def probe_positions(slews: list, loads: list) -> list[tuple[float, float]]:
@@ -42,15 +91,23 @@ def probe_positions(slews: list, loads: list) -> list[tuple[float, float]]:
     return [(canonical(slew), canonical(load)) for slew in picks(slews) for load in picks(loads)]
 
 
+def lattice_positions(slews: list, loads: list) -> list[tuple[float, float]]:
+    """The probe entries and the geometric midpoints between them, 5 by 5."""
+    def picks(axis):
+        probes = sorted({axis[0], axis[len(axis) // 2], axis[-1]})
+        between = [math.sqrt(low * high) for low, high in zip(probes, probes[1:])]
+        return sorted(set(probes) | set(between))
+    return [(canonical(slew), canonical(load)) for slew in picks(slews) for load in picks(loads)]
+
+
 class StateRuns:
     """Results of every run of a cell, and which side states each entry takes.
 
     A run is one input edge, the one whose output edge it serves. At every
     point every state runs at the nine probe entries of each arc, and at the
-    index points also at the cell centres that refinement judges. Every other
-    entry of a point runs, for each output edge, the states whose delay or
-    output slew came within 2 % or 1 ps of the largest at one of those
-    entries of that point and edge.
+    index points on the 5 by 5 lattice of the first index. Every entry of a
+    point then runs, for each output edge, the fewest states that cover those
+    screening entries, together with the states of the index points' covers.
     """
 
     def __init__(self, kit, cell, settings, runner, options: tuple = ()):
@@ -69,8 +126,12 @@ class StateRuns:
         self.loads: dict = {}
         self.index_points: tuple = ()
         self.probes: dict = {}                    # arc: positions where every state runs at every point
-        self.centres: dict = {}                   # (point, arc): judged cell centres, every state
-        self.screens: dict = {}                   # (point, arc, output edge): states of the other entries
+        self.lattice: dict = {}                   # arc: positions where every state runs at the index points
+        self.own_covers: dict = {}                # (point, arc, output edge): cover of the point alone
+        self.covers: dict = {}                    # (point, arc, output edge): states of every entry
+        self.carried: dict = {}                   # (arc, output edge): states of the index points' covers
+        self.carried_fixed = False                # carried states read from a committed index
+        self.screened: set = set()                # points whose covers are chosen
         self.harnesses: dict = {}
         self.parts: dict = {}                     # (arc, state): label, side levels, output senses
         self.labels: dict = {}                    # point: label
@@ -200,29 +261,28 @@ class StateRuns:
     # States of each entry
     # ------------------------------------------------------------------------
 
-    def set_probes(self, arc: Arc) -> None:
-        """Probe entries from the arc's axes as they stand; refinement only adds points."""
-        self.probes[arc] = probe_positions(self.slews[arc], self.loads[arc])
+    def set_screening(self, arc: Arc, slews: list, loads: list) -> None:
+        """Probe and lattice entries from the arc's first index, which refinement only adds to."""
+        self.probes[arc] = probe_positions(slews, loads)
+        self.lattice[arc] = lattice_positions(slews, loads)
 
-    def every_state_at(self, point: Point, arc: Arc, position: tuple) -> None:
-        """A cell centre that refinement judges, run in every state."""
-        self.centres.setdefault((point, arc), set()).add((canonical(position[0]), canonical(position[1])))
-
-    def states(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> tuple:
-        """States that an entry runs for one output edge."""
-        position = (canonical(slew), canonical(load))
+    def screening_positions(self, point: Point, arc: Arc) -> list:
         if arc not in self.probes:
             raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no probe entries are set")
-        if position in self.probes[arc] or position in self.centres.get((point, arc), ()):
-            return tuple(range(len(arc.states)))
+        return self.lattice[arc] if point in self.index_points else self.probes[arc]
+
+    def states(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> tuple:
+        """States that an entry runs for one output edge: the cover of its point and edge."""
+        if arc not in self.probes:
+            raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no probe entries are set")
         key = (point, arc, edge)
-        if key not in self.screens:
+        if key not in self.covers:
             raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no states were screened for the "
                                         f"{edge} output at {point.name}")
-        if not self.screens[key]:
+        if not self.covers[key]:
             raise CharacterisationError(f"{self.cell.name} arc {arc.name}: the {edge} output has no states "
                                         f"at {point.name}")
-        return self.screens[key]
+        return self.covers[key]
 
     def figures_at(self, point: Point, arc: Arc, slew: float, load: float, edge: str, figure: str) -> dict:
         return {state: self.edge_result(point, arc, state, slew, load, edge)[figure]
@@ -231,30 +291,56 @@ class StateRuns:
     def delays_at(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> dict:
         return self.figures_at(point, arc, slew, load, edge, "delay")
 
-    def choose_screen(self, point: Point, arc: Arc) -> None:
-        """States of the other entries of a point, per output edge.
-
-        The probe entries screen, and at the index points so do the judged
-        cell centres, which run every state as well: a state that is slowest
-        only between grid entries would otherwise stay out of the grid and
-        show up as an interpolation error that no added point can mend.
-        """
-        positions = list(self.probes[arc]) + sorted(self.centres.get((point, arc), ()))
+    def choose_cover(self, point: Point, arc: Arc) -> None:
+        """Cover of a point's own screening entries, per output edge."""
+        positions = self.screening_positions(point, arc)
         for edge in EDGES:
-            chosen = set()
+            figures = {figure: {state: [] for state in range(len(arc.states))} for figure in COVER_FIGURES}
             for slew, load in positions:
-                # the table takes the largest slew over the states run, so those near it stay too
-                for figure in ("delay", "transition"):
-                    chosen |= screened(self.figures_at(point, arc, slew, load, edge, figure))
-            self.screens[(point, arc, edge)] = tuple(sorted(chosen))
+                for state in range(len(arc.states)):
+                    result = self.edge_result(point, arc, state, slew, load, edge)
+                    for figure in COVER_FIGURES:
+                        figures[figure][state].append(result[figure])
+            try:
+                self.own_covers[(point, arc, edge)] = covering_states(figures)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{self.cell.name} arc {arc.name}, {edge} output at "
+                                            f"{point.name}: {error}") from None
+
+    def carry(self, arc: Arc, edge: str, states) -> None:
+        """States that join the cover of an arc and output edge at every point."""
+        self.carried.setdefault((arc, edge), set()).update(states)
 
     def screen(self, points, arcs) -> None:
-        """Every state at the probe entries of each point, then the states of its other entries."""
+        """Every state at the screening entries of each point, then the cover of every entry.
+
+        A state in the cover of an index point joins the cover at every point,
+        because the index points bracket the sweep and screen the denser lattice.
+        """
         self.simulate([(point, arc, state, slew, load) for point in points for arc in arcs
-                       for state in range(len(arc.states)) for slew, load in self.probes[arc]])
+                       for slew, load in self.screening_positions(point, arc) for state in range(len(arc.states))])
         for point in points:
             for arc in arcs:
-                self.choose_screen(point, arc)
+                self.choose_cover(point, arc)
+        for point in points:
+            if point not in self.index_points:
+                continue
+            for arc in arcs:
+                for edge in EDGES:
+                    own = self.own_covers[(point, arc, edge)]
+                    if not self.carried_fixed:
+                        self.carry(arc, edge, own)
+                    elif not set(own) <= self.carried.get((arc, edge), set()):
+                        labels = [arc.states[state].state.label() for state in own]
+                        raise CharacterisationError(
+                            f"{self.cell.name} arc {arc.name}: the {edge} output at index point {point.name} is "
+                            f"covered by {', '.join(labels)}, which the committed index does not carry")
+        for point in points:
+            for arc in arcs:
+                for edge in EDGES:
+                    states = set(self.own_covers[(point, arc, edge)]) | self.carried.get((arc, edge), set())
+                    self.covers[(point, arc, edge)] = tuple(sorted(states))
+        self.screened.update(points)
 
     # ------------------------------------------------------------------------
     # Figures

@@ -83,33 +83,39 @@ def held_out_runs(flow, points, direct: Direct) -> None:
 def sample_runs(flow, grid, direct: Direct) -> None:
     """Index set-up at the nominal point, then the five entries of every arc at every point.
 
-    At the nominal point every state is run. The fit points and the held-out
-    points run the states slowest at the nominal point for either output edge,
-    so that the fit and its judge see the same states.
+    Arcs that the committed index leaves out are not run. At the nominal
+    point every state is run. The fit points and the held-out points run the
+    states slowest at the nominal point for either output edge, so that the
+    fit and its judge see the same states.
     """
     runs = flow.state_runs
     index = flow.index
-    index.find_max_load()
+    if flow.stored is None:
+        index.find_max_load()
+    else:
+        index.use_capacitance(flow.stored)
     index.set_axes()
     nominal = flow.nominal
+    left_out = {name for name, _ in flow.missed}
+    arcs = [arc for arc in flow.arcs if arc.name not in left_out]
     points = sorted({point for line in grid.lines for point in line.points} | set(grid.held_out))
-    for arc in flow.arcs:
+    for arc in arcs:
         entries = index.five_entries(arc)
         direct.entries[(flow.cell.name, arc.name)] = entries
-    runs.simulate([(nominal, arc, state, slew, load) for arc in flow.arcs for state in range(len(arc.states))
+    runs.simulate([(nominal, arc, state, slew, load) for arc in arcs for state in range(len(arc.states))
                    for slew, load in direct.entries[(flow.cell.name, arc.name)]])
     chosen = {}
-    for arc in flow.arcs:
+    for arc in arcs:
         for slew, load in direct.entries[(flow.cell.name, arc.name)]:
             states = set()
             for edge in EDGES:
                 delays = runs.delays_at(nominal, arc, slew, load, edge)
                 states.add(slowest(delays))
             chosen[(arc, slew, load)] = tuple(sorted(states))
-    runs.simulate([(point, arc, state, slew, load) for point in points for arc in flow.arcs
+    runs.simulate([(point, arc, state, slew, load) for point in points for arc in arcs
                    for slew, load in direct.entries[(flow.cell.name, arc.name)]
                    for state in chosen[(arc, slew, load)]])
-    for arc in flow.arcs:
+    for arc in arcs:
         entries = direct.entries[(flow.cell.name, arc.name)]
         for point in points:
             values = slowest_values(runs, point, arc, entries, lambda slew, load: chosen[(arc, slew, load)])
@@ -269,14 +275,16 @@ def row_figures(reason: str) -> dict:
     return figures
 
 
-def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, left_out_arcs=frozenset()) -> Verdict:
+def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, index_left_out=frozenset(),
+         arc_rows=frozenset()) -> Verdict:
     """The held-out gate over every fit that the fitted model contains.
 
     A fit is one arc on one line. `expected` lists (cell, arc, line) of every
     arc the bench holds on every line, and `exclusions` maps (cell, arc, line)
     to the reason on the committed list. A fit not excluded fails the gate
-    when it misses or is absent, unless its arc stands in `left_out_arcs`, the
-    arcs listed as left out of the libraries. Every line needs a fit judged.
+    when it misses or is absent, unless the bench's index leaves its arc out
+    of the libraries (`index_left_out`) and a row of `arc_rows` lists it. A
+    row of an arc that the index keeps fails too. Every line needs a fit judged.
     An excluded fit is measured all the same, and its row must give that
     figure for this kind of run within 10 %; one that passes is noted, since
     the CI sample and the full sweep read one list.
@@ -288,11 +296,13 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, left_out_
         cell, arc, line = key
         found = worst.get(key)
         if found is None:
-            if (cell, arc) in left_out_arcs:
+            if (cell, arc) in index_left_out and (cell, arc) in arc_rows:
                 absent.append(key)
+            elif (cell, arc) in index_left_out:
+                failures.append(f"{cell} {arc} on {line}: left out of the libraries by the index, and no row "
+                                f"arc:{cell}:{arc.replace(' to ', ':')} lists it")
             elif key not in exclusions:
-                failures.append(f"{cell} {arc} on {line}: absent from the fits, and no row "
-                                f"arc:{cell}:{arc.replace(' to ', ':')} lists it as left out of the libraries")
+                failures.append(f"{cell} {arc} on {line}: absent from the fits, although the index keeps it")
             else:
                 failures.append(f"{cell} {arc} on {line}: listed as left out of the fitted model, but absent "
                                 "from the fits, so its figure cannot be measured")
@@ -317,6 +327,10 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, left_out_
     for key in exclusions:
         if key not in expected:
             failures.append(f"{key[0]} {key[1]} on {key[2]}: listed as left out, but the sweep holds no such fit")
+    arcs = {(cell, arc) for cell, arc, _ in expected}
+    for cell, arc in sorted(set(arc_rows) & arcs - set(index_left_out)):
+        failures.append(f"row arc:{cell}:{arc.replace(' to ', ':')} lists an arc that the index keeps in the "
+                        "libraries")
     lines = list(dict.fromkeys(line for _, _, line in expected))
     for line in lines:
         if not any(found.name == line for found in judged):
@@ -400,7 +414,7 @@ def corners_off_lines(bench, grid) -> tuple:
 def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress=None,
         cache_path: Path | None = Path("build/cache/results.sqlite"), output: Path = Path("build/sweep/lib"),
         exclusions: dict | None = None, runs_root: Path = Path("build/runs"),
-        left_out_arcs=frozenset()) -> SweepOutcome:
+        arc_rows=frozenset()) -> SweepOutcome:
     """The sweep of a bench: libraries at every point, fits per line and the held-out gate.
 
     With `sample`, the CI sample runs instead: every fourth point of each line
@@ -432,7 +446,7 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
         swept = dataclasses.replace(bench, points=grid.points + corners_off_lines(bench, grid),
                                     output=Path(output))
         outcome = bench_module.characterise(swept, jobs, runs_root=runs_root, progress=progress,
-                                            cache_path=cache_path,
+                                            cache_path=cache_path, index_bench=bench,
                                             after=lambda flow: held_out_runs(flow, grid.held_out, direct))
         flows = outcome.flows
         libraries = {name: Path(path) for name, path in outcome.libraries.items()}
@@ -443,7 +457,8 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
     fits = fit_all(series, grid.lines)
     worst = judge(series, fits.chosen, direct, grid.lines, sample)
     paper_worst = judge(series, fits.paper, direct, grid.lines, sample)
-    verdict = gate(worst, expected_fits(flows, grid.lines), exclusions, sample, left_out_arcs)
+    index_left_out = frozenset((flow.cell.name, name) for flow in flows for name, _ in flow.missed)
+    verdict = gate(worst, expected_fits(flows, grid.lines), exclusions, sample, index_left_out, arc_rows)
     return SweepOutcome(grid=grid, steps=steps, every=every, sampled=sample, libraries=libraries, series=series,
                         fits=fits, worst=worst, verdict=verdict, simulations=outcome["simulations"],
                         seconds=time.monotonic() - start, jobs=outcome["jobs"], version=outcome["version"],
@@ -457,18 +472,24 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
 
 
 def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
-    from dovet.bench import run_folder
+    from dovet.bench import committed_index, run_folder
     from dovet.cache import Cache, environment_digest
     from dovet.characterise import CellFlow
     from dovet.runner import Runner
     from dovet.session import library_path
 
     kit.check_files()
+    stored, _ = committed_index(bench, kit)
     cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
     runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
     try:
-        flows = [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options)
-                 for name in bench.cells]
+        flows = [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
+                          stored=stored[name] if stored else None) for name in bench.cells]
+        for flow in flows:
+            if flow.stored is not None:
+                flow.refinement_step.missed.extend(
+                    (name, entry["verdict"]["text"]) for name, entry in flow.stored["arcs"].items()
+                    if entry["verdict"]["left_out"])
 
         def one(flow):
             try:

@@ -151,8 +151,9 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         f"{rerun['seconds']:.1f} s |",
         "",
         "The ngspice runs of the first run per cell are listed in the next table, held-out runs included, with "
-        "the fastest and slowest points at which refinement judged each cell's index. The fits, residuals and "
-        "held-out errors below are those of the second run, which took every result of the first from the cache.",
+        "the index points of each cell's index, at which every state runs on the 5 by 5 lattice. The fits, "
+        "residuals and held-out errors below are those of the second run, which took every result of the first "
+        "from the cache.",
         "",
         "| Cell | ngspice runs | Index points |",
         "|---|---|---|",

@@ -24,9 +24,9 @@ class TableFill:
         self.cell = runs.cell
 
     def run(self) -> None:
-        """Screen every point that refinement did not, then run each entry's states."""
+        """Screen every point that refinement did not, then run each entry's covering states."""
         runs = self.runs
-        runs.screen([point for point in self.points if point not in runs.index_points], self.arcs)
+        runs.screen([point for point in self.points if point not in runs.screened], self.arcs)
         runs.simulate([item for point in self.points for arc in self.arcs
                        for item in runs.items(point, arc, runs.grid(arc))])
 

@@ -24,7 +24,9 @@ def outcome(refinement):
     flow = SimpleNamespace(cell=cell, arcs=arcs, refinement=refinement(arcs[0]), runs=10, fastest=POINT,
                            slowest=POINT, slews={arcs[0]: [1e-11, 1e-10]}, loads={arcs[0]: [1e-15, 1e-14]},
                            max_capacitance={"Y": 1e-14}, reach={arcs[0]: (1e-10, 1e-10)}, missed=[],
-                           screened_states=lambda arc: (1, 1), edge_runs={"rise": 6, "fall": 4})
+                           covering_states=lambda arc: {edge: {"carried": ["-"], "fewest": 1, "most": 1}
+                                                        for edge in ("rise", "fall")},
+                           edge_runs={"rise": 6, "fall": 4})
     bench = SimpleNamespace(source="configs/test.toml", points=[POINT])
     return Outcome(bench=bench, flows=[flow], timing={"core_share": 0.5})
 

@@ -61,22 +61,34 @@ def test_run_without_held_out_report_fails(tmp_path):
 # Aims of the run cost, each just inside and just past
 # ----------------------------------------------------------------------------
 
-def run_figures(runs=16000, seconds=600.0, total=1500, core_per_run=0.05) -> dict:
-    return {"runs": runs, "seconds": seconds, "times": {"total": total}, "core_per_run": core_per_run}
+def run_figures(runs=16000, cell_runs=12000, seconds=600.0, total=1800, core_per_run=0.05) -> dict:
+    cells = [{"cell": "sky130_fd_sc_hd__inv_1", "runs": 20000}, {"cell": "sky130_fd_sc_hd__a222oi_1", "runs": cell_runs}]
+    return {"runs": runs, "seconds": seconds, "times": {"total": total}, "core_per_run": core_per_run,
+            "report": {"cells": cells}}
 
 
 @pytest.mark.parametrize("changes, failing", [
     ({}, None),
     ({"runs": 16001}, 0),
-    ({"seconds": 600.5}, 1),
-    ({"total": 1501}, 2),
-    ({"core_per_run": 0.0501}, 3),
+    ({"cell_runs": 12001}, 1),
+    ({"seconds": 600.5}, 2),
+    ({"total": 1801}, 3),
+    ({"core_per_run": 0.0501}, 4),
 ])
 def test_aims_just_inside_and_just_past(changes, failing):
     from dovet.benchmark import aims
 
     verdicts = [met for _, _, met in aims(run_figures(**changes), cores=2)]
-    assert verdicts == [position != failing for position in range(4)]
+    assert verdicts == [position != failing for position in range(5)]
+
+
+def test_aims_of_a_report_without_the_cell_fail():
+    from dovet.benchmark import aims
+
+    figures = run_figures()
+    figures["report"]["cells"] = figures["report"]["cells"][:1]
+    with pytest.raises(SystemExit, match="no runs of sky130_fd_sc_hd__a222oi_1"):
+        aims(figures, cores=2)
 
 
 # ----------------------------------------------------------------------------

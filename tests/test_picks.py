@@ -131,7 +131,7 @@ def runs():
     arc = next(arc for arc in cell_arcs(cell) if arc.name == "A1 to Y")
     runs.slews[arc] = [1e-11, 1e-10]
     runs.loads[arc] = [1e-15, 1e-14]
-    runs.set_probes(arc)
+    runs.set_screening(arc, runs.slews[arc], runs.loads[arc])
     runs.index_points = (NOMINAL,)
     return runs, arc
 
@@ -155,6 +155,8 @@ def test_entry_takes_each_figure_from_its_own_pick(runs, slow, slewed):
     figures[slow] = (130 * PS, 50 * PS, 7e-15)
     figures[slewed] = (100 * PS, 80 * PS, 5e-15)
     fill(runs, arc, figures)
+    for edge in ("rise", "fall"):
+        runs.covers[(NOMINAL, arc, edge)] = (0, 1, 2)
     for edge in ("rise", "fall"):
         assert runs.entry(NOMINAL, arc, 1e-10, 1e-15, edge, "delay") == pytest.approx(130 * PS, rel=1e-6, abs=0)
         assert runs.entry(NOMINAL, arc, 1e-10, 1e-15, edge, "transition") == pytest.approx(80 * PS, rel=1e-6, abs=0)
@@ -188,19 +190,24 @@ def test_slew_reach_takes_the_larger_edge(slower):
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["fewest first", "fewest last"])
-def test_screened_states_are_the_fewest_and_most(runs, order):
+def test_covering_states_are_the_fewest_and_most_by_edge(runs, order):
     runs, arc = runs
     flow = flow_for("sky130_fd_sc_hd__a22oi_1", supply_scaled)
-    screens = [((NOMINAL, arc, "rise"), (0, 1)), ((NOMINAL, arc, "fall"), (2,)), ((COLD, arc, "rise"), (0, 1, 2))]
-    flow.state_runs.screens = dict(screens[::order])
-    assert flow.screened_states(arc) == (1, 3)
+    arc = next(item for item in flow.arcs if item.name == arc.name)
+    covers = [((NOMINAL, arc, "rise"), (0, 1)), ((NOMINAL, arc, "fall"), (2,)), ((COLD, arc, "rise"), (0, 1, 2)),
+              ((COLD, arc, "fall"), (1, 2))]
+    flow.state_runs.covers = dict(covers[::order])
+    flow.state_runs.carry(arc, "fall", [2])
+    labels = [state.state.label() for state in arc.states]
+    assert flow.covering_states(arc) == {"rise": {"carried": [], "fewest": 2, "most": 3},
+                                         "fall": {"carried": [labels[2]], "fewest": 1, "most": 2}}
 
 
-def test_screened_states_of_an_arc_never_screened_fail(runs):
+def test_covering_states_of_an_arc_never_screened_fail(runs):
     runs, arc = runs
     flow = flow_for("sky130_fd_sc_hd__a22oi_1", supply_scaled)
     with pytest.raises(CharacterisationError, match="no point was screened"):
-        flow.screened_states(arc)
+        flow.covering_states(flow.arcs[0])
 
 
 # ----------------------------------------------------------------------------

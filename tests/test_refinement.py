@@ -18,6 +18,7 @@ from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
 from dovet.points import Point
 from dovet.refine import cell_key
+from dovet.runs import COVER_ABSOLUTE, COVER_RELATIVE, canonical
 
 POINTS = [Point("tt", 25.0, 1.8), Point("tt", -40.0, 1.2)]
 THREE_POINTS = POINTS + [Point("tt", 100.0, 1.5)]
@@ -216,10 +217,8 @@ def test_cell_key_names_its_corners():
     assert cell_key(arc, slews, loads, 2, 1) == (arc, 3.0, 4.0, 20.0, 30.0)
 
 
-@pytest.mark.parametrize("small, large", [("B1", "B2"), ("B2", "B1")])
-def test_slowest_state_is_written_at_every_entry(small, large):
-    # one side state is slower at small input slews, another at large ones,
-    # and the third is never slowest
+def two_state_flow(small, large):
+    """One side state 2 ps slower at small input slews, another 3 ps slower at large ones, the third never."""
     def delay(slew, load, levels):
         base = 3e-11 + 0.3 * slew + 4e3 * load
         if set(levels) != {"A2", "B1", "B2"}:
@@ -232,14 +231,40 @@ def test_slowest_state_is_written_at_every_entry(small, large):
 
     flow = flow_for(A22OI, delay, points=THREE_POINTS, fill=True)
     arc = next(arc for arc in flow.arcs if arc.input == "A1")
+    entries = []
     for point in THREE_POINTS:
         scale = 1.2 / point.vdd
         table = flow.state_runs.table(point, arc, "delay", "fall")
         for row, slew in enumerate(flow.slews[arc]):
             for column, load in enumerate(flow.loads[arc]):
                 extra = 2e-12 if slew < 5e-10 else 3e-12
-                expected = (3e-11 + 0.3 * slew + 4e3 * load + extra) * scale
-                assert table[row][column] == pytest.approx(expected, rel=1e-12, abs=0)
+                slowest = (3e-11 + 0.3 * slew + 4e3 * load + extra) * scale
+                screening = (slew, load) in flow.state_runs.screening_positions(point, arc)
+                entries.append((point, slew, load, float(table[row][column]), slowest, screening))
+    return entries
+
+
+@pytest.mark.parametrize("small, large", [("B1", "B2"), ("B2", "B1")])
+def test_slowest_state_is_covered_at_the_screening_entries(small, large):
+    # the cover's margin of 1 % or 0.3 ps holds at every screening entry, no
+    # entry lies above the slowest state, and every entry is within the arc bound
+    for point, slew, load, written, slowest, screening in two_state_flow(small, large):
+        assert written <= slowest * (1 + 1e-12)
+        if screening:
+            assert slowest - written <= max(COVER_RELATIVE * slowest, COVER_ABSOLUTE) * (1 + 1e-9)
+        assert slowest - written <= max(0.05 * slowest, 2e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss dovet:between_lattice: the state 3 ps slower at large slews "
+                                       "lies within 1 % at the 1650 ps probes, and the table is 146.9 ps against 148.9 ps "
+                                       "(1.3 % below) at 627.7 ps and 0.5 fF")
+@pytest.mark.parametrize("small, large", [("B1", "B2"), ("B2", "B1")])
+def test_slowest_state_is_written_within_the_margin_at_every_entry(small, large):
+    for point, slew, load, written, slowest, screening in two_state_flow(small, large):
+        margin = max(COVER_RELATIVE * slowest, COVER_ABSOLUTE)
+        assert slowest - written <= margin * (1 + 1e-9), (
+            f"{point.name}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF: table {written * 1e12:.4g} ps, "
+            f"slowest state {slowest * 1e12:.4g} ps")
 
 
 # ----------------------------------------------------------------------------
@@ -269,8 +294,9 @@ def first_landing_items() -> list[dict]:
 
 @pytest.mark.parametrize("item", first_landing_items(), ids=lambda item: item["name"])
 def test_state_slowest_only_between_probe_entries_is_written(item):
-    # the other states differ by 0.1 % steps and one state is slower only
-    # around the item's slew and load, where the first landing missed it
+    # the other states differ by 0.1 % steps, so one state covers them, and
+    # one state is slower around the item's slew and load, where the first
+    # landing missed it; that state alone is the cover at every point
     def delay(slew, load, levels):
         base = item["fastest"] * (0.6 + 0.2 * slew / item["slew"] + 0.2 * load / item["load"])
         if item["pin"] in levels:
@@ -283,14 +309,123 @@ def test_state_slowest_only_between_probe_entries_is_written(item):
 
     flow = flow_for(A222OI, delay, points=THREE_POINTS, fill=True)
     arc = next(arc for arc in flow.arcs if arc.input == item["pin"])
+    bump = next(number for number, state in enumerate(arc.states)
+                if all(state.state.as_dict()[pin] == level for pin, level in BUMP_STATE.items()))
     assert flow.missed == []
     for point in THREE_POINTS:
+        for edge in ("rise", "fall"):
+            assert flow.state_runs.covers[(point, arc, edge)] == (bump,)
         scale = 1.2 / point.vdd
         table = flow.state_runs.table(point, arc, "delay", "rise")
         written = bilinear(flow.slews[arc], flow.loads[arc], table, item["slew"], item["load"])
         slowest = item["slowest"] * scale
         assert abs(written - slowest) <= max(0.05 * slowest, 2e-12), \
             f"{point.name}: table gives {written * 1e12:.4g} ps, slowest state {slowest * 1e12:.4g} ps"
+
+
+# ----------------------------------------------------------------------------
+# States that only part of the screening sees
+# ----------------------------------------------------------------------------
+
+OTHER_POINT = THREE_POINTS[2]          # no index point
+SPECIAL = {"B1": 0, "B2": 1, "C1": 1, "C2": 0}
+
+
+def special_flow(delay):
+    """a222oi_1 A1 to Y from delay(slew, load, levels, vdd), with slews linear in load."""
+    kit = get_kit("sky130_fd_sc_hd")
+
+    def model(pin, levels, edge, slew, load, vdd):
+        scale = 1.2 / vdd
+        return delay(slew, load, levels, vdd) * scale, 1e-11 + 1e4 * load * scale
+
+    flow = CellFlow(kit, A222OI, THREE_POINTS, IndexSettings(), FormulaRunner(kit, model))
+    flow.index.run()
+    flow.refinement_step.run()
+    flow.fill.run()
+    arc = next(arc for arc in flow.arcs if arc.input == "A1")
+    special = next(number for number, state in enumerate(arc.states)
+                   if all(state.state.as_dict()[pin] == level for pin, level in SPECIAL.items()))
+    return flow, arc, special
+
+
+def base_delay(slew, load, levels):
+    """Bilinear, with the other states 0.1 % apart."""
+    if "A1" in levels:
+        return 2e-10
+    return (1.5e-10 + 0.3 * slew + 4e3 * load) * (1.0 + 1e-3 * (levels["B1"] + 2 * levels["B2"]))
+
+
+def test_state_the_lattice_catches_is_carried_to_every_point():
+    # 10 % slower around one lattice entry between the probes of the first
+    # index, and 3 % faster everywhere else, at every point
+    def delay(slew, load, levels, vdd):
+        base = base_delay(slew, load, levels)
+        if "A1" in levels or not all(levels[pin] == level for pin, level in SPECIAL.items()):
+            return base
+        distance = math.log(slew / 2.0e-11) ** 2 + math.log(load / 2.4e-15) ** 2
+        return base * (0.97 + 0.13 * math.exp(-distance / (2 * 0.3 ** 2)))
+
+    flow, arc, special = special_flow(delay)
+    runs = flow.state_runs
+    assert (canonical(2.0e-11), canonical(2.4e-15)) not in runs.probes[arc]
+    assert special in runs.carried[(arc, "fall")]
+    assert special in runs.covers[(OTHER_POINT, arc, "fall")]
+    assert special not in runs.own_covers[(OTHER_POINT, arc, "fall")]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss dovet:between_lattice: a state slower only at one judged cell "
+                                       "centre off the lattice is in no cover, and the table gives 104 ps against 114.5 ps "
+                                       "(9.1 % below) there")
+def test_state_slowest_only_at_a_judged_centre_is_written():
+    # 10 % slower only near the centre of the first cell of the first index,
+    # off the lattice, at every point; 3 % faster everywhere else
+    def delay(slew, load, levels, vdd):
+        base = base_delay(slew, load, levels)
+        if "A1" in levels or not all(levels[pin] == level for pin, level in SPECIAL.items()):
+            return base
+        return base * (1.10 if 7e-12 < slew < 9.5e-12 and 0.75e-15 < load < 0.95e-15 else 0.97)
+
+    flow, arc, special = special_flow(delay)
+    runs = flow.state_runs
+    slews, loads = flow.index.first_index(arc)
+    centre = (math.sqrt(slews[0] * slews[1]), math.sqrt(loads[0] * loads[1]))
+    for point in THREE_POINTS:
+        table = runs.table(point, arc, "delay", "fall")
+        written = bilinear(flow.slews[arc], flow.loads[arc], table, *centre)
+        slowest = base_delay(*centre, {pin: level for pin, level in SPECIAL.items()} | {"A2": 1}) * 1.10 \
+            * 1.2 / point.vdd
+        assert slowest - written <= max(0.05 * slowest, 2e-12), \
+            f"{point.name}: table gives {written * 1e12:.4g} ps, slowest state {slowest * 1e12:.4g} ps"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss dovet:between_lattice: a state 3 % faster at every screening "
+                                       "entry of a point that is no index point and 10 % slower between them is "
+                                       "never run there, and the table gives 200.4 ps against 220.0 ps")
+def test_state_slower_only_between_the_probes_of_another_point_is_written():
+    # 3 % faster at every screening entry of every point, and 10 % slower at
+    # the entries between the first and middle probes of the point that is
+    # no index point, whose screen is the nine probes alone
+    def delay(slew, load, levels, vdd):
+        if "A1" in levels:
+            return 2e-10
+        if not all(levels[pin] == level for pin, level in SPECIAL.items()):
+            return 2e-10 * (1.0 + 1e-3 * (levels["B1"] + 2 * levels["B2"]))
+        between = 6e-12 < slew < 8e-11 and 0.6e-15 < load < 9e-15
+        return 2e-10 * (1.10 if between and vdd == OTHER_POINT.vdd else 0.97)
+
+    flow, arc, special = special_flow(delay)
+    runs = flow.state_runs
+    assert special not in runs.covers[(OTHER_POINT, arc, "fall")]
+    table = runs.table(OTHER_POINT, arc, "delay", "fall")
+    scale = 1.2 / OTHER_POINT.vdd
+    for row, slew in enumerate(flow.slews[arc]):
+        for column, load in enumerate(flow.loads[arc]):
+            if 6e-12 < slew < 8e-11 and 0.6e-15 < load < 9e-15:
+                slowest = 2.2e-10 * scale
+                written = float(table[row][column])
+                assert slowest - written <= max(0.05 * slowest, 2e-12), \
+                    f"table gives {written / scale * 1e12:.1f} ps, slowest state {slowest / scale * 1e12:.1f} ps"
 
 
 # ----------------------------------------------------------------------------

@@ -1,69 +1,120 @@
 # ----------------------------------------------------------------------------
 # test_runs.py
-# State screen per point and output edge
+# Covering states per point and output edge
 # ----------------------------------------------------------------------------
+
+import math
 
 import pytest
 
 from dovet.errors import CharacterisationError
 from dovet.points import Point
-from dovet.runs import SCREEN_ABSOLUTE, SCREEN_RELATIVE, probe_positions, screened
+from dovet.runs import (COVER_ABSOLUTE, COVER_RELATIVE, canonical, covering_states, lattice_positions,
+                        probe_positions)
 
 PS = 1e-12
 
 
-def figures(*delays):
-    return dict(enumerate(delays))
+def table(delays, transitions=None):
+    """Cover input from {state: [delay at each entry]}; slews equal unless given."""
+    if transitions is None:
+        transitions = {state: [50 * PS] * len(values) for state, values in delays.items()}
+    return {"delay": delays, "transition": transitions}
 
 
 def test_constants():
-    assert SCREEN_RELATIVE == 0.02
-    assert SCREEN_ABSOLUTE == 1e-12
+    assert COVER_RELATIVE == 0.01
+    assert COVER_ABSOLUTE == 0.3e-12
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_state_just_inside_two_percent_is_kept(order):
-    delays = [400 * PS, 400 * PS * (1 - 0.0199)]
-    assert screened(figures(*[delays[position] for position in order])) == {0, 1}
+def test_nine_states_within_the_margin_give_the_slowest():
+    delays = {state: [(400 - 0.3 * state) * PS, (300 - 0.2 * state) * PS] for state in range(9)}
+    delays[5] = [400.5 * PS, 300.5 * PS]
+    assert covering_states(table(delays)) == (5,)
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_state_just_past_two_percent_is_not(order):
-    delays = [400 * PS, 400 * PS * (1 - 0.0201)]
-    slowest = order.index(0)
-    assert screened(figures(*[delays[position] for position in order])) == {slowest}
+@pytest.mark.parametrize("probe", [0, 2], ids=["first entry", "last entry"])
+def test_state_slowest_at_one_entry_only_joins(probe):
+    delays = {state: [100 * PS, 100 * PS, 100 * PS] for state in range(9)}
+    delays[0] = [200 * PS, 200 * PS, 200 * PS]
+    delays[4] = [100 * PS, 100 * PS, 100 * PS]
+    delays[4][probe] = 250 * PS
+    assert covering_states(table(delays)) == (0, 4)
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_one_picosecond_floor_just_inside(order):
-    # 2 % of 30 ps is 0.6 ps; the floor keeps a state 0.99 ps short
-    delays = [30 * PS, 29.01 * PS]
-    assert screened(figures(*[delays[position] for position in order])) == {0, 1}
+@pytest.mark.parametrize("order", ["delay state first", "slew state first"])
+def test_delay_and_slew_covered_by_different_states_keep_both(order):
+    slow, slewed = (1, 3) if order == "delay state first" else (3, 1)
+    delays = {state: [200 * PS if state == slow else 100 * PS] * 2 for state in range(4)}
+    transitions = {state: [90 * PS if state == slewed else 50 * PS] * 2 for state in range(4)}
+    assert covering_states(table(delays, transitions)) == (1, 3)
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_one_picosecond_floor_just_past(order):
-    delays = [30 * PS, 28.99 * PS]
-    slowest = order.index(0)
-    assert screened(figures(*[delays[position] for position in order])) == {slowest}
+@pytest.mark.parametrize("order", ["lesser first", "lesser last"])
+def test_covers_of_one_size_take_the_lesser_shortfall(order):
+    # no state covers alone; {0, lesser} falls 0.2 ps short and {0, larger} 0.5 ps
+    lesser, larger = (3, 4) if order == "lesser first" else (4, 3)
+    delays = {0: [100 * PS, 90 * PS, 90 * PS], 1: [90 * PS, 100 * PS, 90 * PS], 2: [90 * PS, 90 * PS, 100 * PS],
+              lesser: [90 * PS, 99.8 * PS, 99.8 * PS], larger: [90 * PS, 99.5 * PS, 99.5 * PS]}
+    assert covering_states(table(delays)) == tuple(sorted((0, lesser)))
+
+
+@pytest.mark.parametrize("short, states", [(0.99, (0,)), (1.01, (0, 1))])
+def test_one_percent_just_inside_and_past(short, states):
+    # each state is slowest at one entry; 1 % of 100 ps is 1 ps
+    delays = {0: [100 * PS, (100 - short) * PS], 1: [(100 - short) * PS, 100 * PS]}
+    assert covering_states(table(delays)) == states
+
+
+@pytest.mark.parametrize("short, states", [(0.29, (0,)), (0.31, (0, 1))])
+def test_absolute_floor_just_inside_and_past(short, states):
+    # 1 % of 20 ps is 0.2 ps, so the 0.3 ps floor decides
+    delays = {0: [20 * PS, (20 - short) * PS], 1: [(20 - short) * PS, 20 * PS]}
+    assert covering_states(table(delays)) == states
+
+
+@pytest.mark.parametrize("short, states", [(0.99, (0,)), (1.01, (0, 1))])
+def test_slew_margin_just_inside_and_past(short, states):
+    delays = {0: [100 * PS, 100 * PS], 1: [90 * PS, 90 * PS]}
+    transitions = {0: [100 * PS, (100 - short) * PS], 1: [90 * PS, 100 * PS]}
+    assert covering_states(table(delays, transitions)) == states
 
 
 def test_negative_delays_measured_from_the_largest():
-    # a slow input ramp gives negative delays; 2 % of |-100 ps| is 2 ps
-    assert screened(figures(-100 * PS, -101.9 * PS, -102.1 * PS)) == {0, 1}
+    # a slow input ramp gives negative delays; 1 % of |-100 ps| is 1 ps
+    delays = {0: [-100 * PS, -100.5 * PS], 1: [-100.9 * PS, -99 * PS]}
+    assert covering_states(table(delays)) == (1,)
 
 
-def test_garbled_figure_fails():
-    with pytest.raises(Exception):
-        screened({0: float("nan"), 1: 1 * PS})
-    with pytest.raises(Exception):
-        screened({})
+@pytest.mark.parametrize("figures", [
+    table({0: [float("nan")], 1: [1 * PS]}),
+    table({0: [float("inf")], 1: [1 * PS]}),
+    table({0: [1 * PS], 1: [None]}),
+    table({0: [1 * PS, 2 * PS], 1: [1 * PS]}),
+    table({}),
+    table({0: []}),
+    {"delay": {0: [1 * PS]}, "transition": {1: [1 * PS]}},
+    {"delay": {0: [1 * PS]}},
+], ids=["nan", "inf", "none", "short", "no states", "no entries", "other states", "no slew"])
+def test_missing_or_garbled_figure_fails(figures):
+    with pytest.raises(CharacterisationError):
+        covering_states(figures)
 
 
 def test_probe_positions_are_first_middle_and_last():
     slews = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
     loads = [10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
     assert probe_positions(slews, loads) == [(slew, load) for slew in (1.0, 4.0, 7.0) for load in (10.0, 40.0, 70.0)]
+
+
+def test_lattice_holds_the_probes_and_the_midpoints_between_them():
+    slews = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
+    loads = [1.0, 3.0, 9.0, 27.0, 81.0, 243.0, 729.0]
+    lattice = lattice_positions(slews, loads)
+    slew_values = [1.0, math.sqrt(8.0), 8.0, math.sqrt(8.0 * 64.0), 64.0]
+    load_values = [1.0, math.sqrt(27.0), 27.0, math.sqrt(27.0 * 729.0), 729.0]
+    assert lattice == [(canonical(slew), canonical(load)) for slew in slew_values for load in load_values]
+    assert set(probe_positions(slews, loads)) <= set(lattice)
 
 
 # ----------------------------------------------------------------------------
@@ -91,7 +142,7 @@ def runs():
     arc = next(arc for arc in cell_arcs(cell) if arc.name == "A1 to Y")
     runs.slews[arc] = list(SLEWS)
     runs.loads[arc] = list(LOADS)
-    runs.set_probes(arc)
+    runs.set_screening(arc, SLEWS, LOADS)
     runs.index_points = (INDEX,)
     return runs, arc
 
@@ -101,26 +152,29 @@ def fake_results(runs, arc, point, delays, positions=None):
 
     Each slew is half its delay, so the slowest state has the largest slew too.
     """
-    positions = positions or [(slew, load) for slew in runs.slews[arc] for load in runs.loads[arc]]
+    positions = positions or ([(slew, load) for slew in runs.slews[arc] for load in runs.loads[arc]]
+                              + runs.lattice[arc])
     for slew, load in positions:
         for state, (rise, fall) in enumerate(delays):
-            runs.results[(point, arc, state, slew, load)] = {
+            runs.results[(point, arc, state, canonical(slew), canonical(load))] = {
                 "rise": {"edge": "fall", "delay": fall, "transition": 0.5 * fall, "energy": 1e-15},
                 "fall": {"edge": "rise", "delay": rise, "transition": 0.5 * rise, "energy": 1e-15}}
 
 
-def test_probe_entry_runs_every_state(runs):
+def test_every_entry_runs_the_cover_of_its_point(runs):
     runs, arc = runs
-    for edge in ("rise", "fall"):
-        assert runs.states(OTHER, arc, 1e-10, 1e-15, edge) == tuple(range(9))
+    runs.covers[(OTHER, arc, "rise")] = (2,)
+    runs.covers[(INDEX, arc, "rise")] = (2, 5)
+    for position in [(1e-10, 1e-15), OFF_PROBE]:
+        assert runs.states(OTHER, arc, *position, "rise") == (2,)
+        assert runs.states(INDEX, arc, *position, "rise") == (2, 5)
 
 
-def test_judged_cell_centre_runs_every_state_at_its_point_only(runs):
+def test_index_points_screen_the_lattice_and_others_the_probes(runs):
     runs, arc = runs
-    runs.screens[(OTHER, arc, "rise")] = (2,)
-    runs.every_state_at(INDEX, arc, OFF_PROBE)
-    assert runs.states(INDEX, arc, *OFF_PROBE, "rise") == tuple(range(9))
-    assert runs.states(OTHER, arc, *OFF_PROBE, "rise") == (2,)
+    assert runs.screening_positions(INDEX, arc) == runs.lattice[arc]
+    assert runs.screening_positions(OTHER, arc) == runs.probes[arc]
+    assert len(runs.lattice[arc]) == 25 and len(runs.probes[arc]) == 9
 
 
 def test_entry_of_an_unscreened_point_fails(runs):
@@ -131,7 +185,7 @@ def test_entry_of_an_unscreened_point_fails(runs):
 
 def test_entry_with_no_states_fails(runs):
     runs, arc = runs
-    runs.screens[(OTHER, arc, "fall")] = ()
+    runs.covers[(OTHER, arc, "fall")] = ()
     with pytest.raises(CharacterisationError, match="has no states"):
         runs.states(OTHER, arc, *OFF_PROBE, "fall")
 
@@ -141,10 +195,12 @@ def test_arc_without_probes_fails(runs):
     del runs.probes[arc]
     with pytest.raises(CharacterisationError, match="no probe entries"):
         runs.states(OTHER, arc, *OFF_PROBE, "rise")
+    with pytest.raises(CharacterisationError, match="no probe entries"):
+        runs.screening_positions(OTHER, arc)
 
 
 @pytest.mark.parametrize("probe", [(1e-11, 1e-15), (1e-10, 1e-14)], ids=["first entry", "last entry"])
-def test_state_slowest_at_one_probe_entry_only_is_kept(runs, probe):
+def test_state_slowest_at_one_probe_entry_only_joins(runs, probe):
     runs, arc = runs
     delays = [(100 * PS, 100 * PS)] * 9
     delays[0] = (200 * PS, 200 * PS)
@@ -152,9 +208,22 @@ def test_state_slowest_at_one_probe_entry_only_is_kept(runs, probe):
     special = list(delays)
     special[4] = (250 * PS, 100 * PS)             # slowest on the rising output at one probe entry
     fake_results(runs, arc, OTHER, special, positions=[probe])
-    runs.choose_screen(OTHER, arc)
-    assert runs.screens[(OTHER, arc, "rise")] == (0, 4)
-    assert runs.screens[(OTHER, arc, "fall")] == (0,)
+    runs.choose_cover(OTHER, arc)
+    assert runs.own_covers[(OTHER, arc, "rise")] == (0, 4)
+    assert runs.own_covers[(OTHER, arc, "fall")] == (0,)
+
+
+def test_state_slower_off_the_probes_stays_out_at_other_points(runs):
+    # a point that is no index point screens the nine probes only
+    runs, arc = runs
+    delays = [(100 * PS, 100 * PS)] * 9
+    delays[0] = (200 * PS, 200 * PS)
+    fake_results(runs, arc, OTHER, delays)
+    special = list(delays)
+    special[6] = (300 * PS, 100 * PS)
+    fake_results(runs, arc, OTHER, special, positions=[OFF_PROBE])
+    runs.choose_cover(OTHER, arc)
+    assert runs.own_covers[(OTHER, arc, "rise")] == (0,)
 
 
 @pytest.mark.parametrize("order", ["rise first", "fall first"])
@@ -168,12 +237,12 @@ def test_state_slowest_on_one_edge_runs_on_that_edge_only(runs, order):
         delays[3] = (50 * PS, 200 * PS)
         slow_edge, fast_edge = "fall", "rise"
     fake_results(runs, arc, OTHER, delays, positions=runs.probes[arc])
-    runs.choose_screen(OTHER, arc)
-    assert runs.screens[(OTHER, arc, slow_edge)] == (3,)
-    assert 3 not in runs.screens[(OTHER, arc, fast_edge)]
+    runs.screen([OTHER], [arc])
+    assert runs.covers[(OTHER, arc, slow_edge)] == (3,)
+    assert runs.covers[(OTHER, arc, fast_edge)] == (0,)
     items = runs.items(OTHER, arc, [OFF_PROBE])
-    assert [item[5] for item in items if item[2] == 3] == [slow_edge]
-    assert sorted(item[2] for item in items if item[5] == fast_edge) == [0, 1, 2, 4, 5, 6, 7, 8]
+    assert [(item[2], item[5]) for item in items] == [(0, "rise") if fast_edge == "rise" else (3, "rise"),
+                                                      (3, "fall") if slow_edge == "fall" else (0, "fall")]
 
 
 class CountingRunner:
@@ -218,10 +287,27 @@ def test_run_simulates_the_one_input_edge_of_its_output_edge(runs):
     assert runs.edge_runs == {"rise": 1, "fall": 1}
 
 
+class PointRunner(CountingRunner):
+    """Delays of every state by point."""
+
+    def __init__(self, delays, arc):
+        super().__init__(None, arc)
+        self.by_point = delays
+
+    def run(self, harness, requests):
+        results = []
+        for request in requests:
+            point = next(point for point in self.by_point if point.temperature == request.temperature
+                         and point.vdd == request.vdd)
+            self.delays = self.by_point[point]
+            results += super().run(harness, [request])
+        return results
+
+
 def test_state_slowest_far_from_the_index_points_lands_in_the_table(runs):
     # A state 12 % faster than the slowest at both index points is slowest at
-    # a point far from them. The screen of that point runs it, so its table
-    # holds the slowest state's delay.
+    # a point far from them. That point's own cover runs it, and the index
+    # points' cover is carried there too.
     runs, arc = runs
     runs.index_points = (INDEX, SECOND)
     at_index = [(100 * PS, 100 * PS)] * 9
@@ -230,64 +316,88 @@ def test_state_slowest_far_from_the_index_points_lands_in_the_table(runs):
     at_other = [(100 * PS, 100 * PS)] * 9
     at_other[0] = (200 * PS, 200 * PS)
     at_other[7] = (210 * PS, 210 * PS)
-    delays = {INDEX: at_index, SECOND: at_index, OTHER: at_other}
-
-    class PointRunner(CountingRunner):
-        def run(self, harness, requests):
-            results = []
-            for request in requests:
-                point = next(point for point in delays if point.temperature == request.temperature
-                             and point.vdd == request.vdd)
-                self.delays = delays[point]
-                results += super().run(harness, [request])
-            return results
-
-    runs.runner = PointRunner(at_index, arc)
+    runs.runner = PointRunner({INDEX: at_index, SECOND: at_index, OTHER: at_other}, arc)
     runs.screen([INDEX, SECOND, OTHER], [arc])
     for point in (INDEX, SECOND):
-        assert runs.screens[(point, arc, "rise")] == (0,)
-    assert runs.screens[(OTHER, arc, "rise")] == (7,)
+        assert runs.covers[(point, arc, "rise")] == (0,)
+    assert runs.own_covers[(OTHER, arc, "rise")] == (7,)
+    assert runs.covers[(OTHER, arc, "rise")] == (0, 7)
     runs.simulate(runs.items(OTHER, arc, [OFF_PROBE]))
     assert runs.entry(OTHER, arc, *OFF_PROBE, "rise", "delay") == pytest.approx(210 * PS, rel=1e-9, abs=0)
     assert runs.entry(OTHER, arc, *OFF_PROBE, "fall", "delay") == pytest.approx(210 * PS, rel=1e-9, abs=0)
 
 
-def test_state_slowest_at_a_judged_centre_joins_the_screen_of_its_point(runs):
-    # every state runs at a centre that refinement judges, so a state slowest
-    # there screens as at a probe entry, for that point and output edge only
+def test_state_the_lattice_catches_joins_the_cover_at_every_point(runs):
+    # state 6 is slowest on the rising output only at a lattice entry between
+    # the probes of the index point, where every state runs; it joins the
+    # cover there and is carried to the other point, whose probes never see it
     runs, arc = runs
+    between = next(position for position in runs.lattice[arc] if position not in runs.probes[arc])
     delays = [(100 * PS, 100 * PS)] * 9
     delays[0] = (200 * PS, 200 * PS)
     fake_results(runs, arc, INDEX, delays)
     fake_results(runs, arc, OTHER, delays)
-    centre = list(delays)
-    centre[6] = (203 * PS, 100 * PS)
-    fake_results(runs, arc, INDEX, centre, positions=[OFF_PROBE])
-    fake_results(runs, arc, OTHER, centre, positions=[OFF_PROBE])
-    runs.every_state_at(INDEX, arc, OFF_PROBE)
-    runs.choose_screen(INDEX, arc)
-    runs.choose_screen(OTHER, arc)
-    assert runs.screens[(INDEX, arc, "rise")] == (0, 6)
-    assert runs.screens[(INDEX, arc, "fall")] == (0,)
-    assert runs.screens[(OTHER, arc, "rise")] == (0,)
+    special = list(delays)
+    special[6] = (203 * PS, 100 * PS)
+    fake_results(runs, arc, INDEX, special, positions=[between])
+    fake_results(runs, arc, OTHER, special, positions=[between])
+    runs.screen([INDEX], [arc])
+    runs.screen([OTHER], [arc])
+    assert runs.covers[(INDEX, arc, "rise")] == (0, 6)
+    assert runs.covers[(INDEX, arc, "fall")] == (0,)
+    assert runs.own_covers[(OTHER, arc, "rise")] == (0,)
+    assert runs.covers[(OTHER, arc, "rise")] == (0, 6)
+    assert runs.covers[(OTHER, arc, "fall")] == (0,)
+    assert runs.entry(OTHER, arc, *between, "rise", "delay") == pytest.approx(203 * PS, rel=1e-9, abs=0)
+
+
+def test_state_slowest_only_at_a_judged_centre_is_not_run_there(runs):
+    # a judged cell centre off the lattice runs the covering states only, so
+    # a state slower there alone is in no cover and the entry gives the cover's
+    # delay (the case of the listed miss dovet:between_lattice)
+    runs, arc = runs
+    centre = (canonical(math.sqrt(SLEWS[0] * SLEWS[1])), canonical(math.sqrt(LOADS[0] * LOADS[1])))
+    assert centre not in runs.lattice[arc]
+    delays = [(100 * PS, 100 * PS)] * 9
+    delays[0] = (200 * PS, 200 * PS)
+    fake_results(runs, arc, INDEX, delays)
+    special = list(delays)
+    special[6] = (230 * PS, 100 * PS)
+    fake_results(runs, arc, INDEX, special, positions=[centre])
+    runs.screen([INDEX], [arc])
+    assert runs.covers[(INDEX, arc, "rise")] == (0,)
+    assert [item[2] for item in runs.items(INDEX, arc, [centre])] == [0, 0]
+    assert runs.entry(INDEX, arc, *centre, "rise", "delay") == pytest.approx(200 * PS, rel=1e-9, abs=0)
+
+
+def test_index_point_cover_outside_the_committed_states_fails(runs):
+    runs, arc = runs
+    delays = [(100 * PS, 100 * PS)] * 9
+    delays[2] = (200 * PS, 200 * PS)
+    fake_results(runs, arc, INDEX, delays)
+    runs.carry(arc, "rise", [0])
+    runs.carry(arc, "fall", [2])
+    runs.carried_fixed = True
+    with pytest.raises(CharacterisationError, match="which the committed index does not carry"):
+        runs.screen([INDEX], [arc])
 
 
 @pytest.mark.parametrize("order", ["slew state first", "slew state last"])
-def test_state_of_the_largest_slew_joins_the_screen(runs, order):
+def test_state_of_the_largest_slew_joins_the_cover(runs, order):
     # the table takes the largest slew over the states run, so a state whose
     # slew leads at a probe entry runs everywhere, though its delay does not
     runs, arc = runs
     slow, slewed = (2, 5) if order == "slew state first" else (5, 2)
-    for slew, load in [(slew, load) for slew in runs.slews[arc] for load in runs.loads[arc]]:
+    for slew, load in runs.probes[arc]:
         for state in range(9):
             delay = 200 * PS if state == slow else 100 * PS
             transition = 90 * PS if state == slewed else 50 * PS
             runs.results[(OTHER, arc, state, slew, load)] = {
                 edge: {"edge": arc.output_edge(state, edge), "delay": delay, "transition": transition,
                        "energy": 1e-15} for edge in ("rise", "fall")}
-    runs.choose_screen(OTHER, arc)
+    runs.screen([OTHER], [arc])
     for edge in ("rise", "fall"):
-        assert runs.screens[(OTHER, arc, edge)] == tuple(sorted((slow, slewed)))
+        assert runs.covers[(OTHER, arc, edge)] == tuple(sorted((slow, slewed)))
 
 
 # ----------------------------------------------------------------------------
@@ -297,7 +407,7 @@ def test_state_of_the_largest_slew_joins_the_screen(runs, order):
 @pytest.mark.parametrize("order", ["slow state first", "slow state last"])
 def test_arc_tables_hold_what_each_entry_gives(runs, order):
     # every entry differs, the slowest state and the one of the largest slew
-    # differ, and one off-probe centre runs every state
+    # differ, and the two output edges run different covers
     runs, arc = runs
     slow, slewed = (2, 5) if order == "slow state first" else (5, 2)
     for row, slew in enumerate(runs.slews[arc]):
@@ -310,9 +420,8 @@ def test_arc_tables_hold_what_each_entry_gives(runs, order):
                     edge: {"edge": arc.output_edge(state, edge), "delay": delay * (1.1 if edge == "rise" else 1.0),
                            "transition": transition, "energy": (state + 1) * 1e-15}
                     for edge in ("rise", "fall")}
-    runs.screens[(OTHER, arc, "rise")] = (slow, slewed)
-    runs.screens[(OTHER, arc, "fall")] = (slewed,)
-    runs.every_state_at(OTHER, arc, OFF_PROBE)
+    runs.covers[(OTHER, arc, "rise")] = tuple(range(9))
+    runs.covers[(OTHER, arc, "fall")] = tuple(sorted((slow, slewed)))
     tables, run = runs.arc_tables(OTHER, arc)
     figures = {"cell": "delay", "transition": "transition", "power": "energy"}
     for name, table in tables.items():
@@ -323,16 +432,16 @@ def test_arc_tables_hold_what_each_entry_gives(runs, order):
                 assert table[row, column] == runs.entry(OTHER, arc, slew, load, edge, figure)
     assert list(tables) == ["cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition",
                             "fall_power"]
-    assert run == {"rise": set(range(9)), "fall": set(range(9))}
+    assert run == {"rise": set(range(9)), "fall": {slow, slewed}}
     assert tables["fall_power"][1, 1] == (slow + 1) * 1e-15
-    assert tables["fall_power"][1, 2] == (slewed + 1) * 1e-15
+    assert tables["rise_power"][1, 2] == (slow + 1) * 1e-15
 
 
 def test_arc_tables_fail_on_a_missing_run(runs):
     runs, arc = runs
     fake_results(runs, arc, OTHER, [(100 * PS, 100 * PS)] * 9)
-    runs.screens[(OTHER, arc, "rise")] = (0,)
-    runs.screens[(OTHER, arc, "fall")] = (0,)
+    runs.covers[(OTHER, arc, "rise")] = (0,)
+    runs.covers[(OTHER, arc, "fall")] = (0,)
     del runs.results[(OTHER, arc, 0, SLEWS[-1], LOADS[1])]
     with pytest.raises(KeyError):
         runs.arc_tables(OTHER, arc)

@@ -95,6 +95,37 @@ def test_ci_sample_keeps_both_ends():
         assert len(values) >= 6
 
 
+def test_ci_sample_holds_out_the_midpoints_of_its_own_intervals():
+    # first, middle (interval n // 2) and last of the sample's own intervals
+    lines = {line.name: line for line in grid.build(BENCH.sweep, 1.8, every=4).lines}
+    assert [point.temperature for point in lines["t_nominal"].held_out] == [-30.0, 50.0, 122.5]
+    assert [point.vdd for point in lines["v_reference"].held_out] == pytest.approx([1.50, 1.70, 1.90], rel=0,
+                                                                                    abs=1e-12)
+    assert [point.temperature for point in lines["t_low"].held_out] == [-25.0, 65.0, 117.5]
+    assert {point.vdd for point in lines["t_low"].held_out} == {1.2}
+    for line in lines.values():
+        values = [line.value(point) for point in line.points]
+        for point in line.held_out:
+            value = line.value(point)
+            below = max(item for item in values if item < value)
+            above = min(item for item in values if item > value)
+            assert value == pytest.approx(0.5 * (below + above), rel=0, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.0, 1.0, 2.0, 3.0], (0.5, 1.5, 2.5)),
+    ([0.0, 1.0, 2.0, 4.0, 8.0], (0.5, 3.0, 6.0)),
+    ([0.0, 2.0, 3.0, 7.0, 8.0, 10.0], (1.0, 5.0, 9.0)),
+])
+def test_sample_held_out_by_hand(values, expected):
+    assert grid.sample_held_out(values) == pytest.approx(expected, rel=0, abs=1e-12)
+
+
+def test_sample_held_out_needs_three_intervals():
+    with pytest.raises(ConfigError, match="no three intervals"):
+        grid.sample_held_out([0.0, 1.0, 2.0])
+
+
 @pytest.mark.parametrize("count, every, expected", [
     # 21 values: every fourth keeps 6, the least
     (21, 4, [0, 4, 8, 12, 16, 20]),
@@ -211,22 +242,42 @@ def test_gate_fails_a_miss():
 
 def test_gate_fails_an_absent_fit():
     verdict = gate(fits(held()), [A_NOMINAL, B_NOMINAL], {}, sampled=False)
-    assert verdict.failures == ["cell B to Y on t_nominal: absent from the fits, and no row arc:cell:B:Y lists "
-                                "it as left out of the libraries"]
+    assert verdict.failures == ["cell B to Y on t_nominal: absent from the fits, although the index keeps it"]
 
 
 def test_gate_takes_an_arc_left_out_of_the_libraries_with_its_row():
-    # refinement left B to Y out, so it has no fit on any line
+    # the index left B to Y out, so it has no fit on any line
     verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
-                   left_out_arcs=frozenset({("cell", "B to Y")}))
+                   index_left_out=frozenset({("cell", "B to Y")}), arc_rows=frozenset({("cell", "B to Y")}))
     assert verdict.passed
     assert verdict.absent == [B_NOMINAL, B_LOW]
+
+
+def test_gate_fails_an_arc_the_index_leaves_out_without_its_row():
+    verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
+                   index_left_out=frozenset({("cell", "B to Y")}))
+    assert verdict.failures == [f"cell B to Y on {line}: left out of the libraries by the index, and no row "
+                                "arc:cell:B:Y lists it" for line in ("t_nominal", "t_low")]
+
+
+def test_gate_fails_an_absent_arc_that_the_index_keeps_even_with_a_row():
+    verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
+                   arc_rows=frozenset({("cell", "B to Y")}))
+    assert verdict.failures == [f"cell B to Y on {line}: absent from the fits, although the index keeps it"
+                                for line in ("t_nominal", "t_low")] + [
+        "row arc:cell:B:Y lists an arc that the index keeps in the libraries"]
+
+
+def test_gate_fails_a_row_of_a_kept_arc():
+    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {}, sampled=False,
+                   arc_rows=frozenset({("cell", "B to Y"), ("other", "A to Y")}))
+    assert verdict.failures == ["row arc:cell:B:Y lists an arc that the index keeps in the libraries"]
 
 
 def test_gate_record_counts_every_expected_fit_and_names_the_arc_rows():
     from dovet.sweep import gate_record
     verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
-                   left_out_arcs=frozenset({("cell", "B to Y")}))
+                   index_left_out=frozenset({("cell", "B to Y")}), arc_rows=frozenset({("cell", "B to Y")}))
     record = gate_record(verdict, ["t_nominal", "t_low"])
     assert (record["judged"], record["fits"]) == (2, 4)
     assert record["absent"] == ["arc:cell:B:Y"]
@@ -430,9 +481,9 @@ def test_five_entries_are_the_corners_and_centre():
 
 
 def test_curvature_past_the_bound_is_caught():
-    # a T^2 term that puts the paper's linear form about 10 % out at the line ends; the
-    # second order takes it exactly
-    fits, paper, worst = sampled_paper(delay_model(curvature=1.4e-5))
+    # a T^2 term that puts the paper's linear form 5.8 % out at the held-out
+    # 50 C of the sample's middle interval; the second order takes it exactly
+    fits, paper, worst = sampled_paper(delay_model(curvature=2e-5))
     assert paper[(AND_OR.name, "A1 to Y", "t_nominal")].ratio > 1.0
     assert paper[(AND_OR.name, "A1 to Y", "v_reference")].ratio < 1e-6
     assert fits.orders[(AND_OR.name, "A1 to Y", "t_nominal")].order == 2

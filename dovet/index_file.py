@@ -1,0 +1,329 @@
+# ----------------------------------------------------------------------------
+# index_file.py
+# Committed index of a bench and its digest
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import functools
+import hashlib
+import json
+import math
+import os
+import subprocess
+import sys
+from importlib import resources
+from pathlib import Path
+
+from dovet.cache import INCLUDE, LIBRARY
+from dovet.config import EMBEDDED
+from dovet.decks import template_text
+from dovet.errors import DovetError, KitError
+from dovet.points import Point
+
+COMMAND       = "dovet index"
+EMBEDDED_STEM = "sky130"
+
+# package modules whose text decides the index
+CODE_MODULES = ("measure.py", "worker.py", "decks.py", "session.py", "runs.py", "refine.py",
+                "index.py", "interpolate.py", "states.py")
+HEADER_SKIPPED = ("source", "unit_text")
+PART_NAMES = ("models", "header", "ngspice", "code", "settings", "points")
+TOP_KEYS = ("generated", "command", "config", "digest", "parts", "ngspice", "points", "cells")
+
+VERSION_CODE = "from dovet.session import Session\nprint(Session().version)\n"
+
+
+class IndexFileError(DovetError):
+    """A committed index is missing, garbled or out of date."""
+
+
+# ----------------------------------------------------------------------------
+# Digests
+# ----------------------------------------------------------------------------
+
+def sha256_text(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def content_digest(path) -> str:
+    """Hash of a SPICE file's bytes and of every file it includes, without paths."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"SPICE file {path} is missing")
+    return _content_digest(path, set())
+
+
+def _content_digest(path: Path, seen: set) -> str:
+    # resolved paths only guard repeats; they never enter the hash
+    seen.add(path.resolve())
+    data = path.read_bytes()
+    hasher = hashlib.sha256(data)
+    for number, line in enumerate(data.decode(errors="replace").splitlines(), start=1):
+        match = INCLUDE.match(line) or LIBRARY.match(line)
+        if not match:
+            continue
+        included = path.parent / match.group(1)
+        if not included.is_file():
+            raise KitError(f"{path}:{number}: included file {included} is missing")
+        if included.resolve() in seen:
+            continue
+        hasher.update(_content_digest(included, seen).encode())
+    return hasher.hexdigest()
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version() -> str:
+    """Version of the libngspice that workers load, read in a child process."""
+    package_parent = str(Path(str(resources.files("dovet"))).parent)
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(
+        part for part in (package_parent, environment.get("PYTHONPATH")) if part)
+    try:
+        result = subprocess.run([sys.executable, "-c", VERSION_CODE], capture_output=True, text=True,
+                                env=environment, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise IndexFileError(f"cannot read the ngspice version: {error}") from None
+    lines = [line.strip() for line in result.stdout.splitlines() if line.strip()]
+    if result.returncode != 0 or not lines or not lines[-1].startswith("ngspice-"):
+        detail = result.stderr.strip() or f"exit status {result.returncode}, output {result.stdout.strip()!r}"
+        raise IndexFileError(f"cannot read the ngspice version: {detail}")
+    return lines[-1]
+
+
+def digest_parts(kit, bench, points, version: str) -> dict[str, str]:
+    """One digest for each input of the index, in PART_NAMES order."""
+    # models: library, netlist and compiled modules
+    models = hashlib.sha256()
+    for path in kit.input_files():
+        models.update(content_digest(path).encode())
+    for path in kit.osdi_modules():
+        try:
+            models.update(Path(path).read_bytes())
+        except OSError as error:
+            raise KitError(f"kit module {path} cannot be read: {error}") from None
+
+    # header values
+    header = {field.name: getattr(kit.header, field.name)
+              for field in dataclasses.fields(kit.header) if field.name not in HEADER_SKIPPED}
+
+    # deck template and code
+    code = hashlib.sha256(template_text().encode())
+    package = resources.files("dovet")
+    for module in CODE_MODULES:
+        code.update(package.joinpath(module).read_bytes())
+
+    # bench settings
+    settings = {"index": dataclasses.asdict(bench.index), "kit": bench.kit,
+                "typical": bench.typical, "options": list(bench.options)}
+
+    return {"models":   models.hexdigest(),
+            "header":   sha256_text(json.dumps(header, sort_keys=True)),
+            "ngspice":  sha256_text(version),
+            "code":     code.hexdigest(),
+            "settings": sha256_text(json.dumps(settings, sort_keys=True)),
+            "points":   sha256_text(json.dumps(point_names(points)))}
+
+
+def index_digest(parts: dict) -> str:
+    return sha256_text(json.dumps(parts, sort_keys=True))
+
+
+def point_names(points) -> list[str]:
+    return sorted(point.name for point in points)
+
+
+# ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+
+def locate(source: str) -> Path:
+    """Committed index of a bench whose configuration is source."""
+    if source == EMBEDDED:
+        return Path(str(resources.files("dovet") / "configs" / "index" / f"{EMBEDDED_STEM}.json"))
+    configuration = Path(source)
+    return configuration.parent / "index" / (configuration.stem + ".json")
+
+
+def build_path(source: str) -> Path:
+    stem = EMBEDDED_STEM if source == EMBEDDED else Path(source).stem
+    return Path("build/index") / (stem + ".json")
+
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+
+def write(path, data: dict) -> None:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    # readers never see half a file
+    partial = path.with_name(path.name + ".part")
+    partial.write_text(json.dumps(data, indent=2) + "\n")
+    os.replace(partial, path)
+
+
+def point_entry(point) -> dict:
+    if isinstance(point, Point):
+        return {"section": point.section, "temperature": point.temperature, "vdd": point.vdd}
+    return point
+
+
+def render(config: str, command: str, parts: dict, version: str, points, cells: dict) -> dict:
+    """Content of an index file; index points may be given as Point objects."""
+    cells = {name: {**cell, "index_points": [point_entry(point) for point in cell["index_points"]]}
+             for name, cell in cells.items()}
+    return {"generated": f"Generated by `{command}`; edit nothing by hand, run the command again",
+            "command":   command,
+            "config":    config,
+            "digest":    index_digest(parts),
+            "parts":     dict(parts),
+            "ngspice":   version,
+            "points":    point_names(points),
+            "cells":     cells}
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def command_text(config_label: str) -> str:
+    return f"{COMMAND} {config_label}" if config_label else COMMAND
+
+
+class Refusal:
+    """Builds the IndexFileError that names the file and the command to make it again."""
+
+    def __init__(self, path: Path, config_label: str):
+        self.path = path
+        self.command = command_text(config_label)
+
+    def __call__(self, reason: str) -> IndexFileError:
+        return IndexFileError(f"index {self.path}: {reason}; run `{self.command}` to make it again")
+
+
+def is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def read(path, parts: dict, config_label: str) -> dict:
+    """Cells of a committed index whose digest matches parts, with Point objects."""
+    path = Path(path)
+    refuse = Refusal(path, config_label)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise refuse("the file is missing") from None
+    except OSError as error:
+        raise refuse(f"cannot read the file: {error}") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise refuse(f"not valid JSON: {error}") from None
+
+    check_top(data, refuse)
+    stored = data["parts"]
+    if data["digest"] != index_digest(stored):
+        raise refuse("the stored digest does not match its parts (the file was edited by hand)")
+    if data["digest"] != index_digest(parts):
+        names = [name for name in dict.fromkeys([*parts, *stored]) if stored.get(name) != parts.get(name)]
+        raise refuse(f"out of date, {', '.join(names)} differ")
+
+    cells = data["cells"]
+    for cell_name, cell in cells.items():
+        check_cell(cell_name, cell, refuse)
+        cell["index_points"] = [Point(entry["section"], float(entry["temperature"]), float(entry["vdd"]))
+                                for entry in cell["index_points"]]
+    return cells
+
+
+# ----------------------------------------------------------------------------
+# Shape checks
+# ----------------------------------------------------------------------------
+
+def check_top(data, refuse) -> None:
+    if not isinstance(data, dict):
+        raise refuse("garbled, the file does not hold an object")
+    for key in TOP_KEYS:
+        if key not in data:
+            raise refuse(f"garbled, no '{key}'")
+    for key in ("generated", "command", "config", "digest", "ngspice"):
+        if not isinstance(data[key], str):
+            raise refuse(f"garbled, '{key}' is not a string")
+    parts = data["parts"]
+    if not isinstance(parts, dict) or not all(isinstance(value, str) for value in parts.values()):
+        raise refuse("garbled, 'parts' is not an object of strings")
+    if not isinstance(data["points"], list) or not all(isinstance(name, str) for name in data["points"]):
+        raise refuse("garbled, 'points' is not a list of names")
+    if not isinstance(data["cells"], dict):
+        raise refuse("garbled, 'cells' is not an object")
+
+
+def check_cell(cell_name: str, cell, refuse) -> None:
+    where = f"cell {cell_name}"
+    if not isinstance(cell, dict):
+        raise refuse(f"garbled, {where} is not an object")
+    for key, kind in (("index_points", list), ("max_capacitance", dict), ("arcs", dict)):
+        if key not in cell:
+            raise refuse(f"garbled, {where} has no '{key}'")
+        if not isinstance(cell[key], kind):
+            raise refuse(f"garbled, {where} '{key}' is not a{'n object' if kind is dict else ' list'}")
+
+    # index points
+    if not 1 <= len(cell["index_points"]) <= 2:
+        raise refuse(f"garbled, {where} 'index_points' holds {len(cell['index_points'])} points, not one or two")
+    for entry in cell["index_points"]:
+        if (not isinstance(entry, dict) or not isinstance(entry.get("section"), str)
+                or not is_number(entry.get("temperature")) or not is_number(entry.get("vdd"))):
+            raise refuse(f"garbled, {where} 'index_points' holds {entry!r}, not a section, temperature and vdd")
+
+    # maximum loads
+    for pin, farad in cell["max_capacitance"].items():
+        if not is_number(farad) or not farad > 0:
+            raise refuse(f"garbled, {where} 'max_capacitance' of {pin} is {farad!r}, not a positive number")
+
+    for arc_name, arc in cell["arcs"].items():
+        check_arc(f"{where} arc {arc_name}", arc, refuse)
+
+
+def check_arc(where: str, arc, refuse) -> None:
+    if not isinstance(arc, dict):
+        raise refuse(f"garbled, {where} is not an object")
+    for key in ("slews", "loads", "carried", "verdict", "refinement"):
+        if key not in arc:
+            raise refuse(f"garbled, {where} has no '{key}'")
+
+    # axes
+    for key in ("slews", "loads"):
+        axis = arc[key]
+        if not isinstance(axis, list) or len(axis) < 2 or not all(is_number(value) for value in axis):
+            raise refuse(f"garbled, {where} '{key}' is not a list of at least two numbers")
+        if not all(math.isfinite(value) and value > 0 for value in axis):
+            raise refuse(f"garbled, {where} '{key}' holds a value that is not positive")
+        if not all(low < high for low, high in zip(axis, axis[1:])):
+            raise refuse(f"garbled, {where} '{key}' is not strictly increasing")
+
+    # carried states
+    carried = arc["carried"]
+    if not isinstance(carried, dict):
+        raise refuse(f"garbled, {where} 'carried' is not an object")
+    for sense in ("rise", "fall"):
+        labels = carried.get(sense)
+        if not isinstance(labels, list) or not all(isinstance(label, str) for label in labels):
+            raise refuse(f"garbled, {where} 'carried' {sense} is not a list of state labels")
+
+    # verdict
+    verdict = arc["verdict"]
+    if not isinstance(verdict, dict):
+        raise refuse(f"garbled, {where} 'verdict' is not an object")
+    if not isinstance(verdict.get("left_out"), bool):
+        raise refuse(f"garbled, {where} verdict 'left_out' is not true or false")
+    worst = verdict.get("worst")
+    if not is_number(worst) or not worst >= 0:
+        raise refuse(f"garbled, {where} verdict 'worst' is {worst!r}, not a number of at least 0")
+    if not isinstance(verdict.get("text"), str):
+        raise refuse(f"garbled, {where} verdict 'text' is not a string")
+    if verdict["left_out"] and not verdict["text"]:
+        raise refuse(f"garbled, {where} is left out without a text")
+
+    if not isinstance(arc["refinement"], dict):
+        raise refuse(f"garbled, {where} 'refinement' is not an object")

@@ -1,0 +1,316 @@
+# ----------------------------------------------------------------------------
+# test_index_file.py
+# Committed index files, their digest and refusals
+# ----------------------------------------------------------------------------
+
+import copy
+import dataclasses
+import json
+import shutil
+import types
+from pathlib import Path
+
+import pytest
+
+from dovet import config
+from dovet.errors import KitError
+from dovet.index_file import (COMMAND, IndexFileError, build_path, content_digest, digest_parts,
+                              index_digest, locate, ngspice_version, read, render, write)
+from dovet.kits import get_kit
+from dovet.points import Point
+
+VERSION = "ngspice-45.2"
+LABEL = "configs/sky130.toml"
+POINTS = [Point("tt", 25.0, 1.8), Point("ss", -40.0, 1.6)]
+
+# ----------------------------------------------------------------------------
+# Fake kit and index
+# ----------------------------------------------------------------------------
+
+FILES = {
+    "models.lib":        '* models\n.include "sub/params.spice"\n.lib "corner.lib" tt\n',
+    "sub/params.spice":  ".param width=1.0\n",
+    "corner.lib":        ".lib tt\n.param corner=1\n.endl tt\n",
+    "cells.spice":       ".subckt inv A Y VPWR VGND\n.ends\n",
+}
+
+
+@pytest.fixture(scope="module")
+def header():
+    return get_kit("sky130_fd_sc_hd").header
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return config.load()
+
+
+def make_kit_folder(folder: Path) -> Path:
+    for name, text in FILES.items():
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    return folder
+
+
+def fake_kit(folder: Path, header):
+    return types.SimpleNamespace(name="fake_kit", header=header,
+                                 input_files=lambda: [folder / "models.lib", folder / "cells.spice"],
+                                 osdi_modules=lambda: [])
+
+
+@pytest.fixture
+def kit(tmp_path, header):
+    return fake_kit(make_kit_folder(tmp_path / "kit"), header)
+
+
+def arc(**verdict) -> dict:
+    return {"slews": [5e-12, 2e-11, 1e-10], "loads": [5e-16, 4e-15],
+            "carried": {"rise": ["B1=0 B2=1"], "fall": []},
+            "verdict": {"left_out": False, "worst": 0.83, "text": "", **verdict},
+            "refinement": {"passes": 2, "added": {"slews": [1e-11]}}}
+
+
+def cells() -> dict:
+    return {"sky130_fd_sc_hd__inv_1": {
+        "index_points": [{"section": "tt", "temperature": 25.0, "vdd": 1.95},
+                         {"section": "ss", "temperature": -40.0, "vdd": 1.6}],
+        "max_capacitance": {"Y": 1.2e-13},
+        "arcs": {"A to Y": arc()}}}
+
+
+def written(path: Path, parts: dict, content: dict | None = None) -> Path:
+    write(path, render(LABEL, f"{COMMAND} {LABEL}", parts, VERSION, POINTS, cells() if content is None else content))
+    return path
+
+
+def refused(path: Path, parts: dict, match: str) -> str:
+    with pytest.raises(IndexFileError, match=match) as caught:
+        read(path, parts, LABEL)
+    assert f"`{COMMAND} {LABEL}`" in str(caught.value)
+    return str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Round trip
+# ----------------------------------------------------------------------------
+
+def test_round_trip(tmp_path, kit, bench):
+    parts = digest_parts(kit, bench, POINTS, VERSION)
+    assert list(parts) == ["models", "header", "ngspice", "code", "settings", "points"]
+    path = written(tmp_path / "index" / "sky130.json", parts)
+    text = path.read_text()
+    assert text.endswith("}\n")
+    data = json.loads(text)
+    assert data["digest"] == index_digest(parts)
+    assert data["points"] == ["ss_n40C_1v60", "tt_025C_1v80"]
+    assert "dovet index" in data["generated"]
+    back = read(path, parts, LABEL)
+    cell = back["sky130_fd_sc_hd__inv_1"]
+    assert cell["index_points"] == [Point("tt", 25.0, 1.95), Point("ss", -40.0, 1.6)]
+    assert cell["arcs"]["A to Y"] == arc()
+    assert cell["max_capacitance"] == {"Y": 1.2e-13}
+
+
+def test_render_takes_points(tmp_path, kit, bench):
+    parts = digest_parts(kit, bench, POINTS, VERSION)
+    content = cells()
+    content["sky130_fd_sc_hd__inv_1"]["index_points"] = [Point("tt", 25.0, 1.95)]
+    back = read(written(tmp_path / "index.json", parts, content), parts, LABEL)
+    assert back["sky130_fd_sc_hd__inv_1"]["index_points"] == [Point("tt", 25.0, 1.95)]
+
+
+def test_left_out_arc_reads_back(tmp_path, kit, bench):
+    parts = digest_parts(kit, bench, POINTS, VERSION)
+    content = cells()
+    verdict = {"left_out": True, "worst": 2.5, "text": "2.5 times the arc bound after 4 passes"}
+    content["sky130_fd_sc_hd__inv_1"]["arcs"]["B to Y"] = arc(**verdict)
+    back = read(written(tmp_path / "index.json", parts, content), parts, LABEL)
+    assert back["sky130_fd_sc_hd__inv_1"]["arcs"]["B to Y"]["verdict"] == verdict
+
+
+# ----------------------------------------------------------------------------
+# Digest parts
+# ----------------------------------------------------------------------------
+
+def test_changed_include_refused(tmp_path, kit, header, bench):
+    parts = digest_parts(kit, bench, POINTS, VERSION)
+    path = written(tmp_path / "index.json", parts)
+    shutil.copytree(tmp_path / "kit", tmp_path / "copy" / "kit")
+    params = tmp_path / "copy" / "kit" / "sub" / "params.spice"
+    params.write_bytes(params.read_bytes().replace(b"1.0", b"1.1"))
+    changed = digest_parts(fake_kit(tmp_path / "copy" / "kit", header), bench, POINTS, VERSION)
+    message = refused(path, changed, "models differ")
+    assert "header" not in message
+    assert read(path, parts, LABEL)
+
+
+def test_changed_setting_refused(tmp_path, kit, bench):
+    path = written(tmp_path / "index.json", digest_parts(kit, bench, POINTS, VERSION))
+    changed = dataclasses.replace(bench, index=dataclasses.replace(bench.index, passes=3))
+    refused(path, digest_parts(kit, changed, POINTS, VERSION), "settings differ")
+
+
+def test_changed_header_refused(tmp_path, kit, header, bench):
+    path = written(tmp_path / "index.json", digest_parts(kit, bench, POINTS, VERSION))
+    changed = dataclasses.replace(header, default_max_transition=header.default_max_transition * 2)
+    refused(path, digest_parts(fake_kit(tmp_path / "kit", changed), bench, POINTS, VERSION), "header differ")
+
+
+def test_header_source_ignored(kit, header, bench):
+    moved = dataclasses.replace(header, source="/elsewhere/cells.lib", unit_text={})
+    assert (digest_parts(fake_kit(Path(kit.input_files()[0]).parent, moved), bench, POINTS, VERSION)
+            == digest_parts(kit, bench, POINTS, VERSION))
+
+
+def test_moved_kit_accepted(tmp_path, kit, header, bench):
+    parts = digest_parts(kit, bench, POINTS, VERSION)
+    path = written(tmp_path / "index.json", parts)
+    shutil.move(tmp_path / "kit", tmp_path / "elsewhere")
+    moved = digest_parts(fake_kit(tmp_path / "elsewhere", header), bench, POINTS, VERSION)
+    assert moved == parts
+    assert read(path, moved, LABEL)
+
+
+def test_changed_points_refused(tmp_path, kit, bench):
+    path = written(tmp_path / "index.json", digest_parts(kit, bench, POINTS, VERSION))
+    refused(path, digest_parts(kit, bench, POINTS[:1], VERSION), "points differ")
+
+
+def test_point_order_ignored(kit, bench):
+    assert digest_parts(kit, bench, POINTS[::-1], VERSION) == digest_parts(kit, bench, POINTS, VERSION)
+
+
+def test_changed_version_refused(tmp_path, kit, bench):
+    path = written(tmp_path / "index.json", digest_parts(kit, bench, POINTS, VERSION))
+    refused(path, digest_parts(kit, bench, POINTS, "ngspice-44"), "ngspice differ")
+
+
+def test_changed_option_refused(tmp_path, kit, bench):
+    path = written(tmp_path / "index.json", digest_parts(kit, bench, POINTS, VERSION))
+    changed = dataclasses.replace(bench, options=bench.options + ("option reltol=1e-4",))
+    refused(path, digest_parts(kit, changed, POINTS, VERSION), "settings differ")
+
+
+def test_several_parts_named(tmp_path, kit, bench):
+    path = written(tmp_path / "index.json", digest_parts(kit, bench, POINTS, VERSION))
+    changed = dataclasses.replace(bench, options=("option gmin=1e-15",))
+    refused(path, digest_parts(kit, changed, POINTS, "ngspice-44"), "ngspice, settings differ")
+
+
+# ----------------------------------------------------------------------------
+# Garbled files
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def parts(kit, bench):
+    return digest_parts(kit, bench, POINTS, VERSION)
+
+
+def edited(path: Path, change) -> Path:
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_missing_file_refused(tmp_path, parts):
+    refused(tmp_path / "none.json", parts, "missing")
+
+
+def test_embedded_label(tmp_path, parts):
+    with pytest.raises(IndexFileError, match=r"run `dovet index` to make it again"):
+        read(tmp_path / "none.json", parts, "")
+
+
+def test_not_json_refused(tmp_path, parts):
+    path = tmp_path / "index.json"
+    path.write_text("{ not json")
+    refused(path, parts, "not valid JSON")
+
+
+def test_missing_cells_refused(tmp_path, parts):
+    path = edited(written(tmp_path / "index.json", parts), lambda data: data.pop("cells"))
+    refused(path, parts, "garbled, no 'cells'")
+
+
+def test_decreasing_slews_refused(tmp_path, parts):
+    def change(data):
+        data["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"]["A to Y"]["slews"] = [1e-10, 2e-11, 3e-10]
+    path = edited(written(tmp_path / "index.json", parts), change)
+    refused(path, parts, "cell sky130_fd_sc_hd__inv_1 arc A to Y 'slews' is not strictly increasing")
+
+
+def test_negative_load_refused(tmp_path, parts):
+    def change(data):
+        data["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"]["A to Y"]["loads"] = [-1e-15, 4e-15]
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, "'loads' holds a value that is not positive")
+
+
+def test_left_out_without_text_refused(tmp_path, parts):
+    content = cells()
+    content["sky130_fd_sc_hd__inv_1"]["arcs"]["A to Y"] = arc(left_out=True, worst=2.0, text="")
+    refused(written(tmp_path / "index.json", parts, content), parts, "left out without a text")
+
+
+def test_three_index_points_refused(tmp_path, parts):
+    content = cells()
+    content["sky130_fd_sc_hd__inv_1"]["index_points"] *= 2
+    refused(written(tmp_path / "index.json", parts, content), parts, "not one or two")
+
+
+def test_edited_digest_refused(tmp_path, parts):
+    def change(data):
+        data["digest"] = "0" * 64
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, "edited by hand")
+
+
+def test_edited_part_refused(tmp_path, parts):
+    def change(data):
+        data["parts"]["models"] = "0" * 64
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, "edited by hand")
+
+
+def test_read_leaves_input_alone(tmp_path, parts):
+    content = cells()
+    original = copy.deepcopy(content)
+    read(written(tmp_path / "index.json", parts, content), parts, LABEL)
+    assert content == original
+
+
+# ----------------------------------------------------------------------------
+# Content digest
+# ----------------------------------------------------------------------------
+
+def test_missing_include_names_file_and_line(tmp_path):
+    (tmp_path / "top.spice").write_text('* top\n\n.inc "gone.spice"\n')
+    with pytest.raises(KitError, match=r"top\.spice:3: included file .*gone\.spice is missing"):
+        content_digest(tmp_path / "top.spice")
+
+
+def test_include_cycle_ends(tmp_path):
+    (tmp_path / "a.spice").write_text(".include b.spice\n")
+    (tmp_path / "b.spice").write_text(".include a.spice\n")
+    assert len(content_digest(tmp_path / "a.spice")) == 64
+
+
+def test_included_content_counts(tmp_path):
+    folder = make_kit_folder(tmp_path / "kit")
+    before = content_digest(folder / "models.lib")
+    (folder / "corner.lib").write_text(".lib tt\n.param corner=2\n.endl tt\n")
+    assert content_digest(folder / "models.lib") != before
+
+
+# ----------------------------------------------------------------------------
+# Paths and version
+# ----------------------------------------------------------------------------
+
+def test_locate_and_build_path():
+    assert locate("embedded sky130.toml").as_posix().endswith("dovet/configs/index/sky130.json")
+    assert locate("configs/sky130.toml") == Path("configs/index/sky130.json")
+    assert build_path("embedded sky130.toml") == Path("build/index/sky130.json")
+    assert build_path("configs/sky130.toml") == Path("build/index/sky130.json")
+
+
+@pytest.mark.slow
+def test_ngspice_version():
+    assert ngspice_version().startswith("ngspice-45")

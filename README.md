@@ -43,6 +43,7 @@ The commands of `dovet` are listed below.
 | `dovet run [CONFIG]` | characterise a bench, write one library per point, print and save the report (`build/report.json`) |
 | `dovet run --jobs N` | N lanes, each running one ngspice worker at a time (default: the number of cores) |
 | `dovet run --no-cache` | simulate every deck again |
+| `dovet index [CONFIG]` | find the index points, refine there and write the committed index `configs/index/BENCH.json` |
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
 | `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
 | `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
@@ -51,9 +52,13 @@ The commands of `dovet` are listed below.
 
 ## 4. Sign-off
 
+Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the axes of every arc, its carried states by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model files and netlist (not their paths), the header values used, the ngspice version string, the deck template and the code that renders, measures, screens and refines, the index settings with the model section and ngspice options, and the list of points. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
+
 `signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
 
-A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, for each output edge, the states whose delay or output slew came within 2 % or 1 ps of the largest at one of that point's probe entries, or at the index points at one of the judged cell centres.
+A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
+
+A state that is slower than the cover only between the screening entries of a point is never run there, so its table is written low without an error. No screen can see such a state, and only signoff's items between grid points judge such an entry. `tests/test_refinement.py` holds three such cases as listed misses (row `dovet:between_lattice`).
 
 Signoff runs the side states at its sample points but passed tables below the slowest of them (row `dovet:tool:side_state`), so CI reads its arcs items again:
 
@@ -83,7 +88,7 @@ Every cell and arc keeps one index for the whole sweep. Refinement is judged at 
 
 The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger. The paper's form is fitted and judged beside the chosen order as a study, and the report gives both, but only the chosen order is gated.
 
-The gate fails when a fit misses, when an expected fit is absent, and when a line has no fit left to judge. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The row gives the multiple of the bound for each kind of run that reads it, each followed by its run in brackets (for example `1.09 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at 461fcff)`). A listed fit is measured all the same, its figure is printed beside its row's, and the gate fails when the row gives no figure for the run or one more than 10 % off the measured one. A listed fit that comes within the bound is noted as well. An arc that refinement leaves out of the libraries has no fit, and it needs its row `arc:CELL:INPUT:OUTPUT`, or the gate fails. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`). The sample takes every fourth point of each line and its last, and a line that would keep fewer than six points takes every third or every second point instead. At every fit point and held-out point the sample runs, fits and judges the side states that are slowest at 25 C and V_nom for either output edge.
+The gate fails when a fit misses, when an expected fit is absent, and when a line has no fit left to judge. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The row gives the multiple of the bound for each kind of run that reads it, each followed by its run in brackets (for example `1.09 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at 461fcff)`). A listed fit is measured all the same, its figure is printed beside its row's, and the gate fails when the row gives no figure for the run or one more than 10 % off the measured one. A listed fit that comes within the bound is noted as well. An arc that the index leaves out of the libraries has no fit, and it needs its row `arc:CELL:INPUT:OUTPUT`, or the gate fails. The gate takes the arcs left out from the index, and fails as well on an absent arc that the index keeps and on an arc row of an arc that the index keeps. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`). The sample takes every fourth point of each line and its last, and a line that would keep fewer than six points takes every third or every second point instead. The sample holds out the midpoints of the first, the middle and the last of its own intervals on each line (-30, 50 and 122.5 C on t_nominal, 1.50, 1.70 and 1.90 V on v_reference, and -25, 65 and 117.5 C on t_low), because the configured held-out points lie 2.5 C or 12.5 mV from a sample point. At every fit point and held-out point the sample runs, fits and judges the side states that are slowest at 25 C and V_nom for either output edge. It takes the maximum loads and the arcs left out from the committed index.
 
 Every library of the sweep is signed off as well. `dovet sweep` writes `signoff/sky130-sweep.toml`, which includes the locked `signoff/sky130.limits.toml` and gives every sweep point as a corner. The file is generated and committed, and its first lines name the command that wrote it. Included corners add up, so the sweep also characterises every corner of the bench that none of its lines holds (ss_n40C_1v60), with the same index, and that library enters no fit. The sign-off and the side-state check on its report are steps of their own after the sweep:
 
@@ -99,4 +104,4 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 6. Reports
 
-`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of one CI run on 2 cores, with the index chosen for every arc, and names the commit and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of a CI run on 2 cores before and after the covering states, with the index and the covering states of every arc, and names the commits and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
