@@ -369,3 +369,48 @@ The findings below were made with the default sweep of ``reports/sweep.md``: ``d
      - high
      - None within the screen as planned. The row ``dovet:sweep_time`` stands with these figures. The sign-off of the 69 libraries took 3.5 minutes on 8 cores at commit 689f54a, and 3.4 minutes at commit ef1eb74, against its 20, so its budget is met with room.
      - ``reports/sweep.md`` (runs per cell, wall times and the aims).
+
+10. Findings of the review of the third change
+==============================================
+
+The findings below come from the review of the plan as changed to covering states and a committed index, numbered as in that review. Rows 33, 34, 35 and 37 belong to the covering-states change, row 36 to the sg13g2 and ASAP7 parts and row 38 to the configuration comparison. They change Sections 5, 6, 8, 11.1 and 13 of the plan. In the same change the CI sample holds out the midpoints of the first, the middle and the last of its own intervals on each line, since the configured held-out points lie 2.5 C or 12.5 mV from a sample point and so see about 44 % of a mid-interval error (``tests/test_sweep.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The screen kept every state within 2 % or 1 ps of the largest at any screening entry, so states that lie close together were all kept. At the four locked corners the fall-output states of a222oi_1 all lie within 2 % at the largest load, so 7 to 9 of 9 were kept, and every judged cell centre of the index points ran every state: 59,470 CI runs for a222oi_1, 67,694 in all, and ``.ci/run`` took 47.2 minutes on 2 cores at commit 52d5291.
+     - high
+     - Every entry of a point runs, per output edge, the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The screening entries are the nine probes at every point and a 5 by 5 lattice of the first index at the index points. Judged cell centres run the covering states, and a state in the cover of an index point joins the cover of its arc and output edge at every point.
+     - ``tests/test_runs.py``: nine states within the margin give the slowest alone, a state slowest at one entry only joins, delay and slew covered by two states keep both in both orders, a state that the lattice catches at an index point is carried to the other point, a state slowest only at a judged centre off the lattice is not run there, and an index point whose cover leaves the committed states fails. ``tests/test_refinement.py``: the four items of the first landing are covered by their slower state alone at every point. A state that is slower than the cover only between the screening entries is never run there, which no screen can see. Three such cases stand in ``tests/test_refinement.py`` as listed misses (row ``dovet:between_lattice``), and only signoff's items between grid points judge such an entry. The runs are in ``reports/ci_benchmark.md``.
+   * - 34
+     - The index points are the fastest and slowest of the points run, so an index file decided by ``dovet sweep`` (tt_025C_1v95 and tt_n40C_1v20) did not match ``dovet run`` at the four corners. A digest over libngspice's bytes and absolute model paths refused the file on another machine, and one without default_max_transition kept stale axes after a header change.
+     - high
+     - ``dovet index`` finds the index points over the default sweep and the bench's corners together (69 points for sky130) and writes ``configs/index/sky130.json`` with the index points as data. Its digest covers the content of the model files and netlist followed through their includes, the header values used, the ngspice version string, the deck template and the code that renders, measures, screens and refines, the index settings with the model section and ngspice options, and the point list. ``dovet run``, ``dovet sweep`` and CI read the file and refuse one whose digest differs, naming the parts that differ and the command. A bench without a committed index refines at run time and writes its index under ``build/index``.
+     - ``tests/test_index_file.py``: a model file changed by one byte in a copy of a kit folder, a changed setting, header value, point list, version string and ngspice option each refused, the kit folder moved with the same content accepted, a missing file, one that is not JSON, one without cells, a falling axis, a left-out verdict without its text and a digest edited by hand each refused. ``tests/test_committed_index.py``: flows on the committed index write the tables of the flows that refined, run no cell centre and refuse an index whose axes lack the first index, and the committed index of the default bench matches the code. ``tests/test_index_runs.py``: ``dovet run`` of a bench without an index refines, writes ``build/index`` and ``dovet index`` writes the same file, and a stale index is refused with the command named.
+   * - 35
+     - A greedy cover took ties by the lowest state number, so a table could sit 1 ps below the slowest state at every entry, and with the interpolation's 1 ps and the runs' 0.68 ps pass 2 ps. Probe entries took every state and the other entries the cover, so tables stepped at the probes.
+     - high
+     - The cover is found exactly, by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. The margin is 1 % or 0.3 ps, and every entry, the screening entries included, takes the largest delay and slew over the covering states.
+     - ``tests/test_runs.py``: two covers of one size with the lesser shortfall taken in both orders, the margin just inside and just past 1 % and 0.3 ps on the delay and on the slew, negative delays, and a missing, infinite or not-a-number figure, a short row, no state and a figure without its slew each raise. ``tests/test_refinement.py``: at every screening entry the table lies within the margin below the slowest state and never above it.
+   * - 36
+     - Counted by Section 13's method, the CI sample of sg13g2 takes 12,272 runs and that of ASAP7 10,528 at four corners, and a run on the OSDI models costs 2 to 3 times a sky130 run.
+     - high
+     - Each kit's sample is fixed from a 2-core benchmark of that kit, and the SL twin leaves the CI sample.
+     - Not built yet: the sg13g2 and ASAP7 parts and their benchmarks (``dovet:sg13g2``, ``dovet:asap7``).
+   * - 37
+     - An index file with axes alone drops refinement's verdict, so a reader that no longer refines writes an arc that refinement left out, and the gate cannot tell it from an arc that vanished.
+     - medium
+     - The file holds each arc's verdict: the worst error of the final grid as a multiple of the arc bound, whether it is left out, and the text of the miss. Readers leave those arcs out of every library, and the gate takes its absent arcs from the index. An absent arc that the index keeps, an arc left out without its row ``arc:CELL:INPUT:OUTPUT`` and a row of an arc that the index keeps each fail the gate.
+     - ``tests/test_committed_index.py`` (a file with one arc left out writes no table of it and lists its miss), ``tests/test_index_runs.py`` (inv_1 on a 3 by 3 index after one round is left out by the run and by the index) and ``tests/test_sweep.py`` (the three gate cases).
+   * - 38
+     - A tt-to-ss or reltol candidate changes the digest, so the reference's index is refused and the candidate refines on its own axes, and entries no longer pair.
+     - medium
+     - The candidate uses the reference's index, checked against the reference's digest, and runs the union of both covers at each point and edge.
+     - Not built yet: the comparison part and its proofs (``dovet:compare``).

@@ -47,6 +47,40 @@ def run_folder(root: Path) -> Path:
 
 
 # ----------------------------------------------------------------------------
+# Workers
+# ----------------------------------------------------------------------------
+
+def run_flows(kit, jobs: int, runs_root: Path, progress, cache_path: Path | None, make_flows, work):
+    """work(flow) of every flow of make_flows(runner) at once, on one pool of workers.
+
+    Returns the flows, the results of work in their order, the runner and the
+    cache, both closed.
+    """
+    from dovet.cache import Cache, environment_digest
+    from dovet.runner import Runner
+    from dovet.session import library_path
+
+    cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
+    runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
+    try:
+        flows = make_flows(runner)
+
+        def one(flow):
+            try:
+                return work(flow)
+            finally:
+                runner.release(flow.cell.name)
+
+        with ThreadPoolExecutor(max_workers=len(flows)) as pool:
+            results = list(pool.map(one, flows))
+    finally:
+        runner.close()
+        if cache:
+            cache.close()
+    return flows, results, runner, cache
+
+
+# ----------------------------------------------------------------------------
 # Index of a bench
 # ----------------------------------------------------------------------------
 
@@ -94,32 +128,15 @@ def write_index(bench: Bench, kit, flows, parts: dict, path: Path) -> Path:
 def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None,
                 cache_path: Path | None = Path("build/cache/results.sqlite"), target: Path | None = None) -> Path:
     """Index points, refinement and verdicts of every cell, written as the bench's committed index."""
-    from dovet.cache import Cache, environment_digest
-    from dovet.runner import Runner
-    from dovet.session import library_path
-
     kit = get_kit(bench.kit, model_library=bench.library)
     kit.check_files()
     search = search_points(bench, kit)
     parts = index_file.digest_parts(kit, bench, search, index_file.ngspice_version())
-    cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
-    runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
-    try:
-        flows = [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
-                          search_points=search) for name in bench.cells]
-
-        def one(flow):
-            try:
-                flow.build_index()
-            finally:
-                runner.release(flow.cell.name)
-
-        with ThreadPoolExecutor(max_workers=len(flows)) as pool:
-            list(pool.map(one, flows))
-    finally:
-        runner.close()
-        if cache:
-            cache.close()
+    flows, _, _, _ = run_flows(
+        kit, jobs, runs_root, progress, cache_path,
+        lambda runner: [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
+                                 search_points=search) for name in bench.cells],
+        lambda flow: flow.build_index())
     return write_index(bench, kit, flows, parts, target or index_file.locate(bench.source))
 
 
@@ -137,10 +154,6 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     run time and the index is written under build/index. `after(flow)` runs
     once a cell's tables are done, on the same workers.
     """
-    from dovet.cache import Cache, environment_digest
-    from dovet.runner import Runner
-    from dovet.session import library_path
-
     start = time.monotonic()
     own_start = resource.getrusage(resource.RUSAGE_SELF)
     children_start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -151,28 +164,19 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     index_bench = index_bench or bench
     stored, parts = committed_index(index_bench, kit)
     search = search_points(index_bench, kit)
-    cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
-    runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
-    try:
-        flows = [CellFlow(kit, cell, list(bench.points), bench.index, runner, bench.typical, bench.options,
-                          search_points=search, stored=stored[cell.name] if stored else None)
-                 for cell in cells]
 
-        def one(flow):
-            try:
-                models = flow.run()
-                if after is not None:
-                    after(flow)
-                return models
-            finally:
-                runner.release(flow.cell.name)
+    def work(flow):
+        models = flow.run()
+        if after is not None:
+            after(flow)
+        return models
 
-        with ThreadPoolExecutor(max_workers=len(flows)) as pool:
-            results = list(pool.map(one, flows))
-    finally:
-        runner.close()
-        if cache:
-            cache.close()
+    flows, results, runner, cache = run_flows(
+        kit, jobs, runs_root, progress, cache_path,
+        lambda runner: [CellFlow(kit, cell, list(bench.points), bench.index, runner, bench.typical, bench.options,
+                                 search_points=search, stored=stored[cell.name] if stored else None)
+                        for cell in cells],
+        work)
 
     outcome.flows = flows
     outcome.index = index_file.locate(index_bench.source) if stored else write_index(

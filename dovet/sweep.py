@@ -7,7 +7,6 @@ import dataclasses
 import logging
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -472,17 +471,13 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
 
 
 def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
-    from dovet.bench import committed_index, run_folder
-    from dovet.cache import Cache, environment_digest
+    from dovet.bench import committed_index, run_flows
     from dovet.characterise import CellFlow
-    from dovet.runner import Runner
-    from dovet.session import library_path
 
     kit.check_files()
     stored, _ = committed_index(bench, kit)
-    cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
-    runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
-    try:
+
+    def make_flows(runner):
         flows = [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
                           stored=stored[name] if stored else None) for name in bench.cells]
         for flow in flows:
@@ -490,19 +485,10 @@ def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> 
                 flow.refinement_step.missed.extend(
                     (name, entry["verdict"]["text"]) for name, entry in flow.stored["arcs"].items()
                     if entry["verdict"]["left_out"])
+        return flows
 
-        def one(flow):
-            try:
-                sample_runs(flow, grid, direct)
-            finally:
-                runner.release(flow.cell.name)
-
-        with ThreadPoolExecutor(max_workers=len(flows)) as pool:
-            list(pool.map(one, flows))
-    finally:
-        runner.close()
-        if cache:
-            cache.close()
+    flows, _, runner, cache = run_flows(kit, jobs, runs_root, progress, cache_path, make_flows,
+                                        lambda flow: sample_runs(flow, grid, direct))
     return {"flows": flows, "simulations": runner.simulations, "version": runner.version or "",
             "cache": {"hits": cache.hits if cache else 0, "misses": cache.misses if cache else 0},
             "jobs": runner.jobs}

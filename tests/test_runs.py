@@ -213,15 +213,20 @@ def test_state_slowest_at_one_probe_entry_only_joins(runs, probe):
     assert runs.own_covers[(OTHER, arc, "fall")] == (0,)
 
 
+def slower_at(runs, arc, point, positions, rise):
+    """State 0 slowest at 200 ps everywhere but at positions, where state 6 rises in `rise`."""
+    delays = [(100 * PS, 100 * PS)] * 9
+    delays[0] = (200 * PS, 200 * PS)
+    fake_results(runs, arc, point, delays)
+    special = list(delays)
+    special[6] = (rise, 100 * PS)
+    fake_results(runs, arc, point, special, positions=positions)
+
+
 def test_state_slower_off_the_probes_stays_out_at_other_points(runs):
     # a point that is no index point screens the nine probes only
     runs, arc = runs
-    delays = [(100 * PS, 100 * PS)] * 9
-    delays[0] = (200 * PS, 200 * PS)
-    fake_results(runs, arc, OTHER, delays)
-    special = list(delays)
-    special[6] = (300 * PS, 100 * PS)
-    fake_results(runs, arc, OTHER, special, positions=[OFF_PROBE])
+    slower_at(runs, arc, OTHER, [OFF_PROBE], 300 * PS)
     runs.choose_cover(OTHER, arc)
     assert runs.own_covers[(OTHER, arc, "rise")] == (0,)
 
@@ -333,14 +338,8 @@ def test_state_the_lattice_catches_joins_the_cover_at_every_point(runs):
     # cover there and is carried to the other point, whose probes never see it
     runs, arc = runs
     between = next(position for position in runs.lattice[arc] if position not in runs.probes[arc])
-    delays = [(100 * PS, 100 * PS)] * 9
-    delays[0] = (200 * PS, 200 * PS)
-    fake_results(runs, arc, INDEX, delays)
-    fake_results(runs, arc, OTHER, delays)
-    special = list(delays)
-    special[6] = (203 * PS, 100 * PS)
-    fake_results(runs, arc, INDEX, special, positions=[between])
-    fake_results(runs, arc, OTHER, special, positions=[between])
+    for point in (INDEX, OTHER):
+        slower_at(runs, arc, point, [between], 203 * PS)
     runs.screen([INDEX], [arc])
     runs.screen([OTHER], [arc])
     assert runs.covers[(INDEX, arc, "rise")] == (0, 6)
@@ -358,12 +357,7 @@ def test_state_slowest_only_at_a_judged_centre_is_not_run_there(runs):
     runs, arc = runs
     centre = (canonical(math.sqrt(SLEWS[0] * SLEWS[1])), canonical(math.sqrt(LOADS[0] * LOADS[1])))
     assert centre not in runs.lattice[arc]
-    delays = [(100 * PS, 100 * PS)] * 9
-    delays[0] = (200 * PS, 200 * PS)
-    fake_results(runs, arc, INDEX, delays)
-    special = list(delays)
-    special[6] = (230 * PS, 100 * PS)
-    fake_results(runs, arc, INDEX, special, positions=[centre])
+    slower_at(runs, arc, INDEX, [centre], 230 * PS)
     runs.screen([INDEX], [arc])
     assert runs.covers[(INDEX, arc, "rise")] == (0,)
     assert [item[2] for item in runs.items(INDEX, arc, [centre])] == [0, 0]
