@@ -432,8 +432,11 @@ def test_state_slower_only_between_the_probes_of_another_point_is_written():
 # Arc bound at the final grid
 # ----------------------------------------------------------------------------
 
-def judged(*cells):
-    """Misses of one arc whose final grid holds the given cells, each a list of (guess, actual)."""
+def judged(*cells, worst=False):
+    """Misses of one arc whose final grid holds the given cells, each a list of (guess, actual).
+
+    With `worst`, the worst error as a multiple of the arc bound instead.
+    """
     from types import SimpleNamespace
 
     from dovet.refine import CellError, Refinement
@@ -441,8 +444,16 @@ def judged(*cells):
     refinement = Refinement(SimpleNamespace(settings=IndexSettings()), [])
     final = [tuple(CellError(0.0, "cell_rise", "tt_025C_1v80", guess, actual) for guess, actual in cell)
              for cell in cells]
-    refinement._judge_final(SimpleNamespace(name="A to X"), final)
-    return refinement.missed
+    figure = refinement._judge_final(SimpleNamespace(name="A to X"), final)
+    return figure if worst else refinement.missed
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_verdict_worst_is_the_largest_multiple_of_the_arc_bound(order):
+    # 3 ps on 100 ps is 0.6 of 5 %; 1.5 ps on 10 ps is 0.75 of the 2 ps floor
+    cells = [[(103e-12, 100e-12)], [(11.5e-12, 10e-12), (10e-12, 10e-12)]]
+    assert judged(*[cells[position] for position in order], worst=True) == pytest.approx(0.75, rel=0, abs=1e-4)
+    assert judged([(112e-12, 100e-12)], worst=True) == pytest.approx(2.4, rel=0, abs=1e-4)
 
 
 @pytest.mark.parametrize("guess, actual, missed", [

@@ -50,15 +50,17 @@ The commands of `dovet` are listed below.
 | `dovet sweep --ci-sample` | the held-out gate on every fourth point of each line and its last (at least six points a line), the five entries of each table only, no library |
 | `dovet sweep --signoff FILE --limits FILE` | where the sweep writes its signoff configuration, and the locked limits that it includes (default `signoff/sky130-sweep.toml` and `signoff/sky130.limits.toml`) |
 
-## 4. Sign-off
+## 4. Index and side states
 
 Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the axes of every arc, its carried states by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model files and netlist (not their paths), the header values used, the ngspice version string, the deck template and the code that renders, measures, screens and refines, the index settings with the model section and ngspice options, and the list of points. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
-
-`signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
 
 A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
 
 A state that is slower than the cover only between the screening entries of a point is never run there, so its table is written low without an error. No screen can see such a state, and only signoff's items between grid points judge such an entry. `tests/test_refinement.py` holds three such cases as listed misses (row `dovet:between_lattice`).
+
+## 5. Sign-off
+
+`signoff run signoff/sky130.toml` judges the written libraries: OpenSTA and Yosys read them, their delays and slews are compared with fresh ngspice runs, and the tables are compared with the kit's own at the corners where the kit ships one. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
 
 Signoff runs the side states at its sample points but passed tables below the slowest of them (row `dovet:tool:side_state`), so CI reads its arcs items again:
 
@@ -72,7 +74,7 @@ The planted faults of the project are `[[fault]]` entries of `signoff/sky130.tom
 
 Each table's slew axis ends 10 % past the kit's default_max_transition. Every library keeps default_max_transition and a max_capacitance on each output, so OpenSTA reports a net whose slew would leave the tables as a violation of `report_check_types -max_slew -violators`. `report_checks` alone extrapolates past the axis without a message. `tests/test_slew_guard.py` shows the violation on the library written at tt_n40C_1v20.
 
-## 5. Sweep and fits
+## 6. Sweep and fits
 
 `dovet sweep` runs the lines of the configuration's `[sweep]` table in one pool of ngspice workers and writes one library per point under `build/sweep/lib`. The default sky130 lines are listed in the table below. The T lines run at the header's nom_voltage and at 1.20 V, and the V line at 25 C.
 
@@ -84,7 +86,7 @@ Each table's slew axis ends 10 % past the kit's default_max_transition. Every li
 
 The points -55 C and 150 C at 1.80 V lie outside the model range. They are run, and their libraries, report rows and log say "extrapolated" with the temperature. They enter no fit.
 
-Every cell and arc keeps one index for the whole sweep. Refinement is judged at the sweep's fastest and slowest points, and the fit reads the written libraries back and refuses one whose index differs. Every delay table entry is fitted by least squares on each line with a polynomial in T or V. The order is chosen once for each arc and line, from the paper's form (first order on a T line, D(T) = alpha0 T + alpha1, and second order on the V line, D(V) = beta0 V^2 + beta1 V + beta2) up to the third order. The fitted model takes the lowest order whose leave-one-out error is within half the bound (2.5 % or 1 ps, whichever is larger) at every interior fit point and every entry of both delay tables. Each interior point is left out in turn and predicted by the fit of the others. End points are always fitted and never left out, because predicting one is an extrapolation. When no order passes, the third order is taken and the held-out gate decides. The held-out points play no part in the choice. A line needs six points, which the third order needs with one point left out and one to spare.
+Every cell and arc keeps the index of Section 4 for the whole sweep, and the fit reads the written libraries back and refuses one whose index differs. Every delay table entry is fitted by least squares on each line with a polynomial in T or V. The order is chosen once for each arc and line, from the paper's form (first order on a T line, D(T) = alpha0 T + alpha1, and second order on the V line, D(V) = beta0 V^2 + beta1 V + beta2) up to the third order. The fitted model takes the lowest order whose leave-one-out error is within half the bound (2.5 % or 1 ps, whichever is larger) at every interior fit point and every entry of both delay tables. Each interior point is left out in turn and predicted by the fit of the others. End points are always fitted and never left out, because predicting one is an extrapolation. When no order passes, the third order is taken and the held-out gate decides. The held-out points play no part in the choice. A line needs six points, which the third order needs with one point left out and one to spare.
 
 The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger. The paper's form is fitted and judged beside the chosen order as a study, and the report gives both, but only the chosen order is gated.
 
@@ -102,6 +104,6 @@ signoff run signoff/sky130-sweep.toml
 
 Results are cached in SQLite under `build/cache`. The key is the SHA-256 of three parts. The first is the environment: the content of every model file that the decks include, ngspice's init file and the modules it loads, libngspice itself, the deck template and the code that renders the decks and measures the runs. The second is the harness of the cell and model section (models, netlist, options and the fixed deck lines). The third is every value of the request (temperature, supply, ramps, window, side pins, loads, thresholds, edges and samples), but not its context label, which only names the run. The deck is rendered from these parts alone, so equal keys give equal decks. Lookups take 500 keys a query. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
 
-## 6. Reports
+## 7. Reports
 
 `reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of a CI run on 2 cores before and after the covering states, with the index and the covering states of every arc, and names the commits and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
