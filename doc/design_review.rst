@@ -362,12 +362,12 @@ The findings below were made with the default sweep of ``reports/sweep.md``: ``d
    * - W1
      - The full-cache rerun of finding S2 built the deck of every request to key it and looked every key up in a query of its own. After the change to runs of one input edge the sweep holds 840,682 requests, so the deck text alone, at 0.32 ms a key (finding S2), would have cost about 270 s.
      - medium
-     - A key is the SHA-256 of the environment, the digest of the harness's fixed deck parts and the text of every value of the request but its context label. The deck is rendered from exactly these, by code that is part of the environment, so equal keys still give equal decks. Lookups take 500 keys a query, the tables of an arc are assembled in one pass over its grid, and the parts of a request that stay fixed for a state, a point or a section are kept. The keys in several processes are dropped. The rerun then took 147.2 s at commit 689f54a, still past its minute: in the profile, keys took 27 % (mostly the text of the values), lookups 12 % (half of it JSON decoding), building the requests 18 %, refinement at the two index points 21 % and the table assembly 7 %. cache.py is part of the key, so a cheaper key form needs a fresh sweep of 144 minutes, and the row ``dovet:sweep_rerun`` stands with these figures.
+     - A key is the SHA-256 of the environment, the digest of the harness's fixed deck parts and the text of every value of the request but its context label. The deck is rendered from exactly these, by code that is part of the environment, so equal keys still give equal decks. Lookups take 500 keys a query, the tables of an arc are assembled in one pass over its grid, and the parts of a request that stay fixed for a state, a point or a section are kept. The keys in several processes are dropped. The rerun then took 147.2 s at commit 689f54a, still past its minute: in the profile, keys took 27 % (mostly the text of the values), lookups 12 % (half of it JSON decoding), building the requests 18 %, refinement at the two index points 21 % and the table assembly 7 %. cache.py is part of the key, so a cheaper key form needs a fresh sweep of 144 minutes, and the row ``dovet:sweep_rerun`` stood with these figures. With the covering states the sweep holds 353,763 requests, and the full-cache rerun took 39.0 s at commit 9aab713 (``reports/sweep.md``), so the row is gone.
      - ``tests/test_cache.py`` (each value of a request changes its key, the context label and the order of a dictionary do not, another model section or option changes it, lookups over more than one query with keys absent), ``tests/test_runs.py`` (the tables of one pass equal the figure of every entry on a table whose entries all differ, with the slowest state first and last, and a missing run fails) and the full-cache rerun of ``reports/sweep.md`` with 0 misses.
    * - W2
      - The default sweep with an empty cache took 840,682 runs of one input edge and 144.2 minutes on 8 cores, against 45 minutes. a222oi_1 took 733,716 runs, and its table fill at the 68 points of the tt section alone was one list of 581,434 runs, about 8,550 a point against the 750 of the plan, because the screen keeps nearly every fall-output state (finding C2).
      - high
-     - None within the screen as planned. The row ``dovet:sweep_time`` stands with these figures. The sign-off of the 69 libraries took 3.5 minutes on 8 cores at commit 689f54a, and 3.4 minutes at commit ef1eb74, against its 20, so its budget is met with room.
+     - None within the screen as planned. With the covering states of finding 33 and the committed index the same sweep took 353,763 runs and 45.8 minutes at commit 9aab713, still past its 45, and the row ``dovet:sweep_time`` stands with that figure. The sign-off of the 69 libraries took 3.5 minutes on 8 cores at commit 689f54a, and 3.4 minutes at commit ef1eb74, against its 20, so its budget is met with room.
      - ``reports/sweep.md`` (runs per cell, wall times and the aims).
 
 10. Findings of the review of the third change
@@ -388,7 +388,7 @@ The findings below come from the review of the plan as changed to covering state
      - The screen kept every state within 2 % or 1 ps of the largest at any screening entry, so states that lie close together were all kept. At the four locked corners the fall-output states of a222oi_1 all lie within 2 % at the largest load, so 7 to 9 of 9 were kept, and every judged cell centre of the index points ran every state: 59,470 CI runs for a222oi_1, 67,694 in all, and ``.ci/run`` took 47.2 minutes on 2 cores at commit 52d5291.
      - high
      - Every entry of a point runs, per output edge, the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The screening entries are the nine probes at every point and a 5 by 5 lattice of the first index at the index points. Judged cell centres run the covering states, and a state in the cover of an index point joins the cover of its arc and output edge at every point.
-     - ``tests/test_runs.py``: nine states within the margin give the slowest alone, a state slowest at one entry only joins, delay and slew covered by two states keep both in both orders, a state that the lattice catches at an index point is carried to the other point, a state slowest only at a judged centre off the lattice is not run there, and an index point whose cover leaves the committed states fails. ``tests/test_refinement.py``: the four items of the first landing are covered by their slower state alone at every point. A state that is slower than the cover only between the screening entries is never run there, which no screen can see. Three such cases stand in ``tests/test_refinement.py`` as listed misses (row ``dovet:between_lattice``), and only signoff's items between grid points judge such an entry. The runs are in ``reports/ci_benchmark.md``.
+     - ``tests/test_runs.py``: nine states within the margin give the slowest alone, a state slowest at one entry only joins, delay and slew covered by two states keep both in both orders, a state that the lattice catches at an index point is carried to the other point, a state slowest only at a judged centre off the lattice is not run there, and an index point whose cover leaves the committed states fails. ``tests/test_refinement.py``: the four items of the first landing are covered by their slower state alone at every point. A state that is slower than the cover only between the screening entries is never run there, which no screen can see. Three such cases stand in ``tests/test_refinement.py`` as listed misses (row ``dovet:between_lattice``), and only signoff's items between grid points judge such an entry. The runs of CI are in ``reports/ci_benchmark.md``. The default sweep on the committed index took 353,763 runs and 45.8 minutes on 8 cores at commit 9aab713, against 840,682 runs and 144.2 minutes at commit da2b7bc, its sign-off gave SIGNOFF PASS, and the side-state check found 0 of 2760 delay items below the slowest state (``reports/sweep.md``).
    * - 34
      - The index points are the fastest and slowest of the points run, so an index file decided by ``dovet sweep`` (tt_025C_1v95 and tt_n40C_1v20) did not match ``dovet run`` at the four corners. A digest over libngspice's bytes and absolute model paths refused the file on another machine, and one without default_max_transition kept stale axes after a header change.
      - high

@@ -198,7 +198,9 @@ class Refinement:
                                             f"(interpolated {error.guess}, simulated {error.actual})")
             return value
 
-        worst = max((excess(error) for errors in final for error in errors), default=0.0)
+        if not final:
+            raise CharacterisationError(f"{arc.name}: the final grid holds no cell to judge")
+        worst = max(excess(error) for errors in final for error in errors)
         missing = [max(errors, key=excess) for errors in final if max(excess(error) for error in errors) > 1.0]
         if not missing:
             return round(worst, 4)

@@ -456,6 +456,13 @@ def test_verdict_worst_is_the_largest_multiple_of_the_arc_bound(order):
     assert judged([(112e-12, 100e-12)], worst=True) == pytest.approx(2.4, rel=0, abs=1e-4)
 
 
+def test_final_grid_without_a_cell_fails():
+    from dovet.errors import CharacterisationError
+
+    with pytest.raises(CharacterisationError, match="no cell to judge"):
+        judged()
+
+
 @pytest.mark.parametrize("guess, actual, missed", [
     (104.9e-12, 100e-12, False), (105.1e-12, 100e-12, True),       # 5 %
     (95.1e-12, 100e-12, False), (94.9e-12, 100e-12, True),

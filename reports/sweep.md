@@ -4,21 +4,21 @@
 
 ## 1. Runs
 
-Both runs were `dovet sweep --jobs 8 --quiet` on 8 cores. The first ran at commit da2b7bc with an empty cache, and the second at commit ef1eb74 with the cache that the first had filled. The cache key covers the harness, every value of a run's request and the code that renders and measures the decks, so the second run could take a result only where these were unchanged. The figures of both runs are given in the table below. During the first run the 8 cores were shared only with about two minutes of unit tests on one core, and its 8 lanes used 785 % of a core on average (GNU time). The second run wrote the same 69 library files as the first, byte for byte (diff -r). The second run and the sign-off of Section 7 ran on an otherwise idle machine. The fit code is not part of the cache key, so the second run fitted the first run's results with the orders of Section 3.
+Both runs were `dovet sweep --jobs 8 --quiet` on 8 cores. The first ran at commit 9aab713 with an empty cache, and the second at commit 9aab713 with the cache that the first had filled. The cache key covers the harness, every value of a run's request and the code that renders and measures the decks, so the second run could take a result only where these were unchanged. The figures of both runs are given in the table below. Both runs read the committed index configs/index/sky130.json, so neither refined, and every entry ran its covering states. During the first run the 8 cores were shared only with less than a minute of unit tests on one core. The second run wrote the same 69 library files as the first, byte for byte (diff -r), and it and the sign-off of Section 7 ran on an otherwise idle machine. Before the covering states, the same sweep took 840,682 runs (733,716 of them a222oi_1) and 144.2 minutes with an empty cache at commit da2b7bc, and 138.3 s with a full cache at commit ef1eb74, as the earlier edition of this report gave them.
 
 | Run | ngspice runs | Cache hits | Cache misses | Wall time |
 |---|---|---|---|---|
-| empty cache | 840682 | 0 | 840682 | 144.2 min |
-| full cache | 0 | 840682 | 0 | 138.3 s |
+| empty cache | 353763 | 0 | 353763 | 45.8 min |
+| full cache | 0 | 353763 | 0 | 39.0 s |
 
-The ngspice runs of the first run per cell are listed in the next table, held-out runs included, with the fastest and slowest points at which refinement judged each cell's index. The fits, residuals and held-out errors below are those of the second run, which took every result of the first from the cache.
+The ngspice runs of the first run per cell are listed in the next table, held-out runs included, with the index points of each cell's index, at which every state runs on the 5 by 5 lattice. The fits, residuals and held-out errors below are those of the second run, which took every result of the first from the cache.
 
 | Cell | ngspice runs | Index points |
 |---|---|---|
-| sky130_fd_sc_hd__inv_1 | 30510 | tt_025C_1v95 and tt_n40C_1v20 |
-| sky130_fd_sc_hd__buf_1 | 17634 | tt_025C_1v95 and tt_n40C_1v20 |
-| sky130_fd_sc_hd__nand2_1 | 58822 | tt_025C_1v95 and tt_n40C_1v20 |
-| sky130_fd_sc_hd__a222oi_1 | 733716 | tt_025C_1v95 and tt_n40C_1v20 |
+| sky130_fd_sc_hd__inv_1 | 29520 | tt_025C_1v95 and tt_n40C_1v20 |
+| sky130_fd_sc_hd__buf_1 | 17100 | tt_025C_1v95 and tt_n40C_1v20 |
+| sky130_fd_sc_hd__nand2_1 | 56938 | tt_025C_1v95 and tt_n40C_1v20 |
+| sky130_fd_sc_hd__a222oi_1 | 250205 | tt_025C_1v95 and tt_n40C_1v20 |
 
 ## 2. Points
 
@@ -112,7 +112,7 @@ The coefficients of every arc at the centre entry of its first index are listed 
 | a222oi_1 | C2 to Y | cell_rise | 90.8295 | 4.6951 | t_low | 3 | -0.00035656, 0.098109, -12.099, 1224.3 | ps/C^3, ps/C^2, ps/C, ps | -7.3962, 1315.5 | yes |
 | a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | t_nominal | 3 | -1.0411e-07, 1.1571e-05, 0.064229, 70.295 | ps/C^3, ps/C^2, ps/C, ps | 0.064198, 70.305 | yes |
 | a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | v_reference | 3 | -83.697, 496.25, -1030.6, 807.28 | ps/V^3, ps/V^2, ps/V, ps | 69.397, -308.39, 401.93 | yes |
-| a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | 2.4626e-08, -0.00014517, 0.085968, 148.53 | ps/C^3, ps/C^2, ps/C, ps | 0.07388, 148.41 | yes |
+| a222oi_1 | C2 to Y | cell_fall | 90.8295 | 4.6951 | t_low | 3 | 6.9957e-08, -0.00015313, 0.086275, 148.54 | ps/C^3, ps/C^2, ps/C, ps | 0.073972, 148.4 | yes |
 | buf_1 | A to X | cell_rise | 90.8295 | 7.52 | t_nominal | 3 | -1.3773e-07, 0.00026062, -0.10154, 127.71 | ps/C^3, ps/C^2, ps/C, ps | -0.080731, 127.87 | yes |
 | buf_1 | A to X | cell_rise | 90.8295 | 7.52 | v_reference | 3 | -295.65, 1738.1, -3505, 2527.2 | ps/V^3, ps/V^2, ps/V, ps | 230.26, -953.87, 1095.4 | yes |
 | buf_1 | A to X | cell_rise | 90.8295 | 7.52 | t_low | 3 | -6.0785e-05, 0.018159, -2.6147, 414.15 | ps/C^3, ps/C^2, ps/C, ps | -1.6912, 430.95 | yes |
@@ -216,15 +216,15 @@ The gate passed over 30 of 30 fits of the fitted model (10 on t_nominal, 10 on v
 
 ## 7. Sign-off
 
-`signoff run signoff/sky130-sweep.toml` judged the 69 libraries of the rerun at commit ef1eb74, on 8 cores, in 3.4 minutes. Its verdict was SIGNOFF PASS. Its checks are listed in the table below with their items and the seconds that each reported.
+`signoff run signoff/sky130-sweep.toml` judged the 69 libraries of the rerun at commit 9aab713, on 8 cores, in 2.5 minutes. Its verdict was SIGNOFF PASS. Its checks are listed in the table below with their items and the seconds that each reported.
 
 | Check | Status | Items | Seconds |
 |---|---|---|---|
-| lock | pass | 1 | 0.0 |
-| logic | pass | 276 | 80.3 |
+| lock | pass | 1 | 1.1 |
+| logic | pass | 276 | 59.1 |
 | liberty | pass | 1104 | 15.5 |
-| arcs | pass | 7416 | 195.6 |
-| reference | pass | 3 | 64.0 |
+| arcs | pass | 7416 | 145.0 |
+| reference | pass | 3 | 46.5 |
 | spec | n/a | 0 | 0.0 |
 | rebuilt | n/a | 0 | 0.0 |
 | goals | n/a | 0 | 0.0 |
@@ -244,9 +244,9 @@ The aims of the default sweep of four cells on 8 cores are compared with these r
 
 | Step | Measured | Aim | Met |
 |---|---|---|---|
-| empty-cache sweep | 144.2 min | 45 min | no |
-| full-cache sweep | 138.3 s | 60 s | no |
-| sign-off of every library | 3.4 min | 20 min | yes |
+| empty-cache sweep | 45.8 min | 45 min | no |
+| full-cache sweep | 39.0 s | 60 s | yes |
+| sign-off of every library | 2.5 min | 20 min | yes |
 
 ## 8. Sample libraries
 
