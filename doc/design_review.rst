@@ -388,7 +388,7 @@ The findings below come from the review of the plan as changed to covering state
      - The screen kept every state within 2 % or 1 ps of the largest at any screening entry, so states that lie close together were all kept. At the four locked corners the fall-output states of a222oi_1 all lie within 2 % at the largest load, so 7 to 9 of 9 were kept, and every judged cell centre of the index points ran every state: 59,470 CI runs for a222oi_1, 67,694 in all, and ``.ci/run`` took 47.2 minutes on 2 cores at commit 52d5291.
      - high
      - Every entry of a point runs, per output edge, the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The screening entries are the nine probes at every point and a 5 by 5 lattice of the first index at the index points. Judged cell centres run the covering states, and a state in the cover of an index point joins the cover of its arc and output edge at every point.
-     - ``tests/test_runs.py``: nine states within the margin give the slowest alone, a state slowest at one entry only joins, delay and slew covered by two states keep both in both orders, a state that the lattice catches at an index point is carried to the other point, a state slowest only at a judged centre off the lattice is not run there, and an index point whose cover leaves the committed states fails. ``tests/test_refinement.py``: the four items of the first landing are covered by their slower state alone at every point. A state that is slower than the cover only between the screening entries is never run there, which no screen can see. Three such cases stand in ``tests/test_refinement.py`` as listed misses (row ``dovet:between_lattice``), and only signoff's items between grid points judge such an entry. The runs of CI are in ``reports/ci_benchmark.md``. The default sweep on the committed index took 353,763 runs and 45.8 minutes on 8 cores at commit 9aab713, against 840,682 runs and 144.2 minutes at commit da2b7bc, its sign-off gave SIGNOFF PASS, and the side-state check found 0 of 2760 delay items below the slowest state (``reports/sweep.md``).
+     - ``tests/test_runs.py``: nine states within the margin give the slowest alone, a state slowest at one entry only joins, delay and slew covered by two states keep both in both orders, a state that the lattice catches at an index point is carried to the other point, a state slowest only at a judged centre off the lattice is not run there, and an index point whose cover leaves the committed states fails. ``tests/test_refinement.py``: the four items of the first landing are covered by their slower state alone at every point. A state that is slower than the cover only between the screening entries is never run there, which no screen can see. Three such cases stand in ``tests/test_refinement.py`` as listed misses (row ``dovet:between_lattice``), and only signoff's items between grid points judge such an entry. On 2 cores the CI characterisation took 21,699 runs (a222oi_1 15,667) and 10.7 minutes, and ``.ci/run`` 20.6 minutes, at commit 7ae1ace (``reports/ci_benchmark.md``), past the aims of 16,000 and 12,000 runs (row ``dovet:ci_budget``). The default sweep on the committed index took 353,763 runs and 45.8 minutes on 8 cores at commit 9aab713, against 840,682 runs and 144.2 minutes at commit da2b7bc, its sign-off gave SIGNOFF PASS, and the side-state check found 0 of 2760 delay items below the slowest state (``reports/sweep.md``).
    * - 34
      - The index points are the fastest and slowest of the points run, so an index file decided by ``dovet sweep`` (tt_025C_1v95 and tt_n40C_1v20) did not match ``dovet run`` at the four corners. A digest over libngspice's bytes and absolute model paths refused the file on another machine, and one without default_max_transition kept stale axes after a header change.
      - high

@@ -149,7 +149,7 @@ def main(argv=None) -> int:
         "",
         "## 1. Runs",
         "",
-        f"Each run was `taskset -c CORES bash .ci/run` on a fresh clone of {names}, "
+        (f"Each run was `taskset -c CORES bash .ci/run` on a fresh clone of {names}, "
         f"with an empty HOME and an empty result cache (report.json gives 0 cache hits), so every deck was simulated. "
         f"The machine has {os.cpu_count()} cores, and each run was held to {cores} of them "
         + (f"(cores {before_cores} for commit {before['commit']} and {arguments.cores} for commit {after['commit']}). "
@@ -157,7 +157,7 @@ def main(argv=None) -> int:
         + (f"{arguments.note} " if arguments.note else "")
         + ("A run of the earlier commit simulated both input edges of a side state in one ngspice run, and a run of "
            "the later one simulates the one input edge whose output edge it serves, so the transient analyses "
-           "compare the two." if before and before["single_edge"] != after["single_edge"] else ""),
+           "compare the two." if before and before["single_edge"] != after["single_edge"] else "")).rstrip(),
         "",
         "## 2. Figures",
         "",
