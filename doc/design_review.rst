@@ -267,7 +267,7 @@ The same review drew mutants of commit a7d5d4a at random, and two of them surviv
      - A state 12 % faster than the slowest at both index points is skipped at 125 C and 1.20 V, where it is 5 % slower, and the table is written 4.8 % low.
      - medium
      - Every state runs at the nine probe entries of every point (first, middle and last slew by first, middle and last load of the first index), and at the index points also at every cell centre that refinement judges. The other entries of a point run, per output edge, the states within 2 % or 1 ps of the slowest at one of its probe entries. Every library of the sweep is signed off too: ``dovet sweep`` writes ``signoff/sky130-sweep.toml`` with every point as a corner, and the side-state check reads every delay item of that sign-off.
-     - ``tests/test_runs.py``: the case of this finding, where the state is now run at the far point and its 210 ps lands in the table, the margin just inside and just past 2 % and 1 ps in both orders, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``. At the 69 points of the default sweep, ``signoff run signoff/sky130-sweep.toml`` and the side-state check on its report, run at commit 689f54a and again at commit ef1eb74 on the libraries of ``reports/sweep.md``, gave SIGNOFF PASS and no delay item below the slowest side state both times, and the later run gives the figures of Section 7 of that report.
+     - ``tests/test_runs.py``: the case of this finding, where the state is in the far point's own cover and its 210 ps lands in the table, a state slowest at one probe entry only, a state slowest on one output edge and fastest on the other, and an entry with no states. The screen itself was replaced by the covering states of finding 33, whose margin of 1 % or 0.3 ps is tested just inside and just past there. At the locked corners the side-state check reads every delay item of signoff's report in ``.ci/run``. At the 69 points of the default sweep, ``signoff run signoff/sky130-sweep.toml`` and the side-state check on its report, run at commit 689f54a and again at commit ef1eb74 on the libraries of ``reports/sweep.md``, gave SIGNOFF PASS and no delay item below the slowest side state both times, and the later run gives the figures of Section 7 of that report.
    * - 24
      - With a state S1 = S0 (0.99 + 0.0008 max(T - 25, 0)), the CI sample fitted S0 and judged max(S0, S1), so 122.5 C gave 1.27 times the bound, and the fit was listed for the full sweep too, where it gave 0.30 times. A bump in S1 hides a miss the other way.
      - medium
@@ -327,7 +327,7 @@ The findings below were made with ``dovet run`` of the default bench on 8 lanes 
      - A screen on delay alone kept a state out of the grid entries whose output slew was the largest at the probe entries. The slew table, which takes the largest slew over the states run at an entry, then held every state at the probe entries and cell centres and fewer elsewhere, so refinement took A1 to Y and A2 to Y of a222oi_1 to 15 by 15 points and still left both out of the libraries (fall_transition at tt_100C_1v80 interpolated 161.4 ps against 181.3 ps, 100 of 196 cells past the arc bound).
      - high
      - A state joins the screen when its delay or its output slew is within 2 % or 1 ps of the largest at a screening entry. At the index points the judged cell centres, which run every state, screen as the probe entries do. The same run then kept 9 by 7 to 13 by 11 points on every a222oi_1 arc and left no arc out.
-     - ``tests/test_runs.py`` (the state of the largest slew joins the screen in both orders, a state slowest at a judged centre joins the screen of its own point and edge only) and ``dovet run`` of the default bench with no arc left out.
+     - ``tests/test_runs.py`` (the state of the largest slew joins the cover in both orders) and ``dovet run`` of the default bench with no arc left out. Since finding 33 the judged centres run the covering states, and a state that the lattice of an index point catches joins the cover at every point.
    * - C2
      - On a222oi_1 the screen keeps nearly every state. At the probe entries of the largest load (44.09 fF) every fall-output state lies within 2 % of the slowest at every corner, so the screen of the fall output holds 7 to 9 of the 9 states, and the rise output 3 to 5. Every state at every judged cell centre of the two index points adds 720 cells x 9 states x 2 edges x 2 points, or 25,920 runs. The CI characterisation of the four cells took 67,694 runs of one input edge (a222oi_1 59,470), against 31,712 runs of two input edges before, so the transients fell by none.
      - high
