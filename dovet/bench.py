@@ -98,10 +98,6 @@ def config_label(bench: Bench) -> str:
     return "" if bench.source == EMBEDDED else bench.source
 
 
-def index_command(bench: Bench) -> str:
-    return " ".join(word for word in (index_file.COMMAND, config_label(bench)) if word)
-
-
 def committed_index(bench: Bench, kit) -> tuple[dict | None, dict]:
     """Cells of the bench's committed index, None where it has none, and the digest parts of this bench."""
     parts = index_file.digest_parts(kit, bench, search_points(bench, kit), index_file.ngspice_version())
@@ -113,14 +109,15 @@ def committed_index(bench: Bench, kit) -> tuple[dict | None, dict]:
     missing = [name for name in bench.cells if name not in cells]
     if missing:
         raise index_file.IndexFileError(f"{path} holds no index of {', '.join(missing)}; run "
-                                        f"`{index_command(bench)}`")
+                                        f"`{index_file.command_text(config_label(bench))}`")
     log.info("committed index %s", path)
     return cells, parts
 
 
-def write_index(bench: Bench, kit, flows, parts: dict, path: Path) -> Path:
-    data = index_file.render(config_label(bench), index_command(bench), parts, index_file.ngspice_version(),
-                             search_points(bench, kit), {flow.cell.name: flow.index_entry() for flow in flows})
+def write_index(bench: Bench, search, flows, parts: dict, path: Path) -> Path:
+    label = config_label(bench)
+    data = index_file.render(label, index_file.command_text(label), parts, index_file.ngspice_version(), search,
+                             {flow.cell.name: flow.index_entry() for flow in flows})
     index_file.write(path, data)
     return path
 
@@ -137,7 +134,7 @@ def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), p
         lambda runner: [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
                                  search_points=search) for name in bench.cells],
         lambda flow: flow.build_index())
-    return write_index(bench, kit, flows, parts, target or index_file.locate(bench.source))
+    return write_index(bench, search, flows, parts, target or index_file.locate(bench.source))
 
 
 # ----------------------------------------------------------------------------
@@ -180,7 +177,7 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
 
     outcome.flows = flows
     outcome.index = index_file.locate(index_bench.source) if stored else write_index(
-        index_bench, kit, flows, parts, index_file.build_path(index_bench.source))
+        index_bench, search, flows, parts, index_file.build_path(index_bench.source))
     for models in results:
         for model in models:
             outcome.models.setdefault(model.point.name, []).append(model)

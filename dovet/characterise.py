@@ -140,17 +140,26 @@ class CellFlow:
         log.info("%s: refinement at %s", name, " and ".join(point.name for point in self.state_runs.index_points))
         self.refinement_step.run()
 
+    def take_verdicts(self) -> None:
+        """Arcs that the committed index leaves out, each with the text of its miss."""
+        names = {arc.name for arc in self.arcs}
+        if set(self.stored["arcs"]) != names:
+            raise CharacterisationError(f"{self.cell.name}: the index holds arcs {sorted(self.stored['arcs'])}, the "
+                                        f"cell has {sorted(names)}")
+        for arc in self.arcs:
+            verdict = self.stored["arcs"][arc.name]["verdict"]
+            if verdict["left_out"]:
+                self.refinement_step.missed.append((arc.name, verdict["text"]))
+
     def use_index(self) -> None:
         """Axes, carried states and verdicts of a committed index, and the window slope of every point."""
         self.index.use(self.stored)
         self.index.largest_slews(self.points)
         for arc in self.arcs:
-            entry = self.stored["arcs"][arc.name]
-            record = dict(entry["refinement"])
+            record = dict(self.stored["arcs"][arc.name]["refinement"])
             record["worst"] = CellError(**record["worst"])
             self.refinement_step.refinement[arc] = record
-            if entry["verdict"]["left_out"]:
-                self.refinement_step.missed.append((arc.name, entry["verdict"]["text"]))
+        self.take_verdicts()
 
     def index_entry(self) -> dict:
         """This cell's part of an index file."""

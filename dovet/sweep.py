@@ -482,9 +482,7 @@ def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> 
                           stored=stored[name] if stored else None) for name in bench.cells]
         for flow in flows:
             if flow.stored is not None:
-                flow.refinement_step.missed.extend(
-                    (name, entry["verdict"]["text"]) for name, entry in flow.stored["arcs"].items()
-                    if entry["verdict"]["left_out"])
+                flow.take_verdicts()
         return flows
 
     flows, _, runner, cache = run_flows(kit, jobs, runs_root, progress, cache_path, make_flows,

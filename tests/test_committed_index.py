@@ -145,6 +145,20 @@ def test_index_whose_carried_state_the_arc_lacks_fails(tmp_path):
         again.run()
 
 
+def test_index_without_an_arc_of_the_cell_fails(tmp_path):
+    flow, _, _ = refined()
+
+    def drop(entry):
+        del entry["arcs"]["B2 to Y"]
+
+    stored = stored_entry(flow, tmp_path, drop)
+    again = CellFlow(KIT, A22OI, [OTHER], IndexSettings(), CountingRunner(), stored=stored)
+    with pytest.raises(CharacterisationError, match="the index holds arcs"):
+        again.take_verdicts()
+    with pytest.raises(CharacterisationError, match="the index holds arcs"):
+        again.run()
+
+
 def test_index_of_another_first_index_fails(tmp_path):
     flow, _, _ = refined()
 
