@@ -262,7 +262,7 @@ The same review drew mutants of commit a7d5d4a at random, and two of them surviv
      - inv_1 rise at 1.20 V, 5 ps and 142 fF falls from 6.6 ns at -40 C to 2.2 ns at 125 C, and the paper's linear D(T) over the line's 12 points misses 117.5 C by -18.2 %. At 1.80 V, 1650 ps and 0.5 fF it is 8 to 17 ps off. 19 of 30 fits stood on the list, every one of the 1.20 V line.
      - high
      - Every arc takes on each line the lowest order, from the paper's form up to the third, whose leave-one-out error at the interior fit points is within half the bound at every entry of both delay tables (``fit.choose_order``). The paper's form is fitted and judged beside it as a study, and ``reports/sweep.md`` and ``sweep.json`` give both.
-     - ``tests/test_fit.py`` (a linear series takes the first order and a cubic one the third, an interior point just inside and just past half the bound on the absolute and the relative side and below the line, the worst entry over both tables in both orders, a cubic against hand values, too few points and a value that is no number raise). ``tests/test_sweep.py`` (a T^2 term that the paper's form misses is fitted exactly in the second order). In the default sweep rerun at commit 38015d6 every one of the 30 fits is within the bound, the worst at 0.47 times (nand2_1 B to Y on the V line), while the paper's form misses 19 of 30 (``reports/sweep.md``, Sections 3 to 6).
+     - ``tests/test_fit.py`` (a linear series takes the first order and a cubic one the third, an interior point just inside and just past half the bound on the absolute and the relative side and below the line, the worst entry over both tables in both orders, a cubic against hand values, too few points and a value that is no number raise). ``tests/test_sweep.py`` (a T^2 term that the paper's form misses is fitted exactly in the second order). In the default sweep of ``reports/sweep.md``, run with an empty cache at commit 9aab713, every one of the 30 fits is within the bound, the worst at 0.47 times (nand2_1 B to Y on the V line), while the paper's form misses 19 of 30 (Sections 3 to 6 of that report).
    * - 23
      - A state 12 % faster than the slowest at both index points is skipped at 125 C and 1.20 V, where it is 5 % slower, and the table is written 4.8 % low.
      - medium
@@ -297,7 +297,7 @@ The same review drew mutants of commit a7d5d4a at random, and two of them surviv
      - inv_1 rise at 5 ps and 142 fF on the 12 points of the 1.20 V line: leaving out 125 C misses by 34, 14 and 5.6 % for first to third order, so a leave-one-out over every point finds no order, although the full third-order fit is 0.3 to 0.9 % off at the held-out points. The CI sample kept 3 to 4 points on that line.
      - high
      - Leave-one-out runs at the interior points only, and the third order is taken when none passes. A line needs six points (the third order with one point left out and one to spare), and the CI sample takes every third or every second point of a line where every fourth would keep fewer. Its 1.20 V line keeps 7 points (-40 to 110 C every 30 C, and 125 C). The CI sample so changed took 5408 ngspice runs in 342.9 s on 2 cores with an empty cache at commit 38015d6 (``dovet sweep --ci-sample --jobs 2`` on cores 0 and 1).
-     - ``tests/test_fit.py`` (an exponential whose second order passes at the interior points although leaving out -40 C misses by 1.85 times half the bound, and no end point among the points judged). ``tests/test_sweep.py`` (the CI sample lines of the default bench, every one with six points or more and both ends, the sample rule at 21, 20, 17 and 6 values, and a line of five points refused and one of six taken). In the default sweep at commit 38015d6 the six arcs of a222oi_1 on the 1.20 V line found no order within half the bound, took the third, and passed the held-out gate at 0.27 to 0.28 times the bound.
+     - ``tests/test_fit.py`` (an exponential whose second order passes at the interior points although leaving out -40 C misses by 1.85 times half the bound, and no end point among the points judged). ``tests/test_sweep.py`` (the CI sample lines of the default bench, every one with six points or more and both ends, the sample rule at 21, 20, 17 and 6 values, and a line of five points refused and one of six taken). In the default sweep of ``reports/sweep.md``, run with an empty cache at commit 9aab713, the six arcs of a222oi_1 on the 1.20 V line found no order within half the bound (the third at 1.01 to 1.07 times), took the third, and passed the held-out gate at 0.27 to 0.28 times the bound (Sections 3 and 6 of that report).
    * - 30
      - A signoff configuration that includes the locked limits and gives only the sweep's tt libraries has no library at ss_n40C_1v60, and signoff fails it with nothing judged at that corner. The sweep writes no such configuration at all, so its 68 libraries were never signed off.
      - high
@@ -414,3 +414,58 @@ The findings below come from the review of the plan as changed to covering state
      - medium
      - The candidate uses the reference's index, checked against the reference's digest, and runs the union of both covers at each point and edge.
      - Not built yet: the comparison part and its proofs (``dovet:compare``).
+
+11. Findings of the review of the three repairs
+===============================================
+
+The findings below come from a read of the three repairs from commit a7d5d4a to commit 52d5291 and a random draw of mutants of them, numbered here in the order of that review. None of them changed a figure, but each let a later change pass unseen or let a file say what was not done. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - ``tests/test_sweep_signoff.py`` built the library paths with its own copy of the path pattern, so with ``write_library`` changed to a flat layout and the ``dovet sweep --output`` default moved, every test still passed and ``signoff/sky130-sweep.toml`` named libraries that no sweep writes.
+     - medium
+     - The library writer and the sweep's signoff configuration take their paths from ``liberty.library_path``. ``dovet sweep --signoff-only`` writes the configuration from the configuration's points and the command's own defaults without a run, ``--check`` compares the committed file with it, and ``.ci/run`` runs that check. A sweep that wrote a library elsewhere than the configuration names fails.
+     - ``tests/test_sweep_signoff.py``: the committed file against the check, a changed line and a missing file failing it, a moved ``--output`` failing it, the writer's path equal to ``library_path``, and a sweep that wrote a library elsewhere or not at all.
+   * - 40
+     - An ``arc:`` row excused an absent arc without asking whether refinement left it out, and a row of an arc that is present was never reported.
+     - medium
+     - Built with the committed index of row 34: an absent arc passes only when the index leaves it out and its row lists it, a row of an arc that the index keeps fails, and a row of an arc that its cell lacks fails.
+     - ``tests/test_sweep.py``: an arc left out with and without its row, an absent arc that the index keeps, a row of a kept arc and a row of an arc that the cell lacks.
+   * - 41
+     - A ``fit:`` row whose cell or line is not in the bench was dropped silently where ``dovet sweep`` reads the rows, so a misspelt line name would stay on the list for ever.
+     - medium
+     - ``dovet sweep`` refuses, before any run, every ``fit:`` row whose cell or line and every ``arc:`` row whose cell the configuration does not hold, and names each. Rows of cells that ``--cells`` leaves out are still not that run's to judge.
+     - ``tests/test_sweep.py``: a misspelt line, a cell off the configuration in a fit row and in an arc row, rows of the configuration that pass, and ``dovet sweep`` stopping with the row named before any run.
+   * - 42
+     - A check of a signoff report without ``seconds`` was written as 0.0 s in the sweep report, and the CI benchmark printed "fresh clone" and "empty HOME" as fixed text.
+     - low
+     - A check without its seconds fails the sweep report. ``.ci/run`` writes ``build/ci_start.txt`` (whether a build folder was there, the cores nproc gives, the entries in HOME), and the benchmark states only what that file gives, and checks its cores against ``--cores``.
+     - ``tests/test_sweep.py`` (a check without seconds and one with null seconds) and ``tests/test_benchmark.py`` (the start file read and told, no file telling nothing, garbled lines, a run on other cores than named).
+   * - 43
+     - Four lines said what was not true: a test comment that a lifted table passes alone, the pinned-temperature patch's claim that the cache key comes from the deck text, the comment on the window tolerance that the supply charge is complete (contradicted by row C4), and rows 22 and 29 citing a sweep rerun at a commit that ``reports/sweep.md`` no longer names.
+     - low
+     - Each line says what is true. The lifted table misses every order alone (1.17, 1.17 and 1.18 times half the bound), and the test now asserts those figures.
+     - ``tests/test_fit.py::test_worst_entry_over_both_tables_in_both_orders``. The other three are text.
+   * - 44
+     - ``held_out_runs`` (the largest delay over every state) and ``entry_positions`` with an entry off the library's index had no test.
+     - low
+     - Tests added.
+     - ``tests/test_sweep.py``: two states each slower at some entries, in both orders, on both delay tables at two points, an arc that refinement left out neither run nor stored, and an entry within and past the relative tolerance of 1e-6 and off either axis.
+   * - 45
+     - The split condition ``ratio > 1.0`` of ``refine.py`` changed to ``> 2.0`` passed every fast test, because the nearest test allowed a worst of 2 half bounds, which is the whole arc bound.
+     - medium
+     - A case whose centre errors lie between 1 and 2 half bounds on the first grid (1.37 times measured) must grow the slew axis and end within 1.0.
+     - ``tests/test_refinement.py::test_cell_under_twice_the_refine_bound_is_split``, which fails with the change applied to a copy of the package (7 slew points, none added).
+   * - 46
+     - The 16 tests that read ``build/lib`` or ``build/report.json`` gave fixture errors and a ``FileNotFoundError`` in a clone where ``dovet run`` had not run.
+     - low
+     - They fail, each with a message that names the file and ``dovet run``, and Section 2 of the README names the tests that read ``build/``.
+     - Run in a copy without ``build/``: 16 failed and 0 errors, each naming ``dovet run``.

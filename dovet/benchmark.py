@@ -19,6 +19,8 @@ AIM_STEP_MINUTES  = 10
 AIM_TOTAL_MINUTES = 30
 AIM_CORE_SECONDS  = 0.05
 
+START_KEYS = ("build_before", "cores", "home_entries")
+
 
 def read_times(path: Path) -> dict:
     times = {}
@@ -33,9 +35,40 @@ def read_times(path: Path) -> dict:
     return times
 
 
+def read_start(path: Path) -> dict:
+    """What a run started from, as .ci/run wrote it; empty when the run wrote no such file."""
+    if not path.exists():
+        return {}
+    start = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" ")
+        if name not in START_KEYS or name in start or not value.strip().isdigit():
+            raise SystemExit(f"benchmark: garbled line in {path}: {line!r}")
+        start[name] = int(value)
+    return start
+
+
+def start_text(run: dict) -> str:
+    """A sentence of what the run's start file gives, or nothing."""
+    start = run["start"]
+    facts = []
+    if "cores" in start:
+        facts.append(f"on {start['cores']} cores as nproc gave them in the run")
+    if "home_entries" in start:
+        facts.append("with an empty HOME" if start["home_entries"] == 0 else
+                     f"with {start['home_entries']} entries in HOME")
+    if "build_before" in start:
+        facts.append("in a clone with no build folder before it" if start["build_before"] == 0 else
+                     "in a clone that held a build folder before it")
+    return f"The run of commit {run['commit']} ran {', '.join(facts)}." if facts else ""
+
+
 def measure(clone: Path, cores: int) -> dict:
     """Figures of one finished .ci/run in its clone."""
     times = read_times(clone / "build" / "ci_times.txt")
+    start = read_start(clone / "build" / "ci_start.txt")
+    if "cores" in start and start["cores"] != cores:
+        raise SystemExit(f"benchmark: the run had {start['cores']} cores, but --cores names {cores}")
     report = json.loads((clone / "build" / "report.json").read_text())
     hits = report.get("cache", {}).get("hits")
     if hits is None:
@@ -63,7 +96,8 @@ def measure(clone: Path, cores: int) -> dict:
                             capture_output=True, text=True, check=True).stdout.strip()
     runs = report["simulations"]
     seconds = report["seconds"]
-    return {"commit": commit, "single_edge": single.pop(), "times": times, "report": report, "timing": timing,
+    return {"commit": commit, "single_edge": single.pop(), "times": times, "start": start, "report": report,
+            "timing": timing,
             "runs": runs, "seconds": seconds, "core_per_run": seconds * cores / runs,
             "transients": timing["transients"], "core_per_transient": seconds * cores / timing["transients"],
             "sample_runs": sample_runs, "sample_hits": sample_hits}
@@ -149,11 +183,12 @@ def main(argv=None) -> int:
         "",
         "## 1. Runs",
         "",
-        (f"Each run was `taskset -c CORES bash .ci/run` on a fresh clone of {names}, "
-        f"with an empty HOME and an empty result cache (report.json gives 0 cache hits), so every deck was simulated. "
-        f"The machine has {os.cpu_count()} cores, and each run was held to {cores} of them "
+        (f"The runs are `bash .ci/run` at {names}, each in a clone of its own. Each report.json gives 0 cache "
+        f"hits, so every deck was simulated. The machine has {os.cpu_count()} cores, and each run was held to "
+        f"{cores} of them "
         + (f"(cores {before_cores} for commit {before['commit']} and {arguments.cores} for commit {after['commit']}). "
            if before else f"(cores {arguments.cores}). ")
+        + "".join(f"{text} " for text in (start_text(run) for run in runs) if text)
         + (f"{arguments.note} " if arguments.note else "")
         + ("A run of the earlier commit simulated both input edges of a side state in one ngspice run, and a run of "
            "the later one simulates the one input edge whose output edge it serves, so the transient analyses "

@@ -43,6 +43,11 @@ def main(argv=None) -> int:
                        help="signoff configuration written for every library of the sweep")
     sweep.add_argument("--limits", default="signoff/sky130.limits.toml",
                        help="locked limits file that the signoff configuration includes")
+    sweep.add_argument("--signoff-only", action="store_true",
+                       help="write the signoff configuration of the sweep's libraries and run nothing")
+    sweep.add_argument("--check", action="store_true",
+                       help="with --signoff-only, compare the signoff configuration with the generator's output "
+                            "and write nothing")
     sweep.add_argument("--quiet", action="store_true", help="no progress bar")
     sweep.add_argument("--no-cache", action="store_true", help="simulate every deck again")
 
@@ -149,6 +154,11 @@ def command_sweep(arguments) -> int:
     from dovet.pending import PendingError, read_rows
 
     bench = load_bench(arguments)
+    if arguments.check and not arguments.signoff_only:
+        print("dovet: --check compares the signoff configuration, so it needs --signoff-only", file=sys.stderr)
+        return 2
+    if arguments.signoff_only:
+        return signoff_only(arguments, bench)
 
     # exclusions are read before any run
     pending = Path(arguments.pending)
@@ -162,9 +172,16 @@ def command_sweep(arguments) -> int:
     except PendingError as error:
         print(f"dovet: {error}", file=sys.stderr)
         return 2
-    # rows of cells and lines that this bench does not sweep are not its to judge
+    # a row off the configuration fails; one of a cell that --cells leaves out is not this run's to judge
+    from dovet import config
+
     lines = {line.name for line in bench.sweep.lines} if bench.sweep else set()
-    exclusions = {fit: reason for fit, reason in exclusions.items() if fit[0] in bench.cells and fit[2] in lines}
+    try:
+        sweep_module.rows_off_bench(exclusions, arc_rows, config.load(arguments.config).cells, lines)
+    except sweep_module.GateError as error:
+        print(f"dovet: {pending}: {error}", file=sys.stderr)
+        return 2
+    exclusions = {fit: reason for fit, reason in exclusions.items() if fit[0] in bench.cells}
 
     output = Path(arguments.output)
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
@@ -185,13 +202,58 @@ def command_sweep(arguments) -> int:
     if not arguments.ci_sample:
         from dovet import sweep_signoff
 
-        points = outcome.grid.points + outcome.corners
-        target = Path(arguments.signoff)
-        sweep_signoff.write(target, sweep_signoff.render(points, outcome.libraries, outcome.cells,
-                                                         Path(arguments.limits), sweep_command(arguments),
-                                                         target.name))
+        target, text = sweep_signoff_text(arguments, bench, outcome.libraries)
+        sweep_signoff.write(target, text)
         print(f"signoff configuration: {target}")
     return 0 if data["gate"]["passed"] else 1
+
+
+def sweep_signoff_text(arguments, bench, written=None) -> tuple:
+    """Path and text of the signoff configuration of a sweep's libraries.
+
+    A sweep that ran hands in the libraries it wrote, and they must lie where
+    the configuration names them.
+    """
+    from dovet import sweep_signoff
+    from dovet.kits import get_kit
+
+    kit = get_kit(bench.kit, model_library=bench.library)
+    points, libraries = sweep_signoff.sweep_libraries(bench, kit, Path(arguments.output) / "lib", arguments.steps)
+    if written is not None:
+        moved = sorted(name for name in set(written) | set(libraries)
+                       if Path(written.get(name, "")) != libraries.get(name))
+        if moved:
+            raise sweep_signoff.SweepSignoffError(f"the sweep wrote the libraries of {moved} elsewhere than its "
+                                                  "signoff configuration names them")
+    target = Path(arguments.signoff)
+    return target, sweep_signoff.render(points, libraries, bench.cells, Path(arguments.limits),
+                                        sweep_command(arguments), target.name)
+
+
+def signoff_only(arguments, bench) -> int:
+    """The sweep's signoff configuration written, or with --check compared, without a run."""
+    import difflib
+
+    target, text = sweep_signoff_text(arguments, bench)
+    if not arguments.check:
+        from dovet import sweep_signoff
+
+        sweep_signoff.write(target, text)
+        print(f"signoff configuration: {target}")
+        return 0
+    try:
+        committed = target.read_text()
+    except OSError as error:
+        print(f"dovet: cannot read {target}: {error.strerror}", file=sys.stderr)
+        return 1
+    if committed == text:
+        print(f"signoff configuration {target} is the generator's output")
+        return 0
+    sys.stdout.writelines(difflib.unified_diff(committed.splitlines(keepends=True), text.splitlines(keepends=True),
+                                               str(target), "generated"))
+    print(f"dovet: {target} differs from the generator's output; `{sweep_command(arguments)} --signoff-only` "
+          "writes it anew", file=sys.stderr)
+    return 1
 
 
 def sweep_command(arguments) -> str:

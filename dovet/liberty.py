@@ -213,9 +213,14 @@ class Writer:
         self.emit(3, "}")
 
 
+def library_path(kit: Kit, point, folder: Path) -> Path:
+    """Where the library of a point lies under a folder of libraries."""
+    return Path(folder) / point.name / f"{library_name(kit, point)}.lib"
+
+
 def write_library(kit: Kit, point, models: list, folder: Path, generator: str = "dovet.liberty") -> Path:
     text = Writer(kit, point, kit.header, generator).write(models)
-    path = Path(folder) / point.name / f"{library_name(kit, point)}.lib"
+    path = library_path(kit, point, folder)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

@@ -328,8 +328,10 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, index_lef
             failures.append(f"{key[0]} {key[1]} on {key[2]}: listed as left out, but the sweep holds no such fit")
     arcs = {(cell, arc) for cell, arc, _ in expected}
     for cell, arc in sorted(set(arc_rows) & arcs - set(index_left_out)):
-        failures.append(f"row arc:{cell}:{arc.replace(' to ', ':')} lists an arc that the index keeps in the "
-                        "libraries")
+        failures.append(f"row {arc_key(cell, arc)} lists an arc that the index keeps in the libraries")
+    cells = {cell for cell, _ in arcs}
+    for cell, arc in sorted(key for key in set(arc_rows) - arcs if key[0] in cells):
+        failures.append(f"row {arc_key(cell, arc)} lists an arc that {cell} does not have")
     lines = list(dict.fromkeys(line for _, _, line in expected))
     for line in lines:
         if not any(found.name == line for found in judged):
@@ -363,6 +365,19 @@ def left_out_arcs_from(rows: dict) -> frozenset:
             raise GateError(f"pending row {key}: a left-out arc is keyed arc:CELL:INPUT:OUTPUT")
         found.add((parts[1], f"{parts[2]} to {parts[3]}"))
     return frozenset(found)
+
+
+def rows_off_bench(exclusions: dict, arc_rows, cells, lines) -> None:
+    """Rows of the committed list whose cell or line the configuration does not hold fail, each named."""
+    stray = [exclusion_key(*key) for key in exclusions if key[0] not in cells or key[2] not in lines]
+    stray += [arc_key(*key) for key in arc_rows if key[0] not in cells]
+    if stray:
+        raise GateError(f"pending rows {sorted(stray)} name a cell or line that the configuration does not hold")
+
+
+def arc_key(cell: str, arc: str) -> str:
+    pin, _, output = arc.partition(" to ")
+    return f"arc:{cell}:{pin}:{output}"
 
 
 def exclusion_key(cell: str, arc: str, line: str) -> str:

@@ -82,8 +82,10 @@ def signoff_figures(path: Path, points: list[dict]) -> dict:
     for name, check in checks.items():
         if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
             raise ReportError(f"{path}: check {name} has no status or no list of items")
+        if "seconds" not in check:
+            raise ReportError(f"{path}: check {name} gives no seconds")
         try:
-            seconds = float(check.get("seconds", 0.0))
+            seconds = float(check["seconds"])
         except (TypeError, ValueError):
             raise ReportError(f"{path}: check {name} gives seconds of {check.get('seconds')!r}") from None
         counts[name] = {"status": check["status"], "items": len(check["items"]), "seconds": seconds}

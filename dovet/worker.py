@@ -16,7 +16,7 @@ from dovet.measure import crossing, sample, transition
 
 EDGES            = ("rise", "fall")
 SETTLE_TOLERANCE = 0.10      # outcome: within 10 % of the rail
-WINDOW_TOLERANCE = 1e-3      # window: settled to 0.1 % so the supply charge is complete
+WINDOW_TOLERANCE = 1e-3      # window: the output within 0.1 % of its rail
 WINDOW_ATTEMPTS  = 5
 POINTS_PER_EDGE  = 500       # uniform step of the transient of one edge, stop / POINTS_PER_EDGE
 LEVEL_TOLERANCE  = 1e-6      # inputs and supplies against the stimulus, fraction of vdd

@@ -127,3 +127,48 @@ def test_runs_held_to_different_core_counts_fail(tmp_path):
     with pytest.raises(SystemExit, match="same number of cores"):
         main(["--clone", str(tmp_path), "--before", str(tmp_path), "--cores", "0,1", "--before-cores", "2,3,4",
               "--output", str(tmp_path / "out.md")])
+
+
+# ----------------------------------------------------------------------------
+# What a run started from
+# ----------------------------------------------------------------------------
+
+def test_start_read_and_told(tmp_path):
+    from dovet.benchmark import read_start, start_text
+
+    path = tmp_path / "ci_start.txt"
+    path.write_text("build_before 0\ncores 2\nhome_entries 0\n")
+    start = read_start(path)
+    assert start == {"build_before": 0, "cores": 2, "home_entries": 0}
+    assert start_text({"commit": "abc1234", "start": start}) == (
+        "The run of commit abc1234 ran on 2 cores as nproc gave them in the run, with an empty HOME, "
+        "in a clone with no build folder before it.")
+    assert start_text({"commit": "abc1234", "start": {"home_entries": 3, "build_before": 1}}) == (
+        "The run of commit abc1234 ran with 3 entries in HOME, in a clone that held a build folder before it.")
+
+
+def test_run_without_a_start_file_tells_nothing_of_it(tmp_path):
+    from dovet.benchmark import read_start, start_text
+
+    start = read_start(tmp_path / "ci_start.txt")
+    assert start == {}
+    assert start_text({"commit": "abc1234", "start": start}) == ""
+
+
+@pytest.mark.parametrize("text", ["cores two\n", "cores 2\ncores 2\n", "home 0\n", "cores\n"])
+def test_garbled_start_fails(tmp_path, text):
+    from dovet.benchmark import read_start
+
+    path = tmp_path / "ci_start.txt"
+    path.write_text(text)
+    with pytest.raises(SystemExit, match="garbled line"):
+        read_start(path)
+
+
+def test_run_on_other_cores_than_named_fails(tmp_path):
+    from dovet.benchmark import measure
+
+    clone = clone_with(tmp_path, [{"cell": "a", "runs": 1}])
+    (clone / "build" / "ci_start.txt").write_text("build_before 0\ncores 8\nhome_entries 0\n")
+    with pytest.raises(SystemExit, match="the run had 8 cores, but --cores names 2"):
+        measure(clone, 2)

@@ -200,12 +200,17 @@ def test_end_points_are_never_left_out():
 
 
 def test_worst_entry_over_both_tables_in_both_orders():
-    # the same interior lift in one table passes alone and fails beside the other table
+    # A flat table takes the first order alone. An interior lift of 3 ps misses every
+    # order alone (1.17, 1.17 and 1.18 times half the bound), so beside the flat table,
+    # in either place, the pair takes the third order with its worst at the lift.
     line = t_line(SIX_T)
     lifted = line.value(line.points[3])
     flat = stacked(line, lambda value: 100e-12)[0]
     bump = stacked(line, lambda value: 100e-12 + (3e-12 if value == lifted else 0.0))[0]
     assert choose_order(line, [flat]).order == 1
+    alone = choose_order(line, [bump])
+    assert (alone.order, alone.passed) == (3, False)
+    assert [round(alone.worst(order).ratio, 2) for order in (1, 2, 3)] == [1.17, 1.17, 1.18]
     assert choose_order(line, [flat, bump]).order == 3
     assert choose_order(line, [bump, flat]).order == 3
     assert choose_order(line, [bump, flat]).worst(1).value == lifted

@@ -132,8 +132,9 @@ def test_yosys_not_found_fails(monkeypatch, tmp_path):
 
 def test_written_libraries_map_adder_compare(yosys, tmp_path):
     libraries = sorted(ROOT.glob("build/lib/*/*.lib"))
-    assert libraries, ("no library under build/lib/*/*.lib; "
-                       "run `dovet run` first to write them")
+    if not libraries:
+        pytest.fail(f"no library matches {ROOT}/build/lib/*/*.lib; the libraries are written by "
+                    "`dovet run`, which the README's test command runs before pytest", pytrace=False)
 
     failures = []
     for library in libraries:

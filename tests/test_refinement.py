@@ -210,6 +210,25 @@ def test_axis_within_the_refine_bound_is_not_split(axis):
     assert flow.missed == []
 
 
+def test_cell_under_twice_the_refine_bound_is_split():
+    # the worst centre of the first 7 by 7 grid is 1.37 half arc bounds out,
+    # past the split threshold of 1 but short of 2
+    def delay(slew, load, levels):
+        return 20e-12 + 12e-12 * math.log(slew / 5e-12) + 4e3 * load
+
+    first = flow_for(BUFFER, delay, passes=0)
+    arc = first.arcs[0]
+    assert (len(first.slews[arc]), len(first.loads[arc])) == (7, 7)
+    assert 1.0 < first.refinement[arc]["worst"].ratio < 2.0
+
+    flow = flow_for(BUFFER, delay)
+    arc = flow.arcs[0]
+    assert len(flow.slews[arc]) > 7
+    assert len(flow.loads[arc]) == 7
+    assert flow.refinement[arc]["worst"].ratio <= 1.0
+    assert flow.missed == []
+
+
 def test_cell_key_names_its_corners():
     arc = object()
     slews, loads = [1.0, 2.0, 3.0, 4.0], [10.0, 20.0, 30.0]

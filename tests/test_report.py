@@ -8,10 +8,15 @@ from pathlib import Path
 
 from dovet.liberty_reader import parse_liberty
 from dovet.pending import read_rows
+from written import written
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "build" / "report.json"
 PENDING = ROOT / "signoff" / "pending"
+
+
+def read_report() -> dict:
+    return json.loads(written(REPORT).read_text())
 
 
 def pending_rows() -> dict:
@@ -24,8 +29,7 @@ def arc_key(cell: str, arc: str) -> str:
 
 
 def test_every_left_out_arc_is_pending():
-    assert REPORT.is_file(), "build/report.json is missing; run `dovet run` first"
-    report = json.loads(REPORT.read_text())
+    report = read_report()
     rows = pending_rows()
     missing = [arc_key(cell["cell"], item["arc"]) for cell in report["cells"] for item in cell["missed"]
                if arc_key(cell["cell"], item["arc"]) not in rows]
@@ -33,14 +37,14 @@ def test_every_left_out_arc_is_pending():
 
 
 def test_no_pending_arc_row_without_a_miss():
-    report = json.loads(REPORT.read_text())
+    report = read_report()
     missed = {arc_key(cell["cell"], item["arc"]) for cell in report["cells"] for item in cell["missed"]}
     stale = [key for key in pending_rows() if key.startswith("arc:") and key not in missed]
     assert not stale, f"signoff/pending lists arcs that this run wrote: {stale}"
 
 
 def test_every_written_arc_is_in_the_report():
-    report = json.loads(REPORT.read_text())
+    report = read_report()
     assert report["cells"], "the report names no cell"
     for cell in report["cells"]:
         assert cell["arcs"], f"{cell['cell']} has no arc"
@@ -62,13 +66,12 @@ def library_arcs(path: Path) -> dict:
 
 
 def test_every_library_holds_the_report_arcs_less_those_left_out():
-    report = json.loads(REPORT.read_text())
+    report = read_report()
     expected = {}
     for cell in report["cells"]:
         left_out = {item["arc"] for item in cell["missed"]}
         expected[cell["cell"]] = {arc["arc"]: arc["sense"] for arc in cell["arcs"] if arc["arc"] not in left_out}
     assert sorted(report["libraries"]) == sorted(report["points"])
     for point, path in report["libraries"].items():
-        path = ROOT / path
-        assert path.is_file(), f"{point}: library {path} is missing"
+        path = written(ROOT / path)
         assert library_arcs(path) == expected, f"{point}: {path} differs from the report"

@@ -3,6 +3,7 @@
 # OpenSTA max slew check on a written library
 # ----------------------------------------------------------------------------
 
+import functools
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ import pytest
 
 from dovet.interpolate import bilinear
 from dovet.liberty_reader import Group, parse_liberty, table_values
+from written import written
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -169,30 +171,35 @@ def path_slews(lines: list[str]) -> dict[str, float]:
 
 
 # ----------------------------------------------------------------------------
-# Fixtures
+# Shared steps
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def sta():
+# Cached functions stand in for module fixtures so that a missing library
+# fails each calling test instead of erroring at setup. A raised failure is
+# not cached, and every later call tries again.
+
+@functools.cache
+def sta_path() -> str:
     path = shutil.which("sta")
     assert path is not None, "sta (OpenSTA) is not on PATH; the slew guard tests need it"
     return path
 
 
-@pytest.fixture(scope="module")
-def library():
-    assert LIBRARY.is_file(), f"{LIBRARY} is missing; run `dovet run` first"
-    return parse_liberty(LIBRARY.read_text(), str(LIBRARY))
+@functools.cache
+def written_library() -> Group:
+    return parse_liberty(written(LIBRARY).read_text(), str(LIBRARY))
 
 
-@pytest.fixture(scope="module")
-def limit(library):
+@functools.cache
+def max_transition() -> float:
+    library = written_library()
     assert "default_max_transition" in library.attributes, f"{LIBRARY}: no default_max_transition"
     return float(library.attributes["default_max_transition"])
 
 
-@pytest.fixture(scope="module")
-def loads(library, limit):
+@functools.cache
+def net_loads() -> dict[str, float]:
+    library, limit = written_library(), max_transition()
     over_pin = library.get("cell", OVER[1]).get("pin", OVER[3])
 
     # crossing from inv_1 transition tables
@@ -218,26 +225,28 @@ def run_sta(sta: str, library_path: Path, loads: dict[str, float]) -> subprocess
         pytest.fail(f"sta did not finish {SCRIPT.name} within {TIMEOUT} s")
 
 
-@pytest.fixture(scope="module")
-def report(sta, library, loads):
-    result = run_sta(sta, LIBRARY, loads)
+@functools.cache
+def guard_report() -> tuple[subprocess.CompletedProcess, dict[str, list[str]]]:
+    result = run_sta(sta_path(), LIBRARY, net_loads())
     return result, check_run(result.returncode, result.stdout, result.stderr)
 
 
-@pytest.fixture(scope="module")
-def violations(report):
-    return read_violations(report[1][SECTION_SLEW])
+@functools.cache
+def guard_violations() -> dict[str, Violation]:
+    return read_violations(guard_report()[1][SECTION_SLEW])
 
 
 # ----------------------------------------------------------------------------
 # Library limits
 # ----------------------------------------------------------------------------
 
-def test_library_holds_default_max_transition(limit):
+def test_library_holds_default_max_transition():
+    limit = max_transition()
     assert limit > 0.0
 
 
-def test_every_output_pin_has_max_capacitance(library):
+def test_every_output_pin_has_max_capacitance():
+    library = written_library()
     pins = list(output_pins(library))
     assert pins, f"{LIBRARY}: no output pin"
     for cell, pin in pins:
@@ -245,7 +254,8 @@ def test_every_output_pin_has_max_capacitance(library):
         assert float(pin.attributes["max_capacitance"]) > 0.0, f"{cell.name}/{pin.name}"
 
 
-def test_slew_axes_end_past_the_limit(library, limit):
+def test_slew_axes_end_past_the_limit():
+    library, limit = written_library(), max_transition()
     templates = [template for template in library.find("lu_table_template")
                  if template.attributes.get("variable_1") == "input_net_transition"]
     assert templates, f"{LIBRARY}: no delay template"
@@ -259,7 +269,9 @@ def test_slew_axes_end_past_the_limit(library, limit):
 # Violation report
 # ----------------------------------------------------------------------------
 
-def test_overloaded_net_is_a_violation(library, limit, loads, violations):
+def test_overloaded_net_is_a_violation():
+    library, limit    = written_library(), max_transition()
+    loads, violations = net_loads(), guard_violations()
     over_pin = library.get("cell", OVER[1]).get("pin", OVER[3])
     assert loads["OVER"] > float(over_pin.attributes["max_capacitance"])
 
@@ -270,7 +282,9 @@ def test_overloaded_net_is_a_violation(library, limit, loads, violations):
     assert violations[name].slack < 0.0
 
 
-def test_net_inside_the_limit_is_not_reported(library, limit, loads, violations):
+def test_net_inside_the_limit_is_not_reported():
+    library, limit    = written_library(), max_transition()
+    loads, violations = net_loads(), guard_violations()
     tables = arc_tables(library, *INSIDE[1:])
     assert slew_at(tables, INPUT_SLEW, loads["INSIDE"]) < 0.5 * limit
     assert f"{INSIDE[0]}/{INSIDE[3]}" not in violations
@@ -278,14 +292,18 @@ def test_net_inside_the_limit_is_not_reported(library, limit, loads, violations)
 
 # The crossing load is interpolated from the library's own inv_1
 # rise_transition and fall_transition tables at the input slew.
-def test_load_just_under_the_crossing_is_not_reported(library, limit, loads, violations):
+def test_load_just_under_the_crossing_is_not_reported():
+    library, limit    = written_library(), max_transition()
+    loads, violations = net_loads(), guard_violations()
     tables = arc_tables(library, *UNDER[1:])
     slew   = slew_at(tables, INPUT_SLEW, loads["UNDER"])
     assert 0.9 * limit < slew < limit
     assert f"{UNDER[0]}/{UNDER[3]}" not in violations
 
 
-def test_load_just_past_the_crossing_is_reported(library, limit, loads, violations):
+def test_load_just_past_the_crossing_is_reported():
+    library, limit    = written_library(), max_transition()
+    loads, violations = net_loads(), guard_violations()
     tables = arc_tables(library, *PAST[1:])
     slew   = slew_at(tables, INPUT_SLEW, loads["PAST"])
     assert limit < slew < 1.1 * limit
@@ -300,9 +318,10 @@ def test_load_just_past_the_crossing_is_reported(library, limit, loads, violatio
 # Path report
 # ----------------------------------------------------------------------------
 
-def test_path_report_extrapolates_without_warning(library, report):
+def test_path_report_extrapolates_without_warning():
     # The slew into u_sink lies past its table, yet report_checks gives a
     # delay and no message, so only the violation report flags the path.
+    library, report = written_library(), guard_report()
     result, sections = report
     slews  = path_slews(sections[SECTION_PATH])
     driver = f"{OVER[0]}/{OVER[3]}"
@@ -318,20 +337,23 @@ def test_path_report_extrapolates_without_warning(library, report):
 # Failed runs
 # ----------------------------------------------------------------------------
 
-def test_missing_library_fails_the_run(sta, loads, tmp_path):
+def test_missing_library_fails_the_run(tmp_path):
+    sta, loads = sta_path(), net_loads()
     result = run_sta(sta, tmp_path / "absent.lib", loads)
     with pytest.raises(GuardError, match="exited with"):
         check_run(result.returncode, result.stdout, result.stderr)
 
 
-def test_missing_load_fails_the_run(sta, loads):
+def test_missing_load_fails_the_run():
+    sta, loads = sta_path(), net_loads()
     partial = {name: load for name, load in loads.items() if name != "PAST"}
     result  = run_sta(sta, LIBRARY, partial)
     with pytest.raises(GuardError, match="SLEW_GUARD_LOAD_PAST"):
         check_run(result.returncode, result.stdout, result.stderr)
 
 
-def test_library_without_limit_gives_no_violation(sta, loads, tmp_path):
+def test_library_without_limit_gives_no_violation(tmp_path):
+    sta, loads = sta_path(), net_loads()
     # OpenSTA takes the output pin limit from default_max_transition, so
     # without it the same loads leave the report empty.
     stripped = tmp_path / LIBRARY.name

@@ -17,8 +17,8 @@ from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
 from dovet.pending import read_rows
 from dovet.points import Point
-from dovet.sweep import (Direct, GateError, HeldOut, exclusion_key, exclusions_from, fit_all, gate, judge,
-                         left_out_arcs_from, sample_runs, sample_series)
+from dovet.sweep import (Direct, GateError, HeldOut, entry_positions, exclusion_key, exclusions_from, fit_all, gate,
+                         held_out_runs, judge, left_out_arcs_from, sample_runs, sample_series)
 
 BENCH = config.load()
 
@@ -405,6 +405,104 @@ def test_garbled_arc_row(key):
         left_out_arcs_from({key: "6 %"})
 
 
+INVERTER = "sky130_fd_sc_hd__inv_1"
+
+
+@pytest.mark.parametrize("exclusions, arc_rows, stray", [
+    ({(INVERTER, "A to Y", "t_nominl"): "x"}, frozenset(), f"fit:{INVERTER}:A:Y:t_nominl"),
+    ({("sky130_fd_sc_hd__inv_2", "A to Y", "t_low"): "x"}, frozenset(), "fit:sky130_fd_sc_hd__inv_2:A:Y:t_low"),
+    ({}, frozenset({("sky130_fd_sc_hd__inv_2", "A to Y")}), "arc:sky130_fd_sc_hd__inv_2:A:Y"),
+])
+def test_row_off_the_configuration_fails_by_name(exclusions, arc_rows, stray):
+    from dovet.sweep import rows_off_bench
+    with pytest.raises(GateError, match=f"pending rows \\['{stray}'\\] name a cell or line"):
+        rows_off_bench(exclusions, arc_rows, BENCH.cells, {"t_nominal", "t_low", "v_reference"})
+
+
+def test_rows_of_the_configuration_pass():
+    from dovet.sweep import rows_off_bench
+    rows_off_bench({(INVERTER, "A to Y", "t_low"): "x"}, frozenset({(INVERTER, "B to Y")}), BENCH.cells,
+                   {"t_nominal", "t_low", "v_reference"})
+
+
+def test_sweep_refuses_a_misspelt_line_before_any_run(tmp_path, monkeypatch, capsys):
+    from dovet.cli import main
+    monkeypatch.setattr("dovet.sweep.run", lambda *arguments, **keywords: pytest.fail("the sweep ran"))
+    pending = tmp_path / "pending"
+    pending.write_text(f"fit:{INVERTER}:A:Y:t_nominl  held-out error 6 %\n")
+    assert main(["sweep", "--ci-sample", "--quiet", "--pending", str(pending)]) == 2
+    assert f"fit:{INVERTER}:A:Y:t_nominl" in capsys.readouterr().err
+
+
+def test_gate_fails_a_row_of_an_arc_the_cell_lacks():
+    verdict = gate(fits(held(), held(arc="B to Y")), [A_NOMINAL, B_NOMINAL], {}, sampled=False,
+                   arc_rows=frozenset({("cell", "C to Y")}))
+    assert verdict.failures == ["row arc:cell:C:Y lists an arc that cell does not have"]
+
+
+# ----------------------------------------------------------------------------
+# Direct values at the five entries
+# ----------------------------------------------------------------------------
+
+FIVE_ENTRIES = [(5e-12, 5e-16), (5e-12, 8e-14), (1.5e-9, 5e-16), (1.5e-9, 8e-14), (8e-11, 6e-15)]
+HELD_OUT     = [Point("tt", 37.5, 1.8), Point("tt", 25.0, 1.7125)]
+
+
+class ListedRuns:
+    """Delays looked up by (point, arc, state, edge), one for each of the five entries."""
+
+    def __init__(self, delays):
+        self.delays = delays
+        self.simulated = []
+
+    def simulate(self, items):
+        self.simulated += items
+
+    def edge_result(self, point, arc, state, slew, load, edge):
+        assert (point, arc, state, slew, load) in self.simulated
+        return {"delay": self.delays[(point, arc.name, state, edge)][FIVE_ENTRIES.index((slew, load))]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_held_out_runs_keep_the_largest_delay_of_every_state(order):
+    from collections import namedtuple
+    from types import SimpleNamespace
+
+    # each state is the slower one at some entries, in either order
+    rise   = ([30e-12, 52e-12, 41e-12, 75e-12, 60e-12], [33e-12, 50e-12, 44e-12, 71e-12, 62e-12])
+    fall   = ([28e-12, 47e-12, 39e-12, 68e-12, 55e-12], [26e-12, 49e-12, 36e-12, 70e-12, 53e-12])
+    slower = {"cell_rise": [33e-12, 52e-12, 44e-12, 75e-12, 62e-12],
+              "cell_fall": [28e-12, 49e-12, 39e-12, 70e-12, 55e-12]}
+
+    # the second point is 1.25 times slower
+    delays = {}
+    for point, scale in zip(HELD_OUT, (1.0, 1.25)):
+        for arc in ("A to Y", "B to Y"):
+            for number, state in enumerate(order):
+                delays[(point, arc, state, "rise")] = [value * scale for value in rise[number]]
+                delays[(point, arc, state, "fall")] = [value * scale for value in fall[number]]
+
+    # B to Y is left out by the index
+    Arc = namedtuple("Arc", "name states")
+    kept, left_out = Arc("A to Y", ("B=0", "B=1")), Arc("B to Y", ("A=0", "A=1"))
+    runs = ListedRuns(delays)
+    flow = SimpleNamespace(state_runs=runs, missed=[("B to Y", "2 of 42 cells past the arc bound")],
+                           arcs=[kept, left_out], index=SimpleNamespace(five_entries=lambda arc: FIVE_ENTRIES),
+                           cell=SimpleNamespace(name="cell"))
+    direct = Direct()
+    held_out_runs(flow, HELD_OUT, direct)
+
+    assert sorted(runs.simulated) == sorted((point, kept, state, slew, load) for point in HELD_OUT
+                                            for state in (0, 1) for slew, load in FIVE_ENTRIES)
+    assert direct.entries == {("cell", "A to Y"): FIVE_ENTRIES}
+    assert sorted(direct.values) == sorted(("cell", "A to Y", table, point) for table in ("cell_rise", "cell_fall")
+                                           for point in HELD_OUT)
+    for point, scale in zip(HELD_OUT, (1.0, 1.25)):
+        for table, values in slower.items():
+            assert direct.values[("cell", "A to Y", table, point)] == pytest.approx(
+                [value * scale for value in values], rel=1e-12, abs=0)
+
+
 # ----------------------------------------------------------------------------
 # Held-out judgement on an analytic cell
 # ----------------------------------------------------------------------------
@@ -559,6 +657,27 @@ def test_missing_direct_run_fails():
     with pytest.raises(GateError, match="no direct run at tt_025C_1v80"):
         judge(series, {(key, line.name): fit_line(line, item.values) for key, item in series.items()}, direct,
               [line], sampled=True)
+
+
+@pytest.mark.parametrize("slew, load, position", [
+    (8e-11,              2e-15,              (2, 1)),
+    (8e-11 * (1 + 9e-7), 2e-15,              (2, 1)),      # just inside 1e-6
+    (8e-11 * (1 + 2e-6), 2e-15,              None),        # just past
+    (8e-11,              2e-15 * (1 - 9e-7), (2, 1)),
+    (8e-11,              2e-15 * (1 - 2e-6), None),
+    (4e-11,              2e-15,              None),        # slew off the axis
+    (8e-11,              4e-15,              None),        # load off the axis
+])
+def test_entry_on_the_library_index_within_one_part_per_million(slew, load, position):
+    from dovet.fit import Series
+    slews, loads = np.array([5e-12, 2e-11, 8e-11]), np.array([5e-16, 2e-15, 8e-15])
+    series = Series("cell", "A to Y", "cell_rise", slews, loads, {})
+    entries = [(5e-12, 5e-16), (slew, load)]
+    if position is None:
+        with pytest.raises(GateError, match="cell A to Y cell_rise: entry .* is not on the library's index"):
+            entry_positions(series, entries, sampled=False)
+    else:
+        assert entry_positions(series, entries, sampled=False) == [(0, 0), position]
 
 
 @pytest.mark.parametrize("slower", [0, 1])
@@ -771,7 +890,10 @@ def test_point_without_a_delay_item_fails(tmp_path):
     ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass"}}}', "no list of items"),
     ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass", "items": 3}}}', "no list of items"),
     ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass", "items": [], "seconds": "x"}}}', "gives seconds"),
-    ('{"verdict": "PASS", "checks": {"liberty": {"status": "pass", "items": []}}}', "no items of an arcs check"),
+    ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass", "items": [], "seconds": null}}}', "gives seconds"),
+    ('{"verdict": "PASS", "checks": {"arcs": {"status": "pass", "items": []}}}', "check arcs gives no seconds"),
+    ('{"verdict": "PASS", "checks": {"liberty": {"status": "pass", "items": [], "seconds": 1.0}}}',
+     "no items of an arcs check"),
 ])
 def test_garbled_signoff_report_fails(tmp_path, text, message):
     from dovet.sweep_report import ReportError, signoff_figures

@@ -8,14 +8,18 @@ from pathlib import Path
 
 import pytest
 
-from dovet import config, grid
+from dovet import config
+from dovet.cli import main
+from dovet.kits import get_kit
+from dovet.liberty import library_path, write_library
 from dovet.points import Point
-from dovet.sweep import corners_off_lines
-from dovet.sweep_signoff import SweepSignoffError, render
+from dovet.sweep_signoff import SweepSignoffError, render, sweep_libraries
 
 ROOT    = Path(__file__).resolve().parents[1]
 LIMITS  = Path("signoff/sky130.limits.toml")
 BENCH   = config.load(None)
+KIT     = get_kit(BENCH.kit, model_library=BENCH.library)
+FOLDER  = Path("build/sweep/lib")
 COMMAND = "dovet sweep"
 
 LOCKED = """kind = "models"
@@ -36,12 +40,11 @@ temp    = -40
 
 
 def default_points() -> tuple:
-    built = grid.build(BENCH.sweep, 1.8)
-    return built.points + corners_off_lines(BENCH, built)
+    return sweep_libraries(BENCH, KIT, FOLDER)[0]
 
 
 def libraries(points) -> dict:
-    return {point.name: f"build/sweep/lib/{point.name}/dovet_sky130_{point.name}.lib" for point in points}
+    return {point.name: library_path(KIT, point, FOLDER) for point in points}
 
 
 def small(tmp_path, text=LOCKED, points=None) -> tuple:
@@ -69,11 +72,35 @@ def test_every_point_and_the_locked_ss_corner_are_corners():
     assert data["library"]["cells"] == list(BENCH.cells)
 
 
-def test_committed_configuration_is_the_generators(monkeypatch):
+def test_committed_configuration_is_the_generators(monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    points = default_points()
-    text = render(points, libraries(points), BENCH.cells, LIMITS, COMMAND, "sky130-sweep.toml")
-    assert (ROOT / "signoff" / "sky130-sweep.toml").read_text() == text
+    assert main(["sweep", "--signoff-only", "--check"]) == 0, capsys.readouterr().out
+
+
+def test_changed_configuration_fails_the_check(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    changed = tmp_path / "sky130-sweep.toml"
+    changed.write_text((ROOT / "signoff" / "sky130-sweep.toml").read_text().replace("1v475", "1v47"))
+    assert main(["sweep", "--signoff-only", "--check", "--signoff", str(changed)]) == 1
+    assert "+lib     = [\"build/sweep/lib/tt_025C_1v475/" in capsys.readouterr().out
+    assert main(["sweep", "--signoff-only", "--check", "--signoff", str(tmp_path / "absent.toml")]) == 1
+
+
+def test_moved_output_fails_the_check(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert main(["sweep", "--signoff-only", "--check", "--output", "build/elsewhere"]) == 1
+    assert "build/elsewhere/lib/" in capsys.readouterr().out
+
+
+def test_check_needs_signoff_only(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert main(["sweep", "--check"]) == 2
+
+
+def test_library_writer_writes_where_the_configuration_names(tmp_path):
+    point = Point("tt", 25.0, 1.8)
+    assert write_library(KIT, point, [], tmp_path) == library_path(KIT, point, tmp_path)
+    assert library_path(KIT, point, tmp_path) == tmp_path / "tt_025C_1v80" / "dovet_sky130_tt_025C_1v80.lib"
 
 
 def test_first_lines_say_generated_with_the_command():
@@ -152,3 +179,21 @@ def test_sweep_without_cells_fails(tmp_path):
     points, limits = small(tmp_path)
     with pytest.raises(SweepSignoffError, match="no cell"):
         render(points, libraries(points), [], limits, COMMAND, "x.toml")
+
+
+def test_sweep_that_wrote_a_library_elsewhere_fails(monkeypatch):
+    import argparse
+
+    from dovet.cli import sweep_signoff_text
+    monkeypatch.chdir(ROOT)
+    arguments = argparse.Namespace(config=None, steps="default", cells=None, output="build/sweep",
+                                   limits=str(LIMITS), signoff="signoff/sky130-sweep.toml")
+    points = default_points()
+    written = libraries(points)
+    assert sweep_signoff_text(arguments, BENCH, written)[1] == (ROOT / "signoff" / "sky130-sweep.toml").read_text()
+    written["tt_025C_1v475"] = Path("build/sweep/lib/dovet_sky130_tt_025C_1v475.lib")
+    with pytest.raises(SweepSignoffError, match=r"libraries of \['tt_025C_1v475'\] elsewhere"):
+        sweep_signoff_text(arguments, BENCH, written)
+    del written["tt_025C_1v475"]
+    with pytest.raises(SweepSignoffError, match=r"libraries of \['tt_025C_1v475'\] elsewhere"):
+        sweep_signoff_text(arguments, BENCH, written)

@@ -32,7 +32,9 @@ python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dove
 ```
 <!-- end -->
 
-CI runs `bash .ci/run`, which calls the test command above, then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, then the held-out gate on the CI sample (`dovet sweep --ci-sample`), and prints `signoff/pending`.
+Three test files read what `dovet run` writes under `build/`. `tests/test_report.py` reads `build/report.json` and the libraries it names, `tests/test_mapping.py` maps a design onto every `build/lib/*/*.lib`, and `tests/test_slew_guard.py` reads `build/lib/tt_n40C_1v20/dovet_sky130_tt_n40C_1v20.lib`. Without `dovet run`, every test that reads them fails with a message that names `dovet run`.
+
+CI runs `bash .ci/run`, which calls the test command above, then compares `signoff/sky130-sweep.toml` with its generator's output (`dovet sweep --signoff-only --check`), then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, then the held-out gate on the CI sample (`dovet sweep --ci-sample`), and prints `signoff/pending`.
 
 ## 3. Commands
 
@@ -48,6 +50,7 @@ The commands of `dovet` are listed below.
 | `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
 | `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
 | `dovet sweep --ci-sample` | the held-out gate on every fourth point of each line and its last (at least six points a line), the five entries of each table only, no library |
+| `dovet sweep --signoff-only [--check]` | write the sweep's signoff configuration without a run, or compare the committed one with it and fail on any difference |
 | `dovet sweep --signoff FILE --limits FILE` | where the sweep writes its signoff configuration, and the locked limits that it includes (default `signoff/sky130-sweep.toml` and `signoff/sky130.limits.toml`) |
 
 ## 4. Index and side states
@@ -90,9 +93,9 @@ Every cell and arc keeps the index of Section 4 for the whole sweep, and the fit
 
 The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger. The paper's form is fitted and judged beside the chosen order as a study, and the report gives both, but only the chosen order is gated.
 
-The gate fails when a fit misses, when an expected fit is absent, and when a line has no fit left to judge. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The row gives the multiple of the bound for each kind of run that reads it, each followed by its run in brackets (for example `1.09 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at 461fcff)`). A listed fit is measured all the same, its figure is printed beside its row's, and the gate fails when the row gives no figure for the run or one more than 10 % off the measured one. A listed fit that comes within the bound is noted as well. An arc that the index leaves out of the libraries has no fit, and it needs its row `arc:CELL:INPUT:OUTPUT`, or the gate fails. The gate takes the arcs left out from the index, and fails as well on an absent arc that the index keeps and on an arc row of an arc that the index keeps. The list is read before any run. CI runs the gate on the CI sample (`dovet sweep --ci-sample`). The sample takes every fourth point of each line and its last, and a line that would keep fewer than six points takes every third or every second point instead. The sample holds out the midpoints of the first, the middle and the last of its own intervals on each line (-30, 50 and 122.5 C on t_nominal, 1.50, 1.70 and 1.90 V on v_reference, and -25, 65 and 117.5 C on t_low), because the configured held-out points lie 2.5 C or 12.5 mV from a sample point. At every fit point and held-out point the sample runs, fits and judges the side states that are slowest at 25 C and V_nom for either output edge. It takes the maximum loads and the arcs left out from the committed index.
+The gate fails when a fit misses, when an expected fit is absent, and when a line has no fit left to judge. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The row gives the multiple of the bound for each kind of run that reads it, each followed by its run in brackets (for example `1.09 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at 461fcff)`). A listed fit is measured all the same, its figure is printed beside its row's, and the gate fails when the row gives no figure for the run or one more than 10 % off the measured one. A listed fit that comes within the bound is noted as well. An arc that the index leaves out of the libraries has no fit, and it needs its row `arc:CELL:INPUT:OUTPUT`, or the gate fails. The gate takes the arcs left out from the index, and fails as well on an absent arc that the index keeps and on an arc row of an arc that the index keeps. The list is read before any run, and a `fit:` row whose cell or line the configuration does not hold, or an `arc:` row whose cell it does not hold, stops the sweep with the row named. A row of an arc that its cell does not have fails the gate. CI runs the gate on the CI sample (`dovet sweep --ci-sample`). The sample takes every fourth point of each line and its last, and a line that would keep fewer than six points takes every third or every second point instead. The sample holds out the midpoints of the first, the middle and the last of its own intervals on each line (-30, 50 and 122.5 C on t_nominal, 1.50, 1.70 and 1.90 V on v_reference, and -25, 65 and 117.5 C on t_low), because the configured held-out points lie 2.5 C or 12.5 mV from a sample point. At every fit point and held-out point the sample runs, fits and judges the side states that are slowest at 25 C and V_nom for either output edge. It takes the maximum loads and the arcs left out from the committed index.
 
-Every library of the sweep is signed off as well. `dovet sweep` writes `signoff/sky130-sweep.toml`, which includes the locked `signoff/sky130.limits.toml` and gives every sweep point as a corner. The file is generated and committed, and its first lines name the command that wrote it. Included corners add up, so the sweep also characterises every corner of the bench that none of its lines holds (ss_n40C_1v60), with the same index, and that library enters no fit. The sign-off and the side-state check on its report are steps of their own after the sweep:
+Every library of the sweep is signed off as well. `dovet sweep` writes `signoff/sky130-sweep.toml`, which includes the locked `signoff/sky130.limits.toml` and gives every sweep point as a corner. The file is generated and committed, and its first lines name the command that wrote it. Its library paths are those of the library writer under the sweep's `--output` folder, so `dovet sweep --signoff-only` writes the same file from the configuration alone, and a sweep that wrote a library elsewhere fails. Included corners add up, so the sweep also characterises every corner of the bench that none of its lines holds (ss_n40C_1v60), with the same index, and that library enters no fit. The sign-off and the side-state check on its report are steps of their own after the sweep:
 
 ```
 .venv/bin/dovet sweep --jobs 8
