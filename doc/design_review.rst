@@ -469,3 +469,38 @@ The findings below come from a read of the three repairs from commit a7d5d4a to 
      - low
      - They fail, each with a message that names the file and ``dovet run``, and Section 2 of the README names the tests that read ``build/``.
      - Run in a copy without ``build/``: 16 failed and 0 errors, each naming ``dovet run``.
+
+12. Findings while building the other cells
+===========================================
+
+The findings below were made with ``dovet run`` on fa_1 alone at the four locked corners (a configuration outside the repository, 17,330 runs with the index refined at run time) and ``signoff run`` on its four libraries. They change Sections 4.1 and 5 of the plan and are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - A binate arc stopped the bench (``arcs.py`` raised on it), so fa_1 SUM and the mux4_2 selects had no timing group.
+     - high
+     - A binate arc is two arcs, its positive and its negative half, each with its own states, index and covering states, and written as a unate timing group whose ``when`` holds in exactly its states, as the fewest products of literals. The halves are named ``A to SUM positive`` and ``A to SUM negative``, and rows of the pending list put the half after the output.
+     - ``tests/test_arcs.py`` (an XOR cell, fa_1 and the mux4_2 selects with their ``when``, names read back, garbled names, a timing group named by its sense), ``tests/test_logic.py`` (sums of products by hand, a cyclic cover that holds in its states alone, garbled input), ``tests/test_sweep.py`` (rows of the halves).
+   * - 48
+     - fa_1 A to COUT at tt_n40C_1v20, 5 ps and 0.5 fF: rise_power plus fall_power was 8.78 fJ, and signoff's ngspice runs gave 12.15 to 12.5 fJ, past its factor of 1.35. SUM follows COUT in this cell, and the window closed once COUT had settled, with SUM still switching.
+     - high
+     - A run's window grows until every output of the cell lies within 0.1 % of a rail, the measured output at the rail of its edge, so the supply energy holds the switching of the other output too.
+     - ``tests/test_worker.py``: a second output settled at either rail just inside the limit, one still moving in the first window that doubles it, and one just past the limit or at mid-rail that fails, named.
+   * - 49
+     - fa_1's delays and slews lie 20 to 26 % (tt) and 37 to 42 % (ss_n40C_1v60) below the kit's tables by the median of each table, while signoff's arcs check found every table within 5 % or 2 ps of ngspice on the kit's SPICE netlist. With fa_1 alone the ss median of the reference check was 30.3 %, past its 25 %.
+     - medium
+     - None in the method: the tables follow the netlist that is simulated. Over the five CI cells the medians are 10.5, 11.2 and 17.9 % at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v60 (signoff's reference files of that run and of the CI run at 0609cc7, combined), within 25 %.
+     - The reference check of signoff at every CI run.
+   * - 50
+     - Design review finding 7 asked that tied states stand for each other, so that the eight states of a mux4_2 data arc, spread by 0.06 %, do not all run at every entry.
+     - medium
+     - The covering states of finding 33 take one state where every other lies within 1 % or 0.3 ps at every screening entry, so tied states stand for each other with no rule of their own.
+     - ``tests/test_runs.py``: eight states 0.07 ps apart whose slowest moves between the nine probes give one state, in rising and falling order, and one of them 2 % slower at one probe is the cover, first or last.

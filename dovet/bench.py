@@ -106,7 +106,7 @@ def committed_index(bench: Bench, kit) -> tuple[dict | None, dict]:
         log.info("no committed index at %s: refining at run time", path)
         return None, parts
     cells = index_file.read(path, parts, config_label(bench))
-    missing = [name for name in bench.cells if name not in cells]
+    missing = [name for name in bench.all_cells if name not in cells]
     if missing:
         raise index_file.IndexFileError(f"{path} holds no index of {', '.join(missing)}; run "
                                         f"`{index_file.command_text(config_label(bench))}`")
@@ -132,7 +132,7 @@ def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), p
     flows, _, _, _ = run_flows(
         kit, jobs, runs_root, progress, cache_path,
         lambda runner: [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
-                                 search_points=search) for name in bench.cells],
+                                 search_points=search) for name in bench.all_cells],
         lambda flow: flow.build_index())
     return write_index(bench, search, flows, parts, target or index_file.locate(bench.source))
 

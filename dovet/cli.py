@@ -59,6 +59,16 @@ def main(argv=None) -> int:
     index.add_argument("--quiet", action="store_true", help="no progress bar")
     index.add_argument("--no-cache", action="store_true", help="simulate every deck again")
 
+    full = commands.add_parser("signoff-full",
+                               help="characterise the CI cells and the full run's cells for signoff/KIT-full.toml")
+    full.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
+    full.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                      help="lanes, each running one ngspice worker at a time (default: the cores this process may use)")
+    full.add_argument("--output", default="build/full/lib", help="folder of the written libraries")
+    full.add_argument("--report", default="build/full/report.json", help="JSON report")
+    full.add_argument("--quiet", action="store_true", help="no progress bar")
+    full.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+
     header = commands.add_parser("header", help="print the kit header that a bench reads")
     header.add_argument("config", nargs="?")
 
@@ -71,6 +81,8 @@ def main(argv=None) -> int:
             return command_sweep(arguments)
         if arguments.command == "index":
             return command_index(arguments)
+        if arguments.command == "signoff-full":
+            return command_signoff_full(arguments)
         if arguments.command == "header":
             return command_header(arguments)
     except DovetError as error:
@@ -91,10 +103,10 @@ def load_bench(arguments):
 
     bench = config.load(arguments.config)
     if arguments.cells:
-        unknown = set(arguments.cells) - set(bench.cells)
+        unknown = set(arguments.cells) - set(bench.all_cells)
         if unknown:
             raise ConfigError(f"cells {sorted(unknown)} are not in {bench.source}")
-        bench = dataclasses.replace(bench, cells=tuple(arguments.cells))
+        bench = dataclasses.replace(bench, cells=tuple(arguments.cells), full_cells=())
     return bench
 
 
@@ -110,6 +122,26 @@ def command_run(arguments) -> int:
         bench = dataclasses.replace(bench, output=Path(arguments.output))
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = bench_module.characterise(bench, arguments.jobs, progress=progress,
+                                            cache_path=None if arguments.no_cache else CACHE)
+    data = bench_module.summary(outcome)
+    bench_module.write_report(data, Path(arguments.report))
+    print(bench_module.report_text(data))
+    return 0
+
+
+def command_signoff_full(arguments) -> int:
+    """Every cell of the bench at its corners, the full run's cells with the CI cells, for its own sign-off."""
+    import dataclasses
+
+    from tqdm import tqdm
+
+    from dovet import bench as bench_module
+    from dovet import config
+
+    bench = config.load(arguments.config)
+    full = dataclasses.replace(bench, cells=bench.all_cells, full_cells=(), output=Path(arguments.output))
+    with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
+        outcome = bench_module.characterise(full, arguments.jobs, progress=progress, index_bench=bench,
                                             cache_path=None if arguments.no_cache else CACHE)
     data = bench_module.summary(outcome)
     bench_module.write_report(data, Path(arguments.report))
@@ -177,11 +209,12 @@ def command_sweep(arguments) -> int:
 
     lines = {line.name for line in bench.sweep.lines} if bench.sweep else set()
     try:
-        sweep_module.rows_off_bench(exclusions, arc_rows, config.load(arguments.config).cells, lines)
+        sweep_module.rows_off_bench(exclusions, arc_rows, config.load(arguments.config).all_cells, lines)
     except sweep_module.GateError as error:
         print(f"dovet: {pending}: {error}", file=sys.stderr)
         return 2
-    exclusions = {fit: reason for fit, reason in exclusions.items() if fit[0] in bench.cells}
+    swept = bench.cells if arguments.ci_sample else bench.all_cells
+    exclusions = {fit: reason for fit, reason in exclusions.items() if fit[0] in swept}
 
     output = Path(arguments.output)
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
@@ -190,7 +223,7 @@ def command_sweep(arguments) -> int:
                                    arc_rows=arc_rows, cache_path=None if arguments.no_cache else CACHE)
     data = sweep_module.summary(outcome)
     data["config"] = bench.source
-    data["cells"] = list(bench.cells)
+    data["cells"] = list(swept)
     name = "ci_sample" if arguments.ci_sample else "sweep"
     output.mkdir(parents=True, exist_ok=True)
     (output / f"{name}.json").write_text(json.dumps(data, indent=2) + "\n")
@@ -226,7 +259,7 @@ def sweep_signoff_text(arguments, bench, written=None) -> tuple:
             raise sweep_signoff.SweepSignoffError(f"the sweep wrote the libraries of {moved} elsewhere than its "
                                                   "signoff configuration names them")
     target = Path(arguments.signoff)
-    return target, sweep_signoff.render(points, libraries, bench.cells, Path(arguments.limits),
+    return target, sweep_signoff.render(points, libraries, bench.all_cells, Path(arguments.limits),
                                         sweep_command(arguments), target.name)
 
 

@@ -15,7 +15,7 @@ from dovet import grid
 from dovet.errors import ConfigError
 from dovet.points import Point
 
-TOP_KEYS = {"kit", "output", "cells", "models", "ngspice", "corner", "index", "sweep"}
+TOP_KEYS = {"kit", "output", "cells", "full_cells", "models", "ngspice", "corner", "index", "sweep"}
 CORNER_KEYS = {"name", "section", "temperature", "vdd"}
 
 
@@ -31,6 +31,11 @@ class Bench:
     options:  tuple
     index:    IndexSettings
     sweep:    grid.SweepSettings | None = None
+    full_cells: tuple = ()                # signed off by the full run only, not by CI
+
+    @property
+    def all_cells(self) -> tuple:
+        return self.cells + self.full_cells
 
 
 EMBEDDED = "embedded sky130.toml"
@@ -74,6 +79,12 @@ def parse(text: str, source: str) -> Bench:
     cells = _require(data, "cells", list, source, "the bench")
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError(f"{source}: 'cells' must be a list of cell names")
+    full_cells = data.get("full_cells", [])
+    if not isinstance(full_cells, list) or not all(isinstance(cell, str) for cell in full_cells):
+        raise ConfigError(f"{source}: 'full_cells' must be a list of cell names")
+    twice = sorted({cell for cell in cells + full_cells if (cells + full_cells).count(cell) > 1})
+    if twice:
+        raise ConfigError(f"{source}: cells {twice} are given twice")
     output = Path(data.get("output", "build/lib"))
 
     models = data.get("models", {})
@@ -128,4 +139,4 @@ def parse(text: str, source: str) -> Bench:
 
     return Bench(source=source, kit=kit, cells=tuple(cells), output=output, points=tuple(points),
                  typical=models.get("typical", "tt"), library=library, options=tuple(options), index=settings,
-                 sweep=sweep)
+                 sweep=sweep, full_cells=tuple(full_cells))

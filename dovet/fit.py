@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from dovet.errors import DovetError
+from dovet.arcs import timing_arc_name
+from dovet.errors import CharacterisationError, DovetError
 from dovet.kits.base import library_units
 from dovet.liberty_reader import LibertyError, read_liberty, table_values
 from dovet.points import Point
@@ -229,7 +230,11 @@ def read_library(path: Path) -> tuple[Point, list]:
         for pin in cell.find("pin"):
             for timing in pin.find("timing"):
                 related = timing.attributes.get("related_pin", "").strip('"')
-                arc = f"{related} to {pin.name}"
+                try:
+                    arc = timing_arc_name(related, pin.name, timing.attributes.get("timing_sense", "").strip('"'),
+                                          timing.attributes.get("when", "").strip('"'))
+                except CharacterisationError as error:
+                    raise FitError(f"{source}: {cell.name}: {error}") from None
                 for name in DELAY_TABLES:
                     for group in timing.find(name):
                         try:

@@ -119,7 +119,8 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
     def template_name(self, cell: str, table, kind: str) -> str:
-        return f"{kind}_{cell}_{table.arc.input}_{table.arc.output}"
+        arc = table.arc
+        return f"{kind}_{cell}_{arc.input}_{arc.output}" + (f"_{arc.group}" if arc.group else "")
 
     def templates(self, cell: str, table) -> None:
         for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
@@ -189,6 +190,8 @@ class Writer:
     def timing(self, cell: str, table) -> None:
         self.emit(3, "timing () {")
         self.emit(4, f'related_pin : "{table.arc.input}";')
+        if table.arc.when:
+            self.emit(4, f'when : "{table.arc.when}";')
         self.emit(4, f"timing_sense : {table.arc.sense};")
         self.emit(4, "timing_type : combinational;")
         template = self.template_name(cell, table, "delay")
@@ -205,6 +208,8 @@ class Writer:
     def internal_power(self, cell: str, table) -> None:
         self.emit(3, "internal_power () {")
         self.emit(4, f'related_pin : "{table.arc.input}";')
+        if table.arc.when:
+            self.emit(4, f'when : "{table.arc.when}";')
         template = self.template_name(cell, table, "energy")
         for name in POWER:
             self.emit(4, f'{name} ("{template}") {{')

@@ -280,3 +280,50 @@ def arc_sense(sensitisations: Sequence[Sensitisation]) -> str:
     if senses == {NEGATIVE}:
         return NEGATIVE
     return NON_UNATE
+
+
+# ----------------------------------------------------------------------------
+# Sum of products
+# ----------------------------------------------------------------------------
+
+def sum_of_products(states: Sequence[SideState]) -> str:
+    """Fewest products of literals that hold exactly in the given side states.
+
+    Every state names the same pins. Prime implicants are found by merging
+    cubes that differ in one pin, and the smallest set of them that covers
+    every state is found by trying sets in order of size.
+    """
+    if not states:
+        raise LogicError("no side state to write as a sum of products")
+    names = [name for name, _ in states[0].levels]
+    if any([name for name, _ in state.levels] != names for state in states):
+        raise LogicError("side states name other pins")
+    if not names:
+        raise LogicError("a side state without pins has no product")
+
+    # cubes hold 0, 1 or None (either) per pin
+    minterms = {tuple(level for _, level in state.levels) for state in states}
+    cubes, primes = set(minterms), set()
+    while cubes:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(cubes, key=repr), 2):
+            differ = [position for position in range(len(names)) if first[position] != second[position]]
+            if len(differ) == 1 and None not in (first[differ[0]], second[differ[0]]):
+                cube = list(first)
+                cube[differ[0]] = None
+                merged.add(tuple(cube))
+                used.update((first, second))
+        primes |= cubes - used
+        cubes = merged
+
+    def covers(cube, minterm) -> bool:
+        return all(level is None or level == value for level, value in zip(cube, minterm))
+
+    ordered = sorted(primes, key=lambda cube: (-sum(level is None for level in cube), repr(cube)))
+    for size in range(1, len(ordered) + 1):
+        for chosen in itertools.combinations(ordered, size):
+            if all(any(covers(cube, minterm) for cube in chosen) for minterm in minterms):
+                products = ["&".join(name if level else f"!{name}" for name, level in zip(names, cube)
+                                     if level is not None) or "1" for cube in chosen]
+                return " | ".join(f"({product})" if len(chosen) > 1 else product for product in products)
+    raise LogicError("no cover of the side states")

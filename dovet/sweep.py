@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from dovet import grid as grid_module
-from dovet.arcs import EDGES
+from dovet.arcs import EDGES, GROUPS, arc_name, name_parts
 from dovet.errors import ConfigError, DovetError
 from dovet.fit import DELAY_TABLES, Series, choose_order, fit_line, line_data, read_sweep
 from dovet.states import slowest
@@ -299,7 +299,7 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, index_lef
                 absent.append(key)
             elif (cell, arc) in index_left_out:
                 failures.append(f"{cell} {arc} on {line}: left out of the libraries by the index, and no row "
-                                f"arc:{cell}:{arc.replace(' to ', ':')} lists it")
+                                f"{arc_key(cell, arc)} lists it")
             elif key not in exclusions:
                 failures.append(f"{cell} {arc} on {line}: absent from the fits, although the index keeps it")
             else:
@@ -341,29 +341,40 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, index_lef
     return Verdict(judged, excluded, failures, not failures, notes, listed, absent, len(expected))
 
 
+def key_arc(parts: list, key: str, form: str) -> str:
+    """Arc name of the INPUT:OUTPUT or INPUT:OUTPUT:HALF part of a row key."""
+    if len(parts) not in (2, 3) or not all(parts) or (len(parts) == 3 and parts[2] not in GROUPS):
+        raise GateError(f"pending row {key}: {form}")
+    return arc_name(*parts)
+
+
 def exclusions_from(rows: dict) -> dict:
-    """Fits left out of the fitted model: rows keyed fit:CELL:INPUT:OUTPUT:LINE."""
+    """Fits left out of the fitted model: rows keyed fit:CELL:INPUT:OUTPUT[:HALF]:LINE."""
     found = {}
+    form = "a left-out fit is keyed fit:CELL:INPUT:OUTPUT:LINE, with positive or negative after OUTPUT for a half " \
+           "of a binate arc"
     for key, reason in rows.items():
         parts = key.split(":")
         if parts[0].lower() != "fit":
             continue
-        if len(parts) != 5 or not all(parts[1:]):
-            raise GateError(f"pending row {key}: a left-out fit is keyed fit:CELL:INPUT:OUTPUT:LINE")
-        found[(parts[1], f"{parts[2]} to {parts[3]}", parts[4])] = reason
+        if len(parts) < 5 or not parts[1] or not parts[-1]:
+            raise GateError(f"pending row {key}: {form}")
+        found[(parts[1], key_arc(parts[2:-1], key, form), parts[-1])] = reason
     return found
 
 
 def left_out_arcs_from(rows: dict) -> frozenset:
-    """Arcs left out of the libraries: rows keyed arc:CELL:INPUT:OUTPUT."""
+    """Arcs left out of the libraries: rows keyed arc:CELL:INPUT:OUTPUT[:HALF]."""
     found = set()
+    form = "a left-out arc is keyed arc:CELL:INPUT:OUTPUT, with positive or negative after OUTPUT for a half of " \
+           "a binate arc"
     for key in rows:
         parts = key.split(":")
         if parts[0].lower() != "arc":
             continue
-        if len(parts) != 4 or not all(parts[1:]):
-            raise GateError(f"pending row {key}: a left-out arc is keyed arc:CELL:INPUT:OUTPUT")
-        found.add((parts[1], f"{parts[2]} to {parts[3]}"))
+        if len(parts) < 4 or not parts[1]:
+            raise GateError(f"pending row {key}: {form}")
+        found.add((parts[1], key_arc(parts[2:], key, form)))
     return frozenset(found)
 
 
@@ -376,13 +387,11 @@ def rows_off_bench(exclusions: dict, arc_rows, cells, lines) -> None:
 
 
 def arc_key(cell: str, arc: str) -> str:
-    pin, _, output = arc.partition(" to ")
-    return f"arc:{cell}:{pin}:{output}"
+    return ":".join(["arc", cell, *filter(None, name_parts(arc))])
 
 
 def exclusion_key(cell: str, arc: str, line: str) -> str:
-    pin, _, output = arc.partition(" to ")
-    return f"fit:{cell}:{pin}:{output}:{line}"
+    return ":".join(["fit", cell, *filter(None, name_parts(arc)), line])
 
 
 # ----------------------------------------------------------------------------
@@ -431,8 +440,9 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
         arc_rows=frozenset()) -> SweepOutcome:
     """The sweep of a bench: libraries at every point, fits per line and the held-out gate.
 
-    With `sample`, the CI sample runs instead: every fourth point of each line
-    and its last, the five entries of every arc only, and no library.
+    The sweep takes the full run's cells too. With `sample`, the CI sample
+    runs instead, on the bench's CI cells: every fourth point of each line and
+    its last, the five entries of every arc only, and no library.
     """
     from dovet import bench as bench_module
     from dovet.kits import get_kit
@@ -458,7 +468,7 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
         # included corners add up in the sweep's sign-off, so each corner of the
         # bench that no line holds gets its library too
         swept = dataclasses.replace(bench, points=grid.points + corners_off_lines(bench, grid),
-                                    output=Path(output))
+                                    output=Path(output), cells=bench.all_cells, full_cells=())
         outcome = bench_module.characterise(swept, jobs, runs_root=runs_root, progress=progress,
                                             cache_path=cache_path, index_bench=bench,
                                             after=lambda flow: held_out_runs(flow, grid.held_out, direct))
@@ -609,7 +619,7 @@ def gate_record(verdict: Verdict, lines: list) -> dict:
             "excluded": [exclusion_key(*found.key) for found in verdict.excluded],
             "listed": [{"key": exclusion_key(*item.key), "row": item.row, "measured": round(item.measured.ratio, 4)}
                        for item in verdict.listed],
-            "absent": sorted({f"arc:{cell}:{arc.replace(' to ', ':')}" for cell, arc, _ in verdict.absent}),
+            "absent": sorted({arc_key(cell, arc) for cell, arc, _ in verdict.absent}),
             "failures": verdict.failures, "notes": verdict.notes}
 
 

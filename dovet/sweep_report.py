@@ -64,6 +64,26 @@ def point_groups(points: list[dict]) -> dict:
     return groups
 
 
+def signoff_checks(data, path) -> dict:
+    """Status, items and seconds of every check of a signoff report already read; `path` names it in errors."""
+    verdict = data.get("verdict") if isinstance(data, dict) else None
+    checks = data.get("checks") if isinstance(data, dict) else None
+    if not isinstance(verdict, str) or not isinstance(checks, dict) or not checks:
+        raise ReportError(f"{path} has no verdict or no checks")
+    found = {}
+    for name, check in checks.items():
+        if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
+            raise ReportError(f"{path}: check {name} has no status or no list of items")
+        if "seconds" not in check:
+            raise ReportError(f"{path}: check {name} gives no seconds")
+        try:
+            seconds = float(check["seconds"])
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}: check {name} gives seconds of {check.get('seconds')!r}") from None
+        found[name] = {"status": check["status"], "items": check["items"], "seconds": seconds}
+    return found
+
+
 def signoff_figures(path: Path, points: list[dict]) -> dict:
     """Verdict, checks with their item counts, and the worst delay item against its slowest state by group.
 
@@ -74,21 +94,7 @@ def signoff_figures(path: Path, points: list[dict]) -> dict:
         data = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise ReportError(f"cannot read {path}: {error}") from None
-    verdict = data.get("verdict") if isinstance(data, dict) else None
-    checks = data.get("checks") if isinstance(data, dict) else None
-    if not isinstance(verdict, str) or not isinstance(checks, dict) or not checks:
-        raise ReportError(f"{path} has no verdict or no checks")
-    counts = {}
-    for name, check in checks.items():
-        if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
-            raise ReportError(f"{path}: check {name} has no status or no list of items")
-        if "seconds" not in check:
-            raise ReportError(f"{path}: check {name} gives no seconds")
-        try:
-            seconds = float(check["seconds"])
-        except (TypeError, ValueError):
-            raise ReportError(f"{path}: check {name} gives seconds of {check.get('seconds')!r}") from None
-        counts[name] = {"status": check["status"], "items": len(check["items"]), "seconds": seconds}
+    counts = {name: dict(check, items=len(check["items"])) for name, check in signoff_checks(data, path).items()}
     try:
         items = side_state.report_delay_items(data, path)
     except side_state.ReportError as error:
@@ -112,7 +118,7 @@ def signoff_figures(path: Path, points: list[dict]) -> dict:
     unjudged = sorted(set(groups) - judged)
     if unjudged:
         raise ReportError(f"{path}: no delay item at {', '.join(unjudged)}")
-    return {"verdict": verdict, "checks": counts, "delay_items": len(items), "corners": len(judged),
+    return {"verdict": data["verdict"], "checks": counts, "delay_items": len(items), "corners": len(judged),
             "worst": worst}
 
 

@@ -200,6 +200,23 @@ def supplied_energy(session, request: SwitchRequest, time, begin: float, end: fl
     return supplied
 
 
+def unsettled(session, request: SwitchRequest, output_edge: str, outputs: list[str]) -> list[str]:
+    """Outputs not yet within the window tolerance of their rail at the end of the run.
+
+    The measured output must reach the rail of its edge. Another output of the
+    cell must reach either rail, because a full adder's SUM follows COUT and
+    the supply energy of the edge holds its switching too.
+    """
+    vdd = request.vdd
+    moving = []
+    for name in outputs:
+        level = float(session.vector(name.lower())[-1])
+        rails = (_rail(output_edge, vdd),) if name == request.output else (0.0, vdd)
+        if min(abs(level - rail) for rail in rails) > WINDOW_TOLERANCE * vdd:
+            moving.append(name)
+    return moving
+
+
 def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str, inputs: list[str],
              outputs: list[str]) -> tuple[dict, float]:
     vdd = request.vdd
@@ -213,14 +230,15 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())
-        if abs(output[-1] - _rail(output_edge, vdd)) <= WINDOW_TOLERANCE * vdd:
+        moving = unsettled(session, request, output_edge, outputs)
+        if not moving:
             break
         window *= 2.0
     else:
         raise MeasurementError(
-            f"{request.context}: output {request.output} did not settle within {WINDOW_TOLERANCE:.1%} of the "
+            f"{request.context}: outputs {', '.join(moving)} did not settle within {WINDOW_TOLERANCE:.1%} of a "
             f"rail after the input {input_edge} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
-            f"(level {output[-1]:.4g} V)")
+            f"(output {request.output} at {output[-1]:.4g} V)")
 
     # declared outcome: start at the other rail, cross, settle within 10 %
     other = "fall" if output_edge == "rise" else "rise"

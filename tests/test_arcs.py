@@ -35,11 +35,66 @@ def test_arcs_of_a_two_input_cell():
     assert [arc.states[0].state.as_dict() for arc in arcs] == [{"B": 1}, {"A": 1}]
 
 
-def test_binate_arc_fails():
+def test_binate_arc_is_two_unate_halves_each_with_its_when():
     cell = CellInfo("xor_cell", 1.0, (PinInfo("A", "input"), PinInfo("B", "input"),
                                       PinInfo("Y", "output", "(A&!B)|(!A&B)")), ("VGND", "VPWR"))
-    with pytest.raises(CharacterisationError, match="binate"):
-        cell_arcs(cell)
+    arcs = cell_arcs(cell)
+    assert [(arc.name, arc.sense, arc.when) for arc in arcs] == [
+        ("A to Y positive", "positive_unate", "!B"), ("A to Y negative", "negative_unate", "B"),
+        ("B to Y positive", "positive_unate", "!A"), ("B to Y negative", "negative_unate", "A")]
+    assert [arc.states[0].state.as_dict() for arc in arcs] == [{"B": 0}, {"B": 1}, {"A": 0}, {"A": 1}]
+    assert arcs[0] != arcs[1] and hash(arcs[0]) != hash(arcs[1])
+    assert arcs[0].output_edge(0, "rise") == "rise" and arcs[1].output_edge(0, "rise") == "fall"
+
+
+def test_full_adder_has_three_unate_and_six_half_arcs():
+    arcs = {arc.name: arc for arc in cell_arcs(KIT.cell("sky130_fd_sc_hd__fa_1"))}
+    assert sorted(arcs) == sorted([f"{pin} to COUT" for pin in ("A", "B", "CIN")] +
+                                  [f"{pin} to SUM {half}" for pin in ("A", "B", "CIN")
+                                   for half in ("positive", "negative")])
+    assert arcs["A to COUT"].when == ""
+    assert arcs["A to SUM positive"].when == "(!B&!CIN) | (B&CIN)"
+    assert arcs["A to SUM negative"].when == "(!B&CIN) | (B&!CIN)"
+
+
+def test_mux_select_halves_take_the_fewest_products():
+    arcs = {arc.name: arc for arc in cell_arcs(KIT.cell("sky130_fd_sc_hd__mux4_2"))}
+    assert len(arcs["S0 to X positive"].states) == 8
+    assert arcs["S0 to X positive"].when == "(!A0&A1&!S1) | (!A2&A3&S1)"
+    assert arcs["S1 to X negative"].when == "(A0&!A2&!S0) | (A1&!A3&S0)"
+    assert len(arcs["A0 to X"].states) == 8 and arcs["A0 to X"].when == ""
+
+
+@pytest.mark.parametrize("name, parts", [
+    ("A to Y", ("A", "Y", "")), ("CIN to SUM positive", ("CIN", "SUM", "positive")),
+    ("S0 to X negative", ("S0", "X", "negative")),
+])
+def test_arc_names_read_back(name, parts):
+    from dovet.arcs import arc_name, name_parts
+    assert name_parts(name) == parts
+    assert arc_name(*parts) == name
+
+
+@pytest.mark.parametrize("name", ["A Y", "A to ", " to Y", "A to Y binate", "A to Y positive extra"])
+def test_garbled_arc_name_fails(name):
+    from dovet.arcs import name_parts
+    with pytest.raises(CharacterisationError, match="is not an arc name"):
+        name_parts(name)
+
+
+@pytest.mark.parametrize("sense, when, name", [
+    ("positive_unate", "", "A to SUM"), ("positive_unate", "!B", "A to SUM positive"),
+    ("negative_unate", "B", "A to SUM negative"),
+])
+def test_timing_group_names_its_half_by_sense(sense, when, name):
+    from dovet.arcs import timing_arc_name
+    assert timing_arc_name("A", "SUM", sense, when) == name
+
+
+def test_timing_group_with_a_when_and_no_unate_sense_fails():
+    from dovet.arcs import timing_arc_name
+    with pytest.raises(CharacterisationError, match="has a when but timing_sense 'non_unate'"):
+        timing_arc_name("A", "SUM", "non_unate", "B")
 
 
 def test_output_without_function_fails():

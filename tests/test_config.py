@@ -3,6 +3,9 @@
 # Bench configuration files, good and garbled
 # ----------------------------------------------------------------------------
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from dovet import config
@@ -46,6 +49,8 @@ def test_minimal_configuration():
     (GOOD + "[index]\nwidth = 2\n", "unknown keys"),
     (GOOD + GOOD.split("cells")[1].split("\n", 1)[1], "twice"),
     ("kit = [", "not valid TOML"),
+    (GOOD.replace("cells =", 'full_cells = ["sky130_fd_sc_hd__inv_1"]\ncells ='), "given twice"),
+    (GOOD.replace("cells =", 'full_cells = "sky130_fd_sc_hd__mux4_2"\ncells ='), "full_cells"),
 ])
 def test_garbled_configuration_fails(text, message):
     with pytest.raises(ConfigError, match=message):
@@ -61,3 +66,20 @@ def test_unknown_kit_fails():
     bench = config.parse(GOOD.replace("sky130_fd_sc_hd", "nokit", 1), "nokit")
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         get_kit(bench.kit)
+
+
+def test_full_run_cells_follow_the_ci_cells():
+    bench = config.parse(GOOD.replace("cells =", 'full_cells = ["sky130_fd_sc_hd__mux4_2"]\ncells ='), "good")
+    assert bench.cells == ("sky130_fd_sc_hd__inv_1",)
+    assert bench.all_cells == ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux4_2")
+
+
+@pytest.mark.parametrize("name, cells, folder", [("sky130.toml", "cells", "build/lib"),
+                                                 ("sky130-full.toml", "all_cells", "build/full/lib")])
+def test_signoff_configurations_name_the_cells_and_libraries_of_their_run(name, cells, folder):
+    bench = config.load(None)
+    data = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / name).read_text())
+    assert tuple(data["library"]["cells"]) == getattr(bench, cells)
+    assert {corner["name"]: corner["lib"] for corner in data["corner"]} == {
+        point.name: [f"{folder}/{point.name}/*.lib"] for point in bench.points}
+    assert str(bench.output) == "build/lib"

@@ -256,3 +256,47 @@ def test_arc_sense_mixed_and_empty():
     assert arc_sense([positive, negative]) == "non_unate"
     with pytest.raises(LogicError):
         arc_sense([])
+
+
+# ----------------------------------------------------------------------------
+# Sum of products
+# ----------------------------------------------------------------------------
+
+def states_of(text: str) -> list:
+    """Side states from minterms such as '10 01' over pins A and B."""
+    return [SideState(tuple(zip(("A", "B", "C"), map(int, word)))) for word in text.split()]
+
+
+@pytest.mark.parametrize("minterms, expected", [
+    ("00 11", "(!A&!B) | (A&B)"),
+    ("10 11", "A"),
+    ("000 001 011 111", "(!A&!B) | (B&C)"),
+    ("00 01 10 11", "1"),
+    ("101", "A&!B&C"),
+])
+def test_sum_of_products_by_hand(minterms, expected):
+    from dovet.logic import sum_of_products
+    assert sum_of_products(states_of(minterms)) == expected
+
+
+@pytest.mark.parametrize("minterms", ["000 001 011 111 110 100", "000 010 011 111 101 100"])
+def test_sum_of_products_holds_in_its_states_alone(minterms):
+    # a cyclic cover, whose three products hold in exactly the six states
+    from dovet.logic import parse_function, sum_of_products
+    states = states_of(minterms)
+    function = parse_function(sum_of_products(states))
+    wanted = {state.levels for state in states}
+    for levels in itertools.product((0, 1), repeat=3):
+        given = dict(zip(("A", "B", "C"), levels))
+        assert function.evaluate(given) == (tuple(sorted(given.items())) in wanted)
+    assert sum_of_products(states).count("|") == 2
+
+
+def test_sum_of_products_refuses_no_state_and_other_pins():
+    from dovet.logic import sum_of_products
+    with pytest.raises(LogicError, match="no side state"):
+        sum_of_products([])
+    with pytest.raises(LogicError, match="other pins"):
+        sum_of_products([SideState((("A", 1),)), SideState((("B", 1),))])
+    with pytest.raises(LogicError, match="without pins"):
+        sum_of_products([SideState(())])

@@ -33,6 +33,30 @@ def test_nine_states_within_the_margin_give_the_slowest():
     assert covering_states(table(delays)) == (5,)
 
 
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_tied_states_stand_for_each_other(order):
+    # mux4_2 A0 to X with S0 = S1 = 0: the eight states of A1 to A3 spread by 0.06 %
+    # (0.07 ps), and the slowest moves between the nine probe entries (design review,
+    # finding 7); one of them covers every entry
+    spread = [0.07 * PS * ((state * 5 + entry * 3) % 8) / 7 for state in range(8) for entry in range(9)]
+    delays = {state: [116.6 * PS + spread[state * 9 + entry] for entry in range(9)] for state in range(8)}
+    if order == "falling":
+        delays = {7 - state: values for state, values in delays.items()}
+    cover = covering_states(table(delays))
+    assert len(cover) == 1
+    slowest = [max(delays, key=lambda state: delays[state][entry]) for entry in range(9)]
+    assert len(set(slowest)) > 1
+
+
+@pytest.mark.parametrize("untied", [0, 7], ids=["first state", "last state"])
+def test_untied_state_among_tied_ones_is_the_cover(untied):
+    # the same eight tied states, one of them 2 % slower at one probe entry only
+    delays = {state: [116.6 * PS + 0.01 * PS * ((state + entry) % 8) for entry in range(9)] for state in range(8)}
+    delays[untied][4] = 1.02 * 116.6 * PS
+    cover = covering_states(table(delays))
+    assert cover == (untied,)
+
+
 @pytest.mark.parametrize("probe", [0, 2], ids=["first entry", "last entry"])
 def test_state_slowest_at_one_entry_only_joins(probe):
     delays = {state: [100 * PS, 100 * PS, 100 * PS] for state in range(9)}

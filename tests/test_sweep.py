@@ -391,15 +391,27 @@ def test_exclusions_from_pending_rows():
     assert exclusion_key("sky130_fd_sc_hd__inv_1", "A to Y", "t_low") == "fit:sky130_fd_sc_hd__inv_1:A:Y:t_low"
 
 
+def test_rows_of_the_halves_of_a_binate_arc():
+    from dovet.sweep import arc_key
+    adder = "sky130_fd_sc_hd__fa_1"
+    rows = read_rows(f"fit:{adder}:A:SUM:negative:t_low    held-out error 6 %\n"
+                     f"arc:{adder}:CIN:SUM:positive    left out of the libraries, 6.1 % between grid points\n")
+    assert exclusions_from(rows) == {(adder, "A to SUM negative", "t_low"): "held-out error 6 %"}
+    assert left_out_arcs_from(rows) == {(adder, "CIN to SUM positive")}
+    assert exclusion_key(adder, "A to SUM negative", "t_low") == f"fit:{adder}:A:SUM:negative:t_low"
+    assert arc_key(adder, "CIN to SUM positive") == f"arc:{adder}:CIN:SUM:positive"
+
+
 @pytest.mark.parametrize("key", ["fit:sky130_fd_sc_hd__inv_1:AY:t_low", "fit:sky130_fd_sc_hd__inv_1:A:Y",
-                                 "fit:sky130_fd_sc_hd__inv_1:A::t_low"])
+                                 "fit:sky130_fd_sc_hd__inv_1:A::t_low", "fit:sky130_fd_sc_hd__fa_1:A:SUM:binate:t_low",
+                                 "fit:sky130_fd_sc_hd__fa_1:A:SUM:positive:x:t_low"])
 def test_garbled_exclusion_row(key):
     with pytest.raises(GateError):
         exclusions_from({key: "6 %"})
 
 
 @pytest.mark.parametrize("key", ["arc:sky130_fd_sc_hd__inv_1:AY", "arc:sky130_fd_sc_hd__inv_1:A:Y:t_low",
-                                 "arc:sky130_fd_sc_hd__inv_1::Y"])
+                                 "arc:sky130_fd_sc_hd__inv_1::Y", "arc:sky130_fd_sc_hd__fa_1:A:SUM:positive:x"])
 def test_garbled_arc_row(key):
     with pytest.raises(GateError):
         left_out_arcs_from({key: "6 %"})

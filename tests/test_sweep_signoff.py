@@ -60,7 +60,7 @@ def small(tmp_path, text=LOCKED, points=None) -> tuple:
 
 def test_every_point_and_the_locked_ss_corner_are_corners():
     points = default_points()
-    data = tomllib.loads(render(points, libraries(points), BENCH.cells, ROOT / LIMITS, COMMAND, "x.toml"))
+    data = tomllib.loads(render(points, libraries(points), BENCH.all_cells, ROOT / LIMITS, COMMAND, "x.toml"))
     corners = {corner["name"]: corner for corner in data["corner"]}
     assert len(corners) == 69 and "ss_n40C_1v60" in corners and "tt_150C_1v80" in corners
     for name in ("tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "tt_n40C_1v20"):
@@ -69,7 +69,7 @@ def test_every_point_and_the_locked_ss_corner_are_corners():
         "name": "tt_025C_1v475", "process": "tt", "vdd": 1.475, "temp": 25,
         "lib": ["build/sweep/lib/tt_025C_1v475/dovet_sky130_tt_025C_1v475.lib"]}
     assert corners["tt_n55C_1v80"]["temp"] == -55
-    assert data["library"]["cells"] == list(BENCH.cells)
+    assert data["library"]["cells"] == list(BENCH.all_cells)
 
 
 def test_committed_configuration_is_the_generators(monkeypatch, capsys):

@@ -117,9 +117,49 @@ def test_settled_just_inside_the_window_limit():
 
 def test_unsettled_just_past_the_window_limit_fails():
     session = SyntheticSession(residual=0.0011 * VDD)
-    with pytest.raises(MeasurementError, match="synthetic inverter: output Y did not settle"):
+    with pytest.raises(MeasurementError, match="synthetic inverter: outputs Y did not settle"):
         run_switch(session, request(), ["A"], ["Y"])
     assert session.runs == 5
+
+
+class SecondOutput(SyntheticSession):
+    """The inverter with a second output S that ends `level` volts up, or moves late in the first window."""
+
+    def __init__(self, level, late=False, **keywords):
+        super().__init__(**keywords)
+        self.level = level
+        self.late = late
+
+    def vector(self, name):
+        if name == "s":
+            edge = "rise" if self.stimulus.inputs[0][2][5] > self.stimulus.inputs[0][2][1] else "fall"
+            late = self.late and self.attempts[edge] == 1
+            return np.full_like(self.time, 0.5 * VDD if late else self.level)
+        return super().vector(name)
+
+
+def second_output_request() -> SwitchRequest:
+    return dataclasses.replace(request(), loads={"Y": 1e-15, "S": 1e-15})
+
+
+@pytest.mark.parametrize("level", [0.0, 0.0009 * VDD, VDD, 0.9991 * VDD])
+def test_other_output_settled_at_either_rail(level):
+    session = SecondOutput(level)
+    run_switch(session, second_output_request(), ["A"], ["Y", "S"])
+    assert session.runs == 2
+
+
+def test_other_output_still_moving_doubles_the_window():
+    # a full adder's SUM follows COUT, and its switching belongs to the edge's energy
+    session = SecondOutput(VDD, late=True)
+    run_switch(session, second_output_request(), ["A"], ["Y", "S"])
+    assert session.runs == 4
+
+
+@pytest.mark.parametrize("level", [0.0011 * VDD, 0.5 * VDD, 0.9989 * VDD])
+def test_other_output_off_both_rails_fails(level):
+    with pytest.raises(MeasurementError, match="outputs S did not settle"):
+        run_switch(SecondOutput(level), second_output_request(), ["A"], ["Y", "S"])
 
 
 def test_start_just_inside_the_rail_limit():

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# test_full_report.py
+# Short report of the full run's sign-off
+# ----------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from dovet.full_report import FullReportError, cell_rows, checks_of, main, render
+
+MUX = "sky130_fd_sc_hd__mux4_2"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+
+
+def delay(cell, table, ngspice, edge="rise"):
+    return {"name": f"{cell}/tt_025C_1v80/delay/A-Y/{edge}", "status": "pass", "table_ps": table,
+            "ngspice_ps": ngspice}
+
+
+def signoff(items, verdict="PASS"):
+    return {"verdict": verdict, "checks": {"liberty": {"status": "pass", "items": [{"name": "x"}], "seconds": 2.0},
+                                           "arcs": {"status": "pass", "items": items, "seconds": 30.5}}}
+
+
+def run(cells=(MUX, INVERTER)):
+    return {"simulations": 1200, "seconds": 61.4, "jobs": 8, "cache": {"hits": 3},
+            "cells": [{"cell": cell, "arcs": [{"arc": "A to Y"}], "missed": []} for cell in cells]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_furthest_below_is_the_largest_shortfall_in_both_orders(order):
+    # 100 ps against 104 ps is 4 ps short, 100 against 101 is 1 ps
+    items = [delay(MUX, 100.0, [98.0, 104.0], "rise"), delay(MUX, 100.0, [101.0], "fall")]
+    items = [items[position] for position in order] + [delay(INVERTER, 20.0, [19.0])]
+    rows = cell_rows(run(), checks_of(signoff(items), "report.json"), "report.json")
+    mux = next(row for row in rows if row["cell"] == MUX)
+    assert mux["worst"].endswith("/rise")
+    assert mux["short_ps"] == pytest.approx(4.0, abs=1e-12)
+    assert mux["short_pct"] == pytest.approx(100.0 * 4.0 / 104.0, rel=1e-12)
+    inverter = next(row for row in rows if row["cell"] == INVERTER)
+    assert inverter["short_ps"] == pytest.approx(-1.0, abs=1e-12)
+
+
+def test_report_names_the_run_and_every_check():
+    items = [delay(MUX, 100.0, [104.0]), delay(INVERTER, 20.0, [19.0])]
+    checks = checks_of(signoff(items), "report.json")
+    text = render(run(), signoff(items), checks, cell_rows(run(), checks, "report.json"), "abc1234", False)
+    assert "`dovet signoff-full` at commit abc1234, with 1200 ngspice runs in 61 s on 8 lanes" in text
+    assert "Its verdict was SIGNOFF PASS." in text
+    assert "| arcs | pass | 2 | 30.5 |" in text
+    assert f"| {MUX} | 1 | none | 1 | 0 | 1 | {MUX}/tt_025C_1v80/delay/A-Y/rise | 4 | 3.85 |" in text
+    assert "work tree held changes" not in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("verdict"), "no verdict"),
+    (lambda data: data["checks"]["arcs"].pop("seconds"), "gives no seconds"),
+    (lambda data: data["checks"].pop("arcs"), "no arcs check"),
+    (lambda data: data["checks"]["arcs"]["items"].pop(), f"no item of {INVERTER}"),
+    (lambda data: data["checks"]["arcs"]["items"][0].pop("ngspice_ps"), "lacks a table_ps number"),
+])
+def test_garbled_signoff_report_fails(change, message):
+    data = signoff([delay(MUX, 100.0, [104.0]), delay(INVERTER, 20.0, [19.0])])
+    change(data)
+    with pytest.raises(FullReportError, match=message):
+        cell_rows(run(), checks_of(data, "report.json"), "report.json")
+
+
+def test_missing_or_garbled_files_fail(tmp_path):
+    (tmp_path / "run.json").write_text(json.dumps(run()))
+    (tmp_path / "bad.json").write_text("{")
+    arguments = ["--output", str(tmp_path / "out.md")]
+    assert main(["--run", str(tmp_path / "absent.json"), "--signoff", str(tmp_path / "run.json"), *arguments]) == 1
+    assert main(["--run", str(tmp_path / "run.json"), "--signoff", str(tmp_path / "bad.json"), *arguments]) == 1
+    assert not (tmp_path / "out.md").exists()

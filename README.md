@@ -46,6 +46,7 @@ The commands of `dovet` are listed below.
 | `dovet run --jobs N` | N lanes, each running one ngspice worker at a time (default: the number of cores) |
 | `dovet run --no-cache` | simulate every deck again |
 | `dovet index [CONFIG]` | find the index points, refine there and write the committed index `configs/index/BENCH.json` |
+| `dovet signoff-full [CONFIG]` | characterise the CI cells and the full run's cells (`full_cells`) at the bench's corners and write their libraries under `build/full/lib` |
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
 | `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
 | `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
@@ -57,7 +58,7 @@ The commands of `dovet` are listed below.
 
 Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the axes of every arc, its carried states by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model files and netlist (not their paths), the header values used, the ngspice version string, the deck template and the code that renders, measures, screens and refines, the index settings with the model section and ngspice options, and the list of points. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
 
-A library writes one timing group per arc with no `when`, so each delay table must be that of the slowest sensitising side state. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
+A library writes one timing group per unate arc with no `when`, so each delay table must be that of the slowest sensitising side state. A binate arc (fa_1 A, B and CIN to SUM, mux4_2 S0 and S1 to X) is written as two unate timing groups, one positive and one negative, each with a `when` that holds in exactly its own side states, written as the fewest products of literals (for example `(!B&!CIN) | (B&CIN)` for A to SUM positive). Each half is an arc of its own, named `A to SUM positive` and `A to SUM negative`, with its own index, and a row of the pending list names it with the half after the output (`arc:CELL:A:SUM:positive`). Every table of a half is that of the slowest of its own states. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
 
 A state that is slower than the cover only between the screening entries of a point is never run there, so its table is written low without an error. No screen can see such a state, and only signoff's items between grid points judge such an entry. `tests/test_refinement.py` holds three such cases as listed misses (row `dovet:between_lattice`).
 
@@ -72,6 +73,17 @@ Signoff runs the side states at its sample points but passed tables below the sl
 ```
 
 The check reads the delay items on the grid, between grid points and at sharp bends (`.../bendN`), and fails on an item kind it does not know. It fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
+
+The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners:
+
+```
+.venv/bin/dovet signoff-full --jobs 8
+signoff run signoff/sky130-full.toml
+.venv/bin/python -m dovet.side_state build/signoff/sky130-full/report.json
+.venv/bin/python -m dovet.full_report
+```
+
+The last command writes `reports/signoff_full.md` from the two reports of the run, with the commit, the verdict, every check and, for every cell, the delay item that lies furthest below the slowest side state. `dovet index` and `dovet sweep` take the full run's cells too, and `dovet sweep --ci-sample` the CI cells alone.
 
 The planted faults of the project are `[[fault]]` entries of `signoff/sky130.toml`, each a patch in `tests/faults` that signoff applies to a copy of the project. `pinned_temperature.patch` runs every deck at 27 C whatever its point. Its own test, `tests/test_sweep_runs.py`, sweeps inv_1 with `--no-cache` and compares the fitted temperature slope at the centre entry with a hand-written deck run at -40 C and 125 C, within 10 %.
 
