@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# three_state.py
+# Three-state outputs: arcs, hold and pull, disable delay
+# ----------------------------------------------------------------------------
+
+import itertools
+from dataclasses import dataclass
+
+from dovet.errors import CharacterisationError, MeasurementError
+from dovet.logic import POSITIVE, Expression, SideState, parse_function, sensitising_states
+from dovet.measure import crossing, sample
+
+EDGES   = ("rise", "fall")
+ENABLE  = "three_state_enable"
+DISABLE = "three_state_disable"
+TIMING_TYPES = (ENABLE, DISABLE)
+
+# request kind: the output driven through its hold element with the driver disabled
+OUTPUT_CAPACITANCE = "output_capacitance"
+
+# Figures and Liberty tables of each timing type
+FIGURES = {"combinational": ("delay", "transition", "energy"),
+           ENABLE:          ("delay", "transition"),
+           DISABLE:         ("delay",)}
+TABLES  = {ENABLE:  ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
+           DISABLE: ("cell_rise", "cell_fall")}
+
+HOLD_CONDUCTANCE = 1e-2       # siemens, against a disabled driver's picoamperes
+# 300 kohm: the on driver holds Z within 2.4 % of its rail against it at every bench corner (weakest: pull-up, tt -40 C 1.20 V)
+PULL_RESISTANCE  = 300e3
+MID_RAIL         = 0.5        # the pull's level, fraction of vdd
+DISABLE_MOVE     = 0.10       # a disable delay ends when Z has left its rail by this share of the swing
+DISABLE_START    = 0.05       # a disable run starts within half that move of its rail
+RELEASE          = (0.25, 0.5)   # the hold lets go between these shares of the time to the input edge
+DISABLE_SETTLE   = 8.0        # disable window in time constants of the pull
+SELF_CAPACITANCE = 5e-15      # farads on Z besides the load, for the disable window only
+
+
+# ----------------------------------------------------------------------------
+# Arcs
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ThreeStateSensitisation:
+    """A side state of an enable or disable arc and the one edge it runs.
+
+    output_edge names Z's edge as Liberty tables it: an enable arc's Z rises
+    to vdd or falls to 0 V; a disable arc's "rise" leaves 0 V (0 to Z) and
+    its "fall" leaves vdd (1 to Z).
+    """
+    state:       SideState
+    sense:       str
+    input_edge:  str
+    output_edge: str
+
+
+def three_state_expression(output) -> Expression | None:
+    return parse_function(output.three_state) if output.three_state else None
+
+
+def driven(expression: Expression | None, levels: dict) -> bool:
+    """Whether a side state leaves the driver on."""
+    return expression is None or not expression.evaluate(levels)
+
+
+def enable_arcs(function: Expression, expression: Expression, inputs: list[str]) -> list[tuple]:
+    """(pin, timing type, states) of every enable and disable arc of one three-state output."""
+    arcs = []
+    for pin in inputs:
+        if pin not in expression.variables:
+            continue
+        if pin in function.variables:
+            raise CharacterisationError(f"pin {pin} is both in the function and the three_state "
+                                        f"expression {expression}, which this bench does not write")
+        sensitisations = sensitising_states(expression, inputs, pin)
+        senses = {item.sense for item in sensitisations}
+        if len(senses) != 1:
+            raise CharacterisationError(f"pin {pin} enables the output on both edges ({expression}), "
+                                        "which this bench does not write")
+
+        # the pin disables the output at the level where the expression is true
+        disabling = 1 if senses == {POSITIVE} else 0
+        edges = {DISABLE: "rise" if disabling else "fall", ENABLE: "fall" if disabling else "rise"}
+        for timing_type in TIMING_TYPES:
+            input_edge = edges[timing_type]
+            sense = "positive_unate" if input_edge == "rise" else "negative_unate"
+            states = []
+            for item in sensitisations:
+                level = function.evaluate({**item.state.as_dict(), pin: 1 - disabling})
+                if timing_type == ENABLE:
+                    output_edge = "rise" if level else "fall"
+                else:
+                    output_edge = "fall" if level else "rise"
+                states.append(ThreeStateSensitisation(item.state, sense, input_edge, output_edge))
+            arcs.append((pin, timing_type, tuple(states)))
+    return arcs
+
+
+def disabled_states(expression: Expression, inputs: list[str]) -> list[dict]:
+    """Every input state in which the output is disabled."""
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, bits))
+        if expression.evaluate(levels):
+            states.append(levels)
+    if not states:
+        raise CharacterisationError(f"no input state disables the output ({expression})")
+    return states
+
+
+# ----------------------------------------------------------------------------
+# Hold element
+# ----------------------------------------------------------------------------
+
+def conductance(timing_type: str) -> float:
+    """Siemens of the output's hold element in the runs of an arc."""
+    if timing_type == ENABLE:
+        return HOLD_CONDUCTANCE
+    if timing_type == DISABLE:
+        return 1.0 / PULL_RESISTANCE
+    return 0.0
+
+
+def disable_window(ramp: float, load: float) -> float:
+    """Window of a disable run: the input ramp and the pull's settling."""
+    return 2e-11 + ramp + DISABLE_SETTLE * PULL_RESISTANCE * (load + SELF_CAPACITANCE)
+
+
+def _flat(level: float, edge: float, ramp: float, stop: float) -> tuple:
+    return (0.0, level, edge, level, edge + ramp, level, stop, level, stop + ramp, level)
+
+
+def hold_sources(request, input_edge: str, stop: float, pins) -> tuple:
+    """(pin, level PWL, gate PWL) of the hold element of every three-state output for one run.
+
+    The element draws v(gate) * (v(Z) - v(level)) from Z, so its gate is a
+    conductance. Off it is exactly zero. An enable run holds Z at the other
+    rail in the operating point and lets go before the input edge; a disable
+    run keeps the pull to mid-rail throughout; an output capacitance run
+    drives Z through the swing. Every PWL keeps five corners, as the inputs do.
+    """
+    vdd = request.vdd
+    edge, ramp = request.first_edge, request.ramp_rise
+    sources = []
+    for pin in pins:
+        level = gate = _flat(0.0, edge, ramp, stop)
+        if pin == request.output and request.kind == OUTPUT_CAPACITANCE:
+            start, final = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+            swing = request.ramp(input_edge)
+            level = (0.0, start, edge, start, edge + swing, final, stop, final, stop + swing, final)
+            gate = _flat(request.hold_conductance, edge, ramp, stop)
+        elif pin == request.output and request.timing_type == ENABLE:
+            rail = 0.0 if request.sense(input_edge) == "rise" else vdd
+            level = _flat(rail, edge, ramp, stop)
+            held = request.hold_conductance
+            gate = (0.0, held, RELEASE[0] * edge, held, RELEASE[1] * edge, 0.0, stop, 0.0, stop + ramp, 0.0)
+        elif pin == request.output and request.timing_type == DISABLE:
+            level = _flat(MID_RAIL * vdd, edge, ramp, stop)
+            gate = _flat(request.hold_conductance, edge, ramp, stop)
+        sources.append((pin, level, gate))
+    return tuple(sources)
+
+
+# ----------------------------------------------------------------------------
+# Outcomes and figures
+# ----------------------------------------------------------------------------
+
+def check_start(request, time, output, output_edge: str, tolerance: float) -> None:
+    """The output's start level of an enable or disable run, past the check of every run.
+
+    An enable run's Z must still sit at its start rail when the input edge
+    begins, after the hold has let go. A disable run's Z must start within
+    half the measured move of its rail, where the on driver holds it
+    against the pull.
+    """
+    vdd = request.vdd
+    if request.timing_type == ENABLE:
+        rail = 0.0 if output_edge == "rise" else vdd
+        held = sample(time, output, request.first_edge)
+        if abs(held - rail) > tolerance * vdd:
+            raise MeasurementError(f"{request.context}: output {request.output} is at {held:.4g} V when the "
+                                   f"input edge begins, not at the {rail:.4g} V its hold set")
+    elif request.timing_type == DISABLE:
+        rail = 0.0 if output_edge == "rise" else vdd
+        if abs(output[0] - rail) > DISABLE_START * vdd:
+            raise MeasurementError(f"{request.context}: output {request.output} starts at {output[0]:.4g} V, "
+                                   f"more than {DISABLE_START:.0%} of the swing from its {rail:.4g} V rail")
+
+
+def disable_delay(request, time, enable_wave, output, input_edge: str, output_edge: str,
+                  begin: float, end: float) -> float:
+    """Input threshold crossing to Z leaving its rail by DISABLE_MOVE of the swing."""
+    vdd, edges = request.vdd, request.edges
+    rising_in = input_edge == "rise"
+    input_level = (edges.input_rise if rising_in else edges.input_fall) * vdd
+    input_time = crossing(time, enable_wave, input_level, rising_in, begin)
+
+    # "rise" leaves 0 V upwards, "fall" leaves vdd downwards
+    rising_out = output_edge == "rise"
+    level = DISABLE_MOVE * vdd if rising_out else (1.0 - DISABLE_MOVE) * vdd
+    try:
+        output_time = crossing(time, output, level, rising_out, begin)
+    except MeasurementError:
+        raise MeasurementError(f"{request.context}: output {request.output} did not leave its rail by "
+                               f"{DISABLE_MOVE:.0%} of the swing after the input {input_edge}") from None
+    if output_time > end:
+        raise MeasurementError(f"{request.context}: output {request.output} left its rail outside its window")
+    return output_time - input_time
