@@ -50,6 +50,22 @@ def load_element(pin: str) -> str:
     return f"Cload_{pin.lower()}"
 
 
+def hold_source(pin: str) -> str:
+    return f"Vhold_{pin.lower()}"
+
+
+def gate_source(pin: str) -> str:
+    return f"Vgate_{pin.lower()}"
+
+
+def hold_node(pin: str) -> str:
+    return f"hold_{pin.lower()}"
+
+
+def gate_node(pin: str) -> str:
+    return f"gate_{pin.lower()}"
+
+
 number = "{:.12g}".format
 
 
@@ -68,6 +84,7 @@ class Stimulus:
     supplies:    tuple                     # (pin, volts)
     inputs:      tuple                     # (pin, dc volts, PWL times and volts)
     loads:       tuple                     # (output pin, farads)
+    holds:       tuple = ()                # (three-state output pin, level PWL, gate PWL)
 
     def alterations(self) -> list[tuple[str, object]]:
         """(device parameter, value) for every value of the stimulus."""
@@ -76,11 +93,23 @@ class Stimulus:
             items.append((f"@{input_source(pin).lower()}[dc]", dc))
             items.append((f"@{input_source(pin).lower()}[pwl]", tuple(pwl)))
         items += [(f"@{load_element(pin).lower()}[capacitance]", farads) for pin, farads in self.loads]
+        for pin, level, gate in self.holds:
+            for source, pwl in ((hold_source(pin), level), (gate_source(pin), gate)):
+                items.append((f"@{source.lower()}[dc]", pwl[1]))
+                items.append((f"@{source.lower()}[pwl]", tuple(pwl)))
         return items
 
     def input_corners(self) -> dict[str, list[tuple[float, float]]]:
         """(time, volts) at each PWL corner, keyed by the input node."""
         return {node(pin): list(zip(pwl[0::2], pwl[1::2])) for pin, _, pwl in self.inputs}
+
+    def hold_corners(self) -> dict[str, list[tuple[float, float]]]:
+        """(time, value) at each PWL corner of the hold sources, keyed by their nodes."""
+        corners = {}
+        for pin, level, gate in self.holds:
+            corners[hold_node(pin)] = list(zip(level[0::2], level[1::2]))
+            corners[gate_node(pin)] = list(zip(gate[0::2], gate[1::2]))
+        return corners
 
 
 def edge_pwl(start: float, final: float, edge: float, ramp: float, stop: float) -> tuple:
@@ -115,7 +144,8 @@ class Harness:
     def digest(self) -> str:
         fixed = self._fixed
         text = repr((self.cell.name, self.section, self.cell.inputs, [pin.name for pin in self.cell.outputs],
-                     fixed["supply_pins"], sorted(fixed["static"].items()), fixed["template"].template))
+                     fixed["supply_pins"], sorted(fixed["static"].items()), fixed["template"].template,
+                     fixed["holds"]))
         return hashlib.sha256(text.encode()).hexdigest()
 
     @functools.cached_property
@@ -125,6 +155,10 @@ class Harness:
     def supply_pins(self) -> list[str]:
         return list(self._fixed["supply_pins"])
 
+    def hold_pins(self) -> list[str]:
+        """Three-state outputs, each with a hold element."""
+        return list(self._fixed["holds"])
+
     @functools.cached_property
     def _fixed(self) -> dict:
         ports = self.ports
@@ -133,11 +167,13 @@ class Harness:
         if missing:
             raise SimulationError(f"{self.cell.name}: netlist ports {missing} are not pins of the Liberty view")
         supply_pins = [port for port in ports if port in self.cell.supplies]
+        holds = [pin.name for pin in self.cell.outputs if pin.three_state]
 
         # each integrator holds CHARGE_GAIN times the charge, well above chgtol
         integrators = []
         sources = [supply_source(pin) for pin in supply_pins if self.kit.supply_level(pin) == "vdd"]
         sources += [input_source(pin) for pin in self.cell.inputs]
+        sources += [hold_source(pin) for pin in holds]
         for source in sources:
             name = source.lower()
             integrators += [f"Fq_{name} 0 q_{name} {source} {CHARGE_GAIN:g}",
@@ -145,7 +181,9 @@ class Harness:
                             f"Rq_{name} q_{name} 0 {INTEGRATOR_RESISTANCE:g}"]
         return {
             "supply_pins": tuple(supply_pins),
-            "expected":    (set(supply_pins), set(self.cell.inputs), {pin.name for pin in self.cell.outputs}),
+            "holds":       tuple(holds),
+            "expected":    (set(supply_pins), set(self.cell.inputs), {pin.name for pin in self.cell.outputs},
+                            set(holds)),
             "template":    Template(template_text()),
             "static": {
                 "cell":        self.cell.name,
@@ -167,7 +205,9 @@ class Harness:
         supplies = tuple((pin, vdd if self.kit.supply_level(pin) == "vdd" else 0.0) for pin in self.supply_pins())
         inputs = tuple((pin, 0.0, edge_pwl(0.0, 0.0, 2e-11, 1e-11, 1e-9)) for pin in self.cell.inputs)
         loads = tuple((pin.name, 1e-15) for pin in self.cell.outputs)
-        return Stimulus(25.0, supplies, inputs, loads)
+        holds = tuple((pin, edge_pwl(0.0, 0.0, 2e-11, 1e-11, 1e-9), edge_pwl(0.0, 0.0, 2e-11, 1e-11, 1e-9))
+                      for pin in self.hold_pins())
+        return Stimulus(25.0, supplies, inputs, loads, holds)
 
     def render(self, stimulus: Stimulus, analysis: str = "") -> str:
         """The deck exactly as it runs, with every value written in."""
@@ -175,9 +215,10 @@ class Harness:
         supplies = dict(stimulus.supplies)
         inputs = {pin: (dc, pwl) for pin, dc, pwl in stimulus.inputs}
         loads = dict(stimulus.loads)
-        if (set(supplies), set(inputs), set(loads)) != fixed["expected"]:
-            raise SimulationError(f"{self.cell.name}: the stimulus does not name every supply, input and load "
-                                  f"of the harness")
+        holds = {pin: (level, gate) for pin, level, gate in stimulus.holds}
+        if (set(supplies), set(inputs), set(loads), set(holds)) != fixed["expected"]:
+            raise SimulationError(f"{self.cell.name}: the stimulus does not name every supply, input, load "
+                                  f"and hold of the harness")
 
         supply_lines = [f"{supply_source(pin)} {node(pin)} 0 DC {number(supplies[pin])}"
                         for pin in fixed["supply_pins"]]
@@ -188,12 +229,22 @@ class Harness:
             input_lines.append(f"{input_source(pin)} {node(pin)} 0 DC {number(dc)} PWL({corners})")
         load_lines = [f"{load_element(pin.name)} {node(pin.name)} 0 {number(loads[pin.name])}"
                       for pin in self.cell.outputs]
+        hold_lines = []
+        for pin in fixed["holds"]:
+            level, gate = holds[pin]
+            hold_lines += [f"{hold_source(pin)} {hold_node(pin)} 0 DC {number(level[1])} "
+                           f"PWL({' '.join(map(number, level))})",
+                           f"{gate_source(pin)} {gate_node(pin)} 0 DC {number(gate[1])} "
+                           f"PWL({' '.join(map(number, gate))})",
+                           f"Bhold_{pin.lower()} {node(pin)} {hold_node(pin)} "
+                           f"I = v({gate_node(pin)}) * (v({node(pin)}) - v({hold_node(pin)}))"]
 
         substitutions = dict(fixed["static"])
         substitutions.update({
             "supplies":    "\n".join(supply_lines),
             "inputs":      "\n".join(input_lines),
             "loads":       "\n".join(load_lines),
+            "holds":       "\n".join(hold_lines),
             "temperature": number(stimulus.temperature),
             "analysis":    analysis,
         })

@@ -28,7 +28,8 @@ class Worker:
         parent, child = context.Pipe()
         inputs = harness.cell.inputs
         outputs = [pin.name for pin in harness.cell.outputs]
-        self.process = context.Process(target=_serve, args=(child, deck, [], str(folder), inputs, outputs),
+        holds = tuple(harness.hold_pins())
+        self.process = context.Process(target=_serve, args=(child, deck, [], str(folder), inputs, outputs, holds),
                                        daemon=True)
         self.process.start()
         child.close()

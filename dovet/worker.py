@@ -10,8 +10,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from dovet import three_state
 from dovet.errors import DovetError, MeasurementError, SimulationError
-from dovet.decks import CHARGE_SCALE, Stimulus, edge_pwl, node, supply_source
+from dovet.decks import CHARGE_SCALE, Stimulus, edge_pwl, hold_source, input_source, node, supply_source
 from dovet.measure import crossing, sample, transition
 
 EDGES            = ("rise", "fall")
@@ -46,7 +47,7 @@ class SwitchRequest:
     of POINTS_PER_EDGE, as a reference.
     """
     context:     str
-    kind:        str                       # "delay" or "capacitance"
+    kind:        str                       # "delay", "capacitance" or "output_capacitance"
     temperature: float
     vdd:         float
     pin:         str
@@ -62,6 +63,8 @@ class SwitchRequest:
     first_edge:  float = 2e-11
     input_edges: tuple = EDGES             # the input edges run, in EDGES order
     samples:     int = 0                   # uniform steps a window; 0 for POINTS_PER_EDGE
+    timing_type: str = "combinational"     # or three_state_enable, three_state_disable
+    hold_conductance: float = 0.0          # siemens of the output's hold element, see three_state.py
 
     def sense(self, input_edge: str) -> str:
         """Output edge after an input edge."""
@@ -74,8 +77,8 @@ class SwitchRequest:
         """End of the transient of one input edge."""
         return self.first_edge + self.ramp(input_edge) + window
 
-    def stimulus(self, input_edge: str, stop: float, inputs: list[str]) -> Stimulus:
-        """Side pins held, the measured pin moving once at first_edge."""
+    def stimulus(self, input_edge: str, stop: float, inputs: list[str], holds: tuple = ()) -> Stimulus:
+        """Side pins held, the measured pin moving once at first_edge, every hold element set."""
         pins = []
         for pin in inputs:
             if pin == self.pin:
@@ -88,7 +91,7 @@ class SwitchRequest:
                 raise SimulationError(f"{self.context}: input {pin} has no level")
             pins.append((pin, start, pwl))
         return Stimulus(self.temperature, supply_levels(self.supplies, self.vdd), tuple(pins),
-                        tuple(sorted(self.loads.items())))
+                        tuple(sorted(self.loads.items())), three_state.hold_sources(self, input_edge, stop, holds))
 
 
 @dataclass(frozen=True)
@@ -100,15 +103,16 @@ class LeakageRequest:
     supplies:    tuple                     # (supply pin, "vdd" or "gnd")
     loads:       dict = field(default_factory=dict)
 
-    def stimulus(self, inputs: list[str]) -> Stimulus:
+    def stimulus(self, inputs: list[str], holds: tuple = ()) -> Stimulus:
         pins = []
         for pin in inputs:
             if pin not in self.levels:
                 raise SimulationError(f"{self.context}: input {pin} has no level")
             level = self.vdd * self.levels[pin]
             pins.append((pin, level, edge_pwl(level, level, 2e-11, 1e-11, 1e-9)))
+        off = edge_pwl(0.0, 0.0, 2e-11, 1e-11, 1e-9)
         return Stimulus(self.temperature, supply_levels(self.supplies, self.vdd), tuple(pins),
-                        tuple(sorted(self.loads.items())))
+                        tuple(sorted(self.loads.items())), tuple((pin, off, off) for pin in holds))
 
 
 def transient(stop: float, samples: int = 0) -> tuple[float, float, float]:
@@ -138,10 +142,17 @@ def check_loads(context: str, stimulus: Stimulus, outputs: list[str]) -> None:
         raise SimulationError(f"{context}: loads are given for {named}, the outputs are {sorted(outputs)}")
 
 
+def check_holds(context: str, stimulus: Stimulus, holds) -> None:
+    """Every hold element is set, so no run keeps the hold or pull of the run before."""
+    named = sorted(pin for pin, _, _ in stimulus.holds)
+    if named != sorted(holds):
+        raise SimulationError(f"{context}: holds are set for {named}, the three-state outputs are {sorted(holds)}")
+
+
 def check_levels(context: str, stimulus: Stimulus, time, vector, vdd: float) -> None:
-    """Every input at each PWL corner and every supply at t = 0, as the stimulus set them."""
+    """Every input and hold source at each PWL corner and every supply at t = 0, as the stimulus set them."""
     tolerance = LEVEL_TOLERANCE * vdd
-    for pin, corners in stimulus.input_corners().items():
+    for pin, corners in {**stimulus.input_corners(), **stimulus.hold_corners()}.items():
         wave = vector(pin)
         for moment, wanted in corners:
             if moment > time[-1]:
@@ -172,7 +183,7 @@ def _static_power(session, supplies, vdd, moment, time) -> float:
     return power
 
 
-def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list[str]) -> dict:
+def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list[str], holds: tuple = ()) -> dict:
     """The request's input edges, each in a transient of its own from a DC operating point.
 
     Internal nodes of a stack start settled, as after a long wait: one run
@@ -184,7 +195,7 @@ def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list
     result = {"window": request.window}
     for input_edge in request.input_edges:
         output_edge = request.sense(input_edge)
-        figures, window = run_edge(session, request, input_edge, output_edge, inputs, outputs)
+        figures, window = run_edge(session, request, input_edge, output_edge, inputs, outputs, holds)
         result[input_edge] = figures
         result["window"] = max(result["window"], window)
     return result
@@ -201,25 +212,30 @@ def supplied_energy(session, request: SwitchRequest, time, begin: float, end: fl
 
 
 def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str, inputs: list[str],
-             outputs: list[str]) -> tuple[dict, float]:
+             outputs: list[str], holds: tuple = ()) -> tuple[dict, float]:
     vdd = request.vdd
     window = request.window
+
+    # a disable run's declared outcome is the pull's mid-rail level
+    disable = request.timing_type == three_state.DISABLE
+    final, where = (three_state.MID_RAIL * vdd, "mid-rail") if disable else (_rail(output_edge, vdd), "the rail")
     for attempt in range(WINDOW_ATTEMPTS):
         stop = request.stop(input_edge, window)
-        stimulus = request.stimulus(input_edge, stop, inputs)
+        stimulus = request.stimulus(input_edge, stop, inputs, holds)
         check_loads(request.context, stimulus, outputs)
+        check_holds(request.context, stimulus, holds)
         session.apply(stimulus)
         session.tran(*transient(stop, request.samples))
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())
-        if abs(output[-1] - _rail(output_edge, vdd)) <= WINDOW_TOLERANCE * vdd:
+        if abs(output[-1] - final) <= WINDOW_TOLERANCE * vdd:
             break
         window *= 2.0
     else:
         raise MeasurementError(
-            f"{request.context}: output {request.output} did not settle within {WINDOW_TOLERANCE:.1%} of the "
-            f"rail after the input {input_edge} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
+            f"{request.context}: output {request.output} did not settle within {WINDOW_TOLERANCE:.1%} of "
+            f"{where} after the input {input_edge} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
             f"(level {output[-1]:.4g} V)")
 
     # declared outcome: start at the other rail, cross, settle within 10 %
@@ -227,19 +243,29 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
     if abs(output[0] - _rail(other, vdd)) > SETTLE_TOLERANCE * vdd:
         raise MeasurementError(f"{request.context}: output starts at {output[0]:.4g} V before the input "
                                f"{input_edge}, not at the {other} rail")
+    three_state.check_start(request, time, output, output_edge, SETTLE_TOLERANCE)
 
     # ngspice may end a hair before the requested stop
     begin, end = request.first_edge, min(stop, float(time[-1]))
 
-    if request.kind == "capacitance":
-        counter = session.vector(f"q_vin_{request.pin.lower()}")
+    if request.kind in ("capacitance", three_state.OUTPUT_CAPACITANCE):
+        # an output's charge comes through its hold source, less that of its load
+        source = hold_source if request.kind == three_state.OUTPUT_CAPACITANCE else input_source
+        counter = session.vector(f"q_{source(request.pin).lower()}")
         charge = -(sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
         if input_edge == "fall":
             charge = -charge
+        if request.kind == three_state.OUTPUT_CAPACITANCE:
+            charge -= request.loads[request.pin] * vdd
         if not charge > 0.0:
             raise MeasurementError(f"{request.context}: input charge of the {input_edge} edge "
                                    f"is {charge:.4g} C, not positive")
         return {"capacitance": charge / vdd, "window": window}, window
+
+    if disable:
+        delay = three_state.disable_delay(request, time, session.vector(request.pin.lower()), output, input_edge,
+                                          output_edge, begin, end)
+        return {"edge": output_edge, "delay": delay, "window": window}, window
 
     edges = request.edges
     rising_in = input_edge == "rise"
@@ -254,6 +280,9 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
     if output_time > end:
         raise MeasurementError(f"{request.context}: output {output_edge} edge fell outside its window")
     slew = transition(time, output, vdd, lower, upper, rising_out, begin) / edges.derate
+    if request.timing_type == three_state.ENABLE:
+        # the hold's current flows to ground, so the supply energy is not the cell's alone; none is written
+        return {"edge": output_edge, "delay": output_time - input_time, "transition": slew, "window": window}, window
 
     # Supply energy, less leakage and the charge of loads that rose. Leakage is
     # the static power of the operating point before the edge: at the end of
@@ -273,9 +302,10 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
             "window": window}, window
 
 
-def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: list[str]) -> dict:
-    stimulus = request.stimulus(inputs)
+def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: list[str], holds: tuple = ()) -> dict:
+    stimulus = request.stimulus(inputs, holds)
     check_loads(request.context, stimulus, outputs)
+    check_holds(request.context, stimulus, holds)
     session.apply(stimulus)
     session.op()
     check_levels(request.context, stimulus, np.zeros(1), session.vector, request.vdd)
@@ -298,12 +328,12 @@ def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: li
 # Worker process
 # ----------------------------------------------------------------------------
 
-def execute(session, request, inputs, outputs):
+def execute(session, request, inputs, outputs, holds=()):
     try:
         if isinstance(request, SwitchRequest):
-            return run_switch(session, request, inputs, outputs)
+            return run_switch(session, request, inputs, outputs, holds)
         if isinstance(request, LeakageRequest):
-            return run_leakage(session, request, inputs, outputs)
+            return run_leakage(session, request, inputs, outputs, holds)
     except SimulationError as error:
         message = str(error)
         if not message.startswith(request.context):
@@ -312,7 +342,8 @@ def execute(session, request, inputs, outputs):
     raise SimulationError(f"unknown request {type(request).__name__}")
 
 
-def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: list[str], outputs: list[str]):
+def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: list[str], outputs: list[str],
+          holds: tuple = ()):
     """Load one harness, then run request batches until told to stop.
 
     Each reply carries the process time of the batch, split into ngspice
@@ -345,7 +376,7 @@ def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: lis
         before = dict(session.seconds)
         transients = session.transients
         try:
-            results = [execute(session, request, inputs, outputs) for request in batch]
+            results = [execute(session, request, inputs, outputs, holds) for request in batch]
             usage = {name: session.seconds[name] - before[name] for name in before}
             usage["total"] = time.process_time() - started
             usage["transients"] = session.transients - transients

@@ -1,5 +1,6 @@
 * DOVET cell harness: ${cell}
 * outcome: inputs and supplies hold the stimulus; after each input edge the output crosses its thresholds and settles within 10 % of the rail
+* outcome of a three_state_disable run: the output leaves its rail and settles at the pull's mid-rail level
 ${models}
 .include "${netlist}"
 ${options}
@@ -12,6 +13,10 @@ ${inputs}
 
 * output loads
 ${loads}
+
+* three-state outputs: Bhold draws v(gate_NAME) siemens times (v(NAME) - v(hold_NAME)) from the
+* output, zero when off; it holds, pulls to mid-rail or drives the output as the run sets it
+${holds}
 
 X1 ${nodes} ${cell}
 
