@@ -52,7 +52,7 @@ class CellModel:
     cell:            CellInfo
     point:           Point
     arcs:            list
-    capacitance:     dict              # pin: (rise, fall) in farad
+    capacitance:     dict              # input or three-state output pin: (rise, fall) in farad
     leakage:         dict              # when string: watt
     max_capacitance: dict              # output pin: farad
     missed:          list              # (arc name, error text)
@@ -212,7 +212,8 @@ class CellFlow:
                                       self.refinement.get(arc, {})))
             models.append(CellModel(
                 cell=self.cell, point=point, arcs=arcs,
-                capacitance={pin: capacitance[(point, pin)] for pin in self.cell.inputs},
+                capacitance={pin: capacitance[(point, pin)]
+                             for pin in self.cell.inputs + [pin.name for pin in self.cell.outputs if pin.three_state]},
                 leakage={when: value for (where, when), value in leakage.items() if where == point},
                 max_capacitance=dict(self.max_capacitance), missed=list(self.missed)))
         return models

@@ -34,7 +34,8 @@ class IndexSetup:
         runs = self.runs
         limit = self.header.default_max_transition
         slew = self.settings.reference_slew
-        pairs = [(arc, state) for arc in self.arcs for state in range(len(arc.states))]
+        # a disable arc has no output slew; the others of an output set its largest load
+        pairs = [(arc, state) for arc in self.arcs if "transition" in arc.figures for state in range(len(arc.states))]
         history = {pair: [] for pair in pairs}
 
         runs.simulate([(self.nominal, arc, state, slew, load)
@@ -81,7 +82,8 @@ class IndexSetup:
         runs = self.runs
         slew = self.header.default_max_transition
         items = [(point, arc, state, slew, self.max_capacitance[arc.output])
-                 for point in points for arc in self.arcs for state in range(len(arc.states))]
+                 for point in points for arc in self.arcs if "transition" in arc.figures
+                 for state in range(len(arc.states))]
         runs.simulate(items)
         largest = {}
         for point, arc, state, _, load in items:

@@ -10,7 +10,7 @@ import numpy as np
 from dovet.arcs import EDGES, Arc
 from dovet.errors import CharacterisationError
 from dovet.interpolate import bilinear, linear
-from dovet.runs import StateRuns, canonical
+from dovet.runs import StateRuns, canonical, cover_figures
 
 
 def midpoint(axis: list, position: int) -> float:
@@ -153,7 +153,7 @@ class Refinement:
         pairs = points[:2] if axis == "slew" else points[2:]
         for point in runs.index_points:
             for edge in EDGES:
-                for figure in ("delay", "transition"):
+                for figure in cover_figures(arc):
                     for slew, load in pairs:
                         if axis == "slew":
                             ends = [(slews[row], load), (slews[row + 1], load)]
@@ -179,6 +179,8 @@ class Refinement:
         for point in runs.index_points:
             for edge in EDGES:
                 for figure, name in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
+                    if figure not in arc.figures:
+                        continue
                     grid = runs.table(point, arc, figure, edge, corners_slew, corners_load)
                     guess = bilinear(corners_slew, corners_load, grid, *middle)
                     actual = runs.entry(point, arc, *middle, edge, figure)

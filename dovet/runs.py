@@ -12,6 +12,7 @@ from numbers import Real
 
 import numpy as np
 
+from dovet import three_state
 from dovet.arcs import EDGES, Arc, header_edges
 from dovet.decks import Harness
 from dovet.errors import CharacterisationError
@@ -36,15 +37,20 @@ def canonical(value: float) -> float:
 # Covering states
 # ----------------------------------------------------------------------------
 
-def _figure_array(figures: dict) -> tuple[list, np.ndarray]:
+def cover_figures(arc: Arc) -> tuple:
+    """The screening figures of an arc: delay and slew, or the delay alone of a disable arc."""
+    return tuple(figure for figure in COVER_FIGURES if figure in arc.figures)
+
+
+def _figure_array(figures: dict, names: tuple = COVER_FIGURES) -> tuple[list, np.ndarray]:
     """States and an array [figure, state, entry] of every screening figure."""
-    if set(figures) != set(COVER_FIGURES):
-        raise CharacterisationError(f"a cover needs the figures {', '.join(COVER_FIGURES)}, not {sorted(figures)}")
-    states = sorted(figures[COVER_FIGURES[0]])
+    if set(figures) != set(names):
+        raise CharacterisationError(f"a cover needs the figures {', '.join(names)}, not {sorted(figures)}")
+    states = sorted(figures[names[0]])
     if not states:
         raise CharacterisationError("a cover needs at least one state")
     rows = []
-    for figure in COVER_FIGURES:
+    for figure in names:
         if sorted(figures[figure]) != states:
             raise CharacterisationError(f"the {figure} figures do not name the states of the others")
         block = []
@@ -61,7 +67,7 @@ def _figure_array(figures: dict) -> tuple[list, np.ndarray]:
     return states, np.array(rows, dtype=float)
 
 
-def covering_states(figures: dict) -> tuple:
+def covering_states(figures: dict, names: tuple = COVER_FIGURES) -> tuple:
     """The fewest states whose largest delay and slew stay near the largest of all.
 
     `figures` maps "delay" and "transition" to {state: [value at each screening
@@ -70,7 +76,7 @@ def covering_states(figures: dict) -> tuple:
     tried in order of size, and among the covers of the smallest size the one
     with the least worst shortfall is taken, the first in state order on a tie.
     """
-    states, values = _figure_array(figures)
+    states, values = _figure_array(figures, names)
     largest = values.max(axis=1)
     allowed = np.maximum(COVER_RELATIVE * np.abs(largest), COVER_ABSOLUTE)
     for size in range(1, len(states) + 1):
@@ -160,7 +166,9 @@ class StateRuns:
         key = (arc, state)
         if key not in self.parts:
             side = arc.states[state].state
-            self.parts[key] = (side.label(), side.as_dict(), tuple(arc.output_edge(state, edge) for edge in EDGES))
+            edges = arc.input_edges(state)
+            self.parts[key] = (side.label(), side.as_dict(),
+                               tuple(arc.output_edge(state, edge) if edge in edges else None for edge in EDGES))
         return self.parts[key]
 
     def point_label(self, point: Point) -> str:
@@ -191,18 +199,29 @@ class StateRuns:
         loads = dict.fromkeys(self.output_names, self.settings.first_load)
         loads[arc.output] = load
         ramp_rise, ramp_fall = self.ramps(slew)
+        if arc.timing_type == three_state.DISABLE:
+            window = three_state.disable_window(max(ramp_rise, ramp_fall), load)
+        else:
+            window = self.window(point, slew, load)
         return SwitchRequest(
             context=self.context(point, arc, state, slew, load), kind=kind,
             temperature=point.temperature, vdd=point.vdd, pin=arc.input, output=arc.output,
-            senses=senses, ramp_rise=ramp_rise, ramp_fall=ramp_fall, window=self.window(point, slew, load),
+            senses=senses, ramp_rise=ramp_rise, ramp_fall=ramp_fall, window=window,
             edges=self.edges, levels=dict(levels), loads=loads, supplies=self.supplies(point.section),
-            input_edges=tuple(input_edges))
+            input_edges=tuple(input_edges), timing_type=arc.timing_type,
+            hold_conductance=three_state.conductance(arc.timing_type))
 
     def input_edge(self, arc: Arc, state: int, output_edge: str) -> str:
-        for edge in EDGES:
+        for edge in arc.input_edges(state):
             if arc.output_edge(state, edge) == output_edge:
                 return edge
         raise CharacterisationError(f"{self.cell.name} arc {arc.name}: no {output_edge} output edge")
+
+    def serving_states(self, arc: Arc, output_edge: str) -> list[int]:
+        """States with an input edge that moves the output the given way: every state but on an
+        enable or disable arc, whose states serve one output edge each."""
+        return [state for state in range(len(arc.states))
+                if any(arc.output_edge(state, edge) == output_edge for edge in arc.input_edges(state))]
 
     def simulate(self, items) -> None:
         """Run every item not yet measured.
@@ -215,7 +234,7 @@ class StateRuns:
         for item in items:
             point, arc, state, slew, load = item[:5]
             key = (point, arc, state, canonical(slew), canonical(load))
-            wanted = [self.input_edge(arc, state, item[5])] if len(item) > 5 else list(EDGES)
+            wanted = [self.input_edge(arc, state, item[5])] if len(item) > 5 else list(arc.input_edges(state))
             for input_edge in wanted:
                 if input_edge in self.results.get(key, {}) or (key, input_edge) in pending:
                     continue
@@ -255,7 +274,7 @@ class StateRuns:
 
     def worst_slew(self, point, arc, state, slew, load) -> float:
         result = self.result(point, arc, state, slew, load)
-        return max(result[edge]["transition"] for edge in EDGES)
+        return max(result[edge]["transition"] for edge in arc.input_edges(state))
 
     # ------------------------------------------------------------------------
     # States of each entry
@@ -286,7 +305,7 @@ class StateRuns:
 
     def figures_at(self, point: Point, arc: Arc, slew: float, load: float, edge: str, figure: str) -> dict:
         return {state: self.edge_result(point, arc, state, slew, load, edge)[figure]
-                for state in range(len(arc.states))}
+                for state in self.serving_states(arc, edge)}
 
     def delays_at(self, point: Point, arc: Arc, slew: float, load: float, edge: str) -> dict:
         return self.figures_at(point, arc, slew, load, edge, "delay")
@@ -294,15 +313,17 @@ class StateRuns:
     def choose_cover(self, point: Point, arc: Arc) -> None:
         """Cover of a point's own screening entries, per output edge."""
         positions = self.screening_positions(point, arc)
+        names = cover_figures(arc)
         for edge in EDGES:
-            figures = {figure: {state: [] for state in range(len(arc.states))} for figure in COVER_FIGURES}
+            serving = self.serving_states(arc, edge)
+            figures = {figure: {state: [] for state in serving} for figure in names}
             for slew, load in positions:
-                for state in range(len(arc.states)):
+                for state in serving:
                     result = self.edge_result(point, arc, state, slew, load, edge)
-                    for figure in COVER_FIGURES:
+                    for figure in names:
                         figures[figure][state].append(result[figure])
             try:
-                self.own_covers[(point, arc, edge)] = covering_states(figures)
+                self.own_covers[(point, arc, edge)] = covering_states(figures, names)
             except CharacterisationError as error:
                 raise CharacterisationError(f"{self.cell.name} arc {arc.name}, {edge} output at "
                                             f"{point.name}: {error}") from None
@@ -376,12 +397,14 @@ class StateRuns:
         """
         slews, loads = self.slews[arc], self.loads[arc]
         serves = {(state, edge): self.input_edge(arc, state, edge)
-                  for state in range(len(arc.states)) for edge in EDGES}
+                  for edge in EDGES for state in self.serving_states(arc, edge)}
         shape = (len(slews), len(loads))
+        kinds = [("delay", "cell_{}"), ("transition", "{}_transition"), ("energy", "{}_power")]
+        kinds = [(figure, name) for figure, name in kinds if figure in arc.figures]
         tables = {}
         for edge in EDGES:
-            for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
-                tables[name] = np.empty(shape)
+            for _, name in kinds:
+                tables[name.format(edge)] = np.empty(shape)
         run = {edge: set() for edge in EDGES}
         results = self.results
         for row, slew in enumerate(slews):
@@ -393,8 +416,10 @@ class StateRuns:
                     figures = [results[(point, arc, state, slew, load)][serves[(state, edge)]] for state in states]
                     delays = {state: figure["delay"] for state, figure in zip(states, figures)}
                     tables[f"cell_{edge}"][row, column] = max(delays.values())
-                    tables[f"{edge}_transition"][row, column] = max(figure["transition"] for figure in figures)
-                    tables[f"{edge}_power"][row, column] = figures[states.index(slowest(delays))]["energy"]
+                    if "transition" in arc.figures:
+                        tables[f"{edge}_transition"][row, column] = max(figure["transition"] for figure in figures)
+                    if "energy" in arc.figures:
+                        tables[f"{edge}_power"][row, column] = figures[states.index(slowest(delays))]["energy"]
                     run[edge].update(states)
         return tables, run
 

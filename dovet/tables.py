@@ -7,10 +7,12 @@ import itertools
 
 import numpy as np
 
+from dovet import three_state
 from dovet.arcs import EDGES
 from dovet.errors import CharacterisationError
+from dovet.logic import SideState
 from dovet.runs import StateRuns
-from dovet.worker import LeakageRequest
+from dovet.worker import LeakageRequest, SwitchRequest
 
 
 class TableFill:
@@ -40,6 +42,8 @@ class TableFill:
         """Largest output slew of every arc at a point, against its slew axis end."""
         reach = {}
         for arc in self.arcs:
+            if "transition" not in arc.figures:
+                continue
             tables, _ = self.runs.arc_tables(point, arc)
             largest = max(float(np.max(tables[f"{edge}_transition"])) for edge in EDGES)
             reach[arc] = (largest, self.runs.slews[arc][-1])
@@ -49,10 +53,40 @@ class TableFill:
     # Capacitance and leakage
     # ------------------------------------------------------------------------
 
+    def output_capacitance_requests(self, point) -> list:
+        """(key, request) of every run that charges a three-state output with its driver disabled.
+
+        The hold element drives the output through the swing with no load on
+        it; the states are every input state that disables the output.
+        """
+        runs = self.runs
+        settings = self.settings
+        ramp_rise, ramp_fall = runs.ramps(settings.capacitance_slew)
+        items = []
+        for output in self.cell.outputs:
+            expression = three_state.three_state_expression(output)
+            if expression is None:
+                continue
+            loads = dict.fromkeys(runs.output_names, settings.first_load)
+            loads[output.name] = 0.0
+            for levels in three_state.disabled_states(expression, self.cell.inputs):
+                label = SideState(tuple(levels.items())).label()
+                for edge in EDGES:
+                    request = SwitchRequest(
+                        context=f"{self.cell.name} pin {output.name} capacitance with {label} at {point.label()}",
+                        kind=three_state.OUTPUT_CAPACITANCE, temperature=point.temperature, vdd=point.vdd,
+                        pin=output.name, output=output.name, senses=EDGES, ramp_rise=ramp_rise, ramp_fall=ramp_fall,
+                        window=runs.window(point, settings.capacitance_slew, settings.capacitance_load),
+                        edges=runs.edges, levels=levels, loads=loads, supplies=runs.supplies(point.section),
+                        input_edges=(edge,), hold_conductance=three_state.HOLD_CONDUCTANCE)
+                    items.append((("capacitance", point, output.name, None, label, edge), request))
+        return items
+
     def pins(self) -> tuple[dict, dict]:
-        """Input capacitance (rise, fall) per point and pin, and leakage per point and input state.
+        """Capacitance (rise, fall) per point and pin, and leakage per point and input state.
 
         Both kinds of run go to the workers together, so neither waits for the other.
+        A three-state output's capacitance is taken with its driver disabled.
         """
         runs = self.runs
         settings = self.settings
@@ -67,11 +101,12 @@ class TableFill:
                     raise CharacterisationError(f"{self.cell.name}: input {pin} drives no arc")
                 for arc in arcs:
                     for state in range(len(arc.states)):
-                        for edge in EDGES:
+                        for edge in arc.input_edges(state):
                             request = runs.switch_request(point, arc, state, settings.capacitance_slew,
                                                           settings.capacitance_load, kind="capacitance",
                                                           input_edges=(edge,))
                             group.append((("capacitance", point, pin, arc, state, edge), request))
+            group += self.output_capacitance_requests(point)
             supplies = tuple(runs.harness(point.section).supplies())
             for bits in itertools.product((0, 1), repeat=len(inputs)):
                 levels = dict(zip(inputs, bits))
