@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from dovet import three_state
 from dovet.errors import CharacterisationError
 from dovet.kits.base import Header, Kit
+from dovet.logic import parse_function
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER = ("rise_power", "fall_power")
@@ -119,10 +121,15 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
     def template_name(self, cell: str, table, kind: str) -> str:
-        return f"{kind}_{cell}_{table.arc.input}_{table.arc.output}"
+        name = f"{kind}_{cell}_{table.arc.input}_{table.arc.output}"
+        if table.arc.timing_type in three_state.TIMING_TYPES:
+            name += f"_{table.arc.timing_type}"
+        return name
 
     def templates(self, cell: str, table) -> None:
         for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
+            if kind not in table.arc.figures:
+                continue
             self.emit(1, f'{group} ("{self.template_name(cell, table, kind)}") {{')
             self.emit(2, "variable_1 : input_transition_time;" if kind == "energy"
                       else "variable_1 : input_net_transition;")
@@ -168,6 +175,8 @@ class Writer:
             self.emit(2, f'pin ("{output.name}") {{')
             self.emit(3, "direction : output;")
             self.emit(3, f'function : "{output.function}";')
+            if output.three_state:
+                self.three_state_pin(model, output)
             self.emit(3, f"max_capacitance : {number(self.capacitance(model.max_capacitance[output.name]))};")
             self.emit(3, f"related_power_pin : {power};")
             self.emit(3, f"related_ground_pin : {ground};")
@@ -175,7 +184,7 @@ class Writer:
                 if table.arc.output == output.name:
                     self.timing(cell.name, table)
             for table in model.arcs:
-                if table.arc.output == output.name:
+                if table.arc.output == output.name and "energy" in table.arc.figures:
                     self.internal_power(cell.name, table)
             self.emit(2, "}")
         self.emit(1, "}")
@@ -186,13 +195,29 @@ class Writer:
         for position, text in enumerate(rows[1:], start=1):
             self.emit(depth + 1, text + (", \\" if position < len(rows) - 1 else ");"))
 
+    def three_state_pin(self, model, output) -> None:
+        """three_state and the capacitance measured with the driver disabled."""
+        if output.name not in model.capacitance:
+            raise CharacterisationError(f"{model.cell.name}: three-state output {output.name} has no capacitance "
+                                        f"at {self.point.name}")
+        rise, fall = model.capacitance[output.name]
+        self.emit(3, f'three_state : "{parse_function(output.three_state)}";')
+        self.emit(3, f"capacitance : {number(self.capacitance(0.5 * (rise + fall)))};")
+        self.emit(3, f"rise_capacitance : {number(self.capacitance(rise))};")
+        self.emit(3, f"fall_capacitance : {number(self.capacitance(fall))};")
+
     def timing(self, cell: str, table) -> None:
+        # Liberty Reference Manual 2020.09, timing_type table: three_state_disable with positive_unate is
+        # R -> {0Z, 1Z}; cell_rise holds the 0Z case (three_state_disable_rise) and cell_fall the 1Z case
+        timing_type = table.arc.timing_type
         self.emit(3, "timing () {")
         self.emit(4, f'related_pin : "{table.arc.input}";')
         self.emit(4, f"timing_sense : {table.arc.sense};")
-        self.emit(4, "timing_type : combinational;")
+        self.emit(4, f"timing_type : {timing_type};")
         template = self.template_name(cell, table, "delay")
-        for name in TABLES:
+        for name in three_state.TABLES.get(timing_type, TABLES):
+            if name not in table.tables:
+                raise CharacterisationError(f"{cell} {table.arc.name}: no {name} table")
             values = table.tables[name]
             if values.shape != (len(table.slews), len(table.loads)):
                 raise CharacterisationError(f"{cell} {table.arc.name} {name}: table shape {values.shape} "
