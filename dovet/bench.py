@@ -231,9 +231,8 @@ def summary(outcome: Outcome) -> dict:
                 "midpoint_worst_of_half_bound": round(worst.ratio, 3),
                 "midpoint_worst_table": worst.table,
                 "midpoint_worst_point": worst.point,
-                # a disable arc has no output slew
-                "slowest_output_slew_ns": round(flow.reach[arc][0] * 1e9, 4) if "transition" in arc.figures else None,
-                "slew_axis_end_ns": round(flow.reach[arc][1] * 1e9, 4) if "transition" in arc.figures else None,
+                "slowest_output_slew_ns": round(flow.reach[arc][0] * 1e9, 4),
+                "slew_axis_end_ns": round(flow.reach[arc][1] * 1e9, 4),
             })
         cells.append({
             "cell":            flow.cell.name,

@@ -8,6 +8,7 @@ import numpy as np
 from dovet.errors import CharacterisationError
 from dovet.points import Point
 from dovet.runs import StateRuns, canonical
+from dovet.three_state import DISABLE
 
 
 def geometric(first: float, last: float, count: int) -> list[float]:
@@ -34,8 +35,8 @@ class IndexSetup:
         runs = self.runs
         limit = self.header.default_max_transition
         slew = self.settings.reference_slew
-        # a disable arc has no output slew; the others of an output set its largest load
-        pairs = [(arc, state) for arc in self.arcs if "transition" in arc.figures for state in range(len(arc.states))]
+        # a disable arc's slew is the pull's, so the others of an output set its largest load
+        pairs = [(arc, state) for arc in self.arcs if arc.timing_type != DISABLE for state in range(len(arc.states))]
         history = {pair: [] for pair in pairs}
 
         runs.simulate([(self.nominal, arc, state, slew, load)
@@ -82,7 +83,7 @@ class IndexSetup:
         runs = self.runs
         slew = self.header.default_max_transition
         items = [(point, arc, state, slew, self.max_capacitance[arc.output])
-                 for point in points for arc in self.arcs if "transition" in arc.figures
+                 for point in points for arc in self.arcs if arc.timing_type != DISABLE
                  for state in range(len(arc.states))]
         runs.simulate(items)
         largest = {}

@@ -42,8 +42,6 @@ class TableFill:
         """Largest output slew of every arc at a point, against its slew axis end."""
         reach = {}
         for arc in self.arcs:
-            if "transition" not in arc.figures:
-                continue
             tables, _ = self.runs.arc_tables(point, arc)
             largest = max(float(np.max(tables[f"{edge}_transition"])) for edge in EDGES)
             reach[arc] = (largest, self.runs.slews[arc][-1])

@@ -18,12 +18,13 @@ TIMING_TYPES = (ENABLE, DISABLE)
 # request kind: the output driven through its hold element with the driver disabled
 OUTPUT_CAPACITANCE = "output_capacitance"
 
-# Figures and Liberty tables of each timing type
+# Figures and Liberty tables of each timing type; OpenSTA warns of a
+# three_state_disable group without rise_transition and fall_transition
 FIGURES = {"combinational": ("delay", "transition", "energy"),
            ENABLE:          ("delay", "transition"),
-           DISABLE:         ("delay",)}
+           DISABLE:         ("delay", "transition")}
 TABLES  = {ENABLE:  ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
-           DISABLE: ("cell_rise", "cell_fall")}
+           DISABLE: ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 
 HOLD_CONDUCTANCE = 1e-2       # siemens, against a disabled driver's picoamperes
 # 300 kohm: the on driver holds Z within 2.4 % of its rail against it at every bench corner (weakest: pull-up, tt -40 C 1.20 V)
@@ -206,3 +207,19 @@ def disable_delay(request, time, enable_wave, output, input_edge: str, output_ed
     if output_time > end:
         raise MeasurementError(f"{request.context}: output {request.output} left its rail outside its window")
     return output_time - input_time
+
+
+def disable_transition(request, time, output, output_edge: str, begin: float) -> float:
+    """Z's own move from its rail to the pull's level, timed between the header's slew thresholds.
+
+    The thresholds are taken as shares of that move's span, not of the full
+    swing, which Z never completes. For the pull's exponential this is the
+    time constant times ln 4 at thresholds of 20 and 80 %.
+    """
+    vdd, edges = request.vdd, request.edges
+    rising = output_edge == "rise"
+    low, high = (0.0, MID_RAIL * vdd) if rising else (MID_RAIL * vdd, vdd)
+    lower, upper = (edges.lower_rise, edges.upper_rise) if rising else (edges.lower_fall, edges.upper_fall)
+    first = crossing(time, output, low + lower * (high - low), rising, begin)
+    second = crossing(time, output, low + upper * (high - low), rising, begin)
+    return abs(second - first) / edges.derate

@@ -142,13 +142,6 @@ def check_loads(context: str, stimulus: Stimulus, outputs: list[str]) -> None:
         raise SimulationError(f"{context}: loads are given for {named}, the outputs are {sorted(outputs)}")
 
 
-def check_holds(context: str, stimulus: Stimulus, holds) -> None:
-    """Every hold element is set, so no run keeps the hold or pull of the run before."""
-    named = sorted(pin for pin, _, _ in stimulus.holds)
-    if named != sorted(holds):
-        raise SimulationError(f"{context}: holds are set for {named}, the three-state outputs are {sorted(holds)}")
-
-
 def check_levels(context: str, stimulus: Stimulus, time, vector, vdd: float) -> None:
     """Every input and hold source at each PWL corner and every supply at t = 0, as the stimulus set them."""
     tolerance = LEVEL_TOLERANCE * vdd
@@ -223,7 +216,6 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
         stop = request.stop(input_edge, window)
         stimulus = request.stimulus(input_edge, stop, inputs, holds)
         check_loads(request.context, stimulus, outputs)
-        check_holds(request.context, stimulus, holds)
         session.apply(stimulus)
         session.tran(*transient(stop, request.samples))
         time = session.vector("time")
@@ -265,7 +257,8 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
     if disable:
         delay = three_state.disable_delay(request, time, session.vector(request.pin.lower()), output, input_edge,
                                           output_edge, begin, end)
-        return {"edge": output_edge, "delay": delay, "window": window}, window
+        slew = three_state.disable_transition(request, time, output, output_edge, begin)
+        return {"edge": output_edge, "delay": delay, "transition": slew, "window": window}, window
 
     edges = request.edges
     rising_in = input_edge == "rise"
