@@ -199,8 +199,10 @@ class StateRuns:
         loads = dict.fromkeys(self.output_names, self.settings.first_load)
         loads[arc.output] = load
         ramp_rise, ramp_fall = self.ramps(slew)
+        samples = 0
         if arc.timing_type == three_state.DISABLE:
             window = three_state.disable_window(max(ramp_rise, ramp_fall), load)
+            samples = three_state.DISABLE_SAMPLES
         else:
             window = self.window(point, slew, load)
         return SwitchRequest(
@@ -208,7 +210,7 @@ class StateRuns:
             temperature=point.temperature, vdd=point.vdd, pin=arc.input, output=arc.output,
             senses=senses, ramp_rise=ramp_rise, ramp_fall=ramp_fall, window=window,
             edges=self.edges, levels=dict(levels), loads=loads, supplies=self.supplies(point.section),
-            input_edges=tuple(input_edges), timing_type=arc.timing_type,
+            input_edges=tuple(input_edges), samples=samples, timing_type=arc.timing_type,
             hold_conductance=three_state.conductance(arc.timing_type))
 
     def input_edge(self, arc: Arc, state: int, output_edge: str) -> str:

@@ -33,8 +33,13 @@ MID_RAIL         = 0.5        # the pull's level, fraction of vdd
 DISABLE_MOVE     = 0.10       # a disable delay ends when Z has left its rail by this share of the swing
 DISABLE_START    = 0.05       # a disable run starts within half that move of its rail
 RELEASE          = (0.25, 0.5)   # the hold lets go between these shares of the time to the input edge
-DISABLE_SETTLE   = 8.0        # disable window in time constants of the pull
-SELF_CAPACITANCE = 5e-15      # farads on Z besides the load, for the disable window only
+DISABLE_SETTLE   = 7.0        # disable window in time constants of the pull; 0.1 % of mid-rail takes 6.2
+SELF_CAPACITANCE = 3e-15      # farads on Z besides the load, for the disable window only
+
+# A disable window spans the pull's settling, many times the turn-off that
+# sets the delay, so its runs take the 4000 steps of the reference run: at
+# 500 the delay at 100 ps and 10 fF was 2.3 % off a hand deck at a 1 ps step.
+DISABLE_SAMPLES  = 4000
 
 
 # ----------------------------------------------------------------------------

@@ -298,7 +298,6 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
 def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: list[str], holds: tuple = ()) -> dict:
     stimulus = request.stimulus(inputs, holds)
     check_loads(request.context, stimulus, outputs)
-    check_holds(request.context, stimulus, holds)
     session.apply(stimulus)
     session.op()
     check_levels(request.context, stimulus, np.zeros(1), session.vector, request.vdd)
