@@ -38,7 +38,9 @@ HOT     = Point("tt", 125.0, VDD)
 DELAY_TOLERANCE       = 0.01
 CAPACITANCE_TOLERANCE = 0.01
 
-# the same deck with and without the hold element, both through the ngspice program
+# The same deck with and without the hold element, both through the ngspice
+# program. .meas prints six digits (1e-3 ps at 171 ps), so this asks for
+# equal printed values.
 HOLD_TOLERANCE = 1e-6
 
 
