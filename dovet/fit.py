@@ -232,7 +232,8 @@ def read_library(path: Path) -> tuple[Point, list]:
                 related = timing.attributes.get("related_pin", "").strip('"')
                 try:
                     arc = timing_arc_name(related, pin.name, timing.attributes.get("timing_sense", "").strip('"'),
-                                          timing.attributes.get("when", "").strip('"'))
+                                          timing.attributes.get("when", "").strip('"'),
+                                          timing.attributes.get("timing_type", "combinational").strip('"'))
                 except CharacterisationError as error:
                     raise FitError(f"{source}: {cell.name}: {error}") from None
                 for name in DELAY_TABLES:

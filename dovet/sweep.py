@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from dovet import grid as grid_module
-from dovet.arcs import EDGES, GROUPS, arc_name, name_parts
+from dovet.arcs import EDGES, SUFFIXES, arc_name, name_parts
 from dovet.errors import ConfigError, DovetError
 from dovet.fit import DELAY_TABLES, Series, choose_order, fit_line, line_data, read_sweep
 from dovet.states import slowest
@@ -343,7 +343,7 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, index_lef
 
 def key_arc(parts: list, key: str, form: str) -> str:
     """Arc name of the INPUT:OUTPUT or INPUT:OUTPUT:HALF part of a row key."""
-    if len(parts) not in (2, 3) or not all(parts) or (len(parts) == 3 and parts[2] not in GROUPS):
+    if len(parts) not in (2, 3) or not all(parts) or (len(parts) == 3 and parts[2] not in SUFFIXES):
         raise GateError(f"pending row {key}: {form}")
     return arc_name(*parts)
 
@@ -351,8 +351,8 @@ def key_arc(parts: list, key: str, form: str) -> str:
 def exclusions_from(rows: dict) -> dict:
     """Fits left out of the fitted model: rows keyed fit:CELL:INPUT:OUTPUT[:HALF]:LINE."""
     found = {}
-    form = "a left-out fit is keyed fit:CELL:INPUT:OUTPUT:LINE, with positive or negative after OUTPUT for a half " \
-           "of a binate arc"
+    form = "a left-out fit is keyed fit:CELL:INPUT:OUTPUT:LINE, with the half of a binate arc or the three-state " \
+           "timing type after OUTPUT"
     for key, reason in rows.items():
         parts = key.split(":")
         if parts[0].lower() != "fit":
@@ -366,8 +366,8 @@ def exclusions_from(rows: dict) -> dict:
 def left_out_arcs_from(rows: dict) -> frozenset:
     """Arcs left out of the libraries: rows keyed arc:CELL:INPUT:OUTPUT[:HALF]."""
     found = set()
-    form = "a left-out arc is keyed arc:CELL:INPUT:OUTPUT, with positive or negative after OUTPUT for a half of " \
-           "a binate arc"
+    form = "a left-out arc is keyed arc:CELL:INPUT:OUTPUT, with the half of a binate arc or the three-state timing " \
+           "type after OUTPUT"
     for key in rows:
         parts = key.split(":")
         if parts[0].lower() != "arc":

@@ -10,8 +10,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from dovet import three_state
 from dovet.errors import DovetError, MeasurementError, SimulationError
-from dovet.decks import CHARGE_SCALE, Stimulus, edge_pwl, node, supply_source
+from dovet.decks import CHARGE_SCALE, Stimulus, edge_pwl, hold_source, input_source, node, supply_source
 from dovet.measure import crossing, sample, transition
 
 EDGES            = ("rise", "fall")
@@ -46,7 +47,7 @@ class SwitchRequest:
     of POINTS_PER_EDGE, as a reference.
     """
     context:     str
-    kind:        str                       # "delay" or "capacitance"
+    kind:        str                       # "delay", "capacitance" or "output_capacitance"
     temperature: float
     vdd:         float
     pin:         str
@@ -62,6 +63,8 @@ class SwitchRequest:
     first_edge:  float = 2e-11
     input_edges: tuple = EDGES             # the input edges run, in EDGES order
     samples:     int = 0                   # uniform steps a window; 0 for POINTS_PER_EDGE
+    timing_type: str = "combinational"     # or three_state_enable, three_state_disable
+    hold_conductance: float = 0.0          # siemens of the output's hold element, see three_state.py
 
     def sense(self, input_edge: str) -> str:
         """Output edge after an input edge."""
@@ -74,8 +77,8 @@ class SwitchRequest:
         """End of the transient of one input edge."""
         return self.first_edge + self.ramp(input_edge) + window
 
-    def stimulus(self, input_edge: str, stop: float, inputs: list[str]) -> Stimulus:
-        """Side pins held, the measured pin moving once at first_edge."""
+    def stimulus(self, input_edge: str, stop: float, inputs: list[str], holds: tuple = ()) -> Stimulus:
+        """Side pins held, the measured pin moving once at first_edge, every hold element set."""
         pins = []
         for pin in inputs:
             if pin == self.pin:
@@ -88,7 +91,7 @@ class SwitchRequest:
                 raise SimulationError(f"{self.context}: input {pin} has no level")
             pins.append((pin, start, pwl))
         return Stimulus(self.temperature, supply_levels(self.supplies, self.vdd), tuple(pins),
-                        tuple(sorted(self.loads.items())))
+                        tuple(sorted(self.loads.items())), three_state.hold_sources(self, input_edge, stop, holds))
 
 
 @dataclass(frozen=True)
@@ -100,15 +103,16 @@ class LeakageRequest:
     supplies:    tuple                     # (supply pin, "vdd" or "gnd")
     loads:       dict = field(default_factory=dict)
 
-    def stimulus(self, inputs: list[str]) -> Stimulus:
+    def stimulus(self, inputs: list[str], holds: tuple = ()) -> Stimulus:
         pins = []
         for pin in inputs:
             if pin not in self.levels:
                 raise SimulationError(f"{self.context}: input {pin} has no level")
             level = self.vdd * self.levels[pin]
             pins.append((pin, level, edge_pwl(level, level, 2e-11, 1e-11, 1e-9)))
+        off = edge_pwl(0.0, 0.0, 2e-11, 1e-11, 1e-9)
         return Stimulus(self.temperature, supply_levels(self.supplies, self.vdd), tuple(pins),
-                        tuple(sorted(self.loads.items())))
+                        tuple(sorted(self.loads.items())), tuple((pin, off, off) for pin in holds))
 
 
 def transient(stop: float, samples: int = 0) -> tuple[float, float, float]:
@@ -139,9 +143,9 @@ def check_loads(context: str, stimulus: Stimulus, outputs: list[str]) -> None:
 
 
 def check_levels(context: str, stimulus: Stimulus, time, vector, vdd: float) -> None:
-    """Every input at each PWL corner and every supply at t = 0, as the stimulus set them."""
+    """Every input and hold source at each PWL corner and every supply at t = 0, as the stimulus set them."""
     tolerance = LEVEL_TOLERANCE * vdd
-    for pin, corners in stimulus.input_corners().items():
+    for pin, corners in {**stimulus.input_corners(), **stimulus.hold_corners()}.items():
         wave = vector(pin)
         for moment, wanted in corners:
             if moment > time[-1]:
@@ -172,7 +176,7 @@ def _static_power(session, supplies, vdd, moment, time) -> float:
     return power
 
 
-def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list[str]) -> dict:
+def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list[str], holds: tuple = ()) -> dict:
     """The request's input edges, each in a transient of its own from a DC operating point.
 
     Internal nodes of a stack start settled, as after a long wait: one run
@@ -184,7 +188,7 @@ def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list
     result = {"window": request.window}
     for input_edge in request.input_edges:
         output_edge = request.sense(input_edge)
-        figures, window = run_edge(session, request, input_edge, output_edge, inputs, outputs)
+        figures, window = run_edge(session, request, input_edge, output_edge, inputs, outputs, holds)
         result[input_edge] = figures
         result["window"] = max(result["window"], window)
     return result
@@ -200,44 +204,49 @@ def supplied_energy(session, request: SwitchRequest, time, begin: float, end: fl
     return supplied
 
 
-def unsettled(session, request: SwitchRequest, output_edge: str, outputs: list[str]) -> list[str]:
-    """Outputs not yet within the window tolerance of their rail at the end of the run.
+def unsettled(session, request: SwitchRequest, final: float, outputs: list[str]) -> list[str]:
+    """Outputs not yet within the window tolerance of their final level at the end of the run.
 
-    The measured output must reach the rail of its edge. Another output of the
-    cell must reach either rail, because a full adder's SUM follows COUT and
-    the supply energy of the edge holds its switching too.
+    The measured output must reach its final level: the rail of its edge, or
+    mid-rail in a disable run. Another output of the cell must reach either
+    rail, because a full adder's SUM follows COUT and the supply energy of the
+    edge holds its switching too.
     """
     vdd = request.vdd
     moving = []
     for name in outputs:
         level = float(session.vector(name.lower())[-1])
-        rails = (_rail(output_edge, vdd),) if name == request.output else (0.0, vdd)
+        rails = (final,) if name == request.output else (0.0, vdd)
         if min(abs(level - rail) for rail in rails) > WINDOW_TOLERANCE * vdd:
             moving.append(name)
     return moving
 
 
 def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str, inputs: list[str],
-             outputs: list[str]) -> tuple[dict, float]:
+             outputs: list[str], holds: tuple = ()) -> tuple[dict, float]:
     vdd = request.vdd
     window = request.window
+
+    # a disable run's declared outcome is the pull's mid-rail level
+    disable = request.timing_type == three_state.DISABLE
+    final, where = (three_state.MID_RAIL * vdd, "mid-rail") if disable else (_rail(output_edge, vdd), "the rail")
     for attempt in range(WINDOW_ATTEMPTS):
         stop = request.stop(input_edge, window)
-        stimulus = request.stimulus(input_edge, stop, inputs)
+        stimulus = request.stimulus(input_edge, stop, inputs, holds)
         check_loads(request.context, stimulus, outputs)
         session.apply(stimulus)
         session.tran(*transient(stop, request.samples))
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())
-        moving = unsettled(session, request, output_edge, outputs)
+        moving = unsettled(session, request, final, outputs)
         if not moving:
             break
         window *= 2.0
     else:
         raise MeasurementError(
-            f"{request.context}: outputs {', '.join(moving)} did not settle within {WINDOW_TOLERANCE:.1%} of a "
-            f"rail after the input {input_edge} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
+            f"{request.context}: outputs {', '.join(moving)} did not settle within {WINDOW_TOLERANCE:.1%} of "
+            f"{where} after the input {input_edge} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
             f"(output {request.output} at {output[-1]:.4g} V)")
 
     # declared outcome: start at the other rail, cross, settle within 10 %
@@ -245,19 +254,30 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
     if abs(output[0] - _rail(other, vdd)) > SETTLE_TOLERANCE * vdd:
         raise MeasurementError(f"{request.context}: output starts at {output[0]:.4g} V before the input "
                                f"{input_edge}, not at the {other} rail")
+    three_state.check_start(request, time, output, output_edge, SETTLE_TOLERANCE)
 
     # ngspice may end a hair before the requested stop
     begin, end = request.first_edge, min(stop, float(time[-1]))
 
-    if request.kind == "capacitance":
-        counter = session.vector(f"q_vin_{request.pin.lower()}")
+    if request.kind in ("capacitance", three_state.OUTPUT_CAPACITANCE):
+        # an output's charge comes through its hold source, less that of its load
+        source = hold_source if request.kind == three_state.OUTPUT_CAPACITANCE else input_source
+        counter = session.vector(f"q_{source(request.pin).lower()}")
         charge = -(sample(time, counter, end) - sample(time, counter, begin)) * CHARGE_SCALE
         if input_edge == "fall":
             charge = -charge
+        if request.kind == three_state.OUTPUT_CAPACITANCE:
+            charge -= request.loads[request.pin] * vdd
         if not charge > 0.0:
             raise MeasurementError(f"{request.context}: input charge of the {input_edge} edge "
                                    f"is {charge:.4g} C, not positive")
         return {"capacitance": charge / vdd, "window": window}, window
+
+    if disable:
+        delay = three_state.disable_delay(request, time, session.vector(request.pin.lower()), output, input_edge,
+                                          output_edge, begin, end)
+        slew = three_state.disable_transition(request, time, output, output_edge, begin)
+        return {"edge": output_edge, "delay": delay, "transition": slew, "window": window}, window
 
     edges = request.edges
     rising_in = input_edge == "rise"
@@ -272,6 +292,9 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
     if output_time > end:
         raise MeasurementError(f"{request.context}: output {output_edge} edge fell outside its window")
     slew = transition(time, output, vdd, lower, upper, rising_out, begin) / edges.derate
+    if request.timing_type == three_state.ENABLE:
+        # the hold's current flows to ground, so the supply energy is not the cell's alone; none is written
+        return {"edge": output_edge, "delay": output_time - input_time, "transition": slew, "window": window}, window
 
     # Supply energy, less leakage and the charge of loads that rose. Leakage is
     # the static power of the operating point before the edge: at the end of
@@ -291,8 +314,8 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
             "window": window}, window
 
 
-def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: list[str]) -> dict:
-    stimulus = request.stimulus(inputs)
+def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: list[str], holds: tuple = ()) -> dict:
+    stimulus = request.stimulus(inputs, holds)
     check_loads(request.context, stimulus, outputs)
     session.apply(stimulus)
     session.op()
@@ -316,12 +339,12 @@ def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: li
 # Worker process
 # ----------------------------------------------------------------------------
 
-def execute(session, request, inputs, outputs):
+def execute(session, request, inputs, outputs, holds=()):
     try:
         if isinstance(request, SwitchRequest):
-            return run_switch(session, request, inputs, outputs)
+            return run_switch(session, request, inputs, outputs, holds)
         if isinstance(request, LeakageRequest):
-            return run_leakage(session, request, inputs, outputs)
+            return run_leakage(session, request, inputs, outputs, holds)
     except SimulationError as error:
         message = str(error)
         if not message.startswith(request.context):
@@ -330,7 +353,8 @@ def execute(session, request, inputs, outputs):
     raise SimulationError(f"unknown request {type(request).__name__}")
 
 
-def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: list[str], outputs: list[str]):
+def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: list[str], outputs: list[str],
+          holds: tuple = ()):
     """Load one harness, then run request batches until told to stop.
 
     Each reply carries the process time of the batch, split into ngspice
@@ -363,7 +387,7 @@ def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: lis
         before = dict(session.seconds)
         transients = session.transients
         try:
-            results = [execute(session, request, inputs, outputs) for request in batch]
+            results = [execute(session, request, inputs, outputs, holds) for request in batch]
             usage = {name: session.seconds[name] - before[name] for name in before}
             usage["total"] = time.process_time() - started
             usage["transients"] = session.transients - transients
