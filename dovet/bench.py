@@ -13,9 +13,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dovet import index_file
-from dovet.characterise import CellFlow
 from dovet.config import EMBEDDED, Bench
 from dovet.errors import CharacterisationError
+from dovet.flipflop import flow_type
 from dovet.kits import get_kit
 from dovet.liberty import write_library
 
@@ -131,8 +131,8 @@ def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), p
     parts = index_file.digest_parts(kit, bench, search, index_file.ngspice_version())
     flows, _, _, _ = run_flows(
         kit, jobs, runs_root, progress, cache_path,
-        lambda runner: [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
-                                 search_points=search) for name in bench.cells],
+        lambda runner: [flow_type(kit, cell)(kit, cell, [], bench.index, runner, bench.typical, bench.options,
+                                             search_points=search) for cell in map(kit.cell, bench.cells)],
         lambda flow: flow.build_index())
     return write_index(bench, search, flows, parts, target or index_file.locate(bench.source))
 
@@ -170,8 +170,9 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
 
     flows, results, runner, cache = run_flows(
         kit, jobs, runs_root, progress, cache_path,
-        lambda runner: [CellFlow(kit, cell, list(bench.points), bench.index, runner, bench.typical, bench.options,
-                                 search_points=search, stored=stored[cell.name] if stored else None)
+        lambda runner: [flow_type(kit, cell)(kit, cell, list(bench.points), bench.index, runner, bench.typical,
+                                             bench.options, search_points=search,
+                                             stored=stored[cell.name] if stored else None)
                         for cell in cells],
         work)
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from dovet.decks import Harness, templates_digest
 from dovet.errors import KitError
+from dovet.sequential import ClockedRequest
 from dovet.worker import Edges, LeakageRequest, SwitchRequest
 
 # ".lib NAME" alone opens a section; ".lib FILE SECTION" and ".include FILE" read a file
@@ -58,7 +59,7 @@ def request_values(request) -> str:
     decks.py and worker.py, and the measurement reads them too; that code is
     part of the environment digest, so equal values give equal decks.
     """
-    if not isinstance(request, (SwitchRequest, LeakageRequest)):
+    if not isinstance(request, (SwitchRequest, LeakageRequest, ClockedRequest)):
         raise TypeError(type(request).__name__)
     values = [type(request).__name__]
     for name, value in vars(request).items():

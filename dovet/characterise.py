@@ -75,12 +75,19 @@ class CellFlow:
         self.settings = settings
         header = kit.header
         self.nominal = Point(typical_section, header.nom_temperature, header.nom_voltage)
-        self.arcs = cell_arcs(cell)
-        self.state_runs = StateRuns(kit, cell, settings, runner, options)
+        self.arcs = self.cell_arcs()
+        self.state_runs = self.runs_type(kit, cell, settings, runner, options)
         self.index = IndexSetup(self.state_runs, self.arcs, self.search_points, self.nominal)
         self.refinement_step = Refinement(self.state_runs, self.arcs)
-        self.fill = TableFill(self.state_runs, self.arcs, self.points)
+        self.fill = self.fill_type(self.state_runs, self.arcs, self.points)
         self.reach: dict = {}
+
+    # a flow of another kind of cell gives its own arcs, runs and table fill
+    runs_type = StateRuns
+    fill_type = TableFill
+
+    def cell_arcs(self) -> list[Arc]:
+        return cell_arcs(self.cell)
 
     # figures the report reads
     @property

@@ -12,7 +12,8 @@ from string import Template
 from dovet.errors import SimulationError
 from dovet.kits.base import CellInfo, Kit, subckt_ports
 
-TEMPLATE = "cell"
+TEMPLATE  = "cell"
+TEMPLATES = ("cell", "sequential")
 
 CHARGE_GAIN            = 1000.0
 INTEGRATOR_CAPACITANCE = 1e-9
@@ -22,14 +23,16 @@ CHARGE_SCALE           = INTEGRATOR_CAPACITANCE / CHARGE_GAIN
 
 @functools.lru_cache(maxsize=None)
 def template_text(name: str = TEMPLATE) -> str:
-    if name != TEMPLATE:
+    if name not in TEMPLATES:
         raise SimulationError(f"no deck template '{name}'")
     return resources.files("dovet").joinpath("decks", f"{name}.sp").read_text()
 
 
 def templates_digest() -> str:
     hasher = hashlib.sha256(template_text().encode())
-    for module in ("measure.py", "worker.py", "decks.py", "session.py"):
+    for name in TEMPLATES[1:]:
+        hasher.update(template_text(name).encode())
+    for module in ("measure.py", "worker.py", "decks.py", "session.py", "sequential.py"):
         hasher.update(resources.files("dovet").joinpath(module).read_bytes())
     return hasher.hexdigest()
 
@@ -100,6 +103,8 @@ def edge_pwl(start: float, final: float, edge: float, ramp: float, stop: float) 
 class Harness:
     """One cell in the harness deck, at one model section."""
 
+    template = TEMPLATE
+
     kit:      Kit
     cell:     CellInfo
     section:  str
@@ -146,7 +151,7 @@ class Harness:
         return {
             "supply_pins": tuple(supply_pins),
             "expected":    (set(supply_pins), set(self.cell.inputs), {pin.name for pin in self.cell.outputs}),
-            "template":    Template(template_text()),
+            "template":    Template(template_text(self.template)),
             "static": {
                 "cell":        self.cell.name,
                 "models":      "\n".join(self.kit.model_lines(self.section)),

@@ -25,7 +25,7 @@ EMBEDDED_STEM = "sky130"
 
 # package modules whose text decides the index
 CODE_MODULES = ("measure.py", "worker.py", "decks.py", "session.py", "runs.py", "refine.py",
-                "index.py", "interpolate.py", "states.py")
+                "index.py", "interpolate.py", "states.py", "sequential.py", "flipflop.py")
 HEADER_SKIPPED = ("source", "unit_text")
 PART_NAMES = ("models", "header", "ngspice", "code", "settings", "points")
 TOP_KEYS = ("generated", "command", "config", "digest", "parts", "ngspice", "points", "cells")
@@ -108,6 +108,7 @@ def digest_parts(kit, bench, points, version: str) -> dict[str, str]:
 
     # deck template and code
     code = hashlib.sha256(template_text().encode())
+    code.update(template_text("sequential").encode())
     package = resources.files("dovet")
     for module in CODE_MODULES:
         code.update(package.joinpath(module).read_bytes())

@@ -29,6 +29,15 @@ def row(values) -> str:
     return ", ".join(number(value) for value in values)
 
 
+def flop_module(model):
+    """The module that writes a flip-flop's model, None for any other model.
+
+    That module imports this one, so it is imported here only when asked.
+    """
+    from dovet import flipflop
+    return flipflop if isinstance(model, flipflop.FlopModel) else None
+
+
 class Writer:
     """Formats one library; every figure arrives in SI units."""
 
@@ -113,6 +122,8 @@ class Writer:
         for model in models:
             for table in model.arcs:
                 self.templates(model.cell.name, table)
+            if flop_module(model):
+                flop_module(model).write_templates(self, model)
         for model in models:
             self.cell(model)
         self.emit(0, "}")
@@ -136,6 +147,9 @@ class Writer:
     # ------------------------------------------------------------------------
 
     def cell(self, model) -> None:
+        if flop_module(model):
+            flop_module(model).write_cell(self, model)
+            return
         cell = model.cell
         self.emit(1, f'cell ("{cell.name}") {{')
         self.emit(2, f"area : {number(cell.area)};")

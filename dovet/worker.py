@@ -299,11 +299,15 @@ def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: li
 # ----------------------------------------------------------------------------
 
 def execute(session, request, inputs, outputs):
+    from dovet.sequential import ClockedRequest, run_clocked
+
     try:
         if isinstance(request, SwitchRequest):
             return run_switch(session, request, inputs, outputs)
         if isinstance(request, LeakageRequest):
             return run_leakage(session, request, inputs, outputs)
+        if isinstance(request, ClockedRequest):
+            return run_clocked(session, request, inputs, outputs)
     except SimulationError as error:
         message = str(error)
         if not message.startswith(request.context):

@@ -1,0 +1,497 @@
+# ----------------------------------------------------------------------------
+# flipflop.py
+# Clock to Q, constraints and pins of a flip-flop
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import functools
+import itertools
+import logging
+from dataclasses import dataclass
+
+import numpy as np
+
+from dovet.arcs import EDGES, Arc
+from dovet.characterise import CellFlow, CellModel
+from dovet.errors import CharacterisationError
+from dovet.kits.base import _read_kit_liberty
+from dovet.liberty import TABLES, number, row
+from dovet.liberty_reader import extract_cell
+from dovet.logic import POSITIVE, Sensitisation, SideState
+from dovet.runs import StateRuns, canonical
+from dovet.sequential import CAPTURE, NO_CAPTURE, ClockedRequest, FlopHarness
+from dovet.tables import TableFill
+
+log = logging.getLogger("dovet")
+
+CHECKS           = ("setup_rising", "hold_rising")
+CONSTRAINT_SIZE  = 3          # slews an axis of a setup or hold table
+BISECTION_STEPS  = 12
+GROWTH           = 0.10       # clock-to-Q growth that sets a setup or hold time
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop of the kit Liberty
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Flop:
+    """A rising-edge D flip-flop as its kit Liberty gives it."""
+    state:   str                 # ff ("IQ", "IQ_N")
+    inverse: str
+    clock:   str                 # clocked_on
+    data:    str                 # next_state
+    output:  str                 # the pin whose function is the state
+
+
+def read_flop(kit, cell) -> Flop | None:
+    """The ff group of a cell, or None for a cell without one."""
+    return _read_flop(kit.header_liberty, cell)
+
+
+# every flow asks for the ff group more than once, and the kit Liberty is large
+@functools.lru_cache(maxsize=64)
+def _read_flop(path, cell) -> Flop | None:
+    group = _read_kit_liberty(path, lambda text: extract_cell(text, cell.name, str(path)), f"cell {cell.name}")
+    found = group.find("ff")
+    if not found:
+        return None
+    if len(found) > 1 or len(found[0].arguments) != 2:
+        raise CharacterisationError(f"{cell.name}: ff groups {[item.arguments for item in found]} are not one "
+                                    "pair of state names")
+    ff = found[0]
+    state, inverse = (name.strip('"') for name in ff.arguments)
+    clock = ff.attributes.get("clocked_on", "").strip('"')
+    data = ff.attributes.get("next_state", "").strip('"')
+    inputs = cell.inputs
+    extra = sorted(set(ff.attributes) - {"clocked_on", "next_state"})
+    if clock not in inputs or data not in inputs or extra or len(inputs) != 2:
+        raise CharacterisationError(f"{cell.name}: this bench characterises a rising-edge D flip-flop with a "
+                                    f"clock and a data pin alone, not ff {ff.attributes}")
+    outputs = [pin.name for pin in cell.outputs if pin.function == state]
+    if len(outputs) != 1 or len(cell.outputs) != 1:
+        raise CharacterisationError(f"{cell.name}: one output with function \"{state}\" is needed, the outputs "
+                                    f"are {[(pin.name, pin.function) for pin in cell.outputs]}")
+    return Flop(state, inverse, clock, data, outputs[0])
+
+
+def clock_arc(flop: Flop) -> Arc:
+    """Clock to output, with the data as the figure's edge rather than a side state.
+
+    The arc's one state is positive: its "rise" run is the clock edge that
+    stores a 1, its "fall" run the one that stores a 0, so the bench's
+    index set-up, refinement and covering states apply to it unchanged.
+    """
+    return Arc(flop.clock, flop.output, (Sensitisation(SideState(()), POSITIVE),))
+
+
+def data_levels(output_edge: str) -> tuple:
+    """Data before the priming edge, settled and late for a clock-to-Q run of one output edge."""
+    return (0, 1, 1) if output_edge == "rise" else (1, 0, 0)
+
+
+# ----------------------------------------------------------------------------
+# Clock-to-Q runs
+# ----------------------------------------------------------------------------
+
+class ClockRuns(StateRuns):
+    """Runs of the clock arc: each "input edge" is the output edge that the stored data gives."""
+
+    def __init__(self, kit, cell, settings, runner, options: tuple = ()):
+        super().__init__(kit, cell, settings, runner, options)
+        self.flop = read_flop(kit, cell)
+        if self.flop is None:
+            raise CharacterisationError(f"{cell.name}: no ff group, so no clock arc")
+
+    def harness(self, section: str) -> FlopHarness:
+        if section not in self.harnesses:
+            self.harnesses[section] = FlopHarness(self.kit, self.cell, section, self.options,
+                                                  clock=self.flop.clock, data=self.flop.data)
+        return self.harnesses[section]
+
+    def clocked_request(self, point, kind: str, levels: tuple, clock_slew: float, data_slew: float, load: float,
+                        context: str, window: float | None = None, separation: float | None = None,
+                        clock_levels: tuple = (1, 0, 1)) -> ClockedRequest:
+        clock_rise, clock_fall = self.ramps(clock_slew)
+        data_rise, data_fall = self.ramps(data_slew)
+        window = self.window(point, max(clock_slew, data_slew), load) if window is None else window
+        return ClockedRequest(
+            context=context, kind=kind, temperature=point.temperature, vdd=point.vdd, clock=self.flop.clock,
+            data=self.flop.data, output=self.flop.output, data_levels=levels,
+            ramps=(clock_rise, clock_fall, data_rise, data_fall), window=window, lead=window, edges=self.edges,
+            clock_levels=clock_levels, separation=separation, loads={self.flop.output: load},
+            supplies=self.supplies(point.section))
+
+    def switch_request(self, point, arc, state, slew, load, kind="delay", input_edges=EDGES) -> ClockedRequest:
+        """The clock-to-Q run of one output edge, data settled `lead` before the clock."""
+        if len(input_edges) != 1 or input_edges[0] not in EDGES or kind != "delay":
+            raise CharacterisationError(f"{self.cell.name}: a clock-to-Q run is one delay run of one output edge, "
+                                        f"not {kind} {input_edges!r}")
+        edge = input_edges[0]
+        context = self.context(point, arc, state, slew, load) + f", output {edge}"
+        return self.clocked_request(point, "delay", data_levels(edge), slew, self.settings.reference_slew, load,
+                                    context)
+
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+def leakage_states(flop: Flop) -> list[tuple[str, dict]]:
+    """Every clock, data and stored level, with its Liberty when string."""
+    states = []
+    for clock, data, stored in itertools.product((0, 1), repeat=3):
+        levels = {flop.clock: clock, flop.data: data, flop.output: stored}
+        when = "&".join(name if level else f"!{name}" for name, level in levels.items())
+        states.append((when, levels))
+    return states
+
+
+class ClockFill(TableFill):
+    """Tables of the clock arc, and the pins of a flip-flop from clocked runs."""
+
+    def pins(self) -> tuple[dict, dict]:
+        """Capacitance (rise, fall) of the clock and the data, and leakage in every stored state.
+
+        The clock's charge is the mean over the runs that store a 1 and a 0,
+        each data edge comes from the run that moves the data that way, and
+        a DC operating point cannot set the stored level, so leakage is read
+        in a transient after a priming edge.
+        """
+        runs = self.runs
+        flop = runs.flop
+        settings = self.settings
+        slew, load = settings.capacitance_slew, settings.capacitance_load
+        groups: dict = {}
+        for point in self.points:
+            group = groups.setdefault(point.section, [])
+            for edge in EDGES:
+                context = f"{self.cell.name} capacitance, output {edge} at {point.label()}"
+                request = runs.clocked_request(point, "capacitance", data_levels(edge), slew, slew, load, context)
+                group.append((("capacitance", point, edge), request))
+            for when, levels in leakage_states(flop):
+                context = f"{self.cell.name} leakage {when} at {point.label()}"
+                stored, clock, data = levels[flop.output], levels[flop.clock], levels[flop.data]
+                request = runs.clocked_request(point, "leakage", (stored, data, data), slew, slew,
+                                               settings.first_load, context, clock_levels=(1, clock, clock))
+                group.append((("leakage", point, when), request))
+        results = runs.run_sections(groups)
+
+        capacitance, leakage = {}, {}
+        for point in self.points:
+            clock = [results[("capacitance", point, edge)]["clock"] for edge in EDGES]
+            data = {}
+            for edge in EDGES:
+                data.update(results[("capacitance", point, edge)]["data"])
+            capacitance[(point, flop.clock)] = (float(np.mean([item["rise"] for item in clock])),
+                                                float(np.mean([item["fall"] for item in clock])))
+            capacitance[(point, flop.data)] = (data["rise"], data["fall"])
+            for when, _ in leakage_states(flop):
+                leakage[(point, when)] = results[("leakage", point, when)]["power"]
+        return capacitance, leakage
+
+
+# ----------------------------------------------------------------------------
+# Setup and hold
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Probe:
+    """One setup or hold entry: the data edge, the slews and what its runs start from."""
+    point:      object
+    check:      str              # setup_rising or hold_rising
+    edge:       str              # data edge: rise or fall
+    clock_slew: float
+    data_slew:  float
+
+    @property
+    def levels(self) -> tuple:
+        """Data before the priming edge, settled, after the late edge.
+
+        A setup probe stores the old data first and looks for the new one; a
+        hold probe stores the new data first and looks for the old one, so
+        that a capture moves the output either way.
+        """
+        new = 1 if self.edge == "rise" else 0
+        old = 1 - new
+        return (old, old, new) if self.check == "setup_rising" else (new, old, new)
+
+    @property
+    def output_edge(self) -> str:
+        """Output edge of a capture: away from the level the priming edge stored."""
+        return "fall" if self.levels[0] else "rise"
+
+    def separation(self, value: float) -> float:
+        """Data crossing before the clock crossing for a setup (hold) time of value."""
+        return value if self.check == "setup_rising" else -value
+
+
+def passes(result: dict, reference: float) -> bool:
+    """A capture whose clock-to-Q lies within GROWTH of the settled one."""
+    if result["outcome"] == NO_CAPTURE:
+        return False
+    if result["outcome"] != CAPTURE:
+        raise CharacterisationError(f"probe outcome {result['outcome']!r} is neither capture nor no capture")
+    return result["delay"] <= (1.0 + GROWTH) * reference
+
+
+class ConstraintSearch:
+    """Setup and hold times by bisection on the separation of the data and clock edges.
+
+    The time of an entry is the smallest separation whose clock-to-Q stays
+    within 10 % of the clock-to-Q with the data settled long before. The
+    start bracket is plus and minus the settling window, and must hold a
+    pass at its upper end and a failure (no capture, or a grown clock-to-Q)
+    at its lower end. Each of the BISECTION_STEPS halves it, and the
+    passing end is the result.
+    """
+
+    def __init__(self, runs: ClockRuns, points: list, slews: list):
+        self.runs = runs
+        self.points = list(points)
+        self.slews = list(slews)
+        self.cell = runs.cell
+        self.load = runs.settings.first_load
+        self.references: dict = {}      # (point, clock slew, data slew, output edge): clock-to-Q result
+        self.brackets: dict = {}        # probe: [failing value, passing value]
+        self.steps: dict = {}           # probe: bisection steps run
+        self.values: dict = {}          # probe: setup or hold time
+
+    def probes(self) -> list[Probe]:
+        return [Probe(point, check, edge, clock_slew, data_slew) for point in self.points for check in CHECKS
+                for edge in EDGES for clock_slew in self.slews for data_slew in self.slews]
+
+    def context(self, probe: Probe, value: float) -> str:
+        return (f"{self.cell.name} {probe.check} {probe.edge} clock slew {probe.clock_slew * 1e12:.4g} ps data slew "
+                f"{probe.data_slew * 1e12:.4g} ps separation {value * 1e12:.5g} ps at {probe.point.label()}")
+
+    def reference(self, probe: Probe) -> dict:
+        return self.references[(probe.point, probe.clock_slew, probe.data_slew, probe.output_edge)]
+
+    def request(self, probe: Probe, value: float) -> ClockedRequest:
+        window = self.reference(probe)["window"]
+        return self.runs.clocked_request(probe.point, "probe", probe.levels, probe.clock_slew, probe.data_slew,
+                                         self.load, self.context(probe, value), window=window,
+                                         separation=probe.separation(value))
+
+    def run_probes(self, wanted: dict) -> dict:
+        """Outcome of every (probe, value) asked for, all points at once."""
+        groups: dict = {}
+        for probe, value in wanted:
+            groups.setdefault(probe.point.section, []).append(((probe, value), self.request(probe, value)))
+        return self.runs.run_sections(groups)
+
+    def run_references(self) -> None:
+        runs = self.runs
+        groups: dict = {}
+        for point in self.points:
+            for clock_slew in self.slews:
+                for data_slew in self.slews:
+                    for edge in EDGES:
+                        context = (f"{self.cell.name} settled clock to {runs.flop.output} {edge}, clock slew "
+                                   f"{clock_slew * 1e12:.4g} ps data slew {data_slew * 1e12:.4g} ps at "
+                                   f"{point.label()}")
+                        request = runs.clocked_request(point, "delay", data_levels(edge), clock_slew, data_slew,
+                                                       self.load, context)
+                        groups.setdefault(point.section, []).append(((point, clock_slew, data_slew, edge), request))
+        for key, result in runs.run_sections(groups).items():
+            self.references[key] = {"delay": result[key[3]]["delay"], "window": result["window"]}
+
+    def run(self) -> None:
+        self.run_references()
+        probes = self.probes()
+
+        # start bracket: a failure at the lower end, a pass at the upper
+        ends = {}
+        for probe in probes:
+            reach = self.reference(probe)["window"]
+            ends[probe] = (-reach, reach)
+        results = self.run_probes([(probe, value) for probe in probes for value in ends[probe]])
+        for probe in probes:
+            low, high = ends[probe]
+            reference = self.reference(probe)["delay"]
+            if passes(results[(probe, low)], reference) or not passes(results[(probe, high)], reference):
+                raise CharacterisationError(
+                    f"{self.context(probe, low)}: the start bracket of {low * 1e12:.5g} to {high * 1e12:.5g} ps "
+                    f"does not hold a failure at its lower end and a pass at its upper end "
+                    f"({results[(probe, low)]['outcome']}, {results[(probe, high)]['outcome']})")
+            self.brackets[probe] = [low, high]
+            self.steps[probe] = 0
+
+        # bisection, every probe one step at a time
+        for _ in range(BISECTION_STEPS):
+            middles = {probe: 0.5 * (low + high) for probe, (low, high) in self.brackets.items()}
+            results = self.run_probes(list(middles.items()))
+            for probe, middle in middles.items():
+                side = 1 if passes(results[(probe, middle)], self.reference(probe)["delay"]) else 0
+                self.brackets[probe][side] = middle
+                self.steps[probe] += 1
+        self.values = {probe: high for probe, (_, high) in self.brackets.items()}
+
+    def tables(self, point) -> dict:
+        """(check, data edge): table [clock slew, data slew] of a point, in seconds."""
+        tables = {}
+        for check in CHECKS:
+            for edge in EDGES:
+                values = np.empty((len(self.slews), len(self.slews)))
+                for row, clock_slew in enumerate(self.slews):
+                    for column, data_slew in enumerate(self.slews):
+                        values[row, column] = self.values[Probe(point, check, edge, clock_slew, data_slew)]
+                tables[(check, edge)] = values
+        return tables
+
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+@dataclass
+class FlopModel(CellModel):
+    """A cell model with the flip-flop's state and its setup and hold tables."""
+    flop:              Flop | None = None
+    constraint_slews:  list = dataclasses.field(default_factory=list)
+    constraints:       dict = dataclasses.field(default_factory=dict)   # (check, data edge): table
+
+
+class FlopFlow(CellFlow):
+    """A flip-flop: the clock arc as every arc of the bench, then setup and hold at every point."""
+
+    runs_type = ClockRuns
+    fill_type = ClockFill
+
+    def cell_arcs(self) -> list[Arc]:
+        flop = read_flop(self.kit, self.cell)
+        if flop is None:
+            raise CharacterisationError(f"{self.cell.name}: no ff group")
+        return [clock_arc(flop)]
+
+    def constraint_slews(self) -> list:
+        """First, middle and last slew of the clock arc's first index."""
+        slews = self.index.first_index(self.arcs[0])[0]
+        return [canonical(value) for value in (slews[0], slews[len(slews) // 2], slews[-1])]
+
+    def run(self) -> list[CellModel]:
+        models = super().run()
+        # A 3 by 3 grid: each entry costs 14 runs of bisection, and setup and
+        # hold move smoothly with the slews, which the sign-off judges roughly.
+        slews = self.constraint_slews()
+        if len(slews) != CONSTRAINT_SIZE:
+            raise CharacterisationError(f"{self.cell.name}: constraint slews {slews} are not {CONSTRAINT_SIZE}")
+        log.info("%s: setup and hold at %d points", self.cell.name, len(self.points))
+        self.search = ConstraintSearch(self.state_runs, self.points, slews)
+        self.search.run()
+        flop = self.state_runs.flop
+        return [FlopModel(**{item.name: getattr(model, item.name) for item in dataclasses.fields(CellModel)},
+                          flop=flop, constraint_slews=slews, constraints=self.search.tables(model.point))
+                for model in models]
+
+
+def flow_type(kit, cell) -> type:
+    """FlopFlow for a cell with an ff group, CellFlow for any other."""
+    return FlopFlow if read_flop(kit, cell) is not None else CellFlow
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+def constraint_template(model: FlopModel) -> str:
+    return f"constraint_{model.cell.name}_{model.flop.data}_{model.flop.clock}"
+
+
+def write_templates(writer, model: FlopModel) -> None:
+    """The setup and hold template: clock slew by data slew."""
+    writer.emit(1, f'lu_table_template ("{constraint_template(model)}") {{')
+    writer.emit(2, "variable_1 : related_pin_transition;")
+    writer.emit(2, "variable_2 : constrained_pin_transition;")
+    writer.emit(2, f'index_1 ("{row(writer.time(model.constraint_slews))}");')
+    writer.emit(2, f'index_2 ("{row(writer.time(model.constraint_slews))}");')
+    writer.emit(1, "}")
+
+
+def write_cell(writer, model: FlopModel) -> None:
+    """A flip-flop cell: its ff group, a clock pin, setup and hold on the data, a rising_edge arc on the output."""
+    cell, flop = model.cell, model.flop
+    writer.emit(1, f'cell ("{cell.name}") {{')
+    writer.emit(2, f"area : {number(cell.area)};")
+    if not model.leakage:
+        raise CharacterisationError(f"{cell.name}: no leakage state at {writer.point.name}")
+    mean = float(np.mean(list(model.leakage.values())))
+    writer.emit(2, f"cell_leakage_power : {number(writer.power(mean))};")
+    for when, value in model.leakage.items():
+        writer.emit(2, "leakage_power () {")
+        writer.emit(3, f'when : "{when}";')
+        writer.emit(3, f"value : {number(writer.power(value))};")
+        writer.emit(2, "}")
+    writer.emit(2, f'ff ("{flop.state}", "{flop.inverse}") {{')
+    writer.emit(3, f'clocked_on : "{flop.clock}";')
+    writer.emit(3, f'next_state : "{flop.data}";')
+    writer.emit(2, "}")
+    for pin in cell.supplies:
+        writer.emit(2, f"pg_pin ({pin}) {{")
+        writer.emit(3, f"pg_type : {writer.kit.pg_type(pin)};")
+        writer.emit(3, f"voltage_name : {pin};")
+        writer.emit(2, "}")
+    power, ground = writer.kit.related_supplies(cell)
+
+    # inputs
+    for name in (flop.clock, flop.data):
+        rise, fall = model.capacitance[name]
+        writer.emit(2, f'pin ("{name}") {{')
+        writer.emit(3, "direction : input;")
+        if name == flop.clock:
+            writer.emit(3, "clock : true;")
+        writer.emit(3, f"capacitance : {number(writer.capacitance(0.5 * (rise + fall)))};")
+        writer.emit(3, f"rise_capacitance : {number(writer.capacitance(rise))};")
+        writer.emit(3, f"fall_capacitance : {number(writer.capacitance(fall))};")
+        writer.emit(3, f"related_power_pin : {power};")
+        writer.emit(3, f"related_ground_pin : {ground};")
+        if name == flop.data:
+            for check in CHECKS:
+                write_constraint(writer, model, check)
+        writer.emit(2, "}")
+
+    # output
+    output = cell.pin(flop.output)
+    writer.emit(2, f'pin ("{output.name}") {{')
+    writer.emit(3, "direction : output;")
+    writer.emit(3, f'function : "{output.function}";')
+    writer.emit(3, f"max_capacitance : {number(writer.capacitance(model.max_capacitance[output.name]))};")
+    writer.emit(3, f"related_power_pin : {power};")
+    writer.emit(3, f"related_ground_pin : {ground};")
+    for table in model.arcs:
+        writer.emit(3, "timing () {")
+        writer.emit(4, f'related_pin : "{table.arc.input}";')
+        writer.emit(4, "timing_sense : non_unate;")
+        writer.emit(4, "timing_type : rising_edge;")
+        template = writer.template_name(cell.name, table, "delay")
+        for name in TABLES:
+            values = table.tables[name]
+            if values.shape != (len(table.slews), len(table.loads)):
+                raise CharacterisationError(f"{cell.name} {table.arc.name} {name}: table shape {values.shape} "
+                                            "does not match its index")
+            writer.emit(4, f'{name} ("{template}") {{')
+            writer.values(5, writer.time(values))
+            writer.emit(4, "}")
+        writer.emit(3, "}")
+    for table in model.arcs:
+        writer.internal_power(cell.name, table)
+    writer.emit(2, "}")
+    writer.emit(1, "}")
+
+
+def write_constraint(writer, model: FlopModel, check: str) -> None:
+    """One setup or hold group: rise_constraint for the data rising, fall_constraint for it falling."""
+    size = len(model.constraint_slews)
+    writer.emit(3, "timing () {")
+    writer.emit(4, f'related_pin : "{model.flop.clock}";')
+    writer.emit(4, f"timing_type : {check};")
+    for edge in EDGES:
+        values = model.constraints[(check, edge)]
+        if values.shape != (size, size):
+            raise CharacterisationError(f"{model.cell.name} {check} {edge}: table shape {values.shape} does not "
+                                        "match its index")
+        writer.emit(4, f'{edge}_constraint ("{constraint_template(model)}") {{')
+        writer.values(5, writer.time(values))
+        writer.emit(4, "}")
+    writer.emit(3, "}")
