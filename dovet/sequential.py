@@ -20,6 +20,7 @@ LEAKAGE_HOLD     = 20e-6     # seconds from the last edge to the leakage reading
 LEAKAGE_SAMPLES  = 4000      # uniform steps of a leakage run
 LEAKAGE_DRIFT    = 0.005     # supply power over the last tenth of the hold, fraction of its value
 LEAKAGE_NOISE    = 1e-12     # amperes a supply, as CURRENT_NOISE of the worker
+STEP_NUDGE       = 1e-6      # relative shortening of the step when a breakpoint stalls ngspice
 
 
 # ----------------------------------------------------------------------------
@@ -169,6 +170,23 @@ def input_charge(session, pin: str, time, begin: float, end: float, rising: bool
 # Runs
 # ----------------------------------------------------------------------------
 
+def transient(session, step: float, stop: float) -> None:
+    """A transient of uniform step, run again once with the step STEP_NUDGE shorter if ngspice stalls.
+
+    ngspice 45 stopped a hold probe of dfxtp_1 at tt, -40 C, 1.20 V with
+    "Timestep too small" (a step of 2.4e-24 s) at the end of the clock ramp,
+    and ran the same deck with the step 1e-9 or 1e-6 shorter or longer, and
+    at 40 other separations, without a message. A second stall raises.
+    """
+    try:
+        session.tran(step, stop, step)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        nudged = step * (1.0 - STEP_NUDGE)
+        session.tran(nudged, stop, nudged)
+
+
 def run_clocked(session, request: ClockedRequest, inputs: list[str], outputs: list[str]) -> dict:
     """One clocked transient, its window doubled until the output ends at a rail."""
     if request.kind not in KINDS:
@@ -187,8 +205,7 @@ def run_clocked(session, request: ClockedRequest, inputs: list[str], outputs: li
         stimulus = request.stimulus(times, inputs)
         check_loads(request.context, stimulus, outputs)
         session.apply(stimulus)
-        step = window / (request.samples or POINTS_PER_EDGE)
-        session.tran(step, times.stop, step)
+        transient(session, window / (request.samples or POINTS_PER_EDGE), times.stop)
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())
@@ -257,8 +274,7 @@ def run_leakage(session, request: ClockedRequest, inputs: list[str], outputs: li
     stimulus = request.stimulus(times, inputs)
     check_loads(request.context, stimulus, outputs)
     session.apply(stimulus)
-    step = times.stop / LEAKAGE_SAMPLES
-    session.tran(step, times.stop, step)
+    transient(session, times.stop / LEAKAGE_SAMPLES, times.stop)
     time = session.vector("time")
     check_levels(request.context, stimulus, time, session.vector, vdd)
 

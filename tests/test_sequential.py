@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from dovet.errors import MeasurementError, SimulationError
-from dovet.sequential import (CAPTURE, NO_CAPTURE, ClockedRequest, check_start, ending)
+from dovet.sequential import CAPTURE, NO_CAPTURE, STEP_NUDGE, ClockedRequest, check_start, ending
 from dovet.worker import LEVEL_TOLERANCE, SETTLE_TOLERANCE, WINDOW_ATTEMPTS, WINDOW_TOLERANCE, Edges, execute
 
 VDD    = 1.8
@@ -28,17 +28,23 @@ class SyntheticFlop:
     volts when given.
     """
 
-    def __init__(self, start=None, residual=0.0, stuck=None, supply=0.0):
+    def __init__(self, start=None, residual=0.0, stuck=None, supply=0.0, stalls=0, error="Timestep too small"):
         self.start = start
         self.residual = residual
         self.stuck = stuck
         self.supply = supply
+        self.stalls = stalls                # transients that ngspice stops with `error`
+        self.error = error
+        self.steps = []
         self.runs = 0
 
     def apply(self, stimulus):
         self.stimulus = stimulus
 
     def tran(self, step, stop, max_step):
+        self.steps.append(step)
+        if len(self.steps) <= self.stalls:
+            raise SimulationError(f"ngspice command 'tran' failed: doAnalyses: TRAN:  {self.error}; time = 1e-09")
         self.runs += 1
         inputs = {pin: pwl for pin, _, pwl in self.stimulus.inputs}
         clock, data = inputs["CLK"], inputs["D"]
@@ -219,3 +225,27 @@ def test_delay_run_without_capture_fails():
 def test_garbled_request_fails(changes):
     with pytest.raises(SimulationError):
         run(SyntheticFlop(), dataclasses.replace(request(), **changes))
+
+
+# ----------------------------------------------------------------------------
+# Stalled transients
+# ----------------------------------------------------------------------------
+
+def test_stalled_transient_runs_once_more_with_a_shorter_step():
+    session = SyntheticFlop(stalls=1)
+    result = run(session, request(separation=200e-12))
+    assert result["outcome"] == CAPTURE
+    assert len(session.steps) == 2
+    assert session.steps[1] == pytest.approx(session.steps[0] * (1 - STEP_NUDGE), rel=1e-12)
+
+
+def test_second_stall_fails():
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        run(SyntheticFlop(stalls=2), request(separation=200e-12))
+
+
+def test_other_ngspice_error_is_not_run_again():
+    session = SyntheticFlop(stalls=1, error="singular matrix")
+    with pytest.raises(SimulationError, match="singular matrix"):
+        run(session, request(separation=200e-12))
+    assert len(session.steps) == 1
