@@ -110,3 +110,26 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 ## 7. Reports
 
 `reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/ci_benchmark.md` gives the ngspice runs and wall times of a CI run on 2 cores before and after the covering states, with the index and the covering states of every arc, and names the commits and command that made it. `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+
+## 8. Flip-flops
+
+A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"). It is not in the default bench yet; `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
+
+A DC operating point does not fix the state of a latch (design review, finding 28): at tt, 25 C and 1.80 V the DC point with CLK = 0 and D = 0 holds Q at 1.8 V. ngspice cannot alter an `.ic` card in a loaded session, so every run of a flip-flop sets its state in the same transient. CLK rises once with D at the level that Q must start from (the priming edge), falls a settling window later, D moves to its settled level a window after that, and the measured CLK rise follows another window later. The clock carries eight PWL corners and the data six, all rewritten by every run. Every run checks that Q lies within 10 % of the rail the priming edge set when the measured clock edge begins, and raises when it does not; `tests/test_flipflop_peer.py` shows Q at 0 V there for a Q rise at -40 C and at 25 C.
+
+The figures of a flip-flop and their definitions are listed in the table below. Delays and slews use the kit header's thresholds, as for every arc.
+
+| Figure | Definition | Liberty |
+|---|---|---|
+| Clock to Q | CLK input threshold crossing to Q output threshold crossing, the data settled one settling window before the clock; tables over the CLK slew and the Q load, with the bench's index set-up, refinement and covering states | timing_type rising_edge, related_pin CLK, on Q |
+| Setup time | the D-to-CLK separation, between their threshold crossings, at which clock-to-Q has grown by 10 % over its value with D settled long before | setup_rising, rise_constraint for D rising and fall_constraint for D falling |
+| Hold time | the CLK-to-D separation at which clock-to-Q has grown by 10 % over its value with D settled long before | hold_rising, rise_constraint and fall_constraint |
+| Pin capacitance | charge from the CLK source over its measured rise and its fall (mean of the runs that store a 1 and a 0), and from the D source over its settled edge with CLK low | capacitance, rise_capacitance, fall_capacitance |
+| Leakage | supply power 20 us after the last edge of a transient that stores Q first, in each of the eight states of CLK, D and Q; the run raises when the power moves by more than 0.5 % over the last tenth of that hold | leakage_power with when, cell_leakage_power as the mean |
+| Internal energy | supply energy from the measured clock edge to the end of the window, less the static power before the edge and C V^2 of a rising Q, as for a combinational arc | internal_power, related_pin CLK, on Q |
+
+A setup probe stores the old data level with the priming edge and looks for the new one, and a hold probe stores the new level and looks for the old one, so that a capture moves Q in both. A probe ends in a capture (Q within 0.1 % of the other rail) or in no capture (Q within 0.1 % of the rail it started from), and both are results (design review, finding 2). Q anywhere else at the end after five doubled windows, an input or supply off its level, or Q off its start rail when the measured edge begins raises. A probe passes when it captures with a clock-to-Q at most 1.1 times the settled one. The search starts from the bracket of minus and plus one settling window, and raises unless its lower end fails and its upper end passes. Twelve bisection steps follow, and the passing end is written, so a value lies at most 2 W / 4096 above the 10 % point for a window W. The tables are 3 by 3, over the first, middle and last slew of the clock arc's first index for the clock (related_pin_transition) and the data (constrained_pin_transition), with 0.5 fF on Q (the index's first load). `tests/test_flipflop_peer.py` compares one setup and one hold value at tt_025C_1v80 with a separately written deck (`tests/cases/peer_dfxtp_1_constraint.sp`) run by the ngspice program 2 ps either side of the found value.
+
+A leakage reading 200 ns after the last edge was still moving by 5 % over the last tenth of the hold at tt, 25 C and 1.80 V; after 20 us it moved by less than 0.1 % at every corner tried (tt at -40, 25 and 125 C and 1.80 V, at -40 and 125 C and 1.20 V, ss at -40 C and 1.60 V).
+
+The CLK-to-Q tables are written with no `when`, and min_pulse_width, the internal power of a clock edge that does not move Q, and the sign-off of dfxtp_1 are not built (row `dovet:cells:sky130_fd_sc_hd__dfxtp_1` of `signoff/pending`).
