@@ -497,14 +497,15 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
 
 def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
     from dovet.bench import committed_index, run_flows
-    from dovet.characterise import CellFlow
+    from dovet.flipflop import flow_type
 
     kit.check_files()
     stored, _ = committed_index(bench, kit)
 
     def make_flows(runner):
-        flows = [CellFlow(kit, kit.cell(name), [], bench.index, runner, bench.typical, bench.options,
-                          stored=stored[name] if stored else None) for name in bench.cells]
+        flows = [flow_type(kit, cell)(kit, cell, [], bench.index, runner, bench.typical, bench.options,
+                                      stored=stored[cell.name] if stored else None)
+                 for cell in map(kit.cell, bench.cells)]
         for flow in flows:
             if flow.stored is not None:
                 flow.take_verdicts()
