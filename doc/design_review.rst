@@ -35,7 +35,7 @@ The findings of the first review are listed in the table below.
      - A setup bisection probe inside the setup window and a three-state disable run at mid-rail both end without the crossing a delay deck expects, so the run raises and no library is written.
      - high
      - Every deck template declares its expected outcomes. The delay and capacitance templates declare a crossing and settling within 10 % of the rail, the leakage template a DC point. Capture, no capture and a mid-rail disable outcome come with the constraint and three-state decks.
-     - Not built yet: the tests of the constraint and three-state decks belong to the part that adds ebufn_2 and dfxtp_1 (``dovet:cells`` rows).
+     - ``tests/test_sequential.py`` and ``tests/test_flipflop_peer.py`` (a probe inside the setup window of dfxtp_1 is no capture and one past it captures, both results, Q at mid-rail at the end raises, a bracket that does not straddle raises), ``tests/test_three_state.py`` and ``tests/test_three_state_peer.py`` (a disable run that settles at mid-rail is the expected outcome, and one without the pull raises).
    * - 3
      - CI characterisation of every sky130 cell at four corners overruns 60 minutes on 2 cores.
      - high
@@ -60,7 +60,7 @@ The findings of the first review are listed in the table below.
      - The side-state shortcut falls back to every state on mux4_2, whose states differ by 0.06 % (0.07 ps).
      - medium
      - States within 0.1 % or 0.1 ps of the slowest are tied with it. The probe-entry shortcut that the tie served is gone (finding B4), and how tied states stand for each other on mux4_2 belongs to the remaining cells part.
-     - ``tests/test_states.py``: tied and untied values in both orders, and cases just past each tie limit. The mux4_2 run belongs to the remaining cells part.
+     - ``tests/test_states.py``: tied and untied values in both orders, and cases just past each tie limit. ``tests/test_runs.py``: eight mux4_2-like states 0.07 ps apart give a cover of one state, and an untied one among them is the cover (row 50).
    * - 8
      - Each library picked its own index, so fitted slopes in the last load column were near zero, and at -40 C and 1.20 V the output slew ran past a 1.5 ns slew axis.
      - medium
@@ -291,8 +291,8 @@ The same review drew mutants of commit a7d5d4a at random, and two of them surviv
    * - 28
      - dfxtp_1 starts with Q at 1.8 V at -40 C and at 0 V at 25 C from the same DC point, disabled ebufn_2 floats Z between 0.35 and 1.75 V, and setup and hold need both edges in one transient.
      - high
-     - Per-edge runs from a DC operating point are kept to combinational delay decks. Sequential and three-state decks set their start with ``.ic``, and constraint decks keep both edges in one transient.
-     - Not built yet: the decks and their tests (dfxtp_1 at -40 C and 25 C, ebufn_2 enable at 25 C and 125 C) belong to the other-cells work (``dovet:cells`` rows of ebufn_2 and dfxtp_1). Every run of the bench today is a combinational delay, capacitance or leakage run.
+     - Per-edge runs from a DC operating point are kept to combinational delay decks. A loaded session cannot alter an ``.ic`` card, so the start is set by elements that a run alters. A flip-flop run primes its state with a clock edge earlier in the same transient (deck template ``sequential.sp``), and checks that Q starts at its primed rail. A three-state output carries a hold element, a gated conductance to a level source, that holds Z at the other rail through the operating point of an enable run and lets go before the edge, and is zero in every other run. Constraint runs keep both edges in one transient.
+     - ``tests/test_flipflop_peer.py`` (Q starts at 0 V for a Q rise at -40 C and at 25 C), ``tests/test_three_state_peer.py`` (the enable start level at 25 C and 125 C with the hold, and raising for both A states without it, and A to Z the same with and without the hold element to the 1e-3 ps that .meas prints).
    * - 29
      - inv_1 rise at 5 ps and 142 fF on the 12 points of the 1.20 V line: leaving out 125 C misses by 34, 14 and 5.6 % for first to third order, so a leave-one-out over every point finds no order, although the full third-order fit is 0.3 to 0.9 % off at the held-out points. The CI sample kept 3 to 4 points on that line.
      - high

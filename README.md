@@ -125,7 +125,7 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 8. Flip-flops
 
-A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"). It is not in the default bench yet; `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
+A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"), one of the CI cells of the default bench. `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
 
 A DC operating point does not fix the state of a latch (design review, finding 28): at tt, 25 C and 1.80 V the DC point with CLK = 0 and D = 0 holds Q at 1.8 V. ngspice cannot alter an `.ic` card in a loaded session, so every run of a flip-flop sets its state in the same transient. CLK rises once with D at the level that Q must start from (the priming edge), falls a settling window later, D moves to its settled level a window after that, and the measured CLK rise follows another window later. The clock carries eight PWL corners and the data six, all rewritten by every run. Every run checks that Q lies within 10 % of the rail the priming edge set when the measured clock edge begins, and raises when it does not; `tests/test_flipflop_peer.py` shows Q at 0 V there for a Q rise at -40 C and at 25 C.
 
@@ -144,4 +144,18 @@ A setup probe stores the old data level with the priming edge and looks for the 
 
 A leakage reading 200 ns after the last edge was still moving by 5 % over the last tenth of the hold at tt, 25 C and 1.80 V; after 20 us it moved by less than 0.1 % at every corner tried (tt at -40, 25 and 125 C and 1.80 V, at -40 and 125 C and 1.20 V, ss at -40 C and 1.60 V).
 
-The CLK-to-Q tables are written with no `when`, and min_pulse_width, the internal power of a clock edge that does not move Q, and the sign-off of dfxtp_1 are not built (row `dovet:cells:sky130_fd_sc_hd__dfxtp_1` of `signoff/pending`).
+The CLK-to-Q tables are written with no `when`, and min_pulse_width and the internal power of a clock edge that does not move Q are not built (row `dovet:cells:sky130_fd_sc_hd__dfxtp_1` of `signoff/pending`).
+
+## 9. Three-state outputs
+
+An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/three_state.py` with the bench's own flow. Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
+
+Every three-state output carries a hold element in the harness: a current g (v(Z) - v(hold)) whose conductance g and level are sources that each run sets. It is zero in every run but the three below, so the other arcs see the cell alone. The uses of the element are given in the table below.
+
+| Run | Hold element | Outcome |
+|---|---|---|
+| three_state_enable | 10 mS to the other rail through the operating point, let go between 5 and 10 ps, before the edge at 20 ps | Z starts at the other rail and crosses as for a delay |
+| three_state_disable | 300 kohm to vdd / 2 throughout, the resistive pull to mid-rail | Z leaves its rail and settles at mid-rail, the declared outcome |
+| Z capacitance | 10 mS driving Z through the swing, with the driver off (TE_B = 1) | charge over the swing, rise and fall apart |
+
+The enable delay runs from the TE_B threshold crossing to Z's output threshold crossing. The disable delay runs from the TE_B threshold crossing to Z's move of 10 % of the swing from its rail. Its transition is Z's move from its rail to mid-rail, between the slew thresholds taken as shares of that move, because OpenSTA warns of a three_state_disable group without one. It is mostly the pull's time constant and is no slew of the driver. Disable runs take 4000 steps a window, because the window spans the pull's settling: at 500 steps the disable delay at 100 ps and 10 fF was 2.3 % off a separately written deck. A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program.
