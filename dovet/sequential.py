@@ -199,6 +199,9 @@ def run_clocked(session, request: ClockedRequest, inputs: list[str], outputs: li
     if request.kind == "leakage":
         return run_leakage(session, request, inputs, outputs)
 
+    # A window too short for the priming edge leaves Q short of its start
+    # rail (dfxtp_1 at tt -25 C 1.2 V with the first guess of the window), so
+    # a start off its rail doubles the window as an unsettled end does.
     window = request.window
     for attempt in range(WINDOW_ATTEMPTS):
         times = request.timeline(window)
@@ -209,12 +212,20 @@ def run_clocked(session, request: ClockedRequest, inputs: list[str], outputs: li
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())
-        check_start(request.context, request.output, sample(time, output, times.clock), start, vdd)
+        try:
+            check_start(request.context, request.output, sample(time, output, times.clock), start, vdd)
+        except MeasurementError as error:
+            late = error
+            window *= 2.0
+            continue
+        late = None
         outcome = ending(float(output[-1]), start, vdd)
         if outcome == CAPTURE or (outcome == NO_CAPTURE and request.kind == "probe"):
             break
         window *= 2.0
     else:
+        if late is not None:
+            raise MeasurementError(f"{late} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s") from None
         where = "its start rail, with no capture" if outcome == NO_CAPTURE else "neither rail"
         raise MeasurementError(
             f"{request.context}: output {request.output} ends at {output[-1]:.4g} V, at {where}, after the "

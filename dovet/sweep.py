@@ -50,12 +50,18 @@ class Direct:
 
 
 def slowest_values(runs, point, arc, entries, states_of) -> dict:
-    """Largest delay per output edge at each entry over the states that `states_of` gives."""
+    """Largest delay per output edge at each entry over the states that `states_of` gives.
+
+    Only the states that serve an output edge count for it: a state of an
+    enable or disable arc runs one input edge and moves its output one way.
+    """
     values = {}
     for table in DELAY_TABLES:
         edge = table_edge(table)
+        serving = set(runs.serving_states(arc, edge))
         values[table] = np.array([max(runs.edge_result(point, arc, state, slew, load, edge)["delay"]
-                                      for state in states_of(slew, load)) for slew, load in entries])
+                                      for state in states_of(slew, load) if state in serving)
+                                  for slew, load in entries])
     return values
 
 

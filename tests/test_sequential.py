@@ -28,8 +28,10 @@ class SyntheticFlop:
     volts when given.
     """
 
-    def __init__(self, start=None, residual=0.0, stuck=None, supply=0.0, stalls=0, error="Timestep too small"):
+    def __init__(self, start=None, residual=0.0, stuck=None, supply=0.0, stalls=0, error="Timestep too small",
+                 short=0):
         self.start = start
+        self.short = short                  # first runs whose priming edge has not settled: Q at mid-rail
         self.residual = residual
         self.stuck = stuck
         self.supply = supply
@@ -58,6 +60,8 @@ class SyntheticFlop:
         stored = data[1]
         seen = VDD if np.interp(measured - SETUP, data[0::2], data[1::2]) > 0.5 * VDD else 0.0
         start = stored if self.start is None else self.start
+        if self.runs <= self.short:
+            start = 0.5 * VDD
         final = seen - self.residual if seen > 0.5 * VDD else seen + self.residual
         if self.stuck is not None:
             final = self.stuck
@@ -203,8 +207,19 @@ def test_output_just_inside_the_rail_captures():
 def test_output_that_does_not_start_where_the_priming_edge_set_it_fails(levels, start):
     kind = "delay" if levels[1] == levels[2] else "probe"
     separation = None if kind == "delay" else 200e-12
-    with pytest.raises(MeasurementError, match="when the measured clock edge begins"):
-        run(SyntheticFlop(start=start), request(kind=kind, levels=levels, separation=separation))
+    session = SyntheticFlop(start=start)
+    with pytest.raises(MeasurementError, match="when the measured clock edge begins.* in 5 windows"):
+        run(session, request(kind=kind, levels=levels, separation=separation))
+    assert session.runs == WINDOW_ATTEMPTS
+
+
+@pytest.mark.parametrize("short", [1, WINDOW_ATTEMPTS - 1])
+def test_priming_edge_short_of_its_window_doubles_it(short):
+    session = SyntheticFlop(short=short)
+    result = run(session, request(separation=200e-12))
+    assert result["outcome"] == CAPTURE
+    assert session.runs == short + 1
+    assert result["window"] == pytest.approx(1e-9 * 2 ** short, rel=1e-12)
 
 
 def test_supply_off_its_level_fails():

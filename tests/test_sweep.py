@@ -470,6 +470,10 @@ class ListedRuns:
     def simulate(self, items):
         self.simulated += items
 
+    def serving_states(self, arc, edge):
+        return [state for state in range(len(arc.states)) if any(key[1] == arc.name and key[2] == state and
+                                                                  key[3] == edge for key in self.delays)]
+
     def edge_result(self, point, arc, state, slew, load, edge):
         assert (point, arc, state, slew, load) in self.simulated
         return {"delay": self.delays[(point, arc.name, state, edge)][FIVE_ENTRIES.index((slew, load))]}
@@ -513,6 +517,25 @@ def test_held_out_runs_keep_the_largest_delay_of_every_state(order):
         for table, values in slower.items():
             assert direct.values[("cell", "A to Y", table, point)] == pytest.approx(
                 [value * scale for value in values], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_states_of_one_output_edge_count_for_that_edge_alone(order):
+    # an enable arc: one state moves Z up and the other down, and the faster
+    # state of each edge has no figure of the other edge
+    from collections import namedtuple
+
+    from dovet.sweep import slowest_values
+    rising, falling = order
+    delays = {(HELD_OUT[0], "TE_B to Z three_state_enable", rising, "rise"): [40e-12] * 5,
+              (HELD_OUT[0], "TE_B to Z three_state_enable", falling, "fall"): [30e-12] * 5}
+    Arc = namedtuple("Arc", "name states")
+    arc = Arc("TE_B to Z three_state_enable", ("A=0", "A=1"))
+    runs = ListedRuns(delays)
+    runs.simulate([(HELD_OUT[0], arc, state, slew, load) for state in (0, 1) for slew, load in FIVE_ENTRIES])
+    values = slowest_values(runs, HELD_OUT[0], arc, FIVE_ENTRIES, lambda slew, load: (0, 1))
+    assert list(values["cell_rise"]) == [40e-12] * 5
+    assert list(values["cell_fall"]) == [30e-12] * 5
 
 
 # ----------------------------------------------------------------------------
