@@ -504,3 +504,18 @@ The findings below were made with ``dovet run`` on fa_1 alone at the four locked
      - medium
      - The covering states of finding 33 take one state where every other lies within 1 % or 0.3 ps at every screening entry, so tied states stand for each other with no rule of their own.
      - ``tests/test_runs.py``: eight states 0.07 ps apart whose slowest moves between the nine probes give one state, in rising and falling order, and one of them 2 % slower at one probe is the cover, first or last.
+   * - 51
+     - The CI sample of dfxtp_1 at tt_n25C_1v20, CLK to Q at 5 ps and 0.5 fF, raised "output Q is at 0.07414 V when the measured clock edge begins". The sample runs its points with the first guess of the window, which is shorter than the settling of the priming edge at 1.20 V.
+     - high
+     - A flip-flop run whose output is off its primed rail when the measured edge begins doubles its window, as a run whose output has not settled does, and raises only after five windows. The run's data lead is its first window, so that guess also lay inside the setup time: the held-out clock-to-Q fall at tt_n25C_1v20 came out 44 % long, 8.84 times the bound. The CI sample now sizes a flip-flop's windows at every point from the point's own slope, as the libraries do, and the same sample then passed its 12 fits of ebufn_2 and dfxtp_1.
+     - ``tests/test_sequential.py``: a priming edge short of its window for one and for four runs doubles it, and an output that never starts at its primed rail raises after five windows. ``tests/test_sweep.py``: a flip-flop's sample measures the slopes of every point and of the nominal one, and another cell's does not.
+   * - 52
+     - A held-out state of an enable or disable arc moves Z one way only, and the direct values of the sweep asked every state for both output edges, so the CI sample stopped with "no rise output edge".
+     - medium
+     - Only the states that serve an output edge count for its direct value.
+     - ``tests/test_sweep.py``: one state that moves Z up and one that moves it down, in both orders.
+   * - 53
+     - OpenSTA warns of a three_state_disable group without rise_transition and fall_transition, and the disable run has no slew of the driver to give.
+     - low
+     - The disable transition is Z's move from its rail to mid-rail between the slew thresholds, taken as shares of that move, which is mostly the pull's time constant (README Section 9).
+     - ``tests/test_three_state.py`` (the written groups read by OpenSTA and Yosys with no warning, and a hand-worked disable transition on a synthetic waveform).

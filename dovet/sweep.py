@@ -16,6 +16,7 @@ from dovet import grid as grid_module
 from dovet.arcs import EDGES, SUFFIXES, arc_name, name_parts
 from dovet.errors import ConfigError, DovetError
 from dovet.fit import DELAY_TABLES, Series, choose_order, fit_line, line_data, read_sweep
+from dovet.flipflop import FlopFlow
 from dovet.states import slowest
 
 log = logging.getLogger("dovet")
@@ -107,6 +108,13 @@ def sample_runs(flow, grid, direct: Direct) -> None:
     for arc in arcs:
         entries = index.five_entries(arc)
         direct.entries[(flow.cell.name, arc.name)] = entries
+
+    # A flip-flop's data settles one window before the measured clock edge, and
+    # the first guess of the window lay inside dfxtp_1's setup time at 1.20 V
+    # (clock-to-Q 44 % long at -25 C), so its points take their windows from
+    # their own slopes, as the libraries do.
+    if isinstance(flow, FlopFlow):
+        index.largest_slews(sorted(set(points) | {nominal}))
     runs.simulate([(nominal, arc, state, slew, load) for arc in arcs for state in range(len(arc.states))
                    for slew, load in direct.entries[(flow.cell.name, arc.name)]])
     chosen = {}

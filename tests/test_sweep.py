@@ -538,6 +538,53 @@ def test_states_of_one_output_edge_count_for_that_edge_alone(order):
     assert list(values["cell_fall"]) == [30e-12] * 5
 
 
+class WindowIndex:
+    """Index set-up of a sample that records the points whose window slopes it measures."""
+
+    def __init__(self):
+        self.sloped = None
+
+    def use_capacitance(self, stored):
+        pass
+
+    def set_axes(self):
+        pass
+
+    def five_entries(self, arc):
+        return FIVE_ENTRIES
+
+    def largest_slews(self, points):
+        self.sloped = list(points)
+
+
+@pytest.mark.parametrize("flop", [True, False])
+def test_flip_flop_sample_sizes_its_windows_at_every_point(flop):
+    # the data lead of a flip-flop run is its window, so its sample points take
+    # windows from their own slopes; other cells keep the first guess
+    from collections import namedtuple
+    from types import SimpleNamespace
+
+    from dovet.flipflop import FlopFlow
+    from dovet.sweep import sample_runs
+    built = grid.build(BENCH.sweep, 1.8, every=4)
+    points = sorted({point for line in built.lines for point in line.points} | set(built.held_out))
+    nominal = Point("tt", 25.0, 1.8)
+    Arc = namedtuple("Arc", "name states")
+    arc = Arc("CLK to Q", ("-",))
+    delays = {(point, arc.name, 0, edge): [100e-12] * 5 for point in points + [nominal] for edge in ("rise", "fall")}
+    flow = object.__new__(FlopFlow) if flop else SimpleNamespace()
+    flow.state_runs = ListedRuns(delays)
+    flow.state_runs.delays_at = lambda point, arc, slew, load, edge: {0: 100e-12}
+    flow.index, flow.stored, flow.nominal = WindowIndex(), {}, nominal
+    if flop:
+        flow.refinement_step = SimpleNamespace(missed=[])
+    else:
+        flow.missed = []
+    flow.arcs, flow.cell = [arc], SimpleNamespace(name="cell")
+    sample_runs(flow, built, Direct())
+    assert flow.index.sloped == (sorted(set(points) | {nominal}) if flop else None)
+
+
 # ----------------------------------------------------------------------------
 # Held-out judgement on an analytic cell
 # ----------------------------------------------------------------------------
