@@ -412,38 +412,21 @@ def write_templates(writer, model: FlopModel) -> None:
 def write_cell(writer, model: FlopModel) -> None:
     """A flip-flop cell: its ff group, a clock pin, setup and hold on the data, a rising_edge arc on the output."""
     cell, flop = model.cell, model.flop
-    writer.emit(1, f'cell ("{cell.name}") {{')
-    writer.emit(2, f"area : {number(cell.area)};")
-    if not model.leakage:
-        raise CharacterisationError(f"{cell.name}: no leakage state at {writer.point.name}")
-    mean = float(np.mean(list(model.leakage.values())))
-    writer.emit(2, f"cell_leakage_power : {number(writer.power(mean))};")
-    for when, value in model.leakage.items():
-        writer.emit(2, "leakage_power () {")
-        writer.emit(3, f'when : "{when}";')
-        writer.emit(3, f"value : {number(writer.power(value))};")
-        writer.emit(2, "}")
+    writer.cell_head(model)
     writer.emit(2, f'ff ("{flop.state}", "{flop.inverse}") {{')
     writer.emit(3, f'clocked_on : "{flop.clock}";')
     writer.emit(3, f'next_state : "{flop.data}";')
     writer.emit(2, "}")
-    for pin in cell.supplies:
-        writer.emit(2, f"pg_pin ({pin}) {{")
-        writer.emit(3, f"pg_type : {writer.kit.pg_type(pin)};")
-        writer.emit(3, f"voltage_name : {pin};")
-        writer.emit(2, "}")
+    writer.pg_pins(cell)
     power, ground = writer.kit.related_supplies(cell)
 
     # inputs
     for name in (flop.clock, flop.data):
-        rise, fall = model.capacitance[name]
         writer.emit(2, f'pin ("{name}") {{')
         writer.emit(3, "direction : input;")
         if name == flop.clock:
             writer.emit(3, "clock : true;")
-        writer.emit(3, f"capacitance : {number(writer.capacitance(0.5 * (rise + fall)))};")
-        writer.emit(3, f"rise_capacitance : {number(writer.capacitance(rise))};")
-        writer.emit(3, f"fall_capacitance : {number(writer.capacitance(fall))};")
+        writer.capacitances(*model.capacitance[name])
         writer.emit(3, f"related_power_pin : {power};")
         writer.emit(3, f"related_ground_pin : {ground};")
         if name == flop.data:
@@ -464,15 +447,7 @@ def write_cell(writer, model: FlopModel) -> None:
         writer.emit(4, f'related_pin : "{table.arc.input}";')
         writer.emit(4, "timing_sense : non_unate;")
         writer.emit(4, "timing_type : rising_edge;")
-        template = writer.template_name(cell.name, table, "delay")
-        for name in TABLES:
-            values = table.tables[name]
-            if values.shape != (len(table.slews), len(table.loads)):
-                raise CharacterisationError(f"{cell.name} {table.arc.name} {name}: table shape {values.shape} "
-                                            "does not match its index")
-            writer.emit(4, f'{name} ("{template}") {{')
-            writer.values(5, writer.time(values))
-            writer.emit(4, "}")
+        writer.delay_tables(cell.name, table, TABLES)
         writer.emit(3, "}")
     for table in model.arcs:
         writer.internal_power(cell.name, table)

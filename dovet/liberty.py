@@ -157,30 +157,13 @@ class Writer:
             flop_module(model).write_cell(self, model)
             return
         cell = model.cell
-        self.emit(1, f'cell ("{cell.name}") {{')
-        self.emit(2, f"area : {number(cell.area)};")
-        if not model.leakage:
-            raise CharacterisationError(f"{cell.name}: no leakage state at {self.point.name}")
-        mean = float(np.mean(list(model.leakage.values())))
-        self.emit(2, f"cell_leakage_power : {number(self.power(mean))};")
-        for when, value in model.leakage.items():
-            self.emit(2, "leakage_power () {")
-            self.emit(3, f'when : "{when}";')
-            self.emit(3, f"value : {number(self.power(value))};")
-            self.emit(2, "}")
-        for pin in cell.supplies:
-            self.emit(2, f"pg_pin ({pin}) {{")
-            self.emit(3, f"pg_type : {self.kit.pg_type(pin)};")
-            self.emit(3, f"voltage_name : {pin};")
-            self.emit(2, "}")
+        self.cell_head(model)
+        self.pg_pins(cell)
         power, ground = self.kit.related_supplies(cell)
         for name in cell.inputs:
-            rise, fall = model.capacitance[name]
             self.emit(2, f'pin ("{name}") {{')
             self.emit(3, "direction : input;")
-            self.emit(3, f"capacitance : {number(self.capacitance(0.5 * (rise + fall)))};")
-            self.emit(3, f"rise_capacitance : {number(self.capacitance(rise))};")
-            self.emit(3, f"fall_capacitance : {number(self.capacitance(fall))};")
+            self.capacitances(*model.capacitance[name])
             self.emit(3, f"related_power_pin : {power};")
             self.emit(3, f"related_ground_pin : {ground};")
             self.emit(2, "}")
@@ -202,6 +185,47 @@ class Writer:
             self.emit(2, "}")
         self.emit(1, "}")
 
+    def cell_head(self, model) -> None:
+        """The cell group's opening, its area and its leakage by state."""
+        cell = model.cell
+        self.emit(1, f'cell ("{cell.name}") {{')
+        self.emit(2, f"area : {number(cell.area)};")
+        if not model.leakage:
+            raise CharacterisationError(f"{cell.name}: no leakage state at {self.point.name}")
+        mean = float(np.mean(list(model.leakage.values())))
+        self.emit(2, f"cell_leakage_power : {number(self.power(mean))};")
+        for when, value in model.leakage.items():
+            self.emit(2, "leakage_power () {")
+            self.emit(3, f'when : "{when}";')
+            self.emit(3, f"value : {number(self.power(value))};")
+            self.emit(2, "}")
+
+    def pg_pins(self, cell) -> None:
+        for pin in cell.supplies:
+            self.emit(2, f"pg_pin ({pin}) {{")
+            self.emit(3, f"pg_type : {self.kit.pg_type(pin)};")
+            self.emit(3, f"voltage_name : {pin};")
+            self.emit(2, "}")
+
+    def capacitances(self, rise: float, fall: float) -> None:
+        self.emit(3, f"capacitance : {number(self.capacitance(0.5 * (rise + fall)))};")
+        self.emit(3, f"rise_capacitance : {number(self.capacitance(rise))};")
+        self.emit(3, f"fall_capacitance : {number(self.capacitance(fall))};")
+
+    def delay_tables(self, cell: str, table, names) -> None:
+        """Delay and transition tables of one timing group, each checked against its index."""
+        template = self.template_name(cell, table, "delay")
+        for name in names:
+            if name not in table.tables:
+                raise CharacterisationError(f"{cell} {table.arc.name}: no {name} table")
+            values = table.tables[name]
+            if values.shape != (len(table.slews), len(table.loads)):
+                raise CharacterisationError(f"{cell} {table.arc.name} {name}: table shape {values.shape} "
+                                            "does not match its index")
+            self.emit(4, f'{name} ("{template}") {{')
+            self.values(5, self.time(values))
+            self.emit(4, "}")
+
     def values(self, depth: int, array) -> None:
         rows = [f'"{row(line)}"' for line in np.atleast_2d(array)]
         self.emit(depth, "values (" + rows[0] + (", \\" if len(rows) > 1 else ");"))
@@ -213,11 +237,8 @@ class Writer:
         if output.name not in model.capacitance:
             raise CharacterisationError(f"{model.cell.name}: three-state output {output.name} has no capacitance "
                                         f"at {self.point.name}")
-        rise, fall = model.capacitance[output.name]
         self.emit(3, f'three_state : "{parse_function(output.three_state)}";')
-        self.emit(3, f"capacitance : {number(self.capacitance(0.5 * (rise + fall)))};")
-        self.emit(3, f"rise_capacitance : {number(self.capacitance(rise))};")
-        self.emit(3, f"fall_capacitance : {number(self.capacitance(fall))};")
+        self.capacitances(*model.capacitance[output.name])
 
     def timing(self, cell: str, table) -> None:
         # Liberty Reference Manual 2020.09, timing_type table: three_state_disable with positive_unate is
@@ -229,17 +250,7 @@ class Writer:
             self.emit(4, f'when : "{table.arc.when}";')
         self.emit(4, f"timing_sense : {table.arc.sense};")
         self.emit(4, f"timing_type : {timing_type};")
-        template = self.template_name(cell, table, "delay")
-        for name in three_state.TABLES.get(timing_type, TABLES):
-            if name not in table.tables:
-                raise CharacterisationError(f"{cell} {table.arc.name}: no {name} table")
-            values = table.tables[name]
-            if values.shape != (len(table.slews), len(table.loads)):
-                raise CharacterisationError(f"{cell} {table.arc.name} {name}: table shape {values.shape} "
-                                            "does not match its index")
-            self.emit(4, f'{name} ("{template}") {{')
-            self.values(5, self.time(values))
-            self.emit(4, "}")
+        self.delay_tables(cell, table, three_state.TABLES.get(timing_type, TABLES))
         self.emit(3, "}")
 
     def internal_power(self, cell: str, table) -> None:
