@@ -137,13 +137,21 @@ def command_signoff_full(arguments) -> int:
 
     from dovet import bench as bench_module
     from dovet import config
+    from dovet.sampling_check import SamplingError, git_state
 
+    # the commit of the code that writes the libraries, which the short report names
+    try:
+        commit, dirty = git_state()
+    except SamplingError as error:
+        print(f"dovet: {error}", file=sys.stderr)
+        return 2
     bench = config.load(arguments.config)
     full = dataclasses.replace(bench, cells=bench.all_cells, full_cells=(), output=Path(arguments.output))
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = bench_module.characterise(full, arguments.jobs, progress=progress, index_bench=bench,
                                             cache_path=None if arguments.no_cache else CACHE)
     data = bench_module.summary(outcome)
+    data["commit"], data["dirty"] = commit, dirty
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
     return 0

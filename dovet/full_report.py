@@ -10,7 +10,6 @@ from pathlib import Path
 
 from dovet import side_state
 from dovet.errors import DovetError
-from dovet.sampling_check import SamplingError, git_state
 from dovet.sweep_report import ReportError, signoff_checks
 
 RUN_REPORT     = Path("build/full/report.json")
@@ -32,6 +31,14 @@ def read_json(path: Path, what: str) -> dict:
     if not isinstance(data, dict):
         raise FullReportError(f"{what} {path} is not a JSON object")
     return data
+
+
+def run_commit(run: dict) -> tuple[str, bool]:
+    """Commit of the code that wrote the libraries, and whether its work tree held changes."""
+    commit, dirty = run.get("commit"), run.get("dirty")
+    if not isinstance(commit, str) or not commit or not isinstance(dirty, bool):
+        raise FullReportError("the run report gives no commit of its run")
+    return commit, dirty
 
 
 def checks_of(signoff: dict, path: Path) -> dict:
@@ -69,7 +76,13 @@ def cell_rows(run: dict, checks: dict, path: Path) -> list[dict]:
     return rows
 
 
-def render(run: dict, signoff: dict, checks: dict, rows: list, commit: str, dirty: bool) -> str:
+def cell_text(text: str) -> str:
+    """Text for a Markdown table cell: a when condition holds the column rule."""
+    return text.replace("|", "\\|")
+
+
+def render(run: dict, signoff: dict, checks: dict, rows: list) -> str:
+    commit, dirty = run_commit(run)
     lines = [
         "# Full sign-off of the sky130 libraries",
         "",
@@ -81,7 +94,7 @@ def render(run: dict, signoff: dict, checks: dict, rows: list, commit: str, dirt
          f"runs in {run['seconds']:.0f} s on {run['jobs']} lanes ({run['cache']['hits']} results from the cache), "
          f"and judged by `signoff run {CONFIGURATION}` at the four locked corners. Its verdict was "
          f"SIGNOFF {signoff['verdict']}."
-         + (" The work tree held changes, so the figures belong to the files as they stood." if dirty else "")),
+         + (" Its work tree held changes, so the figures belong to the files as they stood." if dirty else "")),
         "",
         "## 2. Checks",
         "",
@@ -100,8 +113,9 @@ def render(run: dict, signoff: dict, checks: dict, rows: list, commit: str, dirt
               "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         left_out = "; ".join(f"{item['arc']} ({item['error']})" for item in row["left_out"]) or "none"
-        lines.append(f"| {row['cell']} | {row['arcs']} | {left_out} | {row['items']} | {row['failed']} | "
-                     f"{row['delay_items']} | {row['worst']} | {row['short_ps']:.3g} | {row['short_pct']:.2f} |")
+        lines.append(f"| {row['cell']} | {row['arcs']} | {cell_text(left_out)} | {row['items']} | {row['failed']} | "
+                     f"{row['delay_items']} | {cell_text(row['worst'])} | {row['short_ps']:.3g} | "
+                     f"{row['short_pct']:.2f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -116,11 +130,10 @@ def main(argv=None) -> int:
         signoff = read_json(Path(arguments.signoff), "signoff report")
         checks = checks_of(signoff, Path(arguments.signoff))
         rows = cell_rows(run, checks, Path(arguments.signoff))
-        commit, dirty = git_state()
-    except (FullReportError, SamplingError) as error:
+        text = render(run, signoff, checks, rows)
+    except FullReportError as error:
         print(f"full report: {error}", file=sys.stderr)
         return 1
-    text = render(run, signoff, checks, rows, commit, dirty)
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)

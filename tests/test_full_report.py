@@ -24,7 +24,7 @@ def signoff(items, verdict="PASS"):
 
 
 def run(cells=(MUX, INVERTER)):
-    return {"simulations": 1200, "seconds": 61.4, "jobs": 8, "cache": {"hits": 3},
+    return {"simulations": 1200, "seconds": 61.4, "jobs": 8, "cache": {"hits": 3}, "commit": "abc1234", "dirty": False,
             "cells": [{"cell": cell, "arcs": [{"arc": "A to Y"}], "missed": []} for cell in cells]}
 
 
@@ -45,12 +45,31 @@ def test_furthest_below_is_the_largest_shortfall_in_both_orders(order):
 def test_report_names_the_run_and_every_check():
     items = [delay(MUX, 100.0, [104.0]), delay(INVERTER, 20.0, [19.0])]
     checks = checks_of(signoff(items), "report.json")
-    text = render(run(), signoff(items), checks, cell_rows(run(), checks, "report.json"), "abc1234", False)
+    text = render(run(), signoff(items), checks, cell_rows(run(), checks, "report.json"))
     assert "`dovet signoff-full` at commit abc1234, with 1200 ngspice runs in 61 s on 8 lanes" in text
     assert "Its verdict was SIGNOFF PASS." in text
     assert "| arcs | pass | 2 | 30.5 |" in text
     assert f"| {MUX} | 1 | none | 1 | 0 | 1 | {MUX}/tt_025C_1v80/delay/A-Y/rise | 4 | 3.85 |" in text
     assert "work tree held changes" not in text
+    assert "held changes" in render(dict(run(), dirty=True), signoff(items), checks, cell_rows(run(), checks, "x"))
+
+
+def test_when_in_an_item_name_keeps_the_table_columns():
+    items = [delay(MUX, 100.0, [104.0]), delay(INVERTER, 20.0, [19.0])]
+    items[0]["name"] = f"{MUX}/tt_025C_1v80/delay/S0-X@(!A0&A1&!S1)|(!A2&A3&S1)/rise"
+    checks = checks_of(signoff(items), "report.json")
+    line = next(line for line in render(run(), signoff(items), checks, cell_rows(run(), checks, "x")).splitlines()
+                if line.startswith(f"| {MUX}"))
+    assert line.count(" | ") == 8 and "(!A0&A1&!S1)\\|(!A2&A3&S1)" in line
+
+
+@pytest.mark.parametrize("change", [{"commit": None}, {"commit": ""}, {"dirty": "no"}])
+def test_run_report_without_its_commit_fails(change):
+    items = [delay(MUX, 100.0, [104.0]), delay(INVERTER, 20.0, [19.0])]
+    checks = checks_of(signoff(items), "report.json")
+    data = {key: value for key, value in dict(run(), **change).items() if value is not None}
+    with pytest.raises(FullReportError, match="no commit"):
+        render(data, signoff(items), checks, cell_rows(data, checks, "x"))
 
 
 @pytest.mark.parametrize("change, message", [
