@@ -74,7 +74,7 @@ Signoff runs the side states at its sample points but passed tables below the sl
 
 The check reads the delay items on the grid, between grid points and at sharp bends (`.../bendN`), and fails on an item kind it does not know. It fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
 
-The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners:
+The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (dfxtp_1 and mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners. dfxtp_1 left the CI sample because its clocked runs took `.ci/run` past its 60 minutes on 2 cores (row `dovet:ci_flop` of `signoff/pending`). The full run is:
 
 ```
 .venv/bin/dovet signoff-full --jobs 8
@@ -125,7 +125,7 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 8. Flip-flops
 
-A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"), one of the CI cells of the default bench. `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
+A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"), signed off by the full run (Section 5). `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
 
 A DC operating point does not fix the state of a latch (design review, finding 28): at tt, 25 C and 1.80 V the DC point with CLK = 0 and D = 0 holds Q at 1.8 V. ngspice cannot alter an `.ic` card in a loaded session, so every run of a flip-flop sets its state in the same transient. CLK rises once with D at the level that Q must start from (the priming edge), falls a settling window later, D moves to its settled level a window after that, and the measured CLK rise follows another window later. The clock carries eight PWL corners and the data six, all rewritten by every run. Every run checks that Q lies within 10 % of the rail the priming edge set when the measured clock edge begins, and raises when it does not; `tests/test_flipflop_peer.py` shows Q at 0 V there for a Q rise at -40 C and at 25 C.
 
