@@ -81,7 +81,7 @@ def cell_text(text: str) -> str:
     return text.replace("|", "\\|")
 
 
-def render(run: dict, signoff: dict, checks: dict, rows: list) -> str:
+def render(run: dict, signoff: dict, checks: dict, rows: list, note: str = "") -> str:
     commit, dirty = run_commit(run)
     lines = [
         "# Full sign-off of the sky130 libraries",
@@ -94,7 +94,8 @@ def render(run: dict, signoff: dict, checks: dict, rows: list) -> str:
          f"runs in {run['seconds']:.0f} s on {run['jobs']} lanes ({run['cache']['hits']} results from the cache), "
          f"and judged by `signoff run {CONFIGURATION}` at the four locked corners. Its verdict was "
          f"SIGNOFF {signoff['verdict']}."
-         + (" Its work tree held changes, so the figures belong to the files as they stood." if dirty else "")),
+         + (" Its work tree held changes, so the figures belong to the files as they stood." if dirty else "")
+         + (f" {note}" if note else "")),
         "",
         "## 2. Checks",
         "",
@@ -124,13 +125,14 @@ def main(argv=None) -> int:
     parser.add_argument("--run", default=str(RUN_REPORT), help="report.json of dovet signoff-full")
     parser.add_argument("--signoff", default=str(SIGNOFF_REPORT), help="signoff's report.json of that run")
     parser.add_argument("--output", default="reports/signoff_full.md")
+    parser.add_argument("--note", default="", help="a sentence on the run, such as where its cache came from")
     arguments = parser.parse_args(argv)
     try:
         run = read_json(Path(arguments.run), "run report")
         signoff = read_json(Path(arguments.signoff), "signoff report")
         checks = checks_of(signoff, Path(arguments.signoff))
         rows = cell_rows(run, checks, Path(arguments.signoff))
-        text = render(run, signoff, checks, rows)
+        text = render(run, signoff, checks, rows, arguments.note)
     except FullReportError as error:
         print(f"full report: {error}", file=sys.stderr)
         return 1

@@ -51,6 +51,8 @@ def test_report_names_the_run_and_every_check():
     assert "| arcs | pass | 2 | 30.5 |" in text
     assert f"| {MUX} | 1 | none | 1 | 0 | 1 | {MUX}/tt_025C_1v80/delay/A-Y/rise | 4 | 3.85 |" in text
     assert "work tree held changes" not in text
+    assert render(run(), signoff(items), checks, cell_rows(run(), checks, "x"), "From the cache.").count(
+        "SIGNOFF PASS. From the cache.") == 1
     assert "held changes" in render(dict(run(), dirty=True), signoff(items), checks, cell_rows(run(), checks, "x"))
 
 
