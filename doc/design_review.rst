@@ -497,8 +497,8 @@ The findings below were made with ``dovet run`` on fa_1 alone at the four locked
    * - 49
      - fa_1's delays and slews lie 20 to 26 % (tt) and 37 to 42 % (ss_n40C_1v60) below the kit's tables by the median of each table, while signoff's arcs check found every table within 5 % or 2 ps of ngspice on the kit's SPICE netlist. With fa_1 alone the ss median of the reference check was 30.3 %, past its 25 %.
      - medium
-     - None in the method: the tables follow the netlist that is simulated. Over the five CI cells the medians are 10.5, 11.2 and 17.9 % at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v60 (signoff's reference files of that run and of the CI run at 0609cc7, combined), within 25 %.
-     - The reference check of signoff at every CI run.
+     - None in the method: the tables follow the netlist that is simulated. dfxtp_1 lies furthest, at 25.0 to 33.3 % by the same median. Over all eight cells the medians are 11.7, 12.7 and 19.9 % at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v60 in the full run of ``reports/signoff_full.md``, within 25 %.
+     - The reference check of signoff at every CI run and in the full run.
    * - 50
      - Design review finding 7 asked that tied states stand for each other, so that the eight states of a mux4_2 data arc, spread by 0.06 %, do not all run at every entry.
      - medium
@@ -519,3 +519,8 @@ The findings below were made with ``dovet run`` on fa_1 alone at the four locked
      - low
      - The disable transition is Z's move from its rail to mid-rail between the slew thresholds, taken as shares of that move, which is mostly the pull's time constant (README Section 9).
      - ``tests/test_three_state.py`` (the written groups read by OpenSTA and Yosys with no warning, and a hand-worked disable transition on a synthetic waveform).
+   * - 54
+     - With fa_1, ebufn_2 and dfxtp_1 in the CI sample, the characterisation step of ``.ci/run`` took 35,526 runs and 45.3 minutes on 2 cores at commit 545ff34, against the whole run's 60. dfxtp_1's setup and hold take 12 rounds of 144 clocked runs at the four corners, and a clocked run costs about 0.67 core seconds, eight times a combinational one, for its priming edge and its larger netlist.
+     - high
+     - dfxtp_1 is signed off by the full run with mux4_2, which signed off all eight cells at the four corners at commit 545ff34 (``reports/signoff_full.md``). CI keeps the flip-flop's unit tests and its peer tests against separately written decks and InSpice. The plan's CI sample of seven cells stands on ``signoff/pending`` as ``dovet:ci_flop`` until a clocked run or the bisection costs less.
+     - The 2-core run of ``.ci/run`` named in ``dovet:ci_flop``, and ``reports/signoff_full.md``.
