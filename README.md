@@ -14,11 +14,11 @@ The tools listed below must be on PATH. The kits are read from `$PDK_ROOT`.
 | Yosys | maps a small design onto each written library |
 | OpenSTA (`sta`) | reads each written library, run by `signoff` |
 | `signoff` | the project's sign-off: only a last line of SIGNOFF PASS is signed off |
-| Python 3.11 | the `dovet` package, with numpy and tqdm from PyPI |
+| Python 3.11 | the `dovet` package, with numpy and tqdm from PyPI, and for the tests pytest and InSpice 1.5 (a second ngspice session that runs the product's own decks; InSpice 1.6 does not import on Python 3.11) |
 
 ## 2. Set-up on a fresh machine
 
-The main job characterises the cells of the embedded default configuration (`configs/sky130.toml`) at the four sign-off corners, writes the libraries under `build/lib` and prints a short report:
+The main job characterises the CI cells of the embedded default configuration (`configs/sky130.toml`) at the four sign-off corners, writes the libraries under `build/lib` and prints a short report:
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -q -e . && .venv/bin/dovet run
