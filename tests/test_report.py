@@ -6,6 +6,7 @@
 import json
 from pathlib import Path
 
+from dovet.arcs import timing_arc_name
 from dovet.liberty_reader import parse_liberty
 from dovet.pending import read_rows
 from written import written
@@ -59,9 +60,11 @@ def library_arcs(path: Path) -> dict:
         found = arcs.setdefault(cell.name, {})
         for pin in cell.find("pin"):
             for timing in pin.find("timing"):
-                name = f"{timing.attributes['related_pin']} to {pin.name}"
+                attributes = {key: value.strip('"') for key, value in timing.attributes.items()}
+                name = timing_arc_name(attributes["related_pin"], pin.name, attributes.get("timing_sense", ""),
+                                       attributes.get("when", ""), attributes.get("timing_type", "combinational"))
                 assert name not in found, f"{path}: {cell.name} has two timing groups for {name}"
-                found[name] = timing.attributes["timing_sense"]
+                found[name] = attributes["timing_sense"]
     return arcs
 
 
