@@ -74,7 +74,7 @@ Signoff runs the side states at its sample points but passed tables below the sl
 
 The check reads the delay items on the grid, between grid points and at sharp bends (`.../bendN`), and fails on an item kind it does not know. It fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
 
-The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (dfxtp_1 and mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners. dfxtp_1 left the CI sample because its clocked runs took `.ci/run` past its 60 minutes on 2 cores (row `dovet:ci_flop` of `signoff/pending`). The full run is:
+The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (ebufn_2, dfxtp_1 and mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners. ebufn_2 and dfxtp_1 left the CI sample because `.ci/run` with them took too long on 2 cores (row `dovet:ci_sample` of `signoff/pending`). The full run is:
 
 ```
 .venv/bin/dovet signoff-full --jobs 8
@@ -148,7 +148,7 @@ The CLK-to-Q tables are written with no `when`, and min_pulse_width and the inte
 
 ## 9. Three-state outputs
 
-An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/three_state.py` with the bench's own flow. Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
+An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/three_state.py` with the bench's own flow. ebufn_2 is signed off by the full run (Section 5). Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
 
 Every three-state output carries a hold element in the harness: a current g (v(Z) - v(hold)) whose conductance g and level are sources that each run sets. It is zero in every run but the three below, so the other arcs see the cell alone. The uses of the element are given in the table below.
 
