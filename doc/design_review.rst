@@ -522,5 +522,5 @@ The findings below were made with ``dovet run`` on fa_1 alone at the four locked
    * - 54
      - With fa_1, ebufn_2 and dfxtp_1 in the CI sample, the characterisation step of ``.ci/run`` took 35,526 runs and 45.3 minutes on 2 cores at commit 545ff34, against the whole run's 60. dfxtp_1's setup and hold take 12 rounds of 144 clocked runs at the four corners, and a clocked run costs about 0.67 core seconds, eight times a combinational one, for its priming edge and its larger netlist.
      - high
-     - dfxtp_1 and ebufn_2 are signed off by the full run with mux4_2, which signed off all eight cells at the four corners at commit 545ff34 (``reports/signoff_full.md``). Without dfxtp_1, the 2-core run at commit a6ac96e still took 46 minutes for the test command (characterisation 1921.8 s, pytest 746 s), 126 s for signoff and 901 s for the held-out step (which passed 66 of 66 fits), 63 minutes in all against the 60, so ebufn_2, whose disable runs take 4000 steps a window, left the CI sample too. CI keeps the unit tests of both and their peer tests against separately written decks and InSpice. The plan's CI sample of seven cells stands on ``signoff/pending`` as ``dovet:ci_sample`` until a clocked run, the bisection and the disable runs cost less.
+     - fa_1, dfxtp_1 and ebufn_2 are signed off by the full run with mux4_2, which signed off all eight cells at the four corners at commit 545ff34 (``reports/signoff_full.md``). Without dfxtp_1, the 2-core run at commit a6ac96e still took 46 minutes for the test command (characterisation 1921.8 s, pytest 746 s), 126 s for signoff and 901 s for the held-out step (which passed 66 of 66 fits), 63 minutes in all against the 60, so ebufn_2, whose disable runs take 4000 steps a window, left the CI sample too. With five cells at commit 303a1c5 the characterisation step alone still took 1767.3 s on 2 cores, fa_1's 8613 runs costing about 0.26 core seconds each, so fa_1 left it as well, and CI characterises the first four cells. CI keeps the unit tests of both and their peer tests against separately written decks and InSpice. The plan's CI sample of seven cells stands on ``signoff/pending`` as ``dovet:ci_sample`` until a clocked run, the bisection and the disable runs cost less.
      - The 2-core runs of ``.ci/run`` named in ``dovet:ci_sample``, and ``reports/signoff_full.md``.

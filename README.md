@@ -74,7 +74,7 @@ Signoff runs the side states at its sample points but passed tables below the sl
 
 The check reads the delay items on the grid, between grid points and at sharp bends (`.../bendN`), and fails on an item kind it does not know. It fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
 
-The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (ebufn_2, dfxtp_1 and mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners. ebufn_2 and dfxtp_1 left the CI sample because `.ci/run` with them took too long on 2 cores (row `dovet:ci_sample` of `signoff/pending`). The full run is:
+The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (fa_1, ebufn_2, dfxtp_1 and mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners. fa_1, ebufn_2 and dfxtp_1 left the CI sample because `.ci/run` with them took too long on 2 cores (row `dovet:ci_sample` of `signoff/pending`). The full run is:
 
 ```
 .venv/bin/dovet signoff-full --jobs 8
