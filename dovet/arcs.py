@@ -18,6 +18,9 @@ GROUPS = {"positive": POSITIVE, "negative": NEGATIVE}
 # what may follow INPUT to OUTPUT in an arc name
 SUFFIXES = tuple(GROUPS) + TIMING_TYPES
 
+# timing type of a flip-flop's clock-to-output arc, written non_unate as the kit writes it
+CLOCK_EDGE = "rising_edge"
+
 
 def arc_name(input_pin: str, output_pin: str, suffix: str = "") -> str:
     """Name of an arc: 'A to Y', 'A to SUM positive' for a half of a binate arc, 'TE_B to Z three_state_enable'."""
@@ -75,7 +78,7 @@ class Arc:
     @property
     def figures(self) -> tuple:
         """Figures that the arc's runs give and its tables hold."""
-        return FIGURES[self.timing_type]
+        return FIGURES["combinational" if self.timing_type == CLOCK_EDGE else self.timing_type]
 
     def input_edges(self, state_index: int) -> tuple:
         """Input edges run in a state: both, or the one edge of an enable or disable arc."""
@@ -85,6 +88,8 @@ class Arc:
 
     @property
     def sense(self) -> str:
+        if self.timing_type == CLOCK_EDGE:
+            return NON_UNATE
         return arc_sense(self.states)
 
     @property

@@ -193,6 +193,11 @@ class CellFlow:
         return max(self.points, key=lambda point: (largest[point], point))
 
     def run(self) -> list[CellModel]:
+        self.prepare()
+        return self.finish()
+
+    def prepare(self) -> None:
+        """The index: refined at run time, or read from the stored one."""
         if self.stored is None:
             self.build_index()
             others = [point for point in self.points if point not in self.index.largest_slew]
@@ -202,6 +207,14 @@ class CellFlow:
             self.use_index()
             log.info("%s: committed index, index points %s", self.cell.name,
                      " and ".join(point.name for point in self.state_runs.index_points))
+
+    def screen(self) -> None:
+        """Covering states of every point that the index set-up did not screen."""
+        runs = self.state_runs
+        runs.screen([point for point in self.points if point not in runs.screened], self.arcs)
+
+    def finish(self) -> list[CellModel]:
+        """Every entry in its covering states, then the models of every point."""
         log.info("%s: tables at every point", self.cell.name)
         self.fill.run()
         capacitance, leakage = self.fill.pins()

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dovet.arcs import EDGES, Arc
+from dovet.arcs import CLOCK_EDGE, EDGES, Arc
 from dovet.characterise import CellFlow, CellModel
 from dovet.errors import CharacterisationError
 from dovet.kits.base import _read_kit_liberty
@@ -80,9 +80,10 @@ def clock_arc(flop: Flop) -> Arc:
 
     The arc's one state is positive: its "rise" run is the clock edge that
     stores a 1, its "fall" run the one that stores a 0, so the bench's
-    index set-up, refinement and covering states apply to it unchanged.
+    index set-up, refinement and covering states apply to it unchanged. Its
+    timing type makes it a rising_edge group, non_unate, as the kit writes it.
     """
-    return Arc(flop.clock, flop.output, (Sensitisation(SideState(()), POSITIVE),))
+    return Arc(flop.clock, flop.output, (Sensitisation(SideState(()), POSITIVE),), timing_type=CLOCK_EDGE)
 
 
 def data_levels(output_edge: str) -> tuple:
@@ -370,8 +371,8 @@ class FlopFlow(CellFlow):
         slews = self.index.first_index(self.arcs[0])[0]
         return [canonical(value) for value in (slews[0], slews[len(slews) // 2], slews[-1])]
 
-    def run(self) -> list[CellModel]:
-        models = super().run()
+    def finish(self) -> list[CellModel]:
+        models = super().finish()
         # A 3 by 3 grid: each entry costs 14 runs of bisection, and setup and
         # hold move smoothly with the slews, which the sign-off judges roughly.
         slews = self.constraint_slews()
@@ -445,8 +446,8 @@ def write_cell(writer, model: FlopModel) -> None:
     for table in model.arcs:
         writer.emit(3, "timing () {")
         writer.emit(4, f'related_pin : "{table.arc.input}";')
-        writer.emit(4, "timing_sense : non_unate;")
-        writer.emit(4, "timing_type : rising_edge;")
+        writer.emit(4, f"timing_sense : {table.arc.sense};")
+        writer.emit(4, f"timing_type : {table.arc.timing_type};")
         writer.delay_tables(cell.name, table, TABLES)
         writer.emit(3, "}")
     for table in model.arcs:

@@ -6,9 +6,13 @@
 import json
 from pathlib import Path
 
+from dovet import config
 from dovet.arcs import timing_arc_name
+from dovet.flipflop import CHECKS, read_flop
+from dovet.kits import get_kit
 from dovet.liberty_reader import parse_liberty
 from dovet.pending import read_rows
+from dovet.sweep import arc_key
 from written import written
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,11 +26,6 @@ def read_report() -> dict:
 
 def pending_rows() -> dict:
     return read_rows(PENDING.read_text())
-
-
-def arc_key(cell: str, arc: str) -> str:
-    source, _, sink = arc.partition(" to ")
-    return f"arc:{cell}:{source}:{sink}"
 
 
 def test_every_left_out_arc_is_pending():
@@ -52,20 +51,26 @@ def test_every_written_arc_is_in_the_report():
         assert len(report["libraries"]) == len(report["points"])
 
 
-def library_arcs(path: Path) -> dict:
-    """Cell name: {arc name: timing_sense} of one written library."""
+def library_arcs(path: Path) -> tuple[dict, dict]:
+    """Cell name: {arc name: timing_sense} of one written library, and cell name: sorted (timing type, pin,
+    related pin) of its setup and hold groups, which carry no timing_sense and are no arcs of the report."""
     library = parse_liberty(path.read_text(), str(path))
-    arcs = {}
+    arcs, constraints = {}, {}
     for cell in library.find("cell"):
         found = arcs.setdefault(cell.name, {})
+        checks = constraints.setdefault(cell.name, [])
         for pin in cell.find("pin"):
             for timing in pin.find("timing"):
                 attributes = {key: value.strip('"') for key, value in timing.attributes.items()}
+                if attributes.get("timing_type") in CHECKS:
+                    checks.append((attributes["timing_type"], pin.name, attributes["related_pin"]))
+                    continue
                 name = timing_arc_name(attributes["related_pin"], pin.name, attributes.get("timing_sense", ""),
                                        attributes.get("when", ""), attributes.get("timing_type", "combinational"))
                 assert name not in found, f"{path}: {cell.name} has two timing groups for {name}"
                 found[name] = attributes["timing_sense"]
-    return arcs
+        checks.sort()
+    return arcs, constraints
 
 
 def test_every_library_holds_the_report_arcs_less_those_left_out():
@@ -75,6 +80,13 @@ def test_every_library_holds_the_report_arcs_less_those_left_out():
         left_out = {item["arc"] for item in cell["missed"]}
         expected[cell["cell"]] = {arc["arc"]: arc["sense"] for arc in cell["arcs"] if arc["arc"] not in left_out}
     assert sorted(report["libraries"]) == sorted(report["points"])
+    kit = get_kit(config.load().kit)
+    checks = {}
+    for name in expected:
+        flop = read_flop(kit, kit.cell(name))
+        checks[name] = sorted((check, flop.data, flop.clock) for check in CHECKS) if flop else []
     for point, path in report["libraries"].items():
         path = written(ROOT / path)
-        assert library_arcs(path) == expected, f"{point}: {path} differs from the report"
+        arcs, constraints = library_arcs(path)
+        assert arcs == expected, f"{point}: {path} differs from the report"
+        assert constraints == checks, f"{point}: {path} has other setup and hold groups than its flip-flops'"

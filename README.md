@@ -14,7 +14,7 @@ The tools listed below must be on PATH. The kits are read from `$PDK_ROOT`.
 | Yosys | maps a small design onto each written library |
 | OpenSTA (`sta`) | reads each written library, run by `signoff` |
 | `signoff` | the project's sign-off: only a last line of SIGNOFF PASS is signed off |
-| Python 3.11 | the `dovet` package, with numpy and tqdm from PyPI, and for the tests pytest and InSpice 1.5 (a second ngspice session that runs the product's own decks; InSpice 1.6 does not import on Python 3.11) |
+| Python 3.11 | the `dovet` package, with numpy and tqdm from PyPI, and for the tests pytest, pytest-xdist (two test processes, each file on one) and InSpice 1.5 (a second ngspice session that runs the product's own decks; InSpice 1.6 does not import on Python 3.11) |
 
 ## 2. Set-up on a fresh machine
 
@@ -28,7 +28,7 @@ The tests need those libraries, so the test command writes them first (results a
 
 <!-- test command -->
 ```
-python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dovet run --quiet && .venv/bin/python -m pytest -q
+python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dovet run --quiet && .venv/bin/python -m pytest -q -n 2 --dist loadfile
 ```
 <!-- end -->
 
@@ -74,7 +74,7 @@ Signoff runs the side states at its sample points but passed tables below the sl
 
 The check reads the delay items on the grid, between grid points and at sharp bends (`.../bendN`), and fails on an item kind it does not know. It fails when a delay table lies below the largest ngspice delay of its item by more than 5 % and more than 2 ps, and when the report is missing or cannot be read.
 
-The bench's `cells` are the CI sample, which CI characterises and signs off at every run. The cells of `full_cells` (fa_1, ebufn_2, dfxtp_1 and mux4_2) are signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners. fa_1, ebufn_2 and dfxtp_1 left the CI sample because `.ci/run` with them took too long on 2 cores (row `dovet:ci_sample` of `signoff/pending`). The full run is:
+The bench's `cells` are the CI sample of seven cells (inv_1, buf_1, nand2_1, a222oi_1, fa_1, ebufn_2 and dfxtp_1), which CI characterises and signs off at every run and which holds every arc type of the kit. The one cell of `full_cells`, mux4_2, is signed off by the full run alone, which writes every cell of the bench and signs them off at the same corners. The full run is:
 
 ```
 .venv/bin/dovet signoff-full --jobs 8
@@ -125,7 +125,7 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 8. Flip-flops
 
-A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"), signed off by the full run (Section 5). `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
+A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"), in the CI sample (Section 5). `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
 
 A DC operating point does not fix the state of a latch (design review, finding 28): at tt, 25 C and 1.80 V the DC point with CLK = 0 and D = 0 holds Q at 1.8 V. ngspice cannot alter an `.ic` card in a loaded session, so every run of a flip-flop sets its state in the same transient. CLK rises once with D at the level that Q must start from (the priming edge), falls a settling window later, D moves to its settled level a window after that, and the measured CLK rise follows another window later. The clock carries eight PWL corners and the data six, all rewritten by every run. Every run checks that Q lies within 10 % of the rail the priming edge set when the measured clock edge begins, and raises when it does not; `tests/test_flipflop_peer.py` shows Q at 0 V there for a Q rise at -40 C and at 25 C.
 
@@ -148,7 +148,7 @@ The CLK-to-Q tables are written with no `when`, and min_pulse_width and the inte
 
 ## 9. Three-state outputs
 
-An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/three_state.py` with the bench's own flow. ebufn_2 is signed off by the full run (Section 5). Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
+An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/three_state.py` with the bench's own flow. ebufn_2 is in the CI sample (Section 5). Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
 
 Every three-state output carries a hold element in the harness: a current g (v(Z) - v(hold)) whose conductance g and level are sources that each run sets. It is zero in every run but the three below, so the other arcs see the cell alone. The uses of the element are given in the table below.
 
