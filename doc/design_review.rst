@@ -524,3 +524,8 @@ The findings below were made with ``dovet run`` on fa_1 alone at the four locked
      - high
      - fa_1, dfxtp_1 and ebufn_2 are signed off by the full run with mux4_2, which signed off all eight cells at the four corners at commit 545ff34 (``reports/signoff_full.md``). Without dfxtp_1, the 2-core run at commit a6ac96e still took 46 minutes for the test command (characterisation 1921.8 s, pytest 746 s), 126 s for signoff and 901 s for the held-out step (which passed 66 of 66 fits), 63 minutes in all against the 60, so ebufn_2, whose disable runs take 4000 steps a window, left the CI sample too. With five cells at commit 303a1c5 the characterisation step alone still took 1767.3 s on 2 cores, fa_1's 8613 runs costing about 0.26 core seconds each, so fa_1 left it as well, and CI characterises the first four cells. CI keeps the unit tests of both and their peer tests against separately written decks and InSpice. The plan's CI sample of seven cells stands on ``signoff/pending`` as ``dovet:ci_sample`` until a clocked run, the bisection and the disable runs cost less.
      - The 2-core runs of ``.ci/run`` named in ``dovet:ci_sample``, and ``reports/signoff_full.md``.
+   * - 55
+     - The 2-core figures of row 54 were taken while other runs shared the machine. On a quiet machine the same 8613 runs of fa_1 took 1111.6 core seconds on 8 lanes (0.129 a run, with 16 model parses; 10,811 transients, 1.26 a run, the rest doubled windows at tt_n40C_1v20), and the three cells together took 418.7 s on 8 lanes, so the row's 0.26 core seconds a run was about twice the cost. pytest, one process, took 455 s of the test command.
+     - high
+     - The CI sample is again the plan's seven cells, and pytest runs the test files on two processes (pytest-xdist, ``-n 2 --dist loadfile``, 189 s on 2 cores with the four-cell build). ``.ci/run`` on a clean clone of commit 6bd1655 under ``taskset -c 0,1`` then took 40.5 minutes: characterisation 35,526 runs in 1474.4 s, pytest 302 s, signoff 117 s with SIGNOFF PASS over 916 arcs items and 0 of 352 delay items below the slowest side state, and the held-out step 511 s with the gate passing 69 of 69 fits. Comparison tests ran on four other cores during that run. The row ``dovet:ci_sample`` is gone, and ``dovet:ci_budget`` gives these figures against the plan's 30 minutes of characterisation.
+     - The 2-core run of commit 6bd1655 named here and in ``dovet:ci_budget``.
