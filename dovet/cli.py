@@ -69,6 +69,22 @@ def main(argv=None) -> int:
     full.add_argument("--quiet", action="store_true", help="no progress bar")
     full.add_argument("--no-cache", action="store_true", help="simulate every deck again")
 
+    compare = commands.add_parser("compare", help="compare two bench configurations arc by arc")
+    compare.add_argument("reference", help="reference bench configuration, whose index both take")
+    compare.add_argument("candidate", help="candidate bench configuration")
+    compare.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                         help="lanes, each running one ngspice worker at a time (default: the cores this process "
+                              "may use)")
+    compare.add_argument("--cells", nargs="+", help="compare only these cells of the reference")
+    compare.add_argument("--points", nargs="+",
+                         help="compare only at these corners of the reference, each with the candidate's point of "
+                              "the same T and V")
+    compare.add_argument("--output", default="build/compare",
+                         help="folder of compare.txt, compare.json and compare.png")
+    compare.add_argument("--quiet", action="store_true", help="no progress bar")
+    compare.add_argument("--no-cache", action="store_true",
+                         help="simulate every deck of the candidate again; the reference still reads the cache")
+
     header = commands.add_parser("header", help="print the kit header that a bench reads")
     header.add_argument("config", nargs="?")
 
@@ -83,6 +99,8 @@ def main(argv=None) -> int:
             return command_index(arguments)
         if arguments.command == "signoff-full":
             return command_signoff_full(arguments)
+        if arguments.command == "compare":
+            return command_compare(arguments)
         if arguments.command == "header":
             return command_header(arguments)
     except DovetError as error:
@@ -155,6 +173,32 @@ def command_signoff_full(arguments) -> int:
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
     return 0
+
+
+def command_compare(arguments) -> int:
+    """Exit status 1 when an arc is flagged, 0 when none is."""
+    import dataclasses
+
+    from tqdm import tqdm
+
+    from dovet import config
+    from dovet.compare import pair, report
+    from dovet.errors import ConfigError
+
+    reference = config.load(arguments.reference)
+    candidate = config.load(arguments.candidate)
+    if arguments.cells:
+        unknown = set(arguments.cells) - set(reference.all_cells)
+        if unknown:
+            raise ConfigError(f"cells {sorted(unknown)} are not in {reference.source}")
+        reference = dataclasses.replace(reference, cells=tuple(arguments.cells), full_cells=())
+    with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
+        pairing = pair.compare(reference, candidate, arguments.jobs, progress=progress, cache_path=CACHE,
+                               candidate_cache=not arguments.no_cache, points=arguments.points)
+    data = report.write(pairing, Path(arguments.output))
+    print(report.text(pairing, data))
+    print(f"report: {Path(arguments.output) / 'compare.txt'}, {Path(arguments.output) / 'compare.png'}")
+    return 1 if data["flagged"] else 0
 
 
 def command_index(arguments) -> int:

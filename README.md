@@ -47,6 +47,7 @@ The commands of `dovet` are listed below.
 | `dovet run --no-cache` | simulate every deck again |
 | `dovet index [CONFIG]` | find the index points, refine there and write the committed index `configs/index/BENCH.json` |
 | `dovet signoff-full [CONFIG]` | characterise the CI cells and the full run's cells (`full_cells`) at the bench's corners and write their libraries under `build/full/lib` |
+| `dovet compare REFERENCE CANDIDATE` | characterise both configurations on the reference's index, pair every table entry and flag the arcs that shift (Section 10); exit status 1 when an arc is flagged |
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
 | `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
 | `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
@@ -159,3 +160,27 @@ Every three-state output carries a hold element in the harness: a current g (v(Z
 | Z capacitance | 10 mS driving Z through the swing, with the driver off (TE_B = 1) | charge over the swing, rise and fall apart |
 
 The enable delay runs from the TE_B threshold crossing to Z's output threshold crossing. The disable delay runs from the TE_B threshold crossing to Z's move of 10 % of the swing from its rail. Its transition is Z's move from its rail to mid-rail, between the slew thresholds taken as shares of that move, because OpenSTA warns of a three_state_disable group without one. It is mostly the pull's time constant and is no slew of the driver. Disable runs take 4000 steps a window, because the window spans the pull's settling: at 500 steps the disable delay at 100 ps and 10 fF was 2.3 % off a separately written deck. A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
+
+## 10. Configuration comparison
+
+`dovet compare REFERENCE CANDIDATE` characterises two bench configurations of one kit and pairs every entry of their delay and transition tables by cell, arc, table, slew, load and (T, V) point. Both run on the reference's index (its committed index, checked against the reference's digest alone, or the one that it refines at run time), so every entry means the same slew and load on both sides, and a candidate point pairs with the reference point of the same temperature and supply whatever its model section. At every point pair and output edge both configurations run the union of their own covering states, so that a state that is slowest in one configuration alone does not turn into a shift. The reference reads the cache. `--no-cache` simulates every deck of the candidate again.
+
+The shift of an entry is (candidate - reference) / |reference|, so a delay that is negative (a slow input ramp into a small load) keeps the sign of the difference. An arc is flagged when any of its entries moves by more than 5 % of the reference and more than 2 ps, that is, by more than the larger of the two. The worst entry of an arc is the one whose difference is the largest multiple of that limit, because a delay near zero shifts by thousands of percent for a few picoseconds. The command prints a text histogram of the worst shift of every arc, the worst entry of each arc with its table, and the flagged arcs by name, and writes the same under `--output` (default `build/compare`) as `compare.txt`, `compare.json` (with the worst entry of every table) and `compare.png`. It exits with status 1 when an arc is flagged, 0 when none is and 2 on an error. The internal power tables, pin capacitances, leakage and the setup and hold tables are not compared.
+
+The example below compares the ss model section with the default bench for inv_1 at tt_025C_1v80. `--points` takes reference corners, each with the candidate point of the same T and V, and the index is still that of the whole reference bench.
+
+```
+.venv/bin/dovet compare dovet/configs/sky130.toml tests/cases/compare/ss.toml \
+    --cells sky130_fd_sc_hd__inv_1 --points tt_025C_1v80
+```
+
+The four proofs of `tests/test_compare_proofs.py` run on inv_1 and a222oi_1 at tt_025C_1v80 against the default bench, whose entries the test command has already simulated. They are listed in the table below.
+
+| Candidate | Expected |
+|---|---|
+| the default bench itself, `--no-cache` | every deck simulated again, no arc flagged |
+| `tests/cases/compare/ss.toml` (ss section) | all seven arcs flagged, inv_1's rise slower |
+| `tests/cases/compare/reltol.toml` (reltol 1e-4) | the arcs that move are named in the report |
+| a copy of the combined model library made at test time, with the tt threshold shift of the hvt pFET at -50 mV in place of 0 | the arcs that move are named, inv_1's rise slower and its fall faster |
+
+The model copy links every file of the kit into a temporary folder but the library file, which is copied, and the parameter file, which is copied with its one line changed. ngspice reads the includes of a linked file from the folder of the link's target, so a linked library file would read the kit's own parameters.
