@@ -49,8 +49,8 @@ The findings of the first review are listed in the table below.
    * - 5
      - The pytest budget held characterisation runs that it did not count (the four comparison proofs).
      - high
-     - The proofs run on inv_1 and a222oi_1 at one point. The fit lines are a CI step of their own.
-     - Not built yet: the comparison part and its CI benchmark (``dovet:compare``).
+     - The proofs run on inv_1 and a222oi_1 at one point, tt_025C_1v80, against the default bench, whose runs at that point the test command has already made, so the reference costs no run and each candidate about 2,500. The fit lines are a CI step of their own.
+     - ``tests/test_compare_proofs.py`` in the test command, and the 2-core run of row 59.
    * - 6
      - One job per cell serialises the full sweep on mux4_2.
      - medium
@@ -413,7 +413,7 @@ The findings below come from the review of the plan as changed to covering state
      - A tt-to-ss or reltol candidate changes the digest, so the reference's index is refused and the candidate refines on its own axes, and entries no longer pair.
      - medium
      - The candidate uses the reference's index, checked against the reference's digest, and runs the union of both covers at each point and edge.
-     - Not built yet: the comparison part and its proofs (``dovet:compare``).
+     - ``dovet/compare/pair.py``; ``tests/test_compare_proofs.py`` (the ss and reltol candidates run on the default bench's committed index) and ``tests/test_compare.py`` (points of two sections paired by T and V).
 
 11. Findings of the review of the three repairs
 ===============================================
@@ -529,3 +529,33 @@ The findings below were made with ``dovet run`` on fa_1 alone at the four locked
      - high
      - The CI sample is again the plan's seven cells, and pytest runs the test files on two processes (pytest-xdist, ``-n 2 --dist loadfile``, 189 s on 2 cores with the four-cell build). ``.ci/run`` on a clean clone of commit 6bd1655 under ``taskset -c 0,1`` then took 40.5 minutes: characterisation 35,526 runs in 1474.4 s, pytest 302 s, signoff 117 s with SIGNOFF PASS over 916 arcs items and 0 of 352 delay items below the slowest side state, and the held-out step 511 s with the gate passing 69 of 69 fits. Comparison tests ran on four other cores during that run. The row ``dovet:ci_sample`` is gone, and ``dovet:ci_budget`` gives these figures against the plan's 30 minutes of characterisation.
      - The 2-core run of commit 6bd1655 named here and in ``dovet:ci_budget``.
+
+13. Findings while building the comparison
+==========================================
+
+The findings below were made with ``dovet compare`` of the default bench against the candidates of ``tests/test_compare_proofs.py``, for inv_1 and a222oi_1 at tt_025C_1v80, and with batch ngspice on small decks. They change Sections 4.2 and 8 of the plan and are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - A delay of a slow input ramp into a small load is negative (inv_1 A to Y cell_fall at 799 ps and 0.5 fF, -8.7 ps at tt_025C_1v80), so a shift taken over the reference changes sign there, and a delay near zero shifts by thousands of percent for a few picoseconds (-2880 % and -18.9 ps on inv_1 against a candidate on the kit's other model library, ``libs.tech/ngspice``), which made the worst shift of every arc an entry of that kind.
+     - medium
+     - The shift is taken over the size of the reference, so it keeps the sign of the difference. The worst entry of an arc is the one whose difference is the largest multiple of its flag limit, the larger of 5 % of the reference and 2 ps.
+     - ``tests/test_compare.py``: negative and zero references, and a 50 % shift of 1 ps against a 4 % shift of 100 ps in both orders.
+   * - 57
+     - A model copy made of links into the kit with one file changed moved no arc (0 of 7 at a threshold shift of -50 mV), and neither did a line of rubbish added to the changed file. ngspice 45 opens a file named by ``.lib FILE SECTION`` at its real path, so a linked library file read the kit's own parameters, but it opens a file named by ``.include`` at the path as written (a deck of two small files, run both ways). The cache's digest resolved every link, so a linked file read by ``.include`` beside changed neighbours would have kept its keys and served stale results, and the index digest resolved none.
+     - high
+     - Both digests follow each file where ngspice finds it: the real folder of a file read by ``.lib`` and the written folder of one read by ``.include``, and a kit names the files that its decks read by ``.lib``. The model copy of the proof copies the library file as well as the changed parameter file and links the rest.
+     - ``tests/test_index_file.py``: a linked file read both ways, with ngspice's value and both digests. ``tests/test_compare_proofs.py``: the model copy moves inv_1 rise up and fall down.
+   * - 58
+     - The package held the characterisation, the sweep and the comparison side by side, so its layout did not show the data flow.
+     - low
+     - The characterisation is ``dovet/characterise/`` (``characterise.py`` became ``flow.py``), the sweep ``dovet/sweep/`` (``sweep.py``, ``sweep_report.py`` and ``sweep_signoff.py`` became ``run.py``, ``report.py`` and ``signoff.py``) and the comparison ``dovet/compare/``. The moved code is part of every cache key and of the index digest, so the committed index was made again from an empty cache.
+     - The whole test command, and ``dovet index`` with its digest check in ``tests/test_committed_index.py``.

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dovet.bench import missed_arcs
+from dovet.characterise.bench import missed_arcs
 
 BUDGET_MINUTES    = 50
 AIM_RUNS          = 16000

@@ -133,7 +133,7 @@ def command_run(arguments) -> int:
 
     from tqdm import tqdm
 
-    from dovet import bench as bench_module
+    from dovet.characterise import bench as bench_module
 
     bench = load_bench(arguments)
     if arguments.output:
@@ -153,7 +153,7 @@ def command_signoff_full(arguments) -> int:
 
     from tqdm import tqdm
 
-    from dovet import bench as bench_module
+    from dovet.characterise import bench as bench_module
     from dovet import config
     from dovet.sampling_check import SamplingError, git_state
 
@@ -206,7 +206,7 @@ def command_index(arguments) -> int:
 
     from tqdm import tqdm
 
-    from dovet import bench as bench_module
+    from dovet.characterise import bench as bench_module
     from dovet import config
 
     bench = config.load(arguments.config)
@@ -234,7 +234,7 @@ def command_sweep(arguments) -> int:
 
     from tqdm import tqdm
 
-    from dovet import sweep as sweep_module
+    from dovet.sweep import run as sweep_module
     from dovet.pending import PendingError, read_rows
 
     bench = load_bench(arguments)
@@ -285,7 +285,7 @@ def command_sweep(arguments) -> int:
 
     # the libraries stand whatever the gate says, so their sign-off is written either way
     if not arguments.ci_sample:
-        from dovet import sweep_signoff
+        from dovet.sweep import signoff as sweep_signoff
 
         target, text = sweep_signoff_text(arguments, bench, outcome.libraries)
         sweep_signoff.write(target, text)
@@ -299,7 +299,7 @@ def sweep_signoff_text(arguments, bench, written=None) -> tuple:
     A sweep that ran hands in the libraries it wrote, and they must lie where
     the configuration names them.
     """
-    from dovet import sweep_signoff
+    from dovet.sweep import signoff as sweep_signoff
     from dovet.kits import get_kit
 
     kit = get_kit(bench.kit, model_library=bench.library)
@@ -321,7 +321,7 @@ def signoff_only(arguments, bench) -> int:
 
     target, text = sweep_signoff_text(arguments, bench)
     if not arguments.check:
-        from dovet import sweep_signoff
+        from dovet.sweep import signoff as sweep_signoff
 
         sweep_signoff.write(target, text)
         print(f"signoff configuration: {target}")

@@ -10,10 +10,10 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from dovet.characterise import IndexSettings
-from dovet import grid
+from dovet.characterise.flow import IndexSettings
+from dovet.sweep import grid
 from dovet.errors import ConfigError
-from dovet.points import Point
+from dovet.characterise.points import Point
 
 TOP_KEYS = {"kit", "output", "cells", "full_cells", "models", "ngspice", "corner", "index", "sweep"}
 CORNER_KEYS = {"name", "section", "temperature", "vdd"}

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from dovet import side_state
 from dovet.errors import DovetError
-from dovet.sweep_report import ReportError, signoff_checks
+from dovet.sweep.report import ReportError, signoff_checks
 
 RUN_REPORT     = Path("build/full/report.json")
 SIGNOFF_REPORT = Path("build/signoff/sky130-full/report.json")
@@ -136,11 +136,15 @@ def main(argv=None) -> int:
     except FullReportError as error:
         print(f"full report: {error}", file=sys.stderr)
         return 1
-    output = Path(arguments.output)
+    write_output(Path(arguments.output), text)
+    return 0
+
+
+def write_output(output: Path, text: str) -> None:
+    """Write a generated report and print it."""
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     print(text, end="")
-    return 0
 
 
 if __name__ == "__main__":

@@ -18,17 +18,17 @@ from pathlib import Path
 import numpy as np
 
 from dovet import config
-from dovet.arcs import Arc, cell_arcs
-from dovet.bench import run_folder
+from dovet.characterise.arcs import Arc, cell_arcs
+from dovet.characterise.bench import run_folder
 from dovet.errors import DovetError, KitError
-from dovet.index import IndexSetup
+from dovet.characterise.index import IndexSetup
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, library_units
 from dovet.liberty_reader import LibertyError, read_liberty, table_values
-from dovet.points import Point
-from dovet.runner import Runner
-from dovet.runs import StateRuns, canonical
-from dovet.worker import POINTS_PER_EDGE, SwitchRequest
+from dovet.characterise.points import Point
+from dovet.characterise.runner import Runner
+from dovet.characterise.runs import StateRuns, canonical
+from dovet.characterise.worker import POINTS_PER_EDGE, SwitchRequest
 
 DELAY_RELATIVE    = 0.005
 DELAY_ABSOLUTE    = 0.5e-12      # seconds

@@ -3,7 +3,7 @@
 # Switch runs answered from a formula
 # ----------------------------------------------------------------------------
 
-from dovet.worker import EDGES, SwitchRequest
+from dovet.characterise.worker import EDGES, SwitchRequest
 
 
 class FormulaRunner:

@@ -9,7 +9,7 @@ import traceback
 
 import numpy as np
 
-from dovet.session import library_path
+from dovet.characterise.session import library_path
 
 
 def mapped_libraries() -> list[str]:
@@ -23,7 +23,7 @@ def serve(connection) -> None:
     """Load InSpice on the project's libngspice, then run decks until told to stop.
 
     InSpice reads NGSPICE_LIBRARY_PATH when it is imported, so the variable
-    is set from dovet.session.library_path() first, and the library mapped
+    is set from dovet.characterise.session.library_path() first, and the library mapped
     afterwards must be that one file.
     """
     try:

@@ -9,11 +9,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dovet.decks import Harness
+from dovet.characterise.decks import Harness
 from dovet.errors import DovetError
 from dovet.kits import get_kit
-from dovet.measure import crossing, integral
-from dovet.worker import Edges, SwitchRequest, run_edge, run_switch, supply_vector, transient
+from dovet.characterise.measure import crossing, integral
+from dovet.characterise.worker import Edges, SwitchRequest, run_edge, run_switch, supply_vector, transient
 
 ROOT = Path(__file__).parent.parent
 KIT = "sky130_fd_sc_hd"
@@ -90,7 +90,7 @@ def trace(session, supplies, edge: str, first_edge: float, stop: float) -> dict:
 # ----------------------------------------------------------------------------
 
 def delay_mode(arguments) -> dict:
-    from dovet.session import Session
+    from dovet.characterise.session import Session
 
     kit = get_kit(KIT)
     harness = Harness(kit, kit.cell(INVERTER), "tt")
@@ -117,7 +117,7 @@ def delay_mode(arguments) -> dict:
 
 
 def fresh_mode(arguments) -> dict:
-    from dovet.session import Session
+    from dovet.characterise.session import Session
 
     replay = json.loads(Path(arguments.input).read_text())
     kit = get_kit(KIT)
@@ -131,7 +131,7 @@ def fresh_mode(arguments) -> dict:
 
 def faults_mode(arguments) -> dict:
     """Garbled decks first, then a good nand2 deck in the same session."""
-    from dovet.session import Session
+    from dovet.characterise.session import Session
 
     session = Session()
     unknown_model = "probe deck with an unknown model\nV1 a 0 1\nR1 a 0 1k\nM1 a a 0 0 nosuchmodel w=1u l=1u\n.end"
@@ -160,7 +160,7 @@ def faults_mode(arguments) -> dict:
 
 def missing_mode(arguments) -> dict:
     """A deck whose model library path does not exist."""
-    from dovet.session import Session
+    from dovet.characterise.session import Session
 
     missing = Path(arguments.output).parent / "missing.lib.spice"
     kit = get_kit(KIT, model_library=str(missing))
@@ -172,7 +172,7 @@ def missing_mode(arguments) -> dict:
 
 
 def capacitance_mode(arguments) -> dict:
-    from dovet.session import Session
+    from dovet.characterise.session import Session
     from test_peer import capacitor_harness
 
     harness = capacitor_harness()
@@ -202,11 +202,11 @@ class ResetSession:
 
 def states_mode(arguments) -> dict:
     """a222oi_1 A1 to Y in all nine side states, altered only, then reset first in reverse order."""
-    from dovet.arcs import cell_arcs
-    from dovet.characterise import IndexSettings
-    from dovet.points import Point
-    from dovet.runs import StateRuns
-    from dovet.session import Session
+    from dovet.characterise.arcs import cell_arcs
+    from dovet.characterise.flow import IndexSettings
+    from dovet.characterise.points import Point
+    from dovet.characterise.runs import StateRuns
+    from dovet.characterise.session import Session
 
     kit = get_kit(KIT)
     cell = kit.cell(A222OI)
@@ -229,11 +229,11 @@ def states_mode(arguments) -> dict:
 
 def items_mode(arguments) -> dict:
     """Every side state at the slew and load of each first-landing item of one model section."""
-    from dovet.arcs import cell_arcs
-    from dovet.characterise import IndexSettings
-    from dovet.points import Point
-    from dovet.runs import StateRuns
-    from dovet.session import Session
+    from dovet.characterise.arcs import cell_arcs
+    from dovet.characterise.flow import IndexSettings
+    from dovet.characterise.points import Point
+    from dovet.characterise.runs import StateRuns
+    from dovet.characterise.session import Session
 
     items = json.loads(Path(arguments.input).read_text())
     kit = get_kit(KIT)

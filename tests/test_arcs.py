@@ -7,7 +7,7 @@ import dataclasses
 
 import pytest
 
-from dovet.arcs import cell_arcs, header_edges
+from dovet.characterise.arcs import cell_arcs, header_edges
 from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
@@ -70,14 +70,14 @@ def test_mux_select_halves_take_the_fewest_products():
     ("S0 to X negative", ("S0", "X", "negative")),
 ])
 def test_arc_names_read_back(name, parts):
-    from dovet.arcs import arc_name, name_parts
+    from dovet.characterise.arcs import arc_name, name_parts
     assert name_parts(name) == parts
     assert arc_name(*parts) == name
 
 
 @pytest.mark.parametrize("name", ["A Y", "A to ", " to Y", "A to Y binate", "A to Y positive extra"])
 def test_garbled_arc_name_fails(name):
-    from dovet.arcs import name_parts
+    from dovet.characterise.arcs import name_parts
     with pytest.raises(CharacterisationError, match="is not an arc name"):
         name_parts(name)
 
@@ -87,12 +87,12 @@ def test_garbled_arc_name_fails(name):
     ("negative_unate", "B", "A to SUM negative"),
 ])
 def test_timing_group_names_its_half_by_sense(sense, when, name):
-    from dovet.arcs import timing_arc_name
+    from dovet.characterise.arcs import timing_arc_name
     assert timing_arc_name("A", "SUM", sense, when) == name
 
 
 def test_timing_group_with_a_when_and_no_unate_sense_fails():
-    from dovet.arcs import timing_arc_name
+    from dovet.characterise.arcs import timing_arc_name
     with pytest.raises(CharacterisationError, match="has a when but timing_sense 'non_unate'"):
         timing_arc_name("A", "SUM", "non_unate", "B")
 
@@ -116,7 +116,7 @@ def test_header_thresholds_keep_their_edges():
 
 
 def test_arcs_with_other_states_stay_apart_as_keys():
-    from dovet.arcs import Arc
+    from dovet.characterise.arcs import Arc
     first, second, same = Arc("A", "Y", (1, 2)), Arc("A", "Y", (2, 1)), Arc("A", "Y", (1, 2))
     assert hash(first) == hash(second)
     assert first != second

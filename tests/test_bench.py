@@ -7,12 +7,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from dovet.arcs import cell_arcs
-from dovet.bench import Outcome, summary
+from dovet.characterise.arcs import cell_arcs
+from dovet.characterise.bench import Outcome, summary
 from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
-from dovet.points import Point
-from dovet.refine import CellError
+from dovet.characterise.points import Point
+from dovet.characterise.refine import CellError
 
 KIT = get_kit("sky130_fd_sc_hd")
 POINT = Point("tt", 25.0, 1.8)

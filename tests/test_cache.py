@@ -7,11 +7,11 @@ import dataclasses
 
 import pytest
 
-from dovet.cache import Cache, file_digest
-from dovet.decks import Harness
+from dovet.characterise.cache import Cache, file_digest
+from dovet.characterise.decks import Harness
 from dovet.errors import KitError
 from dovet.kits import get_kit
-from dovet.worker import Edges, SwitchRequest
+from dovet.characterise.worker import Edges, SwitchRequest
 
 EDGES = Edges(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 
@@ -124,7 +124,7 @@ def test_store_and_read_back(tmp_path):
 
 
 def test_lookup_past_one_chunk(tmp_path):
-    from dovet.cache import LOOKUP_CHUNK
+    from dovet.characterise.cache import LOOKUP_CHUNK
     cache = Cache(tmp_path / "cache.sqlite", "environment")
     stored = {f"k{number}": {"rise": {"delay": number * 1e-12}} for number in range(0, 2 * LOOKUP_CHUNK + 3, 2)}
     cache.put(stored)
@@ -176,46 +176,46 @@ def scripts(tmp_path, monkeypatch):
 
 
 def test_init_files_follow_the_guards(scripts):
-    from dovet.cache import init_files
-    from dovet.session import library_path
+    from dovet.characterise.cache import init_files
+    from dovet.characterise.session import library_path
     assert init_files(library_path()) == [scripts / "spinit", scripts / "analog.cm"]
 
 
 def test_missing_module_in_a_taken_branch_fails(scripts):
-    from dovet.cache import init_files
-    from dovet.session import library_path
+    from dovet.characterise.cache import init_files
+    from dovet.characterise.session import library_path
     (scripts / "analog.cm").unlink()
     with pytest.raises(KitError, match=r"spinit:5: module .*analog.cm is missing"):
         init_files(library_path())
 
 
 def test_missing_init_file_fails(scripts):
-    from dovet.cache import init_files
-    from dovet.session import library_path
+    from dovet.characterise.cache import init_files
+    from dovet.characterise.session import library_path
     (scripts / "spinit").unlink()
     with pytest.raises(KitError, match="init file .* is missing"):
         init_files(library_path())
 
 
 def test_unbalanced_init_file_fails(scripts):
-    from dovet.cache import init_files
-    from dovet.session import library_path
+    from dovet.characterise.cache import init_files
+    from dovet.characterise.session import library_path
     (scripts / "spinit").write_text("end\n")
     with pytest.raises(KitError, match="'end' without 'if'"):
         init_files(library_path())
 
 
 def test_module_changed_under_the_same_path_changes_the_environment(scripts):
-    from dovet.cache import environment_digest
-    from dovet.session import library_path
+    from dovet.characterise.cache import environment_digest
+    from dovet.characterise.session import library_path
     before = environment_digest(BareKit(), library_path())
     (scripts / "analog.cm").write_bytes(b"code model two")
     assert environment_digest(BareKit(), library_path()) != before
 
 
 def test_osdi_module_changed_under_the_same_path_changes_the_environment(scripts, tmp_path):
-    from dovet.cache import environment_digest
-    from dovet.session import library_path
+    from dovet.characterise.cache import environment_digest
+    from dovet.characterise.session import library_path
     module = tmp_path / "psp103.osdi"
     module.write_bytes(b"compiled model one")
     before = environment_digest(BareKit([module]), library_path())
@@ -224,8 +224,8 @@ def test_osdi_module_changed_under_the_same_path_changes_the_environment(scripts
 
 
 def test_user_init_file_changes_the_environment(scripts, tmp_path):
-    from dovet.cache import environment_digest, init_files
-    from dovet.session import library_path
+    from dovet.characterise.cache import environment_digest, init_files
+    from dovet.characterise.session import library_path
     before = environment_digest(BareKit(), library_path())
     (tmp_path / "home" / ".spiceinit").write_text("set ngbehavior=hs\n")
     assert tmp_path / "home" / ".spiceinit" in init_files(library_path())

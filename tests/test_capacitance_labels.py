@@ -5,16 +5,16 @@
 
 import pytest
 
-from dovet.arcs import EDGES, cell_arcs
-from dovet.characterise import CellModel, IndexSettings
+from dovet.characterise.arcs import EDGES, cell_arcs
+from dovet.characterise.flow import CellModel, IndexSettings
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
-from dovet.liberty import write_library
+from dovet.characterise.liberty import write_library
 from dovet.liberty_reader import parse_liberty
-from dovet.points import Point
-from dovet.runs import StateRuns
-from dovet.tables import TableFill
-from dovet.worker import LeakageRequest, SwitchRequest
+from dovet.characterise.points import Point
+from dovet.characterise.runs import StateRuns
+from dovet.characterise.tables import TableFill
+from dovet.characterise.worker import LeakageRequest, SwitchRequest
 
 POINT = Point("tt", 25.0, 1.8)
 NAND = CellInfo("sky130_fd_sc_hd__nand2_1", 3.7536,

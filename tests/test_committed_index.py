@@ -10,15 +10,16 @@ import numpy as np
 import pytest
 
 from analytic import FormulaRunner
-from dovet import bench as bench_module
-from dovet import config, index_file
-from dovet.characterise import CellFlow, IndexSettings
+from dovet.characterise import bench as bench_module
+from dovet import config
+from dovet.characterise import index_file
+from dovet.characterise.flow import CellFlow, IndexSettings
 from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
-from dovet.points import Point
-from dovet.runs import canonical
-from dovet.worker import LeakageRequest
+from dovet.characterise.points import Point
+from dovet.characterise.runs import canonical
+from dovet.characterise.worker import LeakageRequest
 
 KIT = get_kit("sky130_fd_sc_hd")
 INDEX_POINTS = [Point("tt", 25.0, 1.8), Point("tt", -40.0, 1.2)]

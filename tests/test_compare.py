@@ -16,7 +16,7 @@ from dovet.compare import report
 from dovet.compare.pair import Pairing, pair_models, point_pairs
 from dovet.compare.shifts import (ArcShift, CompareError, Entry, bin_labels, bin_of, histogram, histogram_text,
                                   pair_tables)
-from dovet.points import Point
+from dovet.characterise.points import Point
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "compare"

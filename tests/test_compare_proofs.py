@@ -6,6 +6,7 @@
 import json
 import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,7 @@ CASES = ROOT / "tests" / "cases" / "compare"
 CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a222oi_1"]
 POINT = "tt_025C_1v80"
 ARCS = 7                                     # inv_1 A to Y and the six inputs of a222oi_1
+PROOFS = ROOT / "build" / "compare_proofs"   # each proof's report, which the release report reads
 
 # model copy: the tt threshold shift of the hvt pFET, which every pFET of these cells is, taken
 # 50 mV towards the slow side (the ss section has -20 mV)
@@ -30,8 +32,11 @@ pytestmark = pytest.mark.slow
 
 
 def compare(candidate: Path, folder: Path, *options: str) -> tuple[int, dict, str]:
+    # an earlier proof's report must not stand in for this one
+    shutil.rmtree(folder, ignore_errors=True)
     status = main(["compare", str(REFERENCE), str(candidate), "--cells", *CELLS, "--points", POINT, "--quiet",
                    "--output", str(folder), *options])
+    assert status in (0, 1), f"dovet compare failed with status {status}"
     return status, json.loads((folder / "compare.json").read_text()), (folder / "compare.txt").read_text()
 
 
@@ -51,8 +56,8 @@ def arc_record(data: dict, cell: str, arc: str) -> dict:
 # Identical candidate, simulated again
 # ----------------------------------------------------------------------------
 
-def test_identical_candidate_simulated_again_flags_nothing(tmp_path):
-    status, data, text = compare(REFERENCE, tmp_path, "--no-cache")
+def test_identical_candidate_simulated_again_flags_nothing():
+    status, data, text = compare(REFERENCE, PROOFS / "identical", "--no-cache")
     assert data["simulations"]["candidate"] > 0, "the candidate was not simulated again"
     assert len(data["arcs"]) == ARCS
     assert status == 0 and data["flagged"] == []
@@ -63,8 +68,8 @@ def test_identical_candidate_simulated_again_flags_nothing(tmp_path):
 # tt to ss
 # ----------------------------------------------------------------------------
 
-def test_ss_section_flags_arcs(tmp_path):
-    status, data, text = compare(CASES / "ss.toml", tmp_path)
+def test_ss_section_flags_arcs():
+    status, data, text = compare(CASES / "ss.toml", PROOFS / "ss")
     assert data["points"] == [[POINT, "ss_025C_1v80"]]
     assert status == 1
     assert len(data["flagged"]) == ARCS, f"only {data['flagged']} flagged"
@@ -78,8 +83,8 @@ def test_ss_section_flags_arcs(tmp_path):
 # reltol
 # ----------------------------------------------------------------------------
 
-def test_reltol_candidate_reports_the_arcs_it_moves(tmp_path):
-    status, data, text = compare(CASES / "reltol.toml", tmp_path)
+def test_reltol_candidate_reports_the_arcs_it_moves():
+    status, data, text = compare(CASES / "reltol.toml", PROOFS / "reltol")
     assert data["simulations"]["candidate"] > 0
     moved = [f"{item['cell']} {item['arc']}" for item in data["arcs"] if item["moved"]]
     assert moved, "reltol 1e-4 moved no arc"
@@ -135,7 +140,7 @@ def test_changed_model_parameter_reports_the_arcs_it_moves(tmp_path):
     text = text.replace('typical = "tt"', f'typical = "tt"\nlibrary = "{library}"')
     candidate.write_text(text)
 
-    status, data, report = compare(candidate, tmp_path / "out")
+    status, data, report = compare(candidate, PROOFS / "model_parameter")
     assert data["simulations"]["candidate"] > 0
     inverter = arc_record(data, CELLS[0], "A to Y")
     assert inverter["moved"]

@@ -8,11 +8,11 @@ import dataclasses
 import numpy as np
 import pytest
 
-from dovet.fit import FitError, choose_order, fit_line, read_library, read_sweep
-from dovet.grid import Line
+from dovet.sweep.fit import FitError, choose_order, fit_line, read_library, read_sweep
+from dovet.sweep.grid import Line
 from dovet.kits import get_kit
-from dovet.liberty import write_library
-from dovet.points import Point
+from dovet.characterise.liberty import write_library
+from dovet.characterise.points import Point
 
 from test_liberty_writer import inverter_model
 

@@ -12,16 +12,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dovet.characterise import ArcTables, CellFlow, IndexSettings
+from dovet.characterise.flow import ArcTables, CellFlow, IndexSettings
 from dovet.errors import CharacterisationError
-from dovet.flipflop import (BISECTION_STEPS, CHECKS, GROWTH, ConstraintSearch, Flop, FlopFlow, FlopModel, Probe,
+from dovet.characterise.flipflop import (BISECTION_STEPS, CHECKS, GROWTH, ConstraintSearch, Flop, FlopFlow, FlopModel, Probe,
                             clock_arc, flow_type, leakage_states, passes, read_flop)
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
-from dovet.liberty import Writer, write_library
+from dovet.characterise.liberty import Writer, write_library
 from dovet.liberty_reader import parse_liberty, table_values
-from dovet.points import Point
-from dovet.sequential import CAPTURE, NO_CAPTURE
+from dovet.characterise.points import Point
+from dovet.characterise.sequential import CAPTURE, NO_CAPTURE
 
 CASES     = Path(__file__).parent / "cases"
 FLOP      = "sky130_fd_sc_hd__dfxtp_1"

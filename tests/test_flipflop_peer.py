@@ -14,12 +14,12 @@ from string import Template
 
 import pytest
 
-from dovet.characterise import IndexSettings
-from dovet.flipflop import GROWTH, ClockRuns, ConstraintSearch, Probe
+from dovet.characterise.flow import IndexSettings
+from dovet.characterise.flipflop import GROWTH, ClockRuns, ConstraintSearch, Probe
 from dovet.kits import get_kit
-from dovet.points import Point
-from dovet.runner import Runner
-from dovet.sequential import CAPTURE, NO_CAPTURE
+from dovet.characterise.points import Point
+from dovet.characterise.runner import Runner
+from dovet.characterise.sequential import CAPTURE, NO_CAPTURE
 
 pytestmark = pytest.mark.slow
 
@@ -58,12 +58,12 @@ def probe_request(runs, levels, separation):
 START_CODE = """
 import json, sys
 from dovet.kits import get_kit
-from dovet.characterise import IndexSettings
-from dovet.flipflop import ClockRuns
-from dovet.measure import sample
-from dovet.points import Point
-from dovet.session import Session
-from dovet.worker import execute
+from dovet.characterise.flow import IndexSettings
+from dovet.characterise.flipflop import ClockRuns
+from dovet.characterise.measure import sample
+from dovet.characterise.points import Point
+from dovet.characterise.session import Session
+from dovet.characterise.worker import execute
 
 kit = get_kit("sky130_fd_sc_hd")
 runs = ClockRuns(kit, kit.cell("%s"), IndexSettings(), None)

@@ -6,7 +6,9 @@
 import copy
 import dataclasses
 import json
+import re
 import shutil
+import subprocess
 import types
 from pathlib import Path
 
@@ -14,10 +16,11 @@ import pytest
 
 from dovet import config
 from dovet.errors import KitError
-from dovet.index_file import (COMMAND, IndexFileError, build_path, content_digest, digest_parts,
+from dovet.characterise.index_file import (COMMAND, IndexFileError, build_path, content_digest, digest_parts,
                               index_digest, locate, ngspice_version, read, render, write)
+from dovet.characterise.cache import file_digest
 from dovet.kits import get_kit
-from dovet.points import Point
+from dovet.characterise.points import Point
 
 VERSION = "ngspice-45.2"
 LABEL = "configs/sky130.toml"
@@ -55,6 +58,7 @@ def make_kit_folder(folder: Path) -> Path:
 def fake_kit(folder: Path, header):
     return types.SimpleNamespace(name="fake_kit", header=header,
                                  input_files=lambda: [folder / "models.lib", folder / "cells.spice"],
+                                 read_as_library=lambda path: path == folder / "models.lib",
                                  osdi_modules=lambda: [])
 
 
@@ -298,6 +302,39 @@ def test_included_content_counts(tmp_path):
     before = content_digest(folder / "models.lib")
     (folder / "corner.lib").write_text(".lib tt\n.param corner=2\n.endl tt\n")
     assert content_digest(folder / "models.lib") != before
+
+
+def which_value(folder: Path, line: str) -> str:
+    """The value of the parameter that a deck reads through one line, as ngspice 45 prints it."""
+    (folder / "deck.sp").write_text(f"* which params\n{line}\nV1 a 0 {{value}}\nR1 a 0 1\n"
+                                    ".control\nop\nprint v(a)\n.endc\n.end\n")
+    finished = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    match = re.search(r"v\(a\) = (\S+)", finished.stdout)
+    assert match, finished.stdout + finished.stderr
+    return match.group(1)
+
+
+@pytest.mark.parametrize("reading", ["library", "include"])
+def test_linked_file_reads_its_includes_where_ngspice_does(tmp_path, reading):
+    # kit/models.lib reads params.spice; a link to it sits beside another params.spice
+    kit, other = tmp_path / "kit", tmp_path / "other"
+    kit.mkdir()
+    other.mkdir()
+    body = '.include "params.spice"\n'
+    (kit / "models.lib").write_text("* models\n" + (f".lib tt\n{body}.endl tt\n" if reading == "library" else body))
+    (kit / "params.spice").write_text(".param value=1\n")
+    (other / "params.spice").write_text(".param value=2\n")
+    (other / "models.lib").symlink_to(kit / "models.lib")
+    library = reading == "library"
+    line = f'.lib "{other / "models.lib"}" tt' if library else f'.include "{other / "models.lib"}"'
+
+    # .lib reads the target's neighbour, .include the link's
+    assert which_value(tmp_path, line) == ("1.000000e+00" if library else "2.000000e+00")
+    same = content_digest(other / "models.lib", library) == content_digest(kit / "models.lib", library)
+    assert same is library
+    same = file_digest(other / "models.lib", through_library=library) == file_digest(kit / "models.lib",
+                                                                                     through_library=library)
+    assert same is library
 
 
 # ----------------------------------------------------------------------------

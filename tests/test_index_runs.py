@@ -32,8 +32,9 @@ def refined(tmp_path_factory):
 
 
 def test_bench_without_a_committed_index_refines_and_writes_it_under_build(refined):
-    from dovet import config, index_file
-    from dovet.bench import committed_index
+    from dovet import config
+    from dovet.characterise import index_file
+    from dovet.characterise.bench import committed_index
     from dovet.kits import get_kit
 
     path = refined / "build" / "index" / "index_inv.json"

@@ -8,16 +8,16 @@ import os
 import numpy as np
 import pytest
 
-from dovet.arcs import cell_arcs
-from dovet.characterise import IndexSettings
-from dovet.decks import Harness
-from dovet.flipflop import ClockRuns, ConstraintSearch, Probe, data_levels
+from dovet.characterise.arcs import cell_arcs
+from dovet.characterise.flow import IndexSettings
+from dovet.characterise.decks import Harness
+from dovet.characterise.flipflop import ClockRuns, ConstraintSearch, Probe, data_levels
 from dovet.kits import get_kit
-from dovet.points import Point
-from dovet.runner import Runner
-from dovet.runs import StateRuns
-from dovet.session import library_path
-from dovet.worker import POINTS_PER_EDGE, WINDOW_ATTEMPTS, transient
+from dovet.characterise.points import Point
+from dovet.characterise.runner import Runner
+from dovet.characterise.runs import StateRuns
+from dovet.characterise.session import library_path
+from dovet.characterise.worker import POINTS_PER_EDGE, WINDOW_ATTEMPTS, transient
 
 from inspice_peer import Peer, run_deck
 
@@ -66,7 +66,7 @@ def test_inspice_loads_the_project_libngspice():
 
 
 def tran_command(step: float, stop: float, largest: float) -> str:
-    """The analysis line of dovet.session.Session.tran."""
+    """The analysis line of dovet.characterise.session.Session.tran."""
     return f"tran {step:.12g} {stop:.12g} 0 {largest:.12g}"
 
 

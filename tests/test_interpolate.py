@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from dovet.interpolate import InterpolationError, bilinear, linear
+from dovet.characterise.interpolate import InterpolationError, bilinear, linear
 
 
 # ----------------------------------------------------------------------------

@@ -6,14 +6,14 @@
 import numpy as np
 import pytest
 
-from dovet.characterise import Arc, ArcTables, CellModel
+from dovet.characterise.flow import Arc, ArcTables, CellModel
 from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
-from dovet.liberty import Writer, library_name, write_library
+from dovet.characterise.liberty import Writer, library_name, write_library
 from dovet.liberty_reader import parse_liberty, table_values
-from dovet.logic import parse_function, sensitising_states
-from dovet.points import Point
+from dovet.characterise.logic import parse_function, sensitising_states
+from dovet.characterise.points import Point
 
 SLEWS = [5e-12, 5e-11, 5e-10]
 LOADS = [0.5e-15, 5e-15, 50e-15]

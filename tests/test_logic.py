@@ -7,7 +7,7 @@ import itertools
 
 import pytest
 
-from dovet.logic import (LogicError, Sensitisation, SideState, arc_sense,
+from dovet.characterise.logic import (LogicError, Sensitisation, SideState, arc_sense,
                          parse_function, sensitising_states)
 
 
@@ -275,14 +275,14 @@ def states_of(text: str) -> list:
     ("101", "A&!B&C"),
 ])
 def test_sum_of_products_by_hand(minterms, expected):
-    from dovet.logic import sum_of_products
+    from dovet.characterise.logic import sum_of_products
     assert sum_of_products(states_of(minterms)) == expected
 
 
 @pytest.mark.parametrize("minterms", ["000 001 011 111 110 100", "000 010 011 111 101 100"])
 def test_sum_of_products_holds_in_its_states_alone(minterms):
     # a cyclic cover, whose three products hold in exactly the six states
-    from dovet.logic import parse_function, sum_of_products
+    from dovet.characterise.logic import parse_function, sum_of_products
     states = states_of(minterms)
     function = parse_function(sum_of_products(states))
     wanted = {state.levels for state in states}
@@ -293,7 +293,7 @@ def test_sum_of_products_holds_in_its_states_alone(minterms):
 
 
 def test_sum_of_products_refuses_no_state_and_other_pins():
-    from dovet.logic import sum_of_products
+    from dovet.characterise.logic import sum_of_products
     with pytest.raises(LogicError, match="no side state"):
         sum_of_products([])
     with pytest.raises(LogicError, match="other pins"):

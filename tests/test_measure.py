@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from dovet.errors import MeasurementError
-from dovet.measure import crossing, integral, sample, transition
+from dovet.characterise.measure import crossing, integral, sample, transition
 
 PS = 1e-12
 NS = 1e-9

@@ -13,15 +13,15 @@ from string import Template
 import pytest
 
 import session_probe
-from dovet.arcs import cell_arcs
-from dovet.characterise import IndexSettings
-from dovet.decks import Harness
+from dovet.characterise.arcs import cell_arcs
+from dovet.characterise.flow import IndexSettings
+from dovet.characterise.decks import Harness
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, Kit, PinInfo
-from dovet.points import Point
-from dovet.runner import Runner
-from dovet.runs import StateRuns
-from dovet.tables import TableFill
+from dovet.characterise.points import Point
+from dovet.characterise.runner import Runner
+from dovet.characterise.runs import StateRuns
+from dovet.characterise.tables import TableFill
 
 CASES = Path(__file__).parent / "cases"
 

@@ -15,9 +15,10 @@ INV_ARC = "arc:sky130_fd_sc_hd__inv_1:A:Y"
 
 
 def test_committed_list_reads_and_holds_no_gate():
-    from dovet.sweep import exclusions_from
+    from dovet.sweep.run import exclusions_from
     rows = read_rows((ROOT / "signoff" / "pending").read_text())
-    assert "dovet:compare" in rows
+    assert "dovet:sg13g2" in rows
+    assert "dovet:compare" not in rows
     assert "dovet:sweep" not in rows
     assert all(line in ("t_nominal", "v_reference", "t_low") for _, _, line in exclusions_from(rows))
     assert accuracy_gates(rows) == []

@@ -9,13 +9,13 @@ import math
 import pytest
 
 from analytic import FormulaRunner
-from dovet.arcs import cell_arcs
-from dovet.characterise import CellFlow, IndexSettings
+from dovet.characterise.arcs import cell_arcs
+from dovet.characterise.flow import CellFlow, IndexSettings
 from dovet.errors import CharacterisationError
-from dovet.index import geometric
+from dovet.characterise.index import geometric
 from dovet.kits import get_kit
-from dovet.points import Point
-from dovet.runs import StateRuns
+from dovet.characterise.points import Point
+from dovet.characterise.runs import StateRuns
 
 KIT = get_kit("sky130_fd_sc_hd")
 LIMIT = KIT.header.default_max_transition

@@ -5,7 +5,7 @@
 
 import pytest
 
-from dovet.points import Point, temperature_text, voltage_text
+from dovet.characterise.points import Point, temperature_text, voltage_text
 
 # ----------------------------------------------------------------------------
 # Model range

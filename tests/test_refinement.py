@@ -12,13 +12,13 @@ from pathlib import Path
 import pytest
 
 from analytic import FormulaRunner
-from dovet.characterise import CellFlow, IndexSettings
-from dovet.interpolate import bilinear
+from dovet.characterise.flow import CellFlow, IndexSettings
+from dovet.characterise.interpolate import bilinear
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
-from dovet.points import Point
-from dovet.refine import cell_key
-from dovet.runs import COVER_ABSOLUTE, COVER_RELATIVE, canonical
+from dovet.characterise.points import Point
+from dovet.characterise.refine import cell_key
+from dovet.characterise.runs import COVER_ABSOLUTE, COVER_RELATIVE, canonical
 
 POINTS = [Point("tt", 25.0, 1.8), Point("tt", -40.0, 1.2)]
 THREE_POINTS = POINTS + [Point("tt", 100.0, 1.5)]
@@ -458,7 +458,7 @@ def judged(*cells, worst=False):
     """
     from types import SimpleNamespace
 
-    from dovet.refine import CellError, Refinement
+    from dovet.characterise.refine import CellError, Refinement
 
     refinement = Refinement(SimpleNamespace(settings=IndexSettings()), [])
     final = [tuple(CellError(0.0, "cell_rise", "tt_025C_1v80", guess, actual) for guess, actual in cell)

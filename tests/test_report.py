@@ -7,12 +7,12 @@ import json
 from pathlib import Path
 
 from dovet import config
-from dovet.arcs import timing_arc_name
-from dovet.flipflop import CHECKS, read_flop
+from dovet.characterise.arcs import timing_arc_name
+from dovet.characterise.flipflop import CHECKS, read_flop
 from dovet.kits import get_kit
 from dovet.liberty_reader import parse_liberty
 from dovet.pending import read_rows
-from dovet.sweep import arc_key
+from dovet.sweep.run import arc_key
 from written import written
 
 ROOT = Path(__file__).resolve().parent.parent

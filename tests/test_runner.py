@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import pytest
 
 from dovet.errors import SimulationError
-from dovet.runner import BATCH_LIMIT, SPAWN_RUNS, Batch, Runner
+from dovet.characterise.runner import BATCH_LIMIT, SPAWN_RUNS, Batch, Runner
 
 
 def harness(cell: str, section: str = "tt"):

@@ -8,8 +8,8 @@ import math
 import pytest
 
 from dovet.errors import CharacterisationError
-from dovet.points import Point
-from dovet.runs import (COVER_ABSOLUTE, COVER_RELATIVE, canonical, covering_states, lattice_positions,
+from dovet.characterise.points import Point
+from dovet.characterise.runs import (COVER_ABSOLUTE, COVER_RELATIVE, canonical, covering_states, lattice_positions,
                         probe_positions)
 
 PS = 1e-12
@@ -155,10 +155,10 @@ OFF_PROBE = (2e-11, 2e-15)          # an entry of the 4 by 4 grid that is no pro
 
 @pytest.fixture
 def runs():
-    from dovet.arcs import cell_arcs
-    from dovet.characterise import IndexSettings
+    from dovet.characterise.arcs import cell_arcs
+    from dovet.characterise.flow import IndexSettings
     from dovet.kits import get_kit
-    from dovet.runs import StateRuns
+    from dovet.characterise.runs import StateRuns
 
     kit = get_kit("sky130_fd_sc_hd")
     cell = kit.cell("sky130_fd_sc_hd__a222oi_1")

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from dovet.errors import MeasurementError, SimulationError
-from dovet.sequential import CAPTURE, NO_CAPTURE, STEP_NUDGE, ClockedRequest, check_start, ending
-from dovet.worker import LEVEL_TOLERANCE, SETTLE_TOLERANCE, WINDOW_ATTEMPTS, WINDOW_TOLERANCE, Edges, execute
+from dovet.characterise.sequential import CAPTURE, NO_CAPTURE, STEP_NUDGE, ClockedRequest, check_start, ending
+from dovet.characterise.worker import LEVEL_TOLERANCE, SETTLE_TOLERANCE, WINDOW_ATTEMPTS, WINDOW_TOLERANCE, Edges, execute
 
 VDD    = 1.8
 EDGES  = Edges(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)

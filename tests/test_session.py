@@ -9,9 +9,9 @@ import numpy as np
 import pytest
 
 import session_probe
-from dovet.decks import Stimulus
+from dovet.characterise.decks import Stimulus
 from dovet.errors import SimulationError
-from dovet.session import Session
+from dovet.characterise.session import Session
 
 RELATIVE = 1e-9
 

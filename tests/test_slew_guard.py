@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from dovet.interpolate import bilinear
+from dovet.characterise.interpolate import bilinear
 from dovet.liberty_reader import Group, parse_liberty, table_values
 from written import written
 

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from dovet.states import TIE_ABSOLUTE, TIE_RELATIVE, StateError, slowest, tied_slowest
+from dovet.characterise.states import TIE_ABSOLUTE, TIE_RELATIVE, StateError, slowest, tied_slowest
 
 PS = 1e-12
 

@@ -9,15 +9,16 @@ import numpy as np
 import pytest
 
 from analytic import FormulaRunner
-from dovet import config, grid
-from dovet.characterise import CellFlow
+from dovet import config
+from dovet.sweep import grid
+from dovet.characterise.flow import CellFlow
 from dovet.errors import ConfigError
-from dovet.fit import fit_line
+from dovet.sweep.fit import fit_line
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
 from dovet.pending import read_rows
-from dovet.points import Point
-from dovet.sweep import (Direct, GateError, HeldOut, entry_positions, exclusion_key, exclusions_from, fit_all, gate,
+from dovet.characterise.points import Point
+from dovet.sweep.run import (Direct, GateError, HeldOut, entry_positions, exclusion_key, exclusions_from, fit_all, gate,
                          held_out_runs, judge, left_out_arcs_from, sample_runs, sample_series)
 
 BENCH = config.load()
@@ -40,7 +41,7 @@ def test_default_grid_has_68_libraries():
 
 
 def test_extrapolated_points_say_so_in_the_report_rows():
-    from dovet.sweep import point_rows
+    from dovet.sweep.run import point_rows
     rows = {row["point"]: row for row in point_rows(grid.build(BENCH.sweep, 1.8), {})}
     assert rows["tt_n55C_1v80"]["note"] == "extrapolated, -55 C"
     assert rows["tt_150C_1v80"]["note"] == "extrapolated, 150 C"
@@ -275,7 +276,7 @@ def test_gate_fails_a_row_of_a_kept_arc():
 
 
 def test_gate_record_counts_every_expected_fit_and_names_the_arc_rows():
-    from dovet.sweep import gate_record
+    from dovet.sweep.run import gate_record
     verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
                    index_left_out=frozenset({("cell", "B to Y")}), arc_rows=frozenset({("cell", "B to Y")}))
     record = gate_record(verdict, ["t_nominal", "t_low"])
@@ -392,7 +393,7 @@ def test_exclusions_from_pending_rows():
 
 
 def test_rows_of_the_halves_of_a_binate_arc():
-    from dovet.sweep import arc_key
+    from dovet.sweep.run import arc_key
     adder = "sky130_fd_sc_hd__fa_1"
     rows = read_rows(f"fit:{adder}:A:SUM:negative:t_low    held-out error 6 %\n"
                      f"arc:{adder}:CIN:SUM:positive    left out of the libraries, 6.1 % between grid points\n")
@@ -426,20 +427,20 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
     ({}, frozenset({("sky130_fd_sc_hd__inv_2", "A to Y")}), "arc:sky130_fd_sc_hd__inv_2:A:Y"),
 ])
 def test_row_off_the_configuration_fails_by_name(exclusions, arc_rows, stray):
-    from dovet.sweep import rows_off_bench
+    from dovet.sweep.run import rows_off_bench
     with pytest.raises(GateError, match=f"pending rows \\['{stray}'\\] name a cell or line"):
         rows_off_bench(exclusions, arc_rows, BENCH.cells, {"t_nominal", "t_low", "v_reference"})
 
 
 def test_rows_of_the_configuration_pass():
-    from dovet.sweep import rows_off_bench
+    from dovet.sweep.run import rows_off_bench
     rows_off_bench({(INVERTER, "A to Y", "t_low"): "x"}, frozenset({(INVERTER, "B to Y")}), BENCH.cells,
                    {"t_nominal", "t_low", "v_reference"})
 
 
 def test_sweep_refuses_a_misspelt_line_before_any_run(tmp_path, monkeypatch, capsys):
     from dovet.cli import main
-    monkeypatch.setattr("dovet.sweep.run", lambda *arguments, **keywords: pytest.fail("the sweep ran"))
+    monkeypatch.setattr("dovet.sweep.run.run", lambda *arguments, **keywords: pytest.fail("the sweep ran"))
     pending = tmp_path / "pending"
     pending.write_text(f"fit:{INVERTER}:A:Y:t_nominl  held-out error 6 %\n")
     assert main(["sweep", "--ci-sample", "--quiet", "--pending", str(pending)]) == 2
@@ -525,7 +526,7 @@ def test_states_of_one_output_edge_count_for_that_edge_alone(order):
     # state of each edge has no figure of the other edge
     from collections import namedtuple
 
-    from dovet.sweep import slowest_values
+    from dovet.sweep.run import slowest_values
     rising, falling = order
     delays = {(HELD_OUT[0], "TE_B to Z three_state_enable", rising, "rise"): [40e-12] * 5,
               (HELD_OUT[0], "TE_B to Z three_state_enable", falling, "fall"): [30e-12] * 5}
@@ -564,8 +565,8 @@ def test_flip_flop_sample_sizes_its_windows_at_every_point(flop):
     from collections import namedtuple
     from types import SimpleNamespace
 
-    from dovet.flipflop import FlopFlow
-    from dovet.sweep import sample_runs
+    from dovet.characterise.flipflop import FlopFlow
+    from dovet.sweep.run import sample_runs
     built = grid.build(BENCH.sweep, 1.8, every=4)
     points = sorted({point for line in built.lines for point in line.points} | set(built.held_out))
     nominal = Point("tt", 25.0, 1.8)
@@ -698,8 +699,8 @@ def test_sample_fits_and_judges_the_same_states(growth):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_of_two_held_out_errors_in_both_orders(order):
     # two entries of the same table: 3 % and 4 % out; the judge keeps the 4 %
-    from dovet.fit import Series
-    from dovet.grid import Line
+    from dovet.sweep.fit import Series
+    from dovet.sweep.grid import Line
     line = Line("t_nominal", "temperature", 1.8, tuple(Point("tt", value, 1.8) for value in (0.0, 50.0, 100.0)),
                 (Point("tt", 25.0, 1.8),))
     values = {point: np.array([[100e-12, 100e-12]]) for point in line.points}
@@ -723,13 +724,13 @@ def test_worst_of_two_held_out_errors_in_both_orders(order):
     (10e-12, 12e-12, True), (10e-12, 12.001e-12, False), (10e-12, 7.999e-12, False),
 ])
 def test_bound_just_inside_and_past(direct, predicted, passes):
-    from dovet.sweep import bound
+    from dovet.sweep.run import bound
     assert (abs(predicted - direct) / bound(direct) <= 1.0 + 1e-12) is passes
 
 
 def test_missing_direct_run_fails():
-    from dovet.fit import Series
-    from dovet.grid import Line
+    from dovet.sweep.fit import Series
+    from dovet.sweep.grid import Line
     line = Line("t_nominal", "temperature", 1.8, tuple(Point("tt", value, 1.8) for value in (0.0, 50.0, 100.0)),
                 (Point("tt", 25.0, 1.8),))
     values = {point: np.array([[100e-12]]) for point in line.points}
@@ -751,7 +752,7 @@ def test_missing_direct_run_fails():
     (8e-11,              4e-15,              None),        # load off the axis
 ])
 def test_entry_on_the_library_index_within_one_part_per_million(slew, load, position):
-    from dovet.fit import Series
+    from dovet.sweep.fit import Series
     slews, loads = np.array([5e-12, 2e-11, 8e-11]), np.array([5e-16, 2e-15, 8e-15])
     series = Series("cell", "A to Y", "cell_rise", slews, loads, {})
     entries = [(5e-12, 5e-16), (slew, load)]
@@ -812,7 +813,7 @@ def report_data(**changes):
 
 
 def test_report_names_both_runs():
-    from dovet.sweep_report import render
+    from dovet.sweep.report import render
     text = render(report_data(), report_data(simulations=0, seconds=12.5, cache={"hits": 10, "misses": 0}),
                   ("abc1234", "def5678"), "dovet sweep --jobs 8", 8, [])
     assert "first ran at commit abc1234" in text
@@ -821,7 +822,7 @@ def test_report_names_both_runs():
 
 
 def test_report_gives_the_chosen_order_beside_the_paper_form():
-    from dovet.sweep_report import render
+    from dovet.sweep.report import render
     text = render(report_data(), report_data(simulations=0, seconds=12.5, cache={"hits": 10, "misses": 0}),
                   ("abc1234", "def5678"), "dovet sweep --jobs 8", 8, [])
     assert "| c | A to Y | t_nominal | 1 | 2 | 1: 1.60, 2: 0.40 | yes |" in text
@@ -835,7 +836,7 @@ def test_report_gives_the_chosen_order_beside_the_paper_form():
 
 
 def test_report_marks_a_listed_fit_and_gives_both_figures():
-    from dovet.sweep_report import render
+    from dovet.sweep.report import render
     data = report_data()
     data["arcs"][0]["fits"]["t_nominal"]["fitted_model"] = False
     data["gate"].update(judged=0, excluded=["fit:c:A:Y:t_nominal"], judged_by_line={"t_nominal": 0},
@@ -848,7 +849,7 @@ def test_report_marks_a_listed_fit_and_gives_both_figures():
 
 
 def test_report_refuses_a_rerun_that_simulated():
-    from dovet.sweep_report import ReportError, render
+    from dovet.sweep.report import ReportError, render
     with pytest.raises(ReportError, match="not a full-cache run"):
         render(report_data(), report_data(cache={"hits": 9, "misses": 1}), ("abc", "abc"), "dovet sweep", 8, [])
 
@@ -857,7 +858,7 @@ def test_report_refuses_a_rerun_that_simulated():
                                            (None, "CI sample")])
 def test_report_refuses_a_garbled_input(tmp_path, text, message):
     import json
-    from dovet.sweep_report import ReportError, load
+    from dovet.sweep.report import ReportError, load
     path = tmp_path / "sweep.json"
     path.write_text(json.dumps(report_data(ci_sample=True)) if text is None else text)
     with pytest.raises(ReportError, match=message):
@@ -871,7 +872,7 @@ def test_report_refuses_a_garbled_input(tmp_path, text, message):
 ])
 def test_report_refuses_an_arc_without_its_fits(tmp_path, change, message):
     import json
-    from dovet.sweep_report import ReportError, load
+    from dovet.sweep.report import ReportError, load
     data = report_data()
     change(data["arcs"][0])
     path = tmp_path / "sweep.json"
@@ -882,14 +883,14 @@ def test_report_refuses_an_arc_without_its_fits(tmp_path, change, message):
 
 def test_report_reads_a_whole_arc(tmp_path):
     import json
-    from dovet.sweep_report import load
+    from dovet.sweep.report import load
     path = tmp_path / "sweep.json"
     path.write_text(json.dumps(report_data()))
     assert load(path)["arcs"][0]["fits"]["t_nominal"]["order"] == 2
 
 
 def test_delay_that_is_not_a_number_at_25_c_fails():
-    from dovet.states import StateError
+    from dovet.characterise.states import StateError
 
     def model(pin, levels, edge, slew, load, vdd, temperature):
         delay, transition = delay_model()(pin, levels, edge, slew, load, vdd, temperature)
@@ -933,7 +934,7 @@ def every_point(table=100.0, slowest=100.0):
 
 @pytest.mark.parametrize("order", ["worse first", "worse last"])
 def test_worst_item_by_line_in_both_orders(tmp_path, order):
-    from dovet.sweep_report import signoff_figures
+    from dovet.sweep.report import signoff_figures
     worse = delay_item("tt_125C_1v80", 90.0, 100.0, "A-Y/fall")      # 10 ps short, bound 5 ps
     milder = delay_item("tt_025C_1v80", 19.0, 20.0, "A-Y/fall")      # 1 ps short, bound 2 ps
     pair = [worse, milder] if order == "worse first" else [milder, worse]
@@ -948,21 +949,21 @@ def test_worst_item_by_line_in_both_orders(tmp_path, order):
 
 
 def test_table_above_every_state_gives_a_negative_shortfall(tmp_path):
-    from dovet.sweep_report import signoff_figures
+    from dovet.sweep.report import signoff_figures
     figures = signoff_figures(signoff_report(tmp_path, every_point(table=110.0)), SWEEP_POINTS)
     assert figures["worst"]["t_nominal"]["short_ps"] == pytest.approx(-10.0)
     assert figures["worst"]["t_nominal"]["ratio"] == pytest.approx(-2.0)
 
 
 def test_item_at_a_corner_the_sweep_lacks_fails(tmp_path):
-    from dovet.sweep_report import ReportError, signoff_figures
+    from dovet.sweep.report import ReportError, signoff_figures
     items = every_point() + [delay_item("tt_100C_1v80", 100.0, 100.0)]
     with pytest.raises(ReportError, match="tt_100C_1v80, which is no point of the sweep"):
         signoff_figures(signoff_report(tmp_path, items), SWEEP_POINTS)
 
 
 def test_point_without_a_delay_item_fails(tmp_path):
-    from dovet.sweep_report import ReportError, signoff_figures
+    from dovet.sweep.report import ReportError, signoff_figures
     with pytest.raises(ReportError, match="no delay item at ss_n40C_1v60"):
         signoff_figures(signoff_report(tmp_path, every_point()[:3]), SWEEP_POINTS)
 
@@ -978,7 +979,7 @@ def test_point_without_a_delay_item_fails(tmp_path):
      "no items of an arcs check"),
 ])
 def test_garbled_signoff_report_fails(tmp_path, text, message):
-    from dovet.sweep_report import ReportError, signoff_figures
+    from dovet.sweep.report import ReportError, signoff_figures
     path = tmp_path / "report.json"
     path.write_text(text)
     with pytest.raises(ReportError, match=message):
@@ -987,7 +988,7 @@ def test_garbled_signoff_report_fails(tmp_path, text, message):
 
 @pytest.mark.parametrize("minutes, met", [(20.0, "yes"), (20.05, "no")])
 def test_signoff_aim_just_inside_and_past(tmp_path, minutes, met):
-    from dovet.sweep_report import render, signoff_figures
+    from dovet.sweep.report import render, signoff_figures
     points = [dict(point, library="x") for point in SWEEP_POINTS]
     figures = signoff_figures(signoff_report(tmp_path, every_point()), SWEEP_POINTS)
     text = render(report_data(points=points), report_data(points=points, simulations=0, seconds=60.0,
@@ -1002,7 +1003,7 @@ def test_signoff_aim_just_inside_and_past(tmp_path, minutes, met):
 
 
 def test_signoff_without_its_time_fails(tmp_path):
-    from dovet.sweep_report import ReportError, render, signoff_figures
+    from dovet.sweep.report import ReportError, render, signoff_figures
     figures = signoff_figures(signoff_report(tmp_path, every_point()), SWEEP_POINTS)
     with pytest.raises(ReportError, match="wall time"):
         render(report_data(), report_data(simulations=0, cache={"hits": 10, "misses": 0}), ("a", "b"),
@@ -1014,7 +1015,7 @@ def test_signoff_without_its_time_fails(tmp_path):
     (45.1 * 60, 60.1, ("| empty-cache sweep | 45.1 min | 45 min | no |", "| full-cache sweep | 60.1 s | 60 s | no |")),
 ])
 def test_sweep_aims_just_inside_and_past(tmp_path, first_seconds, rerun_seconds, rows):
-    from dovet.sweep_report import render, signoff_figures
+    from dovet.sweep.report import render, signoff_figures
     points = [dict(point, library="x") for point in SWEEP_POINTS]
     figures = signoff_figures(signoff_report(tmp_path, every_point()), SWEEP_POINTS)
     text = render(report_data(points=points, seconds=first_seconds),
@@ -1043,9 +1044,9 @@ def summary_delay(table, row, column, temperature, vdd):
 
 
 def summary_outcome(listed=()):
-    from dovet.fit import Series
-    from dovet.grid import Grid, Line
-    from dovet.sweep import SweepOutcome, expected_fits
+    from dovet.sweep.fit import Series
+    from dovet.sweep.grid import Grid, Line
+    from dovet.sweep.run import SweepOutcome, expected_fits
     t_line = Line("t_nominal", "temperature", 1.8,
                   tuple(Point("tt", value, 1.8) for value in (-40.0, -7.0, 26.0, 59.0, 92.0, 125.0)),
                   (Point("tt", 37.5, 1.8),))
@@ -1088,7 +1089,7 @@ def summary_outcome(listed=()):
 
 
 def test_summary_gives_the_centre_entry_coefficients():
-    from dovet.sweep import summary
+    from dovet.sweep.run import summary
     data = summary(summary_outcome())
     arc = data["arcs"][0]
     for table in ("cell_rise", "cell_fall"):
@@ -1111,7 +1112,7 @@ def test_summary_gives_the_centre_entry_coefficients():
 
 
 def test_summary_marks_a_listed_fit_beside_its_coefficients():
-    from dovet.sweep import summary
+    from dovet.sweep.run import summary
     data = summary(summary_outcome(listed=[("cell", "A to Y", "v_reference")]))
     arc = data["arcs"][0]
     assert arc["tables"]["cell_rise"]["fitted_model"] == {"t_nominal": True, "v_reference": False}

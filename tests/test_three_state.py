@@ -10,17 +10,17 @@ import subprocess
 import numpy as np
 import pytest
 
-from dovet import three_state
-from dovet.arcs import cell_arcs
-from dovet.characterise import Arc, ArcTables, CellModel
-from dovet.decks import CHARGE_SCALE, Harness
+from dovet.characterise import three_state
+from dovet.characterise.arcs import cell_arcs
+from dovet.characterise.flow import Arc, ArcTables, CellModel
+from dovet.characterise.decks import CHARGE_SCALE, Harness
 from dovet.errors import CharacterisationError, MeasurementError, SimulationError
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
-from dovet.liberty import write_library
+from dovet.characterise.liberty import write_library
 from dovet.liberty_reader import parse_liberty, table_values
-from dovet.points import Point
-from dovet.worker import Edges, SwitchRequest, run_switch
+from dovet.characterise.points import Point
+from dovet.characterise.worker import Edges, SwitchRequest, run_switch
 
 KIT    = get_kit("sky130_fd_sc_hd")
 EBUFN  = "sky130_fd_sc_hd__ebufn_2"

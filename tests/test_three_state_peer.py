@@ -13,17 +13,17 @@ from string import Template
 
 import pytest
 
-from dovet import three_state
-from dovet.arcs import cell_arcs
-from dovet.characterise import IndexSettings
-from dovet.decks import Harness
+from dovet.characterise import three_state
+from dovet.characterise.arcs import cell_arcs
+from dovet.characterise.flow import IndexSettings
+from dovet.characterise.decks import Harness
 from dovet.errors import SimulationError
 from dovet.kits import get_kit
-from dovet.points import Point
-from dovet.runner import Runner
-from dovet.runs import StateRuns
-from dovet.tables import TableFill
-from dovet.worker import transient
+from dovet.characterise.points import Point
+from dovet.characterise.runner import Runner
+from dovet.characterise.runs import StateRuns
+from dovet.characterise.tables import TableFill
+from dovet.characterise.worker import transient
 
 CASES = Path(__file__).parent / "cases"
 EBUFN = "sky130_fd_sc_hd__ebufn_2"

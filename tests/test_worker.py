@@ -8,9 +8,9 @@ import dataclasses
 import numpy as np
 import pytest
 
-from dovet.decks import CHARGE_SCALE
+from dovet.characterise.decks import CHARGE_SCALE
 from dovet.errors import MeasurementError, SimulationError
-from dovet.worker import (CURRENT_NOISE, LEVEL_TOLERANCE, Edges, LeakageRequest, SwitchRequest, run_leakage,
+from dovet.characterise.worker import (CURRENT_NOISE, LEVEL_TOLERANCE, Edges, LeakageRequest, SwitchRequest, run_leakage,
                           run_switch)
 
 VDD = 1.8

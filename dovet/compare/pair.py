@@ -10,11 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dovet import bench as bench_module
-from dovet.arcs import EDGES
+from dovet.characterise import bench as bench_module
+from dovet.characterise.arcs import EDGES
 from dovet.compare.shifts import ArcShift, CompareError, pair_tables
 from dovet.config import Bench
-from dovet.flipflop import flow_type
+from dovet.characterise.flipflop import flow_type
 from dovet.kits import get_kit
 
 log = logging.getLogger("dovet")
@@ -133,9 +133,9 @@ def compare(reference: Bench, candidate: Bench, jobs: int, runs_root: Path = Pat
     points, only those reference corners and their candidate points run;
     the index is still that of the whole reference bench.
     """
-    from dovet.cache import Cache, environment_digest
-    from dovet.runner import Runner
-    from dovet.session import library_path
+    from dovet.characterise.cache import Cache, environment_digest
+    from dovet.characterise.runner import Runner
+    from dovet.characterise.session import library_path
 
     start = time.monotonic()
     cells = reference.cells

@@ -285,6 +285,10 @@ class Kit:
     def input_files(self) -> list[Path]:
         return [self.model_library, self.netlist]
 
+    def read_as_library(self, path: Path) -> bool:
+        """Whether the deck names a file of input_files with `.lib FILE SECTION` rather than `.include`."""
+        return path == self.model_library
+
     def osdi_modules(self) -> list[Path]:
         """Compiled Verilog-A models that the kit loads besides ngspice's own init file."""
         return []

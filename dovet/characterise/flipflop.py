@@ -11,16 +11,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dovet.arcs import CLOCK_EDGE, EDGES, Arc
-from dovet.characterise import CellFlow, CellModel
+from dovet.characterise.arcs import CLOCK_EDGE, EDGES, Arc
+from dovet.characterise.flow import CellFlow, CellModel
 from dovet.errors import CharacterisationError
 from dovet.kits.base import _read_kit_liberty
-from dovet.liberty import TABLES, number, row
+from dovet.characterise.liberty import TABLES, number, row
 from dovet.liberty_reader import extract_cell
-from dovet.logic import POSITIVE, Sensitisation, SideState
-from dovet.runs import StateRuns, canonical
-from dovet.sequential import CAPTURE, NO_CAPTURE, ClockedRequest, FlopHarness
-from dovet.tables import TableFill
+from dovet.characterise.logic import POSITIVE, Sensitisation, SideState
+from dovet.characterise.runs import StateRuns, canonical
+from dovet.characterise.sequential import CAPTURE, NO_CAPTURE, ClockedRequest, FlopHarness
+from dovet.characterise.tables import TableFill
 
 log = logging.getLogger("dovet")
 

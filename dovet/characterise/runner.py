@@ -11,7 +11,7 @@ from concurrent.futures import Future
 from dataclasses import dataclass
 from pathlib import Path
 
-from dovet.decks import Harness
+from dovet.characterise.decks import Harness
 from dovet.errors import SimulationError
 
 BATCH_LIMIT = 16             # most runs sent to a worker at once
@@ -66,7 +66,7 @@ class Worker:
 
 
 def _serve(*arguments):
-    from dovet.worker import serve
+    from dovet.characterise.worker import serve
     serve(*arguments)
 
 

@@ -7,12 +7,12 @@ import itertools
 
 import numpy as np
 
-from dovet import three_state
-from dovet.arcs import EDGES
+from dovet.characterise import three_state
+from dovet.characterise.arcs import EDGES
 from dovet.errors import CharacterisationError
-from dovet.logic import SideState
-from dovet.runs import StateRuns
-from dovet.worker import LeakageRequest, SwitchRequest
+from dovet.characterise.logic import SideState
+from dovet.characterise.runs import StateRuns
+from dovet.characterise.worker import LeakageRequest, SwitchRequest
 
 
 class TableFill:

@@ -7,10 +7,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dovet.arcs import EDGES, Arc
+from dovet.characterise.arcs import EDGES, Arc
 from dovet.errors import CharacterisationError
-from dovet.interpolate import bilinear, linear
-from dovet.runs import StateRuns, canonical, cover_figures
+from dovet.characterise.interpolate import bilinear, linear
+from dovet.characterise.runs import StateRuns, canonical, cover_figures
 
 
 def midpoint(axis: list, position: int) -> float:

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from dovet import three_state
+from dovet.characterise import three_state
 from dovet.errors import CharacterisationError
 from dovet.kits.base import Header, Kit
-from dovet.logic import parse_function
+from dovet.characterise.logic import parse_function
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER = ("rise_power", "fall_power")
@@ -36,7 +36,7 @@ def flop_module(model):
 
     That module imports this one, so it is imported here only when asked.
     """
-    from dovet import flipflop
+    from dovet.characterise import flipflop
     return flipflop if isinstance(model, flipflop.FlopModel) else None
 
 
@@ -271,7 +271,7 @@ def library_path(kit: Kit, point, folder: Path) -> Path:
     return Path(folder) / point.name / f"{library_name(kit, point)}.lib"
 
 
-def write_library(kit: Kit, point, models: list, folder: Path, generator: str = "dovet.liberty") -> Path:
+def write_library(kit: Kit, point, models: list, folder: Path, generator: str = "dovet.characterise.liberty") -> Path:
     text = Writer(kit, point, kit.header, generator).write(models)
     path = library_path(kit, point, folder)
     path.parent.mkdir(parents=True, exist_ok=True)

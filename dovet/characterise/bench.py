@@ -12,12 +12,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dovet import index_file
+from dovet.characterise import index_file
 from dovet.config import EMBEDDED, Bench
 from dovet.errors import CharacterisationError
-from dovet.flipflop import flow_type
+from dovet.characterise.flipflop import flow_type
 from dovet.kits import get_kit
-from dovet.liberty import write_library
+from dovet.characterise.liberty import write_library
 
 log = logging.getLogger("dovet")
 
@@ -56,9 +56,9 @@ def run_flows(kit, jobs: int, runs_root: Path, progress, cache_path: Path | None
     Returns the flows, the results of work in their order, the runner and the
     cache, both closed.
     """
-    from dovet.cache import Cache, environment_digest
-    from dovet.runner import Runner
-    from dovet.session import library_path
+    from dovet.characterise.cache import Cache, environment_digest
+    from dovet.characterise.runner import Runner
+    from dovet.characterise.session import library_path
 
     cache = Cache(cache_path, environment_digest(kit, library_path())) if cache_path else None
     runner = Runner(run_folder(runs_root), jobs, progress=progress, cache=cache)
@@ -86,7 +86,7 @@ def run_flows(kit, jobs: int, runs_root: Path, progress, cache_path: Path | None
 
 def search_points(bench: Bench, kit) -> tuple:
     """Points over which the index points are found: the default sweep and the bench's corners."""
-    from dovet import grid
+    from dovet.sweep import grid
 
     points = set(bench.points)
     if bench.sweep is not None:

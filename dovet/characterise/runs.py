@@ -12,13 +12,13 @@ from numbers import Real
 
 import numpy as np
 
-from dovet import three_state
-from dovet.arcs import EDGES, Arc, header_edges
-from dovet.decks import Harness
+from dovet.characterise import three_state
+from dovet.characterise.arcs import EDGES, Arc, header_edges
+from dovet.characterise.decks import Harness
 from dovet.errors import CharacterisationError
-from dovet.points import Point
-from dovet.states import slowest
-from dovet.worker import SwitchRequest
+from dovet.characterise.points import Point
+from dovet.characterise.states import slowest
+from dovet.characterise.worker import SwitchRequest
 
 log = logging.getLogger("dovet")
 

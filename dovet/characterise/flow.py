@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# characterise.py
+# flow.py
 # Settings, models and the flow of one cell
 # ----------------------------------------------------------------------------
 
@@ -7,14 +7,14 @@ import dataclasses
 import logging
 from dataclasses import dataclass, field
 
-from dovet.arcs import EDGES, Arc, cell_arcs
+from dovet.characterise.arcs import EDGES, Arc, cell_arcs
 from dovet.errors import CharacterisationError
-from dovet.index import IndexSetup
+from dovet.characterise.index import IndexSetup
 from dovet.kits.base import CellInfo, Kit
-from dovet.points import Point
-from dovet.refine import CellError, Refinement
-from dovet.runs import StateRuns
-from dovet.tables import TableFill
+from dovet.characterise.points import Point
+from dovet.characterise.refine import CellError, Refinement
+from dovet.characterise.runs import StateRuns
+from dovet.characterise.tables import TableFill
 
 log = logging.getLogger("dovet")
 

@@ -10,10 +10,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from dovet import three_state
+from dovet.characterise import three_state
 from dovet.errors import DovetError, MeasurementError, SimulationError
-from dovet.decks import CHARGE_SCALE, Stimulus, edge_pwl, hold_source, input_source, node, supply_source
-from dovet.measure import crossing, sample, transition
+from dovet.characterise.decks import CHARGE_SCALE, Stimulus, edge_pwl, hold_source, input_source, node, supply_source
+from dovet.characterise.measure import crossing, sample, transition
 
 EDGES            = ("rise", "fall")
 SETTLE_TOLERANCE = 0.10      # outcome: within 10 % of the rail
@@ -340,7 +340,7 @@ def run_leakage(session, request: LeakageRequest, inputs: list[str], outputs: li
 # ----------------------------------------------------------------------------
 
 def execute(session, request, inputs, outputs, holds=()):
-    from dovet.sequential import ClockedRequest, run_clocked
+    from dovet.characterise.sequential import ClockedRequest, run_clocked
 
     try:
         if isinstance(request, SwitchRequest):
@@ -365,7 +365,7 @@ def serve(connection, deck: str, init_lines: list[str], folder: str, inputs: lis
     commands and the rest, with its count of transient analyses; the first
     reply carries the time of the model parse.
     """
-    from dovet.session import Session
+    from dovet.characterise.session import Session
 
     try:
         started = time.process_time()

@@ -12,10 +12,10 @@ import sqlite3
 import threading
 from pathlib import Path
 
-from dovet.decks import Harness, templates_digest
+from dovet.characterise.decks import Harness, templates_digest
 from dovet.errors import KitError
-from dovet.sequential import ClockedRequest
-from dovet.worker import Edges, LeakageRequest, SwitchRequest
+from dovet.characterise.sequential import ClockedRequest
+from dovet.characterise.worker import Edges, LeakageRequest, SwitchRequest
 
 # ".lib NAME" alone opens a section; ".lib FILE SECTION" and ".include FILE" read a file
 INCLUDE = re.compile(r'^\s*\.(?:inc|include)\s+"?([^"\s]+)"?', re.IGNORECASE)
@@ -31,24 +31,42 @@ IF      = re.compile(r'^\s*if\s+(.*)$', re.IGNORECASE)
 END     = re.compile(r'^\s*end\b', re.IGNORECASE)
 
 
-def file_digest(path: Path, seen: set | None = None) -> str:
-    """Content hash of a SPICE file and, recursively, of every file it includes."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    hasher = hashlib.sha256(str(path).encode())
-    if path in seen:
-        return hasher.hexdigest()
-    seen.add(path)
-    data = path.read_bytes()
-    hasher.update(data)
-    for number, line in enumerate(data.decode(errors="replace").splitlines(), start=1):
-        match = INCLUDE.match(line) or LIBRARY.match(line)
-        if not match:
+def included_files(path: Path, data: str, through_library: bool) -> list[tuple[int, Path, bool]]:
+    """Line, path and reading of every file that a SPICE file reads, where ngspice 45 finds it.
+
+    ngspice opens a file named by `.lib FILE SECTION` at its real path, so a
+    link's includes come from the target's folder, but a file named by
+    `.include` at the path as written, so its includes come from the link's
+    folder. The reading (True for `.lib`) travels with each path.
+    """
+    folder = (path.resolve() if through_library else path).parent
+    found = []
+    for number, line in enumerate(data.splitlines(), start=1):
+        match = INCLUDE.match(line)
+        if match:
+            found.append((number, folder / match.group(1), False))
             continue
-        included = (path.parent / match.group(1)).resolve()
+        match = LIBRARY.match(line)
+        if match:
+            found.append((number, folder / match.group(1), True))
+    return found
+
+
+def file_digest(path: Path, seen: set | None = None, through_library: bool = False) -> str:
+    """Content hash of a SPICE file and, recursively, of every file it reads."""
+    seen = set() if seen is None else seen
+    path = Path(path)
+    real = path.resolve()
+    hasher = hashlib.sha256(str(real).encode())
+    if (real, through_library) in seen:
+        return hasher.hexdigest()
+    seen.add((real, through_library))
+    data = real.read_bytes()
+    hasher.update(data)
+    for number, included, library in included_files(path, data.decode(errors="replace"), through_library):
         if not included.is_file():
             raise KitError(f"{path}:{number}: included file {included} is missing")
-        hasher.update(file_digest(included, seen).encode())
+        hasher.update(file_digest(included, seen, library).encode())
     return hasher.hexdigest()
 
 
@@ -182,7 +200,7 @@ def environment_digest(kit, libngspice: str) -> str:
     """What every key shares: models, netlist, init files and modules, ngspice and the measurement code."""
     hasher = hashlib.sha256()
     for path in kit.input_files():
-        hasher.update(file_digest(path).encode())
+        hasher.update(file_digest(path, through_library=kit.read_as_library(path)).encode())
     for path in init_files(libngspice) + list(kit.osdi_modules()):
         hasher.update(str(path).encode())
         hasher.update(Path(path).read_bytes())

@@ -7,10 +7,10 @@ from dataclasses import dataclass
 
 from dovet.errors import CharacterisationError
 from dovet.kits.base import CellInfo
-from dovet.logic import (NEGATIVE, NON_UNATE, POSITIVE, arc_sense, parse_function, sensitising_states,
+from dovet.characterise.logic import (NEGATIVE, NON_UNATE, POSITIVE, arc_sense, parse_function, sensitising_states,
                          sum_of_products)
-from dovet.three_state import FIGURES, TIMING_TYPES, driven, enable_arcs, three_state_expression
-from dovet.worker import EDGES, Edges
+from dovet.characterise.three_state import FIGURES, TIMING_TYPES, driven, enable_arcs, three_state_expression
+from dovet.characterise.worker import EDGES, Edges
 
 # halves of a binate arc, each written as a unate timing group with its when
 GROUPS = {"positive": POSITIVE, "negative": NEGATIVE}

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sweep.py
+# run.py
 # T and V sweep, line fits and the held-out gate
 # ----------------------------------------------------------------------------
 
@@ -12,12 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from dovet import grid as grid_module
-from dovet.arcs import EDGES, SUFFIXES, arc_name, name_parts
+from dovet.sweep import grid as grid_module
+from dovet.characterise.arcs import EDGES, SUFFIXES, arc_name, name_parts
 from dovet.errors import ConfigError, DovetError
-from dovet.fit import DELAY_TABLES, Series, choose_order, fit_line, line_data, read_sweep
-from dovet.flipflop import FlopFlow
-from dovet.states import slowest
+from dovet.sweep.fit import DELAY_TABLES, Series, choose_order, fit_line, line_data, read_sweep
+from dovet.characterise.flipflop import FlopFlow
+from dovet.characterise.states import slowest
 
 log = logging.getLogger("dovet")
 
@@ -458,7 +458,7 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
     runs instead, on the bench's CI cells: every fourth point of each line and
     its last, the five entries of every arc only, and no library.
     """
-    from dovet import bench as bench_module
+    from dovet.characterise import bench as bench_module
     from dovet.kits import get_kit
 
     if bench.sweep is None:
@@ -510,8 +510,8 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
 
 
 def _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct) -> dict:
-    from dovet.bench import committed_index, run_flows
-    from dovet.flipflop import flow_type
+    from dovet.characterise.bench import committed_index, run_flows
+    from dovet.characterise.flipflop import flow_type
 
     kit.check_files()
     stored, _ = committed_index(bench, kit)

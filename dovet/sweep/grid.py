@@ -7,8 +7,8 @@ import math
 from dataclasses import dataclass
 
 from dovet.errors import ConfigError
-from dovet.fit import ORDER_HIGHEST, points_needed
-from dovet.points import Point
+from dovet.sweep.fit import ORDER_HIGHEST, points_needed
+from dovet.characterise.points import Point
 
 STEPS        = ("default", "paper")
 TOLERANCE    = 1e-9         # values closer than this are one value

@@ -7,8 +7,8 @@ import itertools
 from dataclasses import dataclass
 
 from dovet.errors import CharacterisationError, MeasurementError
-from dovet.logic import POSITIVE, Expression, SideState, parse_function, sensitising_states
-from dovet.measure import crossing, sample
+from dovet.characterise.logic import POSITIVE, Expression, SideState, parse_function, sensitising_states
+from dovet.characterise.measure import crossing, sample
 
 EDGES   = ("rise", "fall")
 ENABLE  = "three_state_enable"

@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from dovet.decks import CHARGE_SCALE, Harness, Stimulus
+from dovet.characterise.decks import CHARGE_SCALE, Harness, Stimulus
 from dovet.errors import MeasurementError, SimulationError
-from dovet.measure import crossing, sample, transition
-from dovet.worker import (POINTS_PER_EDGE, SETTLE_TOLERANCE, WINDOW_ATTEMPTS, WINDOW_TOLERANCE, Edges,
+from dovet.characterise.measure import crossing, sample, transition
+from dovet.characterise.worker import (POINTS_PER_EDGE, SETTLE_TOLERANCE, WINDOW_ATTEMPTS, WINDOW_TOLERANCE, Edges,
                           check_levels, check_loads, supplied_energy, supply_levels, supply_vector)
 
 KINDS            = ("delay", "probe", "capacitance", "leakage")

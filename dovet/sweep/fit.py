@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from dovet.arcs import timing_arc_name
+from dovet.characterise.arcs import timing_arc_name
 from dovet.errors import CharacterisationError, DovetError
 from dovet.kits.base import library_units
 from dovet.liberty_reader import LibertyError, read_liberty, table_values
-from dovet.points import Point
+from dovet.characterise.points import Point
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
 

@@ -25,7 +25,7 @@ CHARGE_SCALE           = INTEGRATOR_CAPACITANCE / CHARGE_GAIN
 def template_text(name: str = TEMPLATE) -> str:
     if name not in TEMPLATES:
         raise SimulationError(f"no deck template '{name}'")
-    return resources.files("dovet").joinpath("decks", f"{name}.sp").read_text()
+    return resources.files("dovet").joinpath("characterise", "decks", f"{name}.sp").read_text()
 
 
 def templates_digest() -> str:
@@ -33,7 +33,7 @@ def templates_digest() -> str:
     for name in TEMPLATES[1:]:
         hasher.update(template_text(name).encode())
     for module in ("measure.py", "worker.py", "decks.py", "session.py", "sequential.py"):
-        hasher.update(resources.files("dovet").joinpath(module).read_bytes())
+        hasher.update(resources.files("dovet").joinpath("characterise", module).read_bytes())
     return hasher.hexdigest()
 
 

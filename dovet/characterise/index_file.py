@@ -14,23 +14,24 @@ import sys
 from importlib import resources
 from pathlib import Path
 
-from dovet.cache import INCLUDE, LIBRARY
+from dovet.characterise.cache import included_files
 from dovet.config import EMBEDDED
-from dovet.decks import template_text
+from dovet.characterise.decks import template_text
 from dovet.errors import DovetError, KitError
-from dovet.points import Point
+from dovet.characterise.points import Point
 
 COMMAND       = "dovet index"
 EMBEDDED_STEM = "sky130"
 
 # package modules whose text decides the index
-CODE_MODULES = ("measure.py", "worker.py", "decks.py", "session.py", "runs.py", "refine.py",
-                "index.py", "interpolate.py", "states.py", "sequential.py", "flipflop.py")
+CODE_MODULES = tuple(f"characterise/{name}.py" for name in (
+    "measure", "worker", "decks", "session", "runs", "refine", "index", "interpolate", "states", "sequential",
+    "flipflop"))
 HEADER_SKIPPED = ("source", "unit_text")
 PART_NAMES = ("models", "header", "ngspice", "code", "settings", "points")
 TOP_KEYS = ("generated", "command", "config", "digest", "parts", "ngspice", "points", "cells")
 
-VERSION_CODE = "from dovet.session import Session\nprint(Session().version)\n"
+VERSION_CODE = "from dovet.characterise.session import Session\nprint(Session().version)\n"
 
 
 class IndexFileError(DovetError):
@@ -45,29 +46,25 @@ def sha256_text(text: str) -> str:
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def content_digest(path) -> str:
-    """Hash of a SPICE file's bytes and of every file it includes, without paths."""
+def content_digest(path, through_library: bool = False) -> str:
+    """Hash of a SPICE file's bytes and of every file it reads, without paths."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"SPICE file {path} is missing")
-    return _content_digest(path, set())
+    return _content_digest(path, set(), through_library)
 
 
-def _content_digest(path: Path, seen: set) -> str:
+def _content_digest(path: Path, seen: set, through_library: bool) -> str:
     # resolved paths only guard repeats; they never enter the hash
-    seen.add(path.resolve())
+    seen.add((path.resolve(), through_library))
     data = path.read_bytes()
     hasher = hashlib.sha256(data)
-    for number, line in enumerate(data.decode(errors="replace").splitlines(), start=1):
-        match = INCLUDE.match(line) or LIBRARY.match(line)
-        if not match:
-            continue
-        included = path.parent / match.group(1)
+    for number, included, library in included_files(path, data.decode(errors="replace"), through_library):
         if not included.is_file():
             raise KitError(f"{path}:{number}: included file {included} is missing")
-        if included.resolve() in seen:
+        if (included.resolve(), library) in seen:
             continue
-        hasher.update(_content_digest(included, seen).encode())
+        hasher.update(_content_digest(included, seen, library).encode())
     return hasher.hexdigest()
 
 
@@ -95,7 +92,7 @@ def digest_parts(kit, bench, points, version: str) -> dict[str, str]:
     # models: library, netlist and compiled modules
     models = hashlib.sha256()
     for path in kit.input_files():
-        models.update(content_digest(path).encode())
+        models.update(content_digest(path, kit.read_as_library(path)).encode())
     for path in kit.osdi_modules():
         try:
             models.update(Path(path).read_bytes())

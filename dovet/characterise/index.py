@@ -6,9 +6,9 @@
 import numpy as np
 
 from dovet.errors import CharacterisationError
-from dovet.points import Point
-from dovet.runs import StateRuns, canonical
-from dovet.three_state import DISABLE
+from dovet.characterise.points import Point
+from dovet.characterise.runs import StateRuns, canonical
+from dovet.characterise.three_state import DISABLE
 
 
 def geometric(first: float, last: float, count: int) -> list[float]:

@@ -116,9 +116,9 @@ signoff run signoff/sky130-sweep.toml
 .venv/bin/python -m dovet.side_state build/signoff/sky130-sweep/report.json
 ```
 
-`python -m dovet.sweep_report` writes `reports/sweep.md` from the `sweep.json` of an empty-cache run and of a full-cache rerun, and with `--signoff build/signoff/sky130-sweep/report.json` it adds the sign-off's verdict, the item count of every check and, for each line, the delay item whose table lies furthest below the slowest side state that signoff ran. It fails when a point of the sweep has no delay item or an item stands at a corner that is no point of the sweep.
+`python -m dovet.sweep.report` writes `reports/sweep.md` from the `sweep.json` of an empty-cache run and of a full-cache rerun, and with `--signoff build/signoff/sky130-sweep/report.json` it adds the sign-off's verdict, the item count of every check and, for each line, the delay item whose table lies furthest below the slowest side state that signoff ran. It fails when a point of the sweep has no delay item or an item stands at a corner that is no point of the sweep.
 
-Results are cached in SQLite under `build/cache`. The key is the SHA-256 of three parts. The first is the environment: the content of every model file that the decks include, ngspice's init file and the modules it loads, libngspice itself, the deck template and the code that renders the decks and measures the runs. The second is the harness of the cell and model section (models, netlist, options and the fixed deck lines). The third is every value of the request (temperature, supply, ramps, window, side pins, loads, thresholds, edges and samples), but not its context label, which only names the run. The deck is rendered from these parts alone, so equal keys give equal decks. Lookups take 500 keys a query. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
+Results are cached in SQLite under `build/cache`. The key is the SHA-256 of three parts. The first is the environment: the content of every model file that the decks include (followed where ngspice 45 finds it: a file named by `.lib FILE SECTION` at its real path, so a link's includes come from its target's folder, and a file named by `.include` at the path as written), ngspice's init file and the modules it loads, libngspice itself, the deck template and the code that renders the decks and measures the runs. The second is the harness of the cell and model section (models, netlist, options and the fixed deck lines). The third is every value of the request (temperature, supply, ramps, window, side pins, loads, thresholds, edges and samples), but not its context label, which only names the run. The deck is rendered from these parts alone, so equal keys give equal decks. Lookups take 500 keys a query. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
 
 ## 7. Reports
 
@@ -126,7 +126,7 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 8. Flip-flops
 
-A cell whose kit Liberty gives an `ff` group is characterised by `dovet/flipflop.py`, with the worker's side in `dovet/sequential.py` and a deck template of its own, `dovet/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"), in the CI sample (Section 5). `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
+A cell whose kit Liberty gives an `ff` group is characterised by `dovet/characterise/flipflop.py`, with the worker's side in `dovet/characterise/sequential.py` and a deck template of its own, `dovet/characterise/decks/sequential.sp`. The first such cell is sky130_fd_sc_hd__dfxtp_1 (`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`, Q with function "IQ"), in the CI sample (Section 5). `tests/cases/dfxtp.toml` runs it alone at the four sign-off corners and refines at run time.
 
 A DC operating point does not fix the state of a latch (design review, finding 28): at tt, 25 C and 1.80 V the DC point with CLK = 0 and D = 0 holds Q at 1.8 V. ngspice cannot alter an `.ic` card in a loaded session, so every run of a flip-flop sets its state in the same transient. CLK rises once with D at the level that Q must start from (the priming edge), falls a settling window later, D moves to its settled level a window after that, and the measured CLK rise follows another window later. The clock carries eight PWL corners and the data six, all rewritten by every run. Every run checks that Q lies within 10 % of the rail the priming edge set when the measured clock edge begins, and raises when it does not; `tests/test_flipflop_peer.py` shows Q at 0 V there for a Q rise at -40 C and at 25 C.
 
@@ -149,7 +149,7 @@ The CLK-to-Q tables are written with no `when`, and min_pulse_width and the inte
 
 ## 9. Three-state outputs
 
-An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/three_state.py` with the bench's own flow. ebufn_2 is in the CI sample (Section 5). Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
+An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/characterise/three_state.py` with the bench's own flow. ebufn_2 is in the CI sample (Section 5). Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
 
 Every three-state output carries a hold element in the harness: a current g (v(Z) - v(hold)) whose conductance g and level are sources that each run sets. It is zero in every run but the three below, so the other arcs see the cell alone. The uses of the element are given in the table below.
 
