@@ -559,3 +559,8 @@ The findings below were made with ``dovet compare`` of the default bench against
      - low
      - The characterisation is ``dovet/characterise/`` (``characterise.py`` became ``flow.py``), the sweep ``dovet/sweep/`` (``sweep.py``, ``sweep_report.py`` and ``sweep_signoff.py`` became ``run.py``, ``report.py`` and ``signoff.py``) and the comparison ``dovet/compare/``. The moved code is part of every cache key and of the index digest, so the committed index was made again from an empty cache.
      - The whole test command, and ``dovet index`` with its digest check in ``tests/test_committed_index.py``.
+   * - 59
+     - Finding 5 asked for the CI time on 2 cores with the comparison proofs in.
+     - high
+     - ``.ci/run`` on a clean clone of commit 825f116 under ``taskset -c 0,1`` took 37.3 minutes with the four proofs in pytest: characterisation 35,526 runs in 1298.9 s, pytest 433 s (each proof's candidate 3,918 runs), signoff 68 s and the held-out step 418 s. ``reports/release_1.md`` gives the run.
+     - ``reports/release_1.md`` and the row ``dovet:ci_budget``.

@@ -271,3 +271,31 @@ def test_kit_nokit_fails(tmp_path, capsys):
     assert main(["compare", str(candidate), str(candidate), "--quiet", "--output", str(tmp_path / "out")]) == 2
     error = capsys.readouterr().err
     assert "nokit" in error and "of kit" not in error
+
+
+# ----------------------------------------------------------------------------
+# Reference without a committed index
+# ----------------------------------------------------------------------------
+
+@pytest.mark.slow
+def test_reference_refined_at_run_time_gives_the_candidate_its_index(tmp_path, monkeypatch):
+    # inv_1 at one corner, refined at run time; the same bench as candidate
+    reference = CASES / "run_time_inv.toml"
+    monkeypatch.chdir(tmp_path)
+    assert main(["compare", str(reference), str(reference), "--quiet", "--jobs", "1",
+                 "--output", str(tmp_path / "out")]) == 0
+    data = json.loads((tmp_path / "out" / "compare.json").read_text())
+    assert data["index"] == "refined at run time"
+    assert data["simulations"]["candidate"] == 0, "the candidate ran other decks than the reference"
+    assert [item["arc"] for item in data["arcs"]] == ["A to Y"]
+    assert data["arcs"][0]["entries"] > 0 and not data["arcs"][0]["moved"]
+
+
+@pytest.mark.slow
+def test_comparison_without_an_arc_fails(tmp_path, monkeypatch, capsys):
+    # a 3 by 3 index after one round leaves inv_1 A to Y out, so nothing pairs
+    reference = ROOT / "tests" / "cases" / "index_inv.toml"
+    monkeypatch.chdir(tmp_path)
+    assert main(["compare", str(reference), str(reference), "--quiet", "--jobs", "1",
+                 "--output", str(tmp_path / "out")]) == 2
+    assert "no arc was paired" in capsys.readouterr().err

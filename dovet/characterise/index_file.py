@@ -229,9 +229,14 @@ def read(path, parts: dict, config_label: str) -> dict:
     cells = data["cells"]
     for cell_name, cell in cells.items():
         check_cell(cell_name, cell, refuse)
-        cell["index_points"] = [Point(entry["section"], float(entry["temperature"]), float(entry["vdd"]))
-                                for entry in cell["index_points"]]
+        cell["index_points"] = stored_points(cell)
     return cells
+
+
+def stored_points(cell: dict) -> list[Point]:
+    """Index points of a cell's entry, as its file writes them."""
+    return [Point(entry["section"], float(entry["temperature"]), float(entry["vdd"]))
+            for entry in cell["index_points"]]
 
 
 # ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dovet.characterise import bench as bench_module
+from dovet.characterise import index_file
 from dovet.characterise.arcs import EDGES
 from dovet.compare.shifts import ArcShift, CompareError, pair_tables
 from dovet.config import Bench
@@ -94,6 +95,13 @@ def unite_covers(reference_flow, candidate_flow, pairs: list) -> None:
 # Comparison
 # ----------------------------------------------------------------------------
 
+def run_time_entry(flow) -> dict:
+    """The index that a reference flow refined at run time, as a committed one reads."""
+    entry = flow.index_entry()
+    entry["index_points"] = index_file.stored_points(entry)
+    return entry
+
+
 def arc_sides(model) -> dict:
     return {table.arc.name: {"slews": table.slews, "loads": table.loads,
                              "tables": {name: values.tolist() for name, values in table.tables.items()}}
@@ -120,6 +128,8 @@ def pair_models(kit: str, reference_models: list, candidate_models: list, pairs:
             for arc, side_tables in ours.items():
                 record = shifts.setdefault((cell, arc), ArcShift(kit, cell, arc))
                 record.entries += pair_tables(kit, cell, arc, own.name, side_tables, theirs[arc])
+    if not shifts:
+        raise CompareError("no arc was paired: the index leaves out every arc of the cells compared")
     return [shifts[key] for key in sorted(shifts)]
 
 
@@ -182,7 +192,7 @@ def compare(reference: Bench, candidate: Bench, jobs: int, runs_root: Path = Pat
 
         # candidate: the reference's index, its own covers added to those carried
         candidate_flows = [make("candidate", candidate, kits["candidate"].cell(name),
-                                stored[name] if stored else flow.index_entry())
+                                stored[name] if stored else run_time_entry(flow))
                            for name, flow in zip(cells, reference_flows)]
 
         def prepare_candidate(flow):
