@@ -60,7 +60,8 @@ def inverter_request(harness: Harness, label: str) -> SwitchRequest:
         context=f"{INVERTER} {label} point", kind="delay", temperature=temperature, vdd=VDD,
         pin="A", output="Y", senses=("fall", "rise"),
         ramp_rise=header.ramp_time(slew, "rise"), ramp_fall=header.ramp_time(slew, "fall"),
-        window=WINDOW, edges=edges_of(header), loads={"Y": load}, supplies=tuple(harness.supplies()))
+        window=WINDOW, edges=edges_of(header), loads={"Y": load}, supplies=tuple(harness.supplies()),
+        transition=WINDOW / 6.0)
 
 
 def failure(action) -> dict:
@@ -111,7 +112,7 @@ def delay_mode(arguments) -> dict:
         run_edge(session, request, edge, sense, harness.cell.inputs, ["Y"])
         stop = request.stop(edge, runs[-1]["result"][edge]["window"])
         traces[edge] = trace(session, harness.supplies(), edge, request.first_edge, stop)
-        replays[edge] = {"stop": stop, "first_edge": request.first_edge,
+        replays[edge] = {"stop": stop, "first_edge": request.first_edge, "transition": request.transition,
                          "deck": harness.render(request.stimulus(edge, stop, harness.cell.inputs))}
     return {"version": session.version, "runs": runs, "replay": replays, "trace": traces}
 
@@ -125,7 +126,7 @@ def fresh_mode(arguments) -> dict:
     session = Session()
     session.load(replay["deck"])
     stop = replay["stop"]
-    session.tran(*transient(stop))
+    session.tran(*transient(stop, replay["transition"]))
     return {"trace": trace(session, harness.supplies(), replay["edge"], replay["first_edge"], stop)}
 
 
@@ -152,7 +153,7 @@ def faults_mode(arguments) -> dict:
         pin="A", output="Y", senses=("fall", "rise"),
         ramp_rise=header.ramp_time(100e-12, "rise"), ramp_fall=header.ramp_time(100e-12, "fall"),
         window=WINDOW, edges=edges_of(header), levels={"B": 0}, loads={"Y": 10e-15},
-        supplies=tuple(harness.supplies()))
+        supplies=tuple(harness.supplies()), transition=WINDOW / 6.0)
     outcome["unsensitised"] = failure(lambda: run_switch(session, request, cell.inputs, ["Y"]))
     outcome["context"] = request.context
     return outcome
@@ -183,7 +184,8 @@ def capacitance_mode(arguments) -> dict:
         context="capacitor_cell pin A", kind="capacitance", temperature=25.0, vdd=VDD,
         pin="A", output="Y", senses=("rise", "fall"),
         ramp_rise=header.ramp_time(100e-12, "rise"), ramp_fall=header.ramp_time(100e-12, "fall"),
-        window=WINDOW, edges=edges_of(header), loads={"Y": 1e-15}, supplies=tuple(harness.supplies()))
+        window=WINDOW, edges=edges_of(header), loads={"Y": 1e-15}, supplies=tuple(harness.supplies()),
+        transition=WINDOW / 6.0)
     return run_switch(session, request, harness.cell.inputs, ["Y"])
 
 

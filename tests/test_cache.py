@@ -50,7 +50,7 @@ CHANGED = {
     "senses": ("rise", "fall"), "ramp_rise": 2e-10, "ramp_fall": 2e-10, "window": 2e-9,
     "edges": dataclasses.replace(EDGES, lower_fall=0.1), "levels": {"B": 1}, "loads": {"Y": 2e-15},
     "supplies": (("VPWR", "vdd"), ("VGND", "gnd")), "first_edge": 3e-11, "input_edges": ("rise",),
-    "samples": 4000, "timing_type": "three_state_enable", "hold_conductance": 1e-2,
+    "samples": 4000, "timing_type": "three_state_enable", "hold_conductance": 1e-2, "transition": 3e-10,
 }
 
 

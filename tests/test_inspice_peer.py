@@ -17,7 +17,7 @@ from dovet.characterise.points import Point
 from dovet.characterise.runner import Runner
 from dovet.characterise.runs import StateRuns
 from dovet.characterise.session import library_path
-from dovet.characterise.worker import POINTS_PER_EDGE, WINDOW_ATTEMPTS, transient
+from dovet.characterise.worker import WINDOW_ATTEMPTS, largest_step, transient
 
 from inspice_peer import Peer, run_deck
 
@@ -111,7 +111,7 @@ def disable(tmp_path_factory):
             # the product's deck of its last window, every value written in
             stop = request.stop(edge, product["window"])
             stimulus = request.stimulus(edge, stop, cell.inputs, tuple(harness.hold_pins()))
-            vectors = run_deck(harness.render(stimulus), tran_command(*transient(stop, request.samples)),
+            vectors = run_deck(harness.render(stimulus), tran_command(*transient(stop, request.transition, request.samples)),
                                ["time", "te_b", "z"])
 
             # TE_B threshold crossing to Z leaving its rail by a tenth of the swing
@@ -170,7 +170,7 @@ class FlopPeer:
         for _ in range(WINDOW_ATTEMPTS):
             times = request.timeline(window)
             deck = self.harness.render(request.stimulus(times, self.harness.cell.inputs))
-            step = window / POINTS_PER_EDGE
+            step = largest_step(times.stop, request.transition)
             vectors = run_deck(deck, tran_command(step, times.stop, step), ["time", "clk", "q"])
             time, clock, output = vectors["time"], vectors["clk"], vectors["q"]
             if min(abs(output[-1] - rail) for rail in (0.0, VDD)) <= RAIL_TOLERANCE * VDD:

@@ -85,7 +85,7 @@ class SyntheticFlop:
 def request(kind="probe", levels=(0, 0, 1), separation=200e-12, **changes) -> ClockedRequest:
     values = dict(context="synthetic flop", kind=kind, temperature=25.0, vdd=VDD, clock="CLK", data="D", output="Q",
                   data_levels=levels, ramps=(RAMP,) * 4, window=1e-9, lead=1e-9, edges=EDGES, separation=separation,
-                  loads={"Q": 1e-15}, supplies=(("VPWR", "vdd"), ("VGND", "gnd")))
+                  loads={"Q": 1e-15}, supplies=(("VPWR", "vdd"), ("VGND", "gnd")), transition=1.5e-10)
     values.update(changes)
     return ClockedRequest(**values)
 

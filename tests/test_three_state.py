@@ -115,7 +115,7 @@ def request(timing_type="combinational", kind="delay", senses=("rise", "fall"), 
     base = SwitchRequest(context="synthetic ebufn", kind=kind, temperature=25.0, vdd=VDD, pin="TE_B", output="Z",
                          senses=senses, ramp_rise=1e-10, ramp_fall=1e-10, window=2e-9, edges=EDGES,
                          levels={"A": 1}, loads={"Z": 1e-15}, supplies=(("VPWR", "vdd"),),
-                         timing_type=timing_type, hold_conductance=held)
+                         timing_type=timing_type, hold_conductance=held, transition=3e-10)
     return dataclasses.replace(base, **changes)
 
 

@@ -248,7 +248,7 @@ def test_data_arc_is_the_same_without_the_hold_element(bench, tmp_path):
     product = bench.run(request)[edge]
     stop = request.stop(edge, product["window"])
     stimulus = request.stimulus(edge, stop, bench.cell.inputs, tuple(bench.harness.hold_pins()))
-    step, stop, largest = transient(stop)
+    step, stop, largest = transient(stop, request.transition)
     analysis = "\n".join([f".tran {step:.12g} {stop:.12g} 0 {largest:.12g}",
                           ".meas tran input_rise WHEN v(a)=0.9 RISE=1",
                           ".meas tran output_rise WHEN v(z)=0.9 RISE=1"])

@@ -95,7 +95,7 @@ class SyntheticSession:
 def request(kind="delay") -> SwitchRequest:
     return SwitchRequest(context="synthetic inverter", kind=kind, temperature=25.0, vdd=VDD, pin="A",
                          output="Y", senses=("fall", "rise"), ramp_rise=1e-10, ramp_fall=1e-10, window=1e-9,
-                         edges=EDGES, loads={"Y": 1e-15}, supplies=(("VPWR", "vdd"),))
+                         edges=EDGES, loads={"Y": 1e-15}, supplies=(("VPWR", "vdd"),), transition=1.5e-10)
 
 
 def test_delay_against_hand_value():

@@ -121,7 +121,7 @@ class ClockRuns(StateRuns):
             data=self.flop.data, output=self.flop.output, data_levels=levels,
             ramps=(clock_rise, clock_fall, data_rise, data_fall), window=window, lead=window, edges=self.edges,
             clock_levels=clock_levels, separation=separation, loads={self.flop.output: load},
-            supplies=self.supplies(point.section))
+            supplies=self.supplies(point.section), transition=self.expected_transition(point, load))
 
     def switch_request(self, point, arc, state, slew, load, kind="delay", input_edges=EDGES) -> ClockedRequest:
         """The clock-to-Q run of one output edge, data settled `lead` before the clock."""

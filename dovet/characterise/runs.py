@@ -186,12 +186,14 @@ class StateRuns:
             self.slew_ramps[slew] = (self.header.ramp_time(slew, "rise"), self.header.ramp_time(slew, "fall"))
         return self.slew_ramps[slew]
 
-    def window(self, point: Point, slew: float, load: float) -> float:
+    def expected_transition(self, point: Point, load: float) -> float:
         # below a few femtofarads the cell's own output capacitance sets the
         # settling time, and a window scaled by the load alone was run twice
         slope = self.slope.get(point, self.settings.guess_slope)
-        ramp = max(self.ramps(slew))
-        return 2e-11 + ramp + 6.0 * slope * max(load, WINDOW_LOAD_FLOOR)
+        return slope * max(load, WINDOW_LOAD_FLOOR)
+
+    def window(self, point: Point, slew: float, load: float) -> float:
+        return 2e-11 + max(self.ramps(slew)) + 6.0 * self.expected_transition(point, load)
 
     def switch_request(self, point: Point, arc: Arc, state: int, slew: float, load: float,
                        kind: str = "delay", input_edges: tuple = EDGES) -> SwitchRequest:
@@ -199,18 +201,18 @@ class StateRuns:
         loads = dict.fromkeys(self.output_names, self.settings.first_load)
         loads[arc.output] = load
         ramp_rise, ramp_fall = self.ramps(slew)
-        samples = 0
         if arc.timing_type == three_state.DISABLE:
             window = three_state.disable_window(max(ramp_rise, ramp_fall), load)
-            samples = three_state.DISABLE_SAMPLES
+            transition = three_state.expected_disable_delay(load)
         else:
             window = self.window(point, slew, load)
+            transition = self.expected_transition(point, load)
         return SwitchRequest(
             context=self.context(point, arc, state, slew, load), kind=kind,
             temperature=point.temperature, vdd=point.vdd, pin=arc.input, output=arc.output,
             senses=senses, ramp_rise=ramp_rise, ramp_fall=ramp_fall, window=window,
             edges=self.edges, levels=dict(levels), loads=loads, supplies=self.supplies(point.section),
-            input_edges=tuple(input_edges), samples=samples, timing_type=arc.timing_type,
+            input_edges=tuple(input_edges), transition=transition, timing_type=arc.timing_type,
             hold_conductance=three_state.conductance(arc.timing_type))
 
     def input_edge(self, arc: Arc, state: int, output_edge: str) -> str:

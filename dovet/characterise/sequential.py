@@ -10,8 +10,9 @@ import numpy as np
 from dovet.characterise.decks import CHARGE_SCALE, Harness, Stimulus
 from dovet.errors import MeasurementError, SimulationError
 from dovet.characterise.measure import crossing, sample, transition
-from dovet.characterise.worker import (POINTS_PER_EDGE, SETTLE_TOLERANCE, WINDOW_ATTEMPTS, WINDOW_TOLERANCE, Edges,
-                          check_levels, check_loads, supplied_energy, supply_levels, supply_vector)
+from dovet.characterise.worker import (SETTLE_TOLERANCE, WINDOW_ATTEMPTS, WINDOW_TOLERANCE, Edges,
+                          check_levels, check_loads, largest_step, supplied_energy, supply_levels,
+                          supply_vector)
 
 KINDS            = ("delay", "probe", "capacitance", "leakage")
 CAPTURE          = "capture"
@@ -69,7 +70,8 @@ class ClockedRequest:
     loads:        dict = field(default_factory=dict)
     supplies:     tuple = ()
     first_edge:   float = 2e-11
-    samples:      int = 0                   # uniform steps a window; 0 for POINTS_PER_EDGE
+    samples:      int = 0                   # uniform steps a window; 0 for step control
+    transition:   float = 0.0               # expected output transition, seconds
 
     def data_ramp(self, start: int, final: int) -> float:
         return self.ramps[3] if final < start else self.ramps[2]
@@ -171,7 +173,7 @@ def input_charge(session, pin: str, time, begin: float, end: float, rising: bool
 # ----------------------------------------------------------------------------
 
 def transient(session, step: float, stop: float) -> None:
-    """A transient of uniform step, run again once with the step STEP_NUDGE shorter if ngspice stalls.
+    """A transient whose largest step is step, run again once with it STEP_NUDGE shorter if ngspice stalls.
 
     ngspice 45 stopped a hold probe of dfxtp_1 at tt, -40 C, 1.20 V with
     "Timestep too small" (a step of 2.4e-24 s) at the end of the clock ramp,
@@ -208,7 +210,8 @@ def run_clocked(session, request: ClockedRequest, inputs: list[str], outputs: li
         stimulus = request.stimulus(times, inputs)
         check_loads(request.context, stimulus, outputs)
         session.apply(stimulus)
-        transient(session, window / (request.samples or POINTS_PER_EDGE), times.stop)
+        step = window / request.samples if request.samples else largest_step(times.stop, request.transition)
+        transient(session, step, times.stop)
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())

@@ -76,7 +76,8 @@ class TableFill:
                         pin=output.name, output=output.name, senses=EDGES, ramp_rise=ramp_rise, ramp_fall=ramp_fall,
                         window=runs.window(point, settings.capacitance_slew, settings.capacitance_load),
                         edges=runs.edges, levels=levels, loads=loads, supplies=runs.supplies(point.section),
-                        input_edges=(edge,), hold_conductance=three_state.HOLD_CONDUCTANCE)
+                        input_edges=(edge,), hold_conductance=three_state.HOLD_CONDUCTANCE,
+                        transition=runs.expected_transition(point, settings.capacitance_load))
                     items.append((("capacitance", point, output.name, None, label, edge), request))
         return items
 

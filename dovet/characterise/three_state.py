@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+import math
 from dataclasses import dataclass
 
 from dovet.errors import CharacterisationError, MeasurementError
@@ -36,10 +37,6 @@ RELEASE          = (0.25, 0.5)   # the hold lets go between these shares of the 
 DISABLE_SETTLE   = 7.0        # disable window in time constants of the pull; 0.1 % of mid-rail takes 6.2
 SELF_CAPACITANCE = 3e-15      # farads on Z besides the load, for the disable window only
 
-# A disable window spans the pull's settling, many times the turn-off that
-# sets the delay, so its runs take the 4000 steps of the reference run: at
-# 500 the delay at 100 ps and 10 fF was 2.3 % off a hand deck at a 1 ps step.
-DISABLE_SAMPLES  = 4000
 
 
 # ----------------------------------------------------------------------------
@@ -130,6 +127,17 @@ def conductance(timing_type: str) -> float:
 def disable_window(ramp: float, load: float) -> float:
     """Window of a disable run: the input ramp and the pull's settling."""
     return 2e-11 + ramp + DISABLE_SETTLE * PULL_RESISTANCE * (load + SELF_CAPACITANCE)
+
+
+def expected_disable_delay(load: float) -> float:
+    """The pull's time to move Z by DISABLE_MOVE of the swing once the driver is off.
+
+    A disable window spans the pull's settling, many times the turn-off that
+    sets the delay, so its largest step comes from this delay and not from
+    Z's slow move to mid-rail: a uniform step of 55 ps was 2.3 % off a hand
+    deck at 100 ps and 10 fF.
+    """
+    return PULL_RESISTANCE * (load + SELF_CAPACITANCE) * math.log(MID_RAIL / (MID_RAIL - DISABLE_MOVE))
 
 
 def _flat(level: float, edge: float, ramp: float, stop: float) -> tuple:

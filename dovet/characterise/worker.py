@@ -19,7 +19,8 @@ EDGES            = ("rise", "fall")
 SETTLE_TOLERANCE = 0.10      # outcome: within 10 % of the rail
 WINDOW_TOLERANCE = 1e-3      # window: the output within 0.1 % of its rail
 WINDOW_ATTEMPTS  = 5
-POINTS_PER_EDGE  = 500       # uniform step of the transient of one edge, stop / POINTS_PER_EDGE
+STEP_WINDOW      = 100       # largest step at most stop / STEP_WINDOW
+STEP_TRANSITION  = 3.0       # and at most the expected output transition / STEP_TRANSITION
 LEVEL_TOLERANCE  = 1e-6      # inputs and supplies against the stimulus, fraction of vdd
 CURRENT_NOISE    = 1e-12     # amperes, ngspice's default abstol on each supply current
 
@@ -43,8 +44,10 @@ class SwitchRequest:
     """Input edges of one pin, each a transient of its own; delay, slew and energy of each.
 
     A delay run of the bench runs the one input edge whose output edge it
-    serves. A request with `samples` runs that many steps a window in place
-    of POINTS_PER_EDGE, as a reference.
+    serves. `transition` is the output transition expected at the entry
+    (a disable run's expected delay), which bounds the largest step. A
+    request with `samples` runs that many uniform steps a window instead, as
+    a reference.
     """
     context:     str
     kind:        str                       # "delay", "capacitance" or "output_capacitance"
@@ -62,7 +65,8 @@ class SwitchRequest:
     supplies:    tuple = ()                # (supply pin, "vdd" or "gnd")
     first_edge:  float = 2e-11
     input_edges: tuple = EDGES             # the input edges run, in EDGES order
-    samples:     int = 0                   # uniform steps a window; 0 for POINTS_PER_EDGE
+    samples:     int = 0                   # uniform steps a window; 0 for step control
+    transition:  float = 0.0               # expected output transition, seconds
     timing_type: str = "combinational"     # or three_state_enable, three_state_disable
     hold_conductance: float = 0.0          # siemens of the output's hold element, see three_state.py
 
@@ -115,16 +119,27 @@ class LeakageRequest:
                         tuple(sorted(self.loads.items())), tuple((pin, off, off) for pin in holds))
 
 
-def transient(stop: float, samples: int = 0) -> tuple[float, float, float]:
-    """Step, stop and largest step of the transient of one edge.
+def largest_step(stop: float, transition: float) -> float:
+    """Largest step of a transient under ngspice's truncation-error control.
 
-    The step is uniform over the window. ngspice 45 holds one largest step
-    for a whole analysis, and neither a coarse largest step with tight
-    trtol and reltol nor a shorter window met the reference of 4000 samples
-    (reports/edge_sampling.md).
+    ngspice 45 holds one largest step for a whole analysis, so it is set
+    from the output transition expected at the entry and capped by the
+    window. The error control itself only works on femtofarad nodes with
+    the chgtol and trtol of the deck templates: at the default chgtol of
+    1e-14 C it took 60 ps steps through a 39 ps output edge.
     """
-    points = samples or POINTS_PER_EDGE
-    return stop / points, stop, stop / points
+    if not (transition > 0.0 and stop > 0.0):
+        raise SimulationError(f"a transient needs a positive stop and expected transition, not {stop!r} "
+                              f"and {transition!r}")
+    return min(stop / STEP_WINDOW, transition / STEP_TRANSITION)
+
+
+def transient(stop: float, transition: float, samples: int = 0) -> tuple[float, float, float]:
+    """Step, stop and largest step of the transient of one edge; uniform for a reference run."""
+    if samples:
+        return stop / samples, stop, stop / samples
+    step = largest_step(stop, transition)
+    return step, stop, step
 
 
 def supply_levels(supplies: tuple, vdd: float) -> tuple:
@@ -235,7 +250,7 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
         stimulus = request.stimulus(input_edge, stop, inputs, holds)
         check_loads(request.context, stimulus, outputs)
         session.apply(stimulus)
-        session.tran(*transient(stop, request.samples))
+        session.tran(*transient(stop, request.transition, request.samples))
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)
         output = session.vector(request.output.lower())

@@ -3,6 +3,9 @@
 * outcome of a three_state_disable run: the output leaves its rail and settles at the pull's mid-rail level
 ${models}
 .include "${netlist}"
+* step control: ngspice's truncation-error control under a largest step set per run;
+* chgtol at 1e-18 C because the default of 1e-14 C exceeds the charge of a femtofarad node
+.options chgtol=1e-18 trtol=0.5
 ${options}
 
 * supplies and wells
