@@ -210,7 +210,9 @@ def run_clocked(session, request: ClockedRequest, inputs: list[str], outputs: li
         stimulus = request.stimulus(times, inputs)
         check_loads(request.context, stimulus, outputs)
         session.apply(stimulus)
-        step = window / request.samples if request.samples else largest_step(times.stop, request.transition)
+        # the largest step comes from one settling window, not from the whole
+        # run of priming edge, data edge and measured edge
+        step = window / request.samples if request.samples else largest_step(window, request.transition)
         transient(session, step, times.stop)
         time = session.vector("time")
         check_levels(request.context, stimulus, time, session.vector, vdd)

@@ -159,7 +159,7 @@ Every three-state output carries a hold element in the harness: a current g (v(Z
 | three_state_disable | 300 kohm to vdd / 2 throughout, the resistive pull to mid-rail | Z leaves its rail and settles at mid-rail, the declared outcome |
 | Z capacitance | 10 mS driving Z through the swing, with the driver off (TE_B = 1) | charge over the swing, rise and fall apart |
 
-The enable delay runs from the TE_B threshold crossing to Z's output threshold crossing. The disable delay runs from the TE_B threshold crossing to Z's move of 10 % of the swing from its rail. Its transition is Z's move from its rail to mid-rail, between the slew thresholds taken as shares of that move, because OpenSTA warns of a three_state_disable group without one. It is mostly the pull's time constant and is no slew of the driver. Disable runs take 4000 steps a window, because the window spans the pull's settling: at 500 steps the disable delay at 100 ps and 10 fF was 2.3 % off a separately written deck. A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
+The enable delay runs from the TE_B threshold crossing to Z's output threshold crossing. The disable delay runs from the TE_B threshold crossing to Z's move of 10 % of the swing from its rail. Its transition is Z's move from its rail to mid-rail, between the slew thresholds taken as shares of that move, because OpenSTA warns of a three_state_disable group without one. It is mostly the pull's time constant and is no slew of the driver. A disable window spans the pull's settling, many times the turn-off that sets the delay, so a disable run takes its largest step from its expected delay (the pull's time to move Z by 10 % of the swing) and not from Z's slow move to mid-rail (Section 11). A uniform step of stop / 500 put the disable delay at 100 ps and 10 fF 2.3 % off a separately written deck. A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
 
 ## 10. Configuration comparison
 
@@ -184,3 +184,9 @@ The four proofs of `tests/test_compare_proofs.py` run on inv_1 and a222oi_1 at t
 | a copy of the combined model library made at test time, with the tt threshold shift of the hvt pFET at -50 mV in place of 0 | the arcs that move are named, inv_1's rise slower and its fall faster |
 
 The model copy links every file of the kit into a temporary folder but the library file, which is copied, and the parameter file, which is copied with its one line changed. ngspice reads the includes of a linked file from the folder of the link's target, so a linked library file would read the kit's own parameters.
+
+## 11. Transient step control
+
+Every switching and clocked run takes ngspice's own truncation-error control with `.options chgtol=1e-18 trtol=0.5` in both deck templates, under a largest step set for each run. The default chgtol of 1e-14 C is larger than the charge of a femtofarad node, so at that value the control took 60 ps steps through a 39 ps output edge of buf_1. ngspice 45 holds one largest step for a whole analysis, so it is set from the run itself. The largest step is the smaller of a hundredth of the run's stop time and a third of the output transition expected at the entry, which is the point's output slope (its largest output slew over the smallest maximum load) times the load, and at least 2 fF. A disable run takes a third of its expected delay in place of the transition. The input ramps are PWL corners, so ngspice places a breakpoint at each, and every crossing is found by the cubic through the four samples nearest to it. The bench's own `.options` lines follow these in the deck, so a configuration that sets trtol or chgtol overrides them.
+
+A step setting is accepted only against a reference of 4000 uniform steps on the same deck and window (`python -m dovet.sampling_check`, Section 7). A reference run is a request with `samples` set, which replaces step control by a uniform step of stop / samples (window / samples for a clocked run). Leakage runs of a flip-flop keep their uniform step of stop / 4000 over a 20 us hold.
