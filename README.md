@@ -187,6 +187,6 @@ The model copy links every file of the kit into a temporary folder but the libra
 
 ## 11. Transient step control
 
-Every switching and clocked run takes ngspice's own truncation-error control with `.options chgtol=1e-18 trtol=0.5` in both deck templates, under a largest step set for each run. The default chgtol of 1e-14 C is larger than the charge of a femtofarad node, so at that value the control took 60 ps steps through a 39 ps output edge of buf_1. ngspice 45 holds one largest step for a whole analysis, so it is set from the run itself. The largest step is the smaller of a hundredth of the run's stop time and a third of the output transition expected at the entry, which is the point's output slope (its largest output slew over the smallest maximum load) times the load, and at least 2 fF. A disable run takes a third of its expected delay in place of the transition. The input ramps are PWL corners, so ngspice places a breakpoint at each, and every crossing is found by the cubic through the four samples nearest to it. The bench's own `.options` lines follow these in the deck, so a configuration that sets trtol or chgtol overrides them.
+Every switching and clocked run takes ngspice's own truncation-error control with `.options chgtol=1e-18 trtol=0.5` in both deck templates, under a largest step set for each run. The default chgtol of 1e-14 C is larger than the charge of a femtofarad node, so at that value the control took 60 ps steps through a 39 ps output edge of buf_1. ngspice 45 holds one largest step for a whole analysis, so it is set from the run itself. The largest step is the smaller of a hundredth of the run's stop time and a third of the output transition expected at the entry, which is the point's output slope (its largest output slew over the smallest maximum load) times the load, and at least 2 fF. A disable run takes a third of its expected delay in place of the transition. A clocked run of a flip-flop spans its priming edge, its data edge and its measured clock edge, so it takes a hundredth of one settling window in place of the stop time. The input ramps are PWL corners, so ngspice places a breakpoint at each, and every crossing is found by the cubic through the four samples nearest to it. The bench's own `.options` lines follow these in the deck, so a configuration that sets trtol or chgtol overrides them.
 
 A step setting is accepted only against a reference of 4000 uniform steps on the same deck and window (`python -m dovet.sampling_check`, Section 7). A reference run is a request with `samples` set, which replaces step control by a uniform step of stop / samples (window / samples for a clocked run). Leakage runs of a flip-flop keep their uniform step of stop / 4000 over a 20 us hold.
