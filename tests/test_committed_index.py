@@ -13,6 +13,7 @@ from analytic import FormulaRunner
 from dovet.characterise import bench as bench_module
 from dovet import config
 from dovet.characterise import index_file
+from dovet.characterise.arcs import cell_arcs
 from dovet.characterise.flow import CellFlow, IndexSettings
 from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
@@ -24,6 +25,7 @@ from dovet.characterise.worker import LeakageRequest
 KIT = get_kit("sky130_fd_sc_hd")
 INDEX_POINTS = [Point("tt", 25.0, 1.8), Point("tt", -40.0, 1.2)]
 OTHER = Point("tt", 100.0, 1.5)
+UNHELD = Point("tt", 60.0, 1.5)          # no search point, so the file holds no covers there
 A22OI = CellInfo("sky130_fd_sc_hd__a22oi_1", 7.5,
                  (PinInfo("A1", "input"), PinInfo("A2", "input"), PinInfo("B1", "input"), PinInfo("B2", "input"),
                   PinInfo("Y", "output", "!((A1&A2)|(B1&B2))")),
@@ -43,10 +45,6 @@ def model(pin, levels, edge, slew, load, vdd):
 class CountingRunner(FormulaRunner):
     """Switch runs from the formula, with 2 fF on every input and 1 nW of leakage; keeps each delay run."""
 
-    def __init__(self):
-        super().__init__(KIT, model)
-        self.positions = []
-
     def run(self, harness, requests):
         results = []
         for request in requests:
@@ -57,8 +55,14 @@ class CountingRunner(FormulaRunner):
             else:
                 self.positions.append((request.temperature, request.vdd, request.ramp_rise,
                                        request.loads[request.output]))
+                self.requests.append(request)
                 results += super().run(harness, [request])
         return results
+
+    def __init__(self):
+        super().__init__(KIT, model)
+        self.positions = []
+        self.requests = []
 
 
 def refined(points=INDEX_POINTS + [OTHER], search=INDEX_POINTS + [OTHER]):
@@ -180,6 +184,172 @@ def test_index_points_are_found_over_the_search_points():
 
 
 # ----------------------------------------------------------------------------
+# Stored covers and largest slews
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def first():
+    flow, _, _ = refined()
+    return flow
+
+
+def request_key(flow, request):
+    """(arc, state, slew, load, input edge) of a delay request."""
+    runs = flow.state_runs
+    arc = next(arc for arc in flow.arcs if arc.input == request.pin)
+    state = next(number for number, item in enumerate(arc.states) if item.state.as_dict() == request.levels)
+    slew = next(slew for slew in set(flow.slews[arc]) | {canonical(KIT.header.default_max_transition)}
+                if runs.ramps(slew)[0] == request.ramp_rise)
+    return arc, state, slew, canonical(request.loads[request.output]), request.input_edges
+
+
+def one_state_covers(entry):
+    # every arc runs its first state alone at OTHER, so a screening run of any other state shows
+    for arc in cell_arcs(A22OI):
+        first = arc.states[0].state.label()
+        entry["arcs"][arc.name]["carried"] = {"rise": [], "fall": []}
+        entry["arcs"][arc.name]["covers"][OTHER.name] = {"rise": [first], "fall": [first]}
+
+
+def test_index_holds_the_covers_and_largest_slew_of_every_search_point(first):
+    # the library point alone is no index point, yet every search point is screened
+    flow, _, _ = refined(points=[OTHER], search=INDEX_POINTS + [OTHER])
+    entry = flow.index_entry()
+    names = sorted(point.name for point in INDEX_POINTS + [OTHER])
+    assert sorted(entry["largest_slew"]) == names
+    assert entry["largest_slew"] == {point.name: flow.index.largest_slew[point] for point in INDEX_POINTS + [OTHER]}
+    runs = flow.state_runs
+    for arc in flow.arcs:
+        covers = entry["arcs"][arc.name]["covers"]
+        assert sorted(covers) == names
+        for point in INDEX_POINTS + [OTHER]:
+            for edge in ("rise", "fall"):
+                assert covers[point.name][edge] == [arc.states[state].state.label()
+                                                    for state in runs.covers[(point, arc, edge)]]
+
+
+def test_round_trip_of_covers_and_largest_slews(first, tmp_path):
+    stored = stored_entry(first, tmp_path)
+    runner = CountingRunner()
+    again = CellFlow(KIT, A22OI, INDEX_POINTS + [OTHER], IndexSettings(), runner, stored=stored)
+    again.prepare()
+    assert again.state_runs.screened == set(INDEX_POINTS + [OTHER])
+    assert again.state_runs.covers == first.state_runs.covers
+    assert again.index.largest_slew == first.index.largest_slew
+    assert again.state_runs.slope == first.state_runs.slope
+    assert runner.requests == []
+
+
+def test_stored_covers_are_run_alone_with_no_screen_and_no_largest_slew(first, tmp_path):
+    stored = stored_entry(first, tmp_path, one_state_covers)
+    runner = CountingRunner()
+    again = CellFlow(KIT, A22OI, [OTHER], IndexSettings(), runner, stored=stored)
+    again.run()
+    assert again.state_runs.own_covers == {}
+    expected = {(arc, 0, canonical(slew), canonical(load), (edge,)) for arc in again.arcs
+                for slew in again.slews[arc] for load in again.loads[arc] for edge in ("rise", "fall")}
+    found = [request_key(again, request) for request in runner.requests]
+    assert len(found) == len(expected)
+    assert set(found) == expected
+    assert {(request.temperature, request.vdd) for request in runner.requests} == {(OTHER.temperature, OTHER.vdd)}
+
+
+def test_point_the_file_does_not_hold_is_screened_at_run_time(first, tmp_path):
+    stored = stored_entry(first, tmp_path, one_state_covers)
+    runner = CountingRunner()
+    again = CellFlow(KIT, A22OI, [OTHER, UNHELD], IndexSettings(), runner, stored=stored)
+    again.run()
+    runs = again.state_runs
+    assert {point for point, _, _ in runs.own_covers} == {UNHELD}
+    at = {"held": [], "unheld": []}
+    for request in runner.requests:
+        at["held" if request.temperature == OTHER.temperature else "unheld"].append(request_key(again, request))
+    assert {state for _, state, *_ in at["held"]} == {0}
+    largest = canonical(KIT.header.default_max_transition)
+    for arc in again.arcs:
+        # every state at every probe entry, and at the largest slew and load
+        for state in range(len(arc.states)):
+            for slew, load in runs.probes[arc]:
+                assert (arc, state, slew, load, ("rise",)) in at["unheld"]
+            assert (arc, state, largest, canonical(again.max_capacitance["Y"]), ("rise",)) in at["unheld"]
+            assert (arc, state, largest, canonical(again.max_capacitance["Y"]), ("rise",)) not in at["held"]
+    assert UNHELD in again.index.largest_slew
+
+
+def test_candidate_flow_screens_though_the_index_holds_covers(first, tmp_path):
+    # a comparison's candidate reads the reference's index but runs its own screen
+    stored = stored_entry(first, tmp_path, one_state_covers)
+    runner = CountingRunner()
+    again = CellFlow(KIT, A22OI, [OTHER], IndexSettings(), runner, stored=stored, stored_screen=False)
+    again.prepare()
+    assert again.state_runs.screened == set() and again.state_runs.covers == {}
+    # both input edges of every state at the largest slew and load
+    assert len(runner.requests) == 2 * sum(len(arc.states) for arc in again.arcs)
+    again.screen()
+    assert {point for point, _, _ in again.state_runs.own_covers} == {OTHER}
+
+
+def edit_cover(arc_name, point_name, change):
+    def edit(entry):
+        change(entry["arcs"][arc_name]["covers"], point_name)
+    return edit
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda covers, name: covers[name].update(rise=["A2=1 B1=1 B2=1"]),
+     r"arc A1 to Y: the rise output's cover at tt_100C_1v50 in the index names states \['A2=1 B1=1 B2=1'\], "
+     "which the arc does not have"),
+    (lambda covers, name: covers[name].pop("fall"),
+     "arc A1 to Y: the index holds no cover of the fall output at tt_100C_1v50"),
+    (lambda covers, name: covers.pop(name),
+     "arc A1 to Y: the index holds no covers at tt_100C_1v50"),
+    (lambda covers, name: covers[name].update(fall=[]),
+     "arc A1 to Y: the fall output's cover at tt_100C_1v50 in the index is empty"),
+    (lambda covers, name: covers[name].update(rise="A2=1 B1=0 B2=0"),
+     "arc A1 to Y: the rise output's cover at tt_100C_1v50 in the index is 'A2=1 B1=0 B2=0', not a list"),
+    (lambda covers, name: covers[name].update(rise=covers[name]["rise"] * 2),
+     "arc A1 to Y: the rise output's cover at tt_100C_1v50 in the index names a state twice"),
+], ids=["unknown state", "edge missing", "point missing", "empty", "garbled", "state twice"])
+def test_stored_cover_that_the_arc_cannot_run_fails(first, tmp_path, change, message):
+    # the file check refuses some of these already, so the entry is edited after reading
+    entry = stored_entry(first, tmp_path)
+    edit_cover("A1 to Y", OTHER.name, change)(entry)
+    again = CellFlow(KIT, A22OI, [OTHER], IndexSettings(), CountingRunner(), stored=entry)
+    with pytest.raises(CharacterisationError, match=f"sky130_fd_sc_hd__a22oi_1 {message}"):
+        again.run()
+
+
+def test_stored_cover_without_a_carried_state_fails(first, tmp_path):
+    def carry_another(entry):
+        arc = entry["arcs"]["A1 to Y"]
+        labels = {label for point in arc["covers"].values() for label in point["rise"]}
+        other = next(state.state.label() for state in next(item for item in first.arcs if item.name == "A1 to Y").states
+                     if state.state.label() not in labels)
+        arc["carried"]["rise"] = arc["carried"]["rise"] + [other]
+
+    entry = stored_entry(first, tmp_path, carry_another)
+    again = CellFlow(KIT, A22OI, [OTHER], IndexSettings(), CountingRunner(), stored=entry)
+    with pytest.raises(CharacterisationError, match="rise output's cover at tt_100C_1v50 in the index lacks the "
+                                                    "carried states"):
+        again.run()
+
+
+@pytest.mark.parametrize("value", ["1e-9", -1e-9, 0.0, float("nan"), None],
+                         ids=["string", "negative", "zero", "nan", "missing"])
+def test_stored_largest_slew_that_is_no_positive_number_fails(first, tmp_path, value):
+    entry = stored_entry(first, tmp_path)
+    if value is None:
+        del entry["largest_slew"][OTHER.name]
+        match = "the index holds no largest slew at tt_100C_1v50"
+    else:
+        entry["largest_slew"][OTHER.name] = value
+        match = "the index gives the largest slew at tt_100C_1v50 as .*, not a positive number of seconds"
+    again = CellFlow(KIT, A22OI, [OTHER], IndexSettings(), CountingRunner(), stored=entry)
+    with pytest.raises(CharacterisationError, match=f"sky130_fd_sc_hd__a22oi_1: {match}"):
+        again.run()
+
+
+# ----------------------------------------------------------------------------
 # Bench level
 # ----------------------------------------------------------------------------
 
@@ -193,6 +363,20 @@ def test_search_points_are_the_default_sweep_and_the_corners():
     assert len(points) == 69
     narrowed = dataclasses.replace(bench, points=bench.points[:1])
     assert len(bench_module.search_points(narrowed, KIT)) == 68
+
+
+def test_index_holds_every_point_of_the_default_sweep():
+    # the extrapolated points and the corner on no line take their covers from the file too
+    from dovet.sweep import grid
+    from dovet.sweep.run import corners_off_lines
+
+    bench = config.load()
+    built = grid.build(bench.sweep, KIT.header.nom_voltage)
+    search = set(bench_module.search_points(bench, KIT))
+    corners = corners_off_lines(bench, built)
+    assert set(built.points) | set(corners) <= search
+    assert {point.name for point in built.points if point.extrapolated} == {"tt_n55C_1v80", "tt_150C_1v80"}
+    assert [point.name for point in corners] == ["ss_n40C_1v60"]
 
 
 def test_configuration_without_a_committed_index_refines(tmp_path):

@@ -70,6 +70,7 @@ def kit(tmp_path, header):
 def arc(**verdict) -> dict:
     return {"slews": [5e-12, 2e-11, 1e-10], "loads": [5e-16, 4e-15],
             "carried": {"rise": ["B1=0 B2=1"], "fall": []},
+            "covers": {point.name: {"rise": ["B1=0 B2=1"], "fall": ["B1=1 B2=0"]} for point in POINTS},
             "verdict": {"left_out": False, "worst": 0.83, "text": "", **verdict},
             "refinement": {"passes": 2, "added": {"slews": [1e-11]}}}
 
@@ -79,6 +80,7 @@ def cells() -> dict:
         "index_points": [{"section": "tt", "temperature": 25.0, "vdd": 1.95},
                          {"section": "ss", "temperature": -40.0, "vdd": 1.6}],
         "max_capacitance": {"Y": 1.2e-13},
+        "largest_slew": {"tt_025C_1v80": 1.1e-9, "ss_n40C_1v60": 2.4e-9},
         "arcs": {"A to Y": arc()}}}
 
 
@@ -272,6 +274,84 @@ def test_edited_part_refused(tmp_path, parts):
     def change(data):
         data["parts"]["models"] = "0" * 64
     refused(edited(written(tmp_path / "index.json", parts), change), parts, "edited by hand")
+
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+WHERE = f"cell {INVERTER} arc A to Y"
+
+
+def change_cell(change):
+    def edit(data):
+        change(data["cells"][INVERTER])
+    return edit
+
+
+def change_covers(change):
+    return change_cell(lambda cell: change(cell["arcs"]["A to Y"]["covers"]))
+
+
+@pytest.mark.parametrize("change, message", [
+    (change_cell(lambda cell: cell["arcs"]["A to Y"].pop("covers")), f"{WHERE} has no 'covers'"),
+    (change_cell(lambda cell: cell["arcs"]["A to Y"].update(covers=[])), f"{WHERE} 'covers' is not an object"),
+    (change_covers(lambda covers: covers.update(tt_025C_1v80=["B1=0 B2=1"])),
+     f"{WHERE} 'covers' at tt_025C_1v80 is not an object"),
+    (change_covers(lambda covers: covers["tt_025C_1v80"].pop("fall")),
+     rf"{WHERE} 'covers' at tt_025C_1v80 holds \['rise'\], not rise and fall"),
+    (change_covers(lambda covers: covers["tt_025C_1v80"].update(edge=["B1=0 B2=1"])),
+     rf"{WHERE} 'covers' at tt_025C_1v80 holds \['edge', 'fall', 'rise'\], not rise and fall"),
+    (change_covers(lambda covers: covers["tt_025C_1v80"].update(rise="B1=0 B2=1")),
+     f"{WHERE} 'covers' at tt_025C_1v80 rise is not a list of state labels"),
+    (change_covers(lambda covers: covers["tt_025C_1v80"].update(rise=[1])),
+     f"{WHERE} 'covers' at tt_025C_1v80 rise is not a list of state labels"),
+    (change_covers(lambda covers: covers["ss_n40C_1v60"].update(fall=[])),
+     f"{WHERE} 'covers' at ss_n40C_1v60 fall is empty"),
+    (change_covers(lambda covers: covers.pop("ss_n40C_1v60")),
+     f"{WHERE} 'covers' misses the points ss_n40C_1v60 of 'points'"),
+    (change_covers(lambda covers: covers.update(tt_100C_1v80=covers["tt_025C_1v80"])),
+     f"{WHERE} 'covers' names the points tt_100C_1v80, which 'points' does not list"),
+], ids=["missing", "list", "point list", "edge missing", "extra edge", "string", "number", "empty",
+        "point missing", "point unlisted"])
+def test_garbled_covers_refused(tmp_path, parts, change, message):
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, f"garbled, {message}")
+
+
+@pytest.mark.parametrize("value", ["1.1e-9", -1.1e-9, 0.0, float("nan"), float("inf"), True, None],
+                         ids=["string", "negative", "zero", "nan", "infinite", "boolean", "null"])
+def test_garbled_largest_slew_refused(tmp_path, parts, value):
+    change = change_cell(lambda cell: cell["largest_slew"].update(tt_025C_1v80=value))
+    message = f"cell {INVERTER} 'largest_slew' at tt_025C_1v80 is .*, not a positive number"
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, f"garbled, {message}")
+
+
+@pytest.mark.parametrize("change, message", [
+    (change_cell(lambda cell: cell.pop("largest_slew")), "has no 'largest_slew'"),
+    (change_cell(lambda cell: cell.update(largest_slew=[1e-9])), "'largest_slew' is not an object"),
+    (change_cell(lambda cell: cell["largest_slew"].pop("ss_n40C_1v60")),
+     "'largest_slew' misses the points ss_n40C_1v60 of 'points'"),
+    (change_cell(lambda cell: cell["largest_slew"].update(tt_100C_1v80=1e-9)),
+     "'largest_slew' names the points tt_100C_1v80, which 'points' does not list"),
+], ids=["missing", "list", "point missing", "point unlisted"])
+def test_largest_slew_of_other_points_refused(tmp_path, parts, change, message):
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, f"garbled, cell {INVERTER} {message}")
+
+
+def test_covers_of_a_file_with_fewer_points_refused(tmp_path, kit, bench):
+    # a file of one point whose cells hold the covers of two
+    parts = digest_parts(kit, bench, POINTS[:1], VERSION)
+    path = tmp_path / "index.json"
+    write(path, render(LABEL, f"{COMMAND} {LABEL}", parts, VERSION, POINTS[:1], cells()))
+    refused(path, parts, "names the points ss_n40C_1v60, which 'points' does not list")
+
+
+@pytest.mark.parametrize("count, names", [
+    (3, "tt_050C_1v80, tt_060C_1v80, tt_070C_1v80"),
+    (4, "tt_050C_1v80, tt_060C_1v80, tt_070C_1v80 and 1 more")])
+def test_missing_points_are_named_three_at_most(tmp_path, kit, bench, count, names):
+    many = POINTS + [Point("tt", 50.0 + 10.0 * number, 1.8) for number in range(count)]
+    parts = digest_parts(kit, bench, many, VERSION)
+    path = tmp_path / "index.json"
+    write(path, render(LABEL, f"{COMMAND} {LABEL}", parts, VERSION, many, cells()))
+    refused(path, parts, f"'largest_slew' misses the points {names} of 'points'")
 
 
 def test_read_leaves_input_alone(tmp_path, parts):

@@ -463,3 +463,40 @@ def test_arc_tables_fail_on_a_missing_run(runs):
     del runs.results[(OTHER, arc, 0, SLEWS[-1], LOADS[1])]
     with pytest.raises(KeyError):
         runs.arc_tables(OTHER, arc)
+
+
+# ----------------------------------------------------------------------------
+# Covers of a committed index
+# ----------------------------------------------------------------------------
+
+def test_stored_covers_become_the_states_of_every_entry(runs):
+    runs, arc = runs
+    labels = [item.state.label() for item in arc.states]
+    runs.carry(arc, "rise", [4])
+    runs.take_covers(OTHER, arc, {"rise": [labels[4], labels[1]], "fall": [labels[7]]})
+    assert runs.states(OTHER, arc, *OFF_PROBE, "rise") == (1, 4)
+    assert runs.states(OTHER, arc, *OFF_PROBE, "fall") == (7,)
+    assert runs.own_covers == {}
+
+
+@pytest.mark.parametrize("timing_type, edge, serving", [
+    ("three_state_enable", "rise", "A=1"), ("three_state_enable", "fall", "A=0"),
+    ("three_state_disable", "rise", "A=0"), ("three_state_disable", "fall", "A=1")])
+def test_stored_cover_of_a_three_state_arc_takes_the_states_of_its_edge(timing_type, edge, serving):
+    from dovet.characterise.arcs import cell_arcs
+    from dovet.characterise.flow import IndexSettings
+    from dovet.kits import get_kit
+    from dovet.characterise.runs import StateRuns
+
+    kit = get_kit("sky130_fd_sc_hd")
+    cell = kit.cell("sky130_fd_sc_hd__ebufn_2")
+    arc = next(arc for arc in cell_arcs(cell) if arc.timing_type == timing_type)
+    runs = StateRuns(kit, cell, IndexSettings(), runner=None)
+    other = "A=0" if serving == "A=1" else "A=1"
+    cover = {edge: [serving], ("fall" if edge == "rise" else "rise"): [other]}
+    runs.take_covers(OTHER, arc, cover)
+    assert runs.covers[(OTHER, arc, edge)] == (arc.states.index(next(item for item in arc.states
+                                                                     if item.state.label() == serving)),)
+    with pytest.raises(CharacterisationError, match=rf"the {edge} output's cover at tt_100C_1v80 in the index names "
+                                                    rf"states \['{other}'\], which do not move that output"):
+        runs.take_covers(OTHER, arc, {**cover, edge: [other]})

@@ -544,9 +544,13 @@ class WindowIndex:
 
     def __init__(self):
         self.sloped = None
+        self.taken = None
 
     def use_capacitance(self, stored):
         pass
+
+    def use_largest_slews(self, stored, points):
+        self.taken = list(points)
 
     def set_axes(self):
         pass
@@ -558,10 +562,12 @@ class WindowIndex:
         self.sloped = list(points)
 
 
-@pytest.mark.parametrize("flop", [True, False])
-def test_flip_flop_sample_sizes_its_windows_at_every_point(flop):
+@pytest.mark.parametrize("flop, held", [(True, False), (True, True), (False, False)],
+                         ids=["flop", "flop on a stored index", "other cell"])
+def test_flip_flop_sample_sizes_its_windows_at_every_point(flop, held):
     # the data lead of a flip-flop run is its window, so its sample points take
-    # windows from their own slopes; other cells keep the first guess
+    # windows from their own slopes; other cells keep the first guess. A point
+    # whose largest slew the index holds takes it from there with no run.
     from collections import namedtuple
     from types import SimpleNamespace
 
@@ -576,14 +582,18 @@ def test_flip_flop_sample_sizes_its_windows_at_every_point(flop):
     flow = object.__new__(FlopFlow) if flop else SimpleNamespace()
     flow.state_runs = ListedRuns(delays)
     flow.state_runs.delays_at = lambda point, arc, slew, load, edge: {0: 100e-12}
-    flow.index, flow.stored, flow.nominal = WindowIndex(), {}, nominal
+    stored = sorted(set(points) | {nominal})[::2] if held else []
+    flow.index, flow.nominal = WindowIndex(), nominal
+    flow.stored = {"arcs": {}, "largest_slew": {point.name: 1e-9 for point in stored}}
     if flop:
         flow.refinement_step = SimpleNamespace(missed=[])
+        flow.stored_screen = True
     else:
         flow.missed = []
     flow.arcs, flow.cell = [arc], SimpleNamespace(name="cell")
     sample_runs(flow, built, Direct())
-    assert flow.index.sloped == (sorted(set(points) | {nominal}) if flop else None)
+    assert flow.index.sloped == (sorted((set(points) | {nominal}) - set(stored)) if flop else None)
+    assert flow.index.taken == (stored or None)
 
 
 # ----------------------------------------------------------------------------

@@ -124,7 +124,7 @@ def write_index(bench: Bench, search, flows, parts: dict, path: Path) -> Path:
 
 def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), progress=None,
                 cache_path: Path | None = Path("build/cache/results.sqlite"), target: Path | None = None) -> Path:
-    """Index points, refinement and verdicts of every cell, written as the bench's committed index."""
+    """Index points, refinement, verdicts and covers of every cell, written as the bench's committed index."""
     kit = get_kit(bench.kit, model_library=bench.library)
     kit.check_files()
     search = search_points(bench, kit)
@@ -147,9 +147,11 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     """Every cell at every point of the bench, and one library per point.
 
     The committed index of `index_bench` (the bench itself by default) gives
-    the axes, carried states and verdicts; without one, each cell refines at
-    run time and the index is written under build/index. `after(flow)` runs
-    once a cell's tables are done, on the same workers.
+    the axes, carried states and verdicts, and the covers and largest slew of
+    every point it holds, where nothing is screened; without one, each cell
+    refines and screens at run time and the index is written under
+    build/index. `after(flow)` runs once a cell's tables are done, on the
+    same workers.
     """
     start = time.monotonic()
     own_start = resource.getrusage(resource.RUSAGE_SELF)

@@ -66,12 +66,14 @@ class CellFlow:
     """Characterises one cell at every point of a sweep with one index per arc."""
 
     def __init__(self, kit: Kit, cell: CellInfo, points: list[Point], settings: IndexSettings,
-                 runner, typical_section: str = "tt", options: tuple = (), search_points=None, stored=None):
+                 runner, typical_section: str = "tt", options: tuple = (), search_points=None, stored=None,
+                 stored_screen: bool = True):
         self.kit = kit
         self.cell = cell
         self.points = list(points)
         self.search_points = list(search_points) if search_points is not None else list(points)
         self.stored = stored
+        self.stored_screen = stored_screen      # take the stored covers and largest slews
         self.settings = settings
         header = kit.header
         self.nominal = Point(typical_section, header.nom_temperature, header.nom_voltage)
@@ -140,12 +142,15 @@ class CellFlow:
         return dict(self.state_runs.edge_runs)
 
     def build_index(self) -> None:
-        """Index points over the search points, then refinement there."""
+        """Index points over the search points, refinement there, then the covers of every search point."""
         name = self.cell.name
+        runs = self.state_runs
         log.info("%s: index set-up at %s and %d points", name, self.nominal.label(), len(self.search_points))
         self.index.run()
-        log.info("%s: refinement at %s", name, " and ".join(point.name for point in self.state_runs.index_points))
+        log.info("%s: refinement at %s", name, " and ".join(point.name for point in runs.index_points))
         self.refinement_step.run()
+        log.info("%s: covering states at %d search points", name, len(self.search_points))
+        runs.screen([point for point in self.search_points if point not in runs.screened], self.arcs)
 
     def take_verdicts(self) -> None:
         """Arcs that the committed index leaves out, each with the text of its miss."""
@@ -158,10 +163,47 @@ class CellFlow:
             if verdict["left_out"]:
                 self.refinement_step.missed.append((arc.name, verdict["text"]))
 
+    def held_points(self) -> set:
+        """Names of the points whose covers and largest slew the stored index gives this flow."""
+        if self.stored is None or not self.stored_screen:
+            return set()
+        names = set(self.stored.get("largest_slew") or {})
+        for entry in self.stored["arcs"].values():
+            names |= set(entry.get("covers") or {})
+        return names
+
+    def set_slopes(self, points) -> None:
+        """Window slope of every point: from the stored largest slew where it is held, from runs elsewhere."""
+        held = self.held_points()
+        taken = [point for point in points if point.name in held]
+        if taken:
+            self.index.use_largest_slews(self.stored, taken)
+        self.index.largest_slews([point for point in points if point.name not in held])
+
+    def take_covers(self) -> None:
+        """Covers of every point that the stored index holds; those points are screened."""
+        runs = self.state_runs
+        held = self.held_points()
+        for point in self.points:
+            if point.name not in held:
+                continue
+            for arc in self.arcs:
+                covers = self.stored["arcs"][arc.name].get("covers")
+                if not isinstance(covers, dict) or point.name not in covers:
+                    raise CharacterisationError(f"{self.cell.name} arc {arc.name}: the index holds no covers at "
+                                                f"{point.name}")
+                runs.take_covers(point, arc, covers[point.name])
+            runs.screened.add(point)
+
     def use_index(self) -> None:
-        """Axes, carried states and verdicts of a committed index, and the window slope of every point."""
+        """Axes, carried states and verdicts of a committed index, and the covers and window slope of every point.
+
+        A point that the index holds takes its covers and largest slew from
+        it; any other point is screened and runs its largest slews.
+        """
         self.index.use(self.stored)
-        self.index.largest_slews(self.points)
+        self.take_covers()
+        self.set_slopes(self.points)
         for arc in self.arcs:
             record = dict(self.stored["arcs"][arc.name]["refinement"])
             record["worst"] = CellError(**record["worst"])
@@ -172,21 +214,31 @@ class CellFlow:
         """This cell's part of an index file."""
         runs = self.state_runs
         left_out = dict(self.missed)
+        search = sorted(self.search_points, key=lambda point: point.name)
+        unscreened = [point.name for point in search if point not in runs.screened]
+        if unscreened:
+            raise CharacterisationError(f"{self.cell.name}: no covers at the search points {unscreened}")
+
+        def labels(arc, states):
+            return [arc.states[state].state.label() for state in sorted(states)]
+
         arcs = {}
         for arc in self.arcs:
             record = dict(self.refinement[arc])
             record["worst"] = dataclasses.asdict(record["worst"])
             arcs[arc.name] = {
                 "slews": list(runs.slews[arc]), "loads": list(runs.loads[arc]),
-                "carried": {edge: [arc.states[state].state.label() for state in sorted(runs.carried.get((arc, edge),
-                                                                                                       set()))]
-                            for edge in EDGES},
+                "carried": {edge: labels(arc, runs.carried.get((arc, edge), set())) for edge in EDGES},
+                "covers": {point.name: {edge: labels(arc, runs.covers[(point, arc, edge)]) for edge in EDGES}
+                           for point in search},
                 "verdict": {"left_out": arc.name in left_out, "worst": record["arc_worst"],
                             "text": left_out.get(arc.name, "")},
                 "refinement": record}
         return {"index_points": [{"section": point.section, "temperature": point.temperature, "vdd": point.vdd}
                                  for point in runs.index_points],
-                "max_capacitance": dict(self.max_capacitance), "arcs": arcs}
+                "max_capacitance": dict(self.max_capacitance),
+                "largest_slew": {point.name: self.index.largest_slew[point] for point in search},
+                "arcs": arcs}
 
     def slowest_own_point(self) -> Point:
         largest = self.index.largest_slew

@@ -3,6 +3,9 @@
 # Load and slew axes of every arc, and the index points
 # ----------------------------------------------------------------------------
 
+import math
+from numbers import Real
+
 import numpy as np
 
 from dovet.errors import CharacterisationError
@@ -89,10 +92,14 @@ class IndexSetup:
         largest = {}
         for point, arc, state, _, load in items:
             largest[point] = max(largest.get(point, 0.0), runs.worst_slew(point, arc, state, slew, load))
-        for point, value in largest.items():
-            runs.slope[point] = value / min(self.max_capacitance.values())
-        self.largest_slew.update(largest)
+        self.set_largest(largest)
         return largest
+
+    def set_largest(self, largest: dict) -> None:
+        """Largest output slew of each point, and the window slope that it gives."""
+        for point, value in largest.items():
+            self.runs.slope[point] = value / min(self.max_capacitance.values())
+        self.largest_slew.update(largest)
 
     def find_slew_axis(self) -> None:
         """Largest output slew at every point; the extremes are the index points."""
@@ -144,6 +151,22 @@ class IndexSetup:
             raise CharacterisationError(f"{self.cell.name}: the index gives max_capacitance of "
                                         f"{sorted(stored['max_capacitance'])}, the cell has outputs {sorted(outputs)}")
         self.max_capacitance = {pin: float(value) for pin, value in stored["max_capacitance"].items()}
+
+    def use_largest_slews(self, stored: dict, points) -> None:
+        """Largest output slew of each point as a committed index gives it; nothing is run."""
+        held = stored.get("largest_slew")
+        if not isinstance(held, dict):
+            raise CharacterisationError(f"{self.cell.name}: the index holds no largest slews")
+        largest = {}
+        for point in points:
+            if point.name not in held:
+                raise CharacterisationError(f"{self.cell.name}: the index holds no largest slew at {point.name}")
+            value = held[point.name]
+            if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
+                raise CharacterisationError(f"{self.cell.name}: the index gives the largest slew at {point.name} "
+                                            f"as {value!r}, not a positive number of seconds")
+            largest[point] = float(value)
+        self.set_largest(largest)
 
     def use(self, stored: dict) -> None:
         """Axes, index points and carried states of a committed index; nothing is refined."""

@@ -228,7 +228,7 @@ def read(path, parts: dict, config_label: str) -> dict:
 
     cells = data["cells"]
     for cell_name, cell in cells.items():
-        check_cell(cell_name, cell, refuse)
+        check_cell(cell_name, cell, refuse, data["points"])
         cell["index_points"] = stored_points(cell)
     return cells
 
@@ -261,11 +261,25 @@ def check_top(data, refuse) -> None:
         raise refuse("garbled, 'cells' is not an object")
 
 
-def check_cell(cell_name: str, cell, refuse) -> None:
+def check_point_names(what: str, names, points: list, refuse) -> None:
+    """The point names of a cover or largest-slew object are those of the file's 'points'."""
+    def listed(values):
+        values = sorted(values)
+        return ", ".join(values[:3]) + (f" and {len(values) - 3} more" if len(values) > 3 else "")
+
+    missing = set(points) - set(names)
+    if missing:
+        raise refuse(f"garbled, {what} misses the points {listed(missing)} of 'points'")
+    unlisted = set(names) - set(points)
+    if unlisted:
+        raise refuse(f"garbled, {what} names the points {listed(unlisted)}, which 'points' does not list")
+
+
+def check_cell(cell_name: str, cell, refuse, points: list) -> None:
     where = f"cell {cell_name}"
     if not isinstance(cell, dict):
         raise refuse(f"garbled, {where} is not an object")
-    for key, kind in (("index_points", list), ("max_capacitance", dict), ("arcs", dict)):
+    for key, kind in (("index_points", list), ("max_capacitance", dict), ("largest_slew", dict), ("arcs", dict)):
         if key not in cell:
             raise refuse(f"garbled, {where} has no '{key}'")
         if not isinstance(cell[key], kind):
@@ -284,14 +298,20 @@ def check_cell(cell_name: str, cell, refuse) -> None:
         if not is_number(farad) or not farad > 0:
             raise refuse(f"garbled, {where} 'max_capacitance' of {pin} is {farad!r}, not a positive number")
 
+    # largest output slews
+    for name, seconds in cell["largest_slew"].items():
+        if not is_number(seconds) or not math.isfinite(seconds) or not seconds > 0:
+            raise refuse(f"garbled, {where} 'largest_slew' at {name} is {seconds!r}, not a positive number")
+    check_point_names(f"{where} 'largest_slew'", cell["largest_slew"], points, refuse)
+
     for arc_name, arc in cell["arcs"].items():
-        check_arc(f"{where} arc {arc_name}", arc, refuse)
+        check_arc(f"{where} arc {arc_name}", arc, refuse, points)
 
 
-def check_arc(where: str, arc, refuse) -> None:
+def check_arc(where: str, arc, refuse, points: list) -> None:
     if not isinstance(arc, dict):
         raise refuse(f"garbled, {where} is not an object")
-    for key in ("slews", "loads", "carried", "verdict", "refinement"):
+    for key in ("slews", "loads", "carried", "covers", "verdict", "refinement"):
         if key not in arc:
             raise refuse(f"garbled, {where} has no '{key}'")
 
@@ -313,6 +333,23 @@ def check_arc(where: str, arc, refuse) -> None:
         labels = carried.get(sense)
         if not isinstance(labels, list) or not all(isinstance(label, str) for label in labels):
             raise refuse(f"garbled, {where} 'carried' {sense} is not a list of state labels")
+
+    # covers by point
+    covers = arc["covers"]
+    if not isinstance(covers, dict):
+        raise refuse(f"garbled, {where} 'covers' is not an object")
+    for name, cover in covers.items():
+        if not isinstance(cover, dict):
+            raise refuse(f"garbled, {where} 'covers' at {name} is not an object")
+        if set(cover) != {"rise", "fall"}:
+            raise refuse(f"garbled, {where} 'covers' at {name} holds {sorted(cover)}, not rise and fall")
+        for sense in ("rise", "fall"):
+            labels = cover[sense]
+            if not isinstance(labels, list) or not all(isinstance(label, str) for label in labels):
+                raise refuse(f"garbled, {where} 'covers' at {name} {sense} is not a list of state labels")
+            if not labels:
+                raise refuse(f"garbled, {where} 'covers' at {name} {sense} is empty")
+    check_point_names(f"{where} 'covers'", covers, points, refuse)
 
     # verdict
     verdict = arc["verdict"]

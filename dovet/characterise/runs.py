@@ -114,6 +114,7 @@ class StateRuns:
     index points on the 5 by 5 lattice of the first index. Every entry of a
     point then runs, for each output edge, the fewest states that cover those
     screening entries, together with the states of the index points' covers.
+    A point whose covers a committed index holds takes them and runs no screen.
     """
 
     def __init__(self, kit, cell, settings, runner, options: tuple = ()):
@@ -333,6 +334,40 @@ class StateRuns:
     def carry(self, arc: Arc, edge: str, states) -> None:
         """States that join the cover of an arc and output edge at every point."""
         self.carried.setdefault((arc, edge), set()).update(states)
+
+    def take_covers(self, point: Point, arc: Arc, stored) -> None:
+        """States of every entry at a point as a committed index gives them by output edge; nothing is screened.
+
+        Each cover must name states of the arc that move its output edge, and
+        hold the states carried to every point.
+        """
+        where = f"{self.cell.name} arc {arc.name}"
+        if not isinstance(stored, dict):
+            raise CharacterisationError(f"{where}: the index holds no covers at {point.name}")
+        labels = [item.state.label() for item in arc.states]
+        for edge in EDGES:
+            names = stored.get(edge)
+            text = f"{where}: the {edge} output's cover at {point.name} in the index"
+            if names is None:
+                raise CharacterisationError(f"{where}: the index holds no cover of the {edge} output at {point.name}")
+            if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+                raise CharacterisationError(f"{text} is {names!r}, not a list of state labels")
+            if not names:
+                raise CharacterisationError(f"{text} is empty")
+            if len(set(names)) != len(names):
+                raise CharacterisationError(f"{text} names a state twice: {names}")
+            unknown = [name for name in names if name not in labels]
+            if unknown:
+                raise CharacterisationError(f"{text} names states {unknown}, which the arc does not have")
+            states = sorted(labels.index(name) for name in names)
+            serving = set(self.serving_states(arc, edge))
+            idle = [labels[state] for state in states if state not in serving]
+            if idle:
+                raise CharacterisationError(f"{text} names states {idle}, which do not move that output")
+            lacking = [labels[state] for state in sorted(self.carried.get((arc, edge), set()) - set(states))]
+            if lacking:
+                raise CharacterisationError(f"{text} lacks the carried states {lacking}")
+            self.covers[(point, arc, edge)] = tuple(states)
 
     def screen(self, points, arcs) -> None:
         """Every state at the screening entries of each point, then the cover of every entry.

@@ -171,16 +171,19 @@ def compare(reference: Bench, candidate: Bench, jobs: int, runs_root: Path = Pat
             runners[side] = Runner(bench_module.run_folder(runs_root / side), jobs, progress=progress,
                                    cache=caches[side])
 
+        # The stored covers and largest slews are the reference's runs, so the
+        # candidate screens and runs its largest slews in its own configuration.
         def make(side, bench, cell, entry):
             kit = kits[side]
             return flow_type(kit, cell)(kit, cell, list(bench.points), bench.index, runners[side], bench.typical,
-                                        bench.options, search_points=search, stored=entry)
+                                        bench.options, search_points=search, stored=entry,
+                                        stored_screen=side == "reference")
 
         def each(function, flows):
             with ThreadPoolExecutor(max_workers=len(flows)) as pool:
                 return list(pool.map(function, flows))
 
-        # reference: index and screening
+        # reference: index, and the stored covers or its own screen
         reference_flows = [make("reference", reference, kits["reference"].cell(name),
                                 stored[name] if stored else None) for name in cells]
 

@@ -114,7 +114,7 @@ def sample_runs(flow, grid, direct: Direct) -> None:
     # (clock-to-Q 44 % long at -25 C), so its points take their windows from
     # their own slopes, as the libraries do.
     if isinstance(flow, FlopFlow):
-        index.largest_slews(sorted(set(points) | {nominal}))
+        flow.set_slopes(sorted(set(points) | {nominal}))
     runs.simulate([(nominal, arc, state, slew, load) for arc in arcs for state in range(len(arc.states))
                    for slew, load in direct.entries[(flow.cell.name, arc.name)]])
     chosen = {}

@@ -57,9 +57,11 @@ The commands of `dovet` are listed below.
 
 ## 4. Index and side states
 
-Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the axes of every arc, its carried states by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model files and netlist (not their paths), the header values used, the ngspice version string, the deck template and the code that renders, measures, screens and refines, the index settings with the model section and ngspice options, and the list of points. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
+Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the largest output slew of every search point, the axes of every arc, its carried states by output edge, its covering states at every search point by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model files and netlist (not their paths), the header values used, the ngspice version string, the deck template and the code that renders, measures, screens and refines, the index settings with the model section and ngspice options, and the list of points. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
 
 A library writes one timing group per unate arc with no `when`, so each delay table must be that of the slowest sensitising side state. A binate arc (fa_1 A, B and CIN to SUM, mux4_2 S0 and S1 to X) is written as two unate timing groups, one positive and one negative, each with a `when` that holds in exactly its own side states, written as the fewest products of literals (for example `(!B&!CIN) | (B&CIN)` for A to SUM positive). Each half is an arc of its own, named `A to SUM positive` and `A to SUM negative`, with its own index, and a row of the pending list names it with the half after the output (`arc:CELL:A:SUM:positive`). Every table of a half is that of the slowest of its own states. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
+
+`dovet index` screens every search point in this way, and the committed index stores the covering states of every search point, arc and output edge, with the largest output slew of every search point, which sets the point's window slope. `dovet run`, `dovet sweep`, `dovet sweep --ci-sample` (its flip-flop window slopes) and `dovet signoff-full` take both from the file at every point that it holds, run only the stored states at every entry there, and run no screening run and no largest-slew run there. A stored state that the arc does not have or that does not move the output edge, a cover that is empty or lacks a carried state, and a point or output edge without a cover are refused. A point that the file does not hold (a point of `--steps paper` off the default lines), a configuration without a committed index and the candidate of a comparison screen at run time and run their largest slews. A configuration without a committed index screens every search point, so that the file it writes under `build/index` is the one `dovet index` writes.
 
 A state that is slower than the cover only between the screening entries of a point is never run there, so its table is written low without an error. No screen can see such a state, and only signoff's items between grid points judge such an entry. `tests/test_refinement.py` holds three such cases as listed misses (row `dovet:between_lattice`).
 
@@ -163,7 +165,7 @@ The enable delay runs from the TE_B threshold crossing to Z's output threshold c
 
 ## 10. Configuration comparison
 
-`dovet compare REFERENCE CANDIDATE` characterises two bench configurations of one kit and pairs every entry of their delay and transition tables by cell, arc, table, slew, load and (T, V) point. Both run on the reference's index (its committed index, checked against the reference's digest alone, or the one that it refines at run time), so every entry means the same slew and load on both sides, and a candidate point pairs with the reference point of the same temperature and supply whatever its model section. At every point pair and output edge both configurations run the union of their own covering states, so that a state that is slowest in one configuration alone does not turn into a shift. The reference reads the cache. `--no-cache` simulates every deck of the candidate again.
+`dovet compare REFERENCE CANDIDATE` characterises two bench configurations of one kit and pairs every entry of their delay and transition tables by cell, arc, table, slew, load and (T, V) point. Both run on the reference's index (its committed index, checked against the reference's digest alone, or the one that it refines at run time), so every entry means the same slew and load on both sides, and a candidate point pairs with the reference point of the same temperature and supply whatever its model section. At every point pair and output edge both configurations run the union of their own covering states, so that a state that is slowest in one configuration alone does not turn into a shift. The reference takes its covering states from its committed index at the points that the file holds, and the candidate screens every point in its own configuration. The reference reads the cache. `--no-cache` simulates every deck of the candidate again.
 
 The shift of an entry is (candidate - reference) / |reference|, so a delay that is negative (a slow input ramp into a small load) keeps the sign of the difference. An arc is flagged when any of its entries moves by more than 5 % of the reference and more than 2 ps, that is, by more than the larger of the two. The worst entry of an arc is the one whose difference is the largest multiple of that limit, because a delay near zero shifts by thousands of percent for a few picoseconds. The command prints a text histogram of the worst shift of every arc, the worst entry of each arc with its table, and the flagged arcs by name, and writes the same under `--output` (default `build/compare`) as `compare.txt`, `compare.json` (with the worst entry of every table) and `compare.png`. It exits with status 1 when an arc is flagged, 0 when none is and 2 on an error. The internal power tables, pin capacitances, leakage and the setup and hold tables are not compared.
 
