@@ -12,6 +12,10 @@ class KitError(DovetError):
     """A kit is unknown, or one of its files is missing or garbled."""
 
 
+class DigestError(DovetError):
+    """A package file that the index digest or the cache key takes is missing or cannot be read."""
+
+
 class ConfigError(DovetError):
     """A bench configuration cannot be read."""
 

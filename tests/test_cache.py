@@ -150,6 +150,9 @@ class BareKit:
     def osdi_modules(self):
         return self.modules
 
+    def init_files(self):
+        return []
+
 
 SPINIT = """* init
 alias exit quit

@@ -5,6 +5,7 @@
 
 import dataclasses
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,6 +14,7 @@ from analytic import FormulaRunner
 from dovet.characterise import bench as bench_module
 from dovet import config
 from dovet.characterise import index_file
+from dovet.characterise.flipflop import flow_type
 from dovet.characterise.flow import CellFlow, IndexSettings
 from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
@@ -172,6 +174,13 @@ def test_index_of_another_first_index_fails(tmp_path):
         again.run()
 
 
+def test_index_entry_holds_the_states_of_every_arc(tmp_path):
+    flow, _, _ = refined()
+    stored = stored_entry(flow, tmp_path)
+    for arc in flow.arcs:
+        assert stored["arcs"][arc.name]["states"] == [state.state.label() for state in arc.states]
+
+
 def test_index_points_are_found_over_the_search_points():
     # the library points hold neither extreme, the search points both
     flow, _, _ = refined(points=[OTHER], search=INDEX_POINTS + [OTHER])
@@ -221,6 +230,97 @@ def test_committed_index_of_a_changed_bench_is_refused(change):
         bench = dataclasses.replace(bench, options=(".options reltol=1e-4",))
     with pytest.raises(index_file.IndexFileError, match="out of date, settings differ; run `dovet index`"):
         bench_module.committed_index(bench, KIT)
+
+
+BENCH_TEXT = (Path(__file__).parent / "cases" / "index_inv.toml").read_text()
+
+
+def bench_of(tmp_path, cell: str):
+    path = tmp_path / "bench.toml"
+    path.write_text(BENCH_TEXT.replace("sky130_fd_sc_hd__inv_1", cell))
+    return config.load(str(path))
+
+
+def arc_entry(arc) -> dict:
+    return {"slews": [5e-12, 1e-10], "loads": [5e-16, 4e-15], "states": [state.state.label() for state in arc.states],
+            "carried": {"rise": [], "fall": []}, "verdict": {"left_out": False, "worst": 0.5, "text": ""},
+            "refinement": {}}
+
+
+def committed_with_states(bench, change=None) -> Path:
+    """The bench's committed index, current but for its axes, with the states of the cell's arcs."""
+    name = bench.cells[0]
+    cell = KIT.cell(name)
+    arcs = flow_type(KIT, cell).arcs_of(KIT, cell)
+    entry = {"index_points": [{"section": "tt", "temperature": 25.0, "vdd": 1.8}],
+             "max_capacitance": {pin.name: 1e-13 for pin in cell.outputs},
+             "arcs": {arc.name: arc_entry(arc) for arc in arcs}}
+    if change:
+        change(entry["arcs"])
+    _, parts = bench_module.committed_index(bench, KIT)
+    path = index_file.locate(bench.source)
+    label = bench_module.config_label(bench)
+    index_file.write(path, index_file.render(label, index_file.command_text(label), parts, "ngspice-45",
+                                             bench_module.search_points(bench, KIT), {name: entry}))
+    return path
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__a22oi_1", "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__dfxtp_1"])
+def test_committed_index_with_the_states_of_the_cell_is_read(tmp_path, cell):
+    bench = bench_of(tmp_path, cell)
+    committed_with_states(bench)
+    cells, _ = bench_module.committed_index(bench, KIT)
+    assert list(cells) == [cell]
+
+
+def refused_states(bench, change) -> str:
+    path = committed_with_states(bench, change)
+    with pytest.raises(index_file.IndexFileError) as caught:
+        bench_module.committed_index(bench, KIT)
+    message = str(caught.value)
+    assert f"index {path}:" in message and f"run `dovet index {bench.source}` to make it again" in message
+    return message
+
+
+def test_arc_that_gained_a_state_is_refused(tmp_path):
+    def drop(arcs):
+        arcs["A1 to Y"]["states"].pop()
+
+    message = refused_states(bench_of(tmp_path, A22OI.name), drop)
+    assert "cell sky130_fd_sc_hd__a22oi_1 arc A1 to Y has states ['A2=1 B1=0 B2=0', 'A2=1 B1=0 B2=1', " in message
+    assert "gained ['A2=1 B1=1 B2=0']" in message and "lost" not in message
+
+
+def test_arc_that_lost_a_state_is_refused(tmp_path):
+    def add(arcs):
+        arcs["B2 to Y"]["states"].append("A1=1 A2=1 B1=1")
+
+    message = refused_states(bench_of(tmp_path, A22OI.name), add)
+    assert "arc B2 to Y" in message and "lost ['A1=1 A2=1 B1=1']" in message and "gained" not in message
+
+
+def test_arc_whose_states_changed_order_is_refused(tmp_path):
+    def turn(arcs):
+        arcs["A1 to Y"]["states"].reverse()
+
+    message = refused_states(bench_of(tmp_path, A22OI.name), turn)
+    assert "arc A1 to Y" in message and "the same labels in another order or count" in message
+
+
+def test_flip_flop_clock_arc_with_a_state_is_refused(tmp_path):
+    def add(arcs):
+        arcs["CLK to Q"]["states"].append("D=1")
+
+    message = refused_states(bench_of(tmp_path, "sky130_fd_sc_hd__dfxtp_1"), add)
+    assert "cell sky130_fd_sc_hd__dfxtp_1 arc CLK to Q has states ['-'], the index holds ['-', 'D=1']" in message
+
+
+def test_index_with_an_arc_the_cell_lacks_is_refused(tmp_path):
+    def add(arcs):
+        arcs["C1 to Y"] = dict(arcs["A1 to Y"])
+
+    message = refused_states(bench_of(tmp_path, A22OI.name), add)
+    assert "cell sky130_fd_sc_hd__a22oi_1 has arcs" in message and "'C1 to Y'" in message
 
 
 def test_committed_index_of_the_default_bench_is_current():

@@ -59,7 +59,7 @@ def fake_kit(folder: Path, header):
     return types.SimpleNamespace(name="fake_kit", header=header,
                                  input_files=lambda: [folder / "models.lib", folder / "cells.spice"],
                                  read_as_library=lambda path: path == folder / "models.lib",
-                                 osdi_modules=lambda: [])
+                                 osdi_modules=lambda: [], init_files=lambda: [])
 
 
 @pytest.fixture
@@ -68,7 +68,7 @@ def kit(tmp_path, header):
 
 
 def arc(**verdict) -> dict:
-    return {"slews": [5e-12, 2e-11, 1e-10], "loads": [5e-16, 4e-15],
+    return {"slews": [5e-12, 2e-11, 1e-10], "loads": [5e-16, 4e-15], "states": ["B1=0 B2=1", "B1=1 B2=0"],
             "carried": {"rise": ["B1=0 B2=1"], "fall": []},
             "verdict": {"left_out": False, "worst": 0.83, "text": "", **verdict},
             "refinement": {"passes": 2, "added": {"slews": [1e-11]}}}
@@ -250,6 +250,21 @@ def test_negative_load_refused(tmp_path, parts):
     refused(edited(written(tmp_path / "index.json", parts), change), parts, "'loads' holds a value that is not positive")
 
 
+@pytest.mark.parametrize("states", ["B1=0 B2=1", [1, 2], ["B1=0 B2=1", None], [], {"rise": ["B1=0 B2=1"]}],
+                         ids=["text", "numbers", "null label", "empty", "object"])
+def test_garbled_states_refused(tmp_path, parts, states):
+    def change(data):
+        data["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"]["A to Y"]["states"] = states
+    refused(edited(written(tmp_path / "index.json", parts), change), parts,
+            "cell sky130_fd_sc_hd__inv_1 arc A to Y 'states' is not a list of state labels")
+
+
+def test_missing_states_refused(tmp_path, parts):
+    def change(data):
+        del data["cells"]["sky130_fd_sc_hd__inv_1"]["arcs"]["A to Y"]["states"]
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, "arc A to Y has no 'states'")
+
+
 def test_left_out_without_text_refused(tmp_path, parts):
     content = cells()
     content["sky130_fd_sc_hd__inv_1"]["arcs"]["A to Y"] = arc(left_out=True, worst=2.0, text="")
@@ -295,6 +310,63 @@ def test_include_cycle_ends(tmp_path):
     (tmp_path / "a.spice").write_text(".include b.spice\n")
     (tmp_path / "b.spice").write_text(".include a.spice\n")
     assert len(content_digest(tmp_path / "a.spice")) == 64
+
+
+@pytest.mark.parametrize("digest", [content_digest, file_digest], ids=["index", "cache"])
+def test_include_loop_through_a_parent_folder_ends(tmp_path, digest):
+    # each pass writes a longer path, x/../x/a.spice and on, to the same file in the same folder
+    (tmp_path / "x").mkdir()
+    (tmp_path / "x" / "a.spice").write_text('.include "../x/a.spice"\n')
+    assert len(digest(tmp_path / "x" / "a.spice")) == 64
+
+
+def linked_twice(root: Path) -> Path:
+    """A top file that includes one body through links in two folders, each beside its own params.spice."""
+    (root / "shared").mkdir()
+    (root / "shared" / "body.spice").write_text('.include "params.spice"\n')
+    for name, value in (("one", 1), ("two", 2)):
+        (root / name).mkdir()
+        (root / name / "body.spice").symlink_to(root / "shared" / "body.spice")
+        (root / name / "params.spice").write_text(f".param value{name}={value}\n")
+    (root / "top.spice").write_text('.include "one/body.spice"\n.include "two/body.spice"\n')
+    return root / "top.spice"
+
+
+@pytest.mark.parametrize("digest", [content_digest, file_digest], ids=["index", "cache"])
+def test_second_link_to_one_file_is_hashed_with_its_own_neighbour(tmp_path, digest):
+    top = linked_twice(tmp_path)
+    before = digest(top)
+    (tmp_path / "two" / "params.spice").write_text(".param valuetwo=3\n")
+    assert digest(top) != before
+
+
+def searched_first(root: Path) -> Path:
+    """A top file that reads two/body.spice, then three/body.spice, which includes x.spice; both folders hold one."""
+    for name, value in (("two", 2), ("three", 3)):
+        (root / name).mkdir()
+        (root / name / "x.spice").write_text(f".param which={value}\n")
+    (root / "two" / "body.spice").write_text("* reads nothing\n")
+    (root / "three" / "body.spice").write_text('.include "x.spice"\n')
+    (root / "top.spice").write_text('.include "two/body.spice"\n.include "three/body.spice"\n')
+    return root / "top.spice"
+
+
+def test_ngspice_looks_in_the_folders_it_has_read_first(tmp_path):
+    # ngspice 45 adds the folder of every file it reads to sourcepath and
+    # tries those folders before the including file's own
+    top = searched_first(tmp_path)
+    assert which_value(tmp_path, f'.include "{top}"\n.param value={{which}}') == "2.000000e+00"
+
+
+@pytest.mark.xfail(strict=True, reason="both digests take a relative include from the including file's folder, "
+                                       "but ngspice 45 tries the folders on sourcepath first, so two/x.spice, "
+                                       "which it reads, is in neither digest")
+@pytest.mark.parametrize("digest", [content_digest, file_digest], ids=["index", "cache"])
+def test_file_found_through_sourcepath_enters_the_digest(tmp_path, digest):
+    top = searched_first(tmp_path)
+    before = digest(top)
+    (tmp_path / "two" / "x.spice").write_text(".param which=4\n")
+    assert digest(top) != before
 
 
 def test_included_content_counts(tmp_path):

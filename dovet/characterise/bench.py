@@ -110,6 +110,11 @@ def committed_index(bench: Bench, kit) -> tuple[dict | None, dict]:
     if missing:
         raise index_file.IndexFileError(f"{path} holds no index of {', '.join(missing)}; run "
                                         f"`{index_file.command_text(config_label(bench))}`")
+
+    # side states of every arc, before any run
+    for name in bench.all_cells:
+        cell = kit.cell(name)
+        index_file.check_states(path, config_label(bench), name, flow_type(kit, cell).arcs_of(kit, cell), cells[name])
     log.info("committed index %s", path)
     return cells, parts
 

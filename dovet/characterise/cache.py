@@ -9,11 +9,13 @@ import json
 import os
 import re
 import sqlite3
+import sys
 import threading
+from importlib import resources
 from pathlib import Path
 
-from dovet.characterise.decks import Harness, templates_digest
-from dovet.errors import KitError
+from dovet.characterise.decks import TEMPLATES, Harness
+from dovet.errors import DigestError, KitError
 from dovet.characterise.sequential import ClockedRequest
 from dovet.characterise.worker import Edges, LeakageRequest, SwitchRequest
 
@@ -38,6 +40,12 @@ def included_files(path: Path, data: str, through_library: bool) -> list[tuple[i
     link's includes come from the target's folder, but a file named by
     `.include` at the path as written, so its includes come from the link's
     folder. The reading (True for `.lib`) travels with each path.
+
+    ngspice 45 also adds the folder of every file it reads to sourcepath and
+    tries a relative name there before the including file's folder. That
+    search is not followed, so a name that two such folders both hold can be
+    read from another folder than the one hashed (a listed miss in
+    tests/test_index_file.py).
     """
     folder = (path.resolve() if through_library else path).parent
     found = []
@@ -52,16 +60,31 @@ def included_files(path: Path, data: str, through_library: bool) -> list[tuple[i
     return found
 
 
+def reading_key(path: Path, through_library: bool) -> tuple[Path, bool]:
+    """The file as both digests follow it, which guards their repeats.
+
+    A `.lib` file is keyed by its real path, because its includes come from
+    the target's folder. An `.include` file is keyed by its path as written,
+    with only its folder resolved, so two links to one file in two folders
+    are hashed apart, each with its own neighbours. Resolving the folder
+    keeps the keys finite, so an include loop ends.
+    """
+    path = Path(path)
+    if through_library:
+        return path.resolve(), True
+    return path.parent.resolve() / path.name, False
+
+
 def file_digest(path: Path, seen: set | None = None, through_library: bool = False) -> str:
     """Content hash of a SPICE file and, recursively, of every file it reads."""
     seen = set() if seen is None else seen
     path = Path(path)
-    real = path.resolve()
-    hasher = hashlib.sha256(str(real).encode())
-    if (real, through_library) in seen:
+    key = reading_key(path, through_library)
+    hasher = hashlib.sha256(str(key[0]).encode())
+    if key in seen:
         return hasher.hexdigest()
-    seen.add((real, through_library))
-    data = real.read_bytes()
+    seen.add(key)
+    data = path.resolve().read_bytes()
     hasher.update(data)
     for number, included, library in included_files(path, data.decode(errors="replace"), through_library):
         if not included.is_file():
@@ -196,15 +219,82 @@ def init_files(libngspice: str, home: str | None = None) -> list[Path]:
     return files + modules
 
 
-def environment_digest(kit, libngspice: str) -> str:
-    """What every key shares: models, netlist, init files and modules, ngspice and the measurement code."""
+# ----------------------------------------------------------------------------
+# Code and kit files of both digests
+# ----------------------------------------------------------------------------
+
+def package_root() -> Path:
+    return Path(str(resources.files("dovet")))
+
+
+def listed(folder: Path, pattern: str) -> list[Path]:
+    if not folder.is_dir():
+        raise DigestError(f"folder {folder} is missing")
+    found = sorted(folder.glob(pattern), key=lambda path: path.name)
+    if not found:
+        raise DigestError(f"folder {folder} holds no {pattern}")
+    return found
+
+
+def imported_modules(package: str) -> set[str]:
+    """Names of the modules of a dovet subpackage that this process has imported."""
+    prefix = f"dovet.{package}."
+    return {name[len(prefix):] for name in sys.modules if name.startswith(prefix) and "." not in name[len(prefix):]}
+
+
+def code_files(kit, package: Path | None = None) -> dict[str, list[Path]]:
+    """Files that the index digest's code part and the cache environment both take, by group.
+
+    modules are dovet/characterise/*.py, kits dovet/kits/*.py and templates
+    dovet/characterise/decks/*.sp, each folder listed and sorted by name.
+    init and osdi are the kit's ngspice init files and OSDI modules, in the
+    kit's order. package is the dovet folder, the imported one by default.
+    """
+    package = Path(package) if package is not None else package_root()
+    files = {"modules":   listed(package / "characterise", "*.py"),
+             "kits":      listed(package / "kits", "*.py"),
+             "templates": listed(package / "characterise" / "decks", "*.sp"),
+             "init":      [Path(path) for path in kit.init_files()],
+             "osdi":      [Path(path) for path in kit.osdi_modules()]}
+
+    # A module that runs but is not listed would leave both digests, so a
+    # module or template that the code names must be a file of the folder.
+    expected = {"modules":   [f"{name}.py" for name in sorted(imported_modules("characterise"))],
+                "kits":      [f"{name}.py" for name in sorted(imported_modules("kits"))],
+                "templates": [f"{name}.sp" for name in TEMPLATES]}
+    for group, names in expected.items():
+        present = {path.name for path in files[group]}
+        missing = [name for name in names if name not in present]
+        if missing:
+            folder = files[group][0].parent
+            raise DigestError(f"{folder} has no {', '.join(missing)}, which the bench reads")
+    return files
+
+
+def code_digest(kit, package: Path | None = None) -> str:
+    """Hash of the contents of code_files, group by group; no path enters it."""
+    hasher = hashlib.sha256()
+    for group, paths in code_files(kit, package).items():
+        part = hashlib.sha256()
+        for path in paths:
+            try:
+                data = path.read_bytes()
+            except OSError as error:
+                kind = KitError if group in ("init", "osdi") else DigestError
+                raise kind(f"{group} file {path} cannot be read: {error}") from None
+            part.update(hashlib.sha256(data).digest())
+        hasher.update(part.digest())
+    return hasher.hexdigest()
+
+
+def environment_digest(kit, libngspice: str, package: Path | None = None) -> str:
+    """What every key shares: models, netlist, ngspice's init files and modules, ngspice and code_files."""
     hasher = hashlib.sha256()
     for path in kit.input_files():
         hasher.update(file_digest(path, through_library=kit.read_as_library(path)).encode())
-    for path in init_files(libngspice) + list(kit.osdi_modules()):
+    for path in init_files(libngspice):
         hasher.update(str(path).encode())
         hasher.update(Path(path).read_bytes())
     hasher.update(Path(libngspice).resolve().read_bytes())
-    hasher.update(templates_digest().encode())
-    hasher.update(Path(__file__).read_bytes())
+    hasher.update(code_digest(kit, package).encode())
     return hasher.hexdigest()

@@ -28,15 +28,6 @@ def template_text(name: str = TEMPLATE) -> str:
     return resources.files("dovet").joinpath("characterise", "decks", f"{name}.sp").read_text()
 
 
-def templates_digest() -> str:
-    hasher = hashlib.sha256(template_text().encode())
-    for name in TEMPLATES[1:]:
-        hasher.update(template_text(name).encode())
-    for module in ("measure.py", "worker.py", "decks.py", "session.py", "sequential.py"):
-        hasher.update(resources.files("dovet").joinpath("characterise", module).read_bytes())
-    return hasher.hexdigest()
-
-
 def node(pin: str) -> str:
     return pin.lower()
 

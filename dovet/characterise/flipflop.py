@@ -360,10 +360,11 @@ class FlopFlow(CellFlow):
     runs_type = ClockRuns
     fill_type = ClockFill
 
-    def cell_arcs(self) -> list[Arc]:
-        flop = read_flop(self.kit, self.cell)
+    @staticmethod
+    def arcs_of(kit, cell) -> list[Arc]:
+        flop = read_flop(kit, cell)
         if flop is None:
-            raise CharacterisationError(f"{self.cell.name}: no ff group")
+            raise CharacterisationError(f"{cell.name}: no ff group")
         return [clock_arc(flop)]
 
     def constraint_slews(self) -> list:

@@ -86,8 +86,13 @@ class CellFlow:
     runs_type = StateRuns
     fill_type = TableFill
 
+    @staticmethod
+    def arcs_of(kit: Kit, cell: CellInfo) -> list[Arc]:
+        """Arcs of a cell of this flow's kind, found before any run."""
+        return cell_arcs(cell)
+
     def cell_arcs(self) -> list[Arc]:
-        return cell_arcs(self.cell)
+        return self.arcs_of(self.kit, self.cell)
 
     # figures the report reads
     @property
@@ -178,6 +183,7 @@ class CellFlow:
             record["worst"] = dataclasses.asdict(record["worst"])
             arcs[arc.name] = {
                 "slews": list(runs.slews[arc]), "loads": list(runs.loads[arc]),
+                "states": [state.state.label() for state in arc.states],
                 "carried": {edge: [arc.states[state].state.label() for state in sorted(runs.carried.get((arc, edge),
                                                                                                        set()))]
                             for edge in EDGES},

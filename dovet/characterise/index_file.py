@@ -14,19 +14,14 @@ import sys
 from importlib import resources
 from pathlib import Path
 
-from dovet.characterise.cache import included_files
+from dovet.characterise.cache import code_digest, included_files, reading_key
 from dovet.config import EMBEDDED
-from dovet.characterise.decks import template_text
 from dovet.errors import DovetError, KitError
 from dovet.characterise.points import Point
 
 COMMAND       = "dovet index"
 EMBEDDED_STEM = "sky130"
 
-# package modules whose text decides the index
-CODE_MODULES = tuple(f"characterise/{name}.py" for name in (
-    "measure", "worker", "decks", "session", "runs", "refine", "index", "interpolate", "states", "sequential",
-    "flipflop"))
 HEADER_SKIPPED = ("source", "unit_text")
 PART_NAMES = ("models", "header", "ngspice", "code", "settings", "points")
 TOP_KEYS = ("generated", "command", "config", "digest", "parts", "ngspice", "points", "cells")
@@ -55,14 +50,14 @@ def content_digest(path, through_library: bool = False) -> str:
 
 
 def _content_digest(path: Path, seen: set, through_library: bool) -> str:
-    # resolved paths only guard repeats; they never enter the hash
-    seen.add((path.resolve(), through_library))
+    # reading keys only guard repeats; they never enter the hash
+    seen.add(reading_key(path, through_library))
     data = path.read_bytes()
     hasher = hashlib.sha256(data)
     for number, included, library in included_files(path, data.decode(errors="replace"), through_library):
         if not included.is_file():
             raise KitError(f"{path}:{number}: included file {included} is missing")
-        if (included.resolve(), library) in seen:
+        if reading_key(included, library) in seen:
             continue
         hasher.update(_content_digest(included, seen, library).encode())
     return hasher.hexdigest()
@@ -87,28 +82,16 @@ def ngspice_version() -> str:
     return lines[-1]
 
 
-def digest_parts(kit, bench, points, version: str) -> dict[str, str]:
-    """One digest for each input of the index, in PART_NAMES order."""
-    # models: library, netlist and compiled modules
+def digest_parts(kit, bench, points, version: str, package: Path | None = None) -> dict[str, str]:
+    """One digest for each input of the index, in PART_NAMES order; package is the dovet folder hashed."""
+    # models: library and netlist
     models = hashlib.sha256()
     for path in kit.input_files():
         models.update(content_digest(path, kit.read_as_library(path)).encode())
-    for path in kit.osdi_modules():
-        try:
-            models.update(Path(path).read_bytes())
-        except OSError as error:
-            raise KitError(f"kit module {path} cannot be read: {error}") from None
 
     # header values
     header = {field.name: getattr(kit.header, field.name)
               for field in dataclasses.fields(kit.header) if field.name not in HEADER_SKIPPED}
-
-    # deck template and code
-    code = hashlib.sha256(template_text().encode())
-    code.update(template_text("sequential").encode())
-    package = resources.files("dovet")
-    for module in CODE_MODULES:
-        code.update(package.joinpath(module).read_bytes())
 
     # bench settings
     settings = {"index": dataclasses.asdict(bench.index), "kit": bench.kit,
@@ -117,7 +100,7 @@ def digest_parts(kit, bench, points, version: str) -> dict[str, str]:
     return {"models":   models.hexdigest(),
             "header":   sha256_text(json.dumps(header, sort_keys=True)),
             "ngspice":  sha256_text(version),
-            "code":     code.hexdigest(),
+            "code":     code_digest(kit, package),
             "settings": sha256_text(json.dumps(settings, sort_keys=True)),
             "points":   sha256_text(json.dumps(point_names(points)))}
 
@@ -233,6 +216,28 @@ def read(path, parts: dict, config_label: str) -> dict:
     return cells
 
 
+def check_states(path, config_label: str, cell_name: str, arcs, cell: dict) -> None:
+    """Refuse an index whose arcs or side-state labels differ from those of the cell's arcs."""
+    refuse = Refusal(Path(path), config_label)
+    stored = cell["arcs"]
+    names = [arc.name for arc in arcs]
+    if set(stored) != set(names):
+        raise refuse(f"cell {cell_name} has arcs {sorted(names)}, the index holds {sorted(stored)}")
+    for arc in arcs:
+        labels = [state.state.label() for state in arc.states]
+        held = stored[arc.name]["states"]
+        if labels == held:
+            continue
+        gained = [label for label in labels if label not in held]
+        lost = [label for label in held if label not in labels]
+        if gained or lost:
+            change = ", ".join(text for text in (f"gained {gained}" if gained else "",
+                                                  f"lost {lost}" if lost else "") if text)
+        else:
+            change = "the same labels in another order or count"
+        raise refuse(f"cell {cell_name} arc {arc.name} has states {labels}, the index holds {held} ({change})")
+
+
 def stored_points(cell: dict) -> list[Point]:
     """Index points of a cell's entry, as its file writes them."""
     return [Point(entry["section"], float(entry["temperature"]), float(entry["vdd"]))
@@ -291,7 +296,7 @@ def check_cell(cell_name: str, cell, refuse) -> None:
 def check_arc(where: str, arc, refuse) -> None:
     if not isinstance(arc, dict):
         raise refuse(f"garbled, {where} is not an object")
-    for key in ("slews", "loads", "carried", "verdict", "refinement"):
+    for key in ("slews", "loads", "states", "carried", "verdict", "refinement"):
         if key not in arc:
             raise refuse(f"garbled, {where} has no '{key}'")
 
@@ -304,6 +309,11 @@ def check_arc(where: str, arc, refuse) -> None:
             raise refuse(f"garbled, {where} '{key}' holds a value that is not positive")
         if not all(low < high for low, high in zip(axis, axis[1:])):
             raise refuse(f"garbled, {where} '{key}' is not strictly increasing")
+
+    # side states, in arc order
+    states = arc["states"]
+    if not isinstance(states, list) or not states or not all(isinstance(label, str) for label in states):
+        raise refuse(f"garbled, {where} 'states' is not a list of state labels")
 
     # carried states
     carried = arc["carried"]

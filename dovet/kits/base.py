@@ -293,6 +293,10 @@ class Kit:
         """Compiled Verilog-A models that the kit loads besides ngspice's own init file."""
         return []
 
+    def init_files(self) -> list[Path]:
+        """ngspice init files of the kit, such as a .spiceinit, whose content its runs depend on."""
+        return []
+
     def check_files(self) -> None:
         for path in [self.model_library, self.netlist, self.header_liberty]:
             if not path.is_file():

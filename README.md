@@ -57,7 +57,7 @@ The commands of `dovet` are listed below.
 
 ## 4. Index and side states
 
-Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the axes of every arc, its carried states by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model files and netlist (not their paths), the header values used, the ngspice version string, the deck template and the code that renders, measures, screens and refines, the index settings with the model section and ngspice options, and the list of points. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
+Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the axes of every arc, the labels of its side states in arc order, its carried states by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model library and netlist and of every file they include (not their paths), the header values used, the ngspice version string, the code, the index settings with the model section and ngspice options, and the list of points. The code part takes the content of every module of `dovet/characterise` and of `dovet/kits` (the kit adapter), every deck template (`dovet/characterise/decks/*.sp`), the kit's ngspice init files (none for sky130) and its OSDI modules. Each folder is listed and sorted by name, and a folder, module or template that is missing or cannot be read stops the digest with an error. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. Before any run they also refuse a file whose side-state labels of an arc differ from those of the cell's arc, for example an arc that gained a state, with a message that names the cell, the arc and the labels that differ. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
 
 A library writes one timing group per unate arc with no `when`, so each delay table must be that of the slowest sensitising side state. A binate arc (fa_1 A, B and CIN to SUM, mux4_2 S0 and S1 to X) is written as two unate timing groups, one positive and one negative, each with a `when` that holds in exactly its own side states, written as the fewest products of literals (for example `(!B&!CIN) | (B&CIN)` for A to SUM positive). Each half is an arc of its own, named `A to SUM positive` and `A to SUM negative`, with its own index, and a row of the pending list names it with the half after the output (`arc:CELL:A:SUM:positive`). Every table of a half is that of the slowest of its own states. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
 
@@ -118,7 +118,7 @@ signoff run signoff/sky130-sweep.toml
 
 `python -m dovet.sweep.report` writes `reports/sweep.md` from the `sweep.json` of an empty-cache run and of a full-cache rerun, and with `--signoff build/signoff/sky130-sweep/report.json` it adds the sign-off's verdict, the item count of every check and, for each line, the delay item whose table lies furthest below the slowest side state that signoff ran. It fails when a point of the sweep has no delay item or an item stands at a corner that is no point of the sweep.
 
-Results are cached in SQLite under `build/cache`. The key is the SHA-256 of three parts. The first is the environment: the content of every model file that the decks include (followed where ngspice 45 finds it: a file named by `.lib FILE SECTION` at its real path, so a link's includes come from its target's folder, and a file named by `.include` at the path as written), ngspice's init file and the modules it loads, libngspice itself, the deck template and the code that renders the decks and measures the runs. The second is the harness of the cell and model section (models, netlist, options and the fixed deck lines). The third is every value of the request (temperature, supply, ramps, window, side pins, loads, thresholds, edges and samples), but not its context label, which only names the run. The deck is rendered from these parts alone, so equal keys give equal decks. Lookups take 500 keys a query. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
+Results are cached in SQLite under `build/cache`. The key is the SHA-256 of three parts. The first is the environment: the content of every model file that the decks include (followed where ngspice 45 finds it: a file named by `.lib FILE SECTION` at its real path, so a link's includes come from its target's folder, and a file named by `.include` at the path as written), ngspice's init file and the modules it loads, libngspice itself, and the content of the files that the index digest's code part takes (Section 4). Both digests hash a file that is read twice once for each way ngspice names it (the real path for `.lib`, the path as written for `.include`), so two links to one file in two folders are hashed with the neighbours of each. ngspice 45 also adds the folder of every file it reads to sourcepath and looks for a relative name there before the including file's own folder. Neither digest follows that search, which `tests/test_index_file.py` holds as a listed miss. In one ngspice 45 run under strace that read the five sky130 model sections and the cell netlist, every model file opened was one that the digests follow. The second is the harness of the cell and model section (models, netlist, options and the fixed deck lines). The third is every value of the request (temperature, supply, ramps, window, side pins, loads, thresholds, edges and samples), but not its context label, which only names the run. The deck is rendered from these parts alone, so equal keys give equal decks. Lookups take 500 keys a query. Each batch of runs is stored in its own transaction as soon as it finishes, so a sweep that is killed keeps every finished batch and a rerun goes on from there.
 
 ## 7. Reports
 
