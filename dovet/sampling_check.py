@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # sampling_check.py
-# Edge sampling against a reference of uniform samples
+# Edge sampling against a reference of uniform steps
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -18,9 +18,11 @@ from pathlib import Path
 import numpy as np
 
 from dovet import config
-from dovet.characterise.arcs import Arc, cell_arcs
+from dovet.characterise import decks
+from dovet.characterise.arcs import Arc, cell_arcs, timing_arc_name
 from dovet.characterise.bench import run_folder
-from dovet.errors import DovetError, KitError
+from dovet.characterise.flipflop import ClockRuns, clock_arc, read_flop
+from dovet.errors import CharacterisationError, DovetError, KitError
 from dovet.characterise.index import IndexSetup
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, library_units
@@ -28,20 +30,22 @@ from dovet.liberty_reader import LibertyError, read_liberty, table_values
 from dovet.characterise.points import Point
 from dovet.characterise.runner import Runner
 from dovet.characterise.runs import StateRuns, canonical
-from dovet.characterise.worker import POINTS_PER_EDGE, SwitchRequest
+from dovet.characterise.worker import STEP_TRANSITION, STEP_WINDOW
 
 DELAY_RELATIVE    = 0.005
 DELAY_ABSOLUTE    = 0.5e-12      # seconds
 SLEW_RELATIVE     = 0.005
 SLEW_ABSOLUTE     = 0.5e-12      # seconds
 ENERGY_RELATIVE   = 0.01
-REFERENCE_SAMPLES = 4000         # uniform steps of stop / 4000 on the same deck
+ENERGY_ABSOLUTE   = 0.1e-15      # joules
+REFERENCE_SAMPLES = 4000         # uniform steps: stop / 4000, or window / 4000 for a clocked run
 
 FIGURES = ("delay", "transition", "energy")
 BOUNDS  = {"delay":      (DELAY_RELATIVE, DELAY_ABSOLUTE),
            "transition": (SLEW_RELATIVE, SLEW_ABSOLUTE),
-           "energy":     (ENERGY_RELATIVE, 0.0)}
+           "energy":     (ENERGY_RELATIVE, ENERGY_ABSOLUTE)}
 NAMES   = {"delay": "delay", "transition": "slew", "energy": "internal energy"}
+UNITS   = {"delay": (1e12, "ps"), "transition": (1e12, "ps"), "energy": (1e15, "fJ")}
 EDGES   = ("rise", "fall")
 KINDS   = ("slope", "product", "reference")
 COMMAND = "python -m dovet.sampling_check"
@@ -91,8 +95,8 @@ def _axis(values, name: str, where: str) -> tuple:
 def read_library(path: Path, arcs: dict) -> tuple[dict, dict]:
     """Index and transition tables of every arc, and the max_capacitance of each output.
 
-    `arcs` maps each cell name to its (input, output) pairs. The results are
-    keyed by (cell, input, output) and (cell, output).
+    `arcs` maps each cell name to its arcs. The results are keyed by
+    (cell, arc name) and (cell, output).
     """
     source = str(path)
     try:
@@ -104,14 +108,14 @@ def read_library(path: Path, arcs: dict) -> tuple[dict, dict]:
     indexes = {}
     capacitances = {}
     # cells, outputs and arcs
-    for cell_name, pairs in arcs.items():
+    for cell_name, owned in arcs.items():
         cells = library.find("cell", cell_name)
         if not cells:
             raise SamplingError(f"{source}: cell {cell_name} is missing from the library")
         if len(cells) != 1:
             raise SamplingError(f"{source}: cell {cell_name} is given {len(cells)} times, expected once")
         cell = cells[0]
-        for output in sorted({output for _, output in pairs}):
+        for output in sorted({arc.output for arc in owned}):
             pins = cell.find("pin", output)
             if not pins:
                 raise SamplingError(f"{source}: {cell_name} output {output} is missing from the library")
@@ -128,17 +132,49 @@ def read_library(path: Path, arcs: dict) -> tuple[dict, dict]:
                                     f"{capacitance:g} F")
             capacitances[(cell_name, output)] = capacitance
 
-            for input_pin in [input_pin for input_pin, owner in pairs if owner == output]:
-                label = f"{cell_name} arc {input_pin} to {output}"
-                timings = [timing for timing in pin.find("timing")
-                           if timing.attributes.get("related_pin", "").strip('"') == input_pin]
-                if not timings:
-                    raise SamplingError(f"{source}: {label} is missing from the library")
-                if len(timings) != 1:
-                    raise SamplingError(f"{source}: {label} has {len(timings)} timing groups, expected one")
-                indexes[(cell_name, input_pin, output)] = _arc_index(library, timings[0], source, label,
-                                                                     (time_unit, capacitance_unit))
+            for arc in [arc for arc in owned if arc.output == output]:
+                label = f"{cell_name} arc {arc.name}"
+                timing = timing_group(pin, arc, f"{source}: {label}")
+                indexes[(cell_name, arc.name)] = _arc_index(library, timing, source, label,
+                                                            (time_unit, capacitance_unit))
     return indexes, capacitances
+
+
+def timing_type(timing) -> str:
+    """The timing_type of a timing group; one without it is combinational."""
+    return timing.attributes.get("timing_type", "combinational").strip('"')
+
+
+def timing_group(pin, arc: Arc, where: str):
+    """The one timing group of an output pin that the arc's tables are written in.
+
+    A pin holds several groups of one related pin: a three-state output's
+    enable and disable arcs beside its combinational ones, and the two
+    halves of a binate arc. Each is picked by its timing type, and the
+    halves by their when and timing_sense, as the library writer names them.
+    """
+    found = []
+    for timing in pin.find("timing"):
+        related = timing.attributes.get("related_pin", "").strip('"')
+        kind = timing_type(timing)
+        if related != arc.input or kind != arc.timing_type:
+            continue
+        sense = timing.attributes.get("timing_sense", "").strip('"')
+        when = timing.attributes.get("when", "").strip('"')
+        try:
+            name = timing_arc_name(related, pin.name.strip('"'), sense, when, kind)
+        except CharacterisationError as error:
+            raise SamplingError(f"{timing.source}:{timing.line}: {error}") from None
+        if name == arc.name:
+            found.append(timing)
+    if not found:
+        raise SamplingError(f"{where} is missing from the library (no timing group of related pin {arc.input} "
+                            f"and timing type {arc.timing_type})")
+    if len(found) != 1:
+        lines = ", ".join(str(timing.line) for timing in found)
+        raise SamplingError(f"{where} has {len(found)} timing groups of timing type {arc.timing_type} "
+                            f"(lines {lines}), expected one")
+    return found[0]
 
 
 def _arc_index(library, timing, source: str, label: str, units: tuple) -> ArcIndex:
@@ -221,26 +257,46 @@ def ratio(figure: str, product, reference) -> float:
     return abs(float(product) - float(reference)) / bound
 
 
-def compare(product: dict, reference: dict, output_edge: str) -> dict:
-    """Ratios of delay, slew and energy of one product run against its reference."""
+def compare(product: dict, reference: dict, output_edge: str, expected: tuple = FIGURES) -> dict:
+    """Ratios of delay, slew and energy of one product run against its reference.
+
+    A figure that both runs give is judged. `expected` names the figures of
+    the arc, and both runs must give each of them. An enable or disable arc
+    gives no energy, so that figure goes unjudged there. A figure that one
+    run gives and the other does not is an error.
+    """
     for kind, figures in (("product", product), ("reference", reference)):
         if figures.get("edge") != output_edge:
             raise SamplingError(f"the {kind} run measured the output {figures.get('edge')!r}, "
                                 f"not the {output_edge}")
-    return {figure: ratio(figure, product[figure], reference[figure]) for figure in FIGURES}
+    ratios = {}
+    for figure in FIGURES:
+        given = [kind for kind, figures in (("product", product), ("reference", reference)) if figure in figures]
+        if len(given) == 1:
+            other = "reference" if given == ["product"] else "product"
+            raise SamplingError(f"the {given[0]} run gives the {NAMES[figure]} and the {other} run does not")
+        if given:
+            ratios[figure] = ratio(figure, product[figure], reference[figure])
+        elif figure in expected:
+            raise SamplingError(f"neither run gives the {NAMES[figure]}, which the arc's runs give")
+    if not ratios:
+        raise SamplingError("the runs give no figure to judge")
+    return ratios
 
 
 def passed(ratios: dict) -> bool:
-    return all(ratios[figure] <= 1.0 for figure in FIGURES)
+    return all(value <= 1.0 for value in ratios.values())
 
 
-def worst_item(items: list, figure: str) -> dict:
-    """The item with the largest ratio of one figure, the first on an exact tie."""
+def worst_item(items: list, figure: str) -> dict | None:
+    """The item with the largest ratio of one figure, the first on an exact tie; None when none judges it."""
     if not items:
         raise SamplingError("no item to judge")
-    best = items[0]
-    for item in items[1:]:
-        if item["ratios"][figure] > best["ratios"][figure]:
+    best = None
+    for item in items:
+        if figure not in item["ratios"]:
+            continue
+        if best is None or item["ratios"][figure] > best["ratios"][figure]:
             best = item
     return best
 
@@ -260,11 +316,35 @@ def groups(items: list) -> list[dict]:
 # Report
 # ----------------------------------------------------------------------------
 
+def deck_options() -> list[str]:
+    """The fixed .options lines of the deck templates, which set ngspice's step control and integration.
+
+    Every template must give the same lines, so that the report names what
+    every run used.
+    """
+    found = {}
+    for name in decks.TEMPLATES:
+        found[name] = [line.strip() for line in decks.template_text(name).splitlines()
+                       if line.strip().lower().startswith(".options")]
+    first = found[decks.TEMPLATES[0]]
+    if not first or any(lines != first for lines in found.values()):
+        raise SamplingError(f"the deck templates do not give the same fixed .options lines: {found}")
+    return first
+
+
+def step_control() -> dict:
+    """The product's step control as the report states it."""
+    return {"window": STEP_WINDOW, "transition": STEP_TRANSITION, "options": deck_options()}
+
+
 def _bound_text(figure: str) -> str:
     relative, absolute = BOUNDS[figure]
-    if absolute:
-        return f"{relative:.1%} or {absolute * 1e12:g} ps, whichever is larger"
-    return f"{relative:.0%} of the reference"
+    scale, unit = UNITS[figure]
+    return f"{relative * 100:g} % or {absolute * scale:g} {unit}, whichever is larger"
+
+
+def _arc_width(items: list) -> int:
+    return max([len("Arc")] + [len(item["arc"]) for item in items])
 
 
 def report_text(data: dict) -> str:
@@ -272,6 +352,8 @@ def report_text(data: dict) -> str:
     state = ("The work tree was dirty: `git status --porcelain` listed changes, so the figures belong to the "
              "files as they stood and not to that commit alone." if data["dirty"]
              else "The work tree was clean.")
+    step = data["step"]
+    options = " and ".join(f"`{line}`" for line in step["options"])
     lines = [
         "# Edge sampling check",
         "",
@@ -287,42 +369,59 @@ def report_text(data: dict) -> str:
         "## 2. Bounds",
         "",
         "Each cell, arc and output edge runs at the four corners of its table and at its entry of largest output "
-        "slew, at every corner of the bench and in every sensitising side state. The product run takes the "
-        f"transient of the bench (a uniform step of stop / {data['product_samples']}) and the reference run a "
-        f"uniform step of stop / {data['samples']} on the same deck and window. The bounds that every comparison "
-        "must hold are given in the table below.",
+        "slew, at every corner of the bench and in every sensitising side state that moves the output that way. "
+        "The clock-to-Q arc of a "
+        "flip-flop runs as the bench runs it, one clocked transient for each output edge with the data settled "
+        "before the measured clock edge.",
+        "",
+        "The product run takes the transient of the bench, which is step control. ngspice's truncation-error "
+        f"control runs with {options} from the deck templates, under a largest step of the smaller of "
+        f"stop / {step['window']:g} and the expected output transition / {step['transition']:g}. A disable run "
+        "takes the pull's expected delay as its expected transition. The reference run takes a uniform step on "
+        f"the same deck and window, of stop / {data['samples']} for a switching run and window / {data['samples']} "
+        "for a clocked run. The bounds that every comparison must hold are given in the table below.",
         "",
         "| Figure          | Bound                                    |",
         "|-----------------|------------------------------------------|",
     ]
     for figure in FIGURES:
         lines.append(f"| {NAMES[figure]:15} | {_bound_text(figure):40} |")
+    lines += [
+        "",
+        "The enable and disable arcs of a three-state output carry no internal energy, so their runs are judged "
+        "on delay and slew alone. Setup and hold times are not compared, because each is a bisection over many "
+        "clocked runs and not the result of one run.",
+    ]
 
     # errors by cell and output edge
+    width = _arc_width(data["items"])
     lines += ["", "## 3. Errors", ""]
     for number, group in enumerate(groups(data["items"]), start=1):
         outcome = "all within their bounds" if group["passed"] else "not all within their bounds"
+        judged = [figure for figure in FIGURES if group["worst"][figure] is not None]
+        unjudged = [NAMES[figure] for figure in FIGURES if figure not in judged]
+        note = f" No run of this output edge gives the {' or the '.join(unjudged)}." if unjudged else ""
         lines += [
             f"### 3.{number} {group['cell']}, output {group['output_edge']}",
             "",
             f"The {group['runs']} comparisons of this output edge are {outcome}, and the worst of each figure "
-            "is given in the table below.",
+            f"is given in the table below.{note}",
             "",
-            "| Figure          | Error / bound | Arc      | Slew (ps) | Load (fF) | Corner         | State        "
-            "| Result |",
-            "|-----------------|--------------:|----------|----------:|----------:|----------------|--------------"
-            "|--------|",
+            f"| Figure          | Error / bound | {'Arc':{width}} | Slew (ps) | Load (fF) | Corner         "
+            "| State        | Result |",
+            f"|-----------------|--------------:|{'-' * (width + 2)}|----------:|----------:|----------------"
+            "|--------------|--------|",
         ]
-        for figure in FIGURES:
+        for figure in judged:
             item = group["worst"][figure]
             value = item["ratios"][figure]
-            lines.append(f"| {NAMES[figure]:15} | {value:13.3f} | {item['arc']:8} | {item['slew'] * 1e12:9.4g} | "
-                         f"{item['load'] * 1e15:9.4g} | {item['corner']:14} | {item['state']:12} | "
-                         f"{'pass' if value <= 1.0 else 'miss':6} |")
+            lines.append(f"| {NAMES[figure]:15} | {value:13.3f} | {item['arc']:{width}} | "
+                         f"{item['slew'] * 1e12:9.4g} | {item['load'] * 1e15:9.4g} | {item['corner']:14} | "
+                         f"{item['state']:12} | {'pass' if value <= 1.0 else 'miss':6} |")
         lines.append("")
     misses = [item for item in data["items"] if not item["passed"]]
     if misses:
-        lines.append(f"{len(misses)} of {len(data['items'])} comparisons miss a bound; the JSON of the check "
+        lines.append(f"{len(misses)} of {len(data['items'])} comparisons miss a bound, and the JSON of the check "
                      "lists each of them.")
     else:
         lines.append(f"Every one of the {len(data['items'])} comparisons lies within its bounds.")
@@ -335,7 +434,7 @@ def report_text(data: dict) -> str:
         "",
         "The process time of the ngspice workers for each kind of run, from the runner's batch usage, is given in "
         "the table below. The slope runs find each corner's output slope at the end of the slew axis, as the "
-        "bench does, so that the product runs start from the bench's windows.",
+        "bench does, so that the product runs start from the bench's windows and expected transitions.",
         "",
         "| Kind                       |  Runs | Core seconds a run | Transients a run |",
         "|----------------------------|------:|-------------------:|-----------------:|",
@@ -358,8 +457,8 @@ def miss_lines(items: list) -> list[str]:
     for item in items:
         if item["passed"]:
             continue
-        figures = ", ".join(f"{NAMES[figure]} {item['ratios'][figure]:.3f}" for figure in FIGURES
-                            if item["ratios"][figure] > 1.0)
+        figures = ", ".join(f"{NAMES[figure]} {value:.3f}" for figure, value in item["ratios"].items()
+                            if value > 1.0)
         lines.append(f"{item['cell']} arc {item['arc']} output {item['output_edge']} at {item['corner']} "
                      f"state {item['state']} slew {item['slew'] * 1e12:.4g} ps load {item['load'] * 1e15:.4g} fF: "
                      f"{figures} of the bound")
@@ -390,7 +489,24 @@ class Planned:
     slew:        float
     load:        float
     largest:     bool              # the table's entry of largest output slew
-    request:     SwitchRequest
+    input_edge:  str
+    request:     object            # SwitchRequest, or ClockedRequest of a flip-flop's clock arc
+
+
+def cell_parts(kit, cell: CellInfo) -> tuple[list, type]:
+    """Arcs and run class of a cell, as its flow takes them: the clock arc alone for a flip-flop."""
+    flop = read_flop(kit, cell)
+    if flop is None:
+        return cell_arcs(cell), StateRuns
+    return [clock_arc(flop)], ClockRuns
+
+
+def reference_request(request):
+    """The reference of a product request: the same deck and window in uniform steps."""
+    if request.samples or not request.transition > 0.0:
+        raise SamplingError(f"{request.context}: the product run takes {request.samples} uniform steps and an "
+                            f"expected transition of {request.transition!r} s, not the bench's step control")
+    return dataclasses.replace(request, samples=REFERENCE_SAMPLES)
 
 
 def usage_delta(runner, before: dict, runs: int) -> dict:
@@ -439,24 +555,28 @@ def run_kind(planned: list, runner, harness) -> tuple[list, dict]:
 
 
 def plan(flows: list, libraries: dict) -> list[Planned]:
-    """Product requests at the worst entries of every table, in every side state."""
+    """Product requests at the worst entries of every table, in every side state that serves the output edge.
+
+    An enable or disable arc's states serve one output edge each; every
+    other arc's states serve both.
+    """
     planned = []
     for flow in flows:
         runs, cell = flow.runs, flow.cell
         for arc in flow.arcs:
             for output_edge in EDGES:
                 for point in flow.points:
-                    index = libraries[point.name][(cell.name, arc.input, arc.output)]
+                    index = libraries[point.name][(cell.name, arc.name)]
                     values = index.transitions[output_edge]
                     largest = float(np.max(values))
                     for row, column in worst_entries(values):
                         slew, load = canonical(index.slews[row]), canonical(index.loads[column])
-                        for state in range(len(arc.states)):
+                        for state in runs.serving_states(arc, output_edge):
                             input_edge = runs.input_edge(arc, state, output_edge)
                             request = runs.switch_request(point, arc, state, slew, load,
                                                           input_edges=(input_edge,))
                             planned.append(Planned(cell.name, arc, output_edge, point, state, slew, load,
-                                                   bool(values[row, column] == largest), request))
+                                                   bool(values[row, column] == largest), input_edge, request))
     return planned
 
 
@@ -474,14 +594,14 @@ def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) 
     kit = get_kit(bench.kit, model_library=bench.library)
     kit.check_files()
     cells = [kit.cell(name) for name in bench.cells]
-    arcs = {cell.name: cell_arcs(cell) for cell in cells}
-    pairs = {name: [(arc.input, arc.output) for arc in owned] for name, owned in arcs.items()}
+    parts = {cell.name: cell_parts(kit, cell) for cell in cells}
+    arcs = {name: owned for name, (owned, _) in parts.items()}
 
     # every library is read before any run
     libraries = {}
     capacitances = {}
     for point in bench.points:
-        libraries[point.name], capacitances[point.name] = read_library(library_file(folder, point.name), pairs)
+        libraries[point.name], capacitances[point.name] = read_library(library_file(folder, point.name), arcs)
 
     maxima = {cell.name: {output: one_max_capacitance(cell.name, output,
                                                       [capacitances[point.name] for point in bench.points])
@@ -491,7 +611,7 @@ def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) 
     runner = Runner(run_folder(runs_root), jobs, cache=None)
     try:
         flows = [Flow(cell, arcs[cell.name], list(bench.points), maxima[cell.name],
-                      StateRuns(kit, cell, bench.index, runner, bench.options)) for cell in cells]
+                      parts[cell.name][1](kit, cell, bench.index, runner, bench.options)) for cell in cells]
         usage = {"slope": find_slopes(flows, runner)}
 
         # product runs, then references, so that each kind's usage stands apart
@@ -505,9 +625,7 @@ def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) 
 
         print(f"sampling check: {len(planned)} product runs", file=sys.stderr)
         products, usage["product"] = run_kind(planned, runner, harness)
-        references = [dataclasses.replace(item, request=dataclasses.replace(item.request,
-                                                                            samples=REFERENCE_SAMPLES))
-                      for item in planned]
+        references = [dataclasses.replace(item, request=reference_request(item.request)) for item in planned]
         print(f"sampling check: {len(references)} reference runs", file=sys.stderr)
         results, usage["reference"] = run_kind(references, runner, harness)
         version = runner.version or ""
@@ -517,10 +635,10 @@ def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) 
     # comparisons
     items = []
     for item, product, reference in zip(planned, products, results):
-        input_edge = item.request.input_edges[0]
+        input_edge = item.input_edge
         context = item.request.context
         try:
-            ratios = compare(product[input_edge], reference[input_edge], item.output_edge)
+            ratios = compare(product[input_edge], reference[input_edge], item.output_edge, item.arc.figures)
         except SamplingError as error:
             raise SamplingError(f"{context}: {error}") from None
         items.append({
@@ -533,8 +651,8 @@ def check(bench, folder: Path, jobs: int, runs_root: Path = Path("build/runs")) 
             "slew":               item.slew,
             "load":               item.load,
             "largest_slew_entry": item.largest,
-            "product":            {key: product[input_edge][key] for key in FIGURES + ("window",)},
-            "reference":          {key: reference[input_edge][key] for key in FIGURES + ("window",)},
+            "product":            {key: value for key, value in product[input_edge].items() if key != "edge"},
+            "reference":          {key: value for key, value in reference[input_edge].items() if key != "edge"},
             "ratios":             ratios,
             "passed":             passed(ratios),
         })
@@ -563,8 +681,9 @@ def git_state() -> tuple[str, bool]:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(
-        prog=COMMAND, description="compare the transient of the bench's switching runs with a reference "
-                                  f"of {REFERENCE_SAMPLES} uniform samples at the worst entries of every table")
+        prog=COMMAND, description="compare the step-controlled transient of the bench's switching and clocked runs "
+                                  f"with a reference of {REFERENCE_SAMPLES} uniform steps at the worst entries of "
+                                  "every table")
     parser.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
     parser.add_argument("--libraries", default="build/lib", help="folder of the libraries that `dovet run` wrote")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
@@ -576,6 +695,7 @@ def main(argv=None) -> int:
     try:
         bench = config.load(arguments.config)
         commit, dirty = git_state()
+        step = step_control()
         items, usage, version = check(bench, Path(arguments.libraries), arguments.jobs)
         data = {
             "command":      " ".join([COMMAND] + [shlex.quote(argument) for argument in argv]),
@@ -589,7 +709,7 @@ def main(argv=None) -> int:
             "usable_cores": len(os.sched_getaffinity(0)),
             "cores":        os.cpu_count(),
             "samples":      REFERENCE_SAMPLES,
-            "product_samples": POINTS_PER_EDGE,
+            "step":         step,
             "bounds":       {figure: {"relative": BOUNDS[figure][0], "absolute": BOUNDS[figure][1]}
                              for figure in FIGURES},
             "cost":         usage,

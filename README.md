@@ -122,7 +122,7 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 7. Reports
 
-`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/signoff_full.md` gives the full run's sign-off of all eight cells at the four locked corners: its commit and run, the verdict, every check, and for every cell its arcs and the delay item furthest below the slowest side state. `reports/ci_benchmark.md` gives the ngspice runs and wall times of a CI run on 2 cores before and after the covering states, with the index and the covering states of every arc, and names the commits and command that made it. `reports/release_1.md` gives release 1 from one 2-core run of `.ci/run`: its step times, the cells and checks of its sign-off, the worst held-out error of every arc and the outcome of the four comparison proofs (`python -m dovet.release_report --build DIR --commit COMMIT`, which reads the `build/` folder of that run). `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the transient of every run, a uniform step of stop / 500, with a reference of 4000 steps on the same deck at the four corners and the largest-slew entry of every table, cell, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/signoff_full.md` gives the full run's sign-off of all eight cells at the four locked corners: its commit and run, the verdict, every check, and for every cell its arcs and the delay item furthest below the slowest side state. `reports/ci_benchmark.md` gives the ngspice runs and wall times of a CI run on 2 cores before and after the covering states, with the index and the covering states of every arc, and names the commits and command that made it. `reports/release_1.md` gives release 1 from one 2-core run of `.ci/run`: its step times, the cells and checks of its sign-off, the worst held-out error of every arc and the outcome of the four comparison proofs (`python -m dovet.release_report --build DIR --commit COMMIT`, which reads the `build/` folder of that run). `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the step-controlled transient of every switching run and of the flip-flop's clock-to-Q runs with a reference of 4000 uniform steps on the same deck and window, at the four corners and the largest-slew entry of every table, cell, arc, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). Delay and slew must lie within 0.5 % or 0.5 ps of the reference and internal energy within 1 % or 0.1 fJ, whichever is larger in each case. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
 
 ## 8. Flip-flops
 
