@@ -13,10 +13,10 @@ from pathlib import Path
 from dovet.characterise.bench import missed_arcs
 
 BUDGET_MINUTES    = 50
-AIM_RUNS          = 16000
+AIM_RUNS          = 20000
 AIM_CELL_RUNS     = ("sky130_fd_sc_hd__a222oi_1", 12000)
-AIM_STEP_MINUTES  = 10
-AIM_TOTAL_MINUTES = 30
+AIM_STEP_MINUTES  = 9
+AIM_TOTAL_MINUTES = 25
 AIM_CORE_SECONDS  = 0.05
 
 START_KEYS = ("build_before", "cores", "home_entries")

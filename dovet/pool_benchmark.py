@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-AIM_CORE_SECONDS = 0.05
+AIM_CORE_SECONDS = 0.04
 AIM_SHARE        = 0.85
 
 

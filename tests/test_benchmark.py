@@ -61,7 +61,7 @@ def test_run_without_held_out_report_fails(tmp_path):
 # Aims of the run cost, each just inside and just past
 # ----------------------------------------------------------------------------
 
-def run_figures(runs=16000, cell_runs=12000, seconds=600.0, total=1800, core_per_run=0.05) -> dict:
+def run_figures(runs=20000, cell_runs=12000, seconds=540.0, total=1500, core_per_run=0.05) -> dict:
     cells = [{"cell": "sky130_fd_sc_hd__inv_1", "runs": 20000}, {"cell": "sky130_fd_sc_hd__a222oi_1", "runs": cell_runs}]
     return {"runs": runs, "seconds": seconds, "times": {"total": total}, "core_per_run": core_per_run,
             "report": {"cells": cells}}
@@ -69,10 +69,10 @@ def run_figures(runs=16000, cell_runs=12000, seconds=600.0, total=1800, core_per
 
 @pytest.mark.parametrize("changes, failing", [
     ({}, None),
-    ({"runs": 16001}, 0),
+    ({"runs": 20001}, 0),
     ({"cell_runs": 12001}, 1),
-    ({"seconds": 600.5}, 2),
-    ({"total": 1801}, 3),
+    ({"seconds": 540.5}, 2),
+    ({"total": 1501}, 3),
     ({"core_per_run": 0.0501}, 4),
 ])
 def test_aims_just_inside_and_just_past(changes, failing):

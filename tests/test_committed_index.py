@@ -425,10 +425,12 @@ def bench_of(tmp_path, cell: str):
     return config.load(str(path))
 
 
-def arc_entry(arc) -> dict:
-    return {"slews": [5e-12, 1e-10], "loads": [5e-16, 4e-15], "states": [state.state.label() for state in arc.states],
-            "carried": {"rise": [], "fall": []}, "verdict": {"left_out": False, "worst": 0.5, "text": ""},
-            "refinement": {}}
+def arc_entry(arc, points) -> dict:
+    labels = [state.state.label() for state in arc.states]
+    return {"slews": [5e-12, 1e-10], "loads": [5e-16, 4e-15], "states": labels,
+            "carried": {"rise": [], "fall": []},
+            "covers": {point.name: {"rise": labels[:1], "fall": labels[:1]} for point in points},
+            "verdict": {"left_out": False, "worst": 0.5, "text": ""}, "refinement": {}}
 
 
 def committed_with_states(bench, change=None) -> Path:
@@ -436,16 +438,18 @@ def committed_with_states(bench, change=None) -> Path:
     name = bench.cells[0]
     cell = KIT.cell(name)
     arcs = flow_type(KIT, cell).arcs_of(KIT, cell)
+    points = bench_module.search_points(bench, KIT)
     entry = {"index_points": [{"section": "tt", "temperature": 25.0, "vdd": 1.8}],
              "max_capacitance": {pin.name: 1e-13 for pin in cell.outputs},
-             "arcs": {arc.name: arc_entry(arc) for arc in arcs}}
+             "largest_slew": {point.name: 1e-9 for point in points},
+             "arcs": {arc.name: arc_entry(arc, points) for arc in arcs}}
     if change:
         change(entry["arcs"])
     _, parts = bench_module.committed_index(bench, KIT)
     path = index_file.locate(bench.source)
     label = bench_module.config_label(bench)
     index_file.write(path, index_file.render(label, index_file.command_text(label), parts, "ngspice-45",
-                                             bench_module.search_points(bench, KIT), {name: entry}))
+                                             points, {name: entry}))
     return path
 
 
