@@ -42,10 +42,9 @@ RAIL_TOLERANCE  = 1e-3             # a probe ends within this share of the swing
 START_TOLERANCE = 0.10             # Q at its stored rail when the measured clock edge begins
 
 # Both sides run the same deck text and tran command on the same libngspice;
-# the product loads its harness once and alters the values in, and refines a
-# crossing with a cubic where this file interpolates linearly. They differed
-# by 1.1 and 0.6 ppm on the disable delays and 2.6 ppm on the settled
-# clock-to-Q; 1e-4 is a hundredth of the 1.05 % between the 0 to Z and 1 to Z
+# the product loads its harness once and alters the values in. Under the
+# uniform step of f0dae48 they differed by 1.1 and 0.6 ppm on the disable
+# delays and 2.6 ppm on the settled clock-to-Q; 1e-4 is a hundredth of the 1.05 % between the 0 to Z and 1 to Z
 # disable delays, so a swapped edge fails.
 DELAY_TOLERANCE = 1e-4
 
@@ -71,13 +70,39 @@ def tran_command(step: float, stop: float, largest: float) -> str:
 
 
 def crossing(time, wave, level: float, rising: bool, start: float) -> float:
-    """First crossing of a level after start, interpolated linearly."""
+    """First crossing of a level after start, on the Lagrange cubic through the four nearest samples.
+
+    ngspice's step control leaves samples hundreds of picoseconds apart on a
+    slow edge, where a straight line between two of them misplaces a disable
+    crossing by 2 ps. The root is found here by bisection on the cubic, not
+    by the product's polynomial roots.
+    """
     beyond = wave >= level if rising else wave <= level
     hits = np.nonzero(beyond[1:] & ~beyond[:-1] & (time[1:] > start))[0]
     assert len(hits), f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V after {start:.4g} s"
     index = hits[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    low, high = float(time[index]), float(time[index + 1])
+    if index < 1 or index + 2 >= len(time):
+        fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+        return low + fraction * (high - low)
+    nodes = time[index - 1:index + 3]
+    values = wave[index - 1:index + 3] - level
+
+    def cubic(moment):
+        total = 0.0
+        for position, value in enumerate(values):
+            others = [node for number, node in enumerate(nodes) if number != position]
+            total += value * np.prod([(moment - node) / (nodes[position] - node) for node in others])
+        return total
+
+    sign = np.sign(cubic(low))
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if np.sign(cubic(middle)) == sign:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def agrees(value: float, reference: float, tolerance: float = DELAY_TOLERANCE) -> bool:
