@@ -564,3 +564,73 @@ The findings below were made with ``dovet compare`` of the default bench against
      - high
      - ``.ci/run`` on a clean clone of commit 825f116 under ``taskset -c 0,1`` took 37.3 minutes with the four proofs in pytest: characterisation 35,526 runs in 1298.9 s, pytest 433 s (each proof's candidate 3,918 runs), signoff 68 s and the held-out step 418 s. ``reports/release_1.md`` gives the run.
      - ``reports/release_1.md`` and the row ``dovet:ci_budget``.
+
+14. Findings of the review of the fifth change
+==============================================
+
+The findings below come from the review of the plan as changed to covers from the committed index, step control and CI shared by kit. Its findings 39 to 44 are rows 60 to 65, and rows 66 to 70 were found while building the change. They change Sections 4.1, 5, 11.1 and 13 of the plan. The runs named here are the 2-core ``.ci/run`` of f0dae48 and of @AFTER@ on clean clones under ``taskset -c 0,1`` with an empty HOME, ``dovet index`` at 4789a37 on 8 lanes, ``python -m dovet.sampling_check`` at 4789a37 and the pool benchmark of ``reports/pool_benchmark.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - Finding 39: CI screened every state at the probe entries of every locked corner and on the lattice of its index points, although the committed index already fixed what decides the covers. At f0dae48 the CI characterisation ran 35,526 runs for seven cells, 15,667 of them a222oi_1.
+     - measured
+     - ``dovet index`` screens every locked corner and every point of the default sweep (69 search points) and commits the covering states of every point, arc and output edge with the largest output slew of every point. ``dovet run``, ``dovet sweep`` and CI take them there and run no screening run and no largest-slew run. The CI characterisation of @AFTER@ ran @AFTER_RUNS@ runs (a222oi_1 10,376).
+     - ``tests/test_committed_index.py`` (stored covers run alone, counted request by request, a point outside the file screened, a candidate that screens on its own) and ``tests/test_index_file.py`` (garbled covers and largest slews, points missing or extra); ``reports/ci_benchmark.md``.
+   * - 61
+     - Finding 40: sky130 alone took 41.4 minutes of CI's 60 on 2 cores at f0dae48 (test command 1936 s, of which characterisation 1411 s, signoff 80 s, held-out step 469 s).
+     - measured
+     - Committed covers and step control. @AFTER_TOTAL@
+     - ``reports/ci_benchmark.md`` and the row ``dovet:ci_budget``.
+   * - 62
+     - Finding 41: ``DISABLE_MOVE`` changed in a copy of three_state.py gave the same cache digest and index code part, so a warm cache served old disable delays. arcs.py, logic.py and the kit adapter were outside both digests, and an arc that gained a state passed the index check.
+     - high
+     - One listing of files feeds both the index digest's code part and the cache key: every module of ``dovet/characterise`` and ``dovet/kits``, every deck template, the kit's init files and its OSDI modules, found by listing the folders. The index stores the side-state labels of every arc, and a reader refuses an arc whose labels differ before any run.
+     - ``tests/test_digest.py`` (a changed line in a copy of three_state, arcs, logic, worker, measure, runs, sequential, flipflop, the sky130 adapter and the cell template moves both digests, an unchanged copy keeps them, a missing module or template fails) and ``tests/test_committed_index.py`` (an arc that gained, lost or reordered a state is refused with its name).
+   * - 63
+     - Finding 42: the three-kit shares of CI cannot close with the planned samples.
+     - high
+     - The shares of Section 13 stand, and each new kit's sample is cut on its own 2-core benchmark. sky130's share is measured here.
+     - The sg13g2 and ASAP7 parts, which are not built yet (``dovet:sg13g2``, ``dovet:asap7``).
+   * - 64
+     - Finding 43: a sweep that screens its own points overruns its two hours.
+     - high
+     - The committed index holds the covers of every point of the default sweep, so a sweep screens only points that the file does not hold (the held-out points and a paper-step sweep).
+     - ``tests/test_committed_index.py`` (every sweep point is in the file). The eight-cell sweep has not run on this change (row ``dovet:sweep_time``).
+   * - 65
+     - Finding 44: a largest step taken from a disable run's transition (about 5.4 ns at 10 fF) would be hundreds of picoseconds, where 55 ps already missed by 2.3 %.
+     - medium
+     - A disable run takes a third of its expected delay, the pull's time to move Z by 10 % of the swing (0.22 of its time constant), in place of the expected transition.
+     - ``reports/edge_sampling.md``: ebufn_2's disable arc within its bounds at the worst entries of the four locked corners. ``tests/test_inspice_peer.py`` and ``tests/test_three_state_peer.py`` on the disable delay.
+   * - 66
+     - A probe of buf_1 at tt_100C_1v80 (the product's decks in one libngspice session, at the four corners of its table) with ngspice's truncation-error control alone (trtol 7, chgtol 1e-14 C, a largest step of stop / 100) took about 120 samples a run but put A to X rise at 1650 ps and 0.5 fF 17.5 times the delay bound and 56.9 times the slew bound off the reference of 4000 steps, because the default chgtol is larger than the charge of a femtofarad node.
+     - high
+     - Both deck templates set ``.options chgtol=1e-18 trtol=0.5`` ahead of the bench's own options, and the largest step of a run is the smaller of stop / 100 and a third of the expected output transition (the point's output slope times the load, at least 2 fF).
+     - ``python -m dovet.sampling_check`` (``reports/edge_sampling.md``): 23 of 2669 comparisons miss, 22 of them slews at the slowest input ramp (up to 1.70 times the bound, inv_1 at tt_n40C_1v20) and one dfxtp_1 energy (2.02 times), against 172 of 1857 for the uniform step. The misses stand in ``dovet:edge_sampling``.
+   * - 67
+     - A clocked run spans its priming edge, its data edge and its measured clock edge, so a largest step of stop / 100 was about a fifth of Q's transition. A probe of dfxtp_1 at tt_025C_1v80 put CLK to Q rise slew at 5 ps and 142 fF 1.004 times its bound off the reference of 4000 steps a window.
+     - medium
+     - A clocked run takes its largest step from one settling window in place of the stop time.
+     - ``reports/edge_sampling.md``: dfxtp_1's clock-to-Q delay and slew within their bounds at the four locked corners.
+   * - 68
+     - The InSpice peer found a crossing by a straight line between two samples. Under step control the samples of a disable edge lie hundreds of picoseconds apart, and the peer's disable delay came out 2 ps (0.17 %) off the product's on the same deck, past its tolerance of 1e-4.
+     - low
+     - The peer finds a crossing on the Lagrange cubic through the four nearest samples, by bisection, and keeps its tolerance of 1e-4.
+     - ``tests/test_inspice_peer.py``.
+   * - 69
+     - Both digests take a file named by a relative ``.include`` from the folder of the file that includes it, but ngspice 45 first tries every folder it has read a file from, so a file found that way is in neither digest.
+     - medium
+     - None yet. The sky130 decks read no file this way.
+     - ``tests/test_index_file.py`` holds the case as a listed miss, and the row ``dovet:digest_sourcepath`` stands.
+   * - 70
+     - A configuration without a committed index refined at run time and screened only its own points, so the index it wrote under ``build/index`` held no covers of the other search points and could not be committed as it stands.
+     - low
+     - Refinement at run time screens every search point, so the file it writes is complete. A plain ``dovet run`` of a copy of the default bench without its index beside it screens all 69 points.
+     - ``tests/test_index_runs.py`` (the index written at run time equals the one ``dovet index`` writes).

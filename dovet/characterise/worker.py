@@ -126,7 +126,8 @@ def largest_step(stop: float, transition: float) -> float:
     from the output transition expected at the entry and capped by the
     window. The error control itself only works on femtofarad nodes with
     the chgtol and trtol of the deck templates: at the default chgtol of
-    1e-14 C it took 60 ps steps through a 39 ps output edge.
+    1e-14 C and trtol of 7 it put the 38.7 ps output slew of buf_1 (A to X
+    rise, 1650 ps, 0.5 fF, tt 100 C 1.80 V) 74 % long.
     """
     if not (transition > 0.0 and stop > 0.0):
         raise SimulationError(f"a transient needs a positive stop and expected transition, not {stop!r} "

@@ -124,7 +124,7 @@ Results are cached in SQLite under `build/cache`. The key is the SHA-256 of thre
 
 ## 7. Reports
 
-`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/signoff_full.md` gives the full run's sign-off of all eight cells at the four locked corners: its commit and run, the verdict, every check, and for every cell its arcs and the delay item furthest below the slowest side state. `reports/ci_benchmark.md` gives the ngspice runs and wall times of a CI run on 2 cores before and after the covering states, with the index and the covering states of every arc, and names the commits and command that made it. `reports/release_1.md` gives release 1 from one 2-core run of `.ci/run`: its step times, the cells and checks of its sign-off, the worst held-out error of every arc and the outcome of the four comparison proofs (`python -m dovet.release_report --build DIR --commit COMMIT`, which reads the `build/` folder of that run). `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone before and after the state screen per point and output edge. `reports/edge_sampling.md` compares the step-controlled transient of every switching run and of the flip-flop's clock-to-Q runs with a reference of 4000 uniform steps on the same deck and window, at the four corners and the largest-slew entry of every table, cell, arc, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). Delay and slew must lie within 0.5 % or 0.5 ps of the reference and internal energy within 1 % or 0.1 fJ, whichever is larger in each case. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
+`reports/sweep.md` gives the default sweep of the four cells on 8 cores, with an empty and a full cache: runs, wall time, the order chosen for every fit with the leave-one-out figure of each order tried, the coefficients at the centre entry, the residuals and the held-out errors of the chosen order beside those of the paper's form, the sign-off of every sweep library with its time, and the aims, and names the commits and commands that made it. `reports/signoff_full.md` gives the full run's sign-off of all eight cells at the four locked corners: its commit and run, the verdict, every check, and for every cell its arcs and the delay item furthest below the slowest side state. `reports/ci_benchmark.md` gives the ngspice runs and wall times of a CI run on 2 cores before and after the committed covers and step control, with the index and the covering states of every arc, and names the commits and command that made it. `reports/release_1.md` gives release 1 from one 2-core run of `.ci/run`: its step times, the cells and checks of its sign-off, the worst held-out error of every arc and the outcome of the four comparison proofs (`python -m dovet.release_report --build DIR --commit COMMIT`, which reads the `build/` folder of that run). `reports/pool_benchmark.md` gives the core seconds a run and a transient analysis, split into model parse, run set-up and transient analysis, and the share of the cores used, for a222oi_1 alone on 2 lanes before and after step control. `reports/edge_sampling.md` compares the step-controlled transient of every switching run and of the flip-flop's clock-to-Q runs with a reference of 4000 uniform steps on the same deck and window, at the four corners and the largest-slew entry of every table, cell, arc, output edge and side state at the locked corners (`python -m dovet.sampling_check`, after `dovet run`). Delay and slew must lie within 0.5 % or 0.5 ps of the reference and internal energy within 1 % or 0.1 fJ, whichever is larger in each case. `doc/design_review.rst` holds the review findings of the plan and the test or run that covers each.
 
 ## 8. Flip-flops
 
@@ -189,6 +189,6 @@ The model copy links every file of the kit into a temporary folder but the libra
 
 ## 11. Transient step control
 
-Every switching and clocked run takes ngspice's own truncation-error control with `.options chgtol=1e-18 trtol=0.5` in both deck templates, under a largest step set for each run. The default chgtol of 1e-14 C is larger than the charge of a femtofarad node, so at that value the control took 60 ps steps through a 39 ps output edge of buf_1. ngspice 45 holds one largest step for a whole analysis, so it is set from the run itself. The largest step is the smaller of a hundredth of the run's stop time and a third of the output transition expected at the entry, which is the point's output slope (its largest output slew over the smallest maximum load) times the load, and at least 2 fF. A disable run takes a third of its expected delay in place of the transition. A clocked run of a flip-flop spans its priming edge, its data edge and its measured clock edge, so it takes a hundredth of one settling window in place of the stop time. The input ramps are PWL corners, so ngspice places a breakpoint at each, and every crossing is found by the cubic through the four samples nearest to it. The bench's own `.options` lines follow these in the deck, so a configuration that sets trtol or chgtol overrides them.
+Every switching and clocked run takes ngspice's own truncation-error control with `.options chgtol=1e-18 trtol=0.5` in both deck templates, under a largest step set for each run. The default chgtol of 1e-14 C is larger than the charge of a femtofarad node, and at that value (with trtol 7) the control put the 38.7 ps output slew of buf_1 A to X rise at 1650 ps and 0.5 fF, tt_100C_1v80, 74 % long. ngspice 45 holds one largest step for a whole analysis, so it is set from the run itself. The largest step is the smaller of a hundredth of the run's stop time and a third of the output transition expected at the entry, which is the point's output slope (its largest output slew over the smallest maximum load) times the load, and at least 2 fF. A disable run takes a third of its expected delay in place of the transition. A clocked run of a flip-flop spans its priming edge, its data edge and its measured clock edge, so it takes a hundredth of one settling window in place of the stop time. The input ramps are PWL corners, so ngspice places a breakpoint at each, and every crossing is found by the cubic through the four samples nearest to it. The bench's own `.options` lines follow these in the deck, so a configuration that sets trtol or chgtol overrides them.
 
 A step setting is accepted only against a reference of 4000 uniform steps on the same deck and window (`python -m dovet.sampling_check`, Section 7). A reference run is a request with `samples` set, which replaces step control by a uniform step of stop / samples (window / samples for a clocked run). Leakage runs of a flip-flop keep their uniform step of stop / 4000 over a 20 us hold.
