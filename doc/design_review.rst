@@ -568,7 +568,7 @@ The findings below were made with ``dovet compare`` of the default bench against
 14. Findings of the review of the fifth change
 ==============================================
 
-The findings below come from the review of the plan as changed to covers from the committed index, step control and CI shared by kit. Its findings 39 to 44 are rows 60 to 65, and rows 66 to 70 were found while building the change. They change Sections 4.1, 5, 11.1 and 13 of the plan. The runs named here are the 2-core ``.ci/run`` of f0dae48 and of @AFTER@ on clean clones under ``taskset -c 0,1`` with an empty HOME, ``dovet index`` at 4789a37 on 8 lanes, ``python -m dovet.sampling_check`` at 4789a37 and the pool benchmark of ``reports/pool_benchmark.md``.
+The findings below come from the review of the plan as changed to covers from the committed index, step control and CI shared by kit. Its findings 39 to 44 are rows 60 to 65, and rows 66 to 70 were found while building the change. They change Sections 4.1, 5, 11.1 and 13 of the plan. The runs named here are the 2-core ``.ci/run`` of f0dae48 and of 1c77046 on clean clones under ``taskset -c 0,1`` with an empty HOME, ``dovet index`` at 4789a37 on 8 lanes, ``python -m dovet.sampling_check`` at 4789a37 and the pool benchmark of ``reports/pool_benchmark.md``.
 
 .. list-table::
    :header-rows: 1
@@ -582,12 +582,12 @@ The findings below come from the review of the plan as changed to covers from th
    * - 60
      - Finding 39: CI screened every state at the probe entries of every locked corner and on the lattice of its index points, although the committed index already fixed what decides the covers. At f0dae48 the CI characterisation ran 35,526 runs for seven cells, 15,667 of them a222oi_1.
      - measured
-     - ``dovet index`` screens every locked corner and every point of the default sweep (69 search points) and commits the covering states of every point, arc and output edge with the largest output slew of every point. ``dovet run``, ``dovet sweep`` and CI take them there and run no screening run and no largest-slew run. The CI characterisation of @AFTER@ ran @AFTER_RUNS@ runs (a222oi_1 10,376).
+     - ``dovet index`` screens every locked corner and every point of the default sweep (69 search points) and commits the covering states of every point, arc and output edge with the largest output slew of every point. ``dovet run``, ``dovet sweep`` and CI take them there and run no screening run and no largest-slew run. The CI characterisation of 1c77046 ran 28,944 runs (a222oi_1 10,376).
      - ``tests/test_committed_index.py`` (stored covers run alone, counted request by request, a point outside the file screened, a candidate that screens on its own) and ``tests/test_index_file.py`` (garbled covers and largest slews, points missing or extra); ``reports/ci_benchmark.md``.
    * - 61
      - Finding 40: sky130 alone took 41.4 minutes of CI's 60 on 2 cores at f0dae48 (test command 1936 s, of which characterisation 1411 s, signoff 80 s, held-out step 469 s).
      - measured
-     - Committed covers and step control. @AFTER_TOTAL@
+     - Committed covers and step control. ``.ci/run`` of 1c77046 took 30.9 minutes on 2 cores (characterisation 960 s, pytest 445 s, signoff 78 s, held-out step 350 s), past the aim of 25 minutes and sky130's share of 18, so the row stands.
      - ``reports/ci_benchmark.md`` and the row ``dovet:ci_budget``.
    * - 62
      - Finding 41: ``DISABLE_MOVE`` changed in a copy of three_state.py gave the same cache digest and index code part, so a warm cache served old disable delays. arcs.py, logic.py and the kit adapter were outside both digests, and an arc that gained a state passed the index check.

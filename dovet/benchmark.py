@@ -12,7 +12,8 @@ from pathlib import Path
 
 from dovet.characterise.bench import missed_arcs
 
-BUDGET_MINUTES    = 50
+CI_MINUTES        = 60
+KIT_SHARES        = (("sky130", 18), ("sg13g2", 14), ("ASAP7", 14))     # minutes on 2 cores
 AIM_RUNS          = 20000
 AIM_CELL_RUNS     = ("sky130_fd_sc_hd__a222oi_1", 12000)
 AIM_STEP_MINUTES  = 9
@@ -242,16 +243,14 @@ def main(argv=None) -> int:
                                     "in the table below.", "", "| Aim | Figure | Met |", "|---|---|---|"]
     for aim, figure, met in aims(after, cores):
         lines.append(f"| {aim} | {figure} | {'yes' if met else 'no'} |")
-    budget = BUDGET_MINUTES * 60 - after["times"]["total"]
-    room = (f"The later run leaves {budget / 60:.1f} minutes for the configuration comparison proofs, which are not "
-            f"built yet, or {budget * cores / after['core_per_run']:.0f} ngspice runs at its core time per run."
-            if budget >= 0 else
-            f"The later run is {-budget / 60:.1f} minutes over them, so it leaves no time for the configuration "
-            "comparison proofs, which are not built yet.")
+    total = after["times"]["total"] / 60
+    shares = ", ".join(f"{kit} {minutes}" for kit, minutes in KIT_SHARES)
     lines += [
         "",
-        f"CI must end within 60 minutes on 2 cores with 10 minutes to spare, so .ci/run has {BUDGET_MINUTES} minutes. "
-        + room,
+        f"CI's {CI_MINUTES} minutes on 2 cores are shared by kit ({shares} minutes, with up to 5 for the install and "
+        f"the rest as margin). The later run of the sky130 CI took {total:.1f} minutes with its install, "
+        f"{total - KIT_SHARES[0][1]:+.1f} against the sky130 share, and leaves {CI_MINUTES - total:.1f} minutes "
+        "for the other kits.",
     ]
     missed = missed_arcs(after["report"])
     lines.append("")
