@@ -568,7 +568,7 @@ The findings below were made with ``dovet compare`` of the default bench against
 14. Findings of the review of the fifth change
 ==============================================
 
-The findings below come from the review of the plan as changed to covers from the committed index, step control and CI shared by kit. Its findings 39 to 44 are rows 60 to 65, and rows 66 to 70 were found while building the change. They change Sections 4.1, 5, 11.1 and 13 of the plan. The runs named here are the 2-core ``.ci/run`` of f0dae48 and of 1c77046 on clean clones under ``taskset -c 0,1`` with an empty HOME, ``dovet index`` at 4789a37 on 8 lanes, ``python -m dovet.sampling_check`` at 4789a37 and the pool benchmark of ``reports/pool_benchmark.md``.
+The findings below come from the review of the plan as changed to covers from the committed index, step control and CI shared by kit. Its findings 39 to 44 are rows 60 to 65, and rows 66 to 70 were found while building the change. They change Sections 4.1, 5, 11.1 and 13 of the plan. The runs named here are the 2-core ``.ci/run`` of f0dae48 and of 1c77046 on clean clones under ``taskset -c 0,1`` with an empty HOME, ``dovet index`` at 4789a37 on 8 lanes and at ae48858 on 6 lanes, ``python -m dovet.sampling_check`` at 4789a37 and the pool benchmark of ``reports/pool_benchmark.md``.
 
 .. list-table::
    :header-rows: 1
