@@ -195,7 +195,7 @@ class FlopPeer:
         for _ in range(WINDOW_ATTEMPTS):
             times = request.timeline(window)
             deck = self.harness.render(request.stimulus(times, self.harness.cell.inputs))
-            step = largest_step(times.stop, request.transition)
+            step = largest_step(window, request.transition)
             vectors = run_deck(deck, tran_command(step, times.stop, step), ["time", "clk", "q"])
             time, clock, output = vectors["time"], vectors["clk"], vectors["q"]
             if min(abs(output[-1] - rail) for rail in (0.0, VDD)) <= RAIL_TOLERANCE * VDD:

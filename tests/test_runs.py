@@ -500,3 +500,12 @@ def test_stored_cover_of_a_three_state_arc_takes_the_states_of_its_edge(timing_t
     with pytest.raises(CharacterisationError, match=rf"the {edge} output's cover at tt_100C_1v80 in the index names "
                                                     rf"states \['{other}'\], which do not move that output"):
         runs.take_covers(OTHER, arc, {**cover, edge: [other]})
+
+
+@pytest.mark.parametrize("load, expected", [(1.99e-15, 2e-15), (2.01e-15, 2.01e-15), (10e-15, 10e-15)])
+def test_expected_transition_is_the_slope_times_the_load_floored_at_2_ff(runs, load, expected):
+    state_runs, _ = runs
+    state_runs.slope[INDEX] = 2e4
+    assert state_runs.expected_transition(INDEX, load) == pytest.approx(2e4 * expected, rel=1e-12)
+    assert state_runs.window(INDEX, 5e-12, load) == pytest.approx(
+        2e-11 + max(state_runs.ramps(5e-12)) + 6.0 * 2e4 * expected, rel=1e-12)

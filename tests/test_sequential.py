@@ -264,3 +264,13 @@ def test_other_ngspice_error_is_not_run_again():
     with pytest.raises(SimulationError, match="singular matrix"):
         run(session, request(separation=200e-12))
     assert len(session.steps) == 1
+
+
+def test_clocked_run_takes_its_largest_step_from_one_window():
+    # window / 100 = 10 ps lies under transition / 3 = 50 ps, and the stop of
+    # about 4.5 windows would give 45 ps
+    session = SyntheticFlop()
+    clocked = request(separation=200e-12)
+    run(session, clocked)
+    assert session.steps and all(step == pytest.approx(1e-11, rel=1e-12) for step in session.steps)
+    assert clocked.timeline(clocked.window).stop / 100.0 > 4e-11

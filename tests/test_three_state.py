@@ -395,3 +395,9 @@ def test_yosys_reads_the_library_without_warning(library, tmp_path):
     output = finished.stdout + finished.stderr
     assert finished.returncode == 0, output
     assert "warning" not in output.lower(), output
+
+
+def test_expected_disable_delay_against_a_hand_value():
+    # 300 kohm on 10 fF and 3 fF of Z: 3.9 ns, and ln(0.5 / 0.4) of it to leave the rail by 10 % of the swing
+    assert three_state.expected_disable_delay(10e-15) == pytest.approx(8.7026e-10, rel=1e-4)
+    assert three_state.expected_disable_delay(20e-15) > three_state.expected_disable_delay(10e-15)

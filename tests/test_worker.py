@@ -10,8 +10,8 @@ import pytest
 
 from dovet.characterise.decks import CHARGE_SCALE
 from dovet.errors import MeasurementError, SimulationError
-from dovet.characterise.worker import (CURRENT_NOISE, LEVEL_TOLERANCE, Edges, LeakageRequest, SwitchRequest, run_leakage,
-                          run_switch)
+from dovet.characterise.worker import (CURRENT_NOISE, LEVEL_TOLERANCE, Edges, LeakageRequest, SwitchRequest,
+                          largest_step, run_leakage, run_switch, transient)
 
 VDD = 1.8
 EDGES = Edges(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
@@ -336,3 +336,48 @@ def test_request_runs_its_one_input_edge_only(input_edge):
 def test_request_with_garbled_input_edges_fails(input_edges):
     with pytest.raises(SimulationError, match="input edges"):
         run_switch(SyntheticSession(), dataclasses.replace(request(), input_edges=input_edges), ["A"], ["Y"])
+
+
+# ----------------------------------------------------------------------------
+# Largest step of step control
+# ----------------------------------------------------------------------------
+
+def test_largest_step_is_a_hundredth_of_a_short_stop():
+    # stop / 100 = 10 ps lies under transition / 3 = 50 ps
+    assert largest_step(1e-9, 1.5e-10) == pytest.approx(1e-11, rel=1e-12)
+
+
+def test_largest_step_is_a_third_of_a_short_transition():
+    # transition / 3 = 50 ps lies under stop / 100 = 100 ps
+    assert largest_step(1e-8, 1.5e-10) == pytest.approx(5e-11, rel=1e-12)
+
+
+@pytest.mark.parametrize("stop, transition", [(1e-9, 0.0), (1e-9, -1e-10), (1e-9, float("nan")), (0.0, 1e-10)])
+def test_largest_step_without_a_positive_stop_and_transition_fails(stop, transition):
+    with pytest.raises(SimulationError, match="positive stop and expected transition"):
+        largest_step(stop, transition)
+
+
+def test_reference_transient_is_uniform_whatever_the_transition():
+    assert transient(2e-9, 0.0, samples=4000) == (5e-13, 2e-9, 5e-13)
+    step, stop, largest = transient(2e-9, 1.5e-10)
+    assert (step, stop, largest) == (pytest.approx(2e-11), 2e-9, pytest.approx(2e-11))
+
+
+class RecordingSession(SyntheticSession):
+    def __init__(self, *arguments, **keywords):
+        super().__init__(*arguments, **keywords)
+        self.largest = []
+
+    def tran(self, step, stop, max_step):
+        self.largest.append((stop, max_step))
+        return super().tran(step, stop, max_step)
+
+
+def test_switching_run_takes_the_largest_step_of_its_request():
+    session = RecordingSession()
+    wanted = request()
+    run_switch(session, wanted, ["A"], ["Y"])
+    assert session.largest
+    for stop, max_step in session.largest:
+        assert max_step == pytest.approx(min(stop / 100.0, wanted.transition / 3.0), rel=1e-12)
