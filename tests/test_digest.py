@@ -36,7 +36,8 @@ CHANGES = [
     ("characterise/measure.py",     "len(time) < 2:", "len(time) < 3:"),
     ("characterise/runs.py",        "COVER_RELATIVE    = 0.01", "COVER_RELATIVE    = 0.02"),
     ("characterise/sequential.py",  "LEAKAGE_HOLD     = 20e-6", "LEAKAGE_HOLD     = 30e-6"),
-    ("characterise/flipflop.py",    "BISECTION_STEPS  = 12", "BISECTION_STEPS  = 13"),
+    ("characterise/flipflop.py",    "lead=window if lead is None", "lead=2 * window if lead is None"),
+    ("characterise/constraints.py", "SETTLE_SHARE  = 0.25", "SETTLE_SHARE  = 0.50"),
     ("kits/sky130.py",              '".option scale=1e-6"', '".option scale=1e-7"'),
     ("characterise/decks/cell.sp",  "\n", "\n* edited\n"),
 ]

@@ -12,12 +12,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dovet.characterise.flow import ArcTables, CellFlow, IndexSettings
+from dovet.characterise.flow import ArcTables, CellFlow
 from dovet.errors import CharacterisationError
-from dovet.characterise.flipflop import (BISECTION_STEPS, CHECKS, GROWTH, ConstraintSearch, Flop, FlopFlow, FlopModel, Probe,
-                            clock_arc, flow_type, leakage_states, passes, read_flop)
+from dovet.characterise.constraints import GROWTH, Probe, passes
+from dovet.characterise.flipflop import (ConstraintGrid, Flop, FlopFlow, FlopModel, clock_arc, flow_type,
+                                         leakage_states, read_flop)
 from dovet.kits import get_kit
-from dovet.kits.base import CellInfo, PinInfo
 from dovet.characterise.liberty import Writer, write_library
 from dovet.liberty_reader import parse_liberty, table_values
 from dovet.characterise.points import Point
@@ -100,112 +100,13 @@ def test_garbled_outcome_raises(result):
 
 
 # ----------------------------------------------------------------------------
-# Bisection against an analytic flop
-# ----------------------------------------------------------------------------
-
-class AnalyticRuns:
-    """Clock-to-Q that grows as REFERENCE (1 + scale / (x - failing)) toward the failing separation x.
-
-    Below `failing` nothing is captured, so the 10 % point lies at
-    failing + scale / GROWTH, for setup and hold apart.
-    """
-
-    def __init__(self, setup=(30e-12, 1e-12), hold=(-60e-12, 0.5e-12)):
-        self.limits = {"setup_rising": setup, "hold_rising": hold}
-        self.cell = CellInfo(FLOP, 1.0, (), ())
-        self.flop = Flop("IQ", "IQ_N", "CLK", "D", "Q")
-        self.settings = IndexSettings()
-        self.probed: dict = {}
-        self.references = 0
-
-    def clocked_request(self, point, kind, levels, clock_slew, data_slew, load, context, window=None,
-                        separation=None, clock_levels=(1, 0, 1)):
-        return {"kind": kind, "levels": levels, "separation": separation, "window": window or WINDOW,
-                "point": point, "slews": (clock_slew, data_slew)}
-
-    def run_sections(self, groups: dict) -> dict:
-        results = {}
-        for group in groups.values():
-            for key, request in group:
-                edge = "rise" if request["levels"][0] == 0 else "fall"
-                if request["kind"] == "delay":
-                    self.references += 1
-                    results[key] = {edge: {"delay": REFERENCE}, "window": WINDOW}
-                    continue
-                check = "setup_rising" if request["levels"][0] == request["levels"][1] else "hold_rising"
-                value = request["separation"] if check == "setup_rising" else -request["separation"]
-                self.probed.setdefault(key[0], []).append(value)
-                failing, scale = self.limits[check]
-                if value <= failing:
-                    results[key] = {"outcome": NO_CAPTURE, "window": WINDOW}
-                else:
-                    results[key] = {"outcome": CAPTURE, "edge": edge, "window": WINDOW,
-                                    "delay": REFERENCE * (1.0 + scale / (value - failing))}
-        return results
-
-
-def search(runs, slews=(1e-11, 1e-10)) -> ConstraintSearch:
-    found = ConstraintSearch(runs, [POINT], list(slews))
-    found.run()
-    return found
-
-
-def test_bisection_finds_the_ten_percent_point_from_above():
-    runs = AnalyticRuns()
-    found = search(runs)
-    resolution = 2.0 * WINDOW / 2 ** BISECTION_STEPS
-    for probe, value in found.values.items():
-        failing, scale = runs.limits[probe.check]
-        expected = failing + scale / GROWTH
-        assert expected <= value <= expected + resolution, probe
-
-
-def test_bisection_takes_twelve_steps_after_the_two_bracket_ends():
-    runs = AnalyticRuns()
-    found = search(runs)
-    assert len(found.values) == len(CHECKS) * 2 * 2 * 2
-    assert set(found.steps.values()) == {BISECTION_STEPS}
-    for probe, values in runs.probed.items():
-        assert len(values) == BISECTION_STEPS + 2
-        assert values[:2] == [-WINDOW, WINDOW]
-        assert found.brackets[probe][1] - found.brackets[probe][0] == pytest.approx(
-            2.0 * WINDOW / 2 ** BISECTION_STEPS, rel=1e-9)
-
-    # one settled clock-to-Q for each output edge and slew pair
-    assert runs.references == 2 * 2 * 2
-
-
-def test_probes_inside_the_window_are_results_without_capture():
-    runs = AnalyticRuns()
-    search(runs)
-    inside = [value for values in runs.probed.values() for value in values if value <= 30e-12]
-    assert inside
-
-
-@pytest.mark.parametrize("setup, hold", [((2e-9, 1e-12), (-60e-12, 0.5e-12)),     # upper end fails
-                                         ((30e-12, 1e-12), (-2e-9, 1e-14))])      # lower end passes
-def test_start_bracket_that_does_not_straddle_fails(setup, hold):
-    with pytest.raises(CharacterisationError, match="start bracket"):
-        search(AnalyticRuns(setup, hold))
-
-
-def test_tables_hold_each_probe_in_its_place():
-    runs = AnalyticRuns()
-    found = search(runs, slews=(1e-11, 1e-10, 1e-9))
-    tables = found.tables(POINT)
-    assert sorted(tables) == sorted((check, edge) for check in CHECKS for edge in ("rise", "fall"))
-    probe = Probe(POINT, "hold_rising", "fall", 1e-10, 1e-9)
-    assert tables[("hold_rising", "fall")][1, 2] == found.values[probe]
-    assert tables[("hold_rising", "fall")].shape == (3, 3)
-
-
-# ----------------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------------
 
 SLEWS       = [5e-12, 5e-11, 5e-10]
 LOADS       = [0.5e-15, 5e-15, 50e-15]
 CONSTRAINTS = [5e-12, 9e-11, 1.65e-9]
+CLOCK_AXIS  = [5e-12, 2e-11, 9e-11, 1.65e-9]
 
 
 def flop_model(kit, point=POINT) -> FlopModel:
@@ -216,13 +117,16 @@ def flop_model(kit, point=POINT) -> FlopModel:
               "fall_transition": 0.1 * grid, "rise_power": np.full((3, 3), 18e-15),
               "fall_power": np.full((3, 3), 20e-15)}
     base = np.array([[40.0, 60.0, 150.0], [20.0, 45.0, 120.0], [50.0, 70.0, 120.0]]) * 1e-12
-    constraints = {("setup_rising", "rise"): base, ("setup_rising", "fall"): 2.0 * base,
-                   ("hold_rising", "rise"): -0.5 * base, ("hold_rising", "fall"): -0.8 * base}
+    grown = np.array([[40.0, 60.0, 150.0], [30.0, 50.0, 130.0], [20.0, 45.0, 120.0], [50.0, 70.0, 120.0]]) * 1e-12
+    axes = (tuple(CONSTRAINTS), tuple(CONSTRAINTS))
+    constraints = {("setup_rising", "rise"): ConstraintGrid(*axes, base),
+                   ("setup_rising", "fall"): ConstraintGrid(tuple(CLOCK_AXIS), tuple(CONSTRAINTS), 2.0 * grown),
+                   ("hold_rising", "rise"): ConstraintGrid(*axes, -0.5 * base),
+                   ("hold_rising", "fall"): ConstraintGrid(*axes, -0.8 * base)}
     leakage = {when: 1e-11 * (number + 1) for number, (when, _) in enumerate(leakage_states(flop))}
     return FlopModel(cell=cell, point=point, arcs=[ArcTables(clock_arc(flop), SLEWS, LOADS, tables, {})],
                      capacitance={"CLK": (1.3e-15, 1.4e-15), "D": (1.1e-15, 1.0e-15)}, leakage=leakage,
-                     max_capacitance={"Q": 140e-15}, missed=[], flop=flop, constraint_slews=CONSTRAINTS,
-                     constraints=constraints)
+                     max_capacitance={"Q": 140e-15}, missed=[], flop=flop, constraints=constraints)
 
 
 @pytest.fixture
@@ -251,37 +155,60 @@ def test_flip_flop_groups(library):
 
 def test_setup_and_hold_tables(library):
     parsed = parse_liberty(library.read_text(), str(library))
-    name = f"constraint_{FLOP}_D_CLK"
-    template = parsed.get("lu_table_template", name)
-    assert template.attributes["variable_1"] == "related_pin_transition"
-    assert template.attributes["variable_2"] == "constrained_pin_transition"
     groups = {group.attributes["timing_type"]: group for group in parsed.get("cell", FLOP).get("pin", "D").find("timing")}
     assert sorted(groups) == ["hold_rising", "setup_rising"]
-    index_1, index_2, setup_rise = table_values(groups["setup_rising"].get("rise_constraint", name), template)
+
+    def table(check, edge):
+        name = f"constraint_{FLOP}_D_CLK_{check}_{edge}"
+        template = parsed.get("lu_table_template", name)
+        assert template.attributes["variable_1"] == "related_pin_transition"
+        assert template.attributes["variable_2"] == "constrained_pin_transition"
+        return table_values(groups[check].get(f"{edge}_constraint", name), template)
+
+    index_1, index_2, setup_rise = table("setup_rising", "rise")
     assert list(index_1) == pytest.approx([0.005, 0.09, 1.65], rel=1e-6, abs=0)
     assert list(index_2) == pytest.approx([0.005, 0.09, 1.65], rel=1e-6, abs=0)
 
     # rows are the clock slew, columns the data slew; 1e-12 s is 0.001 ns
     assert setup_rise[0][2] == pytest.approx(0.15, rel=1e-6, abs=0)
     assert setup_rise[2][0] == pytest.approx(0.05, rel=1e-6, abs=0)
-    _, _, setup_fall = table_values(groups["setup_rising"].get("fall_constraint", name), template)
-    assert setup_fall[1][1] == pytest.approx(0.09, rel=1e-6, abs=0)
-    _, _, hold_rise = table_values(groups["hold_rising"].get("rise_constraint", name), template)
+
+    # a table with axes of its own
+    index_1, index_2, setup_fall = table("setup_rising", "fall")
+    assert list(index_1) == pytest.approx([0.005, 0.02, 0.09, 1.65], rel=1e-6, abs=0)
+    assert list(index_2) == pytest.approx([0.005, 0.09, 1.65], rel=1e-6, abs=0)
+    assert setup_fall[1][1] == pytest.approx(0.1, rel=1e-6, abs=0)
+    assert setup_fall[2][1] == pytest.approx(0.09, rel=1e-6, abs=0)
+    _, _, hold_rise = table("hold_rising", "rise")
     assert hold_rise[1][1] == pytest.approx(-0.0225, rel=1e-6, abs=0)
-    _, _, hold_fall = table_values(groups["hold_rising"].get("fall_constraint", name), template)
+    _, _, hold_fall = table("hold_rising", "fall")
     assert hold_fall[0][2] == pytest.approx(-0.12, rel=1e-6, abs=0)
+
+
+def test_table_left_out_is_not_written(kit, tmp_path):
+    model = flop_model(kit)
+    del model.constraints[("hold_rising", "fall")]
+    for key in [("setup_rising", "rise"), ("setup_rising", "fall")]:
+        del model.constraints[key]
+    path = write_library(kit, POINT, [model], tmp_path)
+    parsed = parse_liberty(path.read_text(), str(path))
+    groups = parsed.get("cell", FLOP).get("pin", "D").find("timing")
+    assert [group.attributes["timing_type"] for group in groups] == ["hold_rising"]
+    assert groups[0].find("rise_constraint") and not groups[0].find("fall_constraint")
+    templates = [group.name for group in parsed.find("lu_table_template") if group.name.startswith("constraint_")]
+    assert templates == [f"constraint_{FLOP}_D_CLK_hold_rising_rise"]
 
 
 def test_constraint_table_of_the_wrong_shape_fails(kit):
     model = flop_model(kit)
-    model.constraints[("hold_rising", "rise")] = np.zeros((3, 2))
+    model.constraints[("hold_rising", "rise")] = ConstraintGrid(tuple(CONSTRAINTS), tuple(CONSTRAINTS), np.zeros((3, 2)))
     with pytest.raises(CharacterisationError, match="does not match its index"):
         Writer(kit, POINT, kit.header, "test").write([model])
 
 
 def test_constraint_value_that_is_not_finite_fails(kit):
     model = flop_model(kit)
-    model.constraints[("setup_rising", "fall")][2, 2] = np.nan
+    model.constraints[("setup_rising", "fall")].values[2, 2] = np.nan
     with pytest.raises(CharacterisationError, match="cannot be written"):
         Writer(kit, POINT, kit.header, "test").write([model])
 

@@ -15,7 +15,8 @@ from string import Template
 import pytest
 
 from dovet.characterise.flow import IndexSettings
-from dovet.characterise.flipflop import GROWTH, ClockRuns, ConstraintSearch, Probe
+from dovet.characterise.constraints import GROWTH, ConstraintSearch, Probe
+from dovet.characterise.flipflop import ClockRuns
 from dovet.kits import get_kit
 from dovet.characterise.points import Point
 from dovet.characterise.runner import Runner
@@ -121,17 +122,10 @@ def test_probe_past_the_setup_window_captures(runs):
 # Setup and hold against the hand deck
 # ----------------------------------------------------------------------------
 
-class OnePointSearch(ConstraintSearch):
-    """The four probes of the middle slew entry at the nominal point."""
-
-    def probes(self):
-        return [Probe(NOMINAL, check, edge, SLEW, SLEW) for check in ("setup_rising", "hold_rising")
-                for edge in ("rise", "fall")]
-
-
 @pytest.fixture(scope="module")
 def found(runs):
-    search = OnePointSearch(runs, [NOMINAL], [SLEW])
+    # one entry a table: the middle slew of both axes at the nominal point
+    search = ConstraintSearch(runs, [NOMINAL], [SLEW])
     search.run()
     return search
 

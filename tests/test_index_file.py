@@ -503,3 +503,68 @@ def test_locate_and_build_path():
 @pytest.mark.slow
 def test_ngspice_version():
     assert ngspice_version().startswith("ngspice-45")
+
+
+# ----------------------------------------------------------------------------
+# Stored setup and hold tables
+# ----------------------------------------------------------------------------
+
+FLOP_TABLES = ("setup_rising rise", "setup_rising fall", "hold_rising rise", "hold_rising fall")
+
+
+def constraint_table() -> dict:
+    return {"lead": 6.2e-10, "clock_slews": [5e-12, 9.082951e-11], "data_slews": [5e-12, 9.082951e-11, 1.65e-9],
+            "brackets": [[[4.0e-11, 4.01e-11], [5.2e-11, 5.21e-11], [1.5e-10, 1.5008e-10]],
+                         [[2.0e-11, 2.01e-11], [4.5e-11, 4.51e-11], [1.2e-10, 1.2008e-10]]]}
+
+
+def with_constraints(data):
+    data["cells"][INVERTER]["constraints"] = {"tt_025C_1v80": {name: constraint_table() for name in FLOP_TABLES}}
+
+
+def change_table(change):
+    def edit(data):
+        with_constraints(data)
+        change(data["cells"][INVERTER]["constraints"]["tt_025C_1v80"]["setup_rising rise"])
+    return edit
+
+
+def test_stored_constraints_read_back(tmp_path, parts):
+    path = edited(written(tmp_path / "index.json", parts), with_constraints)
+    tables = read(path, parts, LABEL)[INVERTER]["constraints"]["tt_025C_1v80"]
+    assert tables["setup_rising rise"] == constraint_table()
+
+
+TABLE = f"cell {INVERTER} 'constraints' at tt_025C_1v80 setup_rising rise"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.update(lead=0.0), f"{TABLE} 'lead' is 0.0, not a positive number"),
+    (lambda table: table.update(lead="6e-10"), f"{TABLE} 'lead' is '6e-10', not a positive number"),
+    (lambda table: table.pop("lead"), f"{TABLE} is not an object of lead"),
+    (lambda table: table.update(clock_slews=[9e-11, 5e-12]), f"{TABLE} 'clock_slews' is not strictly increasing"),
+    (lambda table: table.update(data_slews=[]), f"{TABLE} 'data_slews' is not a list of numbers"),
+    (lambda table: table.update(data_slews=[-5e-12, 9e-11, 1.65e-9]), f"{TABLE} 'data_slews' holds a value"),
+    (lambda table: table["brackets"].pop(), f"{TABLE} 'brackets' is not 2 rows of 3 entries"),
+    (lambda table: table["brackets"][1].pop(), f"{TABLE} 'brackets' is not 2 rows of 3 entries"),
+    (lambda table: table["brackets"][0].__setitem__(1, [5.21e-11, 5.2e-11]), f"{TABLE} 'brackets' holds"),
+    (lambda table: table["brackets"][0].__setitem__(1, [5.2e-11]), f"{TABLE} 'brackets' holds"),
+    (lambda table: table["brackets"][0].__setitem__(1, [float("nan"), 5.2e-11]), f"{TABLE} 'brackets' holds"),
+], ids=["zero lead", "string lead", "no lead", "decreasing axis", "empty axis", "negative slew", "short",
+        "narrow", "passing below failing", "one value", "nan"])
+def test_garbled_constraint_table_refused(tmp_path, parts, change, message):
+    refused(edited(written(tmp_path / "index.json", parts), change_table(change)), parts, f"garbled, {message}")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell.update(constraints=[]), "'constraints' is not an object"),
+    (lambda cell: cell["constraints"].update(tt_100C_1v80={}),
+     r"'constraints' names the points \['tt_100C_1v80'\], which 'points' does not list"),
+    (lambda cell: cell["constraints"]["tt_025C_1v80"].pop("hold_rising fall"),
+     "'constraints' at tt_025C_1v80 does not hold the tables"),
+], ids=["list", "unlisted point", "table missing"])
+def test_garbled_constraints_refused(tmp_path, parts, change, message):
+    def edit(data):
+        with_constraints(data)
+        change(data["cells"][INVERTER])
+    refused(edited(written(tmp_path / "index.json", parts), edit), parts, f"garbled, cell {INVERTER} {message}")

@@ -11,7 +11,8 @@ import pytest
 from dovet.characterise.arcs import cell_arcs
 from dovet.characterise.flow import IndexSettings
 from dovet.characterise.decks import Harness
-from dovet.characterise.flipflop import ClockRuns, ConstraintSearch, Probe, data_levels
+from dovet.characterise.constraints import ConstraintSearch, Probe
+from dovet.characterise.flipflop import ClockRuns
 from dovet.kits import get_kit
 from dovet.characterise.points import Point
 from dovet.characterise.runner import Runner
@@ -170,18 +171,10 @@ def test_disable_comparison_fails_doubled_or_swapped(disable):
 # dfxtp_1 setup and hold
 # ----------------------------------------------------------------------------
 
-class OnePointSearch(ConstraintSearch):
-    """Setup and hold of both data edges at the middle slew and the nominal point."""
-
-    def probes(self):
-        return [Probe(NOMINAL, check, edge, CONSTRAINT_SLEW, CONSTRAINT_SLEW)
-                for check in ("setup_rising", "hold_rising") for edge in ("rise", "fall")]
-
-
 class FlopPeer:
     """The product's flip-flop requests, rendered and run by InSpice and measured here."""
 
-    def __init__(self, search: OnePointSearch):
+    def __init__(self, search: ConstraintSearch):
         self.search = search
         self.runs = search.runs
         self.harness = self.runs.harness("tt")
@@ -221,9 +214,7 @@ class FlopPeer:
         """Clock-to-Q with the data settled, from the product's own settled request."""
         key = ("settled", probe.output_edge)
         if key not in self.results:
-            edge = probe.output_edge
-            request = self.runs.clocked_request(NOMINAL, "delay", data_levels(edge), probe.clock_slew,
-                                                probe.data_slew, self.search.load, f"{FLOP} settled clock to Q {edge}")
+            request = self.search.reference_request(probe, self.search.lead(probe))
             self.results[key] = self.run(request)["delay"]
         return self.results[key]
 
@@ -245,8 +236,9 @@ def flop(tmp_path_factory):
     kit = get_kit(KIT)
     runner = Runner(tmp_path_factory.mktemp("flop_product"), jobs=1)
     try:
-        search = OnePointSearch(ClockRuns(kit, kit.cell(FLOP), IndexSettings(), runner), [NOMINAL],
-                                [CONSTRAINT_SLEW])
+        # one entry a table: the middle slew of both axes at the nominal point
+        search = ConstraintSearch(ClockRuns(kit, kit.cell(FLOP), IndexSettings(), runner), [NOMINAL],
+                                  [CONSTRAINT_SLEW])
         search.run()
     finally:
         runner.close()

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from dovet import config
 from dovet.characterise.arcs import timing_arc_name
+from dovet.characterise.constraints import pending_key
 from dovet.characterise.flipflop import CHECKS, read_flop
 from dovet.kits import get_kit
 from dovet.liberty_reader import parse_liberty
@@ -36,9 +37,21 @@ def test_every_left_out_arc_is_pending():
     assert not missing, f"arcs left out of the libraries but not on signoff/pending: {missing}"
 
 
+def constraint_keys(report: dict) -> list[str]:
+    return [pending_key(cell["cell"], item["point"], item["check"], item["edge"]) for cell in report["cells"]
+            for item in cell.get("constraints_missed", [])]
+
+
+def test_every_left_out_constraint_table_is_pending():
+    rows = pending_rows()
+    missing = [key for key in constraint_keys(read_report()) if key not in rows]
+    assert not missing, f"setup and hold tables left out of the libraries but not on signoff/pending: {missing}"
+
+
 def test_no_pending_arc_row_without_a_miss():
     report = read_report()
     missed = {arc_key(cell["cell"], item["arc"]) for cell in report["cells"] for item in cell["missed"]}
+    missed |= set(constraint_keys(report))
     stale = [key for key in pending_rows() if key.startswith("arc:") and key not in missed]
     assert not stale, f"signoff/pending lists arcs that this run wrote: {stale}"
 
@@ -81,11 +94,16 @@ def test_every_library_holds_the_report_arcs_less_those_left_out():
         expected[cell["cell"]] = {arc["arc"]: arc["sense"] for arc in cell["arcs"] if arc["arc"] not in left_out}
     assert sorted(report["libraries"]) == sorted(report["points"])
     kit = get_kit(config.load().kit)
-    checks = {}
-    for name in expected:
-        flop = read_flop(kit, kit.cell(name))
-        checks[name] = sorted((check, flop.data, flop.clock) for check in CHECKS) if flop else []
+    cells = {cell["cell"]: cell for cell in report["cells"]}
     for point, path in report["libraries"].items():
+        # a setup or hold group is written while either of its tables is
+        checks = {}
+        for name in expected:
+            flop = read_flop(kit, kit.cell(name))
+            left_out = [(item["check"], item["edge"]) for item in cells[name].get("constraints_missed", [])
+                        if item["point"] == point]
+            checks[name] = sorted((check, flop.data, flop.clock) for check in CHECKS
+                                  if any((check, edge) not in left_out for edge in ("rise", "fall"))) if flop else []
         path = written(ROOT / path)
         arcs, constraints = library_arcs(path)
         assert arcs == expected, f"{point}: {path} differs from the report"

@@ -136,8 +136,9 @@ def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), p
     parts = index_file.digest_parts(kit, bench, search, index_file.ngspice_version())
     flows, _, _, _ = run_flows(
         kit, jobs, runs_root, progress, cache_path,
-        lambda runner: [flow_type(kit, cell)(kit, cell, [], bench.index, runner, bench.typical, bench.options,
-                                             search_points=search) for cell in map(kit.cell, bench.all_cells)],
+        lambda runner: [flow_type(kit, cell)(kit, cell, list(bench.points), bench.index, runner, bench.typical,
+                                             bench.options, search_points=search)
+                        for cell in map(kit.cell, bench.all_cells)],
         lambda flow: flow.build_index())
     return write_index(bench, search, flows, parts, target or index_file.locate(bench.source))
 
@@ -253,6 +254,11 @@ def summary(outcome: Outcome) -> dict:
             "arcs":            arcs,
             "missed":          [{"arc": name, "error": text} for name, text in flow.missed],
         })
+        search = getattr(flow, "search", None)
+        if search is not None:
+            cells[-1]["constraints"] = search.summary()
+            cells[-1]["constraints_missed"] = [{"point": point, "check": check, "edge": edge, "error": text}
+                                               for point, check, edge, text in search.missed()]
     return {
         "config":      outcome.bench.source,
         "index":       str(outcome.index) if outcome.index else None,
@@ -272,6 +278,11 @@ def summary(outcome: Outcome) -> dict:
 def missed_arcs(data: dict) -> list[tuple[str, dict]]:
     """(cell, miss) for every arc that a run left out of its libraries."""
     return [(cell["cell"], item) for cell in data["cells"] for item in cell["missed"]]
+
+
+def missed_constraints(data: dict) -> list[tuple[str, dict]]:
+    """(cell, miss) for every setup or hold table that a run left out of its libraries."""
+    return [(cell["cell"], item) for cell in data["cells"] for item in cell.get("constraints_missed", [])]
 
 
 def report_text(data: dict) -> str:
@@ -301,6 +312,11 @@ def report_text(data: dict) -> str:
             lines.append(f"  {cell} {item['arc']}: {item['error']}")
     else:
         lines.append("No arc was left out.")
+    constraints = missed_constraints(data)
+    if constraints:
+        lines.append("Setup and hold tables left out of the libraries:")
+        for cell, item in constraints:
+            lines.append(f"  {cell} {item['check']} {item['edge']}_constraint at {item['point']}: {item['error']}")
     lines.append("")
     lines.append("Libraries:")
     for name, path in data["libraries"].items():

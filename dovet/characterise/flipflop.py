@@ -12,6 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from dovet.characterise.arcs import CLOCK_EDGE, EDGES, Arc
+from dovet.characterise.constraints import CHECKS, START_SIZE, ConstraintSearch
 from dovet.characterise.flow import CellFlow, CellModel
 from dovet.errors import CharacterisationError
 from dovet.kits.base import _read_kit_liberty
@@ -19,15 +20,10 @@ from dovet.characterise.liberty import TABLES, number, row
 from dovet.liberty_reader import extract_cell
 from dovet.characterise.logic import POSITIVE, Sensitisation, SideState
 from dovet.characterise.runs import StateRuns, canonical
-from dovet.characterise.sequential import CAPTURE, NO_CAPTURE, ClockedRequest, FlopHarness
+from dovet.characterise.sequential import ClockedRequest, FlopHarness, data_levels
 from dovet.characterise.tables import TableFill
 
 log = logging.getLogger("dovet")
-
-CHECKS           = ("setup_rising", "hold_rising")
-CONSTRAINT_SIZE  = 3          # slews an axis of a setup or hold table
-BISECTION_STEPS  = 12
-GROWTH           = 0.10       # clock-to-Q growth that sets a setup or hold time
 
 
 # ----------------------------------------------------------------------------
@@ -86,11 +82,6 @@ def clock_arc(flop: Flop) -> Arc:
     return Arc(flop.clock, flop.output, (Sensitisation(SideState(()), POSITIVE),), timing_type=CLOCK_EDGE)
 
 
-def data_levels(output_edge: str) -> tuple:
-    """Data before the priming edge, settled and late for a clock-to-Q run of one output edge."""
-    return (0, 1, 1) if output_edge == "rise" else (1, 0, 0)
-
-
 # ----------------------------------------------------------------------------
 # Clock-to-Q runs
 # ----------------------------------------------------------------------------
@@ -112,14 +103,15 @@ class ClockRuns(StateRuns):
 
     def clocked_request(self, point, kind: str, levels: tuple, clock_slew: float, data_slew: float, load: float,
                         context: str, window: float | None = None, separation: float | None = None,
-                        clock_levels: tuple = (1, 0, 1)) -> ClockedRequest:
+                        clock_levels: tuple = (1, 0, 1), lead: float | None = None) -> ClockedRequest:
         clock_rise, clock_fall = self.ramps(clock_slew)
         data_rise, data_fall = self.ramps(data_slew)
         window = self.window(point, max(clock_slew, data_slew), load) if window is None else window
         return ClockedRequest(
             context=context, kind=kind, temperature=point.temperature, vdd=point.vdd, clock=self.flop.clock,
             data=self.flop.data, output=self.flop.output, data_levels=levels,
-            ramps=(clock_rise, clock_fall, data_rise, data_fall), window=window, lead=window, edges=self.edges,
+            ramps=(clock_rise, clock_fall, data_rise, data_fall), window=window,
+            lead=window if lead is None else lead, edges=self.edges,
             clock_levels=clock_levels, separation=separation, loads={self.flop.output: load},
             supplies=self.supplies(point.section), transition=self.expected_transition(point, load))
 
@@ -193,165 +185,23 @@ class ClockFill(TableFill):
 
 
 # ----------------------------------------------------------------------------
-# Setup and hold
+# Flow
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Probe:
-    """One setup or hold entry: the data edge, the slews and what its runs start from."""
-    point:      object
-    check:      str              # setup_rising or hold_rising
-    edge:       str              # data edge: rise or fall
-    clock_slew: float
-    data_slew:  float
+class ConstraintGrid:
+    """A setup or hold table as written: rows by clock slew, columns by data slew, in seconds."""
+    clock_slews: tuple
+    data_slews:  tuple
+    values:      np.ndarray
 
-    @property
-    def levels(self) -> tuple:
-        """Data before the priming edge, settled, after the late edge.
-
-        A setup probe stores the old data first and looks for the new one; a
-        hold probe stores the new data first and looks for the old one, so
-        that a capture moves the output either way.
-        """
-        new = 1 if self.edge == "rise" else 0
-        old = 1 - new
-        return (old, old, new) if self.check == "setup_rising" else (new, old, new)
-
-    @property
-    def output_edge(self) -> str:
-        """Output edge of a capture: away from the level the priming edge stored."""
-        return "fall" if self.levels[0] else "rise"
-
-    def separation(self, value: float) -> float:
-        """Data crossing before the clock crossing for a setup (hold) time of value."""
-        return value if self.check == "setup_rising" else -value
-
-
-def passes(result: dict, reference: float) -> bool:
-    """A capture whose clock-to-Q lies within GROWTH of the settled one."""
-    if result["outcome"] == NO_CAPTURE:
-        return False
-    if result["outcome"] != CAPTURE:
-        raise CharacterisationError(f"probe outcome {result['outcome']!r} is neither capture nor no capture")
-    return result["delay"] <= (1.0 + GROWTH) * reference
-
-
-class ConstraintSearch:
-    """Setup and hold times by bisection on the separation of the data and clock edges.
-
-    The time of an entry is the smallest separation whose clock-to-Q stays
-    within 10 % of the clock-to-Q with the data settled long before. The
-    start bracket is plus and minus the settling window, and must hold a
-    pass at its upper end and a failure (no capture, or a grown clock-to-Q)
-    at its lower end. Each of the BISECTION_STEPS halves it, and the
-    passing end is the result.
-    """
-
-    def __init__(self, runs: ClockRuns, points: list, slews: list):
-        self.runs = runs
-        self.points = list(points)
-        self.slews = list(slews)
-        self.cell = runs.cell
-        self.load = runs.settings.first_load
-        self.references: dict = {}      # (point, clock slew, data slew, output edge): clock-to-Q result
-        self.brackets: dict = {}        # probe: [failing value, passing value]
-        self.steps: dict = {}           # probe: bisection steps run
-        self.values: dict = {}          # probe: setup or hold time
-
-    def probes(self) -> list[Probe]:
-        return [Probe(point, check, edge, clock_slew, data_slew) for point in self.points for check in CHECKS
-                for edge in EDGES for clock_slew in self.slews for data_slew in self.slews]
-
-    def context(self, probe: Probe, value: float) -> str:
-        return (f"{self.cell.name} {probe.check} {probe.edge} clock slew {probe.clock_slew * 1e12:.4g} ps data slew "
-                f"{probe.data_slew * 1e12:.4g} ps separation {value * 1e12:.5g} ps at {probe.point.label()}")
-
-    def reference(self, probe: Probe) -> dict:
-        return self.references[(probe.point, probe.clock_slew, probe.data_slew, probe.output_edge)]
-
-    def request(self, probe: Probe, value: float) -> ClockedRequest:
-        window = self.reference(probe)["window"]
-        return self.runs.clocked_request(probe.point, "probe", probe.levels, probe.clock_slew, probe.data_slew,
-                                         self.load, self.context(probe, value), window=window,
-                                         separation=probe.separation(value))
-
-    def run_probes(self, wanted: dict) -> dict:
-        """Outcome of every (probe, value) asked for, all points at once."""
-        groups: dict = {}
-        for probe, value in wanted:
-            groups.setdefault(probe.point.section, []).append(((probe, value), self.request(probe, value)))
-        return self.runs.run_sections(groups)
-
-    def run_references(self) -> None:
-        runs = self.runs
-        groups: dict = {}
-        for point in self.points:
-            for clock_slew in self.slews:
-                for data_slew in self.slews:
-                    for edge in EDGES:
-                        context = (f"{self.cell.name} settled clock to {runs.flop.output} {edge}, clock slew "
-                                   f"{clock_slew * 1e12:.4g} ps data slew {data_slew * 1e12:.4g} ps at "
-                                   f"{point.label()}")
-                        request = runs.clocked_request(point, "delay", data_levels(edge), clock_slew, data_slew,
-                                                       self.load, context)
-                        groups.setdefault(point.section, []).append(((point, clock_slew, data_slew, edge), request))
-        for key, result in runs.run_sections(groups).items():
-            self.references[key] = {"delay": result[key[3]]["delay"], "window": result["window"]}
-
-    def run(self) -> None:
-        self.run_references()
-        probes = self.probes()
-
-        # start bracket: a failure at the lower end, a pass at the upper
-        ends = {}
-        for probe in probes:
-            reach = self.reference(probe)["window"]
-            ends[probe] = (-reach, reach)
-        results = self.run_probes([(probe, value) for probe in probes for value in ends[probe]])
-        for probe in probes:
-            low, high = ends[probe]
-            reference = self.reference(probe)["delay"]
-            if passes(results[(probe, low)], reference) or not passes(results[(probe, high)], reference):
-                raise CharacterisationError(
-                    f"{self.context(probe, low)}: the start bracket of {low * 1e12:.5g} to {high * 1e12:.5g} ps "
-                    f"does not hold a failure at its lower end and a pass at its upper end "
-                    f"({results[(probe, low)]['outcome']}, {results[(probe, high)]['outcome']})")
-            self.brackets[probe] = [low, high]
-            self.steps[probe] = 0
-
-        # bisection, every probe one step at a time
-        for _ in range(BISECTION_STEPS):
-            middles = {probe: 0.5 * (low + high) for probe, (low, high) in self.brackets.items()}
-            results = self.run_probes(list(middles.items()))
-            for probe, middle in middles.items():
-                side = 1 if passes(results[(probe, middle)], self.reference(probe)["delay"]) else 0
-                self.brackets[probe][side] = middle
-                self.steps[probe] += 1
-        self.values = {probe: high for probe, (_, high) in self.brackets.items()}
-
-    def tables(self, point) -> dict:
-        """(check, data edge): table [clock slew, data slew] of a point, in seconds."""
-        tables = {}
-        for check in CHECKS:
-            for edge in EDGES:
-                values = np.empty((len(self.slews), len(self.slews)))
-                for row, clock_slew in enumerate(self.slews):
-                    for column, data_slew in enumerate(self.slews):
-                        values[row, column] = self.values[Probe(point, check, edge, clock_slew, data_slew)]
-                tables[(check, edge)] = values
-        return tables
-
-
-# ----------------------------------------------------------------------------
-# Flow
-# ----------------------------------------------------------------------------
 
 @dataclass
 class FlopModel(CellModel):
     """A cell model with the flip-flop's state and its setup and hold tables."""
     flop:              Flop | None = None
-    constraint_slews:  list = dataclasses.field(default_factory=list)
-    constraints:       dict = dataclasses.field(default_factory=dict)   # (check, data edge): table
+    constraints:       dict = dataclasses.field(default_factory=dict)   # (check, data edge): ConstraintGrid
+    constraint_missed: list = dataclasses.field(default_factory=list)   # (check, data edge, text)
 
 
 class FlopFlow(CellFlow):
@@ -359,6 +209,10 @@ class FlopFlow(CellFlow):
 
     runs_type = ClockRuns
     fill_type = ClockFill
+
+    def __init__(self, *arguments, **keywords):
+        super().__init__(*arguments, **keywords)
+        self.search: ConstraintSearch | None = None
 
     @staticmethod
     def arcs_of(kit, cell) -> list[Arc]:
@@ -370,22 +224,57 @@ class FlopFlow(CellFlow):
     def constraint_slews(self) -> list:
         """First, middle and last slew of the clock arc's first index."""
         slews = self.index.first_index(self.arcs[0])[0]
-        return [canonical(value) for value in (slews[0], slews[len(slews) // 2], slews[-1])]
+        chosen = [canonical(value) for value in (slews[0], slews[len(slews) // 2], slews[-1])]
+        if len(set(chosen)) != START_SIZE:
+            raise CharacterisationError(f"{self.cell.name}: constraint slews {chosen} are not {START_SIZE} apart")
+        return chosen
+
+    def stored_constraints(self) -> dict:
+        """Setup and hold tables that the committed index holds, by point name."""
+        if self.stored is None:
+            return {}
+        return self.stored.get("constraints") or {}
+
+    def constraints(self, points) -> ConstraintSearch:
+        log.info("%s: setup and hold at %d points", self.cell.name, len(points))
+        search = ConstraintSearch(self.state_runs, points, self.constraint_slews(), self.stored_constraints())
+        search.run()
+        return search
+
+    def build_index(self) -> None:
+        """The clock arc's index, then setup and hold at the bench's own points."""
+        super().build_index()
+        if self.points:
+            self.search = self.constraints(self.points)
+
+    def index_entry(self) -> dict:
+        entry = super().index_entry()
+        if self.search is not None:
+            entry["constraints"] = self.search.stored_form()
+        return entry
+
+    @property
+    def constraint_missed(self) -> list:
+        """(point name, check, data edge, text) of every table left out."""
+        search = getattr(self, "search", None)
+        return search.missed() if search is not None else []
 
     def finish(self) -> list[CellModel]:
         models = super().finish()
-        # A 3 by 3 grid: each entry costs 14 runs of bisection, and setup and
-        # hold move smoothly with the slews, which the sign-off judges roughly.
-        slews = self.constraint_slews()
-        if len(slews) != CONSTRAINT_SIZE:
-            raise CharacterisationError(f"{self.cell.name}: constraint slews {slews} are not {CONSTRAINT_SIZE}")
-        log.info("%s: setup and hold at %d points", self.cell.name, len(self.points))
-        self.search = ConstraintSearch(self.state_runs, self.points, slews)
-        self.search.run()
+        # an index refined in this run has searched the same points already
+        if self.search is None or self.search.points != self.points:
+            self.search = self.constraints(self.points)
+        unit = self.kit.header.time_unit
         flop = self.state_runs.flop
-        return [FlopModel(**{item.name: getattr(model, item.name) for item in dataclasses.fields(CellModel)},
-                          flop=flop, constraint_slews=slews, constraints=self.search.tables(model.point))
-                for model in models]
+        result = []
+        for model in models:
+            grids = {key: ConstraintGrid(tuple(table.clock_slews), tuple(table.data_slews), table.values(unit))
+                     for key, table in self.search.point_tables(model.point).items()}
+            missed = [(check, edge, text) for name, check, edge, text in self.search.missed()
+                      if name == model.point.name]
+            result.append(FlopModel(**{item.name: getattr(model, item.name) for item in dataclasses.fields(CellModel)},
+                                    flop=flop, constraints=grids, constraint_missed=missed))
+        return result
 
 
 def flow_type(kit, cell) -> type:
@@ -397,18 +286,23 @@ def flow_type(kit, cell) -> type:
 # Liberty
 # ----------------------------------------------------------------------------
 
-def constraint_template(model: FlopModel) -> str:
-    return f"constraint_{model.cell.name}_{model.flop.data}_{model.flop.clock}"
+def constraint_template(model: FlopModel, check: str, edge: str) -> str:
+    return f"constraint_{model.cell.name}_{model.flop.data}_{model.flop.clock}_{check}_{edge}"
 
 
 def write_templates(writer, model: FlopModel) -> None:
-    """The setup and hold template: clock slew by data slew."""
-    writer.emit(1, f'lu_table_template ("{constraint_template(model)}") {{')
-    writer.emit(2, "variable_1 : related_pin_transition;")
-    writer.emit(2, "variable_2 : constrained_pin_transition;")
-    writer.emit(2, f'index_1 ("{row(writer.time(model.constraint_slews))}");')
-    writer.emit(2, f'index_2 ("{row(writer.time(model.constraint_slews))}");')
-    writer.emit(1, "}")
+    """One template a setup or hold table, clock slew by data slew, since each table has its own axes."""
+    for check in CHECKS:
+        for edge in EDGES:
+            grid = model.constraints.get((check, edge))
+            if grid is None:
+                continue
+            writer.emit(1, f'lu_table_template ("{constraint_template(model, check, edge)}") {{')
+            writer.emit(2, "variable_1 : related_pin_transition;")
+            writer.emit(2, "variable_2 : constrained_pin_transition;")
+            writer.emit(2, f'index_1 ("{row(writer.time(grid.clock_slews))}");')
+            writer.emit(2, f'index_2 ("{row(writer.time(grid.data_slews))}");')
+            writer.emit(1, "}")
 
 
 def write_cell(writer, model: FlopModel) -> None:
@@ -458,17 +352,23 @@ def write_cell(writer, model: FlopModel) -> None:
 
 
 def write_constraint(writer, model: FlopModel, check: str) -> None:
-    """One setup or hold group: rise_constraint for the data rising, fall_constraint for it falling."""
-    size = len(model.constraint_slews)
+    """One setup or hold group: rise_constraint for the data rising, fall_constraint for it falling.
+
+    A table left out is not written, and a group with neither table is not written at all.
+    """
+    edges = [edge for edge in EDGES if (check, edge) in model.constraints]
+    if not edges:
+        return
     writer.emit(3, "timing () {")
     writer.emit(4, f'related_pin : "{model.flop.clock}";')
     writer.emit(4, f"timing_type : {check};")
-    for edge in EDGES:
-        values = model.constraints[(check, edge)]
-        if values.shape != (size, size):
+    for edge in edges:
+        grid = model.constraints[(check, edge)]
+        values = np.asarray(grid.values)
+        if values.shape != (len(grid.clock_slews), len(grid.data_slews)):
             raise CharacterisationError(f"{model.cell.name} {check} {edge}: table shape {values.shape} does not "
                                         "match its index")
-        writer.emit(4, f'{edge}_constraint ("{constraint_template(model)}") {{')
+        writer.emit(4, f'{edge}_constraint ("{constraint_template(model, check, edge)}") {{')
         writer.values(5, writer.time(values))
         writer.emit(4, "}")
     writer.emit(3, "}")

@@ -311,6 +311,8 @@ def check_cell(cell_name: str, cell, refuse, points: list) -> None:
 
     for arc_name, arc in cell["arcs"].items():
         check_arc(f"{where} arc {arc_name}", arc, refuse, points)
+    if "constraints" in cell:
+        check_constraints(where, cell["constraints"], refuse, points)
 
 
 def check_arc(where: str, arc, refuse, points: list) -> None:
@@ -377,3 +379,47 @@ def check_arc(where: str, arc, refuse, points: list) -> None:
 
     if not isinstance(arc["refinement"], dict):
         raise refuse(f"garbled, {where} 'refinement' is not an object")
+
+
+CONSTRAINT_TABLES = ("setup_rising rise", "setup_rising fall", "hold_rising rise", "hold_rising fall")
+
+
+def check_constraints(where: str, constraints, refuse, points: list) -> None:
+    """Setup and hold tables by point: a lead, two axes and a failing and a passing value at every entry."""
+    if not isinstance(constraints, dict):
+        raise refuse(f"garbled, {where} 'constraints' is not an object")
+    unlisted = sorted(set(constraints) - set(points))
+    if unlisted:
+        raise refuse(f"garbled, {where} 'constraints' names the points {unlisted}, which 'points' does not list")
+    for name, tables in constraints.items():
+        at = f"{where} 'constraints' at {name}"
+        if not isinstance(tables, dict) or sorted(tables) != sorted(CONSTRAINT_TABLES):
+            raise refuse(f"garbled, {at} does not hold the tables {', '.join(CONSTRAINT_TABLES)}")
+        for table_name, table in tables.items():
+            check_constraint_table(f"{at} {table_name}", table, refuse)
+
+
+def check_constraint_table(where: str, table, refuse) -> None:
+    if not isinstance(table, dict) or sorted(table) != ["brackets", "clock_slews", "data_slews", "lead"]:
+        raise refuse(f"garbled, {where} is not an object of lead, clock_slews, data_slews and brackets")
+    lead = table["lead"]
+    if not is_number(lead) or not math.isfinite(lead) or not lead > 0:
+        raise refuse(f"garbled, {where} 'lead' is {lead!r}, not a positive number")
+    for key in ("clock_slews", "data_slews"):
+        axis = table[key]
+        if not isinstance(axis, list) or not axis or not all(is_number(value) for value in axis):
+            raise refuse(f"garbled, {where} '{key}' is not a list of numbers")
+        if not all(math.isfinite(value) and value > 0 for value in axis):
+            raise refuse(f"garbled, {where} '{key}' holds a value that is not positive")
+        if not all(low < high for low, high in zip(axis, axis[1:])):
+            raise refuse(f"garbled, {where} '{key}' is not strictly increasing")
+    brackets = table["brackets"]
+    rows, columns = len(table["clock_slews"]), len(table["data_slews"])
+    if (not isinstance(brackets, list) or len(brackets) != rows
+            or not all(isinstance(line, list) and len(line) == columns for line in brackets)):
+        raise refuse(f"garbled, {where} 'brackets' is not {rows} rows of {columns} entries")
+    for line in brackets:
+        for entry in line:
+            if (not isinstance(entry, list) or len(entry) != 2 or not all(is_number(value) for value in entry)
+                    or not all(math.isfinite(value) for value in entry) or not entry[0] < entry[1]):
+                raise refuse(f"garbled, {where} 'brackets' holds {entry!r}, not a failing value below a passing one")

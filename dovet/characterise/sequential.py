@@ -28,6 +28,11 @@ STEP_NUDGE       = 1e-6      # relative shortening of the step when a breakpoint
 # Stimulus
 # ----------------------------------------------------------------------------
 
+def data_levels(output_edge: str) -> tuple:
+    """Data before the priming edge, settled and late for a clock-to-Q run of one output edge."""
+    return (0, 1, 1) if output_edge == "rise" else (1, 0, 0)
+
+
 @dataclass(frozen=True)
 class Timeline:
     """Start of every edge of a clocked run, in seconds."""

@@ -432,6 +432,7 @@ class SweepOutcome:
     runs:        dict                # cell: runs
     entries:     dict                # (cell, arc): the five entries
     missed:      list = field(default_factory=list)      # (cell, arc, error) left out of the libraries
+    constraints_missed: list = field(default_factory=list)   # (cell, point, check, edge, error) left out
     corners:     tuple = ()          # bench corners that no line holds, characterised for the sign-off
     index_points: dict = field(default_factory=dict)     # cell: names of its fastest and slowest points
     paper_worst: dict = field(default_factory=dict)      # (cell, arc, line): HeldOut of the paper's form
@@ -503,6 +504,8 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                         cache=outcome["cache"], cells=[flow.cell.name for flow in flows],
                         runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries,
                         missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed],
+                        constraints_missed=[(flow.cell.name, *item) for flow in flows
+                                            for item in getattr(flow, "constraint_missed", [])],
                         corners=() if sample else corners_off_lines(bench, grid),
                         index_points={} if sample else {flow.cell.name: [flow.fastest.name, flow.slowest.name]
                                                         for flow in flows},
@@ -618,6 +621,8 @@ def summary(outcome: SweepOutcome) -> dict:
         "runs":        outcome.runs,
         "index_points": outcome.index_points,
         "missed":      [{"cell": cell, "arc": arc, "error": text} for cell, arc, text in outcome.missed],
+        "constraints_missed": [{"cell": cell, "point": point, "check": check, "edge": edge, "error": text}
+                               for cell, point, check, edge, text in outcome.constraints_missed],
         "lines":       {line.name: {"label": line.label(), "variable": line.variable,
                                     "points": [point.name for point in line.points],
                                     "held_out": [point.name for point in line.held_out]} for line in grid.lines},
@@ -677,6 +682,9 @@ def report_text(data: dict) -> str:
     lines.append("")
     for item in data.get("missed", []):
         lines.append(f"Left out of the libraries by refinement: {item['cell']} {item['arc']}: {item['error']}")
+    for item in data.get("constraints_missed", []):
+        lines.append(f"Left out of the libraries by refinement: {item['cell']} {item['check']} "
+                     f"{item['edge']}_constraint at {item['point']}: {item['error']}")
 
     # gate
     gate = data["gate"]

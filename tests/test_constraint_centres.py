@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# test_constraint_centres.py
+# Written setup and hold tables against ngspice between points
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from dovet import config
+from dovet.characterise import bench as bench_module
+from dovet.characterise.cache import Cache, environment_digest
+from dovet.characterise.constraints import (CHECKS, Check, ConstraintSearch, ConstraintTable, Probe, Search,
+                                            allowed, bound_interval)
+from dovet.characterise.flipflop import FlopFlow
+from dovet.characterise.interpolate import bilinear
+from dovet.characterise.refine import midpoint
+from dovet.characterise.runner import Runner
+from dovet.characterise.runs import canonical
+from dovet.characterise.session import library_path
+from dovet.kits import get_kit
+from dovet.liberty_reader import parse_liberty, table_values
+from written import written
+
+pytestmark = pytest.mark.slow
+
+ROOT        = Path(__file__).resolve().parent.parent
+REPORT      = ROOT / "build" / "report.json"
+CACHE       = ROOT / "build" / "cache" / "results.sqlite"
+FLOP        = "sky130_fd_sc_hd__dfxtp_1"
+LONG_LEAD   = 8.0         # windows that the old level stands in a settled probe
+EDGES       = ("rise", "fall")
+
+
+# ----------------------------------------------------------------------------
+# The product's runs at the written points
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def written_bench(tmp_path_factory):
+    """The flip-flop's runs as `dovet run` set them up, on the run's result cache, and its report."""
+    report = json.loads(written(REPORT).read_text())
+    bench = config.load()
+    kit = get_kit(bench.kit, model_library=bench.library)
+    stored, _ = bench_module.committed_index(bench, kit)
+    assert stored is not None, "the default bench has no committed index"
+    cache = Cache(CACHE, environment_digest(kit, library_path()))
+    runner = Runner(tmp_path_factory.mktemp("centres"), jobs=1, cache=cache)
+    flow = FlopFlow(kit, kit.cell(FLOP), list(bench.points), bench.index, runner, bench.typical, bench.options,
+                    search_points=bench_module.search_points(bench, kit), stored=stored[FLOP])
+    flow.prepare()
+    cells = {cell["cell"]: cell for cell in report["cells"]}
+    assert FLOP in cells, f"{REPORT} has no {FLOP}"
+    yield bench, kit, flow, cells[FLOP], report
+    runner.close()
+    cache.close()
+
+
+def library_tables(path: Path, unit: float) -> dict:
+    """(check, edge): clock axis, data axis and values of every setup and hold table, in seconds."""
+    library = parse_liberty(path.read_text(), str(path))
+    pin = library.get("cell", FLOP).get("pin", "D")
+    tables = {}
+    for group in pin.find("timing"):
+        check = group.attributes["timing_type"]
+        if check not in CHECKS:
+            continue
+        for edge in EDGES:
+            found = group.find(f"{edge}_constraint")
+            if not found:
+                continue
+            template = library.get("lu_table_template", found[0].name)
+            clocks, datas, values = table_values(found[0], template)
+            tables[(check, edge)] = ([canonical(value * unit) for value in clocks],
+                                     [canonical(value * unit) for value in datas], values * unit)
+    return tables
+
+
+def search_at(flow, point, tables: dict, leads: dict) -> ConstraintSearch:
+    search = ConstraintSearch(flow.state_runs, [point], [])
+    for (check, edge), (clocks, datas, _) in tables.items():
+        search.tables[(point, check, edge)] = ConstraintTable(point, check, edge, clocks, datas,
+                                                              lead=leads[f"{check} {edge}_constraint"])
+    return search
+
+
+def corner(bench, name: str):
+    return next(point for point in bench.points if point.name == name)
+
+
+CORNERS = [point.name for point in config.load().points]
+
+
+# ----------------------------------------------------------------------------
+# Every cell centre against the bisection there
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_every_cell_centre_lies_within_the_bound(written_bench, name):
+    # The check is the first step of the product's search from the bound
+    # interval around the table's bilinear value: a failure at its lower end
+    # and a pass at its upper end put the bisected value inside the bound.
+    bench, kit, flow, record, report = written_bench
+    point = corner(bench, name)
+    unit = kit.header.time_unit
+    tables = library_tables(written(ROOT / report["libraries"][name]), unit)
+    leads = {table: entry["lead_s"] for table, entry in record["constraints"][name].items()}
+    search = search_at(flow, point, tables, leads)
+
+    checks = {}
+    for (check, edge), (clocks, datas, values) in tables.items():
+        for row in range(len(clocks) - 1):
+            for column in range(len(datas) - 1):
+                clock, data = midpoint(clocks, row), midpoint(datas, column)
+                guess = bilinear(clocks, datas, values, clock, data)
+                probe = Probe(point, check, edge, clock, data)
+                checks[(check, edge, clock, data)] = (guess, Check(probe, search.lead(probe),
+                                                                   *bound_interval(guess, search.settings)))
+    search.execute([job for _, job in checks.values()])
+
+    # measured error of every centre outside the bound
+    outside = {key: (guess, Search(job.probe, job.lead, search.window(job.probe), search.settings,
+                                   (job.low, job.high)))
+               for key, (guess, job) in checks.items() if not job.inside}
+    search.execute([job for _, job in outside.values()])
+    lines = []
+    for (check, edge, clock, data), (guess, job) in outside.items():
+        error = abs(guess - job.value)
+        lines.append(f"{check} {edge}_constraint at clock slew {clock * 1e12:.4g} ps, data slew {data * 1e12:.4g} ps: "
+                     f"table {guess * 1e12:.4g} ps, ngspice {job.value * 1e12:.4g} ps "
+                     f"({error / allowed(job.value, search.settings):.2f} times the bound)")
+    assert checks, f"{name}: the library holds no setup or hold table of {FLOP}"
+    assert not lines, f"{name}: {len(lines)} of {len(checks)} cell centres miss:\n" + "\n".join(lines)
+
+
+def test_every_table_left_out_is_in_the_report(written_bench):
+    bench, kit, flow, record, report = written_bench
+    for name in CORNERS:
+        tables = library_tables(written(ROOT / report["libraries"][name]), kit.header.time_unit)
+        missed = {(item["check"], item["edge"]) for item in record["constraints_missed"] if item["point"] == name}
+        expected = {(check, edge) for check in CHECKS for edge in EDGES} - missed
+        assert set(tables) == expected, f"{name}: tables {sorted(tables)}, report leaves out {sorted(missed)}"
+
+
+# ----------------------------------------------------------------------------
+# Written entries against a probe whose old level stands long
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_first_entry_holds_with_the_old_level_settled_long_before(written_bench, name):
+    # the first entry has the fastest slews, so the shortest window
+    bench, kit, flow, record, report = written_bench
+    point = corner(bench, name)
+    tables = library_tables(written(ROOT / report["libraries"][name]), kit.header.time_unit)
+    search = search_at(flow, point, tables, {f"{check} {edge}_constraint": 0.0 for check, edge in tables})
+    checks = {}
+    for (check, edge), (clocks, datas, values) in tables.items():
+        probe = Probe(point, check, edge, clocks[0], datas[0])
+        lead = LONG_LEAD * search.window(probe)
+        checks[(check, edge)] = (values[0][0], Check(probe, lead, *bound_interval(values[0][0], search.settings)))
+    search.execute([job for _, job in checks.values()])
+    missed = [f"{check} {edge}_constraint {value * 1e12:.4g} ps" for (check, edge), (value, job) in checks.items()
+              if not job.inside]
+    assert not missed, f"{name}: outside the bound of a probe settled {LONG_LEAD:g} windows: {missed}"

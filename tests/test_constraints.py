@@ -1,0 +1,380 @@
+# ----------------------------------------------------------------------------
+# test_constraints.py
+# Setup and hold searches against an analytic flip-flop
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+from collections import Counter
+from types import SimpleNamespace
+
+import pytest
+
+from dovet.characterise import constraints
+from dovet.characterise.constraints import (CHECKS, GROWTH, RESOLUTION, SEARCH_RUNS, SETTLE_SHARE, Check,
+                                            ConstraintSearch, Probe, Search, Settle, allowed, bound_interval,
+                                            written)
+from dovet.characterise.flow import IndexSettings
+from dovet.characterise.interpolate import bilinear
+from dovet.characterise.points import Point
+from dovet.characterise.refine import midpoint
+from dovet.characterise.sequential import CAPTURE, NO_CAPTURE
+from dovet.errors import CharacterisationError
+
+POINT     = Point("tt", 25.0, 1.8)
+SETTINGS  = IndexSettings()
+SLEWS     = [5e-12, 9e-11, 1.65e-9]
+REFERENCE = 200e-12          # settled clock-to-Q
+SCALE     = 1e-12            # clock-to-Q growth scale
+WINDOW    = 1e-9
+PROBE     = Probe(POINT, "setup_rising", "rise", 5e-12, 5e-12)
+TABLES    = [(check, edge) for check in CHECKS for edge in ("rise", "fall")]
+
+
+# ----------------------------------------------------------------------------
+# Surfaces: true value of (point, check, data edge, clock slew, data slew, lead)
+# ----------------------------------------------------------------------------
+
+def offset(check, edge):
+    return {"setup_rising": 50e-12, "hold_rising": -30e-12}[check] + {"rise": 0.0, "fall": 15e-12}[edge]
+
+
+def sign(check):
+    return 1.0 if check == "setup_rising" else -1.0
+
+
+def plane(point, check, edge, clock, data, lead):
+    return offset(check, edge) + sign(check) * 0.08 * data - 0.03 * clock
+
+
+def curved(point, check, edge, clock, data, lead):
+    return (offset(check, edge) + sign(check) * 200e-12 * math.sqrt(data / 1.65e-9)
+            - 30e-12 * (clock / 1.65e-9) ** 2)
+
+
+def moving_once(point, check, edge, clock, data, lead):
+    """The plane, 10 ps later from twice the window on."""
+    return plane(point, check, edge, clock, data, lead) + (10e-12 if lead > 1.5 * WINDOW else 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Analytic runs
+# ----------------------------------------------------------------------------
+
+class AnalyticRuns:
+    """Clock-to-Q that grows as REFERENCE (1 + SCALE / (x - failing)) toward the failing constraint x.
+
+    Below `failing` nothing is captured; failing = true - SCALE / GROWTH puts
+    the 10 % point at the surface's true value.
+    """
+
+    def __init__(self, surface, settings=SETTINGS, window=lambda slew: WINDOW):
+        self.surface = surface
+        self.settings = settings
+        self.widths = window
+        self.cell = SimpleNamespace(name="sky130_fd_sc_hd__dfxtp_1")
+        self.header = SimpleNamespace(time_unit=1e-9)
+        self.flop = SimpleNamespace(output="Q")
+        self.probed = Counter()          # (check, data edge, clock slew, data slew, lead, value): runs
+
+    def window(self, point, slew, load):
+        return self.widths(slew)
+
+    def clocked_request(self, point, kind, levels, clock_slew, data_slew, load, context, window=None,
+                        separation=None, clock_levels=(1, 0, 1), lead=None):
+        return {"point": point, "kind": kind, "levels": levels, "clock_slew": clock_slew, "data_slew": data_slew,
+                "separation": separation, "lead": lead}
+
+    def run_sections(self, groups: dict) -> dict:
+        return {key: self.answer(request) for group in groups.values() for key, request in group}
+
+    def answer(self, request: dict) -> dict:
+        levels = request["levels"]
+        edge = "rise" if levels[0] == 0 else "fall"
+        window = self.widths(max(request["clock_slew"], request["data_slew"]))
+        if request["kind"] == "delay":
+            return {edge: {"delay": REFERENCE}, "window": window}
+        check = "setup_rising" if levels[0] == levels[1] else "hold_rising"
+        data_edge = "rise" if levels[2] == 1 else "fall"
+        value = request["separation"] * sign(check)
+        self.probed[(check, data_edge, request["clock_slew"], request["data_slew"], request["lead"], value)] += 1
+        true = self.surface(request["point"], check, data_edge, request["clock_slew"], request["data_slew"],
+                            request["lead"])
+        failing = true - SCALE / GROWTH
+        if value <= failing:
+            return {"outcome": NO_CAPTURE, "window": window}
+        return {"outcome": CAPTURE, "edge": edge, "window": window,
+                "delay": REFERENCE * (1.0 + SCALE / (value - failing))}
+
+
+def searched(surface, settings=SETTINGS, stored=None) -> tuple:
+    runs = AnalyticRuns(surface, settings)
+    search = ConstraintSearch(runs, [POINT], SLEWS, stored)
+    search.run()
+    return runs, search
+
+
+def drive(job, threshold, rounds=200) -> list:
+    """Run one job to its end: a value passes from threshold(lead) up; the values probed."""
+    probed = []
+    while not job.done:
+        rounds -= 1
+        assert rounds >= 0, "the job does not end"
+        pairs = job.wanted()
+        probed += [value for _, value in pairs]
+        job.take({(lead, value): value >= threshold(lead) for lead, value in pairs})
+    return probed
+
+
+def within(guess, value) -> bool:
+    return abs(guess - value) <= max(SETTINGS.arc_relative * abs(value), SETTINGS.arc_absolute)
+
+
+# ----------------------------------------------------------------------------
+# Bound interval and written values
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("guess, low, high", [
+    (100e-12,  100e-12 / 1.05, 100e-12 / 0.95),
+    (10e-12,   8e-12,          12e-12),
+    (-100e-12, -100e-12 / 0.95, -100e-12 / 1.05),
+    (0.0,      -2e-12,         2e-12)])
+def test_bound_interval_at_hand_values(guess, low, high):
+    found = bound_interval(guess, SETTINGS)
+    assert found == pytest.approx((low, high), rel=1e-12)
+    step = 1e-9 * max(abs(low), abs(high))
+    assert within(guess, found[0] + step) and within(guess, found[1] - step)
+    assert not within(guess, found[0] - step) and not within(guess, found[1] + step)
+
+
+@pytest.mark.parametrize("guess", [math.nan, math.inf, -math.inf])
+def test_bound_interval_of_a_non_finite_guess_raises(guess):
+    with pytest.raises(CharacterisationError):
+        bound_interval(guess, SETTINGS)
+
+
+def test_written_keeps_seven_significant_digits_of_the_unit():
+    assert written(1.23456789e-10, 1e-9) == float("0.1234568") * 1e-9
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_written_non_finite_value_raises(value):
+    with pytest.raises(CharacterisationError):
+        written(value, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def test_search_without_start_probes_both_ends_of_the_window_then_the_middle():
+    search = Search(PROBE, WINDOW, WINDOW, SETTINGS)
+    assert search.wanted() == [(WINDOW, -WINDOW), (WINDOW, WINDOW)]
+    search.take({(WINDOW, -WINDOW): False, (WINDOW, WINDOW): True})
+    assert search.wanted() == [(WINDOW, 0.0)]
+
+
+@pytest.mark.parametrize("true", [-300e-12, -1e-12, 0.0, 0.7e-12, 45e-12, 600e-12])
+def test_search_ends_at_the_passing_end_within_resolution(true):
+    search = Search(PROBE, WINDOW, WINDOW, SETTINGS)
+    drive(search, lambda lead: true)
+    width = RESOLUTION * allowed(search.passing, SETTINGS)
+    assert search.passing - search.failing <= width
+    assert true <= search.value <= true + width
+
+
+@pytest.mark.parametrize("guess", [50e-12, 200e-12])        # start below, start above
+def test_search_widens_a_start_that_misses(guess):
+    true = 100e-12
+    start = bound_interval(guess, SETTINGS)
+    search = Search(PROBE, WINDOW, WINDOW, SETTINGS, start)
+    probed = drive(search, lambda lead: true)
+    assert max(probed) > start[1] if guess < true else min(probed) < start[0]
+    assert true <= search.value <= true + RESOLUTION * allowed(search.value, SETTINGS)
+
+
+@pytest.mark.parametrize("true", [2 * WINDOW, -2 * WINDOW])
+def test_search_past_the_window_raises(true):
+    with pytest.raises(CharacterisationError, match="window"):
+        drive(Search(PROBE, WINDOW, WINDOW, SETTINGS), lambda lead: true)
+
+
+@pytest.mark.parametrize("outcomes, message", [
+    ({(WINDOW, 50e-12): False, (WINDOW, 0.0): True}, "passes at 0 ps below a failure"),
+    ({(WINDOW, 0.0): True, (WINDOW, 50e-12): False}, "fails at 50 ps above a pass")])
+def test_search_pass_below_a_failure_raises(outcomes, message):
+    search = Search(PROBE, WINDOW, WINDOW, SETTINGS, (0.0, 50e-12))
+    with pytest.raises(CharacterisationError, match=message):
+        search.take(outcomes)
+
+
+def test_search_past_its_run_limit_raises(monkeypatch):
+    monkeypatch.setattr(constraints, "RESOLUTION", 0.0)
+    with pytest.raises(CharacterisationError, match=f"no result in {SEARCH_RUNS} runs"):
+        drive(Search(PROBE, WINDOW, WINDOW, SETTINGS), lambda lead: 37e-12)
+
+
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+
+LOW, HIGH = 40e-12, 50e-12
+
+
+@pytest.mark.parametrize("threshold, inside", [
+    (HIGH,              True),
+    (HIGH * (1 + 1e-9), False),
+    (LOW,               False),          # passes at its lower end
+    (LOW * (1 + 1e-9),  True)])
+def test_check_at_the_ends_of_its_interval(threshold, inside):
+    check = Check(PROBE, WINDOW, LOW, HIGH)
+    drive(check, lambda lead: threshold)
+    assert check.inside is inside
+
+
+def test_check_before_it_runs_raises():
+    with pytest.raises(CharacterisationError, match="has not run"):
+        Check(PROBE, WINDOW, LOW, HIGH).inside
+
+
+# ----------------------------------------------------------------------------
+# Settle
+# ----------------------------------------------------------------------------
+
+def moving(*moves):
+    """Threshold of 100 ps at the first lead that moves by moves[k] at its k-th doubling."""
+    def threshold(lead):
+        return 100e-12 + sum(moves[:round(math.log2(lead / WINDOW))])
+    return threshold
+
+
+MARGIN = SETTLE_SHARE * allowed(100e-12, SETTINGS)
+
+
+@pytest.mark.parametrize("moves, lead", [
+    ((),                         WINDOW),
+    ((4 * MARGIN, 0.4 * MARGIN), 2 * WINDOW)])
+def test_settle_at_the_lead_where_the_value_stops_moving(moves, lead):
+    settle = Settle(PROBE, WINDOW, WINDOW, SETTINGS)
+    drive(settle, moving(*moves))
+    assert settle.lead == lead
+
+
+def test_value_that_keeps_moving_does_not_settle():
+    with pytest.raises(CharacterisationError, match="does not settle"):
+        drive(Settle(PROBE, WINDOW, WINDOW, SETTINGS), moving(*[10e-12] * 8))
+
+
+# ----------------------------------------------------------------------------
+# Constraint search
+# ----------------------------------------------------------------------------
+
+def test_plane_keeps_the_start_slews_and_passes():
+    _, search = searched(plane)
+    for table in search.tables.values():
+        assert table.clock_slews == SLEWS and table.data_slews == SLEWS
+        assert all(table.judged.values())
+    assert search.missed() == []
+    assert sorted(search.point_tables(POINT)) == sorted(TABLES)
+
+
+def test_curved_surface_grows_until_every_centre_meets_the_bound():
+    _, search = searched(curved)
+    assert search.missed() == []
+    for (point, check, edge), table in search.tables.items():
+        assert len(table.clock_slews) * len(table.data_slews) > len(SLEWS) ** 2
+        values = table.values(1e-9)
+        for row, column in table.cells():
+            clock, data = midpoint(table.clock_slews, row), midpoint(table.data_slews, column)
+            guess = bilinear(table.clock_slews, table.data_slews, values, clock, data)
+            assert within(guess, curved(point, check, edge, clock, data, table.lead)), (check, edge, row, column)
+
+
+def test_curved_tables_past_the_axis_limit_are_left_out():
+    def mixed(point, check, *rest):
+        return (curved if check == "setup_rising" else plane)(point, check, *rest)
+
+    _, search = searched(mixed, dataclasses.replace(SETTINGS, max_points=3))
+    assert sorted(search.point_tables(POINT)) == [("hold_rising", "fall"), ("hold_rising", "rise")]
+    missed = search.missed()
+    assert sorted((name, check, edge) for name, check, edge, _ in missed) == [
+        (POINT.name, "setup_rising", "fall"), (POINT.name, "setup_rising", "rise")]
+
+    pattern = r"interpolated (\S+) ps, simulated (\S+) ps .* \((\S+) times the bound\)"
+    for _, check, edge, text in missed:
+        table = search.tables[(POINT, check, edge)]
+        interpolated, simulated, ratio = map(float, re.search(pattern, text).groups())
+        assert ratio > 1.0
+        error = abs(interpolated - simulated) * 1e-12
+        assert ratio == pytest.approx(error / allowed(simulated * 1e-12, SETTINGS), rel=2e-3)
+
+        # worst centre against the surface
+        values = table.values(1e-9)
+        ratios = []
+        for row, column in table.cells():
+            clock, data = midpoint(table.clock_slews, row), midpoint(table.data_slews, column)
+            true = curved(POINT, check, edge, clock, data, table.lead)
+            guess = bilinear(table.clock_slews, table.data_slews, values, clock, data)
+            ratios.append(abs(guess - true) / allowed(true, SETTINGS))
+        assert ratio == pytest.approx(max(ratios), rel=0.02)
+
+
+@pytest.mark.parametrize("near, far", [(20e-12, 40e-12), (40e-12, 20e-12)])
+def test_measure_reports_the_worse_of_two_failing_centres(near, far):
+    def step(point, check, edge, clock, data, lead):
+        return near if data < SLEWS[1] else far
+
+    search = ConstraintSearch(AnalyticRuns(step), [POINT], SLEWS)
+    search.start_tables()
+    key = (POINT, "setup_rising", "rise")
+    table = search.tables[key]
+    table.lead = 2 * WINDOW
+    table.brackets = {(clock, data): (-1e-13, 0.0) for clock in SLEWS for data in SLEWS}
+    search.measure({key: [(0, 0), (0, 1)]})
+
+    # every entry is zero, so the error is the true value
+    column = 0 if near > far else 1
+    assert table.worst["data_slew_ps"] == round(midpoint(SLEWS, column) * 1e12, 4)
+    assert table.worst["ratio"] == pytest.approx(max(near, far) / SETTINGS.arc_absolute, rel=0.01)
+
+
+def test_stored_form_of_an_unchanged_surface_runs_two_probes_an_entry_and_centre():
+    _, first = searched(curved)
+    runs, again = searched(curved, stored={POINT.name: first.stored_form()[POINT.name]})
+    assert max(runs.probed.values()) == 1
+    assert again.probe_runs == sum(runs.probed.values())
+
+    expected = Counter()
+    for (point, check, edge), table in again.tables.items():
+        before = first.tables[(point, check, edge)]
+        assert (table.clock_slews, table.data_slews, table.lead) == (before.clock_slews, before.data_slews,
+                                                                     before.lead)
+        for clock in table.clock_slews:
+            for data in table.data_slews:
+                expected[(check, edge, clock, data)] = 2
+        for row, column in table.cells():
+            expected[(check, edge, midpoint(table.clock_slews, row), midpoint(table.data_slews, column))] = 2
+
+        # the first entry repeats its settling search at half the lead and its check
+        expected[(check, edge, table.clock_slews[0], table.data_slews[0])] += 4
+    found = Counter()
+    for (check, edge, clock, data, _, _), count in runs.probed.items():
+        found[(check, edge, clock, data)] += count
+    assert found == expected
+
+
+@pytest.mark.parametrize("data_slew, lead", [(5e-12, 4e-9), (3e-9, 7e-9)])
+def test_probe_lead_is_the_longer_of_its_window_and_the_table_lead(data_slew, lead):
+    search = ConstraintSearch(AnalyticRuns(plane, window=lambda slew: WINDOW + 2 * slew), [POINT], SLEWS)
+    search.start_tables()
+    search.tables[(POINT, "setup_rising", "rise")].lead = 4e-9
+    assert search.lead(Probe(POINT, "setup_rising", "rise", 5e-12, data_slew)) == pytest.approx(lead, rel=1e-12)
+
+
+@pytest.mark.parametrize("surface, settled", [(plane, WINDOW), (moving_once, 2 * WINDOW)])
+def test_table_lead_is_twice_the_settled_lead_of_the_first_entry(surface, settled):
+    _, search = searched(surface)
+    for key, table in search.tables.items():
+        assert search.settles[key].lead == settled
+        assert table.lead == 2 * settled
