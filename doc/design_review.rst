@@ -634,3 +634,8 @@ The findings below come from the review of the plan as changed to covers from th
      - low
      - Refinement at run time screens every search point, so the file it writes is complete. A plain ``dovet run`` of a copy of the default bench without its index beside it screens all 69 points.
      - ``tests/test_index_runs.py`` (the index written at run time equals the one ``dovet index`` writes).
+   * - 71
+     - dfxtp_1 setup and hold missed the arc bound between their 3 by 3 points, and hold probes held an unsettled old level.
+     - high
+     - Per-table refinement until every cell centre passes, and leads from a settling check.
+     - ``tests/test_constraint_centres.py``.

@@ -32,7 +32,7 @@ python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dove
 ```
 <!-- end -->
 
-Three test files read what `dovet run` writes under `build/`. `tests/test_report.py` reads `build/report.json` and the libraries it names, `tests/test_mapping.py` maps a design onto every `build/lib/*/*.lib`, and `tests/test_slew_guard.py` reads `build/lib/tt_n40C_1v20/dovet_sky130_tt_n40C_1v20.lib`. Without `dovet run`, every test that reads them fails with a message that names `dovet run`.
+Four test files read what `dovet run` writes under `build/`. `tests/test_report.py` reads `build/report.json` and the libraries it names, `tests/test_mapping.py` maps a design onto every `build/lib/*/*.lib`, `tests/test_slew_guard.py` reads `build/lib/tt_n40C_1v20/dovet_sky130_tt_n40C_1v20.lib`, and `tests/test_constraint_centres.py` reads the report, the libraries and the result cache `build/cache`, so that its probes at the cell centres of the flip-flop's setup and hold tables are the run's own and are not simulated again. Without `dovet run`, every test that reads them fails with a message that names `dovet run`.
 
 CI runs `bash .ci/run`, which calls the test command above, then compares `signoff/sky130-sweep.toml` with its generator's output (`dovet sweep --signoff-only --check`), then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, then the held-out gate on the CI sample (`dovet sweep --ci-sample`), and prints `signoff/pending`.
 
@@ -45,7 +45,7 @@ The commands of `dovet` are listed below.
 | `dovet run [CONFIG]` | characterise a bench, write one library per point, print and save the report (`build/report.json`) |
 | `dovet run --jobs N` | N lanes, each running one ngspice worker at a time (default: the number of cores) |
 | `dovet run --no-cache` | simulate every deck again |
-| `dovet index [CONFIG]` | find the index points, refine there and write the committed index `configs/index/BENCH.json` |
+| `dovet index [CONFIG]` | find the index points, refine there, refine a flip-flop's setup and hold tables at the bench's corners and write the committed index `configs/index/BENCH.json` |
 | `dovet signoff-full [CONFIG]` | characterise the CI cells and the full run's cells (`full_cells`) at the bench's corners and write their libraries under `build/full/lib` |
 | `dovet compare REFERENCE CANDIDATE` | characterise both configurations on the reference's index, pair every table entry and flag the arcs that shift (Section 10); exit status 1 when an arc is flagged |
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
@@ -57,7 +57,7 @@ The commands of `dovet` are listed below.
 
 ## 4. Index and side states
 
-Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the largest output slew of every search point, the axes of every arc, the labels of its side states in arc order, its carried states by output edge, its covering states at every search point by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. A digest of what decided them is stored beside them, in six parts: the content of the model library and netlist and of every file they include (not their paths), the header values used, the ngspice version string, the code, the index settings with the model section and ngspice options, and the list of points. The code part takes the content of every module of `dovet/characterise` and of `dovet/kits` (the kit adapter), every deck template (`dovet/characterise/decks/*.sp`), the kit's ngspice init files (none for sky130) and its OSDI modules. Each folder is listed and sorted by name, and a folder, module or template that is missing or cannot be read stops the digest with an error. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. Before any run they also refuse a file whose side-state labels of an arc differ from those of the cell's arc, for example an arc that gained a state, with a message that names the cell, the arc and the labels that differ. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
+Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the largest output slew of every search point, the axes of every arc, the labels of its side states in arc order, its carried states by output edge, its covering states at every search point by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. For a flip-flop it also holds the axes, the lead and the bracket of every entry of each setup and hold table at the bench's own points (Section 8). A digest of what decided them is stored beside them, in six parts: the content of the model library and netlist and of every file they include (not their paths), the header values used, the ngspice version string, the code, the index settings with the model section and ngspice options, and the list of points. The code part takes the content of every module of `dovet/characterise` and of `dovet/kits` (the kit adapter), every deck template (`dovet/characterise/decks/*.sp`), the kit's ngspice init files (none for sky130) and its OSDI modules. Each folder is listed and sorted by name, and a folder, module or template that is missing or cannot be read stops the digest with an error. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. Before any run they also refuse a file whose side-state labels of an arc differ from those of the cell's arc, for example an arc that gained a state, with a message that names the cell, the arc and the labels that differ. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
 
 A library writes one timing group per unate arc with no `when`, so each delay table must be that of the slowest sensitising side state. A binate arc (fa_1 A, B and CIN to SUM, mux4_2 S0 and S1 to X) is written as two unate timing groups, one positive and one negative, each with a `when` that holds in exactly its own side states, written as the fewest products of literals (for example `(!B&!CIN) | (B&CIN)` for A to SUM positive). Each half is an arc of its own, named `A to SUM positive` and `A to SUM negative`, with its own index, and a row of the pending list names it with the half after the output (`arc:CELL:A:SUM:positive`). Every table of a half is that of the slowest of its own states. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
 
@@ -143,11 +143,36 @@ The figures of a flip-flop and their definitions are listed in the table below. 
 | Leakage | supply power 20 us after the last edge of a transient that stores Q first, in each of the eight states of CLK, D and Q; the run raises when the power moves by more than 0.5 % over the last tenth of that hold | leakage_power with when, cell_leakage_power as the mean |
 | Internal energy | supply energy from the measured clock edge to the end of the window, less the static power before the edge and C V^2 of a rising Q, as for a combinational arc | internal_power, related_pin CLK, on Q |
 
-A setup probe stores the old data level with the priming edge and looks for the new one, and a hold probe stores the new level and looks for the old one, so that a capture moves Q in both. A probe ends in a capture (Q within 0.1 % of the other rail) or in no capture (Q within 0.1 % of the rail it started from), and both are results (design review, finding 2). Q anywhere else at the end after five doubled windows, an input or supply off its level, or Q off its start rail when the measured edge begins raises. A probe passes when it captures with a clock-to-Q at most 1.1 times the settled one. The search starts from the bracket of minus and plus one settling window, and raises unless its lower end fails and its upper end passes. Twelve bisection steps follow, and the passing end is written, so a value lies at most 2 W / 4096 above the 10 % point for a window W. The tables are 3 by 3, over the first, middle and last slew of the clock arc's first index for the clock (related_pin_transition) and the data (constrained_pin_transition), with 0.5 fF on Q (the index's first load). `tests/test_flipflop_peer.py` compares one setup and one hold value at tt_025C_1v80 with a separately written deck (`tests/cases/peer_dfxtp_1_constraint.sp`) run by the ngspice program 2 ps either side of the found value.
+A setup probe stores the old data level with the priming edge and looks for the new one, and a hold probe stores the new level and looks for the old one, so that a capture moves Q in both. A probe ends in a capture (Q within 0.1 % of the other rail) or in no capture (Q within 0.1 % of the rail it started from), and both are results (design review, finding 2). Q anywhere else at the end after five doubled windows, an input or supply off its level, or Q off its start rail when the measured edge begins raises. A probe passes when it captures with a clock-to-Q at most 1.1 times the settled one, run with the same lead.
+
+The lead is the time from the end of the settled data edge (two data ramps after it starts) to the measured clock edge, and the old level must stand long enough for the latches to settle. Each table finds its lead at each point from its first entry, which has the fastest slews of both axes and so the shortest settling window W. The entry is searched with a lead of W and checked at twice that lead over its bracket widened by a quarter of the arc bound, a failure at the lower end and a pass at the upper. When the check fails, the lead doubles and the entry is searched again, and after four doublings the run raises. The table is then searched at twice the lead that passed, or at an entry's own window where that is longer.
+
+A search starts from minus and plus W, or from an interval around a known value, and widens a side that does not hold its outcome, doubling the step, up to W. It raises when no failure and pass lie within that range, and after 40 runs. It then halves the bracket until it spans at most 5 % of the arc bound at its passing end (0.1 ps for values under 40 ps), and the passing end is written.
+
+Each of the four tables has axes of its own, the CLK slew (related_pin_transition) by the D slew (constrained_pin_transition), with 0.5 fF on Q (the index's first load). The axes start from the first, middle and last slew of the clock arc's first index. Every cell centre, the geometric middle of both intervals, is checked against the arc bound of 5 % or 2 ps around the table's bilinear value there, from the entries as written to the file. A failing cell has its four edge midpoints checked the same way against linear interpolation along the edge, and splits the intervals whose edges fail at their geometric middle, or both when no edge fails. A new entry starts its search from the bound interval around the old table's value there. Refinement stops when every centre passes, when an axis holds 15 slews, or after eight rounds. A table with a centre that still fails is left out of the library, and the report names it with the measured error of its worst centre.
+
+`dovet index` refines the tables at the bench's own points and the committed index holds their axes, their leads and the bracket of every entry. `dovet run` starts each search from that bracket, so an unchanged entry costs two probes, and checks every cell centre again. A point that the index does not hold, such as a sweep point, refines from the three start slews.
+
+The tables of the default bench at the four locked corners are listed below, as the committed index holds them (`dovet index` on 8 lanes at 9024c9d), with the CLK slews by the D slews and the lead. Every cell centre of every table passed at that commit, and no table is left out.
+
+| Corner | setup_rising rise | setup_rising fall | hold_rising rise | hold_rising fall |
+|---|---|---|---|---|
+| tt_025C_1v80 | 7 by 6, 0.310 ns | 9 by 6, 0.310 ns | 6 by 6, 1.240 ns | 9 by 7, 0.620 ns |
+| tt_100C_1v80 | 6 by 6, 0.292 ns | 9 by 6, 0.292 ns | 6 by 6, 1.169 ns | 9 by 7, 0.585 ns |
+| ss_n40C_1v60 | 7 by 6, 0.515 ns | 9 by 5, 0.515 ns | 6 by 6, 2.059 ns | 8 by 6, 1.030 ns |
+| tt_n40C_1v20 | 7 by 5, 1.628 ns | 9 by 4, 1.628 ns | 7 by 6, 3.256 ns | 7 by 5, 1.628 ns |
+
+The tests that judge these tables are listed below.
+
+| Test | What it runs |
+|---|---|
+| `tests/test_constraint_centres.py` | every cell centre of every table written at the four locked corners, against the bound interval around the table's value there, with the table's lead; and the first entry of every table with the old level standing eight windows |
+| `tests/test_flipflop_peer.py` | one setup and one hold value at tt_025C_1v80 against a separately written deck (`tests/cases/peer_dfxtp_1_constraint.sp`) run by the ngspice program 2 ps either side of the found value |
+| `tests/test_constraints.py` | the search, the settling check and the refinement on an analytic flip-flop |
 
 A leakage reading 200 ns after the last edge was still moving by 5 % over the last tenth of the hold at tt, 25 C and 1.80 V; after 20 us it moved by less than 0.1 % at every corner tried (tt at -40, 25 and 125 C and 1.80 V, at -40 and 125 C and 1.20 V, ss at -40 C and 1.60 V).
 
-The CLK-to-Q tables are written with no `when`, and min_pulse_width and the internal power of a clock edge that does not move Q are not built (row `dovet:cells:sky130_fd_sc_hd__dfxtp_1` of `signoff/pending`).
+The CLK-to-Q tables are written with no `when`, and min_pulse_width and the internal power of a clock edge that does not move Q are not built (row `dovet:dfxtp_1:min_pulse_width` of `signoff/pending`).
 
 ## 9. Three-state outputs
 
