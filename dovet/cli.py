@@ -25,6 +25,8 @@ def main(argv=None) -> int:
     run.add_argument("--report", default="build/report.json", help="JSON report")
     run.add_argument("--quiet", action="store_true", help="no progress bar")
     run.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+    run.add_argument("--pending", default="signoff/pending",
+                     help="list whose arc rows with a point leave that arc out of the point's library")
 
     sweep = commands.add_parser("sweep", help="T and V sweep, line fits and the held-out gate")
     sweep.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
@@ -43,6 +45,8 @@ def main(argv=None) -> int:
                        help="signoff configuration written for every library of the sweep")
     sweep.add_argument("--limits", default="signoff/sky130.limits.toml",
                        help="locked limits file that the signoff configuration includes")
+    sweep.add_argument("--samples", action="store_true",
+                       help="write the committed samples of [sweep.samples] alone, judged at every cell centre")
     sweep.add_argument("--signoff-only", action="store_true",
                        help="write the signoff configuration of the sweep's libraries and run nothing")
     sweep.add_argument("--check", action="store_true",
@@ -68,6 +72,8 @@ def main(argv=None) -> int:
     full.add_argument("--report", default="build/full/report.json", help="JSON report")
     full.add_argument("--quiet", action="store_true", help="no progress bar")
     full.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+    full.add_argument("--pending", default="signoff/pending",
+                      help="list whose arc rows with a point leave that arc out of the point's library")
 
     compare = commands.add_parser("compare", help="compare two bench configurations arc by arc")
     compare.add_argument("reference", help="reference bench configuration, whose index both take")
@@ -135,13 +141,17 @@ def command_run(arguments) -> int:
 
     from dovet.characterise import bench as bench_module
 
+    from dovet.listed import leave_out_listed, listed_arcs
+
     bench = load_bench(arguments)
     if arguments.output:
         bench = dataclasses.replace(bench, output=Path(arguments.output))
+    listed = listed_arcs(Path(arguments.pending))
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = bench_module.characterise(bench, arguments.jobs, progress=progress,
                                             cache_path=None if arguments.no_cache else CACHE)
     data = bench_module.summary(outcome)
+    leave_out_listed(outcome, listed, data)
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
     return 0
@@ -163,12 +173,16 @@ def command_signoff_full(arguments) -> int:
     except SamplingError as error:
         print(f"dovet: {error}", file=sys.stderr)
         return 2
+    from dovet.listed import leave_out_listed, listed_arcs
+
     bench = config.load(arguments.config)
     full = dataclasses.replace(bench, cells=bench.all_cells, full_cells=(), output=Path(arguments.output))
+    listed = listed_arcs(Path(arguments.pending))
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = bench_module.characterise(full, arguments.jobs, progress=progress, index_bench=bench,
                                             cache_path=None if arguments.no_cache else CACHE)
     data = bench_module.summary(outcome)
+    leave_out_listed(outcome, listed, data)
     data["commit"], data["dirty"] = commit, dirty
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
@@ -243,6 +257,8 @@ def command_sweep(arguments) -> int:
         return 2
     if arguments.signoff_only:
         return signoff_only(arguments, bench)
+    if arguments.samples:
+        return command_samples(arguments, bench)
 
     # exclusions are read before any run
     pending = Path(arguments.pending)
@@ -250,6 +266,7 @@ def command_sweep(arguments) -> int:
         rows = read_rows(pending.read_text(), str(pending))
         exclusions = sweep_module.exclusions_from(rows)
         arc_rows = sweep_module.left_out_arcs_from(rows)
+        arc_point_rows = sweep_module.point_arcs_from(rows)
     except OSError as error:
         print(f"dovet: cannot read {pending}: {error}", file=sys.stderr)
         return 2
@@ -261,7 +278,8 @@ def command_sweep(arguments) -> int:
 
     lines = {line.name for line in bench.sweep.lines} if bench.sweep else set()
     try:
-        sweep_module.rows_off_bench(exclusions, arc_rows, config.load(arguments.config).all_cells, lines)
+        sweep_module.rows_off_bench(exclusions, arc_rows, config.load(arguments.config).all_cells, lines,
+                                    arc_point_rows)
     except sweep_module.GateError as error:
         print(f"dovet: {pending}: {error}", file=sys.stderr)
         return 2
@@ -272,7 +290,8 @@ def command_sweep(arguments) -> int:
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = sweep_module.run(bench, arguments.jobs, steps=arguments.steps, sample=arguments.ci_sample,
                                    progress=progress, output=output / "lib", exclusions=exclusions,
-                                   arc_rows=arc_rows, cache_path=None if arguments.no_cache else CACHE)
+                                   arc_rows=arc_rows, arc_point_rows=arc_point_rows,
+                                   cache_path=None if arguments.no_cache else CACHE)
     data = sweep_module.summary(outcome)
     data["config"] = bench.source
     data["cells"] = list(swept)
@@ -291,6 +310,24 @@ def command_sweep(arguments) -> int:
         sweep_signoff.write(target, text)
         print(f"signoff configuration: {target}")
     return 0 if data["gate"]["passed"] else 1
+
+
+def command_samples(arguments, bench) -> int:
+    """The committed sample libraries, written on the committed index, and the report of their run."""
+    from tqdm import tqdm
+
+    from dovet.characterise import bench as bench_module
+    from dovet.sweep.samples import write_samples
+
+    output = Path(arguments.output)
+    with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
+        outcome, written = write_samples(bench, arguments.jobs, output, progress=progress,
+                                         cache_path=None if arguments.no_cache else CACHE)
+    data = bench_module.summary(outcome)
+    data["libraries"] = {name: str(path) for name, path in written.items()}
+    bench_module.write_report(data, output / "samples.json")
+    print(bench_module.report_text(data), end="")
+    return 0
 
 
 def sweep_signoff_text(arguments, bench, written=None) -> tuple:

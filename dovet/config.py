@@ -136,6 +136,10 @@ def parse(text: str, source: str) -> Bench:
         raise ConfigError(f"{source}: [index] size must be at least 3")
 
     sweep = grid.parse(data["sweep"], source) if "sweep" in data else None
+    if sweep is not None and sweep.samples is not None:
+        strangers = [name for name in sweep.samples.cells if name not in cells + full_cells]
+        if strangers:
+            raise ConfigError(f"{source}: [sweep.samples] names cells {strangers}, which the bench does not hold")
 
     return Bench(source=source, kit=kit, cells=tuple(cells), output=output, points=tuple(points),
                  typical=models.get("typical", "tt"), library=library, options=tuple(options), index=settings,

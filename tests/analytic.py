@@ -3,7 +3,7 @@
 # Switch runs answered from a formula
 # ----------------------------------------------------------------------------
 
-from dovet.characterise.worker import EDGES, SwitchRequest
+from dovet.characterise.worker import EDGES, LeakageRequest, SwitchRequest
 
 
 class FormulaRunner:
@@ -32,3 +32,21 @@ class FormulaRunner:
             results.append(result)
             self.runs += 1
         return results
+
+
+class CellRunner(FormulaRunner):
+    """Switch runs from the formula, with 2 fF on every input and 1 nW of leakage."""
+
+    def run(self, harness, requests):
+        results = []
+        for request in requests:
+            if isinstance(request, LeakageRequest):
+                results.append({"power": 1e-9})
+            elif request.kind == "capacitance":
+                results.append({edge: {"capacitance": 2e-15} for edge in request.input_edges})
+            else:
+                results += self.switch(harness, request)
+        return results
+
+    def switch(self, harness, request) -> list:
+        return super().run(harness, [request])

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analytic import FormulaRunner
+from analytic import CellRunner
 from dovet.characterise import bench as bench_module
 from dovet import config
 from dovet.characterise import index_file
@@ -21,8 +21,8 @@ from dovet.errors import CharacterisationError
 from dovet.kits import get_kit
 from dovet.kits.base import CellInfo, PinInfo
 from dovet.characterise.points import Point
+from dovet.characterise.refine import centres
 from dovet.characterise.runs import canonical
-from dovet.characterise.worker import LeakageRequest
 
 KIT = get_kit("sky130_fd_sc_hd")
 INDEX_POINTS = [Point("tt", 25.0, 1.8), Point("tt", -40.0, 1.2)]
@@ -44,22 +44,13 @@ def model(pin, levels, edge, slew, load, vdd):
     return delay * scale, 1e-11 + 1e4 * load * scale
 
 
-class CountingRunner(FormulaRunner):
+class CountingRunner(CellRunner):
     """Switch runs from the formula, with 2 fF on every input and 1 nW of leakage; keeps each delay run."""
 
-    def run(self, harness, requests):
-        results = []
-        for request in requests:
-            if isinstance(request, LeakageRequest):
-                results.append({"power": 1e-9})
-            elif request.kind == "capacitance":
-                results.append({edge: {"capacitance": 2e-15} for edge in request.input_edges})
-            else:
-                self.positions.append((request.temperature, request.vdd, request.ramp_rise,
-                                       request.loads[request.output]))
-                self.requests.append(request)
-                results += super().run(harness, [request])
-        return results
+    def switch(self, harness, request) -> list:
+        self.positions.append((request.temperature, request.vdd, request.ramp_rise, request.loads[request.output]))
+        self.requests.append(request)
+        return super().switch(harness, request)
 
     def __init__(self):
         super().__init__(KIT, model)
@@ -109,8 +100,9 @@ def test_flow_on_the_committed_index_writes_the_refined_tables(tmp_path):
     assert len(runner.positions) < len(first_runner.positions)
 
 
-def test_flow_on_the_committed_index_runs_no_cell_centre(tmp_path):
-    # every delay run is a grid entry, or the largest-slew run that sets the point's window
+def test_flow_on_the_committed_index_runs_no_edge_midpoint(tmp_path):
+    # every delay run is a grid entry, a cell centre that the judgement of the written point runs, or the
+    # largest-slew run that sets the point's window; refinement's edge midpoints are not run
     flow, _, _ = refined()
     stored = stored_entry(flow, tmp_path)
     runner = CountingRunner()
@@ -119,6 +111,8 @@ def test_flow_on_the_committed_index_runs_no_cell_centre(tmp_path):
     runs = again.state_runs
     allowed = {(runs.ramps(slew)[0], load) for arc in again.arcs for slew in again.slews[arc]
                for load in again.loads[arc]}
+    allowed |= {(runs.ramps(slew)[0], load) for arc in again.arcs
+                for slew, load in centres(again.slews[arc], again.loads[arc])}
     allowed |= {(runs.ramps(canonical(KIT.header.default_max_transition))[0], canonical(load))
                 for load in again.max_capacitance.values()}
     positions = {(ramp, load) for temperature, _, ramp, load in runner.positions}
@@ -207,7 +201,8 @@ def request_key(flow, request):
     runs = flow.state_runs
     arc = next(arc for arc in flow.arcs if arc.input == request.pin)
     state = next(number for number, item in enumerate(arc.states) if item.state.as_dict() == request.levels)
-    slew = next(slew for slew in set(flow.slews[arc]) | {canonical(KIT.header.default_max_transition)}
+    centre_slews = {slew for slew, _ in centres(flow.slews[arc], flow.loads[arc])}
+    slew = next(slew for slew in set(flow.slews[arc]) | centre_slews | {canonical(KIT.header.default_max_transition)}
                 if runs.ramps(slew)[0] == request.ramp_rise)
     return arc, state, slew, canonical(request.loads[request.output]), request.input_edges
 
@@ -255,8 +250,10 @@ def test_stored_covers_are_run_alone_with_no_screen_and_no_largest_slew(first, t
     again = CellFlow(KIT, A22OI, [OTHER], IndexSettings(), runner, stored=stored)
     again.run()
     assert again.state_runs.own_covers == {}
+    # the grid entries, then the cell centres that the judgement of the written point runs
     expected = {(arc, 0, canonical(slew), canonical(load), (edge,)) for arc in again.arcs
-                for slew in again.slews[arc] for load in again.loads[arc] for edge in ("rise", "fall")}
+                for slew, load in [(slew, load) for slew in again.slews[arc] for load in again.loads[arc]]
+                + centres(again.slews[arc], again.loads[arc]) for edge in ("rise", "fall")}
     found = [request_key(again, request) for request in runner.requests]
     assert len(found) == len(expected)
     assert set(found) == expected
@@ -430,7 +427,8 @@ def arc_entry(arc, points) -> dict:
     return {"slews": [5e-12, 1e-10], "loads": [5e-16, 4e-15], "states": labels,
             "carried": {"rise": [], "fall": []},
             "covers": {point.name: {"rise": labels[:1], "fall": labels[:1]} for point in points},
-            "verdict": {"left_out": False, "worst": 0.5, "text": ""}, "refinement": {}}
+            "verdict": {"left_out": False, "worst": 0.5, "text": ""},
+            "refinement": {"judged": {point.name: 0.5 for point in points}}}
 
 
 def committed_with_states(bench, change=None) -> Path:

@@ -11,6 +11,7 @@ import pytest
 from dovet import config
 from dovet.errors import ConfigError, KitError
 from dovet.kits import get_kit
+from dovet.sweep import grid
 
 
 def test_embedded_default():
@@ -55,6 +56,52 @@ def test_minimal_configuration():
 def test_garbled_configuration_fails(text, message):
     with pytest.raises(ConfigError, match=message):
         config.parse(text, "garbled")
+
+
+SAMPLES = """
+[sweep.samples]
+points = ["tt_025C_1v45", "tt_n55C_1v80"]
+cells = ["sky130_fd_sc_hd__inv_1"]
+output = "liberty"
+"""
+
+
+def with_samples(text: str) -> str:
+    """The default bench with another [sweep.samples] table."""
+    default = config.default_text()
+    start = default.index("[sweep.samples]")
+    end = default.index("[[sweep.line]]")
+    return default[:start] + text.strip() + "\n\n" + default[end:]
+
+
+def test_samples_of_the_default_bench():
+    bench = config.load()
+    kit = get_kit(bench.kit)
+    assert [point.name for point in grid.sample_points(bench.sweep, kit.header.nom_voltage)] == [
+        "tt_025C_1v45", "tt_125C_1v20", "tt_n55C_1v80"]
+    assert bench.sweep.samples.output == "liberty"
+    bench = config.parse(with_samples(SAMPLES), "samples")
+    assert bench.sweep.samples.points == ("tt_025C_1v45", "tt_n55C_1v80")
+
+
+@pytest.mark.parametrize("text, message", [
+    (SAMPLES.replace('output = "liberty"\n', ""), "missing keys \\['output'\\]"),
+    (SAMPLES + "colour = 1\n", "unknown keys \\['colour'\\]"),
+    (SAMPLES.replace('cells = ["sky130_fd_sc_hd__inv_1"]', 'cells = "sky130_fd_sc_hd__inv_1"'), "list of names"),
+    (SAMPLES.replace('cells = ["sky130_fd_sc_hd__inv_1"]', "cells = []"), "list of names"),
+    (SAMPLES.replace('"tt_n55C_1v80"]', '"tt_025C_1v45"]'), "names one twice"),
+    (SAMPLES.replace("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"), "which the bench does not hold"),
+    (SAMPLES.replace('output = "liberty"', "output = 3"), "folder name"),
+])
+def test_garbled_samples_fail(text, message):
+    with pytest.raises(ConfigError, match=message):
+        config.parse(with_samples(text), "garbled")
+
+
+def test_a_sample_point_off_the_sweep_fails():
+    bench = config.parse(with_samples(SAMPLES.replace("tt_n55C_1v80", "tt_n50C_1v80")), "garbled")
+    with pytest.raises(ConfigError, match="tt_n50C_1v80.*no points of the default sweep"):
+        grid.sample_points(bench.sweep, get_kit(bench.kit).header.nom_voltage)
 
 
 def test_missing_file_fails(tmp_path):

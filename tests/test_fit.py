@@ -293,22 +293,37 @@ def test_fit_refuses_another_index(kit, tmp_path, axis):
         read_sweep(written(kit, tmp_path, points, moved))
 
 
-def test_fit_refuses_a_missing_arc(kit, tmp_path):
-    # each library holds inv_1 and a copy named inv_2, and the last one lacks inv_2's arc
+def twin_libraries(kit, folder) -> list:
+    """Two libraries, each of inv_1 and a copy named inv_2, and the last one without inv_2's arc."""
     def pair(point):
         model = inverter_model(point)
         twin = dataclasses.replace(model, cell=dataclasses.replace(model.cell, name="sky130_fd_sc_hd__inv_2"))
         return [model, twin]
 
-    paths = [write_library(kit, point, pair(point), tmp_path) for point in
+    paths = [write_library(kit, point, pair(point), folder) for point in
              (Point("tt", -40.0, 1.8), Point("tt", 25.0, 1.8))]
     text = paths[1].read_text()
     start = text.index('cell ("sky130_fd_sc_hd__inv_2")')
     start = text.index("timing () {", start)
     end = text.index("internal_power () {", start)
     paths[1].write_text(text[:start] + text[end:])
+    return paths
+
+
+def test_fit_refuses_a_missing_arc(kit, tmp_path):
     with pytest.raises(FitError, match="sky130_fd_sc_hd__inv_2 A to Y cell_rise is missing from"):
-        read_sweep(paths)
+        read_sweep(twin_libraries(kit, tmp_path))
+
+
+def test_arc_left_out_at_one_point_is_taken_from_no_library(kit, tmp_path):
+    # the judgement of cell centres left inv_2's arc out of the last library alone
+    paths = twin_libraries(kit, tmp_path)
+    series = read_sweep(paths, left_out=frozenset({("sky130_fd_sc_hd__inv_2", "A to Y")}))
+    assert {cell for cell, _, _ in series} == {"sky130_fd_sc_hd__inv_1"}
+    assert len(series[("sky130_fd_sc_hd__inv_1", "A to Y", "cell_rise")].values) == 2
+    # another arc's absence is still refused
+    with pytest.raises(FitError, match="sky130_fd_sc_hd__inv_2 A to Y cell_rise is missing from"):
+        read_sweep(paths, left_out=frozenset({("sky130_fd_sc_hd__inv_1", "A to Y")}))
 
 
 def test_fit_refuses_a_library_without_delay(kit, tmp_path):

@@ -72,7 +72,8 @@ def arc(**verdict) -> dict:
             "carried": {"rise": ["B1=0 B2=1"], "fall": []},
             "covers": {point.name: {"rise": ["B1=0 B2=1"], "fall": ["B1=1 B2=0"]} for point in POINTS},
             "verdict": {"left_out": False, "worst": 0.83, "text": "", **verdict},
-            "refinement": {"passes": 2, "added": {"slews": [1e-11]}}}
+            "refinement": {"passes": 2, "added": {"slews": [1e-11]},
+                           "judged": {point.name: 0.83 for point in POINTS}}}
 
 
 def cells() -> dict:
@@ -328,6 +329,35 @@ def change_covers(change):
         "point missing", "point unlisted"])
 def test_garbled_covers_refused(tmp_path, parts, change, message):
     refused(edited(written(tmp_path / "index.json", parts), change), parts, f"garbled, {message}")
+
+
+def change_judged(change):
+    return change_cell(lambda cell: change(cell["arcs"]["A to Y"]["refinement"]))
+
+
+@pytest.mark.parametrize("change, message", [
+    (change_judged(lambda record: record.pop("judged")), f"{WHERE} refinement 'judged' is not an object"),
+    (change_judged(lambda record: record.update(judged=[0.5])), f"{WHERE} refinement 'judged' is not an object"),
+    (change_judged(lambda record: record.update(judged={})), f"{WHERE} refinement 'judged' is not an object"),
+    (change_judged(lambda record: record["judged"].update(tt_025C_1v80=-0.1)),
+     f"{WHERE} refinement 'judged' at tt_025C_1v80 is -0.1, not a number of at least 0"),
+    (change_judged(lambda record: record["judged"].update(tt_025C_1v80="0.5")),
+     f"{WHERE} refinement 'judged' at tt_025C_1v80 is '0.5', not a number of at least 0"),
+    (change_judged(lambda record: record["judged"].update(tt_025C_1v80=float("nan"))),
+     f"{WHERE} refinement 'judged' at tt_025C_1v80 is nan, not a number of at least 0"),
+    (change_judged(lambda record: record["judged"].update(tt_025C_1v80=True)),
+     f"{WHERE} refinement 'judged' at tt_025C_1v80 is True, not a number of at least 0"),
+    (change_judged(lambda record: record["judged"].update(tt_100C_1v80=0.5)),
+     rf"{WHERE} refinement 'judged' names points \['tt_100C_1v80'\], which the index does not hold"),
+], ids=["missing", "list", "empty", "negative", "string", "nan", "boolean", "point unlisted"])
+def test_garbled_judged_worst_refused(tmp_path, parts, change, message):
+    refused(edited(written(tmp_path / "index.json", parts), change), parts, f"garbled, {message}")
+
+
+def test_judged_worst_just_at_zero_reads_back(tmp_path, parts):
+    change = change_judged(lambda record: record["judged"].update(tt_025C_1v80=0.0))
+    back = read(edited(written(tmp_path / "index.json", parts), change), parts, LABEL)
+    assert back[INVERTER]["arcs"]["A to Y"]["refinement"]["judged"]["tt_025C_1v80"] == 0.0
 
 
 @pytest.mark.parametrize("value", ["1.1e-9", -1.1e-9, 0.0, float("nan"), float("inf"), True, None],

@@ -460,10 +460,10 @@ def judged(*cells, worst=False):
 
     from dovet.characterise.refine import CellError, Refinement
 
-    refinement = Refinement(SimpleNamespace(settings=IndexSettings()), [])
+    refinement = Refinement(SimpleNamespace(settings=IndexSettings(), index_points=(POINTS[0],)), [])
     final = [tuple(CellError(0.0, "cell_rise", "tt_025C_1v80", guess, actual) for guess, actual in cell)
              for cell in cells]
-    figure = refinement._judge_final(SimpleNamespace(name="A to X"), final)
+    figure, _ = refinement._judge_final(SimpleNamespace(name="A to X"), final)
     return figure if worst else refinement.missed
 
 

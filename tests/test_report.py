@@ -13,7 +13,7 @@ from dovet.characterise.flipflop import CHECKS, read_flop
 from dovet.kits import get_kit
 from dovet.liberty_reader import parse_liberty
 from dovet.pending import read_rows
-from dovet.sweep.run import arc_key
+from dovet.sweep.run import POINT_NAME, arc_key, point_arc_key
 from written import written
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +42,17 @@ def constraint_keys(report: dict) -> list[str]:
             for item in cell.get("constraints_missed", [])]
 
 
+def point_keys(report: dict) -> list[str]:
+    return [point_arc_key(cell["cell"], item["arc"], item["point"]) for cell in report["cells"]
+            for item in cell["missed_at_points"]]
+
+
+def test_every_arc_left_out_at_one_point_is_pending():
+    rows = pending_rows()
+    missing = [key for key in point_keys(read_report()) if key not in rows]
+    assert not missing, f"arcs left out of one point's library but not on signoff/pending: {missing}"
+
+
 def test_every_left_out_constraint_table_is_pending():
     rows = pending_rows()
     missing = [key for key in constraint_keys(read_report()) if key not in rows]
@@ -51,8 +62,11 @@ def test_every_left_out_constraint_table_is_pending():
 def test_no_pending_arc_row_without_a_miss():
     report = read_report()
     missed = {arc_key(cell["cell"], item["arc"]) for cell in report["cells"] for item in cell["missed"]}
-    missed |= set(constraint_keys(report))
-    stale = [key for key in pending_rows() if key.startswith("arc:") and key not in missed]
+    missed |= set(constraint_keys(report)) | set(point_keys(report))
+    # a row of a point that this run does not write (a committed sample) is judged by test_cell_centres.py
+    written_points = set(report["points"])
+    stale = [key for key in pending_rows() if key.startswith("arc:") and key not in missed
+             and not (POINT_NAME.match(key.split(":")[-1]) and key.split(":")[-1] not in written_points)]
     assert not stale, f"signoff/pending lists arcs that this run wrote: {stale}"
 
 
@@ -89,9 +103,12 @@ def library_arcs(path: Path) -> tuple[dict, dict]:
 def test_every_library_holds_the_report_arcs_less_those_left_out():
     report = read_report()
     expected = {}
+    here = {}
     for cell in report["cells"]:
         left_out = {item["arc"] for item in cell["missed"]}
         expected[cell["cell"]] = {arc["arc"]: arc["sense"] for arc in cell["arcs"] if arc["arc"] not in left_out}
+        for item in cell["missed_at_points"]:
+            here.setdefault(item["point"], set()).add((cell["cell"], item["arc"]))
     assert sorted(report["libraries"]) == sorted(report["points"])
     kit = get_kit(config.load().kit)
     cells = {cell["cell"]: cell for cell in report["cells"]}
@@ -106,5 +123,7 @@ def test_every_library_holds_the_report_arcs_less_those_left_out():
                                   if any((check, edge) not in left_out for edge in ("rise", "fall"))) if flop else []
         path = written(ROOT / path)
         arcs, constraints = library_arcs(path)
-        assert arcs == expected, f"{point}: {path} differs from the report"
+        kept = {cell: {arc: sense for arc, sense in found.items() if (cell, arc) not in here.get(point, set())}
+                for cell, found in expected.items()}
+        assert arcs == kept, f"{point}: {path} differs from the report"
         assert constraints == checks, f"{point}: {path} has other setup and hold groups than its flip-flops'"

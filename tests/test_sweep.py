@@ -19,7 +19,8 @@ from dovet.kits.base import CellInfo, PinInfo
 from dovet.pending import read_rows
 from dovet.characterise.points import Point
 from dovet.sweep.run import (Direct, GateError, HeldOut, entry_positions, exclusion_key, exclusions_from, fit_all, gate,
-                         held_out_runs, judge, left_out_arcs_from, sample_runs, sample_series)
+                         held_out_runs, judge, left_out_arcs_from, point_arc_key, point_arcs_from, sample_runs,
+                         sample_series)
 
 BENCH = config.load()
 
@@ -267,6 +268,55 @@ def test_gate_fails_an_absent_arc_that_the_index_keeps_even_with_a_row():
     assert verdict.failures == [f"cell B to Y on {line}: absent from the fits, although the index keeps it"
                                 for line in ("t_nominal", "t_low")] + [
         "row arc:cell:B:Y lists an arc that the index keeps in the libraries"]
+
+
+def test_gate_takes_an_arc_left_out_at_one_point_with_its_rows():
+    # the judgement of cell centres left B to Y out of two points' libraries, so it has no fit
+    left = {("cell", "B to Y"): {"tt_n55C_1v80", "tt_025C_1v45"}}
+    rows = frozenset({("cell", "B to Y", "tt_n55C_1v80"), ("cell", "B to Y", "tt_025C_1v45")})
+    verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
+                   point_left_out=left, arc_point_rows=rows)
+    assert verdict.passed
+    assert verdict.absent == [B_NOMINAL, B_LOW]
+
+
+def test_gate_fails_an_arc_left_out_at_a_point_without_its_row():
+    left = {("cell", "B to Y"): {"tt_n55C_1v80", "tt_025C_1v45"}}
+    rows = frozenset({("cell", "B to Y", "tt_n55C_1v80")})
+    verdict = gate(fits(held(), held(line="t_low")), [A_NOMINAL, A_LOW, B_NOMINAL, B_LOW], {}, sampled=False,
+                   point_left_out=left, arc_point_rows=rows)
+    assert verdict.failures == [f"cell B to Y on {line}: left out of the libraries of 1 points by the judgement of "
+                                "its cell centres, and no row lists arc:cell:B:Y:tt_025C_1v45"
+                                for line in ("t_nominal", "t_low")]
+
+
+def test_rows_of_an_arc_left_out_at_one_point():
+    adder = "sky130_fd_sc_hd__fa_1"
+    rows = read_rows(f"arc:{INVERTER}:A:Y:tt_n55C_1v80    cell_fall 2.4 ps past, 1.22 times the bound\n"
+                     f"arc:{adder}:CIN:SUM:positive:tt_025C_1v475    6.1 % between grid points\n"
+                     f"arc:{INVERTER}:A:Y    left out of every library, 6 % between grid points\n"
+                     "arc:sky130_fd_sc_hd__dfxtp_1:setup_rising:rise_constraint:ss_n40C_1v60    2.6 ps past\n")
+    assert point_arcs_from(rows) == {(INVERTER, "A to Y", "tt_n55C_1v80"),
+                                     (adder, "CIN to SUM positive", "tt_025C_1v475")}
+    assert left_out_arcs_from(rows) == {(INVERTER, "A to Y")}
+    assert point_arc_key(adder, "CIN to SUM positive", "tt_025C_1v475") == f"arc:{adder}:CIN:SUM:positive:tt_025C_1v475"
+    assert point_arc_key(INVERTER, "A to Y", "tt_n55C_1v80") == f"arc:{INVERTER}:A:Y:tt_n55C_1v80"
+
+
+@pytest.mark.parametrize("key", ["arc:sky130_fd_sc_hd__inv_1:A::tt_n55C_1v80",
+                                 "arc::A:Y:tt_n55C_1v80",
+                                 "arc:sky130_fd_sc_hd__fa_1:A:SUM:binate:tt_n55C_1v80"])
+def test_garbled_point_arc_row(key):
+    with pytest.raises(GateError):
+        point_arcs_from({key: "6 %"})
+
+
+def test_point_arc_row_off_the_configuration_fails_by_name():
+    from dovet.sweep.run import rows_off_bench
+    stray = "arc:sky130_fd_sc_hd__inv_2:A:Y:tt_n55C_1v80"
+    with pytest.raises(GateError, match=f"pending rows \\['{stray}'\\] name a cell or line"):
+        rows_off_bench({}, frozenset(), BENCH.cells, {"t_low"},
+                       frozenset({("sky130_fd_sc_hd__inv_2", "A to Y", "tt_n55C_1v80")}))
 
 
 def test_gate_fails_a_row_of_a_kept_arc():

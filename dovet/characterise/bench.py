@@ -94,13 +94,25 @@ def search_points(bench: Bench, kit) -> tuple:
     return tuple(sorted(points))
 
 
+def judged_points(bench: Bench, kit) -> tuple:
+    """Points where the index refines and judges besides the index points: the bench's corners and the
+    points of the committed samples."""
+    from dovet.sweep import grid
+
+    points = set(bench.points)
+    if bench.sweep is not None:
+        points |= set(grid.sample_points(bench.sweep, kit.header.nom_voltage))
+    return tuple(sorted(points))
+
+
 def config_label(bench: Bench) -> str:
     return "" if bench.source == EMBEDDED else bench.source
 
 
 def committed_index(bench: Bench, kit) -> tuple[dict | None, dict]:
     """Cells of the bench's committed index, None where it has none, and the digest parts of this bench."""
-    parts = index_file.digest_parts(kit, bench, search_points(bench, kit), index_file.ngspice_version())
+    parts = index_file.digest_parts(kit, bench, search_points(bench, kit), index_file.ngspice_version(),
+                                    judged=judged_points(bench, kit))
     path = index_file.locate(bench.source)
     if not path.is_file():
         log.info("no committed index at %s: refining at run time", path)
@@ -133,11 +145,12 @@ def build_index(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), p
     kit = get_kit(bench.kit, model_library=bench.library)
     kit.check_files()
     search = search_points(bench, kit)
-    parts = index_file.digest_parts(kit, bench, search, index_file.ngspice_version())
+    judged = judged_points(bench, kit)
+    parts = index_file.digest_parts(kit, bench, search, index_file.ngspice_version(), judged=judged)
     flows, _, _, _ = run_flows(
         kit, jobs, runs_root, progress, cache_path,
         lambda runner: [flow_type(kit, cell)(kit, cell, list(bench.points), bench.index, runner, bench.typical,
-                                             bench.options, search_points=search)
+                                             bench.options, search_points=search, judged_points=judged)
                         for cell in map(kit.cell, bench.all_cells)],
         lambda flow: flow.build_index())
     return write_index(bench, search, flows, parts, target or index_file.locate(bench.source))
@@ -169,6 +182,7 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     index_bench = index_bench or bench
     stored, parts = committed_index(index_bench, kit)
     search = search_points(index_bench, kit)
+    judged = judged_points(index_bench, kit)
 
     def work(flow):
         models = flow.run()
@@ -179,7 +193,7 @@ def characterise(bench: Bench, jobs: int, runs_root: Path = Path("build/runs"), 
     flows, results, runner, cache = run_flows(
         kit, jobs, runs_root, progress, cache_path,
         lambda runner: [flow_type(kit, cell)(kit, cell, list(bench.points), bench.index, runner, bench.typical,
-                                             bench.options, search_points=search,
+                                             bench.options, search_points=search, judged_points=judged,
                                              stored=stored[cell.name] if stored else None)
                         for cell in cells],
         work)
@@ -253,6 +267,10 @@ def summary(outcome: Outcome) -> dict:
             "max_capacitance_pf": {pin: round(value * 1e12, 6) for pin, value in flow.max_capacitance.items()},
             "arcs":            arcs,
             "missed":          [{"arc": name, "error": text} for name, text in flow.missed],
+            "missed_at_points": [{"point": point, "arc": name, "error": text}
+                                 for point, name, text in flow.point_missed],
+            "centres_worst":   {point.name: {arc: ratio for (name, arc), ratio in flow.judgement.worst.items()
+                                             if name == point.name} for point in flow.points},
         })
         search = getattr(flow, "search", None)
         if search is not None:
@@ -278,6 +296,11 @@ def summary(outcome: Outcome) -> dict:
 def missed_arcs(data: dict) -> list[tuple[str, dict]]:
     """(cell, miss) for every arc that a run left out of its libraries."""
     return [(cell["cell"], item) for cell in data["cells"] for item in cell["missed"]]
+
+
+def missed_at_points(data: dict) -> list[tuple[str, dict]]:
+    """(cell, miss) for every arc that a run left out of one point's library."""
+    return [(cell["cell"], item) for cell in data["cells"] for item in cell["missed_at_points"]]
 
 
 def missed_constraints(data: dict) -> list[tuple[str, dict]]:
@@ -312,6 +335,11 @@ def report_text(data: dict) -> str:
             lines.append(f"  {cell} {item['arc']}: {item['error']}")
     else:
         lines.append("No arc was left out.")
+    at_points = missed_at_points(data)
+    if at_points:
+        lines.append("Arcs left out of one point's library:")
+        for cell, item in at_points:
+            lines.append(f"  {cell} {item['arc']} at {item['point']}: {item['error']}")
     constraints = missed_constraints(data)
     if constraints:
         lines.append("Setup and hold tables left out of the libraries:")

@@ -12,7 +12,7 @@ from dovet.errors import CharacterisationError
 from dovet.characterise.index import IndexSetup
 from dovet.kits.base import CellInfo, Kit
 from dovet.characterise.points import Point
-from dovet.characterise.refine import CellError, Refinement
+from dovet.characterise.refine import CellError, CentreJudgement, Refinement
 from dovet.characterise.runs import StateRuns
 from dovet.characterise.tables import TableFill
 
@@ -56,6 +56,7 @@ class CellModel:
     leakage:         dict              # when string: watt
     max_capacitance: dict              # output pin: farad
     missed:          list              # (arc name, error text)
+    missed_here:     list = field(default_factory=list)   # (arc name, error text) left out at this point alone
 
 
 # ----------------------------------------------------------------------------
@@ -67,7 +68,7 @@ class CellFlow:
 
     def __init__(self, kit: Kit, cell: CellInfo, points: list[Point], settings: IndexSettings,
                  runner, typical_section: str = "tt", options: tuple = (), search_points=None, stored=None,
-                 stored_screen: bool = True):
+                 stored_screen: bool = True, judged_points=()):
         self.kit = kit
         self.cell = cell
         self.points = list(points)
@@ -80,8 +81,9 @@ class CellFlow:
         self.arcs = self.cell_arcs()
         self.state_runs = self.runs_type(kit, cell, settings, runner, options)
         self.index = IndexSetup(self.state_runs, self.arcs, self.search_points, self.nominal)
-        self.refinement_step = Refinement(self.state_runs, self.arcs)
+        self.refinement_step = Refinement(self.state_runs, self.arcs, judged_points)
         self.fill = self.fill_type(self.state_runs, self.arcs, self.points)
+        self.judgement: CentreJudgement | None = None
         self.reach: dict = {}
 
     # a flow of another kind of cell gives its own arcs, runs and table fill
@@ -129,6 +131,11 @@ class CellFlow:
     def missed(self) -> list:
         return self.refinement_step.missed
 
+    @property
+    def point_missed(self) -> list:
+        """(point name, arc name, text) of every arc left out of one point's library by the centre judgement."""
+        return list(self.judgement.missed) if self.judgement is not None else []
+
     def covering_states(self, arc: Arc) -> dict:
         """Per output edge: the states carried to every point, and the fewest and most a point runs."""
         runs = self.state_runs
@@ -152,7 +159,7 @@ class CellFlow:
         runs = self.state_runs
         log.info("%s: index set-up at %s and %d points", name, self.nominal.label(), len(self.search_points))
         self.index.run()
-        log.info("%s: refinement at %s", name, " and ".join(point.name for point in runs.index_points))
+        log.info("%s: refinement at %s", name, ", ".join(point.name for point in self.refinement_step.points))
         self.refinement_step.run()
         log.info("%s: covering states at %d search points", name, len(self.search_points))
         runs.screen([point for point in self.search_points if point not in runs.screened], self.arcs)
@@ -279,11 +286,16 @@ class CellFlow:
         self.reach = self.fill.slew_reach(self.slowest_own_point())
 
         left_out = {arc_name for arc_name, _ in self.missed}
+        log.info("%s: every cell centre at every point", self.cell.name)
+        self.judgement = CentreJudgement(self.state_runs, [arc for arc in self.arcs if arc.name not in left_out],
+                                         self.points)
+        self.judgement.run()
         models = []
         for point in self.points:
             arcs = []
+            here = self.judgement.left_out(point)
             for arc in self.arcs:
-                if arc.name in left_out:
+                if arc.name in left_out or arc.name in here:
                     continue
                 tables, states = self.fill.tables(point, arc)
                 arcs.append(ArcTables(arc, list(self.slews[arc]), list(self.loads[arc]), tables, states,
@@ -293,5 +305,6 @@ class CellFlow:
                 capacitance={pin: capacitance[(point, pin)]
                              for pin in self.cell.inputs + [pin.name for pin in self.cell.outputs if pin.three_state]},
                 leakage={when: value for (where, when), value in leakage.items() if where == point},
-                max_capacitance=dict(self.max_capacitance), missed=list(self.missed)))
+                max_capacitance=dict(self.max_capacitance), missed=list(self.missed),
+                missed_here=[(arc, text) for name, arc, text in self.judgement.missed if name == point.name]))
         return models

@@ -82,8 +82,11 @@ def ngspice_version() -> str:
     return lines[-1]
 
 
-def digest_parts(kit, bench, points, version: str, package: Path | None = None) -> dict[str, str]:
-    """One digest for each input of the index, in PART_NAMES order; package is the dovet folder hashed."""
+def digest_parts(kit, bench, points, version: str, package: Path | None = None, judged=()) -> dict[str, str]:
+    """One digest for each input of the index, in PART_NAMES order; package is the dovet folder hashed.
+
+    `judged` are the points besides the index points where the index refines.
+    """
     # models: library and netlist
     models = hashlib.sha256()
     for path in kit.input_files():
@@ -95,7 +98,7 @@ def digest_parts(kit, bench, points, version: str, package: Path | None = None) 
 
     # bench settings
     settings = {"index": dataclasses.asdict(bench.index), "kit": bench.kit,
-                "typical": bench.typical, "options": list(bench.options)}
+                "typical": bench.typical, "options": list(bench.options), "judged": point_names(judged)}
 
     return {"models":   models.hexdigest(),
             "header":   sha256_text(json.dumps(header, sort_keys=True)),
@@ -379,6 +382,15 @@ def check_arc(where: str, arc, refuse, points: list) -> None:
 
     if not isinstance(arc["refinement"], dict):
         raise refuse(f"garbled, {where} 'refinement' is not an object")
+    judged = arc["refinement"].get("judged")
+    if not isinstance(judged, dict) or not judged:
+        raise refuse(f"garbled, {where} refinement 'judged' is not an object of worst errors by point")
+    for name, value in judged.items():
+        if not is_number(value) or not value >= 0:
+            raise refuse(f"garbled, {where} refinement 'judged' at {name} is {value!r}, not a number of at least 0")
+    unknown = sorted(set(judged) - set(points))
+    if unknown:
+        raise refuse(f"garbled, {where} refinement 'judged' names points {unknown}, which the index does not hold")
 
 
 CONSTRAINT_TABLES = ("setup_rising rise", "setup_rising fall", "hold_rising rise", "hold_rising fall")

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # refine.py
-# Index refinement at the index points
+# Index refinement, and the judgement of every cell centre at written points
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -46,26 +46,72 @@ def worst_of(errors) -> CellError:
     return max(errors, key=lambda error: error.ratio)
 
 
+def centres(slews: list, loads: list) -> list:
+    """Geometric centre of every table cell."""
+    return [(midpoint(slews, row), midpoint(loads, column)) for row, column in cells(slews, loads)]
+
+
+def centre_errors(runs: StateRuns, point, arc: Arc, slews, loads, row, column, relative: float,
+                  absolute: float) -> list:
+    """Error of every delay and slew table at one cell centre and point, as a multiple of relative or absolute."""
+    middle = (midpoint(slews, row), midpoint(loads, column))
+    corners_slew = slews[row:row + 2]
+    corners_load = loads[column:column + 2]
+    errors = []
+    for edge in EDGES:
+        for figure, name in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
+            if figure not in arc.figures:
+                continue
+            grid = runs.table(point, arc, figure, edge, corners_slew, corners_load)
+            guess = bilinear(corners_slew, corners_load, grid, *middle)
+            actual = runs.entry(point, arc, *middle, edge, figure)
+            ratio = abs(guess - actual) / max(relative * abs(actual), absolute)
+            if not np.isfinite(ratio):
+                raise CharacterisationError(f"{runs.cell.name} arc {arc.name}: {name} at {point.name} is not a "
+                                            f"number (interpolated {guess}, simulated {actual})")
+            errors.append(CellError(ratio, name, point.name, guess, actual))
+    return errors
+
+
+def miss_text(error: CellError, count: int, total: int, bound: float) -> str:
+    """A miss between grid points, with its measured error as a multiple of the arc bound."""
+    relative = (error.guess - error.actual) / abs(error.actual) if error.actual else float("inf")
+    return (f"{error.table} between grid points at {error.point}: interpolated {error.guess * 1e12:.4g} ps, "
+            f"simulated {error.actual * 1e12:.4g} ps ({relative:+.1%}, {bound:.2f} times the bound), "
+            f"{count} of {total} cells past the arc bound")
+
+
 class Refinement:
     """Adds index points where interpolation misses half the arc bound.
 
-    Judged at the index points only, in their covering states: the centre of
+    Refined at the index points and at the judged points (the bench's
+    corners and the sample points), in their covering states: the centre of
     every table cell first, then the edge midpoints of a failing cell tell
     which axis is short. Once the axes stop growing, every cell of the final
-    grid is judged against the arc bound.
+    grid is judged against the arc bound at every one of those points. An
+    arc that misses at an index point is left out of every library; a miss
+    at another point is recorded there, and the judgement of the written
+    points leaves the arc out of that point's library.
     """
 
-    def __init__(self, runs: StateRuns, arcs: list):
+    def __init__(self, runs: StateRuns, arcs: list, judged=()):
         self.runs = runs
         self.arcs = arcs
+        self.judged = tuple(judged)
         self.settings = runs.settings
         self.refinement: dict = {}
         self.missed: list = []
 
+    @property
+    def points(self) -> tuple:
+        """The index points, then every judged point that is not one."""
+        index_points = tuple(self.runs.index_points)
+        return index_points + tuple(point for point in self.judged if point not in index_points)
+
     def run(self) -> None:
         runs = self.runs
         settings = self.settings
-        points = runs.index_points
+        points = self.points
         checked: dict = {}
         runs.screen(points, self.arcs)
         for round_number in range(settings.passes + 1):
@@ -143,7 +189,7 @@ class Refinement:
                                     "final_cells": len(final),
                                     "worst": worst_of([error for errors in final for error in errors]),
                                     "slew_points": len(slews), "load_points": len(loads)}
-            self.refinement[arc]["arc_worst"] = self._judge_final(arc, final)
+            self.refinement[arc]["arc_worst"], self.refinement[arc]["judged"] = self._judge_final(arc, final)
 
     def _edge_error(self, arc, slews, loads, row, column, axis) -> float:
         """Worst error of linear interpolation along one axis on a cell's edges."""
@@ -151,7 +197,7 @@ class Refinement:
         worst = 0.0
         points = edge_points(slews, loads, row, column)
         pairs = points[:2] if axis == "slew" else points[2:]
-        for point in runs.index_points:
+        for point in self.points:
             for edge in EDGES:
                 for figure in cover_figures(arc):
                     for slew, load in pairs:
@@ -169,27 +215,15 @@ class Refinement:
         return worst
 
     def _midpoint_errors(self, arc, slews, loads, row, column) -> tuple:
-        """Midpoint errors of a table cell, every figure at every index point."""
-        runs = self.runs
+        """Midpoint errors of a table cell, every figure at every refined point, against half the arc bound."""
         settings = self.settings
-        middle = (midpoint(slews, row), midpoint(loads, column))
-        corners_slew = slews[row:row + 2]
-        corners_load = loads[column:column + 2]
-        errors = []
-        for point in runs.index_points:
-            for edge in EDGES:
-                for figure, name in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
-                    if figure not in arc.figures:
-                        continue
-                    grid = runs.table(point, arc, figure, edge, corners_slew, corners_load)
-                    guess = bilinear(corners_slew, corners_load, grid, *middle)
-                    actual = runs.entry(point, arc, *middle, edge, figure)
-                    allowed = max(settings.refine_relative * abs(actual), settings.refine_absolute)
-                    errors.append(CellError(abs(guess - actual) / allowed, name, point.name, guess, actual))
-        return tuple(errors)
+        return tuple(error for point in self.points
+                     for error in centre_errors(self.runs, point, arc, slews, loads, row, column,
+                                                settings.refine_relative, settings.refine_absolute))
 
-    def _judge_final(self, arc: Arc, final: list) -> float:
-        """The arc bound at every cell centre of the final grid; the worst error as a multiple of it."""
+    def _judge_final(self, arc: Arc, final: list) -> tuple[float, dict]:
+        """The arc bound at every cell centre of the final grid: the worst error at the index points as a
+        multiple of it, and the worst at each refined point by name."""
         settings = self.settings
 
         def excess(error: CellError) -> float:
@@ -202,13 +236,59 @@ class Refinement:
 
         if not final:
             raise CharacterisationError(f"{arc.name}: the final grid holds no cell to judge")
-        worst = max(excess(error) for errors in final for error in errors)
-        missing = [max(errors, key=excess) for errors in final if max(excess(error) for error in errors) > 1.0]
-        if not missing:
-            return round(worst, 4)
-        error = max(missing, key=excess)
-        text = (f"{error.table} between grid points at {error.point}: interpolated {error.guess * 1e12:.4g} ps, "
-                f"simulated {error.actual * 1e12:.4g} ps ({(error.guess - error.actual) / error.actual:+.1%}), "
-                f"{len(missing)} of {len(final)} cells past the arc bound")
-        self.missed.append((arc.name, text))
-        return round(worst, 4)
+        index_names = {point.name for point in self.runs.index_points}
+        judged = {}
+        for point in self.points:
+            at_point = [max((error for error in errors if error.point == point.name), key=excess)
+                        for errors in final]
+            judged[point.name] = round(max(excess(error) for error in at_point), 4)
+
+        # the worst cell over the index points leaves the arc out of every library
+        at_index = [max((error for error in errors if error.point in index_names), key=excess) for errors in final]
+        missing = [error for error in at_index if excess(error) > 1.0]
+        if missing:
+            error = max(missing, key=excess)
+            self.missed.append((arc.name, miss_text(error, len(missing), len(final), excess(error))))
+        return max(value for name, value in judged.items() if name in index_names), judged
+
+
+class CentreJudgement:
+    """Every cell centre of the final grid at every written point, against the arc bound.
+
+    Runs each centre in the point's covering states and compares the
+    bilinear value of the four entries around it with the largest delay and
+    slew there. An arc that misses at a point is left out of that point's
+    library and listed with its measured error.
+    """
+
+    def __init__(self, runs: StateRuns, arcs: list, points: list):
+        self.runs = runs
+        self.arcs = arcs
+        self.points = list(points)
+        self.settings = runs.settings
+        self.worst: dict = {}             # (point name, arc name): worst error as a multiple of the arc bound
+        self.missed: list = []            # (point name, arc name, text)
+
+    def run(self) -> None:
+        runs = self.runs
+        settings = self.settings
+        runs.simulate([item for point in self.points for arc in self.arcs
+                       for item in runs.items(point, arc, centres(runs.slews[arc], runs.loads[arc]))])
+        for point in self.points:
+            for arc in self.arcs:
+                slews, loads = runs.slews[arc], runs.loads[arc]
+                worst_cells = [worst_of(centre_errors(runs, point, arc, slews, loads, row, column,
+                                                      settings.arc_relative, settings.arc_absolute))
+                               for row, column in cells(slews, loads)]
+                if not worst_cells:
+                    raise CharacterisationError(f"{runs.cell.name} arc {arc.name}: the grid holds no cell to judge")
+                worst = worst_of(worst_cells)
+                self.worst[(point.name, arc.name)] = round(worst.ratio, 4)
+                missing = [error for error in worst_cells if error.ratio > 1.0]
+                if missing:
+                    self.missed.append((point.name, arc.name,
+                                        miss_text(worst, len(missing), len(worst_cells), worst.ratio)))
+
+    def left_out(self, point) -> set:
+        """Names of the arcs left out of a point's library."""
+        return {arc for name, arc, _ in self.missed if name == point.name}

@@ -251,8 +251,12 @@ def read_library(path: Path) -> tuple[Point, list]:
     return point, tables
 
 
-def read_sweep(paths: list) -> dict:
-    """Every delay table of a sweep's libraries, refusing one whose index differs."""
+def read_sweep(paths: list, left_out=frozenset()) -> dict:
+    """Every delay table of a sweep's libraries, refusing one whose index differs.
+
+    The arcs of `left_out` (cell, arc), each left out of some point's library
+    by the judgement of its cell centres, are taken from none of them.
+    """
     series: dict = {}
     first_seen: dict = {}
     points: dict = {}
@@ -262,6 +266,8 @@ def read_sweep(paths: list) -> dict:
             raise FitError(f"{path}: point {point.name} is also {points[point]}")
         points[point] = path
         for cell, arc, name, slews, loads, values in tables:
+            if (cell, arc) in left_out:
+                continue
             key = (cell, arc, name)
             if key not in series:
                 series[key] = Series(cell, arc, name, slews, loads, {})

@@ -33,11 +33,20 @@ class LineSettings:
 
 
 @dataclass(frozen=True)
+class SampleSettings:
+    """Sweep libraries that are committed: their points, cells and folder."""
+    points: tuple            # point names, each a point of the default sweep
+    cells:  tuple            # cell names
+    output: str
+
+
+@dataclass(frozen=True)
 class SweepSettings:
     section:      str
     reference:    float      # temperature of the V line
     lines:        tuple      # LineSettings
     extrapolated: tuple      # temperatures run at the nominal supply
+    samples:      SampleSettings | None = None
 
 
 @dataclass(frozen=True)
@@ -165,12 +174,24 @@ def build(settings: SweepSettings, nominal_vdd: float, steps: str = "default", e
     return Grid(tuple(lines), extrapolated)
 
 
+def sample_points(settings: SweepSettings, nominal_vdd: float) -> tuple:
+    """Points of the committed samples, each a point of the default sweep."""
+    if settings.samples is None:
+        return ()
+    points = {point.name: point for point in build(settings, nominal_vdd).points}
+    unknown = [name for name in settings.samples.points if name not in points]
+    if unknown:
+        raise ConfigError(f"[sweep.samples] names {unknown}, which are no points of the default sweep")
+    return tuple(points[name] for name in settings.samples.points)
+
+
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
 
 LINE_KEYS = {"variable", "vdd", "first", "last", "step", "paper_step", "held_out"}
-SWEEP_KEYS = {"section", "reference_temperature", "extrapolated", "line"}
+SWEEP_KEYS = {"section", "reference_temperature", "extrapolated", "line", "samples"}
+SAMPLE_KEYS = {"points", "cells", "output"}
 
 
 def _number(table: dict, key: str, where: str) -> float:
@@ -178,6 +199,28 @@ def _number(table: dict, key: str, where: str) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ConfigError(f"{where}: '{key}' must be a number, not {value!r}")
     return float(value)
+
+
+def _names(table: dict, key: str, where: str) -> tuple:
+    value = table.get(key)
+    if not isinstance(value, list) or not value or not all(isinstance(name, str) and name for name in value):
+        raise ConfigError(f"{where}: '{key}' must be a list of names, not {value!r}")
+    if len(set(value)) != len(value):
+        raise ConfigError(f"{where}: '{key}' names one twice")
+    return tuple(value)
+
+
+def parse_samples(table, source: str) -> SampleSettings:
+    where = f"{source}: [sweep.samples]"
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where} must be a table")
+    unknown = set(table) - SAMPLE_KEYS
+    missing = SAMPLE_KEYS - set(table)
+    if unknown or missing:
+        raise ConfigError(f"{where}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
+    if not isinstance(table["output"], str) or not table["output"]:
+        raise ConfigError(f"{where}: 'output' must be a folder name")
+    return SampleSettings(_names(table, "points", where), _names(table, "cells", where), table["output"])
 
 
 def parse(table: dict, source: str) -> SweepSettings:
@@ -219,4 +262,5 @@ def parse(table: dict, source: str) -> SweepSettings:
         raise ConfigError(f"{source}: [sweep] has no [[sweep.line]]")
     if len({line.name for line in lines}) != len(lines):
         raise ConfigError(f"{source}: two sweep lines share a name")
-    return SweepSettings(section, reference, tuple(lines), extrapolated)
+    samples = parse_samples(table["samples"], source) if "samples" in table else None
+    return SweepSettings(section, reference, tuple(lines), extrapolated, samples)

@@ -194,7 +194,8 @@ def render(first: dict, rerun: dict, commit: tuple, command: str, cores: int, sa
         section = 8
     if samples:
         lines += ["", f"## {section}. Sample libraries", "",
-                  "These libraries of the second run are committed under liberty/: "
+                  "The second run also wrote these libraries, committed under liberty/ at the commit of that run and "
+                  "since written again by `dovet sweep --samples`: "
                   + ", ".join(f"`{name}`" for name in samples) + "."]
     return "\n".join(lines) + "\n"
 

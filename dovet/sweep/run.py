@@ -289,7 +289,7 @@ def row_figures(reason: str) -> dict:
 
 
 def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, index_left_out=frozenset(),
-         arc_rows=frozenset()) -> Verdict:
+         arc_rows=frozenset(), point_left_out=None, arc_point_rows=frozenset()) -> Verdict:
     """The held-out gate over every fit that the fitted model contains.
 
     A fit is one arc on one line. `expected` lists (cell, arc, line) of every
@@ -300,14 +300,27 @@ def gate(worst: dict, expected: list, exclusions: dict, sampled: bool, index_lef
     row of an arc that the index keeps fails too. Every line needs a fit judged.
     An excluded fit is measured all the same, and its row must give that
     figure for this kind of run within 10 %; one that passes is noted, since
-    the CI sample and the full sweep read one list.
+    the CI sample and the full sweep read one list. An arc that the judgement
+    of cell centres leaves out of some point's library (`point_left_out`,
+    (cell, arc): point names) has no fit on any line, and needs a row of
+    `arc_point_rows` (cell, arc, point) for each of those points.
     """
+    point_left_out = dict(point_left_out or {})
     failures, notes, listed, absent = [], [], [], []
     judged, excluded = [], []
     kind = run_kind(sampled)
     for key in expected:
         cell, arc, line = key
         found = worst.get(key)
+        if found is None and (cell, arc) in point_left_out:
+            unlisted = [point_arc_key(cell, arc, point) for point in sorted(point_left_out[(cell, arc)])
+                        if (cell, arc, point) not in arc_point_rows]
+            if unlisted:
+                failures.append(f"{cell} {arc} on {line}: left out of the libraries of {len(unlisted)} points by "
+                                f"the judgement of its cell centres, and no row lists {', '.join(unlisted)}")
+            else:
+                absent.append(key)
+            continue
         if found is None:
             if (cell, arc) in index_left_out and (cell, arc) in arc_rows:
                 absent.append(key)
@@ -377,14 +390,26 @@ def exclusions_from(rows: dict) -> dict:
     return found
 
 
+POINT_NAME = re.compile(r"^[A-Za-z0-9]+_n?[0-9]+(p[0-9]+)?C_[0-9]+v[0-9]+$")
+
+
+def point_row(parts: list) -> bool:
+    """Whether an arc row names one point's library: its last part is a point name."""
+    return len(parts) >= 5 and bool(POINT_NAME.match(parts[-1]))
+
+
 def left_out_arcs_from(rows: dict) -> frozenset:
-    """Arcs left out of the libraries: rows keyed arc:CELL:INPUT:OUTPUT[:HALF]."""
+    """Arcs left out of the libraries: rows keyed arc:CELL:INPUT:OUTPUT[:HALF].
+
+    A row that ends in a point name leaves an arc or a setup or hold table out
+    of that point's library alone, and is read by point_arcs_from.
+    """
     found = set()
     form = "a left-out arc is keyed arc:CELL:INPUT:OUTPUT, with the half of a binate arc or the three-state timing " \
            "type after OUTPUT"
     for key in rows:
         parts = key.split(":")
-        if parts[0].lower() != "arc":
+        if parts[0].lower() != "arc" or point_row(parts):
             continue
         if len(parts) < 4 or not parts[1]:
             raise GateError(f"pending row {key}: {form}")
@@ -392,16 +417,38 @@ def left_out_arcs_from(rows: dict) -> frozenset:
     return frozenset(found)
 
 
-def rows_off_bench(exclusions: dict, arc_rows, cells, lines) -> None:
+def point_arcs_from(rows: dict) -> frozenset:
+    """Arcs left out of one point's library: rows keyed arc:CELL:INPUT:OUTPUT[:HALF]:POINT, as (cell, arc,
+    point). Rows of setup and hold tables (arc:CELL:CHECK:EDGE_constraint:POINT) are not arcs and are passed by."""
+    found = set()
+    form = "an arc left out at one point is keyed arc:CELL:INPUT:OUTPUT:POINT, with the half of a binate arc or " \
+           "the three-state timing type after OUTPUT"
+    for key in rows:
+        parts = key.split(":")
+        if parts[0].lower() != "arc" or not point_row(parts) or parts[3].endswith("_constraint"):
+            continue
+        if not parts[1]:
+            raise GateError(f"pending row {key}: {form}")
+        found.add((parts[1], key_arc(parts[2:-1], key, form), parts[-1]))
+    return frozenset(found)
+
+
+def rows_off_bench(exclusions: dict, arc_rows, cells, lines, arc_point_rows=frozenset()) -> None:
     """Rows of the committed list whose cell or line the configuration does not hold fail, each named."""
     stray = [exclusion_key(*key) for key in exclusions if key[0] not in cells or key[2] not in lines]
     stray += [arc_key(*key) for key in arc_rows if key[0] not in cells]
+    stray += [point_arc_key(*key) for key in arc_point_rows if key[0] not in cells]
     if stray:
         raise GateError(f"pending rows {sorted(stray)} name a cell or line that the configuration does not hold")
 
 
 def arc_key(cell: str, arc: str) -> str:
     return ":".join(["arc", cell, *filter(None, name_parts(arc))])
+
+
+def point_arc_key(cell: str, arc: str, point: str) -> str:
+    """Key of an arc left out of one point's library."""
+    return f"{arc_key(cell, arc)}:{point}"
 
 
 def exclusion_key(cell: str, arc: str, line: str) -> str:
@@ -433,6 +480,7 @@ class SweepOutcome:
     entries:     dict                # (cell, arc): the five entries
     missed:      list = field(default_factory=list)      # (cell, arc, error) left out of the libraries
     constraints_missed: list = field(default_factory=list)   # (cell, point, check, edge, error) left out
+    missed_at_points: list = field(default_factory=list)     # (cell, point, arc, error) left out at one point
     corners:     tuple = ()          # bench corners that no line holds, characterised for the sign-off
     index_points: dict = field(default_factory=dict)     # cell: names of its fastest and slowest points
     paper_worst: dict = field(default_factory=dict)      # (cell, arc, line): HeldOut of the paper's form
@@ -452,7 +500,7 @@ def corners_off_lines(bench, grid) -> tuple:
 def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress=None,
         cache_path: Path | None = Path("build/cache/results.sqlite"), output: Path = Path("build/sweep/lib"),
         exclusions: dict | None = None, runs_root: Path = Path("build/runs"),
-        arc_rows=frozenset()) -> SweepOutcome:
+        arc_rows=frozenset(), arc_point_rows=frozenset()) -> SweepOutcome:
     """The sweep of a bench: libraries at every point, fits per line and the held-out gate.
 
     The sweep takes the full run's cells too. With `sample`, the CI sample
@@ -474,6 +522,7 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
             log.info("point %s is extrapolated: %g C lies outside the model range of -40 to 125 C",
                      point.name, point.temperature)
     direct = Direct()
+    point_left_out: dict = {}
 
     if sample:
         outcome = _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct)
@@ -489,7 +538,10 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                                             after=lambda flow: held_out_runs(flow, grid.held_out, direct))
         flows = outcome.flows
         libraries = {name: Path(path) for name, path in outcome.libraries.items()}
-        series = read_sweep([libraries[point.name] for point in grid.points])
+        for flow in flows:
+            for point, name, _ in flow.point_missed:
+                point_left_out.setdefault((flow.cell.name, name), set()).add(point)
+        series = read_sweep([libraries[point.name] for point in grid.points], frozenset(point_left_out))
         outcome = {"flows": flows, "simulations": outcome.simulations, "version": outcome.version,
                    "cache": {"hits": outcome.cache_hits, "misses": outcome.cache_misses}, "jobs": outcome.jobs}
 
@@ -497,13 +549,16 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
     worst = judge(series, fits.chosen, direct, grid.lines, sample)
     paper_worst = judge(series, fits.paper, direct, grid.lines, sample)
     index_left_out = frozenset((flow.cell.name, name) for flow in flows for name, _ in flow.missed)
-    verdict = gate(worst, expected_fits(flows, grid.lines), exclusions, sample, index_left_out, arc_rows)
+    verdict = gate(worst, expected_fits(flows, grid.lines), exclusions, sample, index_left_out, arc_rows,
+                   point_left_out, arc_point_rows)
     return SweepOutcome(grid=grid, steps=steps, every=every, sampled=sample, libraries=libraries, series=series,
                         fits=fits, worst=worst, verdict=verdict, simulations=outcome["simulations"],
                         seconds=time.monotonic() - start, jobs=outcome["jobs"], version=outcome["version"],
                         cache=outcome["cache"], cells=[flow.cell.name for flow in flows],
                         runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries,
                         missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed],
+                        missed_at_points=[] if sample else [(flow.cell.name, point, name, text) for flow in flows
+                                                            for point, name, text in flow.point_missed],
                         constraints_missed=[(flow.cell.name, *item) for flow in flows
                                             for item in getattr(flow, "constraint_missed", [])],
                         corners=() if sample else corners_off_lines(bench, grid),
@@ -623,6 +678,8 @@ def summary(outcome: SweepOutcome) -> dict:
         "missed":      [{"cell": cell, "arc": arc, "error": text} for cell, arc, text in outcome.missed],
         "constraints_missed": [{"cell": cell, "point": point, "check": check, "edge": edge, "error": text}
                                for cell, point, check, edge, text in outcome.constraints_missed],
+        "missed_at_points": [{"cell": cell, "point": point, "arc": arc, "error": text}
+                             for cell, point, arc, text in outcome.missed_at_points],
         "lines":       {line.name: {"label": line.label(), "variable": line.variable,
                                     "points": [point.name for point in line.points],
                                     "held_out": [point.name for point in line.held_out]} for line in grid.lines},
@@ -685,6 +742,9 @@ def report_text(data: dict) -> str:
     for item in data.get("constraints_missed", []):
         lines.append(f"Left out of the libraries by refinement: {item['cell']} {item['check']} "
                      f"{item['edge']}_constraint at {item['point']}: {item['error']}")
+    for item in data.get("missed_at_points", []):
+        lines.append(f"Left out of one point's library by the judgement of cell centres, and of every fit: "
+                     f"{item['cell']} {item['arc']} at {item['point']}: {item['error']}")
 
     # gate
     gate = data["gate"]

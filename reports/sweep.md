@@ -250,4 +250,4 @@ The aims of the default sweep of four cells on 8 cores are compared with these r
 
 ## 8. Sample libraries
 
-These libraries of the second run are committed under liberty/: `dovet_sky130_tt_025C_1v45.lib`, `dovet_sky130_tt_125C_1v20.lib`, `dovet_sky130_tt_n55C_1v80.lib`.
+The second run also wrote these libraries, committed under liberty/ at the commit of that run and since written again by `dovet sweep --samples`: `dovet_sky130_tt_025C_1v45.lib`, `dovet_sky130_tt_125C_1v20.lib`, `dovet_sky130_tt_n55C_1v80.lib`.
