@@ -639,3 +639,8 @@ The findings below come from the review of the plan as changed to covers from th
      - high
      - Per-table refinement until every cell centre passes, and leads from a settling check.
      - ``tests/test_constraint_centres.py``.
+   * - 72
+     - Tables were judged between grid points at the index points alone; ebufn_2's ss_n40C_1v60 disable fall and the -55 C inv_1 sample missed unseen.
+     - high
+     - Refinement at every corner and sample point; every written library judged at every centre.
+     - ``tests/test_cell_centres.py``.

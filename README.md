@@ -32,7 +32,7 @@ python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dove
 ```
 <!-- end -->
 
-Four test files read what `dovet run` writes under `build/`. `tests/test_report.py` reads `build/report.json` and the libraries it names, `tests/test_mapping.py` maps a design onto every `build/lib/*/*.lib`, `tests/test_slew_guard.py` reads `build/lib/tt_n40C_1v20/dovet_sky130_tt_n40C_1v20.lib`, and `tests/test_constraint_centres.py` reads the report, the libraries and the result cache `build/cache`, so that its probes at the cell centres of the flip-flop's setup and hold tables are the run's own and are not simulated again. Without `dovet run`, every test that reads them fails with a message that names `dovet run`.
+Five test files read what `dovet run` writes under `build/`. `tests/test_report.py` reads `build/report.json` and the libraries it names, `tests/test_mapping.py` maps a design onto every `build/lib/*/*.lib`, `tests/test_slew_guard.py` reads `build/lib/tt_n40C_1v20/dovet_sky130_tt_n40C_1v20.lib`, and `tests/test_constraint_centres.py` and `tests/test_cell_centres.py` read the report, the libraries and the result cache `build/cache`, so that their runs at the cell centres of the flip-flop's setup and hold tables and of every delay and slew table are the run's own and are not simulated again. `tests/test_cell_centres.py` also runs every cell centre of the committed samples under `liberty/` (Section 6), which `dovet run` does not write. Without `dovet run`, every test that reads them fails with a message that names `dovet run`.
 
 CI runs `bash .ci/run`, which calls the test command above, then compares `signoff/sky130-sweep.toml` with its generator's output (`dovet sweep --signoff-only --check`), then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, then the held-out gate on the CI sample (`dovet sweep --ci-sample`), and prints `signoff/pending`.
 
@@ -45,19 +45,24 @@ The commands of `dovet` are listed below.
 | `dovet run [CONFIG]` | characterise a bench, write one library per point, print and save the report (`build/report.json`) |
 | `dovet run --jobs N` | N lanes, each running one ngspice worker at a time (default: the number of cores) |
 | `dovet run --no-cache` | simulate every deck again |
-| `dovet index [CONFIG]` | find the index points, refine there, refine a flip-flop's setup and hold tables at the bench's corners and write the committed index `configs/index/BENCH.json` |
+| `dovet index [CONFIG]` | find the index points, refine there and at the judged points (the bench's corners and the points of the committed samples), refine a flip-flop's setup and hold tables at the bench's corners and write the committed index `configs/index/BENCH.json` |
 | `dovet signoff-full [CONFIG]` | characterise the CI cells and the full run's cells (`full_cells`) at the bench's corners and write their libraries under `build/full/lib` |
 | `dovet compare REFERENCE CANDIDATE` | characterise both configurations on the reference's index, pair every table entry and flag the arcs that shift (Section 10); exit status 1 when an arc is flagged |
 | `dovet header [CONFIG]` | print the kit header values that the bench uses |
 | `dovet sweep [CONFIG]` | sweep the T and V lines, write one library per point, fit every arc and judge the held-out points (`build/sweep`) |
 | `dovet sweep --steps paper` | the same with 1 C and 10 mV steps |
 | `dovet sweep --ci-sample` | the held-out gate on every fourth point of each line and its last (at least six points a line), the five entries of each table only, no library |
+| `dovet sweep --samples` | write the committed samples of `[sweep.samples]` alone, on the committed index, into their folder (`liberty/`), with the report `build/sweep/samples.json` |
 | `dovet sweep --signoff-only [--check]` | write the sweep's signoff configuration without a run, or compare the committed one with it and fail on any difference |
 | `dovet sweep --signoff FILE --limits FILE` | where the sweep writes its signoff configuration, and the locked limits that it includes (default `signoff/sky130-sweep.toml` and `signoff/sky130.limits.toml`) |
 
 ## 4. Index and side states
 
-Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the largest output slew of every search point, the axes of every arc, the labels of its side states in arc order, its carried states by output edge, its covering states at every search point by output edge, its verdict (the worst error of the final grid as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement. For a flip-flop it also holds the axes, the lead and the bracket of every entry of each setup and hold table at the bench's own points (Section 8). A digest of what decided them is stored beside them, in six parts: the content of the model library and netlist and of every file they include (not their paths), the header values used, the ngspice version string, the code, the index settings with the model section and ngspice options, and the list of points. The code part takes the content of every module of `dovet/characterise` and of `dovet/kits` (the kit adapter), every deck template (`dovet/characterise/decks/*.sp`), the kit's ngspice init files (none for sky130) and its OSDI modules. Each folder is listed and sorted by name, and a folder, module or template that is missing or cannot be read stops the digest with an error. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. Before any run they also refuse a file whose side-state labels of an arc differ from those of the cell's arc, for example an arc that gained a state, with a message that names the cell, the arc and the labels that differ. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
+Every bench keeps one index per cell and arc, and the index of the default bench is committed as `configs/index/sky130.json`. `dovet index` writes it, and the file says so in its first key. The index points are the fastest and the slowest point, by the largest output slew at default_max_transition and the maximum load, over the points of the default sweep and the bench's corners together (tt_025C_1v95 and tt_n40C_1v20 for every sky130 cell). The file holds the index points, the maximum load of every output, the largest output slew of every search point, the axes of every arc, the labels of its side states in arc order, its carried states by output edge, its covering states at every search point by output edge, its verdict (the worst error of the final grid at the index points as a multiple of the arc bound, and whether the arc is left out) and the record of its refinement, with the worst error of the final grid at every refined point (`judged`). For a flip-flop it also holds the axes, the lead and the bracket of every entry of each setup and hold table at the bench's own points (Section 8). A digest of what decided them is stored beside them, in six parts: the content of the model library and netlist and of every file they include (not their paths), the header values used, the ngspice version string, the code, the index settings with the model section, ngspice options and the judged points, and the list of points. The code part takes the content of every module of `dovet/characterise` and of `dovet/kits` (the kit adapter), every deck template (`dovet/characterise/decks/*.sp`), the kit's ngspice init files (none for sky130) and its OSDI modules. Each folder is listed and sorted by name, and a folder, module or template that is missing or cannot be read stops the digest with an error. `dovet run`, `dovet sweep` and CI read the file, leave out the arcs that it leaves out, and refuse a file whose digest differs from their own, with a message that names the parts that differ and the command that makes the file again. Before any run they also refuse a file whose side-state labels of an arc differ from those of the cell's arc, for example an arc that gained a state, with a message that names the cell, the arc and the labels that differ. A configuration without a committed index (`index/NAME.json` beside it) refines at run time and writes its index to `build/index/NAME.json`.
+
+Refinement runs at the index points and at the judged points: the bench's corners and the points of the committed samples (`[sweep.samples]`, Section 6), tt_n55C_1v80, tt_025C_1v45 and tt_125C_1v20 for the default bench. At each of them the centre of every table cell, the geometric middle of both intervals, runs in the point's covering states, and its delay and slew are compared with the bilinear value of the four entries around it against half the arc bound (2.5 % or 1 ps, whichever is larger). A failing cell has its four edge midpoints run, and the intervals whose edges fail against linear interpolation are split at their geometric middle, or both when no edge fails. Refinement stops when no cell fails, when an axis holds 15 points, or after four passes. The final grid is then judged against the arc bound of 5 % or 2 ps at every refined point. An arc that misses at an index point is left out of every library; a miss at another point leaves it out of that point's library alone, as below. In the committed index (`dovet index` on 8 lanes with an empty cache at 8a9133d, 59.5 minutes) the worst cell centre of the final grid lies at 0.42 to 0.70 of the arc bound at each refined point, the largest at tt_n55C_1v80 (inv_1 A to Y), and no arc is left out.
+
+Every library is judged between its grid points when it is written. At every point of `dovet run`, `dovet sweep`, `dovet sweep --samples` and `dovet signoff-full`, and of a comparison, every cell centre of every delay and slew table of every arc (the enable and disable arcs of a three-state output among them) runs in the point's covering states and is compared with the table's bilinear value there against the arc bound. An arc that misses at any centre is left out of that point's library alone. The report lists it under `missed_at_points` with its worst centre (the table, the interpolated and simulated values and the multiple of the bound), and `signoff/pending` must list it as `arc:CELL:INPUT:OUTPUT:POINT` with its measured error (`tests/test_report.py`). `dovet run` and `dovet signoff-full` also leave out of a point's library every arc that `signoff/pending` lists at that point, for a model that signoff's own runs find past the bound where the bench's judgement keeps it, and write that library again. The report gives such an arc under `missed_at_points` with the row's reason (`dovet/listed.py`, `tests/test_listed.py`). The judgement's runs stay in the cache, where `tests/test_cell_centres.py` reads them. `tests/test_centre_judgement.py` holds the judgement on an analytic buffer (an error 1.02 and 0.98 times the bound at a point that is no index point, the worst of two cells in both orders, a centre that is not a number, and refinement at a judged point), and the planted fault `index_points_judged` (`tests/faults/index_points_judged.patch`), which judges the index points alone, fails it.
 
 A library writes one timing group per unate arc with no `when`, so each delay table must be that of the slowest sensitising side state. A binate arc (fa_1 A, B and CIN to SUM, mux4_2 S0 and S1 to X) is written as two unate timing groups, one positive and one negative, each with a `when` that holds in exactly its own side states, written as the fewest products of literals (for example `(!B&!CIN) | (B&CIN)` for A to SUM positive). Each half is an arc of its own, named `A to SUM positive` and `A to SUM negative`, with its own index, and a row of the pending list names it with the half after the output (`arc:CELL:A:SUM:positive`). Every table of a half is that of the slowest of its own states. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
 
@@ -109,6 +114,10 @@ Every cell and arc keeps the index of Section 4 for the whole sweep, and the fit
 The held-out points are simulated directly in every side state at the four corner entries and the centre entry of the first 7 by 7 index, which refinement keeps. A fit (one arc on one line) passes when its worst error there is at most 5 % or 2 ps, whichever is larger. The paper's form is fitted and judged beside the chosen order as a study, and the report gives both, but only the chosen order is gated.
 
 The gate fails when a fit misses, when an expected fit is absent, and when a line has no fit left to judge. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The row gives the multiple of the bound for each kind of run that reads it, each followed by its run in brackets (for example `1.09 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at 461fcff)`). A listed fit is measured all the same, its figure is printed beside its row's, and the gate fails when the row gives no figure for the run or one more than 10 % off the measured one. A listed fit that comes within the bound is noted as well. An arc that the index leaves out of the libraries has no fit, and it needs its row `arc:CELL:INPUT:OUTPUT`, or the gate fails. The gate takes the arcs left out from the index, and fails as well on an absent arc that the index keeps and on an arc row of an arc that the index keeps. The list is read before any run, and a `fit:` row whose cell or line the configuration does not hold, or an `arc:` row whose cell it does not hold, stops the sweep with the row named. A row of an arc that its cell does not have fails the gate. CI runs the gate on the CI sample (`dovet sweep --ci-sample`). The sample takes every fourth point of each line and its last, and a line that would keep fewer than six points takes every third or every second point instead. The sample holds out the midpoints of the first, the middle and the last of its own intervals on each line (-30, 50 and 122.5 C on t_nominal, 1.50, 1.70 and 1.90 V on v_reference, and -25, 65 and 117.5 C on t_low), because the configured held-out points lie 2.5 C or 12.5 mV from a sample point. At every fit point and held-out point the sample runs, fits and judges the side states that are slowest at 25 C and V_nom for either output edge. It takes the maximum loads and the arcs left out from the committed index.
+
+An arc that the judgement of cell centres (Section 4) leaves out of the library of any sweep point has no fit on any line, since a line would lack that point. The gate then needs a row `arc:CELL:INPUT:OUTPUT:POINT` in `signoff/pending` for each such point, and fails without one.
+
+The committed samples are the sweep libraries of the points and cells of `[sweep.samples]`: inv_1, buf_1, nand2_1 and a222oi_1 at tt_025C_1v45, tt_125C_1v20 and tt_n55C_1v80, committed under `liberty/`. `dovet sweep --samples` writes them on the committed index, judges every cell centre like any written library, and names itself in their second line. The index refines at their points.
 
 Every library of the sweep is signed off as well. `dovet sweep` writes `signoff/sky130-sweep.toml`, which includes the locked `signoff/sky130.limits.toml` and gives every sweep point as a corner. The file is generated and committed, and its first lines name the command that wrote it. Its library paths are those of the library writer under the sweep's `--output` folder, so `dovet sweep --signoff-only` writes the same file from the configuration alone, and a sweep that wrote a library elsewhere fails. Included corners add up, so the sweep also characterises every corner of the bench that none of its lines holds (ss_n40C_1v60), with the same index, and that library enters no fit. The sign-off and the side-state check on its report are steps of their own after the sweep:
 
@@ -186,7 +195,7 @@ Every three-state output carries a hold element in the harness: a current g (v(Z
 | three_state_disable | 300 kohm to vdd / 2 throughout, the resistive pull to mid-rail | Z leaves its rail and settles at mid-rail, the declared outcome |
 | Z capacitance | 10 mS driving Z through the swing, with the driver off (TE_B = 1) | charge over the swing, rise and fall apart |
 
-The enable delay runs from the TE_B threshold crossing to Z's output threshold crossing. The disable delay runs from the TE_B threshold crossing to Z's move of 10 % of the swing from its rail. Its transition is Z's move from its rail to mid-rail, between the slew thresholds taken as shares of that move, because OpenSTA warns of a three_state_disable group without one. It is mostly the pull's time constant and is no slew of the driver. A disable window spans the pull's settling, many times the turn-off that sets the delay, so a disable run takes its largest step from its expected delay (the pull's time to move Z by 10 % of the swing) and not from Z's slow move to mid-rail (Section 11). A uniform step of stop / 500 put the disable delay at 100 ps and 10 fF 2.3 % off a separately written deck. A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
+The enable delay runs from the TE_B threshold crossing to Z's output threshold crossing. The disable delay runs from the TE_B threshold crossing to Z's move of 10 % of the swing from its rail. Its transition is Z's move from its rail to mid-rail, between the slew thresholds taken as shares of that move, because OpenSTA warns of a three_state_disable group without one. It is mostly the pull's time constant and is no slew of the driver. A disable window spans the pull's settling, many times the turn-off that sets the delay, so a disable run takes its largest step from its expected delay (the pull's time to move Z by 10 % of the swing) and not from Z's slow move to mid-rail (Section 11). A uniform step of stop / 500 put the disable delay at 100 ps and 10 fF 2.3 % off a separately written deck. A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). An enable run starts from a DC operating point with the driver off, and signoff's enable follows a drive of Z, a disable and a pull of Z to the other rail. The floating nodes between the stacked output transistors then start elsewhere, and signoff's enable rise slew of ebufn_2 is 2.4 % to 5.7 % longer than the bench's at ss_n40C_1v60 (`signoff run` and written decks at 8a9133d). That arc is left out of the ss_n40C_1v60 library and stands in `signoff/pending`. The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
 
 ## 10. Configuration comparison
 
