@@ -25,8 +25,8 @@ def main(argv=None) -> int:
     run.add_argument("--report", default="build/report.json", help="JSON report")
     run.add_argument("--quiet", action="store_true", help="no progress bar")
     run.add_argument("--no-cache", action="store_true", help="simulate every deck again")
-    run.add_argument("--pending", default="signoff/pending",
-                     help="list whose arc rows with a point leave that arc out of the point's library")
+    run.add_argument("--pending", help="list whose arc rows with a point leave that arc out of the point's "
+                                        "library (default: signoff/pending where it exists)")
 
     sweep = commands.add_parser("sweep", help="T and V sweep, line fits and the held-out gate")
     sweep.add_argument("config", nargs="?", help="bench configuration (default: the embedded sky130 bench)")
@@ -72,8 +72,8 @@ def main(argv=None) -> int:
     full.add_argument("--report", default="build/full/report.json", help="JSON report")
     full.add_argument("--quiet", action="store_true", help="no progress bar")
     full.add_argument("--no-cache", action="store_true", help="simulate every deck again")
-    full.add_argument("--pending", default="signoff/pending",
-                      help="list whose arc rows with a point leave that arc out of the point's library")
+    full.add_argument("--pending", help="list whose arc rows with a point leave that arc out of the point's "
+                                         "library (default: signoff/pending where it exists)")
 
     compare = commands.add_parser("compare", help="compare two bench configurations arc by arc")
     compare.add_argument("reference", help="reference bench configuration, whose index both take")
@@ -141,17 +141,18 @@ def command_run(arguments) -> int:
 
     from dovet.characterise import bench as bench_module
 
-    from dovet.listed import leave_out_listed, listed_arcs
+    from dovet.listed import leave_out_listed, report_listed, run_listing
 
     bench = load_bench(arguments)
     if arguments.output:
         bench = dataclasses.replace(bench, output=Path(arguments.output))
-    listed = listed_arcs(Path(arguments.pending))
+    listed = run_listing(arguments.pending)
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = bench_module.characterise(bench, arguments.jobs, progress=progress,
                                             cache_path=None if arguments.no_cache else CACHE)
+    removed = leave_out_listed(outcome, listed)
     data = bench_module.summary(outcome)
-    leave_out_listed(outcome, listed, data)
+    report_listed(data, removed)
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
     return 0
@@ -173,16 +174,17 @@ def command_signoff_full(arguments) -> int:
     except SamplingError as error:
         print(f"dovet: {error}", file=sys.stderr)
         return 2
-    from dovet.listed import leave_out_listed, listed_arcs
+    from dovet.listed import leave_out_listed, report_listed, run_listing
 
     bench = config.load(arguments.config)
     full = dataclasses.replace(bench, cells=bench.all_cells, full_cells=(), output=Path(arguments.output))
-    listed = listed_arcs(Path(arguments.pending))
+    listed = run_listing(arguments.pending)
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = bench_module.characterise(full, arguments.jobs, progress=progress, index_bench=bench,
                                             cache_path=None if arguments.no_cache else CACHE)
+    removed = leave_out_listed(outcome, listed)
     data = bench_module.summary(outcome)
-    leave_out_listed(outcome, listed, data)
+    report_listed(data, removed)
     data["commit"], data["dirty"] = commit, dirty
     bench_module.write_report(data, Path(arguments.report))
     print(bench_module.report_text(data))
@@ -248,6 +250,7 @@ def command_sweep(arguments) -> int:
 
     from tqdm import tqdm
 
+    from dovet.listed import listed_arcs
     from dovet.sweep import run as sweep_module
     from dovet.pending import PendingError, read_rows
 
@@ -290,7 +293,7 @@ def command_sweep(arguments) -> int:
     with tqdm(desc="simulations", unit="run", disable=arguments.quiet or None) as progress:
         outcome = sweep_module.run(bench, arguments.jobs, steps=arguments.steps, sample=arguments.ci_sample,
                                    progress=progress, output=output / "lib", exclusions=exclusions,
-                                   arc_rows=arc_rows, arc_point_rows=arc_point_rows,
+                                   arc_rows=arc_rows, arc_point_rows=arc_point_rows, listed=listed_arcs(pending),
                                    cache_path=None if arguments.no_cache else CACHE)
     data = sweep_module.summary(outcome)
     data["config"] = bench.source

@@ -69,7 +69,9 @@ def cell_rows(run: dict, checks: dict, path: Path) -> list[dict]:
             raise FullReportError(f"{path}: the arcs check holds no item of {name}")
         worst = max(own, key=lambda item: side_state.shortfall(item)[1])
         slowest, short, _ = side_state.shortfall(worst)
-        rows.append({"cell": name, "arcs": len(cell["arcs"]), "left_out": cell["missed"], "items": len(items),
+        rows.append({"cell": name, "arcs": len(cell["arcs"]), "left_out": cell["missed"] + [
+                         {"arc": f"{item['arc']} at {item['point']}", "error": item["error"]}
+                         for item in cell["missed_at_points"]], "items": len(items),
                      "failed": sum(1 for item in items if item.get("status") != "pass"),
                      "delay_items": len(own), "worst": worst["name"], "short_ps": short,
                      "short_pct": 100.0 * short / abs(slowest) if slowest else float("inf")})

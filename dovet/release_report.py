@@ -119,7 +119,8 @@ def render(commit: str, start: dict, times: dict, run: dict, signoff: dict, chec
               f"{', '.join(run['points'])}. The cells of the CI sample are listed in the table below.", "",
               "| Cell | Arcs written | Left out |", "|---|---|---|"]
     for cell in run["cells"]:
-        left_out = "; ".join(item["arc"] for item in cell["missed"]) or "none"
+        left_out = "; ".join([item["arc"] for item in cell["missed"]]
+                             + [f"{item['arc']} at {item['point']}" for item in cell["missed_at_points"]]) or "none"
         lines.append(f"| {cell['cell']} | {len(cell['arcs']) - len(cell['missed'])} | {left_out} |")
     lines += ["", "The checks of the sign-off are listed in the table below.", "",
               "| Check | Status | Items |", "|---|---|---|"]

@@ -25,7 +25,8 @@ def signoff(items, verdict="PASS"):
 
 def run(cells=(MUX, INVERTER)):
     return {"simulations": 1200, "seconds": 61.4, "jobs": 8, "cache": {"hits": 3}, "commit": "abc1234", "dirty": False,
-            "cells": [{"cell": cell, "arcs": [{"arc": "A to Y"}], "missed": []} for cell in cells]}
+            "cells": [{"cell": cell, "arcs": [{"arc": "A to Y"}], "missed": [], "missed_at_points": []}
+                      for cell in cells]}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -54,6 +55,15 @@ def test_report_names_the_run_and_every_check():
     assert render(run(), signoff(items), checks, cell_rows(run(), checks, "x"), "From the cache.").count(
         "SIGNOFF PASS. From the cache.") == 1
     assert "held changes" in render(dict(run(), dirty=True), signoff(items), checks, cell_rows(run(), checks, "x"))
+
+
+def test_an_arc_left_out_at_one_point_is_named_with_its_point():
+    items = [delay(MUX, 100.0, [104.0]), delay(INVERTER, 20.0, [19.0])]
+    data = run()
+    data["cells"][1]["missed_at_points"] = [{"point": "ss_n40C_1v60", "arc": "A to Y", "error": "5.2 % past"}]
+    rows = cell_rows(data, checks_of(signoff(items), "report.json"), "report.json")
+    inverter = next(row for row in rows if row["cell"] == INVERTER)
+    assert inverter["left_out"] == [{"arc": "A to Y at ss_n40C_1v60", "error": "5.2 % past"}]
 
 
 def test_when_in_an_item_name_keeps_the_table_columns():

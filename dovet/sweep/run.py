@@ -500,14 +500,17 @@ def corners_off_lines(bench, grid) -> tuple:
 def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress=None,
         cache_path: Path | None = Path("build/cache/results.sqlite"), output: Path = Path("build/sweep/lib"),
         exclusions: dict | None = None, runs_root: Path = Path("build/runs"),
-        arc_rows=frozenset(), arc_point_rows=frozenset()) -> SweepOutcome:
+        arc_rows=frozenset(), arc_point_rows=frozenset(), listed=None) -> SweepOutcome:
     """The sweep of a bench: libraries at every point, fits per line and the held-out gate.
 
     The sweep takes the full run's cells too. With `sample`, the CI sample
     runs instead, on the bench's CI cells: every fourth point of each line and
-    its last, the five entries of every arc only, and no library.
+    its last, the five entries of every arc only, and no library. An arc
+    that `listed` ((cell, arc, point): reason) names at a point is left out
+    of that point's library, and of every fit where the point lies on a line.
     """
     from dovet.characterise import bench as bench_module
+    from dovet.listed import leave_out_listed
     from dovet.kits import get_kit
 
     if bench.sweep is None:
@@ -523,6 +526,7 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                      point.name, point.temperature)
     direct = Direct()
     point_left_out: dict = {}
+    listed_out: list = []
 
     if sample:
         outcome = _sample(bench, kit, grid, jobs, progress, cache_path, runs_root, direct)
@@ -537,10 +541,15 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                                             cache_path=cache_path, index_bench=bench,
                                             after=lambda flow: held_out_runs(flow, grid.held_out, direct))
         flows = outcome.flows
+        listed_out = leave_out_listed(outcome, listed or {})
         libraries = {name: Path(path) for name, path in outcome.libraries.items()}
         for flow in flows:
             for point, name, _ in flow.point_missed:
                 point_left_out.setdefault((flow.cell.name, name), set()).add(point)
+        line_points = {point.name for point in grid.points}
+        for cell, point, name, _ in listed_out:
+            if point in line_points:
+                point_left_out.setdefault((cell, name), set()).add(point)
         series = read_sweep([libraries[point.name] for point in grid.points], frozenset(point_left_out))
         outcome = {"flows": flows, "simulations": outcome.simulations, "version": outcome.version,
                    "cache": {"hits": outcome.cache_hits, "misses": outcome.cache_misses}, "jobs": outcome.jobs}
@@ -558,7 +567,8 @@ def run(bench, jobs: int, steps: str = "default", sample: bool = False, progress
                         runs={flow.cell.name: flow.runs for flow in flows}, entries=direct.entries,
                         missed=[(flow.cell.name, name, text) for flow in flows for name, text in flow.missed],
                         missed_at_points=[] if sample else [(flow.cell.name, point, name, text) for flow in flows
-                                                            for point, name, text in flow.point_missed],
+                                                            for point, name, text in flow.point_missed]
+                        + listed_out,
                         constraints_missed=[(flow.cell.name, *item) for flow in flows
                                             for item in getattr(flow, "constraint_missed", [])],
                         corners=() if sample else corners_off_lines(bench, grid),

@@ -62,7 +62,7 @@ Every bench keeps one index per cell and arc, and the index of the default bench
 
 Refinement runs at the index points and at the judged points: the bench's corners and the points of the committed samples (`[sweep.samples]`, Section 6), tt_n55C_1v80, tt_025C_1v45 and tt_125C_1v20 for the default bench. At each of them the centre of every table cell, the geometric middle of both intervals, runs in the point's covering states, and its delay and slew are compared with the bilinear value of the four entries around it against half the arc bound (2.5 % or 1 ps, whichever is larger). A failing cell has its four edge midpoints run, and the intervals whose edges fail against linear interpolation are split at their geometric middle, or both when no edge fails. Refinement stops when no cell fails, when an axis holds 15 points, or after four passes. The final grid is then judged against the arc bound of 5 % or 2 ps at every refined point. An arc that misses at an index point is left out of every library; a miss at another point leaves it out of that point's library alone, as below. In the committed index (`dovet index` on 8 lanes with an empty cache at 8a9133d, 59.5 minutes) the worst cell centre of the final grid lies at 0.42 to 0.70 of the arc bound at each refined point, the largest at tt_n55C_1v80 (inv_1 A to Y), and no arc is left out.
 
-Every library is judged between its grid points when it is written. At every point of `dovet run`, `dovet sweep`, `dovet sweep --samples` and `dovet signoff-full`, and of a comparison, every cell centre of every delay and slew table of every arc (the enable and disable arcs of a three-state output among them) runs in the point's covering states and is compared with the table's bilinear value there against the arc bound. An arc that misses at any centre is left out of that point's library alone. The report lists it under `missed_at_points` with its worst centre (the table, the interpolated and simulated values and the multiple of the bound), and `signoff/pending` must list it as `arc:CELL:INPUT:OUTPUT:POINT` with its measured error (`tests/test_report.py`). `dovet run` and `dovet signoff-full` also leave out of a point's library every arc that `signoff/pending` lists at that point, for a model that signoff's own runs find past the bound where the bench's judgement keeps it, and write that library again. The report gives such an arc under `missed_at_points` with the row's reason (`dovet/listed.py`, `tests/test_listed.py`). The judgement's runs stay in the cache, where `tests/test_cell_centres.py` reads them. `tests/test_centre_judgement.py` holds the judgement on an analytic buffer (an error 1.02 and 0.98 times the bound at a point that is no index point, the worst of two cells in both orders, a centre that is not a number, and refinement at a judged point), and the planted fault `index_points_judged` (`tests/faults/index_points_judged.patch`), which judges the index points alone, fails it.
+Every library is judged between its grid points when it is written. At every point of `dovet run`, `dovet sweep`, `dovet sweep --samples` and `dovet signoff-full`, and of a comparison, every cell centre of every delay and slew table of every arc (the enable and disable arcs of a three-state output among them) runs in the point's covering states and is compared with the table's bilinear value there against the arc bound. An arc that misses at any centre is left out of that point's library alone. The report lists it under `missed_at_points` with its worst centre (the table, the interpolated and simulated values and the multiple of the bound), and `signoff/pending` must list it as `arc:CELL:INPUT:OUTPUT:POINT` with its measured error (`tests/test_report.py`). `dovet run`, `dovet sweep` and `dovet signoff-full` also leave out of a point's library every arc that the pending list (`--pending FILE`, by default `signoff/pending` where the run's folder holds one) lists at that point, for a model that signoff's own runs find past the bound where the bench's judgement keeps it, and write that library again. The report gives such an arc under `missed_at_points` with the row's reason (`dovet/listed.py`, `tests/test_listed.py`). The judgement's runs stay in the cache, where `tests/test_cell_centres.py` reads them. `tests/test_centre_judgement.py` holds the judgement on an analytic buffer (an error 1.02 and 0.98 times the bound at a point that is no index point, the worst of two cells in both orders, a centre that is not a number, and refinement at a judged point), and the planted fault `index_points_judged` (`tests/faults/index_points_judged.patch`), which judges the index points alone, fails it.
 
 A library writes one timing group per unate arc with no `when`, so each delay table must be that of the slowest sensitising side state. A binate arc (fa_1 A, B and CIN to SUM, mux4_2 S0 and S1 to X) is written as two unate timing groups, one positive and one negative, each with a `when` that holds in exactly its own side states, written as the fewest products of literals (for example `(!B&!CIN) | (B&CIN)` for A to SUM positive). Each half is an arc of its own, named `A to SUM positive` and `A to SUM negative`, with its own index, and a row of the pending list names it with the half after the output (`arc:CELL:A:SUM:positive`). Every table of a half is that of the slowest of its own states. An ngspice run simulates one input edge of one side state, the edge whose output edge it serves. At every point every state runs at the nine probe entries of each arc (first, middle and last slew by first, middle and last load of the first 7 by 7 index), and at the index points on a 5 by 5 lattice of the first index (the probes and the geometric midpoints between them). These are the screening entries of the point. For each output edge, every entry of the point then runs the covering states: the fewest states whose largest delay and largest output slew each lie within 1 % or 0.3 ps of the largest over all states at every screening entry. The cover is found exactly by trying the sets of states in order of size, and among the covers of the smallest size the one with the least worst shortfall is taken. A state in the cover of an index point joins the cover of its arc and output edge at every point. Every entry, the screening entries included, takes the largest delay and the largest slew over the covering states, and the internal energy of the state with the largest delay.
 
@@ -115,7 +115,7 @@ The held-out points are simulated directly in every side state at the four corne
 
 The gate fails when a fit misses, when an expected fit is absent, and when a line has no fit left to judge. Fits that miss are left out of the fitted model and stand in `signoff/pending` under the key `fit:CELL:INPUT:OUTPUT:LINE` with their measured error. The row gives the multiple of the bound for each kind of run that reads it, each followed by its run in brackets (for example `1.09 times the bound of 5 % or 2 ps (dovet sweep --ci-sample at 461fcff)`). A listed fit is measured all the same, its figure is printed beside its row's, and the gate fails when the row gives no figure for the run or one more than 10 % off the measured one. A listed fit that comes within the bound is noted as well. An arc that the index leaves out of the libraries has no fit, and it needs its row `arc:CELL:INPUT:OUTPUT`, or the gate fails. The gate takes the arcs left out from the index, and fails as well on an absent arc that the index keeps and on an arc row of an arc that the index keeps. The list is read before any run, and a `fit:` row whose cell or line the configuration does not hold, or an `arc:` row whose cell it does not hold, stops the sweep with the row named. A row of an arc that its cell does not have fails the gate. CI runs the gate on the CI sample (`dovet sweep --ci-sample`). The sample takes every fourth point of each line and its last, and a line that would keep fewer than six points takes every third or every second point instead. The sample holds out the midpoints of the first, the middle and the last of its own intervals on each line (-30, 50 and 122.5 C on t_nominal, 1.50, 1.70 and 1.90 V on v_reference, and -25, 65 and 117.5 C on t_low), because the configured held-out points lie 2.5 C or 12.5 mV from a sample point. At every fit point and held-out point the sample runs, fits and judges the side states that are slowest at 25 C and V_nom for either output edge. It takes the maximum loads and the arcs left out from the committed index.
 
-An arc that the judgement of cell centres (Section 4) leaves out of the library of any sweep point has no fit on any line, since a line would lack that point. The gate then needs a row `arc:CELL:INPUT:OUTPUT:POINT` in `signoff/pending` for each such point, and fails without one.
+An arc that the judgement of cell centres or a listed row (Section 4) leaves out of the library of any point of a line has no fit on any line, since that line would lack the point. A listed arc at a corner that no line holds is left out of that corner's library alone. The gate then needs a row `arc:CELL:INPUT:OUTPUT:POINT` in `signoff/pending` for each such point, and fails without one.
 
 The committed samples are the sweep libraries of the points and cells of `[sweep.samples]`: inv_1, buf_1, nand2_1 and a222oi_1 at tt_025C_1v45, tt_125C_1v20 and tt_n55C_1v80, committed under `liberty/`. `dovet sweep --samples` writes them on the committed index, judges every cell centre like any written library, and names itself in their second line. The index refines at their points.
 
