@@ -132,10 +132,10 @@ def disable_window(ramp: float, load: float) -> float:
 def expected_disable_delay(load: float) -> float:
     """The pull's time to move Z by DISABLE_MOVE of the swing once the driver is off.
 
-    A disable window spans the pull's settling, many times the turn-off that
-    sets the delay, so its largest step comes from this delay and not from
-    Z's slow move to mid-rail: a uniform step of 55 ps was 2.3 % off a hand
-    deck at 100 ps and 10 fF.
+    The disable delay is mostly this time, not the driver's own turn-off, so
+    it grows with the load. A disable run takes its largest step from this
+    delay and not from Z's slow move to mid-rail: a uniform step of 55 ps was
+    2.3 % off a hand deck at 100 ps and 10 fF.
     """
     return PULL_RESISTANCE * (load + SELF_CAPACITANCE) * math.log(MID_RAIL / (MID_RAIL - DISABLE_MOVE))
 
