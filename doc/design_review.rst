@@ -644,3 +644,8 @@ The findings below come from the review of the plan as changed to covers from th
      - high
      - Refinement at every corner and sample point; every written library judged at every centre.
      - ``tests/test_cell_centres.py``.
+   * - 73
+     - Documents said the driver's turn-off sets the disable delay, which is the pull's, and omitted that OpenSTA gives Z the disable transition on A to Z paths.
+     - medium
+     - Stated in README Section 9 and ``dovet:path_proof``.
+     - Probes at 1efa60d, not committed.
