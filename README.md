@@ -197,7 +197,7 @@ Every three-state output carries a hold element in the harness: a current g (v(Z
 
 The enable delay runs from the TE_B threshold crossing to Z's output threshold crossing. The disable delay runs from the TE_B threshold crossing to Z's move of 10 % of the swing from its rail. Its transition is Z's move from its rail to mid-rail, between the slew thresholds taken as shares of that move, because OpenSTA warns of a three_state_disable group without one. It is mostly the pull's time constant and is no slew of the driver (1.6 to 59 ns at tt_025C_1v80).
 
-OpenSTA gives a pin the worst slew of all arcs into it, so it takes this transition as the slew of Z on every path through A to Z, even with TE_B held at 0 by set_case_analysis, and such paths already miss the 10 % path bound on these libraries. The table below gives OpenSTA's path delay against a transistor run of the same netlist at the four locked corners, as OpenSTA over ngspice less 1, for the input's rise and fall. The chain holds nine CI cells (inv_1, buf_1, nand2_1, a222oi_1 A1 to Y, fa_1 A to COUT, ebufn_2 A to Z, inv_1, buf_1, nand2_1), every net loaded by two inv_1 inputs and 3 fF, a 50 ps input slew, every side input in the slowest state of its arc and TE_B at 0. The figures come from a probe at 1efa60d on the libraries of `dovet run`, whose script is not in the repository. In the second column a copy of each library has only ebufn_2's two three_state_disable transition groups written as scalar 0, and OpenSTA's slew at Z falls from 5.4 to 7.0 ns to 0.06 to 0.94 ns.
+The OpenSTA on this machine (sta 3.1.0) gives a pin the worst slew of all arcs into it, so it takes this transition as the slew of Z on every path through A to Z, even with TE_B held at 0 by set_case_analysis, and such paths already miss the 10 % path bound on these libraries. An OpenSTA change titled "dcalc: no slew merge for constant disabled arcs" is meant to leave out the slew of an arc whose source pin is held constant; sta 3.1.0 still merges it in the probe below, and no build with that change was tried here. The table below gives OpenSTA's path delay against a transistor run of the same netlist at the four locked corners, as OpenSTA over ngspice less 1, for the input's rise and fall. The chain holds nine CI cells (inv_1, buf_1, nand2_1, a222oi_1 A1 to Y, fa_1 A to COUT, ebufn_2 A to Z, inv_1, buf_1, nand2_1), every net loaded by two inv_1 inputs and 3 fF, a 50 ps input slew, every side input in the slowest state of its arc and TE_B at 0. The figures come from a probe at 1efa60d on the libraries of `dovet run`, whose script is not in the repository. In the second column a copy of each library has only ebufn_2's two three_state_disable transition groups written as scalar 0, and OpenSTA's slew at Z falls from 5.4 to 7.0 ns to 0.06 to 0.94 ns.
 
 | Corner | As written | Disable transitions 0 | buf_1 in place of ebufn_2 |
 |---|---|---|---|
@@ -206,7 +206,7 @@ OpenSTA gives a pin the worst slew of all arcs into it, so it takes this transit
 | ss_n40C_1v60 | +157.6 %, +50.2 % | -1.1 %, +2.2 % | -1.8 %, -0.1 % |
 | tt_n40C_1v20 | +62.5 %, +28.1 % | -2.6 %, +3.6 % | -3.3 %, +1.0 % |
 
-The disable delay is mostly the pull's time to move Z by 10 % of the swing once the driver has let go, so it grows with the load. At tt_025C_1v80 and a TE_B slew of 5 ps, cell_rise runs from 0.48 ns at 0.5 fF to 9.5 ns at 138 fF, and cell_fall from 0.71 ns to 9.3 ns. At 138 fF the pull's time on the load and Z's pin capacitance (0.22 times 300 kohm times 140.9 fF, 9.43 ns) is 99 % of cell_rise at 5 ps. At small loads the pull also moves the charge that the TE_B edge couples onto Z, and sees more than the pin capacitance of 2.83 fF. In an ngspice run with Z high at 5 ps and 0.5 fF, Z rises to 2.04 V after the edge, the pull sees 5.2 to 5.9 fF, and the delay is 707.7 ps against the table's cell_fall of 707.8 ps. With Z held 10 % of the swing from its rail, the driver's current into Z falls to a tenth within 19 to 100 ps of the TE_B crossing at TE_B slews of 5 and 91 ps at the four locked corners. These runs are probes at 1efa60d, whose scripts are not in the repository. At TE_B slews up to 91 ps the smallest disable delay of the four locked corners is 0.40 ns, at least 4 times that turn-off. At slow TE_B slews and low supply the driver lets go before TE_B reaches its threshold crossing, from which the delay runs, so cell_fall is negative at 0.5 fF from 799 ps at tt_n40C_1v20 (-0.57 ns at 1650 ps) and at 1650 ps at ss_n40C_1v60 (-0.09 ns). A disable run takes its largest step from its expected delay (the pull's time to move Z by 10 % of the swing) and not from Z's slow move to mid-rail (Section 11). A uniform step of stop / 500 put the disable delay at 100 ps and 10 fF 2.3 % off a separately written deck.
+The disable delay is mostly the pull's time to move Z by 10 % of the swing once the driver has let go, so it grows with the load. At tt_025C_1v80 and a TE_B slew of 5 ps, cell_rise runs from 0.48 ns at 0.5 fF to 9.5 ns at 138 fF, and cell_fall from 0.71 ns to 9.3 ns. At 138 fF the pull's time on the load and Z's pin capacitance (0.22 times 300 kohm times 140.9 fF, 9.43 ns) is 99 % of cell_rise at 5 ps. At small loads the pull's time on the pin capacitance of 2.83 fF falls short of the delay. In an ngspice run with Z high at 5 ps and 0.5 fF, the TE_B edge couples charge onto Z, which rises to 2.04 V, the pull sees 5.2 to 5.9 fF, and the delay is 707.7 ps against the table's cell_fall of 707.8 ps; no run with Z low measured this. With Z held 10 % of the swing from its rail, the driver's current into Z falls to a tenth within 19 to 100 ps of the TE_B crossing at TE_B slews of 5 and 91 ps at the four locked corners. These runs are probes at 1efa60d, whose scripts are not in the repository. At TE_B slews up to 91 ps the smallest disable delay of the four locked corners is 0.40 ns, at least 4 times that turn-off. At slow TE_B slews and low supply the driver lets go before TE_B reaches its threshold crossing, from which the delay runs, so cell_fall is negative at 0.5 fF from 799 ps at tt_n40C_1v20 (-0.57 ns at 1650 ps) and at 1650 ps at ss_n40C_1v60 (-0.09 ns). A disable run takes its largest step from its expected delay (the pull's time to move Z by 10 % of the swing) and not from Z's slow move to mid-rail (Section 11). A uniform step of stop / 500 put the disable delay at 100 ps and 10 fF 2.3 % off a separately written deck.
 
 A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). An enable run starts from a DC operating point with the driver off, and signoff's enable follows a drive of Z, a disable and a pull of Z to the other rail. The floating nodes between the stacked output transistors then start elsewhere, and signoff's enable rise slew of ebufn_2 is 2.4 % to 5.7 % longer than the bench's at ss_n40C_1v60 (`signoff run` and written decks at 8a9133d). That arc is left out of the ss_n40C_1v60 library and stands in `signoff/pending`. The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
 
