@@ -14,7 +14,7 @@ from dovet.characterise.cache import Cache, environment_digest
 from dovet.characterise.constraints import (CHECKS, Check, ConstraintSearch, ConstraintTable, Probe, Search,
                                             allowed, bound_interval)
 from dovet.characterise.flipflop import FlopFlow
-from dovet.characterise.interpolate import bilinear
+from dovet.characterise.interpolate import bilinear, linear
 from dovet.characterise.refine import midpoint
 from dovet.characterise.runner import Runner
 from dovet.characterise.runs import canonical
@@ -92,34 +92,31 @@ def corner(bench, name: str):
 CORNERS = [point.name for point in config.load().points]
 
 
-# ----------------------------------------------------------------------------
-# Every cell centre against the bisection there
-# ----------------------------------------------------------------------------
+def judged(written_bench, name: str, places) -> tuple[int, list]:
+    """Written tables of a corner against the product's search at the places given.
 
-@pytest.mark.parametrize("name", CORNERS)
-def test_every_cell_centre_lies_within_the_bound(written_bench, name):
-    # The check is the first step of the product's search from the bound
-    # interval around the table's bilinear value: a failure at its lower end
-    # and a pass at its upper end put the bisected value inside the bound.
+    places(clocks, datas, values) gives the (clock slew, data slew, table
+    value) of every place of one table. Each is checked as the product's
+    search starts from the bound interval around the table's value: a
+    failure at its lower end and a pass at its upper end put the bisected
+    value inside the bound. A place outside is searched to its value, and
+    its line gives the measured error. Returns the places and the lines.
+    """
     bench, kit, flow, record, report = written_bench
     point = corner(bench, name)
-    unit = kit.header.time_unit
-    tables = library_tables(written(ROOT / report["libraries"][name]), unit)
+    tables = library_tables(written(ROOT / report["libraries"][name]), kit.header.time_unit)
     leads = {table: entry["lead_s"] for table, entry in record["constraints"][name].items()}
     search = search_at(flow, point, tables, leads)
 
     checks = {}
     for (check, edge), (clocks, datas, values) in tables.items():
-        for row in range(len(clocks) - 1):
-            for column in range(len(datas) - 1):
-                clock, data = midpoint(clocks, row), midpoint(datas, column)
-                guess = bilinear(clocks, datas, values, clock, data)
-                probe = Probe(point, check, edge, clock, data)
-                checks[(check, edge, clock, data)] = (guess, Check(probe, search.lead(probe),
-                                                                   *bound_interval(guess, search.settings)))
+        for clock, data, guess in places(check, edge, clocks, datas, values):
+            probe = Probe(point, check, edge, clock, data)
+            checks[(check, edge, clock, data)] = (guess, Check(probe, search.lead(probe),
+                                                               *bound_interval(guess, search.settings)))
     search.execute([job for _, job in checks.values()])
 
-    # measured error of every centre outside the bound
+    # measured error of every place outside the bound
     outside = {key: (guess, Search(job.probe, job.lead, search.window(job.probe), search.settings,
                                    (job.low, job.high)))
                for key, (guess, job) in checks.items() if not job.inside}
@@ -131,7 +128,62 @@ def test_every_cell_centre_lies_within_the_bound(written_bench, name):
                      f"table {guess * 1e12:.4g} ps, ngspice {job.value * 1e12:.4g} ps "
                      f"({error / allowed(job.value, search.settings):.2f} times the bound)")
     assert checks, f"{name}: the library holds no setup or hold table of {FLOP}"
-    assert not lines, f"{name}: {len(lines)} of {len(checks)} cell centres miss:\n" + "\n".join(lines)
+    return len(checks), lines
+
+
+def cells(clocks: list, datas: list):
+    return [(row, column) for row in range(len(clocks) - 1) for column in range(len(datas) - 1)]
+
+
+def centres(check, edge, clocks, datas, values) -> list:
+    return [(midpoint(clocks, row), midpoint(datas, column),
+             bilinear(clocks, datas, values, midpoint(clocks, row), midpoint(datas, column)))
+            for row, column in cells(clocks, datas)]
+
+
+def edge_midpoints(check, edge, clocks, datas, values) -> list:
+    """Middle of every cell edge, with the linear interpolation along the edge; shared edges once."""
+    places = {}
+    for row, column in cells(clocks, datas):
+        clock, data = midpoint(clocks, row), midpoint(datas, column)
+        for side in (column, column + 1):
+            places[(clock, datas[side])] = linear(clocks[row:row + 2], values[row:row + 2, side], clock)
+        for side in (row, row + 1):
+            places[(clocks[side], data)] = linear(datas[column:column + 2], values[side, column:column + 2], data)
+    return [(clock, data, guess) for (clock, data), guess in places.items()]
+
+
+# ----------------------------------------------------------------------------
+# Every cell centre and edge midpoint against the bisection there
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_every_cell_centre_lies_within_the_bound(written_bench, name):
+    count, lines = judged(written_bench, name, centres)
+    assert not lines, f"{name}: {len(lines)} of {count} cell centres miss:\n" + "\n".join(lines)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_every_cell_edge_midpoint_lies_within_the_bound(written_bench, name):
+    count, lines = judged(written_bench, name, edge_midpoints)
+    assert not lines, f"{name}: {len(lines)} of {count} cell edge midpoints miss:\n" + "\n".join(lines)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_fastest_clock_cell_at_the_fastest_data_slew_lies_within_the_bound(written_bench, name):
+    # CLK at the middle of the first two start slews (21.3 ps) and D at the
+    # first (5 ps), in the rise tables: the edge midpoint of the first start
+    # cell where the constraint bends along the CLK slew
+    bench, kit, flow, record, report = written_bench
+    start = flow.constraint_slews()
+    clock, data = midpoint(start, 0), start[0]
+
+    def fixed(check, edge, clocks, datas, values):
+        return [(clock, data, bilinear(clocks, datas, values, clock, data))] if edge == "rise" else []
+
+    count, lines = judged(written_bench, name, fixed)
+    assert count == 2, f"{name}: {count} rise tables, not setup_rising and hold_rising"
+    assert not lines, f"{name}: {len(lines)} of {count} places miss:\n" + "\n".join(lines)
 
 
 def test_every_table_left_out_is_in_the_report(written_bench):
