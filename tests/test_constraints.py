@@ -274,21 +274,31 @@ def test_plane_keeps_the_start_slews_and_passes():
     _, search = searched(plane)
     for table in search.tables.values():
         assert table.clock_slews == SLEWS and table.data_slews == SLEWS
-        assert all(table.judged.values())
+        assert not any(table.judged.values())
     assert search.missed() == []
     assert sorted(search.point_tables(POINT)) == sorted(TABLES)
 
 
-def test_curved_surface_grows_until_every_centre_meets_the_bound():
+def places(table) -> list:
+    """(clock slew, data slew) of the centre and the four edge midpoints of every cell."""
+    found = []
+    clocks, datas = table.clock_slews, table.data_slews
+    for row, column in table.cells():
+        clock, data = midpoint(clocks, row), midpoint(datas, column)
+        found += [(clock, data), (clock, datas[column]), (clock, datas[column + 1]), (clocks[row], data),
+                  (clocks[row + 1], data)]
+    return list(dict.fromkeys(found))
+
+
+def test_curved_surface_grows_until_every_centre_and_edge_meets_the_bound():
     _, search = searched(curved)
     assert search.missed() == []
     for (point, check, edge), table in search.tables.items():
         assert len(table.clock_slews) * len(table.data_slews) > len(SLEWS) ** 2
         values = table.values(1e-9)
-        for row, column in table.cells():
-            clock, data = midpoint(table.clock_slews, row), midpoint(table.data_slews, column)
+        for clock, data in places(table):
             guess = bilinear(table.clock_slews, table.data_slews, values, clock, data)
-            assert within(guess, curved(point, check, edge, clock, data, table.lead)), (check, edge, row, column)
+            assert within(guess, curved(point, check, edge, clock, data, table.lead)), (check, edge, clock, data)
 
 
 def test_curved_tables_past_the_axis_limit_are_left_out():
@@ -305,41 +315,94 @@ def test_curved_tables_past_the_axis_limit_are_left_out():
     for _, check, edge, text in missed:
         table = search.tables[(POINT, check, edge)]
         interpolated, simulated, ratio = map(float, re.search(pattern, text).groups())
+        worst = table.worst
         assert ratio > 1.0
-        error = abs(interpolated - simulated) * 1e-12
-        assert ratio == pytest.approx(error / allowed(simulated * 1e-12, SETTINGS), rel=2e-3)
+        assert (interpolated, simulated, ratio) == (float(f"{worst['interpolated_ps']:.4g}"),
+                                                    float(f"{worst['simulated_ps']:.4g}"), round(worst["ratio"], 2))
+        error = abs(worst["interpolated_ps"] - worst["simulated_ps"]) * 1e-12
+        assert worst["ratio"] == pytest.approx(error / allowed(worst["simulated_ps"] * 1e-12, SETTINGS), rel=1e-4)
 
-        # worst centre against the surface
+        # worst centre or edge midpoint against the surface
         values = table.values(1e-9)
         ratios = []
-        for row, column in table.cells():
-            clock, data = midpoint(table.clock_slews, row), midpoint(table.data_slews, column)
+        for clock, data in places(table):
             true = curved(POINT, check, edge, clock, data, table.lead)
             guess = bilinear(table.clock_slews, table.data_slews, values, clock, data)
             ratios.append(abs(guess - true) / allowed(true, SETTINGS))
         assert ratio == pytest.approx(max(ratios), rel=0.02)
 
 
-@pytest.mark.parametrize("near, far", [(20e-12, 40e-12), (40e-12, 20e-12)])
-def test_measure_reports_the_worse_of_two_failing_centres(near, far):
-    def step(point, check, edge, clock, data, lead):
-        return near if data < SLEWS[1] else far
-
-    search = ConstraintSearch(AnalyticRuns(step), [POINT], SLEWS)
+def zero_tables(surface) -> ConstraintSearch:
+    """Tables on the start slews whose every entry is written as 0, at twice the window."""
+    search = ConstraintSearch(AnalyticRuns(surface), [POINT], SLEWS)
     search.start_tables()
-    key = (POINT, "setup_rising", "rise")
-    table = search.tables[key]
-    table.lead = 2 * WINDOW
-    table.brackets = {(clock, data): (-1e-13, 0.0) for clock in SLEWS for data in SLEWS}
-    search.measure({key: [(0, 0), (0, 1)]})
+    for table in search.tables.values():
+        table.lead = 2 * WINDOW
+        table.brackets = {(clock, data): (-1e-13, 0.0) for clock in SLEWS for data in SLEWS}
+    return search
+
+
+def spikes(values: dict):
+    """A surface of 0 but at the (clock slew, data slew) places given."""
+    def surface(point, check, edge, clock, data, lead):
+        return values.get((clock, data), 0.0)
+    return surface
+
+
+KEY       = (POINT, "setup_rising", "rise")
+CENTRE    = (midpoint(SLEWS, 0), midpoint(SLEWS, 0))
+EDGE      = {"clock": (midpoint(SLEWS, 0), SLEWS[0]),    # between two clock slews at the first data slew
+             "data":  (SLEWS[0], midpoint(SLEWS, 0))}    # between two data slews at the first clock slew
+
+
+@pytest.mark.parametrize("value, passes", [
+    (1.95e-12, True),
+    (2.05e-12, False),           # just past the bound of 2 ps around 0
+    (-2.05e-12, False)])
+@pytest.mark.parametrize("place", ["centre", "clock", "data"])
+def test_cell_fails_past_the_bound_at_its_centre_or_an_edge_midpoint(place, value, passes):
+    where = CENTRE if place == "centre" else EDGE[place]
+    search = zero_tables(spikes({where: value}))
+    failing = search.judge()
+    table = search.tables[KEY]
+    assert failing[KEY] == ([] if passes else [(0, 0)])
+    assert [point[:3] for point in table.judged[table.key(0, 0)]] == ([] if passes else [(place, *where)])
+    assert not any(table.judged[table.key(*cell)] for cell in table.cells() if cell != (0, 0))
+
+
+@pytest.mark.parametrize("place, clock_slews, data_slews", [
+    ("centre", 4, 4),            # only the centre fails: both intervals split
+    ("clock", 4, 3),
+    ("data", 3, 4)])
+def test_failing_cell_splits_the_axis_of_its_failing_edge(place, clock_slews, data_slews):
+    where = CENTRE if place == "centre" else EDGE[place]
+    search = zero_tables(spikes({where: 10e-12}))
+    failing = {key: cells for key, cells in search.judge().items() if cells}
+    assert search.split(failing)
+    table = search.tables[KEY]
+    assert (len(table.clock_slews), len(table.data_slews)) == (clock_slews, data_slews)
+    assert table.clock_slews[:2] == SLEWS[:1] + ([midpoint(SLEWS, 0)] if clock_slews == 4 else SLEWS[1:2])
+
+
+@pytest.mark.parametrize("edge_value, centre_value", [(20e-12, 40e-12), (40e-12, 20e-12)])
+def test_measure_reports_the_worse_of_a_failing_edge_and_centre(edge_value, centre_value):
+    # the edge midpoint fails in the first cell, the centre of the cell above it in the second
+    centre = (midpoint(SLEWS, 0), midpoint(SLEWS, 1))
+    search = zero_tables(spikes({EDGE["clock"]: edge_value, centre: centre_value}))
+    failing = {key: cells for key, cells in search.judge().items() if cells}
+    assert failing[KEY] == [(0, 0), (0, 1)]
+    search.measure({KEY: failing[KEY]})
 
     # every entry is zero, so the error is the true value
-    column = 0 if near > far else 1
-    assert table.worst["data_slew_ps"] == round(midpoint(SLEWS, column) * 1e12, 4)
-    assert table.worst["ratio"] == pytest.approx(max(near, far) / SETTINGS.arc_absolute, rel=0.01)
+    table = search.tables[KEY]
+    clock, data = EDGE["clock"] if edge_value > centre_value else centre
+    assert (table.worst["clock_slew_ps"], table.worst["data_slew_ps"]) == (round(clock * 1e12, 4),
+                                                                          round(data * 1e12, 4))
+    assert table.worst["ratio"] == pytest.approx(max(edge_value, centre_value) / SETTINGS.arc_absolute, rel=0.01)
+    assert "2 of 4 cells past the bound" in table.missed
 
 
-def test_stored_form_of_an_unchanged_surface_runs_two_probes_an_entry_and_centre():
+def test_stored_form_of_an_unchanged_surface_runs_two_probes_an_entry_centre_and_edge():
     _, first = searched(curved)
     runs, again = searched(curved, stored={POINT.name: first.stored_form()[POINT.name]})
     assert max(runs.probed.values()) == 1
@@ -353,8 +416,8 @@ def test_stored_form_of_an_unchanged_surface_runs_two_probes_an_entry_and_centre
         for clock in table.clock_slews:
             for data in table.data_slews:
                 expected[(check, edge, clock, data)] = 2
-        for row, column in table.cells():
-            expected[(check, edge, midpoint(table.clock_slews, row), midpoint(table.data_slews, column))] = 2
+        for clock, data in places(table):
+            expected[(check, edge, clock, data)] = 2
 
         # the first entry repeats its settling search at half the lead and its check
         expected[(check, edge, table.clock_slews[0], table.data_slews[0])] += 4

@@ -295,10 +295,10 @@ class ConstraintTable:
     data_slews:   list
     brackets:     dict = field(default_factory=dict)     # (clock slew, data slew): (failing, passing)
     starts:       dict = field(default_factory=dict)     # (clock slew, data slew): start bracket of a search
-    judged:       dict = field(default_factory=dict)     # cell key: True when its centre lies within the bound
+    judged:       dict = field(default_factory=dict)     # cell key: its points outside the bound, none when it passes
     lead:         float = 0.0                            # settled lead
     missed:       str = ""                               # text of a table left out
-    worst:        dict = field(default_factory=dict)     # measured error of a failing centre
+    worst:        dict = field(default_factory=dict)     # measured error of the worst failing point
 
     @property
     def name(self) -> str:
@@ -318,16 +318,16 @@ class ConstraintTable:
 
 
 class ConstraintSearch:
-    """Setup and hold tables of every point, refined until every cell centre meets the arc bound.
+    """Setup and hold tables of every point, refined until every cell meets the arc bound.
 
     Each table starts from its stored axes and brackets, or from the slews
     given. Its lead is twice the lead at which its first entry settles. Every
-    entry is searched at that lead (or its own window, when longer), and
-    every cell centre is checked against the bound of the table's bilinear
-    value there. The edge midpoints of a failing cell tell which of its
-    intervals to split; a cell whose edges all pass splits both. A table
-    with a failing centre once the axes stop growing is left out, with the
-    measured error of its worst centre.
+    entry is searched at that lead (or its own window, when longer). A cell
+    passes when its centre and its four edge midpoints all lie within the
+    bound of the table's bilinear value there. A failing cell splits the
+    intervals whose edge midpoints fail, or both when only its centre fails.
+    A table with a failing cell once the axes stop growing is left out, with
+    the measured error of its worst failing point.
     """
 
     def __init__(self, runs, points: list, slews: list, stored: dict | None = None):
@@ -490,50 +490,55 @@ class ConstraintSearch:
         guess = bilinear(table.clock_slews, table.data_slews, table.values(self.unit), clock, data)
         return clock, data, guess
 
+    def cell_points(self, table: ConstraintTable, row: int, column: int) -> list:
+        """(axis, clock slew, data slew, table value) of a cell's centre and its four edge midpoints.
+
+        The axis is "clock" for a midpoint between two clock slews, "data"
+        for one between two data slews and "centre" for the centre. The value
+        on an edge is the linear interpolation along it, which the bilinear
+        value is there.
+        """
+        values = table.values(self.unit)
+        clocks, datas = table.clock_slews, table.data_slews
+        clock, data = midpoint(clocks, row), midpoint(datas, column)
+        points = [("centre", *self.centre(table, row, column))]
+        for side in (column, column + 1):
+            guess = linear(clocks[row:row + 2], values[row:row + 2, side], clock)
+            points.append(("clock", clock, datas[side], guess))
+        for side in (row, row + 1):
+            guess = linear(datas[column:column + 2], values[side, column:column + 2], data)
+            points.append(("data", clocks[side], data, guess))
+        return points
+
     def judge(self) -> dict:
-        """Centre check of every cell not judged yet; the failing cells of every table."""
+        """Centre and edge checks of every cell not judged yet; the failing cells of every table."""
         checks = {}
         for key, table in self.tables.items():
             for row, column in table.cells():
                 if table.key(row, column) in table.judged:
                     continue
-                checks[(key, row, column)] = self.check_at(table, *self.centre(table, row, column))
-        self.execute(list(checks.values()))
-        for (key, row, column), check in checks.items():
+                checks[(key, row, column)] = [(point, self.check_at(table, *point[1:]))
+                                              for point in self.cell_points(table, row, column)]
+        self.execute([check for points in checks.values() for _, check in points])
+        for (key, row, column), points in checks.items():
             table = self.tables[key]
-            table.judged[table.key(row, column)] = check.inside
-        return {key: [(row, column) for row, column in table.cells() if not table.judged[table.key(row, column)]]
+            table.judged[table.key(row, column)] = [point for point, check in points if not check.inside]
+        return {key: [(row, column) for row, column in table.cells() if table.judged[table.key(row, column)]]
                 for key, table in self.tables.items()}
 
     def split(self, failing: dict) -> bool:
-        """Edge checks of the failing cells and the intervals they split; whether any axis grew."""
-        checks = {}
-        for key, cells in failing.items():
-            table = self.tables[key]
-            values = table.values(self.unit)
-            clocks, datas = table.clock_slews, table.data_slews
-            for row, column in cells:
-                clock, data = midpoint(clocks, row), midpoint(datas, column)
-                for side in (column, column + 1):
-                    guess = linear(clocks[row:row + 2], values[row:row + 2, side], clock)
-                    checks[(key, "clock", row, side)] = self.check_at(table, clock, datas[side], guess)
-                for side in (row, row + 1):
-                    guess = linear(datas[column:column + 2], values[side, column:column + 2], data)
-                    checks[(key, "data", column, side)] = self.check_at(table, clocks[side], data, guess)
-        self.execute(list(checks.values()))
-
+        """Intervals that the failing cells split; whether any axis grew."""
         grew = False
         for key, cells in failing.items():
             table = self.tables[key]
             split_clock, split_data = set(), set()
             for row, column in cells:
-                clock_short = any(not checks[(key, "clock", row, side)].inside for side in (column, column + 1))
-                data_short = any(not checks[(key, "data", column, side)].inside for side in (row, row + 1))
-                if not clock_short and not data_short:
-                    clock_short = data_short = True
-                if clock_short:
+                axes = {point[0] for point in table.judged[table.key(row, column)]}
+                if axes == {"centre"}:
+                    axes = {"clock", "data"}
+                if "clock" in axes:
                     split_clock.add(row)
-                if data_short:
+                if "data" in axes:
                     split_data.add(column)
 
             # lowest intervals first, up to the axis limit
@@ -555,28 +560,29 @@ class ConstraintSearch:
         return grew
 
     def measure(self, failing: dict) -> None:
-        """Measured error of every failing centre, and the text of each table left out."""
+        """Measured error of every failing point of the failing cells, and the text of each table left out."""
         searches = {}
         for key, cells in failing.items():
             table = self.tables[key]
             for row, column in cells:
-                clock, data, guess = self.centre(table, row, column)
-                probe = self.probe(table, clock, data)
-                searches[(key, row, column)] = (guess, Search(probe, self.lead(probe), self.window(probe),
-                                                              self.settings, bound_interval(guess, self.settings)))
+                for _, clock, data, guess in table.judged[table.key(row, column)]:
+                    if (key, clock, data) in searches:
+                        continue
+                    probe = self.probe(table, clock, data)
+                    searches[(key, clock, data)] = (guess, Search(probe, self.lead(probe), self.window(probe),
+                                                                  self.settings, bound_interval(guess, self.settings)))
         self.execute([search for _, search in searches.values()])
         for key, cells in failing.items():
             table = self.tables[key]
             errors = []
-            for row, column in cells:
-                guess, search = searches[(key, row, column)]
-                actual = search.value
-                errors.append((abs(guess - actual) / allowed(actual, self.settings), guess, actual, row, column))
-            ratio, guess, actual, row, column = max(errors)
+            for (where, clock, data), (guess, search) in searches.items():
+                if where == key:
+                    actual = search.value
+                    errors.append((abs(guess - actual) / allowed(actual, self.settings), guess, actual, clock, data))
+            ratio, guess, actual, clock, data = max(errors)
             table.worst = {"ratio": round(ratio, 4), "interpolated_ps": round(guess * 1e12, 4),
                            "simulated_ps": round(actual * 1e12, 4),
-                           "clock_slew_ps": round(midpoint(table.clock_slews, row) * 1e12, 4),
-                           "data_slew_ps": round(midpoint(table.data_slews, column) * 1e12, 4)}
+                           "clock_slew_ps": round(clock * 1e12, 4), "data_slew_ps": round(data * 1e12, 4)}
             table.missed = (f"{table.name} between grid points at {table.point.name}: interpolated "
                             f"{guess * 1e12:.4g} ps, simulated {actual * 1e12:.4g} ps at clock slew "
                             f"{table.worst['clock_slew_ps']:.4g} ps and data slew {table.worst['data_slew_ps']:.4g} ps "
