@@ -649,3 +649,8 @@ The findings below come from the review of the plan as changed to covers from th
      - medium
      - Stated in README Section 9 and ``dovet:path_proof``.
      - Probes at 1efa60d, not committed.
+   * - 74
+     - dfxtp_1 setup and hold cells were judged at centres alone; edge midpoints missed by up to 2.62 times the bound.
+     - high
+     - A cell passes only when its centre and four edge midpoints pass.
+     - ``tests/test_constraint_centres.py``, fault ``centre_only_judged``; ``dovet:dfxtp_1:between_places`` stands.

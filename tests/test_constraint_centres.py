@@ -186,6 +186,28 @@ def test_fastest_clock_cell_at_the_fastest_data_slew_lies_within_the_bound(writt
     assert not lines, f"{name}: {len(lines)} of {count} places miss:\n" + "\n".join(lines)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss dovet:dfxtp_1:between_places: a rise table 1.06 to 1.21 times "
+                                       "the bound from ngspice there at each locked corner, though the cell's centre "
+                                       "and edge midpoints pass")
+@pytest.mark.parametrize("name", CORNERS)
+def test_fastest_clock_cell_between_its_centre_and_edge_lies_within_the_bound(written_bench, name):
+    # CLK between the middle of the first two start slews and the second
+    # (44.0 ps) and D between the first and that middle (10.3 ps), in the
+    # rise tables: between the centre and an edge midpoint of the first
+    # start cell, where the constraint bends along the CLK slew
+    bench, kit, flow, record, report = written_bench
+    start = flow.constraint_slews()
+    middle = midpoint(start, 0)
+    clock, data = midpoint([middle, start[1]], 0), midpoint([start[0], middle], 0)
+
+    def fixed(check, edge, clocks, datas, values):
+        return [(clock, data, bilinear(clocks, datas, values, clock, data))] if edge == "rise" else []
+
+    count, lines = judged(written_bench, name, fixed)
+    assert count == 2, f"{name}: {count} rise tables, not setup_rising and hold_rising"
+    assert not lines, f"{name}: {len(lines)} of {count} places miss:\n" + "\n".join(lines)
+
+
 def test_every_table_left_out_is_in_the_report(written_bench):
     bench, kit, flow, record, report = written_bench
     for name in CORNERS:
