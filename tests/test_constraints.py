@@ -370,6 +370,18 @@ def test_cell_fails_past_the_bound_at_its_centre_or_an_edge_midpoint(place, valu
     assert not any(table.judged[table.key(*cell)] for cell in table.cells() if cell != (0, 0))
 
 
+@pytest.mark.parametrize("value", [math.nan, None])
+def test_cell_with_an_entry_not_a_number_or_missing_raises(value):
+    search = zero_tables(spikes({}))
+    table = search.tables[KEY]
+    if value is None:
+        del table.brackets[(SLEWS[1], SLEWS[1])]
+    else:
+        table.brackets[(SLEWS[1], SLEWS[1])] = (value, value)
+    with pytest.raises((CharacterisationError, KeyError)):
+        search.judge()
+
+
 @pytest.mark.parametrize("place, clock_slews, data_slews", [
     ("centre", 4, 4),            # only the centre fails: both intervals split
     ("clock", 4, 3),
