@@ -162,7 +162,7 @@ Each of the four tables has axes of its own, the CLK slew (related_pin_transitio
 
 `dovet index` refines the tables at the bench's own points and the committed index holds their axes, their leads and the bracket of every entry. `dovet run` starts each search from that bracket, so an unchanged entry costs two probes, and checks every cell centre and edge midpoint again. A point that the index does not hold, such as a sweep point, refines from the three start slews.
 
-The tables of the default bench at the four locked corners are listed below, as the committed index holds them (`dovet index` on 8 lanes at 2b630c2), with the CLK slews by the D slews and the lead. Every cell centre and edge midpoint of every table passed at that commit after five rounds of splitting, and no table is left out. A table can still miss between the places judged: in the first cell of the rise tables, at CLK 44.0 ps by D 10.3 ps, it does at each corner (row `dovet:dfxtp_1:between_places` of `signoff/pending`).
+The tables of the default bench at the four locked corners are listed below, as the committed index holds them (`dovet index` on 8 lanes at 2b630c2), with the CLK slews by the D slews and the lead. Every cell centre and edge midpoint of every table passed at that commit after five rounds of splitting, and no table is left out. A table can still miss between the places judged, and does at 10 of 2452 places probed at the four corners (row `dovet:dfxtp_1:between_places` of `signoff/pending`).
 
 | Corner | setup_rising rise | setup_rising fall | hold_rising rise | hold_rising fall |
 |---|---|---|---|---|
