@@ -51,6 +51,7 @@ CHANGED = {
     "edges": dataclasses.replace(EDGES, lower_fall=0.1), "levels": {"B": 1}, "loads": {"Y": 2e-15},
     "supplies": (("VPWR", "vdd"), ("VGND", "gnd")), "first_edge": 3e-11, "input_edges": ("rise",),
     "samples": 4000, "timing_type": "three_state_enable", "hold_conductance": 1e-2, "transition": 3e-10,
+    "start": "driven",
 }
 
 

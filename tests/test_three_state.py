@@ -180,16 +180,25 @@ class ThreeStateSession:
     the enable input's ramp ends, relaxes towards the pull's level with time
     constant `tau`; with no pull it stays put. In an enable run Z starts where
     the hold sets it (or at `floating` with the hold off) and ramps to the
-    other rail `lag` after the input edge.
+    other rail `lag` after the input edge, over the input's ramp. After a
+    drive, Z starts at the rail the driver drives (at `undriven` instead,
+    when given), sits at the hold's level from the moment the hold is on,
+    and ramps `driven_lag` after the measured edge over `driven_stretch`
+    times the input's ramp. Every call of tran is counted.
     """
 
-    def __init__(self, tau=1e-9, lag=50e-12, droop=0.0, floating=0.6, drift=0.0):
+    def __init__(self, tau=1e-9, lag=50e-12, droop=0.0, floating=0.6, drift=0.0, driven_lag=None,
+                 driven_stretch=1.0, undriven=None):
         self.tau, self.lag, self.droop, self.floating, self.drift = tau, lag, droop, floating, drift
+        self.driven_lag = lag if driven_lag is None else driven_lag
+        self.driven_stretch, self.undriven = driven_stretch, undriven
+        self.runs = 0
 
     def apply(self, stimulus):
         self.stimulus = stimulus
 
     def tran(self, step, stop, max_step):
+        self.runs += 1
         _, _, pwl = next(item for item in self.stimulus.inputs if item[0] == "TE_B")
         (_, level, gate), = self.stimulus.holds
         self.time = np.array(sorted(set(pwl[0::2]) | set(gate[0::2]) | set(np.linspace(0.0, stop, 4001))))
@@ -198,18 +207,24 @@ class ThreeStateSession:
         self.waves = {"te_b": self.enable, "a": np.full_like(self.time, VDD * self.a_level()),
                       "hold_z": np.interp(self.time, level[0::2], level[1::2]),
                       "gate_z": np.interp(self.time, gate[0::2], gate[1::2])}
-        end = pwl[4]
-        if pwl[5] > pwl[1]:                                   # TE_B rises: disable
+        if pwl[9] > pwl[1]:                                   # TE_B ends high: disable
+            end = pwl[4]
             rail = VDD if self.a_level() else 0.0
             start = rail - self.droop if rail else rail + self.droop
             target = level[1] if gate[1] > 0.0 else start
             moved = np.clip(self.time - end - self.lag, 0.0, None)
             self.z = target + (start - target) * np.exp(-moved / self.tau)
-        else:                                                 # TE_B falls: enable
+        else:                                                 # TE_B ends low: enable
             final = VDD if self.a_level() else 0.0
-            start = level[1] if gate[1] > 0.0 else self.floating
-            drift = np.clip(self.time - gate[4], 0.0, None) * self.drift
-            share = np.clip((self.time - pwl[2] - self.lag) / (pwl[4] - pwl[2]), 0.0, 1.0)
+            if pwl[9] == pwl[1]:                              # low first too: after a drive
+                edge, end, lag, stretch, released = pwl[6], pwl[8], self.driven_lag, self.driven_stretch, gate[8]
+                driven = final if self.undriven is None else self.undriven
+                start = np.where(self.time < gate[4], driven, level[1])
+            else:
+                edge, end, lag, stretch, released = pwl[2], pwl[4], self.lag, 1.0, gate[4]
+                start = np.full_like(self.time, level[1] if gate[1] > 0.0 else self.floating)
+            drift = np.clip(self.time - released, 0.0, None) * self.drift
+            share = np.clip((self.time - edge - lag) / ((end - edge) * stretch), 0.0, 1.0)
             self.z = start + drift + (final - start - drift) * share
         self.waves["z"] = self.z
         self.waves["q_vin_te_b"] = np.zeros_like(self.time)
@@ -295,6 +310,88 @@ def test_enable_drift_before_the_edge_just_inside_and_past_the_limit():
     run_switch(ThreeStateSession(drift=rate), enable(1), ["A", "TE_B"], ["Z"], HOLDS)
     with pytest.raises(MeasurementError, match="when the input edge begins"):
         run_switch(ThreeStateSession(drift=0.101 * VDD / 10e-12), enable(1), ["A", "TE_B"], ["Z"], HOLDS)
+
+
+# ----------------------------------------------------------------------------
+# Enable runs after a drive
+# ----------------------------------------------------------------------------
+
+def test_enable_after_a_drive_stimulus():
+    # TE_B falls, so it is low while the driver drives Z, high from 1.05 ns, and falls again at 6 ns
+    driven = enable(1, start=three_state.DRIVEN, first_edge=three_state.DRIVEN_EDGE)
+    stimulus = driven.stimulus("fall", 8e-9, ["A", "TE_B"], HOLDS)
+    inputs = {pin: (dc, pwl) for pin, dc, pwl in stimulus.inputs}
+    dc, pwl = inputs["TE_B"]
+    assert dc == 0.0
+    assert list(zip(pwl[0::2], pwl[1::2])) == [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, VDD), (6e-9, VDD),
+                                               (pytest.approx(6.1e-9, rel=1e-12), 0.0)]
+    assert set(inputs["A"][1][1::2]) == {VDD}
+
+    # the hold is off during the drive, pulls Z to 0 V from 1.1 ns and lets go 10 ps before the edge
+    (_, level, gate), = stimulus.holds
+    assert set(level[1::2]) == {0.0}
+    assert gate == pytest.approx((0.0, 0.0, 1.1e-9, 0.0, 1.11e-9, 1e-2, 5.98e-9, 1e-2, 5.99e-9, 0.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("start, changes, match", [
+    ("drivn", {}, "start 'drivn' is not one of idle, driven"),
+    (three_state.DRIVEN, {"timing_type": three_state.DISABLE}, "only an enable delay run starts after a drive"),
+    (three_state.DRIVEN, {"kind": "capacitance"}, "only an enable delay run starts after a drive"),
+    (three_state.DRIVEN, {"first_edge": 1.13e-9 - 1e-15}, "comes before the pull"),
+])
+def test_garbled_start_after_a_drive_fails(start, changes, match):
+    request = dataclasses.replace(enable(1, start=start, first_edge=three_state.DRIVEN_EDGE), **changes)
+    with pytest.raises(SimulationError, match=match):
+        request.stimulus("fall", 8e-9, ["A", "TE_B"], HOLDS)
+
+
+def test_start_after_a_drive_just_at_its_limit():
+    # the pull's gate is on 1.1 to 1.11 ns and lets go from 20 ps before the edge: 1.13 ns is the earliest edge
+    request = enable(1, start=three_state.DRIVEN, first_edge=1.13e-9)
+    (_, _, gate), = request.stimulus("fall", 3e-9, ["A", "TE_B"], HOLDS).holds
+    assert gate[4] <= gate[6] < gate[8]
+
+
+@pytest.mark.parametrize("driven_lag, stretch, delay_from, transition_from", [
+    (40e-12, 1.1, "idle", "driven"),
+    (60e-12, 0.9, "driven", "idle"),
+])
+def test_enable_takes_the_larger_figure_of_the_two_starts(driven_lag, stretch, delay_from, transition_from):
+    # The input ramp is 100 ps and crosses 50 % in its middle. Idle: Z ramps
+    # over 100 ps from 50 ps after the edge, so the delay is 50 ps and the
+    # 20 to 80 % time 60 ps. After a drive Z ramps over stretch times 100 ps
+    # from driven_lag after the edge: delay driven_lag + 50 ps (stretch - 1),
+    # transition 60 ps times stretch.
+    session = ThreeStateSession(driven_lag=driven_lag, driven_stretch=stretch)
+    result = run_switch(session, enable(1), ["A", "TE_B"], ["Z"], HOLDS)["fall"]
+    expected = {"idle": {"delay": 50e-12, "transition": 60e-12},
+                "driven": {"delay": driven_lag + 50e-12 * (stretch - 1.0), "transition": 60e-12 * stretch}}
+    assert session.runs == 2
+    for start, figures in expected.items():
+        for name, value in figures.items():
+            assert result["starts"][start][name] == pytest.approx(value, rel=1e-6)
+    assert result["delay"] == pytest.approx(expected[delay_from]["delay"], rel=1e-6)
+    assert result["transition"] == pytest.approx(expected[transition_from]["transition"], rel=1e-6)
+
+
+def test_enable_after_a_drive_that_never_drove_fails():
+    # Z at mid-rail at t = 0: the driver did not drive it to the rail of the edge's end
+    with pytest.raises(MeasurementError, match=r"after a drive: output starts at 0.9 V .* not at the rise rail"):
+        run_switch(ThreeStateSession(undriven=0.5 * VDD), enable(1), ["A", "TE_B"], ["Z"], HOLDS)
+
+
+@pytest.mark.parametrize("request_of, runs", [
+    (lambda: enable(1), 2),
+    (lambda: enable(1, kind="capacitance"), 1),
+    (lambda: disable(1, window=10e-9), 1),
+])
+def test_only_an_enable_delay_runs_after_a_drive(request_of, runs):
+    session = ThreeStateSession()
+    try:
+        run_switch(session, request_of(), ["A", "TE_B"], ["Z"], HOLDS)
+    except MeasurementError:
+        pass                     # the synthetic cell draws no input charge; only the count is asked here
+    assert session.runs == runs
 
 
 # ----------------------------------------------------------------------------

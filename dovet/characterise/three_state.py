@@ -7,7 +7,7 @@ import itertools
 import math
 from dataclasses import dataclass
 
-from dovet.errors import CharacterisationError, MeasurementError
+from dovet.errors import CharacterisationError, MeasurementError, SimulationError
 from dovet.characterise.logic import POSITIVE, Expression, SideState, parse_function, sensitising_states
 from dovet.characterise.measure import crossing, sample
 
@@ -36,6 +36,19 @@ DISABLE_START    = 0.05       # a disable run starts within half that move of it
 RELEASE          = (0.25, 0.5)   # the hold lets go between these shares of the time to the input edge
 DISABLE_SETTLE   = 7.0        # disable window in time constants of the pull; 0.1 % of mid-rail takes 6.2
 SELF_CAPACITANCE = 3e-15      # farads on Z besides the load, for the disable window only
+
+# Starts of an enable run. IDLE starts from the operating point with the
+# driver off and Z held at the other rail. DRIVEN starts with the driver on,
+# driving Z to the rail of the measured edge's end; the enable pin turns it
+# off, the hold pulls Z to the other rail and lets go just before the edge,
+# which is a bus hand-over 5 ns after the disable.
+IDLE, DRIVEN = "idle", "driven"
+STARTS       = (IDLE, DRIVEN)
+DRIVE_OFF    = 1e-9           # the enable pin starts to turn the driver off
+DRIVE_RAMP   = 50e-12         # full ramp of that edge
+PULL_ON      = 1.1e-9         # the hold starts to pull Z to the other rail
+PULL_RAMP    = 10e-12         # the hold's gate turns on, and later off, in this time
+DRIVEN_EDGE  = 6e-9           # the measured edge of a run after a drive
 
 
 
@@ -144,6 +157,29 @@ def _flat(level: float, edge: float, ramp: float, stop: float) -> tuple:
     return (0.0, level, edge, level, edge + ramp, level, stop, level, stop + ramp, level)
 
 
+def check_driven(request) -> None:
+    """A run after a drive is an enable delay run whose edge follows the pull."""
+    if request.start not in STARTS:
+        raise SimulationError(f"{request.context}: start '{request.start}' is not one of {', '.join(STARTS)}")
+    if request.start != DRIVEN:
+        return
+    if request.timing_type != ENABLE or request.kind != "delay":
+        raise SimulationError(f"{request.context}: only an enable delay run starts after a drive, not a "
+                              f"{request.timing_type} {request.kind} run")
+    if not request.first_edge >= PULL_ON + 3.0 * PULL_RAMP:
+        raise SimulationError(f"{request.context}: the input edge at {request.first_edge:.4g} s comes before "
+                              f"the pull after the drive has held Z")
+
+
+def driven_pwl(request, input_edge: str) -> tuple:
+    """The enable pin of a run after a drive: on, off at DRIVE_OFF, on again at the measured edge."""
+    vdd = request.vdd
+    disabled, enabled = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    edge = request.first_edge
+    return (0.0, enabled, DRIVE_OFF, enabled, DRIVE_OFF + DRIVE_RAMP, disabled, edge, disabled,
+            edge + request.ramp(input_edge), enabled)
+
+
 def hold_sources(request, input_edge: str, stop: float, pins) -> tuple:
     """(pin, level PWL, gate PWL) of the hold element of every three-state output for one run.
 
@@ -151,7 +187,10 @@ def hold_sources(request, input_edge: str, stop: float, pins) -> tuple:
     conductance. Off it is exactly zero. An enable run holds Z at the other
     rail in the operating point and lets go before the input edge; a disable
     run keeps the pull to mid-rail throughout; an output capacitance run
-    drives Z through the swing. Every PWL keeps five corners, as the inputs do.
+    drives Z through the swing. An enable run after a drive holds nothing
+    while the driver drives Z, pulls Z to the other rail once the driver is
+    off, and lets go 10 ps before the input edge. Every PWL keeps five
+    corners, as the inputs do.
     """
     vdd = request.vdd
     edge, ramp = request.first_edge, request.ramp_rise
@@ -167,7 +206,12 @@ def hold_sources(request, input_edge: str, stop: float, pins) -> tuple:
             rail = 0.0 if request.sense(input_edge) == "rise" else vdd
             level = _flat(rail, edge, ramp, stop)
             held = request.hold_conductance
-            gate = (0.0, held, RELEASE[0] * edge, held, RELEASE[1] * edge, 0.0, stop, 0.0, stop + ramp, 0.0)
+            if request.start == DRIVEN:
+                # off while the driver drives Z, on once it is off, gone 10 ps before the edge
+                gate = (0.0, 0.0, PULL_ON, 0.0, PULL_ON + PULL_RAMP, held, edge - 2.0 * PULL_RAMP, held,
+                        edge - PULL_RAMP, 0.0)
+            else:
+                gate = (0.0, held, RELEASE[0] * edge, held, RELEASE[1] * edge, 0.0, stop, 0.0, stop + ramp, 0.0)
         elif pin == request.output and request.timing_type == DISABLE:
             level = _flat(MID_RAIL * vdd, edge, ramp, stop)
             gate = _flat(request.hold_conductance, edge, ramp, stop)

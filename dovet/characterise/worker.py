@@ -6,7 +6,7 @@
 import os
 import time
 import traceback
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -69,6 +69,7 @@ class SwitchRequest:
     transition:  float = 0.0               # expected output transition, seconds
     timing_type: str = "combinational"     # or three_state_enable, three_state_disable
     hold_conductance: float = 0.0          # siemens of the output's hold element, see three_state.py
+    start:       str = "idle"              # or "driven": an enable run after a drive, see three_state.py
 
     def sense(self, input_edge: str) -> str:
         """Output edge after an input edge."""
@@ -82,10 +83,18 @@ class SwitchRequest:
         return self.first_edge + self.ramp(input_edge) + window
 
     def stimulus(self, input_edge: str, stop: float, inputs: list[str], holds: tuple = ()) -> Stimulus:
-        """Side pins held, the measured pin moving once at first_edge, every hold element set."""
+        """Side pins held, the measured pin moving once at first_edge, every hold element set.
+
+        After a drive, the measured pin first turns the driver off and then
+        moves at first_edge.
+        """
+        three_state.check_driven(self)
         pins = []
         for pin in inputs:
-            if pin == self.pin:
+            if pin == self.pin and self.start == three_state.DRIVEN:
+                pwl = three_state.driven_pwl(self, input_edge)
+                start = pwl[1]
+            elif pin == self.pin:
                 start, final = (0.0, self.vdd) if input_edge == "rise" else (self.vdd, 0.0)
                 pwl = edge_pwl(start, final, self.first_edge, self.ramp(input_edge), stop)
             elif pin in self.levels:
@@ -197,17 +206,40 @@ def run_switch(session, request: SwitchRequest, inputs: list[str], outputs: list
 
     Internal nodes of a stack start settled, as after a long wait: one run
     with the fall a short window after the rise gave a222oi_1 output-rise
-    delays 4 % to 8 % short of the settled ones.
+    delays 4 % to 8 % short of the settled ones. An enable delay run also
+    runs each edge after a drive, where those nodes hold the drive's charge,
+    and takes the larger delay and the larger transition of the two starts.
     """
     if not request.input_edges or any(edge not in EDGES for edge in request.input_edges):
         raise SimulationError(f"{request.context}: input edges {request.input_edges!r} are not of {EDGES}")
+    both = (request.timing_type == three_state.ENABLE and request.kind == "delay"
+            and request.start == three_state.IDLE)
     result = {"window": request.window}
     for input_edge in request.input_edges:
         output_edge = request.sense(input_edge)
         figures, window = run_edge(session, request, input_edge, output_edge, inputs, outputs, holds)
+        if both:
+            driven = replace(request, context=f"{request.context} after a drive", start=three_state.DRIVEN,
+                             first_edge=three_state.DRIVEN_EDGE)
+            after, after_window = run_edge(session, driven, input_edge, output_edge, inputs, outputs, holds)
+            figures = larger_of_starts(request.context, figures, after)
+            window = max(window, after_window)
         result[input_edge] = figures
         result["window"] = max(result["window"], window)
     return result
+
+
+def larger_of_starts(context: str, idle: dict, driven: dict) -> dict:
+    """Figures of one enable edge: the larger delay and transition of the two starts, and each start's own."""
+    if idle["edge"] != driven["edge"]:
+        raise MeasurementError(f"{context}: the idle start moves the output {idle['edge']}, the start after a "
+                               f"drive {driven['edge']}")
+    starts = {three_state.IDLE: idle, three_state.DRIVEN: driven}
+    return {"edge": idle["edge"], "delay": max(idle["delay"], driven["delay"]),
+            "transition": max(idle["transition"], driven["transition"]),
+            "window": max(idle["window"], driven["window"]),
+            "starts": {start: {"delay": figures["delay"], "transition": figures["transition"]}
+                       for start, figures in starts.items()}}
 
 
 def supplied_energy(session, request: SwitchRequest, time, begin: float, end: float) -> float:
@@ -265,11 +297,13 @@ def run_edge(session, request: SwitchRequest, input_edge: str, output_edge: str,
             f"{where} after the input {input_edge} in {WINDOW_ATTEMPTS} windows up to {window / 2:.3g} s "
             f"(output {request.output} at {output[-1]:.4g} V)")
 
-    # declared outcome: start at the other rail, cross, settle within 10 %
+    # declared outcome: start at the other rail, cross, settle within 10 %;
+    # after a drive the run starts where the driver drives the output
     other = "fall" if output_edge == "rise" else "rise"
-    if abs(output[0] - _rail(other, vdd)) > SETTLE_TOLERANCE * vdd:
+    opening = output_edge if request.start == three_state.DRIVEN else other
+    if abs(output[0] - _rail(opening, vdd)) > SETTLE_TOLERANCE * vdd:
         raise MeasurementError(f"{request.context}: output starts at {output[0]:.4g} V before the input "
-                               f"{input_edge}, not at the {other} rail")
+                               f"{input_edge}, not at the {opening} rail")
     three_state.check_start(request, time, output, output_edge, SETTLE_TOLERANCE)
 
     # ngspice may end a hair before the requested stop
