@@ -654,3 +654,8 @@ The findings below come from the review of the plan as changed to covers from th
      - high
      - A cell passes only when its centre and four edge midpoints pass.
      - ``tests/test_constraint_centres.py``, fault ``centre_only_judged``; ``dovet:dfxtp_1:between_places`` stands.
+   * - 75
+     - Enable runs started idle only; after a drive, ebufn_2's Z rise transition missed the bound at every locked corner.
+     - high
+     - Each entry takes the larger figures of idle and after-drive starts.
+     - ``tests/test_enable_history.py``; fault ``idle_start_only``.

@@ -4,9 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
@@ -22,6 +19,7 @@ from dovet.characterise.runner import Runner
 from dovet.characterise.runs import StateRuns
 from dovet.kits import get_kit
 from dovet.liberty_reader import parse_liberty, table_values
+from test_three_state_peer import run_deck_text
 from written import written
 
 pytestmark = pytest.mark.slow
@@ -64,8 +62,6 @@ def after_drive(folder: Path, section: str, temperature: float, vdd: float, a_st
 
     A run with an earlier edge than A's move keeps A at vdd throughout.
     """
-    program = shutil.which("ngspice")
-    assert program, "the ngspice program is not on PATH"
     assert edge > A_MOVE + 50e-12 or a_start == vdd, "A moves after the measured edge"
     ramp = SLEW / (0.8 - 0.2)
     times = {"disable": DISABLE, "disabled": DISABLE + 50e-12, "pull": PULL,
@@ -77,20 +73,10 @@ def after_drive(folder: Path, section: str, temperature: float, vdd: float, a_st
               "lower": f"{0.2 * vdd:.9g}", "upper": f"{0.8 * vdd:.9g}",
               **{name: f"{value:.9g}" for name, value in times.items()}}
     text = Template((CASES / DECK).read_text()).substitute(values)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text(text)
-
-    # ngspice reads .spiceinit from its working folder, and without one OpenMP runs two threads
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    finished = subprocess.run([program, "-b", DECK], cwd=folder, capture_output=True, text=True, timeout=600)
-    assert finished.returncode == 0, finished.stdout + finished.stderr
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", finished.stdout, re.MULTILINE))
-    measures = ("output_before", "lower_cross", "upper_cross")
-    missing = [measure for measure in measures if measure not in found]
-    assert not missing, f"ngspice gave no value for {missing}:\n{finished.stdout}"
-    before = float(found["output_before"])
+    found = run_deck_text(text, DECK, ("output_before", "lower_cross", "upper_cross"), folder)
+    before = found["output_before"]
     assert abs(before) <= START_TOLERANCE * vdd, f"Z is at {before:.4g} V before the ramp, not at 0 V"
-    return {"before": before, "transition": float(found["upper_cross"]) - float(found["lower_cross"])}
+    return {"before": before, "transition": found["upper_cross"] - found["lower_cross"]}
 
 
 def written_rise_transition(corner: str) -> float | None:

@@ -187,11 +187,12 @@ The CLK-to-Q tables are written with no `when`, and min_pulse_width and the inte
 
 An output with a `three_state` expression (sky130_fd_sc_hd__ebufn_2: Z with function A, high-Z while TE_B = 1) is characterised by `dovet/characterise/three_state.py` with the bench's own flow. ebufn_2 is in the CI sample (Section 5). Its data arc (A to Z) runs only in side states that leave the driver on, and each pin of the expression gives a three_state_enable and a three_state_disable arc (`TE_B to Z three_state_enable`, `TE_B to Z three_state_disable`), each state with the one input edge that serves it.
 
-Every three-state output carries a hold element in the harness: a current g (v(Z) - v(hold)) whose conductance g and level are sources that each run sets. It is zero in every run but the three below, so the other arcs see the cell alone. The uses of the element are given in the table below.
+Every three-state output carries a hold element in the harness: a current g (v(Z) - v(hold)) whose conductance g and level are sources that each run sets. It is zero in every run but those below, so the other arcs see the cell alone. The uses of the element are given in the table below.
 
 | Run | Hold element | Outcome |
 |---|---|---|
-| three_state_enable | 10 mS to the other rail through the operating point, let go between 5 and 10 ps, before the edge at 20 ps | Z starts at the other rail and crosses as for a delay |
+| three_state_enable, idle start | 10 mS to the other rail through the operating point, let go between 5 and 10 ps, before the edge at 20 ps | Z starts at the other rail and crosses as for a delay |
+| three_state_enable, start after a drive | off in the operating point, where TE_B enables the driver and it drives Z to the rail of the edge's end; TE_B disables from 1 ns, 10 mS to the other rail from 1.1 ns, let go 10 ps before the edge at 6 ns | Z starts at the driven rail, sits at the other rail when the edge begins and crosses as for a delay |
 | three_state_disable | 300 kohm to vdd / 2 throughout, the resistive pull to mid-rail | Z leaves its rail and settles at mid-rail, the declared outcome |
 | Z capacitance | 10 mS driving Z through the swing, with the driver off (TE_B = 1) | charge over the swing, rise and fall apart |
 
@@ -208,7 +209,16 @@ The OpenSTA on this machine (sta 3.1.0) gives a pin the worst slew of all arcs i
 
 The disable delay is mostly the pull's time to move Z by 10 % of the swing once the driver has let go, so it grows with the load. At tt_025C_1v80 and a TE_B slew of 5 ps, cell_rise runs from 0.48 ns at 0.5 fF to 9.5 ns at 138 fF, and cell_fall from 0.71 ns to 9.3 ns. At 138 fF the pull's time on the load and Z's pin capacitance (0.22 times 300 kohm times 140.9 fF, 9.43 ns) is 99 % of cell_rise at 5 ps. At small loads the pull's time on the pin capacitance of 2.83 fF falls short of the delay. In an ngspice run with Z high at 5 ps and 0.5 fF, the TE_B edge couples charge onto Z, which rises to 2.04 V, the pull sees 5.2 to 5.9 fF, and the delay is 707.7 ps against the table's cell_fall of 707.8 ps; no run with Z low measured this. With Z held 10 % of the swing from its rail, the driver's current into Z falls to a tenth within 19 to 100 ps of the TE_B crossing at TE_B slews of 5 and 91 ps at the four locked corners. These runs are probes at 1efa60d, whose scripts are not in the repository. At TE_B slews up to 91 ps the smallest disable delay of the four locked corners is 0.40 ns, at least 4 times that turn-off. At slow TE_B slews and low supply the driver lets go before TE_B reaches its threshold crossing, from which the delay runs, so cell_fall is negative at 0.5 fF from 799 ps at tt_n40C_1v20 (-0.57 ns at 1650 ps) and at 1650 ps at ss_n40C_1v60 (-0.09 ns). A disable run takes its largest step from its expected delay (the pull's time to move Z by 10 % of the swing) and not from Z's slow move to mid-rail (Section 11). A uniform step of stop / 500 put the disable delay at 100 ps and 10 fF 2.3 % off a separately written deck.
 
-A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). An enable run starts from a DC operating point with the driver off, and signoff's enable follows a drive of Z, a disable and a pull of Z to the other rail. The floating nodes between the stacked output transistors then start elsewhere, and signoff's enable rise slew of ebufn_2 is 2.4 % to 5.7 % longer than the bench's at ss_n40C_1v60 (`signoff run` and written decks at 8a9133d). That arc is left out of the ss_n40C_1v60 library and stands in `signoff/pending`. The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
+A disable run whose Z does not start within 5 % of its rail, or does not settle at mid-rail, raises, and so does an enable run whose Z is not at the other rail when the edge begins. The pull of 300 kohm holds the driven Z within 2.4 % of its rail at every bench corner (the weakest driver is the pull-up at tt, -40 C and 1.20 V). Every enable entry runs two starts and takes the larger delay and the larger transition of the two, as it does over side states. The idle start is a DC operating point with the driver off. The start after a drive is a bus hand-over 5 ns after the disable, in the order of signoff's own enable run (drive, disable, pull); side inputs keep their levels throughout. After it, the floating nodes between the stacked output transistors still hold the drive's charge, so Z's move through the stack begins more slowly. In a probe of 32 entries (both edges at the four locked corners, each at a TE_B slew and load of 1650 ps and 0.5 fF, 387 ps and 0.5 fF, 5 ps and 0.5 fF, and 5 ps and 137 fF), the idle start gave the longer delay at every entry and the start after a drive the longer rise transition at every entry, by up to 7.5 % at 1650 ps; the fall transitions of the two starts lie within 3.4 % of each other, either way. An enable run after a drive whose Z does not start at the driven rail raises as well. Signoff's enable item of ebufn_2 between grid points at ss_n40C_1v60 (TE_B slew 1379 ps, 0.7152 fF, Z rising) gives 125.4 ps against the table's 126.2 ps (`signoff run` on the libraries that `dovet run` wrote at the code of 338bed2 with the index that `dovet index` wrote on that code). The table below gives ebufn_2's enable figures of the two starts at 0.5 fF at the four locked corners, from that probe, which ran the product's enable requests on the code of 338bed2 and whose script is not in the repository: the rise transition at a TE_B slew of 1.65 ns, where the two differ most, and the rise delay at 387 ps.
+
+| Corner | Rise transition at 1.65 ns, idle / after a drive | Rise delay at 387 ps, idle / after a drive |
+|---|---|---|
+| tt_025C_1v80 | 181.00 / 191.19 ps | 131.90 / 128.39 ps |
+| tt_100C_1v80 | 218.79 / 232.06 ps | 86.84 / 82.98 ps |
+| ss_n40C_1v60 | 127.46 / 137.01 ps | 267.34 / 262.07 ps |
+| tt_n40C_1v20 | 170.65 / 180.94 ps | 457.64 / 447.64 ps |
+
+A quicker hand-over leaves the nodes further from their idle levels and lengthens the rise transition further. With the hand deck of `tests/test_enable_history.py` at 1.65 ns and 0.5 fF, a measured edge 0.35 ns after the disable gives 207.66, 251.92, 151.24 and 199.01 ps at the four corners in the order above, 8.7 % to 10.4 % past the same deck's edge 5 ns after the disable; with the edge 1 ns after the disable the gap is 3.5 % to 4.6 % (a probe that ran that deck at these edge times, whose script is not in the repository). The tables do not hold the quicker hand-overs, and row `dovet:ebufn_2:quick_handover` lists them. The enable and disable arcs carry no internal power, because the hold and pull currents pass through the supplies. `tests/test_three_state_peer.py` compares the disable and enable delays and the Z capacitance at tt_025C_1v80 with separately written decks run by the ngspice program. `tests/test_inspice_peer.py` runs the product's own deck of a disable delay (100 ps, 10 fF), and of dfxtp_1's settled clock-to-Q and the probes 2 ps either side of one setup and one hold value, through InSpice (the `inspice` package of the test dependencies) on the same libngspice at tt_025C_1v80, and compares the figures measured from InSpice's vectors with the product's.
 
 ## 10. Configuration comparison
 
