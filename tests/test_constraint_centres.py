@@ -153,8 +153,19 @@ def edge_midpoints(check, edge, clocks, datas, values) -> list:
     return [(clock, data, guess) for (clock, data), guess in places.items()]
 
 
+def quarter_centres(check, edge, clocks, datas, values) -> list:
+    """Centre of every quarter of every cell, the geometric middle of each half of both intervals."""
+    places = []
+    for row, column in cells(clocks, datas):
+        middle_clock, middle_data = midpoint(clocks, row), midpoint(datas, column)
+        for clock in (midpoint([clocks[row], middle_clock], 0), midpoint([middle_clock, clocks[row + 1]], 0)):
+            for data in (midpoint([datas[column], middle_data], 0), midpoint([middle_data, datas[column + 1]], 0)):
+                places.append((clock, data, bilinear(clocks, datas, values, clock, data)))
+    return places
+
+
 # ----------------------------------------------------------------------------
-# Every cell centre and edge midpoint against the bisection there
+# Every cell centre, edge midpoint and quarter centre against the bisection there
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", CORNERS)
@@ -167,6 +178,12 @@ def test_every_cell_centre_lies_within_the_bound(written_bench, name):
 def test_every_cell_edge_midpoint_lies_within_the_bound(written_bench, name):
     count, lines = judged(written_bench, name, edge_midpoints)
     assert not lines, f"{name}: {len(lines)} of {count} cell edge midpoints miss:\n" + "\n".join(lines)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_every_cell_quarter_centre_lies_within_the_bound(written_bench, name):
+    count, lines = judged(written_bench, name, quarter_centres)
+    assert not lines, f"{name}: {len(lines)} of {count} cell quarter centres miss:\n" + "\n".join(lines)
 
 
 @pytest.mark.parametrize("name", CORNERS)
