@@ -279,18 +279,26 @@ def test_plane_keeps_the_start_slews_and_passes():
     assert sorted(search.point_tables(POINT)) == sorted(TABLES)
 
 
+def halves(axis: list, position: int) -> tuple:
+    """Geometric middles of the two halves of one interval."""
+    middle = midpoint(axis, position)
+    return midpoint([axis[position], middle], 0), midpoint([middle, axis[position + 1]], 0)
+
+
 def places(table) -> list:
-    """(clock slew, data slew) of the centre and the four edge midpoints of every cell."""
+    """(clock slew, data slew) of the centre, the four edge midpoints and the four quarter centres of every cell."""
     found = []
     clocks, datas = table.clock_slews, table.data_slews
     for row, column in table.cells():
         clock, data = midpoint(clocks, row), midpoint(datas, column)
         found += [(clock, data), (clock, datas[column]), (clock, datas[column + 1]), (clocks[row], data),
                   (clocks[row + 1], data)]
+        found += [(quarter_clock, quarter_data) for quarter_clock in halves(clocks, row)
+                  for quarter_data in halves(datas, column)]
     return list(dict.fromkeys(found))
 
 
-def test_curved_surface_grows_until_every_centre_and_edge_meets_the_bound():
+def test_curved_surface_grows_until_every_judged_place_meets_the_bound():
     _, search = searched(curved)
     assert search.missed() == []
     for (point, check, edge), table in search.tables.items():
@@ -322,7 +330,7 @@ def test_curved_tables_past_the_axis_limit_are_left_out():
         error = abs(worst["interpolated_ps"] - worst["simulated_ps"]) * 1e-12
         assert worst["ratio"] == pytest.approx(error / allowed(worst["simulated_ps"] * 1e-12, SETTINGS), rel=1e-4)
 
-        # worst centre or edge midpoint against the surface
+        # worst judged place against the surface
         values = table.values(1e-9)
         ratios = []
         for clock, data in places(table):
@@ -353,21 +361,54 @@ KEY       = (POINT, "setup_rising", "rise")
 CENTRE    = (midpoint(SLEWS, 0), midpoint(SLEWS, 0))
 EDGE      = {"clock": (midpoint(SLEWS, 0), SLEWS[0]),    # between two clock slews at the first data slew
              "data":  (SLEWS[0], midpoint(SLEWS, 0))}    # between two data slews at the first clock slew
+QUARTER   = {"low":  (halves(SLEWS, 0)[0], halves(SLEWS, 0)[0]),    # quarter at the first clock and data slews
+             "high": (halves(SLEWS, 0)[1], halves(SLEWS, 0)[1])}    # quarter at the second of both
+
+
+def place_of(place: str) -> tuple:
+    if place == "centre":
+        return CENTRE
+    if place.startswith("quarter"):
+        return QUARTER[place.split()[1]]
+    return EDGE[place]
 
 
 @pytest.mark.parametrize("value, passes", [
     (1.95e-12, True),
     (2.05e-12, False),           # just past the bound of 2 ps around 0
     (-2.05e-12, False)])
-@pytest.mark.parametrize("place", ["centre", "clock", "data"])
-def test_cell_fails_past_the_bound_at_its_centre_or_an_edge_midpoint(place, value, passes):
-    where = CENTRE if place == "centre" else EDGE[place]
+@pytest.mark.parametrize("place", ["centre", "clock", "data", "quarter low", "quarter high"])
+def test_cell_fails_past_the_bound_at_its_centre_an_edge_midpoint_or_a_quarter_centre(place, value, passes):
+    where = place_of(place)
     search = zero_tables(spikes({where: value}))
     failing = search.judge()
     table = search.tables[KEY]
     assert failing[KEY] == ([] if passes else [(0, 0)])
-    assert [point[:3] for point in table.judged[table.key(0, 0)]] == ([] if passes else [(place, *where)])
+    assert [point[:3] for point in table.judged[table.key(0, 0)]] == ([] if passes else
+                                                                      [(place.split()[0], *where)])
     assert not any(table.judged[table.key(*cell)] for cell in table.cells() if cell != (0, 0))
+
+
+def test_quarter_centres_of_the_last_cell_take_the_bilinear_value_there():
+    # entries that all differ; the last cell's quarters lie off the grid in both axes
+    search = zero_tables(spikes({}))
+    table = search.tables[KEY]
+    entries = [[1e-12, 4e-12, 9e-12], [16e-12, 25e-12, 36e-12], [49e-12, 64e-12, 100e-12]]
+    table.brackets = {(clock, data): (entries[row][column] - 1e-13, entries[row][column])
+                      for row, clock in enumerate(SLEWS) for column, data in enumerate(SLEWS)}
+    quarters = [point for point in search.cell_points(table, 1, 1) if point[0] == "quarter"]
+    assert len(quarters) == 4
+    for _, clock, data, value in quarters:
+        # by hand: weights along each axis from the last interval's ends
+        along_clock = (clock - SLEWS[1]) / (SLEWS[2] - SLEWS[1])
+        along_data = (data - SLEWS[1]) / (SLEWS[2] - SLEWS[1])
+        assert 0.0 < along_clock < 1.0 and 0.0 < along_data < 1.0
+        hand = ((1 - along_clock) * (1 - along_data) * 25e-12 + (1 - along_clock) * along_data * 36e-12
+                + along_clock * (1 - along_data) * 64e-12 + along_clock * along_data * 100e-12)
+        assert value == pytest.approx(hand, rel=1e-6)
+    clocks = sorted({clock for _, clock, _, _ in quarters})
+    assert clocks == pytest.approx([SLEWS[1] ** 0.75 * SLEWS[2] ** 0.25, SLEWS[1] ** 0.25 * SLEWS[2] ** 0.75],
+                                   rel=1e-6)
 
 
 @pytest.mark.parametrize("value", [math.nan, None])
@@ -384,10 +425,11 @@ def test_cell_with_an_entry_not_a_number_or_missing_raises(value):
 
 @pytest.mark.parametrize("place, clock_slews, data_slews", [
     ("centre", 4, 4),            # only the centre fails: both intervals split
+    ("quarter high", 4, 4),      # only a quarter centre fails: both intervals split
     ("clock", 4, 3),
     ("data", 3, 4)])
 def test_failing_cell_splits_the_axis_of_its_failing_edge(place, clock_slews, data_slews):
-    where = CENTRE if place == "centre" else EDGE[place]
+    where = place_of(place)
     search = zero_tables(spikes({where: 10e-12}))
     failing = {key: cells for key, cells in search.judge().items() if cells}
     assert search.split(failing)
@@ -414,7 +456,7 @@ def test_measure_reports_the_worse_of_a_failing_edge_and_centre(edge_value, cent
     assert "2 of 4 cells past the bound" in table.missed
 
 
-def test_stored_form_of_an_unchanged_surface_runs_two_probes_an_entry_centre_and_edge():
+def test_stored_form_of_an_unchanged_surface_runs_two_probes_an_entry_and_a_judged_place():
     _, first = searched(curved)
     runs, again = searched(curved, stored={POINT.name: first.stored_form()[POINT.name]})
     assert max(runs.probed.values()) == 1

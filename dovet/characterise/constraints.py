@@ -323,11 +323,12 @@ class ConstraintSearch:
     Each table starts from its stored axes and brackets, or from the slews
     given. Its lead is twice the lead at which its first entry settles. Every
     entry is searched at that lead (or its own window, when longer). A cell
-    passes when its centre and its four edge midpoints all lie within the
-    bound of the table's bilinear value there. A failing cell splits the
-    intervals whose edge midpoints fail, or both when only its centre fails.
-    A table with a failing cell once the axes stop growing is left out, with
-    the measured error of its worst failing point.
+    passes when its centre, its four edge midpoints and the centres of its
+    four quarters all lie within the bound of the table's bilinear value
+    there. A failing cell splits the intervals whose edge midpoints fail, or
+    both when none of them fails. A table with a failing cell once the axes
+    stop growing is left out, with the measured error of its worst failing
+    point.
     """
 
     def __init__(self, runs, points: list, slews: list, stored: dict | None = None):
@@ -483,35 +484,41 @@ class ConstraintSearch:
         table.starts.setdefault((clock, data), (low, high))
         return Check(probe, self.lead(probe), low, high)
 
-    def centre(self, table: ConstraintTable, row: int, column: int) -> tuple[float, float, float]:
-        """Centre of a cell and the table's bilinear value there, from the entries as written."""
-        clock = midpoint(table.clock_slews, row)
-        data = midpoint(table.data_slews, column)
-        guess = bilinear(table.clock_slews, table.data_slews, table.values(self.unit), clock, data)
-        return clock, data, guess
-
     def cell_points(self, table: ConstraintTable, row: int, column: int) -> list:
-        """(axis, clock slew, data slew, table value) of a cell's centre and its four edge midpoints.
+        """(axis, clock slew, data slew, table value) of the nine places judged in a cell.
 
-        The axis is "clock" for a midpoint between two clock slews, "data"
-        for one between two data slews and "centre" for the centre. The value
-        on an edge is the linear interpolation along it, which the bilinear
-        value is there.
+        These are its centre, its four edge midpoints and the centres of its
+        four quarters. The axis is "clock" for a midpoint between two clock
+        slews, "data" for one between two data slews, "centre" for the
+        centre and "quarter" for a quarter centre. Every value is the
+        table's bilinear value from the entries as written, which on an edge
+        is the linear interpolation along it.
         """
         values = table.values(self.unit)
         clocks, datas = table.clock_slews, table.data_slews
         clock, data = midpoint(clocks, row), midpoint(datas, column)
-        points = [("centre", *self.centre(table, row, column))]
+
+        def value(at_clock: float, at_data: float) -> float:
+            return bilinear(clocks, datas, values, at_clock, at_data)
+
+        points = [("centre", clock, data, value(clock, data))]
         for side in (column, column + 1):
             guess = linear(clocks[row:row + 2], values[row:row + 2, side], clock)
             points.append(("clock", clock, datas[side], guess))
         for side in (row, row + 1):
             guess = linear(datas[column:column + 2], values[side, column:column + 2], data)
             points.append(("data", clocks[side], data, guess))
+
+        # quarter centres: the geometric middle of each half of both intervals
+        quarter_clocks = (midpoint([clocks[row], clock], 0), midpoint([clock, clocks[row + 1]], 0))
+        quarter_datas = (midpoint([datas[column], data], 0), midpoint([data, datas[column + 1]], 0))
+        for quarter_clock in quarter_clocks:
+            for quarter_data in quarter_datas:
+                points.append(("quarter", quarter_clock, quarter_data, value(quarter_clock, quarter_data)))
         return points
 
     def judge(self) -> dict:
-        """Centre and edge checks of every cell not judged yet; the failing cells of every table."""
+        """Checks at the nine places of every cell not judged yet; the failing cells of every table."""
         checks = {}
         for key, table in self.tables.items():
             for row, column in table.cells():
@@ -533,8 +540,9 @@ class ConstraintSearch:
             table = self.tables[key]
             split_clock, split_data = set(), set()
             for row, column in cells:
+                # a cell whose edge midpoints pass splits both intervals
                 axes = {point[0] for point in table.judged[table.key(row, column)]}
-                if axes == {"centre"}:
+                if not axes & {"clock", "data"}:
                     axes = {"clock", "data"}
                 if "clock" in axes:
                     split_clock.add(row)
