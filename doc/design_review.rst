@@ -653,9 +653,14 @@ The findings below come from the review of the plan as changed to covers from th
      - dfxtp_1 setup and hold cells were judged at centres alone; edge midpoints missed by up to 2.62 times the bound.
      - high
      - A cell passes only when its centre and four edge midpoints pass.
-     - ``tests/test_constraint_centres.py``, fault ``centre_only_judged``; ``dovet:dfxtp_1:between_places`` stands.
+     - ``tests/test_constraint_centres.py``, fault ``centre_only_judged``.
    * - 75
      - Enable runs started idle only; after a drive, ebufn_2's Z rise transition missed the bound at every locked corner.
      - high
      - Each entry takes the larger figures of idle and after-drive starts.
      - ``tests/test_enable_history.py``; fault ``idle_start_only``.
+   * - 76
+     - dfxtp_1 setup and hold cells passed at centre and edge midpoints, yet missed between them at 10 places, up to 2.68 times the bound.
+     - high
+     - A cell passes only when its four quarter centres pass too.
+     - ``tests/test_constraint_centres.py``; fault ``quarters_unjudged``.

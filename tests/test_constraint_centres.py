@@ -203,9 +203,6 @@ def test_fastest_clock_cell_at_the_fastest_data_slew_lies_within_the_bound(writt
     assert not lines, f"{name}: {len(lines)} of {count} places miss:\n" + "\n".join(lines)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss dovet:dfxtp_1:between_places: a rise table 1.06 to 1.21 times "
-                                       "the bound from ngspice there at each locked corner, though the cell's centre "
-                                       "and edge midpoints pass")
 @pytest.mark.parametrize("name", CORNERS)
 def test_fastest_clock_cell_between_its_centre_and_edge_lies_within_the_bound(written_bench, name):
     # CLK between the middle of the first two start slews and the second

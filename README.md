@@ -32,7 +32,7 @@ python3 -m venv .venv && .venv/bin/pip install -q -e ".[test]" && .venv/bin/dove
 ```
 <!-- end -->
 
-Five test files read what `dovet run` writes under `build/`. `tests/test_report.py` reads `build/report.json` and the libraries it names, `tests/test_mapping.py` maps a design onto every `build/lib/*/*.lib`, `tests/test_slew_guard.py` reads `build/lib/tt_n40C_1v20/dovet_sky130_tt_n40C_1v20.lib`, and `tests/test_constraint_centres.py` and `tests/test_cell_centres.py` read the report, the libraries and the result cache `build/cache`, so that their runs at the cell centres and edge midpoints of the flip-flop's setup and hold tables and at the cell centres of every delay and slew table are the run's own and are not simulated again. `tests/test_cell_centres.py` also runs every cell centre of the committed samples under `liberty/` (Section 6), which `dovet run` does not write. Without `dovet run`, every test that reads them fails with a message that names `dovet run`.
+Five test files read what `dovet run` writes under `build/`. `tests/test_report.py` reads `build/report.json` and the libraries it names, `tests/test_mapping.py` maps a design onto every `build/lib/*/*.lib`, `tests/test_slew_guard.py` reads `build/lib/tt_n40C_1v20/dovet_sky130_tt_n40C_1v20.lib`, and `tests/test_constraint_centres.py` and `tests/test_cell_centres.py` read the report, the libraries and the result cache `build/cache`, so that their runs at the judged places of every cell of the flip-flop's setup and hold tables and at the cell centres of every delay and slew table are the run's own and are not simulated again. `tests/test_cell_centres.py` also runs every cell centre of the committed samples under `liberty/` (Section 6), which `dovet run` does not write. Without `dovet run`, every test that reads them fails with a message that names `dovet run`.
 
 CI runs `bash .ci/run`, which calls the test command above, then compares `signoff/sky130-sweep.toml` with its generator's output (`dovet sweep --signoff-only --check`), then `signoff run signoff/sky130.toml` on the libraries just written and the side-state check on its report, then the held-out gate on the CI sample (`dovet sweep --ci-sample`), and prints `signoff/pending`.
 
@@ -158,26 +158,26 @@ The lead is the time from the end of the settled data edge (two data ramps after
 
 A search starts from minus and plus W, or from an interval around a known value, and widens a side that does not hold its outcome, doubling the step, up to W. It raises when no failure and pass lie within that range, and after 40 runs. It then halves the bracket until it spans at most 5 % of the arc bound at its passing end (0.1 ps for values under 40 ps), and the passing end is written.
 
-Each of the four tables has axes of its own, the CLK slew (related_pin_transition) by the D slew (constrained_pin_transition), with 0.5 fF on Q (the index's first load). The axes start from the first, middle and last slew of the clock arc's first index. Every cell is judged at five places, from the entries as written to the file: its centre, the geometric middle of both intervals, against the table's bilinear value there, and its four edge midpoints, the geometric middle of one interval at an entry of the other axis, against the linear interpolation along the edge. Each place is checked against the arc bound of 5 % or 2 ps around that value, and a cell passes when all five pass. A failing cell splits the intervals whose edge midpoints fail at their geometric middle, or both when only its centre fails. A new entry starts its search from the bound interval around the old table's value there. Refinement stops when every cell passes, when an axis holds 15 slews, or after eight rounds. A table with a cell that still fails is left out of the library, and the report names it with the measured error of its worst failing place.
+Each of the four tables has axes of its own, the CLK slew (related_pin_transition) by the D slew (constrained_pin_transition), with 0.5 fF on Q (the index's first load). The axes start from the first, middle and last slew of the clock arc's first index. Every cell is judged at nine places, from the entries as written to the file: its centre, the geometric middle of both intervals, against the table's bilinear value there; its four edge midpoints, the geometric middle of one interval at an entry of the other axis, against the linear interpolation along the edge; and the centres of its four quarters, the geometric middle of each half of both intervals, against the table's bilinear value there. Each place is checked against the arc bound of 5 % or 2 ps around that value, and a cell passes when all nine pass. A failing cell splits the intervals whose edge midpoints fail at their geometric middle, or both when none of its edge midpoints fails. A new entry starts its search from the bound interval around the old table's value there. Refinement stops when every cell passes, when an axis holds 15 slews, or after eight rounds. A table with a cell that still fails is left out of the library, and the report names it with the measured error of its worst failing place.
 
-`dovet index` refines the tables at the bench's own points and the committed index holds their axes, their leads and the bracket of every entry. `dovet run` starts each search from that bracket, so an unchanged entry costs two probes, and checks every cell centre and edge midpoint again. A point that the index does not hold, such as a sweep point, refines from the three start slews.
+`dovet index` refines the tables at the bench's own points and the committed index holds their axes, their leads and the bracket of every entry. `dovet run` starts each search from that bracket, so an unchanged entry costs two probes, and checks the nine places of every cell again. A point that the index does not hold, such as a sweep point, refines from the three start slews.
 
-The tables of the default bench at the four locked corners are listed below, as the committed index holds them (`dovet index` on 8 lanes at 2b630c2), with the CLK slews by the D slews and the lead. Every cell centre and edge midpoint of every table passed at that commit after five rounds of splitting, and no table is left out. A table can still miss between the places judged, and does at 10 of 2452 places probed at the four corners (row `dovet:dfxtp_1:between_places` of `signoff/pending`).
+The tables of the default bench at the four locked corners are listed below, as the committed index holds them (`dovet index` on 8 lanes with an empty cache at 1da831d, 90.2 minutes), with the CLK slews by the D slews and the lead. At that commit every place judged in every cell of every table passed after five rounds of splitting, and no table is left out; `tests/test_constraint_centres.py` judges every quarter centre again on the libraries that `dovet run` writes from it.
 
 | Corner | setup_rising rise | setup_rising fall | hold_rising rise | hold_rising fall |
 |---|---|---|---|---|
-| tt_025C_1v80 | 8 by 6, 0.310 ns | 9 by 6, 0.310 ns | 6 by 7, 1.240 ns | 9 by 7, 0.620 ns |
-| tt_100C_1v80 | 7 by 6, 0.292 ns | 9 by 7, 0.292 ns | 6 by 7, 1.169 ns | 9 by 7, 0.585 ns |
-| ss_n40C_1v60 | 8 by 7, 0.515 ns | 9 by 6, 0.515 ns | 8 by 7, 2.059 ns | 8 by 7, 1.030 ns |
-| tt_n40C_1v20 | 7 by 6, 1.628 ns | 9 by 4, 1.628 ns | 8 by 8, 3.256 ns | 8 by 6, 1.628 ns |
+| tt_025C_1v80 | 8 by 6, 0.310 ns | 9 by 6, 0.310 ns | 7 by 8, 1.240 ns | 9 by 7, 0.620 ns |
+| tt_100C_1v80 | 7 by 6, 0.292 ns | 9 by 7, 0.292 ns | 7 by 8, 1.169 ns | 9 by 7, 0.585 ns |
+| ss_n40C_1v60 | 9 by 8, 0.515 ns | 9 by 6, 0.515 ns | 8 by 7, 2.059 ns | 8 by 7, 1.030 ns |
+| tt_n40C_1v20 | 9 by 7, 1.628 ns | 10 by 5, 1.628 ns | 9 by 9, 3.256 ns | 8 by 6, 1.628 ns |
 
 The tests that judge these tables are listed below.
 
 | Test | What it runs |
 |---|---|
-| `tests/test_constraint_centres.py` | every cell centre and every cell edge midpoint of every table written at the four locked corners, and CLK 21.3 ps by D 5 ps and 44.0 ps by 10.3 ps of the two rise tables (the second a listed miss), against the bound interval around the table's value there, with the table's lead; and the first entry of every table with the old level standing eight windows |
+| `tests/test_constraint_centres.py` | every cell centre, every cell edge midpoint and every quarter centre of every table written at the four locked corners, and CLK 21.3 ps by D 5 ps and 44.0 ps by 10.3 ps of the two rise tables, against the bound interval around the table's value there, with the table's lead; and the first entry of every table with the old level standing eight windows |
 | `tests/test_flipflop_peer.py` | one setup and one hold value at tt_025C_1v80 against a separately written deck (`tests/cases/peer_dfxtp_1_constraint.sp`) run by the ngspice program 2 ps either side of the found value |
-| `tests/test_constraints.py` | the search, the settling check and the refinement on an analytic flip-flop, with a centre and an edge midpoint 1.95 and 2.05 ps from a table of zeros; the planted fault `centre_only_judged` (`tests/faults/centre_only_judged.patch`), which judges a cell at its centre alone, fails it |
+| `tests/test_constraints.py` | the search, the settling check and the refinement on an analytic flip-flop, with a centre, an edge midpoint and the lower and the upper quarter centre of the first cell 1.95 and 2.05 ps from a table of zeros, and the quarter centres of a table whose entries all differ against a hand calculation; the planted faults `centre_only_judged` (`tests/faults/centre_only_judged.patch`), which judges a cell at its centre alone, and `quarters_unjudged` (`tests/faults/quarters_unjudged.patch`), which leaves the quarter centres out, fail it |
 
 A leakage reading 200 ns after the last edge was still moving by 5 % over the last tenth of the hold at tt, 25 C and 1.80 V; after 20 us it moved by less than 0.1 % at every corner tried (tt at -40, 25 and 125 C and 1.80 V, at -40 and 125 C and 1.20 V, ss at -40 C and 1.60 V).
 
