@@ -222,6 +222,39 @@ def test_fastest_clock_cell_between_its_centre_and_edge_lies_within_the_bound(wr
     assert not lines, f"{name}: {len(lines)} of {count} places miss:\n" + "\n".join(lines)
 
 
+# places inside a quarter, where a probe of the centres of the sixteen
+# sub-quarters of every cell found the ss_n40C_1v60 tables past the bound:
+# (check, data edge, clock slew, data slew) near the slews printed
+BETWEEN_QUARTERS = [("setup_rising", "rise", 52.74e-12, 5.993e-12),
+                    ("setup_rising", "rise", 52.74e-12, 8.612e-12),
+                    ("setup_rising", "rise", 52.74e-12, 12.37e-12),
+                    ("hold_rising", "fall", 508.1e-12, 108.9e-12)]
+
+
+def sub_quarter(axis: list, near: float) -> float:
+    """The geometric centre of the sixteenth of an axis interval (1/8, 3/8, 5/8 or 7/8 of it) nearest a slew."""
+    inside = [row for row in range(len(axis) - 1) if axis[row] < near < axis[row + 1]]
+    assert inside, f"{near * 1e12:.4g} ps lies on or off the axis {[value * 1e12 for value in axis]}"
+    low, high = axis[inside[0]], axis[inside[0] + 1]
+    return min((canonical(low ** (1 - share) * high ** share) for share in (0.125, 0.375, 0.625, 0.875)),
+               key=lambda value: abs(value - near))
+
+
+def test_places_inside_the_quarters_lie_within_the_bound(written_bench):
+    def fixed(check, edge, clocks, datas, values):
+        places = []
+        for listed_check, listed_edge, clock, data in BETWEEN_QUARTERS:
+            if (listed_check, listed_edge) == (check, edge):
+                clock, data = sub_quarter(clocks, clock), sub_quarter(datas, data)
+                places.append((clock, data, bilinear(clocks, datas, values, clock, data)))
+        return places
+
+    count, lines = judged(written_bench, "ss_n40C_1v60", fixed)
+    assert count == len(BETWEEN_QUARTERS), f"{count} of {len(BETWEEN_QUARTERS)} places judged: a table is missing"
+    assert lines, "every place passes: row dovet:dfxtp_1:between_quarters of signoff/pending no longer holds"
+    pytest.xfail("listed miss dovet:dfxtp_1:between_quarters: " + "; ".join(lines))
+
+
 def test_every_table_left_out_is_in_the_report(written_bench):
     bench, kit, flow, record, report = written_bench
     for name in CORNERS:

@@ -162,7 +162,7 @@ Each of the four tables has axes of its own, the CLK slew (related_pin_transitio
 
 `dovet index` refines the tables at the bench's own points and the committed index holds their axes, their leads and the bracket of every entry. `dovet run` starts each search from that bracket, so an unchanged entry costs two probes, and checks the nine places of every cell again. A point that the index does not hold, such as a sweep point, refines from the three start slews.
 
-The tables of the default bench at the four locked corners are listed below, as the committed index holds them (`dovet index` on 8 lanes with an empty cache at 1da831d, 90.2 minutes), with the CLK slews by the D slews and the lead. At that commit every place judged in every cell of every table passed after five rounds of splitting, and no table is left out; `tests/test_constraint_centres.py` judges every quarter centre again on the libraries that `dovet run` writes from it.
+The tables of the default bench at the four locked corners are listed below, as the committed index holds them (`dovet index` on 8 lanes with an empty cache at 1da831d, 90.2 minutes), with the CLK slews by the D slews and the lead. At that commit every place judged in every cell of every table passed after five rounds of splitting, and no table is left out; `tests/test_constraint_centres.py` judges every quarter centre again on the libraries that `dovet run` writes from it. A table can still miss inside a quarter: a probe of the centres of the sixteen sub-quarters of every cell (11136 places at the four corners) found 4 misses at ss_n40C_1v60, up to 1.07 times the bound, in the setup_rising rise and hold_rising fall tables, which stay in that library (row `dovet:dfxtp_1:between_quarters` of `signoff/pending`).
 
 | Corner | setup_rising rise | setup_rising fall | hold_rising rise | hold_rising fall |
 |---|---|---|---|---|
